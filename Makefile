@@ -1,0 +1,57 @@
+# Etrix SKY130 SCR pad-protection test tile.
+#   make        simulate, lay out, sign off, write the reports (the main job)
+#   make test   the CI check: short benches, sign-off, planted faults;
+#               ends with 'N passed, N failed'
+# PDK_ROOT is defaulted here and nowhere else.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+NJOBS ?= 2
+export NJOBS
+TCLSH := tclsh
+BUILD := build
+
+.PHONY: all help prereq hand sim sim-short report layout drc lvs pex signoff test clean
+
+all: prereq hand sim signoff report ## the main job: hand analysis, all benches at 27 points, sign-off, report
+
+help: ## list every target
+	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
+
+prereq: ## check the tools and PDK_ROOT; one clear line and stop if one is missing
+	@$(TCLSH) harness/prereq.tcl
+
+hand: prereq $(BUILD)/params.tcl ## hand analysis: k, R, C, inverter, leakage per pad, area (prints each with its reason)
+
+$(BUILD)/params.tcl: analysis/hand.tcl analysis/design.tcl analysis/char_scr.sp analysis/char_dev.sp analysis/char_leak.sp spec/spec.tcl harness/lib.tcl $(wildcard cells/*/*.spice)
+	@mkdir -p $(BUILD)
+	$(TCLSH) analysis/hand.tcl | tee $(BUILD)/hand.txt
+
+sim: hand ## every bench at tt/ss/ff x -40/27/125 C plus MC and TLP -> build/results.tsv
+	$(TCLSH) harness/bench.tcl -set full
+
+sim-short: hand ## the CI set: tt 27, ss -40, ff 125, short MC
+	$(TCLSH) harness/bench.tcl -set short
+
+report: ## build/report.md from build/results.tsv and spec/
+	$(TCLSH) harness/report.tcl
+
+layout: hand ## GDS of every cell into build/layout
+	$(TCLSH) harness/signoff.tcl layout
+
+drc: layout ## Magic drc(full) and the KLayout kit deck on every cell
+	$(TCLSH) harness/signoff.tcl drc
+
+lvs: layout ## netgen LVS of the GDS read-back against the cell netlists
+	$(TCLSH) harness/signoff.tcl lvs
+
+pex: layout ## RC extraction and post-layout re-simulation
+	$(TCLSH) harness/signoff.tcl pex
+
+signoff: layout ## all of layout, drc, lvs, guard-ring check, pex
+	$(TCLSH) harness/signoff.tcl all
+
+test: prereq hand ## CI: hand analysis, short benches, sign-off, planted faults; ends 'N passed, N failed'
+	$(TCLSH) harness/runtests.tcl
+
+clean: ## remove every generated view
+	rm -rf $(BUILD)

@@ -1,0 +1,169 @@
+# harness/lib.tcl -- shared procs for the Etrix harness (tclsh 8.6).
+# Everything that touches the kit, the corners or ngspice goes through here,
+# so a bad input fails in one place with one clear line.
+
+set ::etrix_root [file normalize [file join [file dirname [info script]] ..]]
+set ::build [file join $::etrix_root build]
+
+# One clear line and a non-zero exit: the harness never carries on from a
+# bad input with a default.
+proc die {msg} {
+    puts stderr "ERROR: $msg"
+    exit 2
+}
+
+# PDK_ROOT is defaulted once, in the Makefile; here it must be present.
+proc pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        die "PDK_ROOT is not set: export PDK_ROOT to the folder holding sky130A (the Makefile sets it)"
+    }
+    set p $::env(PDK_ROOT)
+    if {![file readable [file join $p sky130A libs.tech combined sky130.lib.spice]]} {
+        die "PDK_ROOT=$p has no sky130A/libs.tech/combined/sky130.lib.spice: install sky130A there or point PDK_ROOT at it"
+    }
+    return $p
+}
+proc model_lib {} { file join [pdk_root] sky130A libs.tech combined sky130.lib.spice }
+
+proc need_tool {name} {
+    if {[auto_execok $name] eq ""} { die "tool '$name' not found on PATH: install it (see README, Prerequisites)" }
+}
+
+# Corners are data.  Only these sections of the combined library are used.
+set ::corners_known {tt ss ff tt_mm ss_mm ff_mm}
+proc check_corner {c} {
+    if {$c ni $::corners_known} { die "unknown corner '$c' (known: $::corners_known)" }
+    return $c
+}
+proc check_temp {t} {
+    if {![string is double -strict $t] || $t < -55 || $t > 150} {
+        die "bad temperature '$t' (a number of degrees C in -55..150)"
+    }
+    return $t
+}
+
+# Design parameters written by analysis/hand.tcl.
+proc load_params {} {
+    set f [file join $::build params.tcl]
+    if {![file readable $f]} { die "build/params.tcl missing: run 'make hand' first" }
+    set fh [open $f]; set d [read $fh]; close $fh
+    return $d
+}
+
+# Substitute {name} tokens from dict 'vals' into text.  A bare identifier in
+# braces that is not in the dict is an error (a typo must not silently
+# become an ngspice expression of an undefined parameter); braces that hold
+# an expression are left for ngspice.
+proc render {text vals {what "netlist"}} {
+    set out ""
+    set pos 0
+    foreach {m0 m1} [regexp -all -inline -indices {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
+        set name [string range $text {*}$m1]
+        append out [string range $text $pos [expr {[lindex $m0 0]-1}]]
+        if {![dict exists $vals $name]} { die "$what: parameter '$name' has no value" }
+        append out [dict get $vals $name]
+        set pos [expr {[lindex $m0 1]+1}]
+    }
+    append out [string range $text $pos end]
+    return $out
+}
+proc slurp {f} {
+    if {![file readable $f]} { die "cannot read $f" }
+    set fh [open $f]; set d [read $fh]; close $fh; return $d
+}
+proc spit {f text} {
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh $text; close $fh
+}
+
+# All cell netlists, rendered with the design parameters: the one netlist
+# the benches include and LVS compares against.
+set ::cell_files {scr_p scr_n dstring det_rc clamp_pad clamp_pwr}
+proc cells_netlist {params {cells {}}} {
+    if {$cells eq {}} { set cells $::cell_files }
+    set txt "* cells rendered by harness/lib.tcl from cells/*/*.spice\n"
+    foreach c $cells {
+        append txt [render [slurp [file join $::etrix_root cells $c $c.spice]] $params "cells/$c/$c.spice"] "\n"
+    }
+    return $txt
+}
+
+# Run ngspice decks in parallel (NJOBS at a time, default 2: the CI machine
+# has two cores), each in its own folder under a timeout.  'runs' is a list
+# of {key dir deck}.  Returns a dict key -> result, where a result holds
+#   ok 1|0, why <reason>, vals {name value ...} (every 'name = value' line)
+# A timeout, an aborted analysis or an ngspice error goes into 'why'; the
+# caller turns it into a FAIL row, never into a value.
+proc njobs {} {
+    if {[info exists ::env(NJOBS)] && [string is integer -strict $::env(NJOBS)] && $::env(NJOBS) > 0} { return $::env(NJOBS) }
+    return 2
+}
+proc ngspice_many {runs {tmo 300}} {
+    need_tool ngspice
+    set spinit [file join [pdk_root] sky130A libs.tech combined spinit]
+    set ::ng_todo $runs
+    set ::ng_live 0
+    set ::ng_res [dict create]
+    set ::ng_tmo $tmo
+    set ::ng_spinit $spinit
+    while {[llength $::ng_todo] || $::ng_live} {
+        while {[llength $::ng_todo] && $::ng_live < [njobs]} {
+            set ::ng_todo [lassign $::ng_todo r]
+            ng_start {*}$r
+        }
+        vwait ::ng_live
+    }
+    return $::ng_res
+}
+proc ng_start {key dir deck} {
+    file mkdir $dir
+    file copy -force $::ng_spinit [file join $dir .spiceinit]
+    spit [file join $dir deck.sp] $deck
+    set here [pwd]
+    cd $dir
+    set ch [open [list | timeout $::ng_tmo ngspice deck.sp < /dev/null 2>@1] r]
+    set ::ng_out($ch) [open ngspice.log w]
+    cd $here
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list ng_done $ch $key $dir]
+    incr ::ng_live
+}
+proc ng_done {ch key dir} {
+    puts -nonewline $::ng_out($ch) [read $ch]
+    if {![eof $ch]} return
+    close $::ng_out($ch); unset ::ng_out($ch)
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch} err opts]
+    set code [expr {$rc ? [dict get $opts -errorcode] : ""}]
+    dict set ::ng_res $key [ng_parse $dir $rc $err $code]
+    incr ::ng_live -1
+}
+proc ng_parse {dir rc err code} {
+    set log [file join $dir ngspice.log]
+    set text [slurp $log]
+    set vals [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> n v]} {
+            dict set vals [string tolower $n] $v
+        }
+    }
+    set why ""
+    if {$rc} {
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            set why "timeout after ${::ng_tmo}s"
+        } else { set why "ngspice failed: [lindex [split $err \n] 0]" }
+    } elseif {[regexp -line {^.*(simulation\(s\) aborted|Timestep too small|singular matrix|Error on line|could not find|Unknown subckt|unknown subckt).*$} $text m]} {
+        set why [string trim $m]
+    }
+    return [dict create ok [expr {$why eq ""}] why $why vals $vals log $log]
+}
+proc ngspice_run {dir deck {tmo 300}} {
+    dict get [ngspice_many [list [list one $dir $deck]] $tmo] one
+}
+# A measured value or a clear failure reason.
+proc need_val {res name} {
+    if {![dict get $res ok]} { return -code error "[dict get $res why] (see [dict get $res log])" }
+    set v [dict get $res vals]
+    if {![dict exists $v $name]} { return -code error "measurement '$name' missing (see [dict get $res log])" }
+    return [dict get $v $name]
+}

@@ -1,0 +1,98 @@
+# spec/spec.tcl -- the Etrix specification table: the single source of limits.
+#
+# Fixed at milestone 1 (issue 2) after the hand analysis in analysis/hand.tcl.
+# Every row of the client's table (BRIEF.md) is here with the client's own
+# figure beside ours.  'limit' is what the harness enforces; 'target' is our
+# tighter design aim, used only to print the design margin.  A limit may not
+# move after this milestone; see 'revision' for why each row stands.
+#
+# Fields: client   the client's words and figure
+#         op       > or < (the measured value must be op limit);
+#                  'none' rows are pass/fail counts with limit 0
+#         limit    our limit, SI units (V, s, A, mm^2)
+#         target   our design target (tighter), same unit
+#         unit     display unit and its scale from SI
+#         blocks   which blocks the row is measured on
+#         cond     the exact measurement condition
+#         revision confirmed | revised, with the engineering reason
+#
+# Supply: VDD = 1.8 V nominal; 1.98 V (+10 %) is the worst supply a latched
+# SCR could be held from.
+# Corners: tt ss ff x -40 27 125 C (the full set); CI runs tt 27, ss -40, ff 125.
+
+set supply_v 1.8
+set supply_max_v 1.98
+
+set spec [dict create]
+
+dict set spec hold_v125 {
+    client  "Holding voltage, 125 C: > 1.98 V"
+    op > limit 1.98 target 2.10 unit {V 1}
+    blocks {clamp_pad clamp_pwr}
+    cond "DC holding voltage of each SCR + string path (PS: pad-VSS, ND: VDD-pad, VDD-VSS) at 125 C, all corners. The path is latched by 20 mA through a 1 kohm source resistance, the source is ramped down over 200 us (quasi-static: 100x the SCR's slowest time constant); Vh is the lowest voltage on the latched branch, just before the current collapses at turn-off, and Ih the current there."
+    revision "confirmed: 1.98 V is VDD + 10 %, the highest supply that could hold a latched clamp; hand analysis finds the smallest k that clears it."
+}
+dict set spec pad_v_pulse {
+    client  "Pad voltage, 20 mA pulse with 10 ns rise: < 4.0 V"
+    op < limit 4.0 target 3.5 unit {V 1}
+    blocks {clamp_pad clamp_pwr}
+    cond "Current source into the zapped terminal, 0 -> 20 mA in 10 ns, flat 200 ns, rails unpowered except the reference (PS, NS, PD, ND for clamp_pad; VDD-VSS for clamp_pwr). Figure: peak |V| of the zapped terminal over the whole pulse (includes the trigger overshoot)."
+    revision "confirmed: 4.0 V stays below the 5 V rating of the g5v0d10v5 gate oxide the pad sees behind it."
+}
+dict set spec settle {
+    client  "Settling under clamp: within 20 ns"
+    op < limit 20e-9 target 15e-9 unit {ns 1e-9}
+    blocks {clamp_pad clamp_pwr}
+    cond "Same pulse as pad_v_pulse. Settling time = time from the start of the pulse after which the zapped terminal stays within +-10 % of its final (end-of-flat-top, t = 200 ns) value."
+    revision "confirmed: the clamped level is reached once the SCR regenerates (a few ns in these models); 20 ns holds with the 10 ns rise included."
+}
+dict set spec pwrup_i {
+    client  "Peak clamp current, 1 ms power-up: < 10 nA"
+    op < limit 10e-9 target 5e-9 unit {nA 1e-9}
+    blocks {clamp_pad clamp_pwr}
+    cond "VDD ramped 0 -> 1.8 V in 1 ms (linear), VSS = 0. clamp_pwr: peak current drawn from VDD by the clamp, detector included. clamp_pad: pad tied to the ramping VDD (a pad driven to the rail while the supply comes up), peak current into the pad pin plus the VDD pin of the cell. Peak taken after the first 1 us (the step-on of the ramp source)."
+    revision "confirmed: C_det * dV/dt = 1 pF * 1800 V/s = 1.8 nA is the only large term; the hand analysis shows the rest is junction leakage."
+}
+dict set spec glitch_latch {
+    client  "Latching from a 0.5 V, 10 ns trigger glitch: none"
+    op none limit 0 target 0 unit {latched 1}
+    blocks {clamp_pad clamp_pwr}
+    cond "Supply at 1.8 V and at 1.98 V, clamp at rest. A 0.5 V, 10 ns (1 ns edges) pulse is coupled onto each trigger node (p-trigger up, n-trigger down) from a stiff source through 10 ohm. Latched = the clamp still conducts more than 1 uA from the supply 500 ns after the glitch ends. Figure: number of latched cases (must be 0)."
+    revision "confirmed."
+}
+dict set spec leak_27 {
+    client  "Pad leakage, 27 C: < 1 nA"
+    op < limit 1e-9 target 0.5e-9 unit {nA 1e-9}
+    blocks {clamp_pad clamp_pwr}
+    cond "DC, VDD = 1.8 V, VSS = 0, gmin 1e-15. clamp_pad: largest |I(pad)| with the pad at 0 V and at 1.8 V. clamp_pwr: |I(VDD)| (the rail-to-rail leakage). The diode strings carry their parasitic substrate pnps (bench wrapper). tt ss ff at 27 C."
+    revision "confirmed."
+}
+dict set spec leak_125 {
+    client  "Pad leakage, 125 C: < 100 nA"
+    op < limit 100e-9 target 50e-9 unit {nA 1e-9}
+    blocks {clamp_pad clamp_pwr}
+    cond "As leak_27, at 125 C; all corners."
+    revision "confirmed."
+}
+dict set spec area {
+    client  "Area per clamp variant: < 0.02 mm^2"
+    op < limit 0.02 target 0.015 unit {mm^2 1}
+    blocks {clamp_pad clamp_pwr}
+    cond "Bounding box of each clamp variant (k = 0..3) from its layout, guard rings included; before layout, the hand estimate from analysis/hand.tcl."
+    revision "confirmed."
+}
+# Our own rows (no client figure): they support the client's rows.
+dict set spec leak_198 {
+    client  "(none: extra row) leakage at 1.98 V supply, 125 C"
+    op < limit 100e-9 target 50e-9 unit {nA 1e-9}
+    blocks {clamp_pad clamp_pwr}
+    cond "As leak_125 with VDD = 1.98 V and the pad at 0 and 1.98 V."
+    revision "own row: the +10 % supply must not break the leakage budget."
+}
+dict set spec inv_margin {
+    client  "(none: extra row) detector inverter threshold margin, Monte Carlo"
+    op > limit 0.3 target 0.5 unit {V 1}
+    blocks {det_rc}
+    cond "20-run fixed-seed Monte Carlo (tt_mm, seed 1) of the det_rc_hi inverter switching threshold VM at VDD = 1.8 V, 27 C. Margin = min over runs of (1.8 V - VM) minus the RC lag on a 1 ms ramp (1800 V/s * tau): how far the rc node would have to fall behind the supply before the clamp fires on power-up."
+    revision "own row: shows the power-up row does not rest on one lucky threshold."
+}
