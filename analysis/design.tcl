@@ -4,7 +4,7 @@
 # and writes the complete parameter set to build/params.tcl for the
 # netlists, benches and layout.  Nothing downstream retypes a number.
 set design {
-    m_pnp 2        m_npn 4
+    m_pnp 2        m_npn 16
     l_rshunt 5.73
     area_d 100     perim_d 40
     area_dio 100   perim_dio 40

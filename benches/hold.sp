@@ -1,0 +1,33 @@
+* benches/hold.sp -- DC holding voltage of one clamp path (quasi-static).
+* Rendered by harness/bench.tcl (corner, temperature, DUT text); the clamp path runs
+* from node 'zap' to ground, other rails per the pad mode (see bench.tcl).
+* A current step 0 -> 20 mA (10 ns edge) fires the detector and latches the
+* SCR; the current then ramps to 0 over 40 us, slow against every device
+* time constant (ns; the detector released 0.7 us after the step), and the
+* displacement current of a few pF at ~1 V/40 us is 0.1 uA << Ih: DC I-V.
+* When the current falls below Ih the SCR turns off and, driven by a current
+* source, the voltage runs up: the run stops there ('stop when', above any
+* latched voltage).  Vh = lowest zap voltage on the latched branch, Ih = the
+* current at that point.  (Stopping at turn-off also avoids the kit diode's
+* zero series resistance stalling the solver once the string floats.)
+.lib {modellib} {corner}
+.include {cells}
+.temp {temp}
+.option gmin=1e-15 reltol=1e-4
+{dut}
+Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
+.control
+stop when v(zap) > {vstop}
+tran 50n 45u
+let ip = 20m - (time - 5u)/40u*20m
+meas tran vlatch find v(zap) at=4u
+let toff = time[length(time)-1]
+let tpre = toff - 0.5u
+meas tran vh min v(zap) from=6u to=$&tpre
+meas tran th when v(zap)=vh td=6u
+let ih = 20m - (th - 5u)/40u*20m
+print ih
+wrdata {wave} v(zap) ip
+quit
+.endc
+.end

@@ -1,0 +1,19 @@
+* benches/pwrup.sp -- 1 ms supply ramp 0 -> 1.8 V; peak current the clamp
+* draws from the ramping supply (detector included).  The DUT text ties the
+* pad of clamp_pad to the ramping VDD.  The first 1 us is skipped (the corner
+* of the ramp source).
+.lib {modellib} {corner}
+.include {cells}
+.temp {temp}
+.option gmin=1e-15
+Vdd vdd 0 pwl(0 0 1m 1.8 1.2m 1.8)
+{dut}
+.control
+tran 0.5u 1.2m 0 2u
+let isup = -i(vdd)
+meas tran ipk max isup from=1u to=1.2m
+meas tran imn min isup from=1u to=1.2m
+wrdata {wave} isup v(vdd)
+quit
+.endc
+.end

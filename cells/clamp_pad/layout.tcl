@@ -1,0 +1,27 @@
+# cells/clamp_pad/layout.tcl -- layout of clamp_pad: the PS/NS half
+# (Xdet_p, Xscr_p, Xstr_p, Xd_ns) in a top row and the ND/PD half (Xd_pd,
+# Xstr_n, Xscr_n, Xdet_n) in a bottom row, metal3 buses between the rows.
+# Which net each instance pin goes to is read from cells/clamp_pad/
+# clamp_pad.spice (rendered with build/params.tcl), so the layout follows
+# the netlist; only the placement is chosen here.
+#
+# Devices drawn here:
+#   Xd_ns  diode_pw2nd_05v5 and Xd_pd diode_pd2nw_05v5, area_dio / perim_dio
+#          (a square of side perim_dio/4, checked against area_dio): Magic's
+#          sky130 generators, each wrapped in a small helper cell with its
+#          own closed p+ tap ring (vss) and pins; netgen flattens the helper.
+# All other devices are in the child cells, built in this session by
+# sourcing their own layout scripts (see their headers: BJTs painted,
+# R/C/MOS/diodes from Magic's generators) and placed as instances.  No kit
+# cell is used.  Each SCR keeps its own closed p+ guard ring (and scr_n its
+# n+ ring to the anode).
+# Routing (harness/magic/assemble.tcl): one metal3 bus per net between the
+#   rows; metal2 stubs/drops beside each child of the top row, metal4
+#   climbs for the bottom row.  Pins: on the buses at their left end.
+source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
+source [file join $::env(ETRIX_ROOT) harness magic assemble.tcl]
+clamp_build clamp_pad {
+    {bottom {Xdet_p Xscr_p Xstr_p Xd_ns}}
+    {top    {Xd_pd Xstr_n Xscr_n Xdet_n}}
+}
+finish clamp_pad

@@ -1,0 +1,68 @@
+# cells/dstring/layout.tcl -- layout of dstring_k0 .. dstring_k3 (one
+# script; ETRIX_TOP names the variant, set by harness/signoff.tcl).
+#
+# Devices and how each is drawn:
+#   Xd1..Xd3  diode_pd2nw_05v5, area_d / perim_d (a square of side
+#             perim_d/4, checked against area_d): Magic's sky130 generator
+#             (magic::gencell, w = l = side), each in its own n-well with
+#             the generator's n+ cathode ring and p+ substrate ring.
+#   Rshort    (k = 0 only) res_generic_m1 w = 2, l = 0.5: a painted metal1
+#             strip with the rm1 (MET1RES) marker over 0.5 um of its length.
+# Wiring: metal2 along the row; each cathode ring gets an li/mcon/metal1
+#   patch on its right side with a via1 (the kit diode has no series
+#   resistance: these contacts and the well give it, and extraction sees it).
+# Diode pitch 13.0 um: n-well to n-well 1.52 um (rule 1.27), the generator's
+#   p+ rings 0.5 um apart (rule 0.27).
+# Substrate: closed p+ tap ring (psubdiff, 0.5 um, licon/li/mcon/metal1)
+#   1.5 um outside the diodes, tied to pin vss (the netlist's substrate pin;
+#   each p+/n-well diode is also a vertical pnp to it).
+source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
+set p [etrix_params]
+set top $::env(ETRIX_TOP)
+if {![regexp {^dstring_k([0-3])$} $top -> k]} { error "dstring: unknown top cell '$top'" }
+set area [dict get $p area_d]; set perim [dict get $p perim_d]
+set side [expr {$perim/4.0}]
+if {abs($side*$side - $area) > 0.01} { error "dstring: area_d $area and perim_d $perim are not a square; the script draws squares" }
+newtop $top
+set pitch 13.0
+set half [expr {$side/2.0 + 1.38}]   ;# generator extent (p-well) beyond the anode
+if {$k == 0} {
+    # metal short with the res_generic_m1 marker
+    R metal1 0 -1.0 6.0 1.0
+    R rmetal1 2.75 -1.0 3.25 1.0
+    pin a metal1 0 -1.0 1.0 1.0
+    pin c metal1 5.0 -1.0 6.0 1.0
+    set bb {0 -1.0 6.0 1.0}
+} else {
+    for {set i 0} {$i < $k} {incr i} {
+        set x [expr {$i*$pitch}]
+        box values [um $x] 0um [um $x] 0um
+        magic::gencell sky130::sky130_fd_pr__diode_pd2nw_05v5 d[expr {$i+1}] w $side l $side
+        select cell d[expr {$i+1}]
+        lassign [box values] bx1 by1 bx2 by2
+        move to [um [expr {$x - ($bx2-$bx1)/400.0}]] [um [expr {0 - ($by2-$by1)/400.0}]]
+        select clear
+        # cathode contact patch on the right side of the n+ ring
+        set cx [expr {$x + $side/2.0 + 0.5}]
+        R locali [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
+        R mcon [expr {$cx-0.085}] -0.5 [expr {$cx+0.085}] 0.5
+        R metal1 [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
+        via1 $cx 0
+        via1 $x 0
+        if {$i > 0} { hwire metal2 0 [expr {$x - $pitch + $side/2.0 + 0.5}] $x 0.5 }
+    }
+    set xl [expr {-$half - 1.0}]
+    set xr [expr {($k-1)*$pitch + $half + 1.0}]
+    hwire metal2 0 $xl 0 0.5
+    set xc [expr {($k-1)*$pitch + $side/2.0 + 0.5}]
+    hwire metal2 0 $xc $xr 0.5
+    pin a metal2 $xl -0.25 [expr {$xl+0.5}] 0.25
+    pin c metal2 [expr {$xr-0.5}] -0.25 $xr 0.25
+    set bb [list $xl [expr {-$half}] $xr $half]
+}
+lassign $bb x1 y1 x2 y2
+set g 1.5; set w 0.5
+set x1 [expr {$x1-$g-$w}]; set y1 [expr {$y1-$g-$w}]; set x2 [expr {$x2+$g+$w}]; set y2 [expr {$y2+$g+$w}]
+tapring psubdiff psubdiffcont $x1 $y1 $x2 $y2 $w
+pin vss metal1 $x1 $y1 [expr {$x1+$w}] [expr {$y1+$w}]
+finish $top

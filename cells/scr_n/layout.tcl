@@ -1,0 +1,51 @@
+# cells/scr_n/layout.tcl -- layout of scr_n (Magic Tcl; run by
+# harness/signoff.tcl inside magic -dnull under timeout).
+#
+# Same four-layer stack and the same drawing as scr_p (the shared core in
+# harness/magic/scr_core.tcl); only the net names differ: the trigger is the
+# n-well node 'ntrig' (PNP base = NPN collector), 'pw' the isolated p-well
+# (PNP collector = NPN base).
+# Devices and how each is drawn:
+#   Xq_pnp  pnp_05v5_W3p40L3p40 x m_pnp  PAINTED (pnp island, 3.40 x 3.40 p+
+#           emitter, n+ base ring, in the isolated p-well of deep-n-well tub B).
+#   Xq_npn  npn_05v5_W1p00L1p00 x m_npn  PAINTED (pbase square in deep-n-well
+#           tub A, 1.00 x 1.00 n+ emitter, p+ base ring).
+#   Xr_nw, Xr_pw  res_xhigh_po_5p73, l = l_rshunt: Magic's sky130 generator.
+# Why the topology survives GDS read-back and is honest: header of
+# harness/magic/scr_core.tcl (two tubs joined by metal, the npn marker only
+# over tub A).
+# Rings (inner to outer):
+#   p+ guard ring: closed psubdiff tap ring 0.5 um, 1.5 um outside the
+#     contents, tied to vss (same as scr_p);
+#   n+ ring: closed n-well ring 1.3 um wide with a 0.5 um n+ tap
+#     (nsubdiff, licon/li/mcon/metal1) 2.2 um outside the p+ ring, so the
+#     n-well stays 4.6 um (> 4.5 rule) from both deep n-wells;
+#     tied to the anode 'an' by a metal2 bridge over the p+ ring.  It
+#     collects electrons injected into the substrate near the anode side.
+# Planted faults: as scr_p (ETRIX_FAULT ring_side, tap_space, open_trig
+#   (cuts 'pw'), short, missize), plus nring_side (n+ ring without its
+#   right side: fails the nring check).
+source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
+source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
+set p [etrix_params]
+set fault [etrix_fault]
+newtop scr_n
+set bb [scr_core an ntrig pw cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt] $fault]
+set gr [guard_ring $bb 1.5 0.5 vss $fault]
+lassign $gr x1 y1 x2 y2
+set d 2.2; set wn 1.3
+set nx1 [expr {$x1-$d-$wn}]; set ny1 [expr {$y1-$d-$wn}]
+set nx2 [expr {$x2+$d+$wn}]; set ny2 [expr {$y2+$d+$wn}]
+# planted fault 'nring_side': the n+ ring without its right side
+set nskip [expr {$fault eq "nring_side" ? "r" : ""}]
+ring nwell $nx1 $ny1 $nx2 $ny2 $wn $nskip
+set i 0.4
+tapring nsubdiff nsubdiffcont [expr {$nx1+$i}] [expr {$ny1+$i}] [expr {$nx2-$i}] [expr {$ny2-$i}] 0.5 $nskip
+# bridge from the 'an' trunk (left end, y = -2.0) to the n+ ring, metal2
+lassign $bb bx1
+set xa [expr {$bx1+0.25}]
+set xr [expr {$nx1+$i+0.25}]
+via1 $xa -2.0
+via1 $xr -2.0
+hwire metal2 -2.0 $xr $xa 0.5
+finish scr_n

@@ -1,0 +1,34 @@
+# cells/scr_p/layout.tcl -- layout of scr_p (Magic Tcl; run by
+# harness/signoff.tcl inside magic -dnull under timeout).
+#
+# Devices and how each is drawn:
+#   Xq_pnp  pnp_05v5_W3p40L3p40 x m_pnp  PAINTED here (harness/magic/
+#           scr_core.tcl): 'pnp' (nbase) island, 3.40 x 3.40 p+ emitter,
+#           n+ base ring, in the isolated p-well of tub B.  No kit cell.
+#   Xq_npn  npn_05v5_W1p00L1p00 x m_npn  PAINTED: 'pbase' square in deep
+#           n-well tub A, 1.00 x 1.00 n+ emitter, p+ base ring.  No kit cell.
+#   Xr_nw, Xr_pw  res_xhigh_po_5p73, l = l_rshunt: Magic's sky130 generator
+#           (magic::gencell, with its own p+ guard ring).
+# Why the SCR topology is honest and survives GDS read-back: see the
+# header of harness/magic/scr_core.tcl (two deep-n-well tubs joined by
+# metal; the NPN marker covers only tub A).
+# Guard ring: closed psubdiff tap ring 0.5 um wide (licon ring, li and
+#   metal1 over it), 1.5 um outside the contents (n-well edge +0.4 of the
+#   deep n-well, resistors, trunks), tied to vss (pin on its metal1).
+#   Tap choice: continuous psubdiffcont/mcon ring, no gaps, so the ring is
+#   a low-resistance vss collector all round.
+# Parameters: m_pnp, m_npn, l_rshunt from build/params.tcl.
+# Planted faults (ETRIX_FAULT, scratch copies only):
+#   ring_side  guard ring without its right side
+#   tap_space  extra p+ tap 0.10 um from the ring (DRC spacing)
+#   open_trig  the ptrig trunk cut in two (LVS: open net)
+#   short      ptrig trunk bridged to cat (LVS: short)
+#   missize    r_pw drawn 0.5 um longer than l_rshunt (LVS: property error)
+source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
+source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
+set p [etrix_params]
+set fault [etrix_fault]
+newtop scr_p
+set bb [scr_core an nw ptrig cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt] $fault]
+guard_ring $bb 1.5 0.5 vss $fault
+finish scr_p

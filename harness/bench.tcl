@@ -1,0 +1,258 @@
+#!/usr/bin/env tclsh
+# harness/bench.tcl -- run the benches, measure, compare with spec/, write
+# build/results.tsv.  One parameterised deck per bench (benches/*.sp); the
+# corner/temperature/mode/supply of each run is data in the tables below.
+#
+# usage: tclsh harness/bench.tcl -set short|full ?-only {bench ...}?
+#                                ?-corner C -temp T? ?-out FILE?
+# Every run is under a timeout; a run that aborts, times out or lacks a
+# measurement gives a FAIL row with its reason, never a value.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] specload.tcl]
+set spec [spec_load]
+source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
+
+set opt [dict create -set short -only {hold pulse pwrup glitch leak mc tlp} -corner "" -temp "" -out [file join $::build results.tsv]]
+if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-corner C -temp T? ?-out FILE?" }
+foreach {o v} $argv {
+    if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
+    dict set opt $o $v
+}
+switch -- [dict get $opt -set] {
+    short { set points {{tt 27} {ss -40} {ff 125}} ; set nmc 20 }
+    full  { set points {} ; foreach c {tt ss ff} { foreach t {-40 27 125} { lappend points [list $c $t] } } ; set nmc 20 }
+    default { die "unknown set '[dict get $opt -set]' (short or full)" }
+}
+if {[dict get $opt -corner] ne "" || [dict get $opt -temp] ne ""} {
+    set points [list [list [check_corner [dict get $opt -corner]] [check_temp [dict get $opt -temp]]]]
+}
+foreach b [dict get $opt -only] {
+    if {$b ni {hold pulse pwrup glitch leak mc tlp}} { die "unknown bench '$b' (hold pulse pwrup glitch leak mc tlp)" }
+}
+
+set P [load_params]
+set k [dict get $P k]
+set vdd $supply_v
+set vmax $supply_max_v
+
+# ---- the DUT of each clamp path, as data --------------------------------------
+# Unpowered ESD modes: current into 'zap', the reference terminal is ground,
+# the other rail floats (1 Gohm to ground only to give it a DC path).
+set zapdut {
+    clamp_pwr,VV {Xdut zap 0 trp cat clamp_pwr}
+    clamp_pad,PS {Xdut zap rfl 0 trp trn catp ann clamp_pad
+Rfl rfl 0 1G}
+    clamp_pad,ND {Xdut 0 zap rfl trp trn catp ann clamp_pad
+Rfl rfl 0 1G}
+    clamp_pad,NS {Xdut 0 rfl zap trp trn catp ann clamp_pad
+Rfl rfl 0 1G}
+    clamp_pad,PD {Xdut zap 0 rfl trp trn catp ann clamp_pad
+Rfl rfl 0 1G}
+}
+set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
+set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND}
+set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
+
+# Every bench sees the diode strings as what they physically are: each
+# p+/n-well diode with its vertical substrate pnp (benches/lib/
+# dstring_subpnp.spice).  The kit diode model has no substrate collector
+# (so it would hide the Darlington leakage) and, with no series resistance,
+# stalls the solver when a string un-biases at SCR turn-off.
+set cells_std [file join $::build bench cells_sub.spice]
+set cells_leak $cells_std
+set leaktxt [cells_netlist $P {scr_p scr_n det_rc clamp_pad clamp_pwr}]
+append leaktxt [render [slurp [file join $::etrix_root benches lib dstring_subpnp.spice]] $P "benches/lib/dstring_subpnp.spice"]
+spit $cells_leak $leaktxt
+
+set runs {}
+set meta [dict create]
+proc add_run {key bench vals} {
+    global runs meta P
+    set dir [file join $::build bench [string map {, _ " " _} $key]]
+    set v [dict merge $P $vals]
+    dict set v modellib [model_lib]
+    dict set v wave [file join $dir wave.txt]
+    set deck [render [slurp [file join $::etrix_root benches $bench.sp]] $v "benches/$bench.sp"]
+    lappend runs [list $key $dir $deck]
+    dict set meta $key [dict create bench $bench dir $dir vals $vals]
+}
+set only [dict get $opt -only]
+foreach pt $points {
+    lassign $pt corner temp
+    set base [dict create corner $corner temp $temp cells $cells_std vstop 8]
+    if {"hold" in $only} {
+        foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $zapdut $m]]] }
+    }
+    if {"pulse" in $only} {
+        foreach m $modes_pulse { add_run pulse,$m,$corner,$temp pulse [dict merge $base [dict create dut [dict get $zapdut $m]]] }
+    }
+    if {"pwrup" in $only} {
+        add_run pwrup,clamp_pwr,VV,$corner,$temp pwrup [dict merge $base [dict create dut {Xdut vdd 0 trp cat clamp_pwr}]]
+        add_run pwrup,clamp_pad,PADVDD,$corner,$temp pwrup [dict merge $base [dict create dut {Xdut vdd vdd 0 trp trn catp ann clamp_pad}]]
+    }
+    if {"glitch" in $only} {
+        foreach vs [list $vdd $vmax] {
+            add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
+                dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
+            add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
+                dut "Vpad pad 0 $vs\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+            add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn grest $vs gpeak [expr {$vs-0.5}] gstep -0.5 \
+                dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+        }
+    }
+    if {"leak" in $only} {
+        foreach vs [list $vdd $vmax] {
+            set lb [dict merge $base [dict create cells $cells_leak vsup $vs]]
+            add_run leak,clamp_pwr,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
+            add_run leak,clamp_pad,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+        }
+    }
+}
+if {"mc" in $only} {
+    add_run mc,det_rc,MC,tt_mm,27 mc_inv [dict create corner tt_mm temp 27 nmc $nmc seed 1]
+}
+if {"tlp" in $only} {
+    set levels {1m 2m 5m 10m 15m 20m 30m 40m 50m}
+    set pwl "0 0"; set t 1e-6
+    foreach l $levels {
+        append pwl " [format %.4g $t] 0 [format %.4g [expr {$t+2e-9}]] $l [format %.4g [expr {$t+100e-9}]] $l [format %.4g [expr {$t+102e-9}]] 0"
+        set t [expr {$t + 6e-6}]
+    }
+    foreach m $modes_tlp {
+        add_run tlp,$m,tt,27 tlp [dict create corner tt temp 27 cells $cells_std dut [dict get $zapdut $m] \
+            npulse [llength $levels] levels $levels pwl $pwl tstop [format %.4g $t]]
+    }
+}
+
+puts "bench: [llength $runs] ngspice runs ([dict get $opt -set] set, [njobs] at a time)"
+set res [ngspice_many $runs 600]
+
+# ---- measure and compare -------------------------------------------------------
+set rows {}
+proc row {block fig corner temp vsup value unit mode {why ""}} {
+    # status from spec/ when the figure is a spec row, INFO otherwise
+    global spec rows
+    set lim "-"; set st INFO
+    if {[dict exists $spec $fig]} {
+        set lim [dict get $spec $fig limit]
+        set op [dict get $spec $fig op]
+        if {$value eq "" || ![string is double -strict $value]} {
+            set st FAIL; set value "-"
+        } elseif {$op eq ">"} { set st [expr {$value > $lim ? "PASS" : "FAIL"}]
+        } elseif {$op eq "<"} { set st [expr {$value < $lim ? "PASS" : "FAIL"}]
+        } else { set st [expr {$value == $lim ? "PASS" : "FAIL"}] }
+    } elseif {$value eq ""} { set st FAIL; set value "-" }
+    lappend rows [list $block $fig $corner $temp $vsup $value $unit $lim $st $mode $why]
+}
+proc wave {f} {
+    if {![file readable $f]} { return -code error "no waveform written" }
+    set d {}
+    foreach line [split [slurp $f] \n] {
+        if {[llength $line] >= 2} { lappend d $line }
+    }
+    return $d
+}
+dict for {key m} $meta {
+    set r [dict get $res $key]
+    set parts [split $key ,]
+    set bench [lindex $parts 0]; set block [lindex $parts 1]; set mode [lindex $parts 2]
+    set corner [lindex $parts 3]; set temp [lindex $parts 4]
+    set vsup [expr {[llength $parts] > 5 ? [lindex $parts 5] : $vdd}]
+    set fail [expr {[dict get $r ok] ? "" : [dict get $r why]}]
+    switch $bench {
+        hold {
+            set fig [expr {$temp == 125 ? "hold_v125" : "hold_v"}]
+            if {[catch {
+                set vl [need_val $r vlatch]
+                if {$vl > 5.0} { error "did not latch (V = [format %.3g $vl] V at 20 mA, 4 us)" }
+                list [need_val $r vh] [need_val $r ih]
+            } v]} { row $block $fig $corner $temp - "" V $mode $v; continue }
+            row $block $fig $corner $temp - [lindex $v 0] V $mode
+            row $block hold_i $corner $temp - [lindex $v 1] A $mode
+        }
+        pulse {
+            if {[catch {
+                set w [wave [file join [dict get $m dir] wave.txt]]
+                set vfin [need_val $r vfin]; set vpk [need_val $r vpk]
+                set ts 0
+                foreach s $w { lassign $s t v
+                    if {$t > 209e-9} break
+                    if {abs($v - $vfin) > 0.1*abs($vfin)} { set ts $t } }
+                list $vpk $ts
+            } v]} { row $block pad_v_pulse $corner $temp - "" V $mode $v; row $block settle $corner $temp - "" s $mode $v; continue }
+            row $block pad_v_pulse $corner $temp - [lindex $v 0] V $mode
+            row $block settle $corner $temp - [lindex $v 1] s $mode
+        }
+        pwrup {
+            if {[catch { expr {max(abs([need_val $r ipk]), abs([need_val $r imn]))} } v]} { row $block pwrup_i $corner $temp $vdd "" A $mode $v; continue }
+            row $block pwrup_i $corner $temp $vdd $v A $mode
+        }
+        glitch {
+            if {[catch { need_val $r iend } v]} { row $block glitch_latch $corner $temp $vsup "" latched $mode $v; continue }
+            set latched [expr {abs($v) > 1e-6 ? 1 : 0}]
+            row $block glitch_latch $corner $temp $vsup $latched latched $mode "I(612 ns) = [format %.3g $v] A"
+        }
+        leak {
+            if {[catch {
+                if {$block eq "clamp_pad"} { expr {max([need_val $r ipad_lo], [need_val $r ipad_hi])} } else { need_val $r isup_hi }
+            } v]} { set v ""; set why $v } else { set why "" }
+            if {$vsup == $vmax} { set fig [expr {$temp == 125 ? "leak_198" : "leak_198_info"}] } else {
+                set fig [expr {$temp == 125 ? "leak_125" : ($temp == 27 ? "leak_27" : "leak")}] }
+            row $block $fig $corner $temp $vsup $v A $mode $why
+        }
+        mc_inv {
+            set vms {}
+            foreach {n val} [dict get $r vals] { if {[string match vm_* $n]} { lappend vms $val } }
+            if {![dict get $r ok] || [llength $vms] < $nmc} {
+                row det_rc inv_margin $corner $temp $vdd "" V MC "only [llength $vms] of $nmc MC runs measured [dict get $r why]"; continue }
+            set mean [expr {([join $vms +])/double([llength $vms])}]
+            set sd 0; foreach x $vms { set sd [expr {$sd + ($x-$mean)**2}] }
+            set sd [expr {sqrt($sd/([llength $vms]-1))}]
+            set mn [tcl::mathfunc::min {*}$vms]; set mx [tcl::mathfunc::max {*}$vms]
+            # the rc node lags a 1.8 V / 1 ms ramp by (dV/dt)*tau (tau at -40 C,
+            # res_xhigh_po tc applied by hand as in analysis/hand.tcl)
+            set lag [expr {1800.0 * [dict get $P tau_det] * (1 + 2.47e-3*65)}]
+            foreach {f val} [list vm_mean $mean vm_sigma $sd vm_min $mn vm_max $mx] { row det_rc $f tt_mm 27 $vdd $val V MC }
+            row det_rc inv_margin tt_mm 27 $vdd [expr {$vdd - $mx - $lag}] V MC "VDD - max VM - RC lag ([format %.2g $lag] V)"
+        }
+        tlp {
+            if {[catch {
+                set w [wave [file join [dict get $m dir] wave.txt]]
+                set pts {}; set t0 1e-6; set i 0
+                foreach l [dict get $m vals levels] {
+                    set a [expr {$t0 + 70e-9}]; set b [expr {$t0 + 90e-9}]
+                    set s 0; set n 0; set pk 0
+                    foreach smp $w { lassign $smp t v
+                        if {$t >= $t0 && $t <= $t0+100e-9} { set pk [expr {max($pk,$v)}] }
+                        if {$t >= $a && $t <= $b} { set s [expr {$s+$v}]; incr n } }
+                    if {$n == 0} { error "no samples in pulse $i" }
+                    set cur [expr {[string map {m e-3} $l]}]
+                    lappend pts [list $cur [expr {$s/$n}] $pk]
+                    set t0 [expr {$t0 + 6e-6}]; incr i
+                }
+                set pts
+            } v]} { row $block tlp_vh $corner $temp - "" V $mode $v; continue }
+            set f [open [file join $::build tlp_[string map {, _} $block]_$mode.tsv] w]
+            puts $f "I_A\tV_qs_V\tV_peak_V"
+            foreach p $v { puts $f [join $p \t] }
+            close $f
+            set vt1 [lindex $v 0 2]
+            set vh [tcl::mathfunc::min {*}[lmap p $v {lindex $p 1}]]
+            lassign [lindex $v end-1] i1 v1; lassign [lindex $v end] i2 v2
+            row $block tlp_vt1 tt 27 - $vt1 V $mode "peak of the first (1 mA) pulse"
+            row $block tlp_vh tt 27 - $vh V $mode "lowest quasi-static V"
+            row $block tlp_ron tt 27 - [expr {($v2-$v1)/($i2-$i1)}] Ohm $mode "slope of the top two points"
+        }
+    }
+    if {$fail ne "" && $bench ni {hold pulse pwrup glitch leak mc_inv tlp}} { row $block run $corner $temp - "" - $mode $fail }
+}
+set out [dict get $opt -out]
+file mkdir [file dirname $out]
+set fh [open $out w]
+puts $fh "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote"
+foreach r [lsort -index 1 $rows] { puts $fh [join $r \t] }
+close $fh
+set nf [llength [lsearch -all -index 8 $rows FAIL]]
+puts "bench: [llength $rows] figures, $nf FAIL -> $out"
+foreach r $rows { if {[lindex $r 8] eq "FAIL"} { puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V: [lindex $r 5] [lindex $r 10]" } }
+exit [expr {$nf ? 1 : 0}]

@@ -1,0 +1,295 @@
+# harness/magic/assemble.tcl -- helpers for the clamp scripts: build child
+# cells in the same Magic session (by sourcing their own layout scripts),
+# place them, and route their pins to metal3 buses.
+#
+# Scheme: children sit in a row with their bottoms at y = 0; one metal3 bus
+# per clamp net runs below the row (a second row may hang below the buses;
+# its columns climb to the buses on metal4).  Each child pin is brought out on
+# metal2: a horizontal stub to a column in the gap beside the child (lower
+# pins to the nearer columns, so stubs never cross another pin's column),
+# then a metal2 drop to its bus with a via2.  Children's vss pins (on their
+# p+ rings) drop straight down.  Metal2 crosses the children's metal1 rings
+# without contact; metal3 is used only for the buses and inside det_rc's cap
+# (which is never over a bus).
+
+# build a child cell: source its layout script with ::etrix_embed set
+proc build_child {unit top} {
+    set ::etrix_embed 1
+    set save [expr {[info exists ::env(ETRIX_TOP)] ? $::env(ETRIX_TOP) : ""}]
+    set ::env(ETRIX_TOP) $top
+    uplevel #0 [list source [file join $::env(ETRIX_ROOT) cells $unit layout.tcl]]
+    set ::env(ETRIX_TOP) $save
+    set ::etrix_embed 0
+    load $top
+    select top cell
+    lassign [box values] a b c d
+    set ::cbbox($top) [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$d/200.0}]]
+}
+# place child 'cell' with its bbox lower-left at x y; returns instance name
+proc place_child {cell inst x y} {
+    lassign $::cbbox($cell) bx1 by1 bx2 by2
+    set ox [expr {$x - $bx1}]; set oy [expr {$y - $by1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $ox] [um $oy]
+    identify $inst
+    select clear
+    set ::inst($inst) [list $cell $ox $oy]
+    return $inst
+}
+# absolute pin box of an instance's pin
+proc ipin {inst pin} {
+    lassign $::inst($inst) cell ox oy
+    lassign [dict get $::pins "$cell $pin"] x1 y1 x2 y2 type
+    list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}] $type
+}
+proc ibbox {inst} {
+    lassign $::inst($inst) cell ox oy
+    lassign $::cbbox($cell) x1 y1 x2 y2
+    list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]
+}
+# buses: dict net -> y; drawn from xmin to xmax on metal3
+proc draw_buses {buses xmin xmax} {
+    dict for {net y} $buses { hwire metal3 $y $xmin $xmax 0.6 }
+}
+# connect an instance's pins to buses.  conns: list of {pin net}.
+# Pins on the child's left half use columns left of it, right half right.
+set ::colpitch 0.9
+proc connect_inst {inst conns buses} {
+    lassign [ibbox $inst] bx1 by1 bx2 by2
+    set left {}; set right {}
+    set up 0
+    foreach c $conns {
+        lassign $c pin net
+        lassign [ipin $inst $pin] x1 y1 x2 y2 type
+        set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
+        set by [dict get $buses $net]
+        if {$by > $by2} { set up 1 }
+        if {$pin eq "vss" && $by < $by1} {
+            # on the p+ ring's lower-left corner, bus below: straight down
+            via1 $cx $cy
+            vwire metal2 $cx $cy $by 0.5
+            via2 $cx $by
+            continue
+        }
+        if {$cx < ($bx1+$bx2)/2.0} { lappend left [list $cy $cx $type $net] } else { lappend right [list $cy $cx $type $net] }
+    }
+    foreach side {left right} {
+        # the pin nearest the buses takes the nearest column
+        if {$up} { set lst [lsort -real -decreasing -index 0 [set $side]] } else { set lst [lsort -real -index 0 [set $side]] }
+        set i 0
+        foreach e $lst {
+            lassign $e cy cx type net
+            incr i
+            set col [expr {$side eq "left" ? $bx1 - $i*$::colpitch : $bx2 + $i*$::colpitch}]
+            if {$type eq "metal1"} { via1 $cx $cy }
+            hwire metal2 $cy $cx $col 0.5
+            set by [dict get $buses $net]
+            if {!$up} {
+                vwire metal2 $col $cy $by 0.5
+                via2 $col $by
+            } else {
+                # a row below the buses climbs on metal4, so its columns can
+                # never touch the metal2 drops of the row above
+                via2 $col $cy
+                vwire metal3 $col $cy [expr {$cy+0.7}] 0.52
+                via3 $col [expr {$cy+0.7}]
+                vwire metal4 $col [expr {$cy+0.7}] $by 0.52
+                via3 $col $by
+            }
+        }
+    }
+}
+# number of columns an instance needs on each side
+proc ncols {cell conns up} {
+    lassign $::cbbox($cell) bx1 by1 bx2 by2
+    set l 0; set r 0
+    foreach c $conns {
+        lassign $c pin net
+        if {$pin eq "vss" && !$up} continue
+        lassign [dict get $::pins "$cell $pin"] x1 y1 x2 y2
+        if {($x1+$x2)/2.0 < ($bx1+$bx2)/2.0} { incr l } else { incr r }
+    }
+    list $l $r
+}
+# place a row of children left to right with room for their columns;
+# row: list of {cell inst conns}; returns x after the last child.
+# y0: the row's bottom (align bottom) or top (align top) edge.
+proc place_row {row x0 buses {y0 0} {align bottom}} {
+    set x $x0
+    set up [expr {$align eq "top"}]
+    foreach r $row {
+        lassign $r cell inst conns
+        lassign [ncols $cell $conns $up] l rr
+        set x [expr {$x + $l*$::colpitch + 1.0}]
+        lassign $::cbbox($cell) bx1 by1 bx2 by2
+        set y [expr {$align eq "top" ? $y0 - ($by2-$by1) : $y0}]
+        place_child $cell $inst $x $y
+        set x [expr {$x + ($bx2-$bx1) + $rr*$::colpitch + 1.0}]
+    }
+    foreach r $row { lassign $r cell inst conns; connect_inst $inst $conns $buses }
+    return $x
+}
+
+# ---- connections from the cell netlists ----------------------------------
+# The clamp scripts take every instance's pin -> net map from the clamp's
+# own netlist (cells/<clamp>/<clamp>.spice, {name} tokens filled from
+# build/params.tcl), so the layout follows the netlist.
+proc read_spice {file params} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    # fill {name} tokens
+    set out ""
+    set pos 0
+    foreach {m0 m1} [regexp -all -inline -indices {\{([A-Za-z_][A-Za-z0-9_]*)\}} $t] {
+        set name [string range $t {*}$m1]
+        if {![dict exists $params $name]} { error "$file: parameter '$name' has no value" }
+        append out [string range $t $pos [expr {[lindex $m0 0]-1}]] [dict get $params $name]
+        set pos [expr {[lindex $m0 1]+1}]
+    }
+    append out [string range $t $pos end]
+    # join continuation lines, drop comments
+    set lines {}
+    foreach l [split $out \n] {
+        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+        if {[regexp {^\+(.*)$} $l -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else { lappend lines $l }
+    }
+    # subckt name -> {pins {instance lines}}
+    set sub [dict create]
+    set cur ""
+    foreach l $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> n rest]} {
+            set cur $n
+            dict set sub $cur [list [lmap w $rest {expr {[string match *=* $w] ? [continue] : $w}}] {}]
+        } elseif {[regexp -nocase {^\.ends} $l]} {
+            set cur ""
+        } elseif {$cur ne "" && [regexp -nocase {^X} $l]} {
+            lassign [dict get $sub $cur] pins insts
+            lappend insts $l
+            dict set sub $cur [list $pins $insts]
+        }
+    }
+    return $sub
+}
+# instances of subckt 'top' as dict inst -> {model {pin net ...}}
+# ('lib' holds the children's pin lists; a model not in lib is a device,
+# its nets returned in order as pins 1 2 ...)
+proc instance_conns {top sub lib} {
+    set res [dict create]
+    foreach l [lindex [dict get $sub $top] 1] {
+        set w [lmap x $l {expr {[string match *=* $x] ? [continue] : $x}}]
+        set inst [lindex $w 0]
+        set model [lindex $w end]
+        set nets [lrange $w 1 end-1]
+        if {[dict exists $lib $model]} {
+            set pins [lindex [dict get $lib $model] 0]
+            if {[llength $pins] != [llength $nets]} { error "$inst: [llength $nets] nets for $model with pins $pins" }
+        } else {
+            set pins {}
+            for {set i 1} {$i <= [llength $nets]} {incr i} { lappend pins $i }
+        }
+        set c {}
+        foreach p $pins n $nets { lappend c $p $n }
+        dict set res $inst [list $model $c]
+    }
+    return $res
+}
+
+# helper cells for a clamp's own diodes (generator device + closed p+ ring)
+proc diode_cell {name dev side} {
+    newtop $name
+    gen_at $dev d 0 0 w $side l $side
+    set h [expr {$side/2.0}]
+    if {$dev eq "sky130_fd_pr__diode_pd2nw_05v5"} {
+        # anode = p+ centre (m1 from the generator); cathode = n+ ring in the
+        # n-well: li/mcon/m1 patch on its left side
+        pin a metal1 -0.3 -0.3 0.3 0.3
+        set cx [expr {-$h - 0.5}]
+        R locali [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
+        R mcon [expr {$cx-0.085}] -0.5 [expr {$cx+0.085}] 0.5
+        R metal1 [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
+        pin c metal1 [expr {$cx-0.2}] -0.3 [expr {$cx+0.2}] 0.3
+    } else {
+        # pw2nd: cathode = n+ centre (m1 from the generator), anode = substrate
+        pin c metal1 -0.3 -0.3 0.3 0.3
+    }
+    set e [expr {$h + 1.38 + 1.5}]
+    tapring psubdiff psubdiffcont [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {$e+0.5}] [expr {$e+0.5}] 0.5
+    pin vss metal1 [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {-$e}] [expr {-$e}]
+    select top cell
+    lassign [box values] a b c d
+    set ::cbbox($name) [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$d/200.0}]]
+}
+
+# Build clamp 'clamp' from its netlist.  rows: list of {align instances}
+# (first row above the buses, bottom-aligned; second row below, top-aligned).
+# The substrate net is 'vss' (every child's p+ ring pin).
+proc clamp_build {clamp rows} {
+    set P [etrix_params]
+    set root $::env(ETRIX_ROOT)
+    set lib [dict create]
+    foreach f [glob [file join $root cells * *.spice]] { set lib [dict merge $lib [read_spice $f $P]] }
+    if {![dict exists $lib $clamp]} { error "$clamp: no .subckt $clamp in cells/*/*.spice" }
+    set ports [lindex [dict get $lib $clamp] 0]
+    set insts [instance_conns $clamp $lib $lib]
+    # net use count
+    set use [dict create]
+    dict for {i mc} $insts { foreach {p n} [lindex $mc 1] { dict incr use $n } }
+    # children and helper cells
+    set built {}
+    set conns [dict create]
+    dict for {i mc} $insts {
+        lassign $mc model pc
+        set c {}
+        switch -glob -- $model {
+            sky130_fd_pr__diode_pw2nd_05v5 - sky130_fd_pr__diode_pd2nw_05v5 {
+                set A [dict get $P area_dio]; set PE [dict get $P perim_dio]
+                set S [expr {$PE/4.0}]
+                if {abs($S*$S - $A) > 0.01} { error "$clamp: area_dio $A / perim_dio $PE not a square" }
+                set cell [expr {[string match *pw2nd* $model] ? "${clamp}_dns" : "${clamp}_dpd"}]
+                if {$cell ni $built} { diode_cell $cell $model $S; lappend built $cell }
+                lassign [dict values $pc] na nc
+                if {[string match *pw2nd* $model]} {
+                    if {$na ne "vss"} { error "$i: pw2nd anode on '$na', the layout puts it on the substrate (vss)" }
+                    set c [list [list c $nc] [list vss vss]]
+                } else {
+                    set c [list [list a $na] [list c $nc] [list vss vss]]
+                }
+            }
+            default {
+                set unit [switch -glob -- $model { scr_p {set _ scr_p} scr_n {set _ scr_n} dstring_k* {set _ dstring} det_rc_* {set _ det_rc} default {error "$clamp: no layout for $model"}}]
+                if {$model ni $built} { build_child $unit $model; lappend built $model }
+                set cell $model
+                foreach {p n} $pc {
+                    if {[dict get $use $n] < 2 && $n ni $ports} continue   ;# internal single-use node (e.g. nw_p)
+                    lappend c [list $p $n]
+                }
+            }
+        }
+        dict set conns $i [list $cell $c]
+    }
+    newtop $clamp
+    # buses: ports, then internal nets used twice or more
+    set nets $ports
+    dict for {n k} $use { if {$k >= 2 && $n ni $nets} { lappend nets $n } }
+    set buses [dict create]
+    set y -2.0
+    foreach n $nets { dict set buses $n $y; set y [expr {$y - 1.2}] }
+    set xend 0
+    set r 0
+    foreach row $rows {
+        lassign $row align names
+        set lst {}
+        foreach i $names {
+            if {![dict exists $conns $i]} { error "$clamp: row names $i, the netlist has no such instance" }
+            lassign [dict get $conns $i] cell c
+            lappend lst [list $cell $i $c]
+            dict unset conns $i
+        }
+        set y0 [expr {$align eq "bottom" ? 0 : $y + 0.4}]
+        set xend [expr {max($xend, [place_row $lst 0 $buses $y0 $align])}]
+    }
+    if {[dict size $conns]} { error "$clamp: instances [dict keys $conns] not placed in any row" }
+    draw_buses $buses -1.0 $xend
+    foreach n $ports { set by [dict get $buses $n]; pin $n metal3 -1.0 [expr {$by-0.3}] -0.4 [expr {$by+0.3}] }
+}

@@ -1,0 +1,150 @@
+# harness/magic/draw.tcl -- small painting helpers for the cell layout
+# scripts (sourced inside Magic).  All coordinates are in microns.
+# The layout scripts get their inputs from the environment, set by
+# harness/signoff.tcl:
+#   ETRIX_ROOT   repository root (build/params.tcl is read from there)
+#   ETRIX_OUT    output folder for this cell (.mag and .gds written there)
+#   ETRIX_FAULT  optional planted fault for the test suite (empty = none)
+
+# microns -> Magic internal units (5 nm; newtop sets 'snap internal').
+# Rounded explicitly: "17.05um" was truncated to 3409 units once, which
+# left a 0.255 um via1 that wrote no cut to GDS.
+proc um {v} { return [expr {round($v*200.0)}] }
+proc R {type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $type
+}
+proc E {type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $type
+}
+# rectangular ring, outer box x1 y1 x2 y2, width w; 'skip' names sides
+# (l r b t) not to paint (used only by planted faults).
+proc ring {type x1 y1 x2 y2 w {skip {}}} {
+    if {"b" ni $skip} { R $type $x1 $y1 $x2 [expr {$y1+$w}] }
+    if {"t" ni $skip} { R $type $x1 [expr {$y2-$w}] $x2 $y2 }
+    if {"l" ni $skip} { R $type $x1 $y1 [expr {$x1+$w}] $y2 }
+    if {"r" ni $skip} { R $type [expr {$x2-$w}] $y1 $x2 $y2 }
+}
+# A tap ring (diff + contacts + li + mcon + metal1), width w (>= 0.5).
+#   diff psubdiff|nsubdiff, cont psubdiffcont|nsubdiffcont
+proc tapring {diff cont x1 y1 x2 y2 w {skip {}}} {
+    set c [expr {($w-0.17)/2.0}]
+    ring $diff $x1 $y1 $x2 $y2 $w $skip
+    ring locali $x1 $y1 $x2 $y2 $w $skip
+    ring metal1 $x1 $y1 $x2 $y2 $w $skip
+    ring $cont [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17 $skip
+    ring mcon  [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17 $skip
+}
+# A straight tap strip (diff + contact + li + mcon + m1), box x1 y1 x2 y2.
+proc tapstrip {diff cont x1 y1 x2 y2} {
+    R $diff $x1 $y1 $x2 $y2
+    R locali $x1 $y1 $x2 $y2
+    R metal1 $x1 $y1 $x2 $y2
+    set w [expr {min($x2-$x1,$y2-$y1)}]
+    set c [expr {($w-0.17)/2.0}]
+    R $cont [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}]
+    R mcon  [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}]
+}
+# via1 square (0.26 with m1/m2 enclosure) centred at x y
+proc via1 {x y} {
+    R metal1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2 0.28 cut, metal2/metal3 pads 0.5
+proc via2 {x y} {
+    R metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    R metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# vertical / horizontal wire of width w on a layer
+proc vwire {type x y1 y2 {w 0.5}} { R $type [expr {$x-$w/2.0}] [expr {min($y1,$y2)}] [expr {$x+$w/2.0}] [expr {max($y1,$y2)}] }
+proc hwire {type y x1 x2 {w 0.5}} { R $type [expr {min($x1,$x2)}] [expr {$y-$w/2.0}] [expr {max($x1,$x2)}] [expr {$y+$w/2.0}] }
+# pin: a port label on 'type' over box
+# (pins are also recorded in ::pins, key "cell pin" -> {x1 y1 x2 y2 type},
+# for the clamp scripts that instance the cells)
+set ::pin_index 0
+proc pin {name type x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $type
+    port make [incr ::pin_index]
+    dict set ::pins "$::curtop $name" [list $x1 $y1 $x2 $y2 $type]
+}
+# design parameters from build/params.tcl (a Tcl dict file)
+# ETRIX_K (0..3) overrides k: harness/signoff.tcl uses it only to measure
+# the clamp area of every k variant.
+proc etrix_params {} {
+    set f [file join $::env(ETRIX_ROOT) build params.tcl]
+    set fh [open $f]; set d [read $fh]; close $fh
+    if {[info exists ::env(ETRIX_K)] && $::env(ETRIX_K) ne ""} { dict set d k $::env(ETRIX_K) }
+    return $d
+}
+proc etrix_fault {} {
+    if {[info exists ::env(ETRIX_FAULT)]} { return $::env(ETRIX_FAULT) }
+    return ""
+}
+# place a generated device (Magic's sky130 generator) with its lower-left
+# bounding-box corner at x y; returns {x1 y1 x2 y2} of the instance.
+proc place_gen {dev inst params x y} {
+    set save [box values]
+    set cellname [magic::gencell sky130::$dev $inst $params]
+    return $cellname
+}
+# fresh top cell
+proc newtop {name} {
+    drc off
+    snap internal
+    load $name -silent
+    box values 0 0 0 0
+    set ::curtop $name
+    set ::pin_index 0
+}
+# End of a cell script: write it, unless the script was sourced by a clamp
+# script to build a child cell in the same session (::etrix_embed).
+proc finish {name} {
+    if {[info exists ::etrix_embed] && $::etrix_embed} return
+    select top cell
+    puts "BBOX [box values]"
+    savetop $name
+    quit -noprompt
+}
+proc savetop {name} {
+    set out $::env(ETRIX_OUT)
+    set here [pwd]
+    cd $out
+    select top cell
+    writeall force
+    gds write $name
+    cd $here
+}
+
+# Place Magic's generator device 'dev' as instance 'inst' centred at cx cy
+# (the sky130 generators draw their cells symmetric about the origin).
+proc gen_at {dev inst cx cy args} {
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    magic::gencell sky130::$dev $inst {*}$args
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    set w [expr {($bx2-$bx1)/200.0}]; set h [expr {($by2-$by1)/200.0}]
+    move to [um [expr {$cx-$w/2.0}]] [um [expr {$cy-$h/2.0}]]
+    select clear
+}
+# Route drops to metal1 trunks: drops = list of {x y net start} where start
+# is m1 (via1 at x y) or m2 (metal2 already there).  trunks = dict net -> y.
+proc route_drops {drops trunks xmin xmax} {
+    dict for {net ty} $trunks { hwire metal1 $ty $xmin $xmax }
+    foreach v $drops {
+        lassign $v x y net start
+        set ty [dict get $trunks $net]
+        if {$start eq "m1"} { via1 $x $y }
+        via1 $x $ty
+        vwire metal2 $x $y $ty 0.5
+    }
+}
+# via3 0.32 cut, metal3/metal4 pads 0.52
+proc via3 {x y} {
+    R metal3 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
+    R metal4 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
+    R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}

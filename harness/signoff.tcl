@@ -1,0 +1,459 @@
+#!/usr/bin/env tclsh
+# harness/signoff.tcl -- layout sign-off (tclsh 8.6).
+#
+#   tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {c ...}? ?-fault name?
+#
+# layout  run cells/<cell>/layout.tcl in Magic -> build/layout/<top>/<top>.gds,
+#         then a FRESH Magic reads that GDS back and extracts it (sign-off
+#         is on the read-back, never on the .mag the script drew).
+# drc     Magic drc(full) on the read-back (own process), the KLayout kit
+#         deck sky130A_mr.drc (feol, beol, offgrid), and the own guard-ring
+#         check on SCR cells (closed p+ tap ring around every deep n-well).
+# lvs     netgen (kit setup) of the read-back extraction against the cell
+#         netlist rendered by cells_netlist; pass only on a unique match
+#         with no property errors and matching pins.
+# pex     the read-back extraction with parasitic capacitances
+#         (ext2spice cthresh 0), count of C and the total, per cell
+#         (C only: no post-layout re-simulation yet).
+# all     all of the above.
+# The guard-ring check (guardring, and nring for scr_n) runs in the drc step:
+# Magic flattens the GDS read-back and saves it as .mag text; that geometry
+# is rasterised here (0.25 um) and flooded from outside (see do_guard).
+# One verdict line per cell and step on stdout (every check as check=value);
+# machine-readable rows (cell check value status detail), the latest per
+# cell and check, in build/signoff.tsv.  Clamp cells also get area_k0..3
+# (bounding box per holding-string variant, against the spec area limit).
+# Several cells run as parallel worker processes, NJOBS (default 2) at a time.
+# Every magic/netgen/klayout call runs under timeout (ETRIX_TMO overrides).
+# Exit 1 if any check fails, 2 on a bad input (unknown cell, missing params,
+# unreadable netlist).
+# -fault NAME is passed to the layout scripts as ETRIX_FAULT: only the
+# test suite uses it, on scratch copies of the tree.
+source [file join [file dirname [info script]] lib.tcl]
+
+# layout script -> top cells it draws (ETRIX_TOP selects one)
+set ::units {
+    scr_p   {scr_p}
+    dstring {dstring_k0 dstring_k1 dstring_k2 dstring_k3}
+    det_rc  {det_rc_hi det_rc_lo}
+    scr_n   {scr_n}
+    clamp_pwr {clamp_pwr}
+    clamp_pad {clamp_pad}
+}
+# cells whose guard ring is checked (SCR inside)
+set ::ring_cells {scr_p scr_n clamp_pwr clamp_pad}
+# cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
+set ::nring_cells {scr_n}
+# timeouts (s); ETRIX_TMO overrides all three (used by the test suite)
+set ::tmo_magic 300
+set ::tmo_klayout 600
+set ::tmo_netgen 300
+if {[info exists ::env(ETRIX_TMO)]} {
+    if {![string is double -strict $::env(ETRIX_TMO)] || $::env(ETRIX_TMO) <= 0} { die "ETRIX_TMO must be a positive number of seconds" }
+    set ::tmo_magic $::env(ETRIX_TMO); set ::tmo_klayout $::env(ETRIX_TMO); set ::tmo_netgen $::env(ETRIX_TMO)
+}
+
+proc usage {} { die "usage: tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {cells}? ?-fault name?" }
+set argv [lassign $argv step]
+if {$step ni {layout drc lvs pex all}} usage
+set want {}
+set ::fault ""
+set ::worker_tsv ""
+while {[llength $argv]} {
+    set argv [lassign $argv o v]
+    switch -- $o {
+        -cells { set want $v }
+        -fault { set ::fault $v }
+        -tsv   { set ::worker_tsv $v }
+        default usage
+    }
+}
+set pdk [pdk_root]
+foreach t {magic netgen klayout timeout} { need_tool $t }
+set ::params [load_params]
+set ::rc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+set ::lay [file join $::build layout]
+file mkdir $::lay
+set ::tsv [file join $::build signoff.tsv]
+if {$::worker_tsv ne ""} { set ::tsv $::worker_tsv; file delete $::tsv }
+set ::nbad 0
+set ::badlist {}
+
+# every top cell that has a layout script
+set tops {}
+dict for {u cs} $::units {
+    if {![file exists [file join $::etrix_root cells $u layout.tcl]]} continue
+    foreach c $cs { lappend tops [list $u $c] }
+}
+if {$want ne {}} {
+    set sel {}
+    foreach w $want {
+        set hit [lsearch -all -inline -index 1 $tops $w]
+        if {$hit eq {}} { set hit [lsearch -all -inline -index 0 $tops $w] }
+        if {$hit eq {}} { die "no layout script draws cell '$w'" }
+        lappend sel {*}$hit
+    }
+    set tops $sel
+}
+if {$tops eq {}} { die "no cells/*/layout.tcl found" }
+
+# build/signoff.tsv keeps the latest row per (cell, check)
+proc row {cell check value status detail} {
+    set rows [dict create]
+    if {[file readable $::tsv]} {
+        foreach line [lrange [split [string trimright [slurp $::tsv] \n] \n] 1 end] {
+            set f [split $line \t]
+            dict set rows [lrange $f 0 1] $line
+        }
+    }
+    regsub -all {[\t\n]+} $detail { } detail
+    dict set rows [list $cell $check] [join [list $cell $check $value $status $detail] \t]
+    spit $::tsv "cell\tcheck\tvalue\tstatus\tdetail\n[join [dict values $rows] \n]\n"
+    if {$status ne "pass"} { incr ::nbad; lappend ::badlist "$cell $check" }
+    lappend ::pending [list $check $value $status $detail]
+}
+# One verdict line per cell and step: every check as check=value, then the
+# details (all of them when something failed, else the first one).
+set ::pending {}
+proc verdict {cell step} {
+    if {![llength $::pending]} return
+    set bad [lsearch -all -inline -not -index 2 $::pending pass]
+    set vals [join [lmap r $::pending {expr {"[lindex $r 0]=[lindex $r 1]"}}] " "]
+    set show [expr {[llength $bad] ? $bad : [lrange $::pending 0 0]}]
+    set det [join [lmap r $show {expr {[lindex $r 3] eq "" ? [continue] : "[lindex $r 0]: [lindex $r 3]"}}] "; "]
+    puts [format "%-5s %-11s %-7s %s%s" [expr {[llength $bad] ? "FAIL" : "PASS"}] $cell $step $vals [expr {$det ne "" ? "  ($det)" : ""}]]
+    flush stdout
+    set ::pending {}
+}
+
+# run a command in dir under timeout; returns {rc output}; rc 124 = timeout
+proc run_in {dir tmo args} {
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout $tmo {*}$args < /dev/null 2>@1} out opts]
+    cd $here
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    return [list $rc $out]
+}
+proc magic_run {dir script env} {
+    foreach {k v} $env { set ::env($k) $v }
+    set r [run_in $dir $::tmo_magic magic -dnull -noconsole -rcfile $::rc $script]
+    foreach {k v} $env { unset ::env($k) }
+    return $r
+}
+proc clean_dir {d} { file delete -force $d; file mkdir $d; return $d }
+
+# ---- layout: draw, write GDS, read back, extract -------------------------
+proc do_layout {unit cell} {
+    set d [file join $::lay $cell]
+    set draw [clean_dir [file join $d draw]]
+    set rb [clean_dir [file join $d readback]]
+    file delete -force [file join $d $cell.gds]
+    set script [file join $::etrix_root cells $unit layout.tcl]
+    lassign [magic_run $draw $script [list ETRIX_ROOT $::etrix_root ETRIX_OUT $draw ETRIX_TOP $cell ETRIX_FAULT $::fault]] rc out
+    spit [file join $d draw.log] $out
+    set gds [file join $draw $cell.gds]
+    if {$rc == 124} { row $cell layout timeout fail "magic timed out after $::tmo_magic s (see $d/draw.log)"; return 0 }
+    if {$rc || ![file exists $gds] || [regexp -line {^Error.*$} $out m]} {
+        set m [expr {[info exists m] ? $m : "rc=$rc"}]
+        row $cell layout error fail "layout script failed: $m (see $d/draw.log)"; return 0
+    }
+    file copy -force $gds [file join $d $cell.gds]
+    file copy -force $gds [file join $rb $cell.gds]
+    lassign [magic_run $rb [file join $::etrix_root harness magic extract_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL $cell ETRIX_PEX 1]] rc out
+    spit [file join $d extract.log] $out
+    if {$rc == 124} { row $cell layout timeout fail "read-back extraction timed out (see $d/extract.log)"; return 0 }
+    set sp [file join $rb $cell.spice]
+    if {$rc || ![file exists $sp] || ![regexp {BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out -> x1 y1 x2 y2]} {
+        row $cell layout error fail "GDS read-back extraction failed rc=$rc (see $d/extract.log)"; return 0
+    }
+    set w [expr {($x2-$x1)*0.005}]; set h [expr {($y2-$y1)*0.005}]
+    set kk [expr {$unit in {clamp_pwr clamp_pad} ? " (k=[dict get $::params k])" : ""}]
+    row $cell area_um2 [format %.1f [expr {$w*$h}]] pass [format "bbox %.2f x %.2f um%s" $w $h $kk]
+    if {$unit in {clamp_pwr clamp_pad}} { area_variants $unit $cell $script }
+    return 1
+}
+# Clamp area for every holding-string variant k = 0..3 (bounding box of the
+# drawn layout, ETRIX_K overriding k; the signed-off view is the design k).
+# Judged against the spec area limit (spec/spec.tcl row 'area').
+proc area_variants {unit cell script} {
+    source [file join $::etrix_root spec spec.tcl]
+    set lim [dict get $spec area limit]
+    if {[lindex [dict get $spec area unit] 0] ne "mm^2"} { die "spec area row: unit [dict get $spec area unit], expected mm^2" }
+    set lim_um2 [expr {$lim*1e6}]
+    set tgt_um2 [expr {[dict get $spec area target]*1e6}]
+    for {set k 0} {$k <= 3} {incr k} {
+        set d [clean_dir [file join $::lay $cell k$k]]
+        lassign [magic_run $d $script [list ETRIX_ROOT $::etrix_root ETRIX_OUT $d ETRIX_TOP $cell ETRIX_FAULT "" ETRIX_K $k]] rc out
+        if {$rc || ![regexp {BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out -> x1 y1 x2 y2]} {
+            row $cell area_k$k error fail "k=$k variant did not draw (rc=$rc)"; continue
+        }
+        set a [expr {($x2-$x1)*($y2-$y1)*0.005*0.005}]
+        row $cell area_k$k [format %.1f $a] [expr {$a < $lim_um2 ? "pass" : "fail"}] [format "k=%d bbox, limit %.0f um2, target %.0f um2%s (spec area)" $k $lim_um2 $tgt_um2 [expr {$a < $tgt_um2 ? "" : "; ABOVE TARGET"}]]
+    }
+}
+proc have_layout {cell} {
+    set rb [file join $::lay $cell readback]
+    expr {[file exists [file join $rb $cell.spice]] && [file exists [file join $rb $cell.gds]]}
+}
+
+# ---- Magic DRC on the read-back -----------------------------------------
+proc do_magic_drc {cell} {
+    set d [clean_dir [file join $::lay $cell mdrc]]
+    file copy [file join $::lay $cell $cell.gds] $d
+    lassign [magic_run $d [file join $::etrix_root harness magic drc_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL $cell]] rc out
+    spit [file join $::lay $cell magic_drc.log] $out
+    if {$rc == 124} { row $cell magic_drc timeout fail "magic DRC timed out after $::tmo_magic s"; return }
+    if {![regexp {DRC_COUNT (\d+)} $out -> n]} { row $cell magic_drc error fail "no DRC count in magic output (rc=$rc)"; return }
+    set rules [join [lmap l [regexp -all -inline -line {^DRC_RULE \d+ [^:]*} $out] {string range $l 9 end}] "; "]
+    row $cell magic_drc $n [expr {$n == 0 ? "pass" : "fail"}] $rules
+}
+# ---- KLayout kit deck ---------------------------------------------------
+proc do_klayout {cell} {
+    set d [clean_dir [file join $::lay $cell kdrc]]
+    set deck [file join [pdk_root] sky130A libs.tech klayout drc sky130A_mr.drc]
+    if {![file readable $deck]} { row $cell klayout_drc error fail "kit deck $deck missing"; return }
+    set rep [file join $d $cell.lyrdb]
+    lassign [run_in $d $::tmo_klayout klayout -b -r $deck -rd input=[file join $::lay $cell $cell.gds] \
+        -rd top_cell=$cell -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1] rc out
+    spit [file join $::lay $cell klayout_drc.log] $out
+    if {$rc == 124} { row $cell klayout_drc timeout fail "klayout timed out after $::tmo_klayout s"; return }
+    if {![file readable $rep]} { row $cell klayout_drc error fail "no report written (rc=$rc)"; return }
+    set x [slurp $rep]
+    set items [regsub -all {<item>} $x {} _]
+    # categories with items, for the detail column
+    set cats [lsort -unique [regexp -all -inline {<category>'?([^<']*)'?</category>} $x]]
+    set cats [lsort -unique [lmap {a b} $cats {set b}]]
+    set detail [expr {$items ? "rules: [join [lrange $cats 0 5] ,]" : ""}]
+    row $cell klayout_drc $items [expr {$items == 0 && $rc == 0 ? "pass" : "fail"}] $detail
+}
+# ---- guard ring: closed tap ring around every deep n-well ---------------
+# The flattened read-back (.mag text written by the extraction run) is
+# rasterised on a 0.25 um grid (cell centres): p+ tap cells (psubdiff,
+# psubdiffcont) block; a flood fill from a frame one cell outside the cell
+# must not reach any deep n-well cell.  A missing side (any gap wider than
+# the grid) lets the flood in and fails the check.  Rings are 0.5 um wide,
+# so a ring is at least two grid cells across.
+proc mag_rects {file types} {
+    set out {}
+    set cur ""
+    foreach line [split [slurp $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> cur]} continue
+        if {$cur in $types && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            lappend out [list $a $b $c $e]
+        }
+    }
+    return $out
+}
+proc do_guard {cell {check guardring} {types {psubdiff psubdiffcont}} {what "p+"}} {
+    set f [file join $::lay $cell readback ${cell}_flat.mag]
+    if {![file readable $f]} { row $cell $check error fail "no flattened read-back"; return }
+    set taps [mag_rects $f $types]
+    set prot [mag_rects $f {dnwell}]
+    if {$prot eq {}} { row $cell $check error fail "no deep n-well found"; return }
+    set g 50   ;# grid, internal units (5 nm) = 0.25 um
+    set x0 1e18; set y0 1e18; set x1 -1e18; set y1 -1e18
+    foreach r [concat $taps $prot] {
+        lassign $r a b c e
+        if {$a < $x0} { set x0 $a }; if {$b < $y0} { set y0 $b }
+        if {$c > $x1} { set x1 $c }; if {$e > $y1} { set y1 $e }
+    }
+    set x0 [expr {$x0 - 2*$g}]; set y0 [expr {$y0 - 2*$g}]
+    set nx [expr {($x1 - $x0)/$g + 3}]; set ny [expr {($y1 - $y0)/$g + 3}]
+    # cells whose centre lies inside a rectangle
+    foreach {arr lst} [list blk $taps pro $prot] {
+        foreach r $lst {
+            lassign $r a b c e
+            set i0 [expr {int(ceil(($a - $x0)/double($g) - 0.5))}]
+            set i1 [expr {int(floor(($c - $x0)/double($g) - 0.5))}]
+            set j0 [expr {int(ceil(($b - $y0)/double($g) - 0.5))}]
+            set j1 [expr {int(floor(($e - $y0)/double($g) - 0.5))}]
+            for {set i $i0} {$i <= $i1} {incr i} {
+                for {set j $j0} {$j <= $j1} {incr j} { set ${arr}($i,$j) 1 }
+            }
+        }
+    }
+    # breadth-first flood, queue as an append-only list with a read index
+    set queue {0 0}
+    set head 0
+    set seen(0,0) 1
+    set leak 0
+    while {$head < [llength $queue]} {
+        set i [lindex $queue $head]; set j [lindex $queue [expr {$head+1}]]
+        incr head 2
+        if {[info exists pro($i,$j)]} { set leak 1; break }
+        foreach {a b} [list [expr {$i+1}] $j [expr {$i-1}] $j $i [expr {$j+1}] $i [expr {$j-1}]] {
+            if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} continue
+            if {[info exists seen($a,$b)] || [info exists blk($a,$b)]} continue
+            set seen($a,$b) 1
+            lappend queue $a $b
+        }
+    }
+    if {$leak} {
+        set px [expr {($x0 + ($i+0.5)*$g)*0.005}]; set py [expr {($y0 + ($j+0.5)*$g)*0.005}]
+        row $cell $check open fail [format "outside reaches deep n-well at (%.2f, %.2f) um: $what ring not closed" $px $py]
+    } else {
+        row $cell $check closed pass "$what taps enclose [llength $prot] deep n-well rects (0.25 um raster)"
+    }
+}
+# ---- LVS ----------------------------------------------------------------
+# Unit fix for diodes.  The kit's Magic extract rules for the diodes say
+# "a=area*1E12 p=perim*1E6", which is right only in the "ngspice(si)" style
+# (area in m^2 there).  In the default style, whose lengths are in um as
+# the models (scale=1u) and the cell netlists expect, Magic already
+# reports um^2 / um, so the factor comes out twice: area=1e+14 for a
+# 100 um^2 diode.  (The si style fixes the diodes but writes l=5.73u for
+# the resistors, wrong the other way.)  So the default style is used and
+# diode area/perim values are divided by 1e12 / 1e6 here, only when they
+# carry that factor (area > 1e6), and every rewrite is counted in the
+# detail of the lvs row.  Nothing else in the extracted netlist is touched.
+proc fix_diode_units {text nvar} {
+    upvar 1 $nvar n
+    set n 0
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {sky130_fd_pr__diode_\S+} $line] &&
+            [regexp {area=([0-9.eE+-]+)} $line -> a] && $a > 1e6 &&
+            [regexp {perim=([0-9.eE+-]+)} $line -> p]} {
+            regsub {area=[0-9.eE+-]+} $line "area=[format %.6g [expr {$a*1e-12}]]" line
+            regsub {perim=[0-9.eE+-]+} $line "perim=[format %.6g [expr {$p*1e-6}]]" line
+            incr n
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+proc do_lvs {cell} {
+    set d [clean_dir [file join $::lay $cell lvs]]
+    set ref [file join $d ref.spice]
+    spit $ref [cells_netlist $::params]
+    set raw [file join $::lay $cell readback $cell.spice]
+    set ext [file join $d $cell.ext.spice]
+    if {![file readable $raw]} { row $cell lvs error fail "extracted netlist $raw unreadable"; return }
+    spit $ext [fix_diode_units [slurp $raw] ndio]
+    set setup [file join [pdk_root] sky130A libs.tech netgen sky130A_setup.tcl]
+    set rep [file join $d lvs.out]
+    lassign [run_in $d $::tmo_netgen netgen -batch lvs [list $ext $cell] [list $ref $cell] $setup $rep] rc out
+    spit [file join $::lay $cell netgen.log] $out
+    if {$rc == 124} { row $cell lvs timeout fail "netgen timed out after $::tmo_netgen s"; return }
+    if {![file readable $rep]} { row $cell lvs error fail "netgen wrote no report (rc=$rc): [lindex [split [string trim $out] \n] end]" ; return }
+    set r [slurp $rep]
+    set why {}
+    if {[regexp -nocase {(cannot read|No such file|error reading|Could not find)[^\n]*} $out m]} { lappend why "unreadable netlist: $m" }
+    if {![regexp {Final result: Circuits match uniquely\.} $r]} {
+        if {[regexp {Final result: ([^\n]*)} $r -> fr]} { lappend why $fr } else { lappend why "no final result" }
+    }
+    if {[regexp {Property errors were found} $r]} { lappend why "property errors" }
+    if {[regexp -line {^.*(Top level cell failed pin matching|Cell pin lists for \S+ and \S+ altered|pins? (failed|fail) to match).*$} $r m]} { lappend why "pin mismatch" }
+    if {[regexp {Netlists do not match} $r]} { lappend why "netlists do not match" }
+    if {$why eq {}} {
+        row $cell lvs match pass "unique match, no property errors, pins matched[expr {$ndio ? "; $ndio diode area/perim unit-fixed" : ""}]"
+    } else {
+        set why [lsort -unique $why]
+        row $cell lvs mismatch fail "[join $why {; }] (see build/layout/$cell/lvs/lvs.out)"
+    }
+}
+# ---- PEX ----------------------------------------------------------------
+proc do_pex {cell} {
+    set f [file join $::lay $cell readback ${cell}_pex.spice]
+    if {![file readable $f]} { row $cell pex error fail "no parasitic netlist"; return }
+    set n 0; set tot 0.0
+    foreach line [split [slurp $f] \n] {
+        if {[regexp {^C\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)([fpa]?)} $line -> v u]} {
+            incr n
+            set s [dict get {f 1.0 p 1e3 a 1e-3 "" 1e15} $u]
+            set tot [expr {$tot + $v*$s}]
+        }
+    }
+    row $cell pex $n pass [format "%d parasitic C, total %.1f fF -> build/layout/%s/readback/%s_pex.spice" $n $tot $cell $cell]
+}
+
+# ---- parallel runs: one worker process per cell, NJOBS at a time ---------
+# Each worker is this script on one cell with its own row file; the rows are
+# merged into build/signoff.tsv and each worker's lines printed as a block.
+proc merge_rows {files} {
+    set rows [dict create]
+    if {[file readable $::tsv]} {
+        foreach line [lrange [split [string trimright [slurp $::tsv] \n] \n] 1 end] {
+            dict set rows [lrange [split $line \t] 0 1] $line
+        }
+    }
+    foreach f $files {
+        if {![file readable $f]} continue
+        foreach line [lrange [split [string trimright [slurp $f] \n] \n] 1 end] {
+            if {$line eq ""} continue
+            dict set rows [lrange [split $line \t] 0 1] $line
+        }
+    }
+    spit $::tsv "cell\tcheck\tvalue\tstatus\tdetail\n[join [dict values $rows] \n]\n"
+}
+proc w_start {step cell} {
+    set f [file join $::lay $cell rows.tsv]
+    file mkdir [file dirname $f]
+    set cmd [list | [info nameofexecutable] [info script] $step -cells $cell -tsv $f]
+    if {$::fault ne ""} { lappend cmd -fault $::fault }
+    set ch [open "$cmd 2>@1" r]
+    fconfigure $ch -blocking 0
+    set ::w_out($ch) ""
+    fileevent $ch readable [list w_read $ch $cell $f]
+    incr ::w_live
+}
+proc w_read {ch cell f} {
+    append ::w_out($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    set out [string trimright $::w_out($ch) \n]
+    unset ::w_out($ch)
+    # drop the worker's own summary line; the parent prints one
+    set lines [lsearch -all -inline -not -regexp [split $out \n] {^signoff \S+: }]
+    if {[llength $lines]} { puts [join $lines \n] }
+    flush stdout
+    if {$rc} { lappend ::w_bad $cell }
+    lappend ::w_files $f
+    incr ::w_live -1
+}
+if {$::worker_tsv eq "" && [llength $tops] > 1 && [njobs] > 1} {
+    set ::w_live 0; set ::w_bad {}; set ::w_files {}
+    # longest first: the clamps build every child again
+    set todo [lsort -command {apply {{a b} {
+        set ka [expr {[string match clamp* [lindex $a 0]] ? 0 : 1}]
+        set kb [expr {[string match clamp* [lindex $b 0]] ? 0 : 1}]
+        expr {$ka - $kb}}}} $tops]
+    while {[llength $todo] || $::w_live} {
+        while {[llength $todo] && $::w_live < [njobs]} {
+            set todo [lassign $todo t]
+            w_start $step [lindex $t 1]
+        }
+        vwait ::w_live
+    }
+    merge_rows $::w_files
+    if {[llength $::w_bad]} { puts "signoff $step: check(s) failed in [join [lsort $::w_bad] {, }]"; exit 1 }
+    puts "signoff $step: all checks passed"
+    exit 0
+}
+
+# ---- steps --------------------------------------------------------------
+set steps [expr {$step eq "all" ? {layout drc lvs pex} : [list $step]}]
+foreach t $tops {
+    lassign $t unit cell
+    set ok 1
+    # a planted fault never reuses a layout drawn without it
+    if {"layout" in $steps || $::fault ne "" || ![have_layout $cell]} { set ok [do_layout $unit $cell]; verdict $cell layout }
+    if {!$ok} continue
+    if {"drc" in $steps} {
+        do_magic_drc $cell
+        do_klayout $cell
+        if {$unit in $::ring_cells} { do_guard $cell }
+        if {$unit in $::nring_cells} { do_guard $cell nring {nsubdiff nsubdiffcont} n+ }
+        verdict $cell drc
+    }
+    if {"lvs" in $steps} { do_lvs $cell; verdict $cell lvs }
+    if {"pex" in $steps} { do_pex $cell; verdict $cell pex }
+}
+if {$::nbad} { puts "signoff $step: $::nbad check(s) failed: [join $::badlist {, }]"; exit 1 }
+puts "signoff $step: all checks passed"
+exit 0

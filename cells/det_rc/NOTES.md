@@ -1,0 +1,14 @@
+# det_rc layout notes
+
+* det_rc_hi and det_rc_lo from one script (ETRIX_TOP); same placement, the
+  R/C terminals swap nets.  R = l_rdet split into the fewest on-grid segments
+  no longer than w_cdet + 2 um (6 x 23.035 um now), series-strapped in metal1;
+  netgen merges them (series, l add).  MOS from the generator with w = W/nf
+  per finger (netgen adds the parallel fingers: W total as in the netlist).
+* MiM top plate leaves on a metal4 tongue to a via3/metal3 island 1.34 um
+  from the capm (capm.11); bottom plate on a metal3 tab that never overlaps
+  the capm.
+* Lesson: box coordinates are passed to Magic in internal units, rounded
+  (harness/magic/draw.tcl, proc um).  "-17.05um" was truncated to 3409 units,
+  leaving a 0.255 um via1 that wrote no cut into the GDS: the .mag extracted
+  fine, the GDS read-back had open nets, and only LVS on the read-back saw it.

@@ -1,0 +1,55 @@
+# scr_p / scr_n layout notes
+
+## Topology that survives GDS read-back
+
+Sign-off extracts the GDS the flow wrote, read back by a fresh Magic
+(`harness/magic/extract_gds.tcl`), never the `.mag`.  On read-back Magic has
+no p-well layer: it rebuilds p-well from taps/diffusion (grown 0.13 um) and
+turns every deep-n-well area outside n-well that lies under NPNID into `pbase`
+(the npn layer).  NPNID is written as the npn layer bloated over its whole deep
+n-well.  So an SCR drawn in one deep n-well loses its isolated p-well: the PNP
+collector touches `pbase` instead of `pwell` and extracts as the substrate.
+
+The layout (shared code `harness/magic/scr_core.tcl`) therefore uses two tubs:
+
+* Tub A: deep n-well with the npn marker: m_npn p-base squares, each with a
+  1.00 x 1.00 n+ emitter and a p+ base ring; the n-well ring/strips are the
+  collector.  npn_05v5: c = n-well/deep n-well, b = p-base, e = n+, s = substrate.
+* Tub B: a second deep n-well without the npn marker, 6.3 um away (dnwell
+  spacing): its n-well ring encloses an isolated p-well with a p+ tap grid;
+  m_pnp n-well islands (pnp layer, PNPID) each hold a 3.40 x 3.40 p+ emitter
+  and an n+ base ring.  pnp_05v5: c = isolated p-well, b = n-well island (on
+  the deep n-well), e = p+.
+* Metal joins tub A's collector to tub B's n-well (`nw`) and the p-bases to tub
+  B's p-well (`ptrig`).
+
+Why it is honest: each half is a real junction structure of its own type
+(lateral p+/n-well/p-well PNP, vertical n+/p-base/n-well NPN), and the
+regenerative loop is closed in metal instead of inside one well; the extracted
+netlist (two cross-coupled BJTs on ptrig and nw) describes exactly what is
+drawn.  The only difference from a monolithic SCR is metal resistance in the
+loop.  The p+ collector grid sits 0.13 um from the islands, so the p-well that
+the read-back grows from it (0.13 um) abuts the islands without cutting into
+them (at 0 um it cut the n-well and broke nwell.2a / diff/tap.10).
+
+Read-back result (build/layout/scr_p/readback/scr_p.spice):
+`X.. ptrig nw an sky130_fd_pr__pnp_05v5_W3p40L3p40` x2 and
+`X.. nw ptrig cat vss sky130_fd_pr__npn_05v5_W1p00L1p00` x4.
+tests/40_layout.test checks this on every run.
+
+## Rings
+
+* scr_p, scr_n: closed psubdiff ring 0.5 um (licon/li/mcon/metal1), 1.5 um
+  outside the tubs, resistors and trunks, tied to vss.
+* scr_n also: an n-well ring 1.3 um wide with a 0.5 um n+ tap, 2.2 um outside
+  the p+ ring (its n-well 4.6 um from the deep n-wells, rule 4.5), tied to
+  the anode `an` by a metal2 bridge.
+* Own check in `harness/signoff.tcl` (guardring / nring): the flattened
+  read-back is rasterised at 0.25 um; a flood from outside must not reach a
+  deep n-well.  Planted fault `ring_side` (right side missing) fails it.
+
+## Planted faults (ETRIX_FAULT / `signoff.tcl -fault`, scratch copies only)
+
+ring_side, tap_space (p+ tap 0.10 um from the ring: diff/tap.3 in both
+decks), open_trig (trigger trunk cut), short (trigger trunk to cathode),
+missize (r_pw 0.5 um long: netgen property error).
