@@ -16,15 +16,18 @@
 .option gmin=1e-15 reltol=1e-4
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
+* bench-only watch node: follows v(zap) once the ramp-down has begun, so the
+* trigger overshoot of the first ns cannot stop the run
+Bwatch watch 0 V = time > 5u ? v(zap) : 0
 .control
-stop when v(zap) > {vstop}
+stop when v(watch) > {vstop}
 tran 50n 45u
 let ip = 20m - (time - 5u)/40u*20m
 meas tran vlatch find v(zap) at=4u
 let toff = time[length(time)-1]
 let tpre = toff - 0.5u
-meas tran vh min v(zap) from=6u to=$&tpre
-meas tran th when v(zap)=vh td=6u
+meas tran vh min v(zap) from=5u to=$&tpre
+meas tran th when v(zap)=vh td=5u
 let ih = 20m - (th - 5u)/40u*20m
 print ih
 wrdata {wave} v(zap) ip

@@ -37,17 +37,22 @@ set vmax $supply_max_v
 
 # ---- the DUT of each clamp path, as data --------------------------------------
 # Unpowered ESD modes: current into 'zap', the reference terminal is ground,
-# the other rail floats (1 Gohm to ground only to give it a DC path).
+# the other rail is unpowered: it carries what an unpowered core puts on a
+# rail, 100 pF of decoupling and 1 Mohm of leakage to ground (bench elements).
 set zapdut {
     clamp_pwr,VV {Xdut zap 0 trp cat clamp_pwr}
     clamp_pad,PS {Xdut zap rfl 0 trp trn catp ann clamp_pad
-Rfl rfl 0 1G}
+Rfl rfl 0 1Meg
+Cfl rfl 0 100p}
     clamp_pad,ND {Xdut 0 zap rfl trp trn catp ann clamp_pad
-Rfl rfl 0 1G}
+Rfl rfl 0 1Meg
+Cfl rfl 0 100p}
     clamp_pad,NS {Xdut 0 rfl zap trp trn catp ann clamp_pad
-Rfl rfl 0 1G}
+Rfl rfl 0 1Meg
+Cfl rfl 0 100p}
     clamp_pad,PD {Xdut zap 0 rfl trp trn catp ann clamp_pad
-Rfl rfl 0 1G}
+Rfl rfl 0 1Meg
+Cfl rfl 0 100p}
 }
 set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND}

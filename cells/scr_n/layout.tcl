@@ -9,7 +9,8 @@
 #   Xq_pnp  pnp_05v5_W3p40L3p40 x m_pnp  PAINTED (pnp island, 3.40 x 3.40 p+
 #           emitter, n+ base ring, in the isolated p-well of deep-n-well tub B).
 #   Xq_npn  npn_05v5_W1p00L1p00 x m_npn  PAINTED (pbase square in deep-n-well
-#           tub A, 1.00 x 1.00 n+ emitter, p+ base ring).
+#           tub A, 1.00 x 1.00 n+ emitter, p+ base ring; squares packed on a
+#           4.4 um pitch in rows, see scr_core.tcl).
 #   Xr_nw, Xr_pw  res_xhigh_po_5p73, l = l_rshunt: Magic's sky130 generator.
 # Why the topology survives GDS read-back and is honest: header of
 # harness/magic/scr_core.tcl (two tubs joined by metal, the npn marker only

@@ -6,7 +6,8 @@
 #           scr_core.tcl): 'pnp' (nbase) island, 3.40 x 3.40 p+ emitter,
 #           n+ base ring, in the isolated p-well of tub B.  No kit cell.
 #   Xq_npn  npn_05v5_W1p00L1p00 x m_npn  PAINTED: 'pbase' square in deep
-#           n-well tub A, 1.00 x 1.00 n+ emitter, p+ base ring.  No kit cell.
+#           n-well tub A, 1.00 x 1.00 n+ emitter, p+ base ring; squares
+#           packed on a 4.4 um pitch in rows (see scr_core.tcl).  No kit cell.
 #   Xr_nw, Xr_pw  res_xhigh_po_5p73, l = l_rshunt: Magic's sky130 generator
 #           (magic::gencell, with its own p+ guard ring).
 # Why the SCR topology is honest and survives GDS read-back: see the

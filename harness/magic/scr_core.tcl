@@ -9,7 +9,16 @@
 #     with a p+ base tap ring and one 1.00 x 1.00 n+ emitter; the n-well
 #     ring and n-well strips over the deep n-well are the collector, with
 #     an n+ tap ring.  npn_05v5: c = tub A n-well/deep n-well, b = p-base,
-#     e = n+ emitter, s = p-substrate.
+#     e = n+ emitter, s = p-substrate.  Each emitter needs its own p-base:
+#     Magic extracts one npn per connected p-base region (a shared p-base
+#     with 16 emitters read back as a single device), so the array is
+#     compacted instead: 3.4 um squares (p+ ring 0.3 um inside the edge,
+#     emitter 0.4 um inside the p+) on 1.0 um n-well strips, pitch 4.4 um
+#     (it was 5.0 um squares on 2.0 um strips, pitch 7.0 um, which made
+#     m_npn = 16 cost ~284 um^2 per NPN at clamp level).  The squares fill
+#     bottom-up in columns, as many rows as fit in tub B's height; base
+#     rings are joined by metal1 bridges over the strips, emitters by a
+#     metal2 bus per row.
 #   Tub B (a second deep n-well, NO npn marker): its n-well ring encloses
 #     an isolated p-well with a p+ tap grid; m_pnp n-well islands (Magic
 #     'pnp' = nbase, PNPID in GDS) sit in that p-well, each with an n+
@@ -31,14 +40,37 @@
 #     NPN marker => its collector fell to the substrate (VSS).  With two
 #     tubs NPNID (bloat of the npn layer over its own deep n-well) never
 #     covers tub B.
-#   Tub spacing = 6.3 um (deep n-well to deep n-well rule).
+#   Floor plan (compacted for m_npn = 16): tub A is the top band; below
+#     it the four metal1 trunks; below those the two shunt resistors and,
+#     to their right, tub B (its drops climb to the trunks).  The tubs are
+#     6.9 um apart vertically (deep n-well spacing rule 6.3 um).  Before,
+#     tub B sat beside tub A and the resistors under tub A, so the cell was
+#     about as wide as both tubs together.
 proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     # ---------------- tub A: NPNs ------------------------------------
-    set pb 5.0      ;# p-base square
-    set st 2.0      ;# n-well strip between p-bases
+    # m_npn p-base squares (Magic 'pbase' = npn layer), each with a p+
+    # base-tap ring and one 1.00 x 1.00 n+ emitter, 0.4 um inside the p+
+    # (diff/tap spacing 0.27).  Magic extracts one npn per connected
+    # p-base region (one shared p-base with 16 emitters came out as ONE
+    # device), so every emitter keeps its own p-base; the squares are
+    # packed tightly instead: p+ ring 0.3 um inside the p-base edge,
+    # 1.0 um n-well strips (collector) between squares (pitch 4.4 um,
+    # was 7.0 um with 5.0 um squares and 2.0 um strips).  nrow is the
+    # largest row count whose tub is no taller than tub B, so the NPN
+    # array grows sideways and does not set the cell height.
     set rg 1.4      ;# n-well ring inside the deep n-well edge
-    set ncol [expr {int(ceil(sqrt($m_npn)))}]
-    set nrow [expr {int(ceil(double($m_npn)/$ncol))}]
+    set pm 0.3      ;# p-base edge to its p+ tap ring
+    set tw 0.5      ;# p+ tap ring width
+    set eg 0.4      ;# p+ tap to n+ emitter gap
+    set ew 1.0      ;# emitter side (W1p00L1p00)
+    set st 1.0      ;# n-well strip between p-bases
+    set pb [expr {2*$pm + 2*$tw + 2*$eg + $ew}]
+    set ep [expr {$pb + $st}]
+    # tub B height (same formulas as below), to size the NPN rows
+    set hb_ref [expr {2*$rg + 2*0.7 + 2*0.5 + 2*0.13 + 5.5}]
+    set nrow 1
+    while {$nrow < $m_npn && 2*$rg + ($nrow+1)*$pb + $nrow*$st <= $hb_ref + 1e-6} { incr nrow }
+    set ncol [expr {int(ceil(double($m_npn)/$nrow))}]
     set wa [expr {2*$rg + $ncol*$pb + ($ncol-1)*$st}]
     set ha [expr {2*$rg + $nrow*$pb + ($nrow-1)*$st}]
     R dnwell 0 0 $wa $ha
@@ -48,25 +80,59 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     # tub A collector tap -> nwnet
     lappend vias [list 0.45 0.45 $nwnet]
     set n 0
-    for {set r 0} {$r < $nrow} {incr r} {
-        for {set c 0} {$c < $ncol} {incr c} {
+    for {set c 0} {$c < $ncol} {incr c} {
+        for {set r 0} {$r < $nrow} {incr r} {
             if {[incr n] > $m_npn} break
-            set x [expr {$rg + $c*($pb+$st)}]
-            set y [expr {$rg + $r*($pb+$st)}]
+            set x [expr {$rg + $c*$ep}]
+            set y [expr {$rg + $r*$ep}]
             R pbase $x $y [expr {$x+$pb}] [expr {$y+$pb}]
-            tapring psubdiff psubdiffcont [expr {$x+0.6}] [expr {$y+0.6}] [expr {$x+$pb-0.6}] [expr {$y+$pb-0.6}] 0.5
+            tapring psubdiff psubdiffcont [expr {$x+$pm}] [expr {$y+$pm}] [expr {$x+$pb-$pm}] [expr {$y+$pb-$pm}] $tw
             set ex [expr {$x+$pb/2.0}]; set ey [expr {$y+$pb/2.0}]
             R ndiff [expr {$ex-0.5}] [expr {$ey-0.5}] [expr {$ex+0.5}] [expr {$ey+0.5}]
             R ndiffc [expr {$ex-0.3}] [expr {$ey-0.3}] [expr {$ex+0.3}] [expr {$ey+0.3}]
             R locali [expr {$ex-0.4}] [expr {$ey-0.4}] [expr {$ex+0.4}] [expr {$ey+0.4}]
             R mcon [expr {$ex-0.2}] [expr {$ey-0.2}] [expr {$ex+0.2}] [expr {$ey+0.2}]
             R metal1 [expr {$ex-0.3}] [expr {$ey-0.3}] [expr {$ex+0.3}] [expr {$ey+0.3}]
-            lappend vias [list $ex $ey $cnet]
-            lappend vias [list [expr {$x+0.85}] $ey $pwnet]
+            # emitter: via1 up to a metal2 bus along its row
+            via1 $ex $ey
+            # base: metal1 bridges over the n-well strip to the square on
+            # the left and below (the base rings form one metal1 mesh)
+            if {$c > 0} { R metal1 [expr {$x+$pm-$st-2*$pm}] [expr {$ey-0.5}] [expr {$x+$pm}] [expr {$ey+0.5}] }
+            if {$r > 0} { R metal1 [expr {$ex-0.5}] [expr {$y+$pm-$st-2*$pm}] [expr {$ex+0.5}] [expr {$y+$pm}] }
         }
     }
+    set px1 [expr {$rg+$pm}]
+    set px2 [expr {$rg+($ncol-1)*$ep+$pb-$pm}]
+    set py1 [expr {$rg+$pm}]
+    # metal2 emitter buses, one per row, from the first to the last
+    # emitter column (inside the base drops); the first and last columns
+    # drop to the cnet trunk (the drops join the rows; same net).  Only
+    # the last column can be short (filled bottom-up), so its drop starts
+    # on the bottom row, the first column's on the top row.
+    set ex0 [expr {$rg + $pb/2.0}]
+    set exn [expr {$ex0 + ($ncol-1)*$ep}]
+    for {set r 0} {$r < $nrow} {incr r} {
+        hwire metal2 [expr {$rg + $pb/2.0 + $r*$ep}] $ex0 $exn 0.5
+    }
+    set eytop [expr {$rg + $pb/2.0 + ($nrow-1)*$ep}]
+    set ey0 [expr {$rg + $pb/2.0}]
+    lappend vias [list $ex0 $eytop $cnet]
+    if {$ncol > 1} { lappend vias [list $exn $ey0 $cnet] }
+    # base drops -> pwnet: on the left ring of the first square and the
+    # right ring of the last square of the bottom row (the metal1 bridges
+    # join every base ring)
+    set ymid [expr {$rg + $pb/2.0}]
+    lappend vias [list [expr {$px1 + $tw/2.0}] $ymid $pwnet]
+    lappend vias [list [expr {$px2 - $tw/2.0}] $ymid $pwnet]
     # ---------------- tub B: PNPs ------------------------------------
-    set x0 [expr {$wa + 6.3}]
+    # Tub B sits below the trunks, right of the two shunt resistors (the
+    # resistor row is 7.39 + 1.0 + 7.39 um wide), so tub A (the wide NPN
+    # row) and tub B + resistors stack in two bands of about equal width.
+    # Its n-well is 1.5 um from the resistors' p+ guard rings and 1.65 um
+    # below the lowest trunk; the tubs are 6.9 um apart vertically
+    # (deep n-well spacing 6.3).  Its drops climb to the trunks.
+    set x0 [expr {3.695 + 7.39 + 1.0 + 3.695 + 1.5 + 0.4}]
+    set y0 [expr {-6.9 - $hb_ref}]
     set isl 5.5     ;# n-well island
     set g 0.5       ;# p+ collector ring width
     set gs 1.01     ;# p+ collector strip between islands (n-well spacing 1.27)
@@ -76,15 +142,17 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     set pitch [expr {$isl + 2*$gp + $gs}]
     set gx1 [expr {$x0+$rg+$gin}]
     set gx2 [expr {$gx1 + 2*$g + 2*$gp + $m_pnp*$isl + ($m_pnp-1)*($gs+2*$gp)}]
-    set gy1 [expr {$rg+$gin}]
+    set gy1 [expr {$y0+$rg+$gin}]
     set gy2 [expr {$gy1 + 2*$g + 2*$gp + $isl}]
     set wb [expr {$gx2 + $gin + $rg - $x0}]
-    set hb [expr {$gy2 + $gin + $rg}]
-    R dnwell $x0 0 [expr {$x0+$wb}] $hb
-    R nwell [expr {$x0-0.4}] -0.4 [expr {$x0+$wb+0.4}] [expr {$hb+0.4}]
-    R pwell [expr {$x0+$rg}] $rg [expr {$x0+$wb-$rg}] [expr {$hb-$rg}]
-    tapring nsubdiff nsubdiffcont [expr {$x0+0.2}] 0.2 [expr {$x0+$wb-0.2}] [expr {$hb-0.2}] 0.5
-    lappend vias [list [expr {$x0+0.45}] 0.45 $nwnet]
+    set hb [expr {$gy2 + $gin + $rg - $y0}]
+    if {abs($hb-$hb_ref) > 1e-6} { error "tub B height $hb != hb_ref $hb_ref" }
+    set y1 [expr {$y0+$hb}]
+    R dnwell $x0 $y0 [expr {$x0+$wb}] $y1
+    R nwell [expr {$x0-0.4}] [expr {$y0-0.4}] [expr {$x0+$wb+0.4}] [expr {$y1+0.4}]
+    R pwell [expr {$x0+$rg}] [expr {$y0+$rg}] [expr {$x0+$wb-$rg}] [expr {$y1-$rg}]
+    tapring nsubdiff nsubdiffcont [expr {$x0+0.2}] [expr {$y0+0.2}] [expr {$x0+$wb-0.2}] [expr {$y1-0.2}] 0.5
+    lappend vias [list [expr {$x0+0.45}] [expr {$y1-0.45}] $nwnet]
     # p+ collector grid: outer ring plus strips between islands
     tapring psubdiff psubdiffcont $gx1 $gy1 $gx2 $gy2 $g
     set yb [expr {$gy1+$g+$gp}]
@@ -111,7 +179,6 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     # ---------------- shunt resistors --------------------------------
     # trunks (metal1, 0.5 wide) below the tubs, one per net
     set trunk [dict create $pnet -2.0 $nwnet -3.0 $pwnet -4.0 $cnet -5.0]
-    set xr1 [expr {$x0+$wb+0.4}]
     # resistor cells are centred on their origin: 7.39 x 11.55 um
     set cy [expr {-6.5-5.775}]
     set rx1 3.695
@@ -128,25 +195,37 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
         set ox [expr {($bx1+$bx2)/2.0/200.0}]; set oy [expr {($by1+$by2)/2.0/200.0}]
         move to [um [expr {$cx-($ox-$bx1/200.0)}]] [um [expr {$cy-($oy-$by1/200.0)}]]
         select clear
-        # via columns on the pads, clear of the tub drops (x used above)
-        set used [lmap v $vias {lindex $v 0}]
+        # via columns on the pads, clear of the drops already placed.  A
+        # drop from the tubs (y >= 0) spans y = its trunk .. y; a resistor
+        # drop spans its pad .. its trunk.  Two drops clash only if their
+        # y spans meet, so only those x are barred (the dense NPN drops
+        # would otherwise leave no free column over the pad).
         set picks {}
-        for {set k -24} {$k <= 24 && [llength $picks] < 2} {incr k} {
-            set xx [expr {$cx + $k/10.0}]
-            set ok 1
-            foreach u [concat $used $picks] { if {abs($u-$xx) < 0.8} { set ok 0 } }
-            if {$ok} { lappend picks $xx }
+        foreach want [list $top $bot] ypad [list [expr {$cy+3.88}] [expr {$cy-3.88}]] {
+            set tw_ [dict get $trunk $want]
+            set lo [expr {min($ypad,$tw_)-0.5}]; set hi [expr {max($ypad,$tw_)+0.5}]
+            for {set k -24} {$k <= 24} {incr k} {
+                set xx [expr {$cx + $k/10.0}]
+                set ok 1
+                foreach v [concat $vias $picks] {
+                    lassign $v u uy un
+                    set ut [dict get $trunk $un]
+                    if {max($uy,$ut) >= $lo && min($uy,$ut) <= $hi && abs($u-$xx) < 0.8} { set ok 0 }
+                }
+                if {$ok} { lappend picks [list $xx $ypad $want]; break }
+            }
         }
-        lappend vias [list [lindex $picks 0] [expr {$cy+3.88}] $top]
-        lappend vias [list [lindex $picks 1] [expr {$cy-3.88}] $bot]
+        if {[llength $picks] != 2} { error "no free via column over resistor $name" }
+        lappend vias {*}$picks
     }
     # ---------------- routing: metal2 drops to the trunks -------------
     set xmin -0.4
-    set xmax [expr {$x0+$wb+0.4}]
+    set xmax [expr {max($x0+$wb,$wa)+0.4}]
     dict for {net ty} $trunk {
         if {$fault eq "open_trig" && $net eq $pwnet} {
             # planted fault: the trunk of the trigger net is cut in two
-            set xm [expr {$wa + 3.0}]
+            # around tub B's only p-well drop, which is left isolated
+            set xm [expr {$gx1 + 0.25}]
             hwire metal1 $ty $xmin [expr {$xm-1.0}]
             hwire metal1 $ty [expr {$xm+1.0}] $xmax
         } else {
@@ -169,7 +248,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
         pin $net metal1 $xmin [expr {$ty-0.25}] [expr {$xmin+0.5}] [expr {$ty+0.25}]
     }
     # bounding box of the protected contents (tubs, resistors, trunks)
-    return [list $xmin [expr {$cy-5.775}] $xmax [expr {max($ha,$hb)+0.4}]]
+    return [list $xmin [expr {min($cy-5.775,$y0-0.4)}] $xmax [expr {$ha+0.4}]]
 }
 
 # Closed p+ guard ring (psubdiff tap ring, li + metal1 over it) at 'gap'

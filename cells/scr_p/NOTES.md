@@ -15,8 +15,8 @@ The layout (shared code `harness/magic/scr_core.tcl`) therefore uses two tubs:
 * Tub A: deep n-well with the npn marker: m_npn p-base squares, each with a
   1.00 x 1.00 n+ emitter and a p+ base ring; the n-well ring/strips are the
   collector.  npn_05v5: c = n-well/deep n-well, b = p-base, e = n+, s = substrate.
-* Tub B: a second deep n-well without the npn marker, 6.3 um away (dnwell
-  spacing): its n-well ring encloses an isolated p-well with a p+ tap grid;
+* Tub B: a second deep n-well without the npn marker, 6.9 um below tub A
+  (dnwell spacing 6.3), under the trunks and right of the resistors: its n-well ring encloses an isolated p-well with a p+ tap grid;
   m_pnp n-well islands (pnp layer, PNPID) each hold a 3.40 x 3.40 p+ emitter
   and an n+ base ring.  pnp_05v5: c = isolated p-well, b = n-well island (on
   the deep n-well), e = p+.
@@ -34,7 +34,7 @@ them (at 0 um it cut the n-well and broke nwell.2a / diff/tap.10).
 
 Read-back result (build/layout/scr_p/readback/scr_p.spice):
 `X.. ptrig nw an sky130_fd_pr__pnp_05v5_W3p40L3p40` x2 and
-`X.. nw ptrig cat vss sky130_fd_pr__npn_05v5_W1p00L1p00` x4.
+`X.. nw ptrig cat vss sky130_fd_pr__npn_05v5_W1p00L1p00` x m_npn (16).
 tests/40_layout.test checks this on every run.
 
 ## Rings
@@ -53,3 +53,27 @@ tests/40_layout.test checks this on every run.
 ring_side, tap_space (p+ tap 0.10 um from the ring: diff/tap.3 in both
 decks), open_trig (trigger trunk cut), short (trigger trunk to cathode),
 missize (r_pw 0.5 um long: netgen property error).
+
+## Compaction for m_npn = 16
+
+With m_npn = 16 the old array (5.0 um p-base squares on 2.0 um n-well strips,
+4 x 4, tub B beside tub A, resistors under tub A) made clamp_pad 21400 to
+25600 um^2 (k = 0..3), over the 20000 um^2 limit.
+
+* One shared p-base with 16 emitters was tried first: Magic extracts one npn
+  per connected `npn`/`pbase` region, so it read back as ONE npn (LVS
+  property/count mismatch).  Every emitter keeps its own p-base.
+* The squares are packed instead: 3.4 um p-base (p+ ring 0.5 um, 0.3 um
+  inside the edge; 1.00 x 1.00 emitter 0.4 um inside the ring), 1.0 um
+  n-well strips, pitch 4.4 um.  Rows: as many as fit in tub B's height (2
+  for the current tub B), filled bottom-up in columns (16 -> 2 x 8).  Base
+  rings joined by metal1 bridges across the strips; emitters by one metal2
+  bus per row, dropped to the cat trunk at the first and last column; base
+  drops on the outer left/right rings.
+* Floor plan: tub A on top, trunks, then the two resistors with tub B to
+  their right; tub B's drops climb to the trunks.  The resistor via columns
+  avoid only drops whose y span they meet.  Planted fault open_trig now cuts
+  the p-well trunk around tub B's single p-well drop.
+* Result: scr_p 42.06 x 33.52 um (was 57.89 x 51.51), scr_n 48.80 x 40.26 um
+  (was 64.63 x 58.25); clamp_pad k0..k3 = 14350 / 15120 / 16262 / 17404 um^2,
+  clamp_pwr k0..k3 = 5749 / 6130 / 6695 / 7261 um^2.
