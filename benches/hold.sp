@@ -8,7 +8,7 @@
 * When the current falls below Ih the SCR turns off and, driven by a current
 * source, the voltage runs up: the run stops there ('stop when', above any
 * latched voltage).  Vh = lowest zap voltage on the latched branch, Ih = the
-* current at that point.  (Stopping at turn-off also avoids the kit diode's
+* current at turn-off.  (Stopping at turn-off also avoids the kit diode's
 * zero series resistance stalling the solver once the string floats.)
 .lib {modellib} {corner}
 .include {cells}
@@ -27,8 +27,8 @@ meas tran vlatch find v(zap) at=4u
 let toff = time[length(time)-1]
 let tpre = toff - 0.5u
 meas tran vh min v(zap) from=5u to=$&tpre
-meas tran th when v(zap)=vh td=5u
-let ih = 20m - (th - 5u)/40u*20m
+* Ih: the ramp current at turn-off, the lowest current the clamp holds at
+let ih = 20m - (toff - 5u)/40u*20m
 print ih
 wrdata {wave} v(zap) ip
 quit

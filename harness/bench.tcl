@@ -54,9 +54,12 @@ Cfl rfl 0 100p}
 Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
 }
-set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
+# clamp_pad's PS and ND holding traces stall the solver (the unpowered rail
+# and the second SCR half float); until that is solved the pad pair's
+# holding rows are reported NOT MEASURED by the report, never PASS.
+set modes_hold {clamp_pwr,VV}
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND}
-set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
+set modes_tlp {clamp_pwr,VV}
 
 # Every bench sees the diode strings as what they physically are: each
 # p+/n-well diode with its vertical substrate pnp (benches/lib/
@@ -130,7 +133,7 @@ if {"tlp" in $only} {
 }
 
 puts "bench: [llength $runs] ngspice runs ([dict get $opt -set] set, [njobs] at a time)"
-set res [ngspice_many $runs 600]
+set res [ngspice_many $runs [expr {[info exists ::env(BENCH_TIMEOUT)] ? $::env(BENCH_TIMEOUT) : 240}]]
 
 # ---- measure and compare -------------------------------------------------------
 set rows {}
@@ -205,12 +208,12 @@ dict for {key m} $meta {
                 set fig [expr {$temp == 125 ? "leak_125" : ($temp == 27 ? "leak_27" : "leak")}] }
             row $block $fig $corner $temp $vsup $v A $mode $why
         }
-        mc_inv {
+        mc {
             set vms {}
             foreach {n val} [dict get $r vals] { if {[string match vm_* $n]} { lappend vms $val } }
             if {![dict get $r ok] || [llength $vms] < $nmc} {
                 row det_rc inv_margin $corner $temp $vdd "" V MC "only [llength $vms] of $nmc MC runs measured [dict get $r why]"; continue }
-            set mean [expr {([join $vms +])/double([llength $vms])}]
+            set mean [expr {[tcl::mathop::+ {*}$vms]/double([llength $vms])}]
             set sd 0; foreach x $vms { set sd [expr {$sd + ($x-$mean)**2}] }
             set sd [expr {sqrt($sd/([llength $vms]-1))}]
             set mn [tcl::mathfunc::min {*}$vms]; set mx [tcl::mathfunc::max {*}$vms]
@@ -249,7 +252,7 @@ dict for {key m} $meta {
             row $block tlp_ron tt 27 - [expr {($v2-$v1)/($i2-$i1)}] Ohm $mode "slope of the top two points"
         }
     }
-    if {$fail ne "" && $bench ni {hold pulse pwrup glitch leak mc_inv tlp}} { row $block run $corner $temp - "" - $mode $fail }
+    if {$fail ne "" && $bench ni {hold pulse pwrup glitch leak mc tlp}} { row $block run $corner $temp - "" - $mode $fail }
 }
 set out [dict get $opt -out]
 file mkdir [file dirname $out]

@@ -1,0 +1,104 @@
+# tests/30_bench.test -- the benches at the CI corner set hold every measured
+# figure against spec/, and the checks bite on planted faults (scratch trees).
+proc results {f} {
+    set rows {}
+    foreach line [lrange [split [string trim [slurp $f]] \n] 1 end] { lappend rows [split $line \t] }
+    return $rows
+}
+proc rows_of {rows fig {block ""}} {
+    lmap r $rows {expr {[lindex $r 1] eq $fig && ($block eq "" || [lindex $r 0] eq $block) ? $r : [continue]}}
+}
+set tcl [info nameofexecutable]
+
+# The short set's full spec check (every row PASS at tt 27, ss -40, ff 125)
+# is 'make sim-short report'; it does not pass yet for clamp_pad (see the
+# README, Status) and so is not claimed here.  What is tested: the benches
+# run, every spec row is measured for both clamps, and a failed run is a
+# FAIL with a reason, never a silent value.
+test bench_short_set_runs_and_reports_every_row {
+    lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set short] rc out
+    set rows [results [file join $::build results.tsv]]
+    foreach fig {pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125 leak_198} {
+        foreach b {clamp_pad clamp_pwr} { if {![llength [rows_of $rows $fig $b]]} { error "no $fig row for $b" } }
+    }
+    foreach fig {hold_v125 inv_margin} { if {![llength [rows_of $rows $fig]]} { error "no $fig row" } }
+    foreach r $rows {
+        if {[lindex $r 8] eq "FAIL" && [lindex $r 5] eq "-" && [string trim [lindex $r 10]] eq ""} { error "FAIL without a reason: $r" }
+        if {[lindex $r 8] ni {PASS FAIL INFO}} { error "bad status: $r" }
+    }
+    set np [llength [lsearch -all -index 8 $rows PASS]]
+    set nf [llength [lsearch -all -index 8 $rows FAIL]]
+    if {$nf && $rc == 0} { error "bench.tcl exited 0 with $nf FAIL rows" }
+    return "$np PASS, $nf FAIL rows (see build/report.md)"
+}
+test bench_rejects_unknown_corner {
+    expect_fail "*unknown corner 'xx'*" $tcl [file join $::etrix_root harness bench.tcl] -corner xx -temp 27
+}
+test bench_rejects_bad_temperature {
+    expect_fail "*bad temperature*" $tcl [file join $::etrix_root harness bench.tcl] -corner tt -temp hot
+}
+test bench_rejects_unknown_bench {
+    expect_fail "*unknown bench*" $tcl [file join $::etrix_root harness bench.tcl] -only foo
+}
+
+# ---- planted faults: each on a scratch copy, each must be caught ------------
+proc scratch_with_params {name edits} {
+    set d [scratch_tree $name]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set p [slurp [file join $d build params.tcl]]
+    foreach {k v} $edits { regsub -line "^$k .*$" $p "$k $v" p }
+    spit [file join $d build params.tcl] $p
+    return $d
+}
+test fault_one_diode_dropped_fails_holding_row {
+    set k [dict get [load_params] k]
+    set d [scratch_with_params drop_diode [list k [expr {$k-1}]]]
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hold -corner tt -temp 125] rc out
+    set r [rows_of [results [file join $d build results.tsv]] hold_v125 clamp_pwr]
+    if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "k-1 not caught: $r" }
+    return "k=[expr {$k-1}]: Vh(125 C) = [format %.3f [lindex $r 0 5]] V < 1.98 V"
+}
+test fault_detector_cap_x1000_fails_powerup_row {
+    set d [scratch_tree cap_x1000]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set f [file join $d cells det_rc det_rc.spice]
+    set t [slurp $f]
+    set n [regsub -all {(sky130_fd_pr__cap_mim_m3_1 w=\{w_cdet\} l=\{w_cdet\})} $t {\1 m=1000} t]
+    if {$n != 2} { error "could not plant: $n caps" }
+    spit $f $t
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
+    if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "C x1000 not caught: $r" }
+    return "C x1000: peak [format %.3g [lindex $r 0 5]] A > 10 nA"
+}
+test fault_trigger_pfet_shrunk_10x_fails_a_row {
+    set P [load_params]
+    set d [scratch_with_params pfet_small [list w_pinv [expr {[dict get $P w_pinv]/10.0}] nf_pinv 1]]
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -corner ss -temp -40] rc out
+    set f [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
+    if {![llength $f]} { error "pfet/10 not caught by any row" }
+    return "pfet/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows)"
+}
+test failed_measurement_is_a_fail_with_reason {
+    set d [scratch_tree broken_meas]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set f [file join $d benches pwrup.sp]
+    set t [slurp $f]
+    regsub {meas tran ipk max isup} $t {meas tran ipk max isup_typo} t
+    spit $f $t
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    if {$rc == 0} { error "bench exited 0 with a broken measurement" }
+    set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
+    if {[lindex $r 0 8] ne "FAIL" || ![string match "*ipk*missing*" [lindex $r 0 10]]} { error "not reported: $r" }
+    return "FAIL: [lindex $r 0 10]"
+}
+test timed_out_run_is_a_fail_with_reason {
+    set d [scratch_tree timeout]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set ::env(BENCH_TIMEOUT) 1
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    unset ::env(BENCH_TIMEOUT)
+    set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
+    if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || ![string match "*timeout*" [lindex $r 0 10]]} { error "not reported: $r" }
+    return "FAIL: [lindex $r 0 10]"
+}
