@@ -8,6 +8,8 @@ export PDK_ROOT
 NJOBS ?= 2
 export NJOBS
 TCLSH := tclsh
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 BUILD := build
 
 .PHONY: all help prereq hand sim sim-short report layout drc lvs pex signoff test clean

@@ -69,3 +69,25 @@ every row, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 The BJT models are valid for 0.01–10 µA/µm² only; at ESD currents the
 two-transistor SCR is a qualitative model, and every report says so.
+
+## Status (what `make` shows today)
+
+- Hand analysis (`make hand`, milestone 1): k = 2 (Vh ≈ 2.18 V by hand at
+  125 °C; k = 1 gives 1.58 V), detector R ≈ 1.02 MΩ (res_xhigh_po_0p35,
+  l ≈ 138 µm) with C ≈ 0.98 pF (MIM 22×22 µm), τ = 1 µs; trigger pfet
+  W = 40 µm sources ≈ 4× the current the 2 kΩ SCR shunt needs; hand pad
+  leakage ≈ 19 pA at 27 °C and ≈ 4.7 nA at 125 °C. The table is confirmed.
+- Layout and sign-off (`make signoff`): every cell has Magic DRC 0, KLayout
+  DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the GDS
+  read-back with no property errors, closed guard rings. clamp_pad
+  variants k = 0..3: 14350–17404 µm², clamp_pwr 5749–7261 µm² (< 0.02 mm²).
+  PEX extracts parasitic C only; post-layout re-simulation is not done yet.
+- Benches (`make sim-short`, `make sim`): clamp_pwr meets every row at the
+  CI set except pad leakage at 27 °C (33 nA measured against < 1 nA; the hand
+  budget says pA: under investigation, see the issue notes). clamp_pad fails
+  the power-up, glitch and leakage rows (a static ≈ 40–110 µA supply
+  current when powered) and its PS pulse run does not converge within the
+  timeout; its holding trace is not measured yet. `build/report.md`
+  lists every FAIL with its reason. These rows are not claimed: `make test`
+  checks that they are measured and reported, and that each check bites on
+  a planted fault.
