@@ -1,22 +1,29 @@
-* benches/leak.sp -- DC leakage, VDD = {vsup} V, the pad at 0 and at VDD.
+* benches/leak.sp -- leakage at VDD = {vsup} V, the pad at 0 and at VDD.
+* Two copies of the DUT: one with the pad at 0, one with the pad tied to VDD.
+* Both are brought up by a 1 ms ramp and held to 5 ms; the leakage is |I| at
+* 5 ms (any residual displacement current of slow internal nodes is included,
+* so the figure is an upper bound).  A DC operating point is not used: the
+* SCR cathode node between an off SCR and its string is defined only by pA
+* junction currents, and the DC solve landed on different (nA) solutions
+* for identical bias points.  The ramp reaches the state power-up reaches.
 * The diode strings are replaced by benches/lib/dstring_subpnp.spice: each
 * p+/n-well diode as the vertical substrate pnp it physically is.
 * gmin 1e-15 (the default 1e-12 adds ~1.8 pA per junction).
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-6 abstol=1e-16
-Vdd vdd 0 {vsup}
+.option gmin=1e-15
+Vddl vddl 0 pwl(0 0 1m {vsup})
+Vddh vddh 0 pwl(0 0 1m {vsup})
+Vpadl padl 0 0
+Vpadh padh 0 pwl(0 0 1m {vsup})
 {dut}
 .control
-dc Vpad 0 {vsup} {vsup}
-let ipad = abs(i(vpad))
-let isup = abs(i(vdd))
-let ipad_lo = ipad[0]
-let ipad_hi = ipad[1]
-let isup_lo = isup[0]
-let isup_hi = isup[1]
-print ipad_lo ipad_hi isup_lo isup_hi
+tran 2u 5m
+meas tran ipad_lo find i(vpadl) at=5m
+meas tran ipad_hi find i(vpadh) at=5m
+meas tran isup_lo find i(vddl) at=5m
+meas tran isup_hi find i(vddh) at=5m
 quit
 .endc
 .end

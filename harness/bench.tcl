@@ -41,16 +41,16 @@ set vmax $supply_max_v
 # rail, 100 pF of decoupling and 1 Mohm of leakage to ground (bench elements).
 set zapdut {
     clamp_pwr,VV {Xdut zap 0 trp cat clamp_pwr}
-    clamp_pad,PS {Xdut zap rfl 0 trp trn catp ann clamp_pad
+    clamp_pad,PS {Xdut zap rfl 0 trp trn catp catn clamp_pad
 Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
-    clamp_pad,ND {Xdut 0 zap rfl trp trn catp ann clamp_pad
+    clamp_pad,ND {Xdut 0 zap rfl trp trn catp catn clamp_pad
 Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
-    clamp_pad,NS {Xdut 0 rfl zap trp trn catp ann clamp_pad
+    clamp_pad,NS {Xdut 0 rfl zap trp trn catp catn clamp_pad
 Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
-    clamp_pad,PD {Xdut zap 0 rfl trp trn catp ann clamp_pad
+    clamp_pad,PD {Xdut zap 0 rfl trp trn catp catn clamp_pad
 Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
 }
@@ -96,23 +96,23 @@ foreach pt $points {
     }
     if {"pwrup" in $only} {
         add_run pwrup,clamp_pwr,VV,$corner,$temp pwrup [dict merge $base [dict create dut {Xdut vdd 0 trp cat clamp_pwr}]]
-        add_run pwrup,clamp_pad,PADVDD,$corner,$temp pwrup [dict merge $base [dict create dut {Xdut vdd vdd 0 trp trn catp ann clamp_pad}]]
+        add_run pwrup,clamp_pad,PADVDD,$corner,$temp pwrup [dict merge $base [dict create dut {Xdut vdd vdd 0 trp trn catp catn clamp_pad}]]
     }
     if {"glitch" in $only} {
         foreach vs [list $vdd $vmax] {
             add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
                 dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
             add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
-                dut "Vpad pad 0 $vs\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+                dut "Vpad pad 0 $vs\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
             add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn grest $vs gpeak [expr {$vs-0.5}] gstep -0.5 \
-                dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+                dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
         }
     }
     if {"leak" in $only} {
         foreach vs [list $vdd $vmax] {
             set lb [dict merge $base [dict create cells $cells_leak vsup $vs]]
-            add_run leak,clamp_pwr,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
-            add_run leak,clamp_pad,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp ann clamp_pad"]]
+            add_run leak,clamp_pwr,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdl vddl 0 trl catl clamp_pwr\nXdh vddh 0 trh cath clamp_pwr"]]
+            add_run leak,clamp_pad,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdl padl vddl 0 tpl tnl cpl cnl clamp_pad\nXdh padh vddh 0 tph tnh cph cnh clamp_pad"]]
         }
     }
 }
@@ -202,7 +202,7 @@ dict for {key m} $meta {
         }
         leak {
             if {[catch {
-                if {$block eq "clamp_pad"} { expr {max([need_val $r ipad_lo], [need_val $r ipad_hi])} } else { need_val $r isup_hi }
+                if {$block eq "clamp_pad"} { expr {max(abs([need_val $r ipad_lo]), abs([need_val $r ipad_hi]))} } else { expr {abs([need_val $r isup_hi])} }
             } v]} { set v ""; set why $v } else { set why "" }
             if {$vsup == $vmax} { set fig [expr {$temp == 125 ? "leak_198" : "leak_198_info"}] } else {
                 set fig [expr {$temp == 125 ? "leak_125" : ($temp == 27 ? "leak_27" : "leak")}] }

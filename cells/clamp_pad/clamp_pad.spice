@@ -8,25 +8,27 @@
 *   NS  pad -, VSS ref : d_ns (p-substrate / n+ diode, VSS to pad) conducts.
 *   PD  pad +, VDD ref : d_pd (p+ / n-well diode, pad to VDD) conducts.
 * Pins: pad vdd vss, sense taps: ptrig (scr_p p-trigger), ntrig (scr_n
-*   n-trigger), cat_p (scr_p cathode = top of its string), an_n (scr_n
-*   anode = bottom of its string).
-* Holding-string placement (see analysis/hand.tcl, leakage section): the
-*   string of scr_p sits on its cathode side and the string of scr_n on its
-*   anode (VDD) side.  A p+/n-well diode is also a vertical substrate pnp; a
-*   string fed from the pad would make a Darlington that multiplies the
-*   SCR's off current by (beta+1)^k into the pad.  On these sides the pad
-*   current is the SCR's own off current.
+*   n-trigger), cat_p (scr_p cathode = top of its string), cat_n (scr_n
+*   cathode = top of its string, which runs down to the pad).
+* Holding-string placement (see analysis/hand.tcl, leakage section): both
+*   strings sit on their SCR's cathode side.  A p+/n-well diode is also a
+*   vertical substrate pnp; a string fed from the pad would make a
+*   Darlington that multiplies the SCR's off current by (beta+1)^k into the
+*   pad.  On the cathode side the pad sees at most the SCR's off current.
+*   scr_n's string is not on its VDD side: there its anode and n-well would
+*   float below VDD, and with the pad at VDD its p-well (tied to the pad)
+*   forward-biases into that n-well -- the bench showed 40 uA from the pad.
 * Layout (cells/clamp_pad/layout.tcl): instances of the cells below, routed
 *   by script.
-.subckt clamp_pad pad vdd vss ptrig ntrig cat_p an_n
+.subckt clamp_pad pad vdd vss ptrig ntrig cat_p cat_n
 * PS / NS half
 Xscr_p pad cat_p ptrig nw_p vss scr_p
 Xstr_p cat_p vss vss dstring_k{k}
 Xdet_p pad cat_p ptrig vss det_rc_hi
 Xd_ns vss pad sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 * ND / PD half
-Xstr_n vdd an_n vss dstring_k{k}
-Xscr_n an_n pad ntrig pw_n vss scr_n
-Xdet_n an_n pad ntrig vss det_rc_lo
+Xscr_n vdd cat_n ntrig pw_n vss scr_n
+Xstr_n cat_n pad vss dstring_k{k}
+Xdet_n vdd cat_n ntrig vss det_rc_lo
 Xd_pd pad vdd sky130_fd_pr__diode_pd2nw_05v5 area={area_dio} perim={perim_dio}
 .ends clamp_pad

@@ -83,11 +83,13 @@ two-transistor SCR is a qualitative model, and every report says so.
   variants k = 0..3: 14350–17404 µm², clamp_pwr 5749–7261 µm² (< 0.02 mm²).
   PEX extracts parasitic C only; post-layout re-simulation is not done yet.
 - Benches (`make sim-short`, `make sim`): clamp_pwr meets every row at the
-  CI set except pad leakage at 27 °C (33 nA measured against < 1 nA; the hand
-  budget says pA: under investigation, see the issue notes). clamp_pad fails
-  the power-up, glitch and leakage rows (a static ≈ 40–110 µA supply
-  current when powered) and its PS pulse run does not converge within the
-  timeout; its holding trace is not measured yet. `build/report.md`
+  CI set (tt 27, ss -40, ff 125): Vh(125 °C) 2.18 V, 20 mA pulse ≤ 3.64 V,
+  settling ≈ 4 ns, power-up peak < 10 nA, no latch at 1.8/1.98 V, leakage
+  17 pA (27 °C) and 0.47 nA (125 °C). clamp_pad fails the power-up, glitch and
+  leakage rows: with the pad at VDD it draws a static 20–90 µA to VSS that
+  vanishes when the PD diode (d_pd) is removed, although that diode sits at
+  0 V bias -- not yet understood; its PS pulse run does not converge within
+  the timeout and its holding trace is not measured yet. `build/report.md`
   lists every FAIL with its reason. These rows are not claimed: `make test`
   checks that they are measured and reported, and that each check bites on
   a planted fault.
