@@ -27,6 +27,14 @@ If a prerequisite is missing, `make` stops with one line naming it, e.g.
 `ERROR: tool 'ngspice' not found on PATH: install ngspice 45 ...` or
 `ERROR: PDK_ROOT is not set ...`.
 
+## Runtime
+
+`make test` on a clean clone, pinned to two CPUs (`taskset -c 0,1 bash
+.ci/run`, NJOBS=2): 31 min wall, 30 passed, 0 failed (2026-12-16, at the
+commit before the leakage-bench ramp; that change adds about 1 min). The
+largest parts are the short bench set (~20 min, dominated by the clamp_pad
+PS pulse runs that hit their 240 s timeout) and the hand analysis (~3 min).
+
 ## Prerequisites (as on this machine kind)
 
 ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30 with the kit's
