@@ -177,7 +177,7 @@ foreach t {27 125} {
     say leak_pad_$t $m A "worst pad total at $t C, string on the SCR's far side (pad current = SCR off current); limit [fmt [dict get $spec leak_$t limit] A]"
 }
 set darl [expr {abs([c tt,125 lk_scr]) * pow($beta+1, $k)}]
-say leak_darl_125 $darl A "if scr_p's string sat on the pad side: SCR off current x (beta+1)^k = Darlington of the k substrate pnps.  Rejected: strings go on the cathode side of scr_p and the VDD side of scr_n"
+say leak_darl_125 $darl A "if scr_p's string sat on the pad side: SCR off current x (beta+1)^k = Darlington of the k substrate pnps.  Rejected: both strings go on their SCR's cathode side"
 
 # ---- 6. area ------------------------------------------------------------------
 puts "\n== Area per clamp variant (estimate) =="
