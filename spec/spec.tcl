@@ -29,7 +29,7 @@ dict set spec hold_v125 {
     client  "Holding voltage, 125 C: > 1.98 V"
     op > limit 1.98 target 2.10 unit {V 1}
     blocks {clamp_pad clamp_pwr}
-    cond "DC holding voltage of each SCR + string path (PS: pad-VSS, ND: VDD-pad, VDD-VSS) at 125 C, all corners. The path is latched by 20 mA through a 1 kohm source resistance, the source is ramped down over 200 us (quasi-static: 100x the SCR's slowest time constant); Vh is the lowest voltage on the latched branch, just before the current collapses at turn-off, and Ih the current there."
+    cond "DC holding voltage of each SCR + string path (PS: pad-VSS, ND: VDD-pad, VDD-VSS) at 125 C, all corners. The path is latched by a 20 mA current step (10 ns edge, the detector fires) and the current is ramped to 0 over 40 us (quasi-static: the detector has released after ~1 us and capacitive currents are ~0.1 uA << Ih); the run stops when the voltage runs away at turn-off. Vh is the lowest voltage on the latched branch, Ih the ramp current at turn-off."
     revision "confirmed: 1.98 V is VDD + 10 %, the highest supply that could hold a latched clamp; hand analysis finds the smallest k that clears it."
 }
 dict set spec pad_v_pulse {
@@ -64,7 +64,7 @@ dict set spec leak_27 {
     client  "Pad leakage, 27 C: < 1 nA"
     op < limit 1e-9 target 0.5e-9 unit {nA 1e-9}
     blocks {clamp_pad clamp_pwr}
-    cond "DC, VDD = 1.8 V, VSS = 0, gmin 1e-15. clamp_pad: largest |I(pad)| with the pad at 0 V and at 1.8 V. clamp_pwr: |I(VDD)| (the rail-to-rail leakage). The diode strings carry their parasitic substrate pnps (bench wrapper). tt ss ff at 27 C."
+    cond "VDD = 1.8 V, VSS = 0, gmin 1e-15, bias reached by a 1 ms ramp and held to 5 ms (|I| at 5 ms, an upper bound; a DC solve found spurious nA solutions of the floating SCR-cathode node). clamp_pad: largest |I(pad)| with the pad at 0 V and at 1.8 V. clamp_pwr: |I(VDD)| (the rail-to-rail leakage). The diode strings carry their parasitic substrate pnps (bench wrapper). tt ss ff at 27 C."
     revision "confirmed."
 }
 dict set spec leak_125 {
