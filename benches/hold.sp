@@ -13,7 +13,8 @@
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-4
+* gear: see benches/pulse.sp (trapezoidal stalled with wells forward-biased)
+.option gmin=1e-15 reltol=1e-4 method=gear
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
 * bench-only watch node: follows v(zap) once the ramp-down has begun, so the

@@ -6,8 +6,8 @@
 * SCR cathode node between an off SCR and its string is defined only by pA
 * junction currents, and the DC solve landed on different (nA) solutions
 * for identical bias points.  The ramp reaches the state power-up reaches.
-* The diode strings are replaced by benches/lib/dstring_subpnp.spice: each
-* p+/n-well diode as the vertical substrate pnp it physically is.
+* Every p+/n-well diode (strings, PD pad diode) is its vertical substrate
+* pnp here (phys_netlist in harness/lib.tcl).
 * gmin 1e-15 (the default 1e-12 adds ~1.8 pA per junction).
 .lib {modellib} {corner}
 .include {cells}

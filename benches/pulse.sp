@@ -5,7 +5,10 @@
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-4
+* Gear integration: with the trapezoidal rule the NS run (substrate driven
+* above every n-well, the wells' substrate pnps in reverse-active) stalled at
+* 0.76 ns with the timestep collapsing; gear-2 damps that and ran in seconds.
+.option gmin=1e-15 reltol=1e-4 method=gear
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 210n 20m 220n 0)
 .control

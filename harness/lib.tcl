@@ -88,6 +88,36 @@ proc cells_netlist {params {cells {}}} {
     return $txt
 }
 
+# Bench view of a netlist: every diode_pd2nw_05v5 instance becomes the
+# vertical pnp_05v5 it physically is (p+ emitter / n-well base / p-substrate
+# collector), m = round(area / 3.40^2), collector on the substrate pin of the
+# enclosing subckt ('vss' in our cells, given as 'sub' for extracted ones).
+# Two reasons, both measured (see cells/clamp_pad/NOTES.md):
+#  - the kit diode has no substrate collector, so a string fed from a pad
+#    would hide its Darlington leakage;
+#  - the kit diode's series resistance is ~1e-11 ohm: ngspice accepts a node
+#    voltage within 1 uV, so the current through that internal node is
+#    garbage at the uA level (a diode at 0 V bias gave 7-100 uA of phantom
+#    supply current; a diode at +0.1 V gave a negative current).  The pnp
+#    model's junctions carry no such node.
+# Only benches use this view; the cells, LVS and layout keep the kit diode.
+proc phys_netlist {txt {sub vss}} {
+    set out {}
+    set pins {}
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> p]} { set pins [lsearch -all -inline -not -glob $p *=*] }
+        if {[regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__diode_pd2nw_05v5\s+(.*)$} $line -> name a c rest]} {
+            if {$sub ni $pins} { die "phys_netlist: diode '$name' sits in a subckt without a '$sub' pin ($pins)" }
+            if {![regexp -nocase {(?:^|\s)area=([0-9.eE+-]+)} $rest -> area]} { die "phys_netlist: diode '$name' has no numeric area ($rest)" }
+            set m [expr {max(1, round($area / (3.4*3.4)))}]
+            lappend out "* $line  (bench view: vertical substrate pnp)"
+            set line "$name $sub $c $a sky130_fd_pr__pnp_05v5_W3p40L3p40 m=$m"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
 # Run ngspice decks in parallel (NJOBS at a time, default 2: the CI machine
 # has two cores), each in its own folder under a timeout.  'runs' is a list
 # of {key dir deck}.  Returns a dict key -> result, where a result holds
