@@ -3,12 +3,24 @@
 # analysis/hand.tcl derives k, R, C and the margins from them, verifies each,
 # and writes the complete parameter set to build/params.tcl for the
 # netlists, benches and layout.  Nothing downstream retypes a number.
+# Session 2 revisions (design choices, not limits), from the power-up bench
+# at ff 125 C once the pad diode was seen with its substrate pnp: 11.2 nA
+# against the 10 nA row.  Of that, ~5.7 nA is static junction leakage of
+# the pad/VDD net to the substrate and ~1.6 nA each is C_det * d(V)/dt of
+# the two detector MIMs.  Pad diodes 100 -> 49 um^2 (the NS/PD pulses
+# stayed at <= 1.07 V of the 4.0 V limit: size was idle margin) and C_det
+# halved (22 -> 15.6 um square) at the same tau (R doubled): 8.1 nA.
+# Trigger inverters doubled (pfet 40 -> 80 um, nfet 10 -> 20 um, same 4:1
+# ratio so the switching threshold stays): the 20 mA pulse overshot to
+# 4.003 V (ND, ff -40 C: det_rc_lo's nfet is scr_n's trigger device) and
+# 3.94 V (PS, ss -40 C) while the SCR was still turning on; with the
+# doubled devices both peaks fall to their settled ~3.8 V.
 set design {
     m_pnp 2        m_npn 16
     l_rshunt 5.73
     area_d 100     perim_d 40
-    area_dio 100   perim_dio 40
-    tau_det 1e-6   w_cdet 22
-    w_pinv 40 nf_pinv 4  w_ninv 10 nf_ninv 2  l_inv 0.5
+    area_dio 49    perim_dio 28
+    tau_det 1e-6   w_cdet 15.6
+    w_pinv 80 nf_pinv 8  w_ninv 20 nf_ninv 4  l_inv 0.5
     vh_margin 0.05
 }

@@ -7,7 +7,11 @@
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-4
+* rshunt 1e15: with the pad at VDD, scr_n's cathode node (and det_n's rc
+* behind its resistor) is held only by junction currents of ~1e-30 A at
+* -40 C, and the operating point was a singular matrix.  1e15 ohm per node
+* adds ~2 fA at 1.98 V against the 1 uA latch criterion.
+.option gmin=1e-15 reltol=1e-4 rshunt=1e15
 Vdd vdd 0 {vsup}
 {dut}
 Vg gsrc 0 pulse({grest} {gpeak} 100n 1n 1n 10n 1)
