@@ -115,7 +115,9 @@ proc fet_route {xc wf nf fp lg gate src drn body} {
     lappend drops [list [lindex $xd 0] $yd $drn m2]
     return $drops
 }
-set xp [expr {$xe + 6.0}]
+# the pfet's gate drop sits nf/2 fingers + 2.6 um left of its centre: keep it
+# 1.8 um clear of the resistor's end drop (different nets in det_rc_lo)
+set xp [expr {$xe + 1.8 + 2.6 + $nfp/2.0*$fp}]
 gen_at sky130_fd_pr__pfet_g5v0d10v5 mp $xp 0 w $wp l $lg nf $nfp
 lappend drops {*}[fet_route $xp $wp $nfp $fp $lg rc top trig top]
 # body: patch on the left side of the n-well guard ring -> source bar
