@@ -12,9 +12,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help prereq hand sim sim-short report layout drc lvs pex signoff test clean
+.PHONY: all help prereq hand sim sim-short post post-short plots report layout drc lvs pex signoff test clean
 
-all: prereq hand sim signoff report ## the main job: hand analysis, all benches at 27 points, sign-off, report
+all: prereq hand sim signoff post plots report ## the main job: hand analysis, all benches at 27 points, sign-off, post-layout benches, plots, report
 
 help: ## list every target
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -34,7 +34,17 @@ sim: hand ## every bench at tt/ss/ff x -40/27/125 C plus MC and TLP -> build/res
 sim-short: hand ## the CI set: tt 27, ss -40, ff 125, short MC
 	-$(TCLSH) harness/bench.tcl -set short
 
-report: ## build/report.md from build/results.tsv and spec/
+post: signoff ## the five benches on the R+C extraction of the clamps, 27 points -> build/results_post.tsv
+	-$(TCLSH) harness/bench.tcl -view post -set full
+
+post-short: ## the five benches on the R+C extraction at the CI set (needs make signoff)
+	-$(TCLSH) harness/bench.tcl -view post -set short
+
+plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP curves into build/
+	-$(TCLSH) harness/plots.tcl
+	-$(TCLSH) harness/plots.tcl -view post
+
+report: ## build/report.md from build/results.tsv, results_post.tsv, signoff.tsv and spec/
 	$(TCLSH) harness/report.tcl
 
 layout: hand ## GDS of every cell into build/layout

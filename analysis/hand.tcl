@@ -176,6 +176,11 @@ foreach t {27 125} {
     dict set leak $t $m
     say leak_pad_$t $m A "worst pad total at $t C, string on the SCR's far side (pad current = SCR off current); limit [fmt [dict get $spec leak_$t limit] A]"
 }
+# Power-up of the pad pair at 125 C: with the pad tied to the ramping VDD
+# both detector capacitors see the ramp, and the pad/VDD net's junctions to
+# the substrate leak on top (d_ns, d_pd's n-well; the strings' n-wells and
+# scr_n's deep n-well come on top of this and are left to the bench).
+say i_pwrup_pad_125 [expr {2*$cdet*$slope_up + abs([c ff,125 lk_dns]) + abs([c ff,125 lk_dpd])}] A "clamp_pad power-up, ff 125 C: 2 x C*dV/dt + d_ns + d_pd leakage (a floor: well junctions of strings and SCR add to it); limit [fmt [dict get $spec pwrup_i limit] A]"
 set darl [expr {abs([c tt,125 lk_scr]) * pow($beta+1, $k)}]
 say leak_darl_125 $darl A "if scr_p's string sat on the pad side: SCR off current x (beta+1)^k = Darlington of the k substrate pnps.  Rejected: both strings go on their SCR's cathode side"
 

@@ -4,7 +4,10 @@
 # corner/temperature/mode/supply of each run is data in the tables below.
 #
 # usage: tclsh harness/bench.tcl -set short|full ?-only {bench ...}?
-#                                ?-corner C -temp T? ?-out FILE?
+#                                ?-corner C -temp T? ?-out FILE? ?-view pre|post?
+# -view post runs the five benches on the R+C extraction of the clamp
+# layouts (build/pex/*.spice from 'make signoff') instead of the hand-written
+# netlists, into build/results_post.tsv.
 # Every run is under a timeout; a run that aborts, times out or lacks a
 # measurement gives a FAIL row with its reason, never a value.
 source [file join [file dirname [info script]] lib.tcl]
@@ -12,11 +15,19 @@ source [file join [file dirname [info script]] specload.tcl]
 set spec [spec_load]
 source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
 
-set opt [dict create -set short -only {hold pulse pwrup glitch leak mc tlp} -corner "" -temp "" -out [file join $::build results.tsv]]
+set opt [dict create -set short -only {} -corner "" -temp "" -out "" -view pre]
 if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-corner C -temp T? ?-out FILE?" }
 foreach {o v} $argv {
     if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
     dict set opt $o $v
+}
+set view [dict get $opt -view]
+if {$view ni {pre post}} { die "unknown view '$view' (pre or post)" }
+if {[dict get $opt -only] eq ""} {
+    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch leak mc tlp} : {hold pulse pwrup glitch leak}}]
+}
+if {[dict get $opt -out] eq ""} {
+    dict set opt -out [file join $::build [expr {$view eq "pre" ? "results.tsv" : "results_post.tsv"}]]
 }
 switch -- [dict get $opt -set] {
     short { set points {{tt 27} {ss -40} {ff 125}} ; set nmc 20 }
@@ -70,26 +81,41 @@ Cfl rfl 0 100p}
 }
 set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND clamp_pad,PSC100}
-set modes_tlp {clamp_pwr,VV}
+set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 
 # Every bench sees each p+/n-well diode (string diodes and the PD pad
 # diode) as what it physically is, with its vertical substrate pnp: see
 # phys_netlist in harness/lib.tcl for the two measured reasons (hidden
 # Darlington leakage; phantom uA currents through the kit diode's ~0 ohm
 # internal node).  Cells, LVS and layout keep the kit diode.
-set cells_std [file join $::build bench cells_sub.spice]
+# Post-layout view: the same benches on the R+C extraction of the clamps.
+if {$view eq "pre"} {
+    set cells_std [file join $::build bench cells_sub.spice]
+    spit $cells_std [phys_netlist [cells_netlist $P]]
+} else {
+    set cells_std [file join $::build bench_post cells_post.spice]
+    set txt [cells_netlist $P [lmap c $::cell_files {expr {$c in {clamp_pad clamp_pwr} ? [continue] : $c}}]]
+    foreach c {clamp_pad clamp_pwr} {
+        set f [file join $::build pex $c.spice]
+        if {![file readable $f]} { die "no R+C netlist $f: run 'make signoff' first" }
+        append txt [slurp $f] \n
+    }
+    spit $cells_std [phys_netlist $txt]
+}
 set cells_leak $cells_std
-spit $cells_std [phys_netlist [cells_netlist $P]]
 
 set runs {}
 set meta [dict create]
 proc add_run {key bench vals} {
     global runs meta P
-    set dir [file join $::build bench [string map {, _ " " _} $key]]
+    set dir [file join $::build [expr {$::view eq "pre" ? "bench" : "bench_post"}] [string map {, _ " " _} $key]]
     set v [dict merge $P $vals]
     dict set v modellib [model_lib]
     dict set v wave [file join $dir wave.txt]
     set deck [render [slurp [file join $::etrix_root benches $bench.sp]] $v "benches/$bench.sp"]
+    # the extracted clamps are 8000-20000 R: KLU solves them 3x faster than
+    # ngspice's default sparse solver (same figures to 4 digits, measured)
+    if {$::view eq "post"} { regsub -line {^\.option } $deck {.option klu } deck }
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }
@@ -141,6 +167,10 @@ if {"tlp" in $only} {
     }
 }
 
+# Inputs are valid from here on: the old results (and the report built on
+# them) no longer describe this tree; remove them so that a run that dies
+# leaves no stale PASS behind.
+file delete [dict get $opt -out] [file join $::build report.md]
 puts "bench: [llength $runs] ngspice runs ([dict get $opt -set] set, [njobs] at a time)"
 set res [ngspice_many $runs [expr {[info exists ::env(BENCH_TIMEOUT)] ? $::env(BENCH_TIMEOUT) : 240}]]
 

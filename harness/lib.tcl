@@ -197,3 +197,115 @@ proc need_val {res name} {
     if {![dict exists $v $name]} { return -code error "measurement '$name' missing (see [dict get $res log])" }
     return [dict get $v $name]
 }
+
+# Reduce an R+C extraction for simulation (used by signoff's do_rc).
+#  1. C below cmin (F) dropped; their total is reported.
+#  2. nodes joined by R below rmin (ohm) merged (error <= rmin * I each).
+#  3. exact: R in parallel combined; a node touched by exactly two R and
+#     nothing else (not a port) removed, the two R put in series.
+# Ports (the .subckt line) are never removed.  Returns {text stats}.
+proc rc_reduce {text {rmin 0.1} {cmin 1e-17}} {
+    set lines [split $text \n]
+    set ports {}
+    foreach l $lines { if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $l -> p]} { set ports $p } }
+    # union-find over nodes (global array ::rc_par, cleared here)
+    global rc_par
+    array unset rc_par
+    array set rc_par {}
+    upvar 0 rc_par par
+    proc ::rc_find {unused x} {
+        while {[info exists ::rc_par($x)] && $::rc_par($x) ne $x} { set x $::rc_par($x) }
+        return $x }
+    set rs {}; set cs {}; set other {}; set cdrop 0.0; set ncdrop 0; set nrm 0
+    set scale {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 m 1e-3 "" 1}
+    foreach l $lines {
+        if {[regexp {^(R\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $l -> n a b v]} {
+            lappend rs [list $n $a $b $v]
+        } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpanum]?)\s*$} $l -> n a b v u]} {
+            set c [expr {$v*[dict get $scale $u]}]
+            if {$c < $cmin} { set cdrop [expr {$cdrop+$c}]; incr ncdrop; continue }
+            lappend cs [list $n $a $b $c]
+        } else { lappend other $l }
+    }
+    # 2. merge tiny R (keep a port as the representative)
+    set keep {}
+    foreach r $rs {
+        lassign $r n a b v
+        if {$v < $rmin} {
+            set ra [rc_find par $a]; set rb [rc_find par $b]
+            if {$ra ne $rb} {
+                if {$rb in $ports} { set par($ra) $rb } else { set par($rb) $ra }
+            }
+            incr nrm
+        } else { lappend keep $r }
+    }
+    set rs {}
+    foreach r $keep { lassign $r n a b v; set a [rc_find par $a]; set b [rc_find par $b]; if {$a ne $b} { lappend rs [list $n $a $b $v] } }
+    set cs2 {}
+    foreach c $cs { lassign $c n a b v; set a [rc_find par $a]; set b [rc_find par $b]; if {$a ne $b} { lappend cs2 [list $n $a $b $v] } }
+    # nodes used by anything other than R
+    set pinned [dict create]
+    foreach p $ports { dict set pinned $p 1 }
+    foreach c $cs2 { dict set pinned [lindex $c 1] 1; dict set pinned [lindex $c 2] 1 }
+    set other2 {}
+    foreach l $other {
+        if {[regexp {^[XxDdMmQq]} $l]} {
+            set toks [split $l " "]
+            set out {}
+            foreach t $toks {
+                if {[info exists par($t)]} { set t [rc_find par $t] }
+                if {![string match *=* $t]} { dict set pinned $t 1 }
+                lappend out $t
+            }
+            set l [join $out " "]
+        }
+        lappend other2 $l
+    }
+    # 3. exact series / parallel reduction
+    set nser 0; set npar 0
+    set changed 1
+    while {$changed} {
+        set changed 0
+        # parallel
+        set pr [dict create]
+        foreach r $rs { lassign $r n a b v
+            set k [lsort [list $a $b]]
+            if {[dict exists $pr $k]} { lassign [dict get $pr $k] n0 v0; dict set pr $k [list $n0 [expr {$v0*$v/($v0+$v)}]]; incr npar; set changed 1 } else { dict set pr $k [list $n $v] } }
+        set rs {}
+        dict for {k nv} $pr { lappend rs [list [lindex $nv 0] [lindex $k 0] [lindex $k 1] [lindex $nv 1]] }
+        # series
+        set deg [dict create]
+        foreach r $rs { foreach x [lrange $r 1 2] { dict incr deg $x } }
+        set adj [dict create]
+        set i 0
+        foreach r $rs { foreach x [lrange $r 1 2] { dict lappend adj $x $i }; incr i }
+        set dead [dict create]
+        set new {}
+        dict for {x d} $deg {
+            if {$d != 2 || [dict exists $pinned $x]} continue
+            lassign [dict get $adj $x] i1 i2
+            if {[dict exists $dead $i1] || [dict exists $dead $i2]} continue
+            lassign [lindex $rs $i1] n1 a1 b1 v1; lassign [lindex $rs $i2] n2 a2 b2 v2
+            set o1 [expr {$a1 eq $x ? $b1 : $a1}]; set o2 [expr {$a2 eq $x ? $b2 : $a2}]
+            if {$o1 eq $o2} continue
+            dict set dead $i1 1; dict set dead $i2 1
+            lappend new [list $n1 $o1 $o2 [expr {$v1+$v2}]]
+            incr nser; set changed 1
+        }
+        set i 0; set rs2 {}
+        foreach r $rs { if {![dict exists $dead $i]} { lappend rs2 $r }; incr i }
+        set rs [concat $rs2 $new]
+    }
+    set body {}
+    set done 0
+    foreach l $other2 {
+        if {!$done && [regexp -nocase {^\.ends} $l]} {
+            set done 1
+            foreach r $rs { lappend body [format "%s %s %s %.6g" {*}$r] }
+            foreach c $cs2 { lappend body [format "%s %s %s %.6g" {*}$c] }
+        }
+        lappend body $l
+    }
+    set stats [dict create r [llength $rs] c [llength $cs2] rmerged $nrm cdropped $ncdrop cdrop_F $cdrop series $nser parallel $npar]
+    return [list [join $body \n] $stats]
+}

@@ -7,6 +7,7 @@ foreach {tool how} {
     netgen   "netgen 1.5 (Debian: apt-get install netgen-lvs)"
     klayout  "KLayout 0.30 (Debian: apt-get install klayout)"
     timeout  "coreutils timeout"
+    gnuplot  "gnuplot (Debian: apt-get install gnuplot-nox), which draws the PNG plots"
 } {
     if {[auto_execok $tool] eq ""} { die "tool '$tool' not found on PATH: install $how" }
 }

@@ -40,6 +40,8 @@ set ::units {
     clamp_pwr {clamp_pwr}
     clamp_pad {clamp_pad}
 }
+# cells extracted with R and C for the post-layout benches
+set ::rc_cells {clamp_pwr clamp_pad}
 # cells whose guard ring is checked (SCR inside)
 set ::ring_cells {scr_p scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
@@ -163,7 +165,7 @@ proc do_layout {unit cell} {
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $cell.gds]
-    lassign [magic_run $rb [file join $::etrix_root harness magic extract_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL $cell ETRIX_PEX 1]] rc out
+    lassign [magic_run $rb [file join $::etrix_root harness magic extract_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL $cell ETRIX_PEX 1 ETRIX_RC [expr {$unit in $::rc_cells}]]] rc out
     spit [file join $d extract.log] $out
     if {$rc == 124} { row $cell layout timeout fail "read-back extraction timed out (see $d/extract.log)"; return 0 }
     set sp [file join $rb $cell.spice]
@@ -369,6 +371,36 @@ proc do_pex {cell} {
         }
     }
     row $cell pex $n pass [format "%d parasitic C, total %.1f fF -> build/layout/%s/readback/%s_pex.spice" $n $tot $cell $cell]
+    if {$cell in $::rc_cells} { do_rc $cell }
+}
+# The R+C netlist of a clamp as the post-layout benches include it:
+# build/pex/<cell>.spice = the flattened extraction (diode units fixed as
+# for LVS) plus a wrapper subckt with the cell's own name and pin order
+# (ports matched by name, so the benches' DUT lines serve both views).
+proc do_rc {cell} {
+    set f [file join $::lay $cell readback ${cell}_rc.spice]
+    if {![file readable $f]} { row $cell rc error fail "no R+C netlist ($f)"; return }
+    set t [fix_diode_units [slurp $f] ndio]
+    if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> flat ports]} { row $cell rc error fail "no .subckt in $f"; return }
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" [cells_netlist $::params] -> pins]} { row $cell rc error fail "cell $cell not in the netlists"; return }
+    set map {}
+    foreach p $ports {
+        if {[lsearch -exact $pins $p] < 0} { row $cell rc error fail "extracted port '$p' is not a pin of $cell ($pins)"; return }
+        lappend map $p
+    }
+    foreach p $pins { if {$p ni $ports} { row $cell rc error fail "pin '$p' of $cell missing from the extraction"; return } }
+    set nr 0; set rsum 0.0; set nc 0
+    foreach line [split $t \n] {
+        if {[regexp {^R\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)} $line -> v]} { incr nr; set rsum [expr {$rsum+$v}] }
+        if {[regexp {^C\S*\s} $line]} { incr nc }
+    }
+    # R below 0.1 ohm merged (<= 2 mV each at 20 mA) and C below 0.01 fF
+    # dropped: the raw netlist's 0.0005 ohm links stalled the solver.
+    lassign [rc_reduce $t 0.1 1e-17] t st
+    append t "\n* wrapper: the cell's pin order -> the extraction's port order\n.subckt $cell $pins\nXrc [join $map] $flat\n.ends $cell\n"
+    spit [file join $::build pex $cell.spice] "* $cell: R+C extraction of the GDS read-back (harness/signoff.tcl do_rc, reduced by rc_reduce)\n$t"
+    row $cell rc [dict get $st r] pass [format "%d R, %d C extracted; for simulation %d R, %d C (%d R < 0.1 ohm merged, %d C < 0.01 fF = %.2g fF dropped) -> build/pex/%s.spice" \
+        $nr $nc [dict get $st r] [dict get $st c] [dict get $st rmerged] [dict get $st cdropped] [expr {[dict get $st cdrop_F]*1e15}] $cell]
 }
 
 # ---- parallel runs: one worker process per cell, NJOBS at a time ---------

@@ -10,26 +10,22 @@ proc rows_of {rows fig {block ""}} {
 }
 set tcl [info nameofexecutable]
 
-# The short set's full spec check (every row PASS at tt 27, ss -40, ff 125)
-# is 'make sim-short report'; it does not pass yet for clamp_pad (see the
-# README, Status) and so is not claimed here.  What is tested: the benches
-# run, every spec row is measured for both clamps, and a failed run is a
-# FAIL with a reason, never a silent value.
-test bench_short_set_runs_and_reports_every_row {
+# The short set's full spec check: every spec row of both clamps is measured
+# at tt 27, ss -40 and ff 125 (plus the MC) and every measured figure PASSes.
+test bench_short_set_meets_every_spec_row {
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set short] rc out
     set rows [results [file join $::build results.tsv]]
-    foreach fig {pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125 leak_198} {
+    foreach fig {pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125 leak_198 hold_v125} {
         foreach b {clamp_pad clamp_pwr} { if {![llength [rows_of $rows $fig $b]]} { error "no $fig row for $b" } }
     }
-    foreach fig {hold_v125 inv_margin} { if {![llength [rows_of $rows $fig]]} { error "no $fig row" } }
+    if {![llength [rows_of $rows inv_margin]]} { error "no inv_margin row" }
     foreach r $rows {
-        if {[lindex $r 8] eq "FAIL" && [lindex $r 5] eq "-" && [string trim [lindex $r 10]] eq ""} { error "FAIL without a reason: $r" }
         if {[lindex $r 8] ni {PASS FAIL INFO}} { error "bad status: $r" }
+        if {[lindex $r 8] eq "FAIL"} { error "[lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3] C: [lindex $r 5] FAIL [lindex $r 10]" }
     }
+    if {$rc} { error "bench.tcl exited $rc with no FAIL row" }
     set np [llength [lsearch -all -index 8 $rows PASS]]
-    set nf [llength [lsearch -all -index 8 $rows FAIL]]
-    if {$nf && $rc == 0} { error "bench.tcl exited 0 with $nf FAIL rows" }
-    return "$np PASS, $nf FAIL rows (see build/report.md)"
+    return "$np spec figures PASS at tt 27 / ss -40 / ff 125 (see build/report.md)"
 }
 test bench_rejects_unknown_corner {
     expect_fail "*unknown corner 'xx'*" $tcl [file join $::etrix_root harness bench.tcl] -corner xx -temp 27
@@ -50,13 +46,16 @@ proc scratch_with_params {name edits} {
     spit [file join $d build params.tcl] $p
     return $d
 }
+fault one_diode_dropped "spec row hold_v125 (bench hold)"
+fault detector_cap_x1000 "spec row pwrup_i (bench pwrup)"
+fault trigger_pfet_shrunk_10x "spec rows (bench pulse, ss -40 C)"
 test fault_one_diode_dropped_fails_holding_row {
     set k [dict get [load_params] k]
     set d [scratch_with_params drop_diode [list k [expr {$k-1}]]]
     lassign [run $::tcl [file join $d harness bench.tcl] -only hold -corner tt -temp 125] rc out
     set r [rows_of [results [file join $d build results.tsv]] hold_v125 clamp_pwr]
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "k-1 not caught: $r" }
-    return "k=[expr {$k-1}]: Vh(125 C) = [format %.3f [lindex $r 0 5]] V < 1.98 V"
+    caught one_diode_dropped "k=[expr {$k-1}]: clamp_pwr hold_v125 = [format %.3f [lindex $r 0 5]] V FAIL (limit > 1.98 V)"
 }
 test fault_detector_cap_x1000_fails_powerup_row {
     set d [scratch_tree cap_x1000]
@@ -69,7 +68,7 @@ test fault_detector_cap_x1000_fails_powerup_row {
     lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "C x1000 not caught: $r" }
-    return "C x1000: peak [format %.3g [lindex $r 0 5]] A > 10 nA"
+    caught detector_cap_x1000 "C x1000: clamp_pwr pwrup_i = [format %.3g [lindex $r 0 5]] A FAIL (limit < 10 nA)"
 }
 test fault_trigger_pfet_shrunk_10x_fails_a_row {
     set P [load_params]
@@ -77,7 +76,7 @@ test fault_trigger_pfet_shrunk_10x_fails_a_row {
     lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -corner ss -temp -40] rc out
     set f [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
     if {![llength $f]} { error "pfet/10 not caught by any row" }
-    return "pfet/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows)"
+    caught trigger_pfet_shrunk_10x "pfet W/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows fail)"
 }
 test failed_measurement_is_a_fail_with_reason {
     set d [scratch_tree broken_meas]

@@ -56,17 +56,32 @@ test layout_scr_p_topology_from_gds {
 }
 
 # (b) planted faults, each on its own scratch copy of the tree.
+fault trigger_net_opened "LVS (netgen, scr_p)"
+fault net_shorted "LVS (netgen, scr_p)"
+fault device_missized "LVS property check (netgen, scr_p)"
+fault p_tap_spacing_cut "DRC (Magic drc(full) and KLayout sky130A_mr)"
+fault guard_ring_side_removed "own guard-ring check (scr_p)"
+fault n_ring_side_removed "own n+ ring check (scr_n)"
+# the fault counts as caught only if the command fails, its output matches
+# the expected reason, and the check's own FAIL line is quoted
+proc caught_fail {name pattern args} {
+    lassign [run {*}$args] rc out
+    if {$rc == 0} { error "not caught: the check passed with the fault planted" }
+    if {![string match -nocase $pattern $out]} { error "failed, but not for the expected reason (wanted '$pattern'): [string range $out 0 300]" }
+    set l [lindex [regexp -inline -line {^FAIL\s.*$} $out] 0]
+    caught $name [string trim [regsub -all {\s+} $l " "]]
+}
 test layout_fault_open_trigger_fails_lvs {
     set d [layout_scratch open_trig]
-    expect_fail "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault open_trig
+    caught_fail trigger_net_opened "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault open_trig
 }
 test layout_fault_short_fails_lvs {
     set d [layout_scratch short]
-    expect_fail "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault short
+    caught_fail net_shorted "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault short
 }
 test layout_fault_missized_device_fails_lvs_property {
     set d [layout_scratch missize]
-    expect_fail "*FAIL*scr_p*lvs*property errors*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault missize
+    caught_fail device_missized "*FAIL*scr_p*lvs*property errors*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault missize
 }
 test layout_fault_tap_spacing_fails_both_drc {
     set d [layout_scratch tap_space]
@@ -74,15 +89,15 @@ test layout_fault_tap_spacing_fails_both_drc {
     if {$rc == 0} { error "drc passed with a tap 0.10 um from the ring" }
     if {![regexp {FAIL\s+scr_p\s+drc\s+magic_drc=[1-9][^\n]*diff/tap\.3} $out]} { error "magic drc did not report diff/tap.3: $out" }
     if {![regexp {FAIL\s+scr_p\s+drc\s+[^\n]*klayout_drc=[1-9][^\n]*difftap\.3} $out]} { error "klayout did not report difftap.3: $out" }
-    return "magic and klayout both report the tap spacing (diff/tap.3)"
+    caught p_tap_spacing_cut [string trim [lindex [regexp -inline -line {^FAIL\s+scr_p\s+drc.*$} $out] 0]]
 }
 test layout_fault_ring_side_fails_guardring {
     set d [layout_scratch ring_side]
-    expect_fail "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault ring_side
+    caught_fail guard_ring_side_removed "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault ring_side
 }
 test layout_fault_nring_side_fails_nring {
     set d [layout_scratch nring_side]
-    expect_fail "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n -fault nring_side
+    caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n -fault nring_side
 }
 # harness failures give one clear line and a non-zero exit
 test layout_unreadable_netlist_is_rejected {

@@ -10,5 +10,7 @@ test report_generated_from_results {
     }
     if {![string match "*> 1.98 V*" $md]} { error "client figure not printed" }
     if {![string match "*| area | clamp_pad |*PASS*" $md]} { error "area row of clamp_pad not PASS from the layout" }
+    if {![string match "*## Post-layout (R+C extraction*| pad_v_pulse | clamp_pad |*" $md]} { error "no post-layout table beside pre-layout" }
+    if {![string match "*DDSCR seed*| DUT3 |*" $md]} { error "reference figures not printed beside the TLP results" }
     return [string trim $out]
 }

@@ -17,7 +17,11 @@
 *   pad.  On the cathode side the pad sees at most the SCR's off current.
 *   scr_n's string is not on its VDD side: there its anode and n-well would
 *   float below VDD, and with the pad at VDD its p-well (tied to the pad)
-*   forward-biases into that n-well -- the bench showed 40 uA from the pad.
+*   would sit forward-biased against that n-well.  (A 40 uA pad current
+*   first blamed on this was a solver artefact of the kit diode's ~0 ohm
+*   internal node; see harness/lib.tcl phys_netlist.  The placement stays
+*   for the reason above; its cost is the last string diode's n-well on
+*   the pad, ~1.3 nA of pad leakage at ff 125 C.)
 * Layout (cells/clamp_pad/layout.tcl): instances of the cells below, routed
 *   by script.
 .subckt clamp_pad pad vdd vss ptrig ntrig cat_p cat_n

@@ -1,7 +1,8 @@
 # harness/magic/extract_gds.tcl -- fresh Magic: read the GDS the flow
 # wrote, extract it, write an LVS netlist (and with ETRIX_PEX=1 a netlist
-# with parasitic capacitances), and dump the flattened read-back as .mag
-# text for the guard-ring check.  Env: ETRIX_GDS ETRIX_CELL ETRIX_PEX.
+# with parasitic capacitances; with ETRIX_RC=1 an R+C netlist of the
+# flattened cell), and dump the flattened read-back as .mag
+# text for the guard-ring check.  Env: ETRIX_GDS ETRIX_CELL ETRIX_PEX ETRIX_RC.
 drc off
 gds read $::env(ETRIX_GDS)
 set cell $::env(ETRIX_CELL)
@@ -22,5 +23,25 @@ load ${cell}_flat
 select top cell
 puts "BBOX [box values]"
 save ${cell}_flat
+# Full RC extraction (ETRIX_RC=1, the clamp cells) on the flattened
+# read-back: extresist turns every signal net into its resistor network
+# (metal, contacts, diffusion and well sheet resistance from the kit's
+# Magic tech), ext2spice adds every coupling C.  The substrate net vss is
+# left lumped (extresist ignore vss): the benches treat the substrate as
+# one node before layout too, and its tap-ring network alone was 23000
+# resistors.
+if {[info exists ::env(ETRIX_RC)] && $::env(ETRIX_RC)} {
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist ignore vss
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o ${cell}_rc.spice
+    puts "RC_DONE"
+}
 puts "EXTRACT_DONE"
 quit -noprompt
