@@ -138,7 +138,7 @@ foreach pt $points {
             add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
                 dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
             add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
-                dut "Vpad pad 0 $vs\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
+                dut "Vpad pad 0 pwl(0 0 1m $vs)\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
             add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn grest $vs gpeak [expr {$vs-0.5}] gstep -0.5 \
                 dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
         }
@@ -255,7 +255,7 @@ dict for {key m} $meta {
         glitch {
             if {[catch { need_val $r iend } v]} { row $block glitch_latch $corner $temp $vsup "" latched $mode $v; continue }
             set latched [expr {abs($v) > 1e-6 ? 1 : 0}]
-            row $block glitch_latch $corner $temp $vsup $latched latched $mode "I(612 ns) = [format %.3g $v] A"
+            row $block glitch_latch $corner $temp $vsup $latched latched $mode "I(500 ns after the glitch) = [format %.3g $v] A"
         }
         leak {
             if {[catch {
