@@ -1,8 +1,7 @@
 * benches/glitch.sp -- 0.5 V, 10 ns glitch on a trigger node, supply {vsup} V.
-* The glitch source sits at the node's rest level ({grest} V: 0 for a
-* p-trigger, VDD for an n-trigger) and steps by {gstep} V for 10 ns (1 ns
-* edges) through 10 ohm, i.e. it forces the node against the inverter.
-* Latched = the clamp still draws more than 1 uA from the supply 500 ns
+* The glitch steps the node by {gstep} V (up on a p-trigger, down on an
+* n-trigger) for 10 ns (1 ns edges), against the inverter that holds it.
+* Latched = the glitched clamp path still conducts more than 1 uA 500 ns
 * after the glitch ends.
 * The clamp reaches rest the way a chip does: VDD (and a pad held at VDD)
 * ramps 0 -> {vsup} V in 1 ms (the power-up row shows no trigger on that
@@ -19,11 +18,26 @@
 .option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear
 Vdd vdd 0 pwl(0 0 1m {vsup})
 {dut}
-Vg gsrc 0 pwl(0 0 1m {grest} 1.1m {grest} 1.100001m {gpeak} 1.100011m {gpeak} 1.100012m {grest})
-Rg gsrc {gnode} 10
+* The glitch: {gstep} V on the trigger node relative to its SCR's emitter
+* side ({gref}: the cathode for a p-trigger, the anode for an n-trigger),
+* 10 ns with 1 ns edges, from a stiff source through 10 ohm.  A bench switch
+* connects the source only while the glitch lasts, so at rest and after the
+* glitch the node is left to the clamp.  (Held through 10 ohm at all times,
+* as this bench first did, the source shorted the SCR's base after the
+* glitch, and even k = 0 with a 3 V glitch could not latch; coupled through
+* a DC block, the trailing edge pulled the base off.)
+Vp pls 0 pwl(0 0 1.1m 0 1.100001m {gstep} 1.100011m {gstep} 1.100012m 0)
+Bg gsrc 0 V = v({gref}) + v(pls)
+Vc sctl 0 pwl(0 0 1.1m 0 1.10000005m 1 1.10001195m 1 1.100012m 0)
+Rg gsrc gmid 10
+Sg gmid {gnode} sctl 0 swglitch
+.model swglitch sw vt=0.5 vh=0.1 ron=1m roff=1e15
 .control
 tran 1n 1.1007m 0 2u
-let isup = -i(vdd) - i(vpad)
+* the current of the glitched SCR's own path (harness: -i(vdd) for the
+* power clamp, -i(vpad) for scr_p pad->VSS, i(vpad) for scr_n VDD->pad);
+* the glitch's coupled charge returns through other sources, not counted
+let isup = {imeas}
 meas tran ipk max isup from=1.1m to=1.1007m
 meas tran iend find isup at=1.100512m
 wrdata {wave} isup v({gnode})

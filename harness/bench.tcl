@@ -42,6 +42,8 @@ foreach b [dict get $opt -only] {
 }
 
 set P [load_params]
+# the trigger-node glitch of the glitch_latch row (spec: 0.5 V, 10 ns)
+set glitch_v 0.5
 set k [dict get $P k]
 set vdd $supply_v
 set vmax $supply_max_v
@@ -135,11 +137,11 @@ foreach pt $points {
     }
     if {"glitch" in $only} {
         foreach vs [list $vdd $vmax] {
-            add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
+            add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref cat gstep $::glitch_v imeas "-i(vdd)" \
                 dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
-            add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp grest 0 gpeak 0.5 gstep +0.5 \
+            add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref catp gstep $::glitch_v imeas "-i(vpad)" \
                 dut "Vpad pad 0 pwl(0 0 1m $vs)\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
-            add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn grest $vs gpeak [expr {$vs-0.5}] gstep -0.5 \
+            add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn gref vdd gstep [expr {-$::glitch_v}] imeas "i(vpad)" \
                 dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
         }
     }
@@ -227,7 +229,7 @@ dict for {key m} $meta {
             set fig [expr {$temp == 125 ? "hold_v125" : "hold_v"}]
             if {[catch {
                 set vl [need_val $r vlatch]
-                if {$vl > 5.0} { error "did not latch (V = [format %.3g $vl] V at 20 mA, 4 us)" }
+                if {$vl > 8.0} { error "did not latch (V = [format %.3g $vl] V at 20 mA, 4 us; an unlatched path has no avalanche in these models and runs above 8 V)" }
                 hold_trace [wave [file join [dict get $m dir] wave.txt]]
             } v]} { row $block $fig $corner $temp - "" V $mode $v; continue }
             row $block $fig $corner $temp - [lindex $v 0] V $mode

@@ -57,7 +57,7 @@ dict set spec glitch_latch {
     client  "Latching from a 0.5 V, 10 ns trigger glitch: none"
     op none limit 0 target 0 unit {latched 1}
     blocks {clamp_pad clamp_pwr}
-    cond "Supply at 1.8 V and at 1.98 V, clamp at rest. A 0.5 V, 10 ns (1 ns edges) pulse is coupled onto each trigger node (p-trigger up, n-trigger down) from a stiff source through 10 ohm. Latched = the clamp still conducts more than 1 uA from the supply 500 ns after the glitch ends. Figure: number of latched cases (must be 0)."
+    cond "Supply at 1.8 V and at 1.98 V, clamp at rest (reached by a 1 ms supply ramp). A 0.5 V, 10 ns (1 ns edges) pulse is put on each trigger node relative to its SCR's emitter side (p-trigger up from the cathode, n-trigger down from the anode) from a stiff source through 10 ohm, connected only while the pulse lasts. Latched = the glitched clamp path still conducts more than 1 uA 500 ns after the glitch ends. Figure: number of latched cases (must be 0)."
     revision "confirmed."
 }
 dict set spec leak_27 {

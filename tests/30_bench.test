@@ -78,6 +78,34 @@ test fault_trigger_pfet_shrunk_10x_fails_a_row {
     if {![llength $f]} { error "pfet/10 not caught by any row" }
     caught trigger_pfet_shrunk_10x "pfet W/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows fail)"
 }
+fault string_shorted_glitch_latches "spec row glitch_latch (bench glitch)"
+test fault_string_shorted_latches_on_a_glitch {
+    # k = 0 (the holding string is a metal short) and a 1.5 V glitch: the
+    # bare SCR (Vh ~1.1 V) must latch from 1.8 V and the latch row must see it
+    set d [scratch_with_params k0_glitch [list k 0]]
+    set f [file join $d harness bench.tcl]
+    set t [slurp $f]
+    if {![regsub -line {^set glitch_v .*$} $t {set glitch_v 1.5} t]} { error "could not plant the glitch amplitude" }
+    spit $f $t
+    lassign [run $::tcl $f -only glitch -corner tt -temp 27] rc out
+    set r [lmap x [rows_of [results [file join $d build results.tsv]] glitch_latch clamp_pwr] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
+    if {![llength $r]} { error "k=0 with a 1.5 V glitch did not latch: the latch check cannot see a latch" }
+    caught string_shorted_glitch_latches "k=0, 1.5 V glitch: clamp_pwr glitch_latch FAIL, [lindex $r 0 10]"
+}
+test design_k_holds_off_a_large_glitch {
+    # the same 1.5 V glitch on the real design (k from the hand analysis) at
+    # the worst corner for holding (ff 125 C) and 1.98 V: no latch
+    set d [scratch_with_params big_glitch {}]
+    set f [file join $d harness bench.tcl]
+    set t [slurp $f]
+    regsub -line {^set glitch_v .*$} $t {set glitch_v 1.5} t
+    spit $f $t
+    lassign [run $::tcl $f -only glitch -corner ff -temp 125] rc out
+    set rows [rows_of [results [file join $d build results.tsv]] glitch_latch]
+    if {[llength $rows] != 6} { error "expected 6 glitch rows, got [llength $rows]" }
+    foreach r $rows { if {[lindex $r 8] ne "PASS"} { error "latched: $r" } }
+    return "k=[dict get [load_params] k]: no latch from a 1.5 V glitch at ff 125 C, 1.8 and 1.98 V"
+}
 test failed_measurement_is_a_fail_with_reason {
     set d [scratch_tree broken_meas]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
