@@ -58,7 +58,7 @@ dict for {id row} $spec {
             set v [lindex $r 5]
             if {![string is double -strict $v]} { set worst "[lindex $r 2] [lindex $r 3]C [lindex $r 9]: no value"; set wv ""; break }
             if {$wv eq "" || ($op eq ">" && $v < $wv) || ($op ne ">" && $v > $wv)} {
-                set wv $v; set worst "[lindex $r 2] [lindex $r 3]C [lindex $r 9][expr {[lindex $r 4] ne "-" ? " [lindex $r 4]V" : ""}]"
+                set wv $v; set worst "[lindex $r 2][expr {[lindex $r 3] ne "-" ? " [lindex $r 3]C" : ""}] [lindex $r 9][expr {[lindex $r 4] ne "-" ? " [lindex $r 4]V" : ""}]"
             }
         }
         set margin "-"

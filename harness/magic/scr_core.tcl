@@ -101,6 +101,26 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
             if {$r > 0} { R metal1 [expr {$ex-0.5}] [expr {$y+$pm-$st-2*$pm}] [expr {$ex+0.5}] [expr {$y+$pm}] }
         }
     }
+    # collector taps: an n+ tap strip (licon + li) down the middle of every
+    # n-well strip between p-bases, columns and rows, merged with the tub's
+    # n+ ring, so every NPN has its collector contact 0.3 um from its p-base
+    # on each side.  With the ring alone the collector current of the inner
+    # NPNs crossed the deep n-well sideways (2.2 kohm/sq): the R+C
+    # extraction put 913 ohm per column between collectors, 1.2 V at 20 mA.
+    # li, not metal1: the base bridges cross the strips in metal1.
+    set tapw 0.41
+    for {set c 1} {$c < $ncol} {incr c} {
+        set xs [expr {$rg + $c*$ep - $st/2.0}]
+        R nsubdiff [expr {$xs-$tapw/2}] 0.2 [expr {$xs+$tapw/2}] [expr {$ha-0.2}]
+        R nsubdiffcont [expr {$xs-0.085}] 0.4 [expr {$xs+0.085}] [expr {$ha-0.4}]
+        R locali [expr {$xs-0.17}] 0.2 [expr {$xs+0.17}] [expr {$ha-0.2}]
+    }
+    for {set r 1} {$r < $nrow} {incr r} {
+        set ys [expr {$rg + $r*$ep - $st/2.0}]
+        R nsubdiff 0.2 [expr {$ys-$tapw/2}] [expr {$wa-0.2}] [expr {$ys+$tapw/2}]
+        R nsubdiffcont 0.4 [expr {$ys-0.085}] [expr {$wa-0.4}] [expr {$ys+0.085}]
+        R locali 0.2 [expr {$ys-0.17}] [expr {$wa-0.2}] [expr {$ys+0.17}]
+    }
     set px1 [expr {$rg+$pm}]
     set px2 [expr {$rg+($ncol-1)*$ep+$pb-$pm}]
     set py1 [expr {$rg+$pm}]

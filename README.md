@@ -38,7 +38,8 @@ PS pulse runs that hit their 240 s timeout) and the hand analysis (~3 min).
 ## Prerequisites (as on this machine kind)
 
 ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30 with the kit's
-`sky130A_mr.drc`, tclsh 8.6, GNU make, coreutils `timeout`, and sky130A under
+`sky130A_mr.drc`, tclsh 8.6, GNU make, coreutils `timeout`, gnuplot (Debian
+`gnuplot-nox`, for the PNG plots; `.ci/run` installs it if missing), and sky130A under
 `PDK_ROOT` (default `/opt/pdk`, set once in the `Makefile`; override with
 `make PDK_ROOT=...`). Models load only from
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Parallel runs:
@@ -80,24 +81,47 @@ two-transistor SCR is a qualitative model, and every report says so.
 
 ## Status (what `make` shows today)
 
-- Hand analysis (`make hand`, milestone 1): k = 2 (Vh ≈ 2.18 V by hand at
-  125 °C; k = 1 gives 1.58 V), detector R ≈ 1.02 MΩ (res_xhigh_po_0p35,
-  l ≈ 138 µm) with C ≈ 0.98 pF (MIM 22×22 µm), τ = 1 µs; trigger pfet
-  W = 40 µm sources ≈ 4× the current the 2 kΩ SCR shunt needs; hand pad
-  leakage ≈ 19 pA at 27 °C and ≈ 4.7 nA at 125 °C. The table is confirmed.
+- Hand analysis (`make hand`, milestone 1): k = 2 (Vh = 2.18 V by hand at
+  125 °C; k = 1 gives 1.58 V). Detector tau = 1 µs from res_xhigh_po_0p35
+  (l = 273 µm, 2 MΩ) and a 15.6 × 15.6 µm MIM (0.5 pF). Trigger inverter:
+  pfet 80 µm, nfet 20 µm. The table is confirmed and no limit has moved.
+- Pre-layout benches (`make sim-short`: tt 27, ss -40, ff 125; `make sim`:
+  all 9 points). Every spec row of both clamps passes at the CI set. The
+  worst values are:
+  - Vh(125 °C) 2.19 V (PS, ff);
+  - 20 mA pulse 3.82 V (ND, ss -40);
+  - settling 10.7 ns (PS, ff 125);
+  - power-up 8.9 nA (clamp_pad, pad tied to VDD, ff 125);
+  - no latch from the 0.5 V glitch (none from 1.5 V either);
+  - leakage 11 pA at 27 °C and 2.7 nA at 125 °C;
+  - MC threshold margin 0.96 V.
+
+  `build/report.md` has all of these with their corners and margins.
 - Layout and sign-off (`make signoff`): every cell has Magic DRC 0, KLayout
   DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the GDS
-  read-back with no property errors, closed guard rings. clamp_pad
-  variants k = 0..3: 14350–17404 µm², clamp_pwr 5749–7261 µm² (< 0.02 mm²).
-  PEX extracts parasitic C only; post-layout re-simulation is not done yet.
-- Benches (`make sim-short`, `make sim`): clamp_pwr meets every row at the
-  CI set (tt 27, ss -40, ff 125): Vh(125 °C) 2.18 V, 20 mA pulse ≤ 3.64 V,
-  settling ≈ 4 ns, power-up peak < 10 nA, no latch at 1.8/1.98 V, leakage
-  17 pA (27 °C) and 0.47 nA (125 °C). clamp_pad fails the power-up, glitch and
-  leakage rows: with the pad at VDD it draws a static 20–90 µA to VSS that
-  vanishes when the PD diode (d_pd) is removed, although that diode sits at
-  0 V bias -- not yet understood; its PS pulse run does not converge within
-  the timeout and its holding trace is not measured yet. `build/report.md`
-  lists every FAIL with its reason. These rows are not claimed: `make test`
-  checks that they are measured and reported, and that each check bites on
-  a planted fault.
+  read-back with no property errors, and closed guard rings. Areas: clamp_pad
+  k = 0..3 is 16661–19564 µm² and clamp_pwr is 6709–8070 µm², all under the
+  0.02 mm² row.
+- Post-layout (`make post`: the five benches on the R+C extraction of the
+  GDS read-back). **The clamps do not meet the 20 mA rows after layout.**
+  - The pulse reaches 5.0–5.9 V against the 4.0 V limit.
+  - PS/PD settling takes 23–31 ns against the 20 ns limit.
+  - Power-up at ff 125 °C is 10.4 nA.
+  - Several post-layout glitch and ND-holding runs stall the solver and are
+    reported as FAIL with their reason.
+
+  Where the extra ~1 V at 20 mA sits (clamp_pwr, tt 27 °C):
+  - contacts and metal to the PNP emitters: 0.2 V;
+  - the n-well link from PNP base to NPN collector: 0.16 V;
+  - the p+ grid between PNP collector and NPN base: 0.26 V;
+  - the cathode bus: 0.15 V;
+  - the string's middle node (first diode's n-well to the second diode's
+    p+): 0.5 V.
+
+  On top of that, the models put both BJTs deep in high injection
+  (|Vbe| ≈ 1.15 V at 20 mA). The layout issue stays open on this.
+- PNG plots (gnuplot): holding traces, 20 mA transients per corner (pre and
+  post layout), and the TLP curves, all in `build/`.
+
+The BJT models are valid for 0.01–10 µA/µm² only. At ESD currents the
+two-transistor SCR is a qualitative model, and every report says so.

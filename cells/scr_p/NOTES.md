@@ -77,3 +77,19 @@ With m_npn = 16 the old array (5.0 um p-base squares on 2.0 um n-well strips,
 * Result: scr_p 42.06 x 33.52 um (was 57.89 x 51.51), scr_n 48.80 x 40.26 um
   (was 64.63 x 58.25); clamp_pad k0..k3 = 14350 / 15120 / 16262 / 17404 um^2,
   clamp_pwr k0..k3 = 5749 / 6130 / 6695 / 7261 um^2.
+
+## Collector taps in the NPN array (session 2)
+
+Each n-well strip between p-bases, across columns and across rows, now
+carries an n+ tap strip (licon + li) merged with the tub's n+ ring. Every NPN
+therefore has a collector contact 0.3 um from its p-base on each side.
+Before, the only collector contact was the ring, and the collector current
+of the inner NPNs had to cross the deep n-well sideways (2.2 kohm/sq). The
+strips are li, not metal1, because the base bridges cross them in metal1.
+
+Magic's R+C extraction did not change with the strips. The flow's
+extraction lumps every NPN collector on the `nw` port node either way. So
+this is a physical fix that the extraction cannot show.
+
+Post-layout, the clamp's 20 mA voltage sits about 1 V above the schematic.
+Where it goes is in README, Status, and in the issue note.
