@@ -129,3 +129,28 @@ test timed_out_run_is_a_fail_with_reason {
     if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || ![string match "*timeout*" [lindex $r 0 10]]} { error "not reported: $r" }
     return "FAIL: [lindex $r 0 10]"
 }
+test nonconverging_deck_is_a_fail_with_reason {
+    # two stiff sources fighting on one node: ngspice cannot solve the deck
+    set d [scratch_tree nonconv]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set f [file join $d benches pwrup.sp]
+    set t [slurp $f]
+    regsub {\{dut\}} $t "{dut}\nVfight1 fight 0 1\nVfight2 fight 0 2" t
+    spit $f $t
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
+    if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || [string trim [lindex $r 0 10]] eq ""} { error "not reported: $r" }
+    return "FAIL: [lindex $r 0 10]"
+}
+test missing_tool_is_named {
+    # a PATH with tclsh but no ngspice: the prerequisite check names it
+    set d [file join $::build scratch nopath]
+    file delete -force $d; file mkdir $d
+    file link -symbolic [file join $d tclsh] [info nameofexecutable]
+    set save $::env(PATH)
+    set ::env(PATH) $d
+    set r [catch {expect_fail "*tool 'ngspice' not found*install*" [file join $d tclsh] [file join $::etrix_root harness prereq.tcl]} msg]
+    set ::env(PATH) $save
+    if {$r} { error $msg }
+    return $msg
+}
