@@ -148,6 +148,15 @@ proc ngspice_many {runs {tmo 300}} {
 proc ng_start {key dir deck} {
     file mkdir $dir
     file copy -force $::ng_spinit [file join $dir .spiceinit]
+    # ngspice is built with OpenMP and sets its own thread count (ignoring
+    # OMP_NUM_THREADS): each process ran a second, spinning thread.  With
+    # NJOBS processes on the 2-core CI machine that halved every run and
+    # tripped timeouts (a 10 s pulse deck took > 240 s under taskset -c 0,1
+    # with other load).  One thread per process; the harness parallelises
+    # by process.  Measured: 9.9 s real / 15.8 s CPU -> 8.0 s / 7.9 s.
+    set fh [open [file join $dir .spiceinit] a]
+    puts $fh "* harness/lib.tcl: one thread per ngspice process\nset num_threads=1"
+    close $fh
     spit [file join $dir deck.sp] $deck
     set here [pwd]
     cd $dir
