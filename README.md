@@ -29,11 +29,21 @@ If a prerequisite is missing, `make` stops with one line naming it, e.g.
 
 ## Runtime
 
-`make test` on a clean clone, pinned to two CPUs (`taskset -c 0,1 bash
-.ci/run`, NJOBS=2): 31 min wall, 30 passed, 0 failed (2026-12-16, at the
-commit before the leakage-bench ramp; that change adds about 1 min). The
-largest parts are the short bench set (~20 min, dominated by the clamp_pad
-PS pulse runs that hit their 240 s timeout) and the hand analysis (~3 min).
+`make test` was run on a clean clone pinned to two CPUs (`taskset -c 0,1
+bash .ci/run`, NJOBS=2). It took 29.6 min wall (1777 s) and gave 36 passed,
+0 failed (2026-12-16).
+
+| part | time |
+|---|---|
+| hand analysis | ~2 min |
+| pre-layout short set | 3.2 min |
+| bench planted faults | ~2.5 min |
+| sign-off of all cells | 0.9 min |
+| post-layout short set on the R+C extraction | 21.5 min |
+
+The post-layout part is the largest. Its extracted clamps are 8 000–20 000
+resistors. Two of its ND holding runs stall the solver and sit out their
+240 s timeout; they are reported as FAIL with that reason.
 
 ## Prerequisites (as on this machine kind)
 
@@ -104,11 +114,13 @@ two-transistor SCR is a qualitative model, and every report says so.
   0.02 mm² row.
 - Post-layout (`make post`: the five benches on the R+C extraction of the
   GDS read-back). **The clamps do not meet the 20 mA rows after layout.**
-  - The pulse reaches 5.0–5.9 V against the 4.0 V limit.
+  - The pulse reaches 4.9–6.0 V against the 4.0 V limit (worst: ND,
+    ss -40).
   - PS/PD settling takes 23–31 ns against the 20 ns limit.
-  - Power-up at ff 125 °C is 10.4 nA.
-  - Several post-layout glitch and ND-holding runs stall the solver and are
-    reported as FAIL with their reason.
+  - clamp_pad power-up at ff 125 °C is 10.5 nA.
+  - Two post-layout ND holding runs stall the solver and are reported as
+    FAIL with their reason.
+  - Holding (2.25 V), the glitch row and leakage pass after layout.
 
   Where the extra ~1 V at 20 mA sits (clamp_pwr, tt 27 °C):
   - contacts and metal to the PNP emitters: 0.2 V;
