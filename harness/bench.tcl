@@ -157,18 +157,13 @@ if {"mc" in $only} {
     add_run mc,det_rc,MC,tt_mm,27 mc_inv [dict create corner tt_mm temp 27 nmc $nmc seed 1]
 }
 if {"tlp" in $only} {
-    set levels {1m 2m 5m 10m 15m 20m 30m 40m 50m}
-    set pwl "0 0"; set t 1e-6
-    foreach l $levels {
-        append pwl " [format %.4g $t] 0 [format %.4g [expr {$t+2e-9}]] $l [format %.4g [expr {$t+100e-9}]] $l [format %.4g [expr {$t+102e-9}]] 0"
-        set t [expr {$t + 6e-6}]
-    }
+    set tlp_levels {1m 2m 5m 10m 15m 20m 30m 40m 50m}
     foreach m $modes_tlp {
-        add_run tlp,$m,tt,27 tlp [dict create corner tt temp 27 cells $cells_std dut [dict get $zapdut $m] \
-            npulse [llength $levels] levels $levels pwl $pwl tstop [format %.4g $t]]
+        foreach l $tlp_levels {
+            add_run tlp,$m,tt,27,$l tlp [dict create corner tt temp 27 cells $cells_std dut [dict get $zapdut $m] level $l]
+        }
     }
 }
-
 # Inputs are valid from here on: the old results (and the report built on
 # them) no longer describe this tree; remove them so that a run that dies
 # leaves no stale PASS behind.
@@ -217,6 +212,7 @@ proc hold_trace {w} {
     }
     error "no turn-off seen down to 0 A (lowest V [format %.3g $vmin] V)"
 }
+set tlp_pts [dict create]
 dict for {key m} $meta {
     set r [dict get $res $key]
     set parts [split $key ,]
@@ -283,35 +279,33 @@ dict for {key m} $meta {
             row det_rc inv_margin tt_mm 27 $vdd [expr {$vdd - $mx - $lag}] V MC "VDD - max VM - RC lag ([format %.2g $lag] V)"
         }
         tlp {
-            if {[catch {
-                set w [wave [file join [dict get $m dir] wave.txt]]
-                set pts {}; set t0 1e-6; set i 0
-                foreach l [dict get $m vals levels] {
-                    set a [expr {$t0 + 70e-9}]; set b [expr {$t0 + 90e-9}]
-                    set s 0; set n 0; set pk 0
-                    foreach smp $w { lassign $smp t v
-                        if {$t >= $t0 && $t <= $t0+100e-9} { set pk [expr {max($pk,$v)}] }
-                        if {$t >= $a && $t <= $b} { set s [expr {$s+$v}]; incr n } }
-                    if {$n == 0} { error "no samples in pulse $i" }
-                    set cur [expr {[string map {m e-3} $l]}]
-                    lappend pts [list $cur [expr {$s/$n}] $pk]
-                    set t0 [expr {$t0 + 6e-6}]; incr i
-                }
-                set pts
-            } v]} { row $block tlp_vh $corner $temp - "" V $mode $v; continue }
-            set f [open [file join $::build tlp_[string map {, _} $block]_$mode.tsv] w]
-            puts $f "I_A\tV_qs_V\tV_peak_V"
-            foreach p $v { puts $f [join $p \t] }
-            close $f
-            set vt1 [lindex $v 0 2]
-            set vh [tcl::mathfunc::min {*}[lmap p $v {lindex $p 1}]]
-            lassign [lindex $v end-1] i1 v1; lassign [lindex $v end] i2 v2
-            row $block tlp_vt1 tt 27 - $vt1 V $mode "peak of the first (1 mA) pulse"
-            row $block tlp_vh tt 27 - $vh V $mode "lowest quasi-static V"
-            row $block tlp_ron tt 27 - [expr {($v2-$v1)/($i2-$i1)}] Ohm $mode "slope of the top two points"
+            # one row per pulse level; the curve and its figures are formed
+            # after the loop, from every level of the block and mode
+            set lvl [lindex $parts 5]
+            if {[catch { list [need_val $r vqs] [need_val $r vpk] } v]} {
+                row $block tlp_point $corner $temp - "" V $mode "$lvl: $v"; continue
+            }
+            dict lappend tlp_pts "$block $mode" [list [expr {[string map {m e-3} $lvl]}] {*}$v]
         }
     }
     if {$fail ne "" && $bench ni {hold pulse pwrup glitch leak mc tlp}} { row $block run $corner $temp - "" - $mode $fail }
+}
+# TLP curves: quasi-static voltage per level, Vt1 = peak of the first
+# (1 mA) pulse, Vh = lowest quasi-static voltage, Ron = slope of the top two
+dict for {bm pts} $tlp_pts {
+    lassign $bm block mode
+    set pts [lsort -real -index 0 $pts]
+    set f [open [file join $::build tlp_${block}_$mode.tsv] w]
+    puts $f "I_A\tV_qs_V\tV_peak_V"
+    foreach p $pts { puts $f [join $p \t] }
+    close $f
+    if {[llength $pts] < 2} { row $block tlp_vh tt 27 - "" V $mode "only [llength $pts] TLP levels measured"; continue }
+    lassign [lindex $pts 0] - - vt1
+    set vh [tcl::mathfunc::min {*}[lmap p $pts {lindex $p 1}]]
+    lassign [lindex $pts end-1] i1 v1; lassign [lindex $pts end] i2 v2
+    row $block tlp_vt1 tt 27 - $vt1 V $mode "peak of the first ([lindex $pts 0 0] A) pulse"
+    row $block tlp_vh tt 27 - $vh V $mode "lowest quasi-static V"
+    row $block tlp_ron tt 27 - [expr {($v2-$v1)/($i2-$i1)}] Ohm $mode "slope of the top two points"
 }
 set out [dict get $opt -out]
 file mkdir [file dirname $out]
