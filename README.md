@@ -30,20 +30,27 @@ If a prerequisite is missing, `make` stops with one line naming it, e.g.
 ## Runtime
 
 `make test` was run on a clean clone pinned to two CPUs (`taskset -c 0,1
-bash .ci/run`, NJOBS=2). It took 29.6 min wall (1777 s) and gave 36 passed,
-0 failed (2026-12-16).
+bash .ci/run`, NJOBS=2), twice on 2026-12-16.
+
+| commit | wall time | result |
+|---|---|---|
+| before one run per TLP level | 29.6 min (1777 s) | 36 passed, 0 failed |
+| last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
+
+Where the time goes:
 
 | part | time |
 |---|---|
 | hand analysis | ~2 min |
-| pre-layout short set | 3.2 min |
-| bench planted faults | ~2.5 min |
-| sign-off of all cells | 0.9 min |
-| post-layout short set on the R+C extraction | 21.5 min |
+| pre-layout short set, with 27 single-pulse TLP runs | 5 min |
+| bench planted faults | ~3 min |
+| sign-off of all cells | 1 min |
+| post-layout short set on the R+C extraction | 21-26 min |
 
-The post-layout part is the largest. Its extracted clamps are 8 000–20 000
-resistors. Two of its ND holding runs stall the solver and sit out their
-240 s timeout; they are reported as FAIL with that reason.
+The post-layout part is the largest. Its extracted clamps have 8 000 to
+20 000 resistors. Its ND holding runs stall the solver and sit out their 240 s
+timeout, two or three of them depending on the run, and they are reported as
+FAIL with that reason. That count is the spread between the two runs.
 
 ## Prerequisites (as on this machine kind)
 
@@ -118,8 +125,8 @@ two-transistor SCR is a qualitative model, and every report says so.
     ss -40).
   - PS/PD settling takes 23–31 ns against the 20 ns limit.
   - clamp_pad power-up at ff 125 °C is 10.5 nA.
-  - Two post-layout ND holding runs stall the solver and are reported as
-    FAIL with their reason.
+  - The post-layout ND holding runs (two or three of the three corners)
+    stall the solver and are reported as FAIL with their reason.
   - Holding (2.25 V), the glitch row and leakage pass after layout.
 
   Where the extra ~1 V at 20 mA sits (clamp_pwr, tt 27 °C):
