@@ -207,6 +207,11 @@ proc need_val {res name} {
     return [dict get $v $name]
 }
 
+# union-find root of node x in ::rc_par (used by rc_reduce)
+proc rc_find {unused x} {
+    while {[info exists ::rc_par($x)] && $::rc_par($x) ne $x} { set x $::rc_par($x) }
+    return $x
+}
 # Reduce an R+C extraction for simulation (used by signoff's do_rc).
 #  1. C below cmin (F) dropped; their total is reported.
 #  2. nodes joined by R below rmin (ohm) merged (error <= rmin * I each).
@@ -222,9 +227,6 @@ proc rc_reduce {text {rmin 0.1} {cmin 1e-17}} {
     array unset rc_par
     array set rc_par {}
     upvar 0 rc_par par
-    proc ::rc_find {unused x} {
-        while {[info exists ::rc_par($x)] && $::rc_par($x) ne $x} { set x $::rc_par($x) }
-        return $x }
     set rs {}; set cs {}; set other {}; set cdrop 0.0; set ncdrop 0; set nrm 0
     set scale {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 m 1e-3 "" 1}
     foreach l $lines {

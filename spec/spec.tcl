@@ -36,7 +36,7 @@ dict set spec pad_v_pulse {
     client  "Pad voltage, 20 mA pulse with 10 ns rise: < 4.0 V"
     op < limit 4.0 target 3.5 unit {V 1}
     blocks {clamp_pad clamp_pwr}
-    cond "Current source into the zapped terminal, 0 -> 20 mA in 10 ns, flat 200 ns, rails unpowered except the reference (PS, NS, PD, ND for clamp_pad; VDD-VSS for clamp_pwr). Figure: peak |V| of the zapped terminal over the whole pulse (includes the trigger overshoot)."
+    cond "Current source into the zapped terminal, 0 -> 20 mA in 10 ns, flat 200 ns, rails unpowered except the reference (PS, NS, PD, ND for clamp_pad; VDD-VSS for clamp_pwr); an unpowered VDD carries the tile's own rail, 10 pF || 1 Mohm, an unpowered VSS (the substrate) 100 pF || 1 Mohm (bench elements; PS with 100 pF on VDD is reported beside as INFO). Figure: peak |V| of the zapped terminal over the whole pulse (includes the trigger overshoot)."
     revision "confirmed: 4.0 V stays below the 5 V rating of the g5v0d10v5 gate oxide the pad sees behind it."
 }
 dict set spec settle {
@@ -64,7 +64,7 @@ dict set spec leak_27 {
     client  "Pad leakage, 27 C: < 1 nA"
     op < limit 1e-9 target 0.5e-9 unit {nA 1e-9}
     blocks {clamp_pad clamp_pwr}
-    cond "VDD = 1.8 V, VSS = 0, gmin 1e-15, bias reached by a 1 ms ramp and held to 5 ms (|I| at 5 ms, an upper bound; a DC solve found spurious nA solutions of the floating SCR-cathode node). clamp_pad: largest |I(pad)| with the pad at 0 V and at 1.8 V. clamp_pwr: |I(VDD)| (the rail-to-rail leakage). The diode strings carry their parasitic substrate pnps (bench wrapper). tt ss ff at 27 C."
+    cond "VDD = 1.8 V, VSS = 0, gmin 1e-15, bias reached by a 1 ms ramp and held to 5 ms (|I| at 5 ms, an upper bound; a DC solve found spurious nA solutions of the floating SCR-cathode node). clamp_pad: largest |I(pad)| with the pad at 0 V and at 1.8 V. clamp_pwr: |I(VDD)| (the rail-to-rail leakage). Every p+/n-well diode (strings and the PD pad diode) is seen as its vertical substrate pnp (bench view, harness/lib.tcl phys_netlist). tt ss ff at 27 C."
     revision "confirmed."
 }
 dict set spec leak_125 {

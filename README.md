@@ -16,11 +16,26 @@ make        # main job: hand analysis, benches, layout, sign-off, reports
 make test   # the CI check; last line 'N passed, N failed'
 ```
 
-`make` prints the hand analysis (k, R, C, inverter, leakage per pad, area, each
-with its reason), one line per bench run and per sign-off step, and writes
-`build/hand.txt`, `build/results.tsv`, `build/report.md` and plots in `build/`.
-`make test` prints one `PASS`/`FAIL` line per check (with the value or the
-reason) and ends with `N passed, N failed`. `make help` lists every target;
+`make` prints:
+- the hand analysis: k, R, C, the inverter, leakage per pad and area, each
+  with its reason;
+- one line per bench run;
+- one verdict line per cell and sign-off step.
+
+It writes into `build/`:
+- `hand.txt`;
+- `results.tsv` (pre-layout benches) and `results_post.tsv` (the same benches
+  on the R+C extraction);
+- `signoff.tsv`;
+- `report.md`: every spec row with the client's figure, min/typ/max, the
+  worst corner and the margin, pre beside post layout, the TLP figures beside
+  the reference papers, and the planted faults after `make test`;
+- PNG plots.
+`make test` prints:
+- one `PASS`/`FAIL` line per check, with the value or the reason;
+- one `FAULT <name> -> <check>: CAUGHT -- <the check's line>` line per
+  planted fault;
+- finally `N passed, N failed`. `make help` lists every target;
 `make clean` removes every generated view.
 
 If a prerequisite is missing, `make` stops with one line naming it, e.g.
@@ -102,24 +117,28 @@ two-transistor SCR is a qualitative model, and every report says so.
   125 °C; k = 1 gives 1.58 V). Detector tau = 1 µs from res_xhigh_po_0p35
   (l = 273 µm, 2 MΩ) and a 15.6 × 15.6 µm MIM (0.5 pF). Trigger inverter:
   pfet 80 µm, nfet 20 µm. The table is confirmed and no limit has moved.
-- Pre-layout benches (`make sim-short`: tt 27, ss -40, ff 125; `make sim`:
-  all 9 points). Every spec row of both clamps passes at the CI set. The
-  worst values are:
-  - Vh(125 °C) 2.19 V (PS, ff);
-  - 20 mA pulse 3.82 V (ND, ss -40);
-  - settling 10.7 ns (PS, ff 125);
-  - power-up 8.9 nA (clamp_pad, pad tied to VDD, ff 125);
-  - no latch from the 0.5 V glitch (none from 1.5 V either);
+- Pre-layout benches. `make sim` runs all 9 points and gives 284 figures,
+  0 FAIL. `make sim-short` runs the CI set (tt 27, ss -40, ff 125), where
+  every row also passes. Worst values over the 9 points:
+  - Vh(125 °C) 2.156 V (ss);
+  - 20 mA pulse 3.818 V (ND, ss -40);
+  - settling 12.7 ns (PS, ss 125);
+  - power-up 9.13 nA (clamp_pad with the pad tied to VDD, ss 125): only
+    0.87 nA of margin;
+  - no latch from the 0.5 V glitch;
   - leakage 11 pA at 27 °C and 2.7 nA at 125 °C;
   - MC threshold margin 0.96 V.
 
-  `build/report.md` has all of these with their corners and margins.
+  All of these, with their corners and margins, are in `build/report.md`.
+  `make test` also checks that a 1.5 V glitch does not latch k = 2 at
+  ff 125 °C.
 - Layout and sign-off (`make signoff`): every cell has Magic DRC 0, KLayout
   DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the GDS
   read-back with no property errors, and closed guard rings. Areas: clamp_pad
   k = 0..3 is 16661–19564 µm² and clamp_pwr is 6709–8070 µm², all under the
   0.02 mm² row.
-- Post-layout (`make post`: the five benches on the R+C extraction of the
+- Post-layout (`make post-short`, the CI set; `make post` for 9 points: the
+  five benches on the R+C extraction of the
   GDS read-back). **The clamps do not meet the 20 mA rows after layout.**
   - The pulse reaches 4.9–6.0 V against the 4.0 V limit (worst: ND,
     ss -40).
@@ -129,16 +148,11 @@ two-transistor SCR is a qualitative model, and every report says so.
     stall the solver and are reported as FAIL with their reason.
   - Holding (2.25 V), the glitch row and leakage pass after layout.
 
-  Where the extra ~1 V at 20 mA sits (clamp_pwr, tt 27 °C):
-  - contacts and metal to the PNP emitters: 0.2 V;
-  - the n-well link from PNP base to NPN collector: 0.16 V;
-  - the p+ grid between PNP collector and NPN base: 0.26 V;
-  - the cathode bus: 0.15 V;
-  - the string's middle node (first diode's n-well to the second diode's
-    p+): 0.5 V.
-
-  On top of that, the models put both BJTs deep in high injection
-  (|Vbe| ≈ 1.15 V at 20 mA). The layout issue stays open on this.
+  Where the extra volt goes was probed by hand once: node voltages on the
+  extracted clamp_pwr at 20 mA, tt 27. That probe is not a make target, so
+  its numbers are in the issue note, not here. By that probe it is contacts,
+  metal and well resistance along the SCR path and the diode string. The
+  layout issue stays open on this.
 - PNG plots (gnuplot): holding traces, 20 mA transients per corner (pre and
   post layout), and the TLP curves, all in `build/`.
 
