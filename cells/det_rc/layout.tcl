@@ -36,27 +36,8 @@ if {$top eq "det_rc_hi"} {
     set r_a rc; set r_b bot; set c_top top; set c_bot rc
 }
 set drops {}
-# ---- capacitor ----------------------------------------------------------
 set wc [dict get $p w_cdet]
 set hc [expr {$wc/2.0}]
-gen_at sky130_fd_pr__cap_mim_m3_1 c_det 0 0 w $wc l $wc
-# generator geometry (measured): capm x -(hc+0.73) .. hc-0.73, y +-hc;
-# metal3 bottom plate x +-(hc+0.93), y +-(hc+0.2); top-plate metal4 from
-# x -(hc+0.535).
-# bottom plate: metal3 tab below (never over the capm), via2 to metal2
-set yb [expr {-$hc-0.2}]
-R metal3 -1.0 [expr {$yb-1.6}] 1.0 [expr {$yb+0.15}]
-via2 0 [expr {$yb-1.2}]
-lappend drops [list 0 [expr {$yb-1.2}] $c_bot m2]
-# top plate: metal4 tongue to the left, via3 to a metal3 island 1.34 um
-# (capm.11) clear of the capm, via2 down
-set xl [expr {-$hc-0.73-1.34-0.25-0.2}]
-R metal4 [expr {$xl-0.26}] -0.4 [expr {-$hc}] 0.4
-via3 $xl 0
-R metal3 [expr {$xl-0.26}] -1.5 [expr {$xl+0.26}] 0.26
-via2 $xl -1.2
-lappend drops [list $xl -1.2 $c_top m2]
-set xmin [expr {$xl-1.0}]
 # ---- resistor segments ---------------------------------------------------
 set lr [dict get $p l_rdet]
 # segments: the fewest whose length is on the 5 nm grid and no longer than
@@ -69,7 +50,7 @@ for {set n 1} {$n <= 40} {incr n} {
 if {!$nseg} { error "det_rc: l_rdet $lr cannot be split on the 5 nm grid" }
 set hr [expr {$ls/2.0}]
 set ypad [expr {$hr + 0.90}]    ;# pad centre (generator: contact 0.16 .. 2.26 beyond the body)
-set x0 [expr {$hc + 3.5}]
+set x0 0.0
 set pitch 2.6
 for {set i 0} {$i < $nseg} {incr i} {
     set x [expr {$x0 + $i*$pitch}]
@@ -86,6 +67,31 @@ lappend drops [list $x0 [expr {-$ypad}] $r_a m1]
 set xe [expr {$x0 + ($nseg-1)*$pitch}]
 set ye [expr {$nseg % 2 ? $ypad : -$ypad}]
 lappend drops [list $xe $ye $r_b m1]
+# ---- capacitor ----------------------------------------------------------
+# The MIM cap (metal3/capm/metal4) sits over the middle of the resistor
+# array (poly, metal1 straps): the two share no layer, and stacking them
+# saved ~21 um of cell width (session 3: the clamp's ESD wiring needed the
+# area).  The poly-to-metal3 coupling (~0.02 fF/um^2, a few fF) is small
+# beside the 0.5 pF of the cap and is in the R+C extraction.
+set cx [expr {$x0 + ($nseg-1)*$pitch/2.0}]
+gen_at sky130_fd_pr__cap_mim_m3_1 c_det $cx 0 w $wc l $wc
+# generator geometry (measured): capm x -(hc+0.73) .. hc-0.73, y +-hc;
+# metal3 bottom plate x +-(hc+0.93), y +-(hc+0.2); top-plate metal4 from
+# x -(hc+0.535).
+# bottom plate: metal3 tab below (never over the capm), via2 to metal2
+set yb [expr {-$hc-0.2}]
+R metal3 [expr {$cx-1.0}] [expr {$yb-1.6}] [expr {$cx+1.0}] [expr {$yb+0.15}]
+via2 $cx [expr {$yb-1.2}]
+lappend drops [list $cx [expr {$yb-1.2}] $c_bot m2]
+# top plate: metal4 tongue to the left, via3 to a metal3 island 1.34 um
+# (capm.11) clear of the capm, via2 down
+set xl [expr {$cx-$hc-0.73-1.34-0.25-0.2}]
+R metal4 [expr {$xl-0.26}] -0.4 [expr {$cx-$hc}] 0.4
+via3 $xl 0
+R metal3 [expr {$xl-0.26}] -1.5 [expr {$xl+0.26}] 0.26
+via2 $xl -1.2
+lappend drops [list $xl -1.2 $c_top m2]
+set xmin [expr {min($xl-1.0, $x0-2.0)}]
 # ---- pfet ---------------------------------------------------------------
 set lg [dict get $p l_inv]
 set nfp [dict get $p nf_pinv]; set wp [expr {double([dict get $p w_pinv])/$nfp}]
@@ -137,13 +143,16 @@ lappend drops {*}[fet_route $xn $wn $nfn $fp $lg rc bot trig vss]
 set xmax [expr {$xn + $nfn/2.0*$fp + 4.3}]
 # ---- trunks -------------------------------------------------------------
 set ybot [expr {-max($hc+0.93+2.5, $ypad+3.5, $wp/2.0+3.0)}]
-set trunks [dict create top $ybot rc [expr {$ybot-1.0}] bot [expr {$ybot-2.0}] trig [expr {$ybot-3.0}]]
-route_drops $drops $trunks $xmin $xmax
-dict for {net ty} $trunks { if {$net eq "rc"} continue; pin $net metal1 $xmin [expr {$ty-0.25}] [expr {$xmin+0.5}] [expr {$ty+0.25}] }
+# trunks 1.0 um wide on a 1.6 um pitch: the clamp-level stubs from the pins
+# are 1.0 um metal2 (ESD current path, harness/magic/assemble.tcl)
+set tp 1.6
+set trunks [dict create top $ybot rc [expr {$ybot-$tp}] bot [expr {$ybot-2*$tp}] trig [expr {$ybot-3*$tp}]]
+route_drops $drops $trunks $xmin $xmax 1.0
+dict for {net ty} $trunks { if {$net eq "rc"} continue; pin $net metal1 $xmin [expr {$ty-0.5}] [expr {$xmin+0.5}] [expr {$ty+0.5}] }
 # ---- substrate ring -----------------------------------------------------
 set ytop [expr {max($hc+0.93, $ypad+2.0, $wp/2.0+1.5)}]
 set g 1.5; set w 0.5
-set x1 [expr {$xmin-$g-$w}]; set y1 [expr {$ybot-3.0-0.25-$g-$w}]
+set x1 [expr {$xmin-$g-$w}]; set y1 [expr {$ybot-3*$tp-0.5-$g-$w}]
 set x2 [expr {$xmax+$g+$w}]; set y2 [expr {$ytop+$g+$w}]
 tapring psubdiff psubdiffcont $x1 $y1 $x2 $y2 $w
 pin vss metal1 $x1 $y1 [expr {$x1+$w}] [expr {$y1+$w}]

@@ -8,9 +8,14 @@
 #             the generator's n+ cathode ring and p+ substrate ring.
 #   Rshort    (k = 0 only) res_generic_m1 w = 2, l = 0.5: a painted metal1
 #             strip with the rm1 (MET1RES) marker over 0.5 um of its length.
-# Wiring: metal2 along the row; each cathode ring gets an li/mcon/metal1
-#   patch on its right side with a via1 (the kit diode has no series
-#   resistance: these contacts and the well give it, and extraction sees it).
+# Wiring (sized for the 20 mA ESD pulse, from the session-3 R+C probe):
+#   each cathode n+ ring gets a closed metal1 strap with an mcon row on every
+#   side (gen_ring_strap; the generator contacts it in 0.17 um li only, which
+#   put 0.9 V across one diode's ring), a metal1 plate right of the ring and
+#   a via1 field up to a metal2 plate that runs onto the next diode's anode,
+#   where a via1 field covers the generator's anode contact.  The pins are
+#   3 um tall metal2 straps.  The kit diode has no series resistance: what
+#   remains (well, contacts, metal) the extraction sees.
 # Diode pitch 13.0 um: n-well to n-well 1.52 um (rule 1.27), the generator's
 #   p+ rings 0.5 um apart (rule 0.27).
 # Substrate: closed p+ tap ring (psubdiff, 0.5 um, licon/li/mcon/metal1)
@@ -34,6 +39,9 @@ if {$k == 0} {
     pin c metal1 5.0 -1.0 6.0 1.0
     set bb {0 -1.0 6.0 1.0}
 } else {
+    # pad rows of the pins: a metal2 strap 'pw' tall (ESD current path)
+    set pw 3.0
+    set an [expr {$side/2.0 - 0.6}]     ;# via1 field over an anode (its metal1 is +-side/2)
     for {set i 0} {$i < $k} {incr i} {
         set x [expr {$i*$pitch}]
         box values [um $x] 0um [um $x] 0um
@@ -42,22 +50,28 @@ if {$k == 0} {
         lassign [box values] bx1 by1 bx2 by2
         move to [um [expr {$x - ($bx2-$bx1)/400.0}]] [um [expr {0 - ($by2-$by1)/400.0}]]
         select clear
-        # cathode contact patch on the right side of the n+ ring
-        set cx [expr {$x + $side/2.0 + 0.5}]
-        R locali [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
-        R mcon [expr {$cx-0.085}] -0.5 [expr {$cx+0.085}] 0.5
-        R metal1 [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
-        via1 $cx 0
-        via1 $x 0
-        if {$i > 0} { hwire metal2 0 [expr {$x - $pitch + $side/2.0 + 0.5}] $x 0.5 }
+        # cathode: metal1 strap over the generator's n+ ring (gen_ring_strap)
+        gen_ring_strap $x 0 [expr {$side/2.0 + 0.425}] [expr {$side/2.0 + 0.03}]
+        # anode: via1 field over the generator's full anode contact
+        via1_area [expr {$x-$an}] [expr {-$an}] [expr {$x+$an}] $an
+        # cathode plate right of the ring (over the generator's outer p+
+        # ring, which has li only there: no contact), via1 field up to metal2
+        set c1 [expr {$x + $side/2.0 + 0.28}]
+        set c2 [expr {$x + $side/2.0 + 1.9}]
+        R metal1 $c1 [expr {-$an}] $c2 $an
+        via1_area [expr {$c1+0.1}] [expr {-$an}] $c2 $an
+        if {$i > 0} {
+            # previous cathode plate -> this anode: one metal2 plate
+            R metal2 [expr {$x - $pitch + $side/2.0 + 0.38}] [expr {-$an}] [expr {$x+$an}] $an
+        }
     }
     set xl [expr {-$half - 1.0}]
     set xr [expr {($k-1)*$pitch + $half + 1.0}]
-    hwire metal2 0 $xl 0 0.5
-    set xc [expr {($k-1)*$pitch + $side/2.0 + 0.5}]
-    hwire metal2 0 $xc $xr 0.5
-    pin a metal2 $xl -0.25 [expr {$xl+0.5}] 0.25
-    pin c metal2 [expr {$xr-0.5}] -0.25 $xr 0.25
+    R metal2 $xl [expr {-$pw/2}] 0 [expr {$pw/2}]
+    set xc [expr {($k-1)*$pitch + $side/2.0 + 1.0}]
+    R metal2 $xc [expr {-$pw/2}] $xr [expr {$pw/2}]
+    pin a metal2 $xl [expr {-$pw/2}] [expr {$xl+0.5}] [expr {$pw/2}]
+    pin c metal2 [expr {$xr-0.5}] [expr {-$pw/2}] $xr [expr {$pw/2}]
     set bb [list $xl [expr {-$half}] $xr $half]
 }
 lassign $bb x1 y1 x2 y2

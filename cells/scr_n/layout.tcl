@@ -42,11 +42,14 @@ set nskip [expr {$fault eq "nring_side" ? "r" : ""}]
 ring nwell $nx1 $ny1 $nx2 $ny2 $wn $nskip
 set i 0.4
 tapring nsubdiff nsubdiffcont [expr {$nx1+$i}] [expr {$ny1+$i}] [expr {$nx2-$i}] [expr {$ny2-$i}] 0.5 $nskip
-# bridge from the 'an' trunk (left end, y = -2.0) to the n+ ring, metal2
-lassign $bb bx1
-set xa [expr {$bx1+0.25}]
-set xr [expr {$nx1+$i+0.25}]
-via1 $xa -2.0
-via1 $xr -2.0
-hwire metal2 -2.0 $xr $xa 0.5
+# bridge from the 'an' trunk (right end, at the trunk's y from scr_core) to the n+ ring, metal2
+# at the trunks' right end: the left end holds the pin, where the clamp
+# level puts its own via field
+lassign $bb bx1 by1 bx2
+set xa [expr {$bx2-0.25}]
+set xr [expr {$nx2-$i-0.25}]
+set ya [dict get $::scr_trunk an]
+via1 $xa $ya
+via1 $xr $ya
+hwire metal2 $ya $xr $xa 0.5
 finish scr_n

@@ -47,13 +47,31 @@ proc ibbox {inst} {
     lassign $::cbbox($cell) x1 y1 x2 y2
     list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]
 }
+# Wire widths per net.  Every net but the trigger nets carries the 20 mA
+# pulse (pad, rails, SCR cathodes): 1.0 um stubs and columns with via
+# fields (2 x 2 cuts) and 1.6 um metal3 buses.  The session-2 routing (0.5
+# um wires, single vias, 0.6 um buses) put ~10 ohm in each path, a few
+# tenths of a volt at 20 mA (R+C probe, session 3).  The trigger nets carry
+# the inverter's few mA: 0.5 um wires, 0.6 um buses.
+proc netw {net} { expr {[string match *trig* $net] ? 0.5 : 1.0} }
+proc busw {net} { expr {[string match *trig* $net] ? 0.6 : 1.6} }
+set ::colgap 0.5
 # buses: dict net -> y; drawn from xmin to xmax on metal3
 proc draw_buses {buses xmin xmax} {
-    dict for {net y} $buses { hwire metal3 $y $xmin $xmax 0.6 }
+    dict for {net y} $buses { hwire metal3 $y $xmin $xmax [busw $net] }
+}
+proc via3_area {x1 y1 x2 y2} {
+    R metal3 $x1 $y1 $x2 $y2
+    R metal4 $x1 $y1 $x2 $y2
+    R via3 $x1 $y1 $x2 $y2
+}
+# square contact field of side w centred at x y
+proc vfield {kind x y w} {
+    set h [expr {$w/2.0}]
+    ${kind}_area [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 # connect an instance's pins to buses.  conns: list of {pin net}.
 # Pins on the child's left half use columns left of it, right half right.
-set ::colpitch 0.9
 proc connect_inst {inst conns buses} {
     lassign [ibbox $inst] bx1 by1 bx2 by2
     set left {}; set right {}
@@ -63,12 +81,13 @@ proc connect_inst {inst conns buses} {
         lassign [ipin $inst $pin] x1 y1 x2 y2 type
         set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
         set by [dict get $buses $net]
+        set w [netw $net]
         if {$by > $by2} { set up 1 }
         if {$pin eq "vss" && $by < $by1} {
             # on the p+ ring's lower-left corner, bus below: straight down
-            via1 $cx $cy
-            vwire metal2 $cx $cy $by 0.5
-            via2 $cx $by
+            vfield via1 $cx $cy $w
+            vwire metal2 $cx $cy $by $w
+            vfield via2 $cx $by $w
             continue
         }
         if {$cx < ($bx1+$bx2)/2.0} { lappend left [list $cy $cx $type $net] } else { lappend right [list $cy $cx $type $net] }
@@ -76,38 +95,41 @@ proc connect_inst {inst conns buses} {
     foreach side {left right} {
         # the pin nearest the buses takes the nearest column
         if {$up} { set lst [lsort -real -decreasing -index 0 [set $side]] } else { set lst [lsort -real -index 0 [set $side]] }
-        set i 0
+        set off 0.0
         foreach e $lst {
             lassign $e cy cx type net
-            incr i
-            set col [expr {$side eq "left" ? $bx1 - $i*$::colpitch : $bx2 + $i*$::colpitch}]
-            if {$type eq "metal1"} { via1 $cx $cy }
-            hwire metal2 $cy $cx $col 0.5
+            set w [netw $net]
+            set d [expr {$off + $::colgap + $w/2.0}]
+            set off [expr {$off + $::colgap + $w}]
+            set col [expr {$side eq "left" ? $bx1 - $d : $bx2 + $d}]
+            if {$type eq "metal1"} { vfield via1 $cx $cy $w }
+            hwire metal2 $cy $cx $col $w
             set by [dict get $buses $net]
             if {!$up} {
-                vwire metal2 $col $cy $by 0.5
-                via2 $col $by
+                vwire metal2 $col $cy $by $w
+                vfield via2 $col $by $w
             } else {
                 # a row below the buses climbs on metal4, so its columns can
                 # never touch the metal2 drops of the row above
-                via2 $col $cy
-                vwire metal3 $col $cy [expr {$cy+0.7}] 0.52
-                via3 $col [expr {$cy+0.7}]
-                vwire metal4 $col [expr {$cy+0.7}] $by 0.52
-                via3 $col $by
+                vfield via2 $col $cy $w
+                vwire metal3 $col $cy [expr {$cy+0.7+$w/2.0}] $w
+                vfield via3 $col [expr {$cy+0.7+$w/2.0}] $w
+                vwire metal4 $col [expr {$cy+0.7+$w/2.0}] $by $w
+                vfield via3 $col $by $w
             }
         }
     }
 }
-# number of columns an instance needs on each side
+# room an instance needs for its columns on each side (um)
 proc ncols {cell conns up} {
     lassign $::cbbox($cell) bx1 by1 bx2 by2
-    set l 0; set r 0
+    set l 0.0; set r 0.0
     foreach c $conns {
         lassign $c pin net
         if {$pin eq "vss" && !$up} continue
         lassign [dict get $::pins "$cell $pin"] x1 y1 x2 y2
-        if {($x1+$x2)/2.0 < ($bx1+$bx2)/2.0} { incr l } else { incr r }
+        set w [expr {[netw $net] + $::colgap}]
+        if {($x1+$x2)/2.0 < ($bx1+$bx2)/2.0} { set l [expr {$l+$w}] } else { set r [expr {$r+$w}] }
     }
     list $l $r
 }
@@ -120,11 +142,11 @@ proc place_row {row x0 buses {y0 0} {align bottom}} {
     foreach r $row {
         lassign $r cell inst conns
         lassign [ncols $cell $conns $up] l rr
-        set x [expr {$x + $l*$::colpitch + 1.0}]
+        set x [expr {$x + $l + 1.0}]
         lassign $::cbbox($cell) bx1 by1 bx2 by2
         set y [expr {$align eq "top" ? $y0 - ($by2-$by1) : $y0}]
         place_child $cell $inst $x $y
-        set x [expr {$x + ($bx2-$bx1) + $rr*$::colpitch + 1.0}]
+        set x [expr {$x + ($bx2-$bx1) + $rr + 1.0}]
     }
     foreach r $row { lassign $r cell inst conns; connect_inst $inst $conns $buses }
     return $x
@@ -200,20 +222,32 @@ proc diode_cell {name dev side} {
     newtop $name
     gen_at $dev d 0 0 w $side l $side
     set h [expr {$side/2.0}]
-    if {$dev eq "sky130_fd_pr__diode_pd2nw_05v5"} {
-        # anode = p+ centre (m1 from the generator); cathode = n+ ring in the
-        # n-well: li/mcon/m1 patch on its left side
-        pin a metal1 -0.3 -0.3 0.3 0.3
-        set cx [expr {-$h - 0.5}]
-        R locali [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
-        R mcon [expr {$cx-0.085}] -0.5 [expr {$cx+0.085}] 0.5
-        R metal1 [expr {$cx-0.2}] -1.0 [expr {$cx+0.2}] 1.0
-        pin c metal1 [expr {$cx-0.2}] -0.3 [expr {$cx+0.2}] 0.3
-    } else {
-        # pw2nd: cathode = n+ centre (m1 from the generator), anode = substrate
-        pin c metal1 -0.3 -0.3 0.3 0.3
-    }
+    set an [expr {$h - 0.6}]        ;# via1 field over the generator's centre contact
+    set pw 3.0                      ;# pin straps: 3 um tall metal2 (20 mA path)
     set e [expr {$h + 1.38 + 1.5}]
+    via1_area [expr {-$an}] [expr {-$an}] $an $an
+    if {$dev eq "sky130_fd_pr__diode_pd2nw_05v5"} {
+        # anode = p+ centre; cathode = the generator's n+ ring, strapped in
+        # metal1 (gen_ring_strap) with a plate left of it (over the outer
+        # p+ ring's li, no contact there) and a via1 field up to metal2
+        gen_ring_strap 0 0 [expr {$h + 0.425}] [expr {$h + 0.03}]
+        set c2 [expr {-$h - 0.28}]; set c1 [expr {-$h - 1.9}]
+        R metal1 $c1 [expr {-$an}] $c2 $an
+        via1_area $c1 [expr {-$an}] [expr {$c2-0.1}] $an
+        R metal2 [expr {-$e}] [expr {-$pw/2}] [expr {$c2-0.1}] [expr {$pw/2}]
+        pin c metal2 [expr {-$e}] [expr {-$pw/2}] [expr {-$e+0.5}] [expr {$pw/2}]
+        R metal2 0 [expr {-$pw/2}] $e [expr {$pw/2}]
+        pin a metal2 [expr {$e-0.5}] [expr {-$pw/2}] $e [expr {$pw/2}]
+    } else {
+        # pw2nd: cathode = n+ centre; anode = substrate: the generator's p+
+        # ring strapped in metal1 and joined by metal1 bars (top and bottom)
+        # to the cell's own p+ tap ring (vss)
+        gen_ring_strap 0 0 [expr {$h + 0.425}] [expr {$h + 0.03}]
+        R metal1 [expr {-$h}] [expr {-$e}] $h [expr {-$h-0.28}]
+        R metal1 [expr {-$h}] [expr {$h+0.28}] $h $e
+        R metal2 [expr {-$e}] [expr {-$pw/2}] 0 [expr {$pw/2}]
+        pin c metal2 [expr {-$e}] [expr {-$pw/2}] [expr {-$e+0.5}] [expr {$pw/2}]
+    }
     tapring psubdiff psubdiffcont [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {$e+0.5}] [expr {$e+0.5}] 0.5
     pin vss metal1 [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {-$e}] [expr {-$e}]
     select top cell
@@ -273,8 +307,12 @@ proc clamp_build {clamp rows} {
     set nets $ports
     dict for {n k} $use { if {$k >= 2 && $n ni $nets} { lappend nets $n } }
     set buses [dict create]
-    set y -2.0
-    foreach n $nets { dict set buses $n $y; set y [expr {$y - 1.2}] }
+    set y -1.4
+    foreach n $nets {
+        set y [expr {$y - [busw $n]/2.0}]
+        dict set buses $n $y
+        set y [expr {$y - [busw $n]/2.0 - 0.6}]
+    }
     set xend 0
     set r 0
     foreach row $rows {
@@ -286,10 +324,10 @@ proc clamp_build {clamp rows} {
             lappend lst [list $cell $i $c]
             dict unset conns $i
         }
-        set y0 [expr {$align eq "bottom" ? 0 : $y + 0.4}]
+        set y0 [expr {$align eq "bottom" ? 0 : $y}]
         set xend [expr {max($xend, [place_row $lst 0 $buses $y0 $align])}]
     }
     if {[dict size $conns]} { error "$clamp: instances [dict keys $conns] not placed in any row" }
     draw_buses $buses -1.0 $xend
-    foreach n $ports { set by [dict get $buses $n]; pin $n metal3 -1.0 [expr {$by-0.3}] -0.4 [expr {$by+0.3}] }
+    foreach n $ports { set by [dict get $buses $n]; set h [expr {[busw $n]/2.0}]; pin $n metal3 -1.0 [expr {$by-$h}] -0.4 [expr {$by+$h}] }
 }

@@ -132,8 +132,8 @@ proc gen_at {dev inst cx cy args} {
 }
 # Route drops to metal1 trunks: drops = list of {x y net start} where start
 # is m1 (via1 at x y) or m2 (metal2 already there).  trunks = dict net -> y.
-proc route_drops {drops trunks xmin xmax} {
-    dict for {net ty} $trunks { hwire metal1 $ty $xmin $xmax }
+proc route_drops {drops trunks xmin xmax {tw 0.5}} {
+    dict for {net ty} $trunks { hwire metal1 $ty $xmin $xmax $tw }
     foreach v $drops {
         lassign $v x y net start
         set ty [dict get $trunks $net]
@@ -147,4 +147,42 @@ proc via3 {x y} {
     R metal3 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
     R metal4 [expr {$x-0.26}] [expr {$y-0.26}] [expr {$x+0.26}] [expr {$y+0.26}]
     R via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# Contact areas: a contact layer painted over a rectangle; Magic writes an
+# array of cuts with the rule borders on GDS output.  Used wherever ESD
+# current (20 mA and up) crosses layers: one 0.26 um via1 is ~4.5 ohm
+# (90 mV at 20 mA), an array of n cuts is 1/n of that.
+proc via1_area {x1 y1 x2 y2} {
+    R metal1 $x1 $y1 $x2 $y2
+    R metal2 $x1 $y1 $x2 $y2
+    R via1 $x1 $y1 $x2 $y2
+}
+proc via2_area {x1 y1 x2 y2} {
+    R metal2 $x1 $y1 $x2 $y2
+    R metal3 $x1 $y1 $x2 $y2
+    R via2 $x1 $y1 $x2 $y2
+}
+# Metal1 strap over the 0.17 um tap ring of a Magic-generated diode
+# (diode_pd2nw's n+ cathode ring, diode_pw2nd's p+ anode ring, pd2nw's
+# outer p+ ring).  The generator contacts that ring only in li (0.17 um
+# wide, 12.8 ohm/sq: ~75 ohm per um of ring); the R+C extraction showed
+# 0.9 V across one string diode's cathode ring at a few mA.  The strap puts
+# an mcon row along each straight side (li under it already) and a closed
+# metal1 ring 0.29 um wide (0.06 um mcon enclosure) over it.
+#   cx cy  device centre;  d  distance from the centre to the ring's
+#   centre line;  run  half length of the contact row on each side;
+#   skip   sides (l r b t) to leave without metal (another net crosses).
+proc gen_ring_strap {cx cy d run {skip {}}} {
+    set h 0.145
+    ring metal1 [expr {$cx-$d-$h}] [expr {$cy-$d-$h}] [expr {$cx+$d+$h}] [expr {$cy+$d+$h}] 0.29 $skip
+    foreach s {b t l r} {
+        if {$s in $skip} continue
+        switch $s {
+            b { R mcon [expr {$cx-$run}] [expr {$cy-$d-0.085}] [expr {$cx+$run}] [expr {$cy-$d+0.085}] }
+            t { R mcon [expr {$cx-$run}] [expr {$cy+$d-0.085}] [expr {$cx+$run}] [expr {$cy+$d+0.085}] }
+            l { R mcon [expr {$cx-$d-0.085}] [expr {$cy-$run}] [expr {$cx-$d+0.085}] [expr {$cy+$run}] }
+            r { R mcon [expr {$cx+$d-0.085}] [expr {$cy-$run}] [expr {$cx+$d+0.085}] [expr {$cy+$run}] }
+        }
+    }
 }

@@ -46,6 +46,8 @@
 #     6.9 um apart vertically (deep n-well spacing rule 6.3 um).  Before,
 #     tub B sat beside tub A and the resistors under tub A, so the cell was
 #     about as wide as both tubs together.
+set ::tw 1.2     ;# trunk width
+set ::dw 0.8     ;# drop width (2 x 2 via1 cuts)
 proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     # ---------------- tub A: NPNs ------------------------------------
     # m_npn p-base squares (Magic 'pbase' = npn layer), each with a p+
@@ -132,7 +134,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     set ex0 [expr {$rg + $pb/2.0}]
     set exn [expr {$ex0 + ($ncol-1)*$ep}]
     for {set r 0} {$r < $nrow} {incr r} {
-        hwire metal2 [expr {$rg + $pb/2.0 + $r*$ep}] $ex0 $exn 0.5
+        hwire metal2 [expr {$rg + $pb/2.0 + $r*$ep}] $ex0 $exn 0.8
     }
     set eytop [expr {$rg + $pb/2.0 + ($nrow-1)*$ep}]
     set ey0 [expr {$rg + $pb/2.0}]
@@ -193,12 +195,22 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
         R locali [expr {$ex-$h+0.15}] [expr {$ey-$h+0.15}] [expr {$ex+$h-0.15}] [expr {$ey+$h-0.15}]
         R mcon [expr {$ex-$h+0.45}] [expr {$ey-$h+0.45}] [expr {$ex+$h-0.45}] [expr {$ey+$h-0.45}]
         R metal1 [expr {$ex-$h+0.35}] [expr {$ey-$h+0.35}] [expr {$ex+$h-0.35}] [expr {$ey+$h-0.35}]
+        # via1 field over the whole emitter: each PNP carries half the pulse
+        via1_area [expr {$ex-$h+0.35}] [expr {$ey-$h+0.35}] [expr {$ex+$h-0.35}] [expr {$ey+$h-0.35}]
         lappend vias [list $ex $ey $pnet]
-        lappend vias [list [expr {$b+0.45}] $ey $nwnet]
+        # base drop on the island's top-right ring corner, clear of the
+        # p-well drop (left) and the emitter drop and via field (centre)
+        lappend vias [list [expr {$b+$isl-0.45}] [expr {$yb+$isl-0.45}] $nwnet]
     }
     # ---------------- shunt resistors --------------------------------
-    # trunks (metal1, 0.5 wide) below the tubs, one per net
-    set trunk [dict create $pnet -2.0 $nwnet -3.0 $pwnet -4.0 $cnet -5.0]
+    # trunks (metal1, tw wide) between the tubs, one per net, and metal2
+    # drops dw wide with via1 fields at both ends.  Sized for the 20 mA
+    # pulse: with 0.5 um trunks and single vias the R+C probe (session 3)
+    # found ~10 ohm along each trunk and ~4.5 ohm per via, a few tenths of
+    # a volt on the clamp.  The free metal1 band between tub A's n+ ring
+    # (y >= 0.2) and tub B's (y <= -7.1) holds four 1.2 um trunks.
+    set trunk [dict create $pnet -1.0 $nwnet -2.6 $pwnet -4.2 $cnet -5.8]
+    set ::scr_trunk $trunk
     # resistor cells are centred on their origin: 7.39 x 11.55 um
     set cy [expr {-6.5-5.775}]
     set rx1 3.695
@@ -230,7 +242,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
                 foreach v [concat $vias $picks] {
                     lassign $v u uy un
                     set ut [dict get $trunk $un]
-                    if {max($uy,$ut) >= $lo && min($uy,$ut) <= $hi && abs($u-$xx) < 0.8} { set ok 0 }
+                    if {max($uy,$ut) >= $lo && min($uy,$ut) <= $hi && abs($u-$xx) < $::dw + 0.3} { set ok 0 }
                 }
                 if {$ok} { lappend picks [list $xx $ypad $want]; break }
             }
@@ -239,25 +251,26 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
         lappend vias {*}$picks
     }
     # ---------------- routing: metal2 drops to the trunks -------------
-    set xmin -0.4
+    set xmin -1.4   ;# pins 1 um left of tub A, clear of its 0.8 um nw drop at x = 0.45
     set xmax [expr {max($x0+$wb,$wa)+0.4}]
     dict for {net ty} $trunk {
         if {$fault eq "open_trig" && $net eq $pwnet} {
             # planted fault: the trunk of the trigger net is cut in two
             # around tub B's only p-well drop, which is left isolated
             set xm [expr {$gx1 + 0.25}]
-            hwire metal1 $ty $xmin [expr {$xm-1.0}]
-            hwire metal1 $ty [expr {$xm+1.0}] $xmax
+            hwire metal1 $ty $xmin [expr {$xm-1.0}] $::tw
+            hwire metal1 $ty [expr {$xm+1.0}] $xmax $::tw
         } else {
-            hwire metal1 $ty $xmin $xmax
+            hwire metal1 $ty $xmin $xmax $::tw
         }
     }
     foreach v $vias {
         lassign $v x y net
         set ty [dict get $trunk $net]
-        via1 $x $y
-        via1 $x $ty
-        vwire metal2 $x $y $ty 0.5
+        set d [expr {$::dw/2.0}]; set t [expr {$::tw/2.0}]
+        via1_area [expr {$x-$d}] [expr {$y-$d}] [expr {$x+$d}] [expr {$y+$d}]
+        via1_area [expr {$x-$d}] [expr {$ty-$t}] [expr {$x+$d}] [expr {$ty+$t}]
+        vwire metal2 $x $y $ty $::dw
     }
     if {$fault eq "short"} {
         # planted fault: a metal1 bridge from the trigger trunk to the cathode trunk
@@ -265,7 +278,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     }
     foreach net [list $pnet $nwnet $pwnet $cnet] {
         set ty [dict get $trunk $net]
-        pin $net metal1 $xmin [expr {$ty-0.25}] [expr {$xmin+0.5}] [expr {$ty+0.25}]
+        pin $net metal1 $xmin [expr {$ty-$::tw/2}] [expr {$xmin+0.5}] [expr {$ty+$::tw/2}]
     }
     # bounding box of the protected contents (tubs, resistors, trunks)
     return [list $xmin [expr {min($cy-5.775,$y0-0.4)}] $xmax [expr {$ha+0.4}]]
