@@ -12,9 +12,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help prereq hand sim sim-short post post-short plots report layout drc lvs pex signoff test clean
+.PHONY: all help prereq hand sim sim-short post post-short probe plots report layout drc lvs pex signoff test clean
 
-all: prereq hand sim signoff post plots report ## the main job: hand analysis, all benches at 27 points, sign-off, post-layout benches, plots, report
+all: prereq hand sim signoff post probe plots report ## the main job: hand analysis, all benches at 27 points, sign-off, post-layout benches, plots, report
 
 help: ## list every target
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -43,6 +43,9 @@ post-short: ## the five benches on the R+C extraction at the CI set (needs make 
 plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP curves into build/
 	-$(TCLSH) harness/plots.tcl
 	-$(TCLSH) harness/plots.tcl -view post
+
+probe: ## where the post-layout 20 mA voltage goes: per-net IR drops of the R+C extraction -> build/probe.md
+	-$(TCLSH) harness/probe.tcl
 
 report: ## build/report.md from build/results.tsv, results_post.tsv, signoff.tsv and spec/
 	$(TCLSH) harness/report.tcl

@@ -167,6 +167,8 @@ if {[file readable $so]} {
         append out "| $cell | $check | $value | $status |\n"
     }
 }
+set pm [file join $::build probe.md]
+if {[file readable $pm]} { append out "\n[slurp $pm]" }
 set ft [file join $::build faults.tsv]
 if {[file readable $ft]} {
     append out "\n## Planted faults (make test, build/faults.tsv)\n\n| fault | check that must catch it | verdict | why |\n|---|---|---|---|\n"

@@ -12,3 +12,13 @@
   (harness/magic/draw.tcl, proc um).  "-17.05um" was truncated to 3409 units,
   leaving a 0.255 um via1 that wrote no cut into the GDS: the .mag extracted
   fine, the GDS read-back had open nets, and only LVS on the read-back saw it.
+
+## Cap over the resistors (session 3)
+
+The MIM cap (metal3 / capm / metal4) now sits over the middle of the
+res_xhigh_po array (poly, li, metal1 straps): the two share no layer, and
+the stack made the cell 21 um narrower (105.6 -> 85.0 um) to pay for the
+clamps' wider ESD wiring.  The coupling of the resistor to the cap's bottom
+plate is a few fF against the cap's ~0.5 pF and is in the R+C extraction.
+The trunks are 1.0 um on a 1.6 um pitch, so the clamp level's 1.0 um stubs
+from the pins never meet.

@@ -93,3 +93,16 @@ this is a physical fix that the extraction cannot show.
 
 Post-layout, the clamp's 20 mA voltage sits about 1 V above the schematic.
 Where it goes is in README, Status, and in the issue note.
+
+## Trunks and drops for the 20 mA pulse (session 3)
+
+The four trunks are now 1.2 um metal1 (they were 0.5 um, ~10 ohm end to
+end) on a 1.6 um pitch, filling the band between tub A's n+ ring and tub
+B's; drops are 0.8 um metal2 with via1 fields (2 x 2 cuts) at both ends
+instead of single 0.26 um vias (~4.5 ohm each); each PNP emitter has a
+via1 field over its whole metal1; the NPN emitter row buses are 0.8 um.
+The PNP base drop moved to the island's top-right ring corner (the 0.8 um
+drop on the left ring met the p-well drop); the pins sit 1 um left of tub A
+(x = -1.4) so the clamp level's via field on a pin clears tub A's nw drop;
+scr_n's n-ring bridge joins the an trunk at its right end for the same
+reason.
