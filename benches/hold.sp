@@ -14,7 +14,12 @@
 .include {cells}
 .temp {temp}
 * gear: see benches/pulse.sp (trapezoidal stalled with wells forward-biased)
-.option gmin=1e-15 reltol=1e-4 method=gear
+* reltol 1e-3 (the SPICE default): at 1e-4 the post-layout ND trace (R+C
+* extraction, floating substrate) crawled at ~1 ns steps near turn-off and
+* hit the 240 s timeout at every corner; at 1e-3 it runs in ~2 min.  On the
+* pre-layout short set the two settings differ by <= 1.3 mV in Vh and <= 2 %
+* in Ih (session 3).
+.option gmin=1e-15 reltol=1e-3 method=gear
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
 * bench-only watch node: follows v(zap) once the ramp-down has begun, so the
