@@ -118,6 +118,14 @@ proc add_run {key bench vals} {
     # the extracted clamps are 8000-20000 R: KLU solves them 3x faster than
     # ngspice's default sparse solver (same figures to 4 digits, measured)
     if {$::view eq "post"} { regsub -line {^\.option } $deck {.option klu } deck }
+    # pulse on the extraction at reltol 1e-3 (the SPICE default): at 1e-4 the
+    # PD and NS runs (substrate floating at 100 pF, wells forward-biased)
+    # took 18 Newton iterations per step once settled, 5 min for 212 ns, and
+    # hit the 240 s timeout on a loaded 2-core machine; at 1e-3, 6x fewer
+    # iterations.  On the pre-layout short set 1e-3 moves the peak by <= 15
+    # mV (ND ss -40, lower) and settling by <= 0.15 ns: the pre-layout view
+    # keeps 1e-4, the post-layout figures carry that small difference.
+    if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3} deck }
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }
