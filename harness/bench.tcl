@@ -177,7 +177,10 @@ if {"tlp" in $only} {
 # leaves no stale PASS behind.
 file delete [dict get $opt -out] [file join $::build report.md]
 puts "bench: [llength $runs] ngspice runs ([dict get $opt -set] set, [njobs] at a time)"
-set res [ngspice_many $runs [expr {[info exists ::env(BENCH_TIMEOUT)] ? $::env(BENCH_TIMEOUT) : 240}]]
+# timeout per run: 240 s before layout; 480 s on the R+C extraction, whose
+# ND holding trace (13000 nodes, floating substrate) took 2 min alone and
+# sat out 240 s with two runs on two cores (CI, session 3)
+set res [ngspice_many $runs [expr {[info exists ::env(BENCH_TIMEOUT)] ? $::env(BENCH_TIMEOUT) : ($view eq "post" ? 480 : 240)}]]
 
 # ---- measure and compare -------------------------------------------------------
 set rows {}
@@ -210,11 +213,19 @@ proc wave {f} {
 # and the current source drives the node up).  Vh = that lowest voltage,
 # Ih = the ramp current there.  No turn-off before the ramp ends is a FAIL:
 # the trace then never showed the holding point.
+# Turn-off is the first jump of more than 0.5 V between two trace points
+# (the latched branch moves by mV per point) or a rise of 0.5 V above the
+# branch's lowest point.  The jump may go either way: on the R+C extraction
+# the ND trace at ss -40 C left the branch at turn-off for a non-physical
+# ~0 V solution (1 mA into VDD), once, with one node numbering of the
+# extraction; the branch before the jump is still the measurement.
 proc hold_trace {w} {
-    set vmin 1e9; set imin ""
+    set vmin 1e9; set imin ""; set vp ""
     foreach s $w {
         lassign $s t v - i
         if {$t < 5e-6} continue
+        if {$vp ne "" && abs($v - $vp) > 0.5} { return [list $vmin $imin] }
+        set vp $v
         if {$v < $vmin} { set vmin $v; set imin $i; continue }
         if {$v > $vmin + 0.5} { return [list $vmin $imin] }
     }
