@@ -45,27 +45,29 @@ If a prerequisite is missing, `make` stops with one line naming it, e.g.
 ## Runtime
 
 `make test` was run on a clean clone pinned to two CPUs (`taskset -c 0,1
-bash .ci/run`, NJOBS=2), twice on 2026-12-16.
+bash .ci/run`, NJOBS=2), on 2026-12-16.
 
 | commit | wall time | result |
 |---|---|---|
-| before one run per TLP level | 29.6 min (1777 s) | 36 passed, 0 failed |
-| last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
+| session 2, before one run per TLP level | 29.6 min (1777 s) | 36 passed, 0 failed |
+| session 2, last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
+| session 3, redrawn 20 mA path, 480 s post-layout timeout | 40.0 min (2397 s) | 36 passed, 0 failed |
 
-Where the time goes:
+Where the time goes (session 3 run, from the runner's per-test times):
 
 | part | time |
 |---|---|
 | hand analysis | ~2 min |
-| pre-layout short set, with 27 single-pulse TLP runs | 5 min |
-| bench planted faults | ~3 min |
-| sign-off of all cells | 1 min |
-| post-layout short set on the R+C extraction | 21-26 min |
+| pre-layout short set, with 27 single-pulse TLP runs | 5.7 min |
+| bench planted faults | ~3.5 min |
+| sign-off of all cells, and the layout faults | ~2 min |
+| post-layout short set on the R+C extraction | 26.6 min |
 
-The post-layout part is the largest. Its extracted clamps have 8 000 to
-20 000 resistors. Its ND holding runs stall the solver and sit out their 240 s
-timeout, two or three of them depending on the run, and they are reported as
-FAIL with that reason. That count is the spread between the two runs.
+The post-layout part is the largest. Its extracted clamps have 9 000 to
+24 000 resistors, and the ND holding runs and the PD/NS pulse runs on them
+take 1–4 min each. They ran to the end in this run: the holding bench at
+reltol 1e-3, the post-layout pulse at 1e-3, and a 480 s post-layout timeout.
+In session 2, two or three ND holding runs sat out a 240 s timeout per run.
 
 ## Prerequisites (as on this machine kind)
 
@@ -135,24 +137,49 @@ two-transistor SCR is a qualitative model, and every report says so.
 - Layout and sign-off (`make signoff`): every cell has Magic DRC 0, KLayout
   DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the GDS
   read-back with no property errors, and closed guard rings. Areas: clamp_pad
-  k = 0..3 is 16661–19564 µm² and clamp_pwr is 6709–8070 µm², all under the
-  0.02 mm² row.
+  k = 0..3 is 16539–19609 µm² and clamp_pwr is 6509–7964 µm², all under the
+  0.02 mm² row (clamp_pad k = 3 by 2 %). Session 3 re-drew the 20 mA path
+  (notes in `cells/dstring/NOTES.md`, `cells/scr_p/NOTES.md`,
+  `cells/det_rc/NOTES.md`): metal1 straps with mcon rows over the generator
+  diodes' li-only tap rings, via fields instead of single vias, 1.2 µm SCR
+  trunks, 1.0 µm clamp-level wiring and 1.6 µm buses; det_rc's MIM cap now
+  sits over its resistor array, which paid for the wiring's area.
 - Post-layout (`make post-short`, the CI set; `make post` for 9 points: the
-  five benches on the R+C extraction of the
-  GDS read-back). **The clamps do not meet the 20 mA rows after layout.**
-  - The pulse reaches 4.9–6.0 V against the 4.0 V limit (worst: ND,
-    ss -40).
-  - PS/PD settling takes 23–31 ns against the 20 ns limit.
-  - clamp_pad power-up at ff 125 °C is 10.5 nA.
-  - The post-layout ND holding runs (two or three of the three corners)
-    stall the solver and are reported as FAIL with their reason.
-  - Holding (2.25 V), the glitch row and leakage pass after layout.
+  five benches on the R+C extraction of the GDS read-back). **The 20 mA pulse
+  row still fails after layout, and so does clamp_pad's power-up at ff 125.**
+  - Pulse, peak pad voltage (limit 4.0 V): VV 4.15 / 4.33 / 3.88 V and PS
+    4.15 / 4.32 / 3.86 V at tt 27 / ss -40 / ff 125; ND 4.41 / 4.54 /
+    4.18 V; NS and PD pass (<= 0.93 V and <= 2.04 V). Before session 3 the
+    pulse reached 4.9–6.0 V.
+  - Settling passes in every mode now (longest: PD, 19.6 ns at ss -40, against
+    20 ns); before session 3, PS and PD took 23–31 ns.
+  - Power-up, clamp_pad at ff 125 °C: 10.6 nA against 10 nA. The
+    pre-layout run gives 8.9 nA. After the ramp stops, the two agree to
+    0.13 nA, so the difference is displacement current. The extraction puts
+    about 1 pF more on the nets that follow the ramp: the wells of the two
+    deep-n-well SCR tubs, the diodes and the wiring. At 1800 V/s that is
+    1.7 nA.
+  - Holding: Vh(125 °C) is 2.22 V (VV, PS) and 2.31 V (ND). The glitch rows
+    and leakage (2.7 nA at 125 °C) pass.
 
-  Where the extra volt goes was probed by hand once: node voltages on the
-  extracted clamp_pwr at 20 mA, tt 27. That probe is not a make target, so
-  its numbers are in the issue note, not here. By that probe it is contacts,
-  metal and well resistance along the SCR path and the diode string. The
-  layout issue stays open on this.
+  `make probe` (part of `make`) shows where the extra pulse voltage goes.
+  It re-runs the tt 27 pulse decks before and after layout, stops 150 ns
+  into the pulse, and takes the I·R of every extracted resistor
+  (`build/probe.md`, in the report). Measured:
+  - VV: 3.59 V before layout, 4.14 V after, so +0.56 V. The cathode net
+    takes 0.14 V and VDD/anode 0.12 V. The PNP base n-well takes 0.07 V, the
+    trigger net 0.05 V, and the string's middle node 0.03 V.
+  - ND: +0.75 V.
+  - PD: +0.85 V, almost all of it n-well spreading resistance under the
+    7 x 7 µm pad diode. extresist models the well sheet, which is the
+    series resistance that the kit diode model lacks.
+
+  Before layout, the worst case (ss -40) is already 3.78–3.82 V. Almost
+  all of that is the k = 2 string at -40 °C plus the SCR in high injection.
+  Doubling the PNPs and NPNs (m_pnp 4, m_npn 32) moved PS at ss -40 by
+  +0.02 V and VV by -0.29 V; it did not fit the area either. So the
+  4.0 V row needs another architecture step, not more wiring. The layout
+  issue stays open on it.
 - PNG plots (gnuplot): holding traces, 20 mA transients per corner (pre and
   post layout), and the TLP curves, all in `build/`.
 
