@@ -27,6 +27,8 @@ It writes into `build/`:
 - `results.tsv` (pre-layout benches) and `results_post.tsv` (the same benches
   on the R+C extraction);
 - `signoff.tsv`;
+- `probe.md` / `probe.tsv`: where the post-layout 20 mA voltage goes, per net
+  of the R+C extraction (`make probe`);
 - `report.md`: every spec row with the client's figure, min/typ/max, the
   worst corner and the margin, pre beside post layout, the TLP figures beside
   the reference papers, and the planted faults after `make test`;
