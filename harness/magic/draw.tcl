@@ -156,7 +156,23 @@ proc via3 {x y} {
 proc via1_area {x1 y1 x2 y2} {
     R metal1 $x1 $y1 $x2 $y2
     R metal2 $x1 $y1 $x2 $y2
-    R via1 $x1 $y1 $x2 $y2
+    # the cut field is shrunk to a whole number of cuts (0.15 um on a
+    # 0.32 um pitch) plus a 0.09 um border, centred: Magic spreads the
+    # leftover of a free-size field over both sides, and a 3.8 um field
+    # (5 x 5 um pad diode) left 0.065 um, below the 0.085 um met2.5 overlap
+    lassign [cut_fit $x1 $x2] cx1 cx2
+    lassign [cut_fit $y1 $y2] cy1 cy2
+    R via1 $cx1 $cy1 $cx2 $cy2
+}
+proc cut_fit {a b} {
+    set w [expr {$b - $a}]
+    set n [expr {int(floor(($w - 0.18 + 0.17) / 0.32 + 1e-9))}]
+    if {$n < 1} { return [list $a $b] }
+    set wf [expr {$n*0.32 - 0.17 + 0.18}]
+    set m [expr {($a + $b)/2.0}]
+    # on the 5 nm grid, never wider than asked
+    set h [expr {floor($wf/2.0*200.0 + 1e-6)/200.0}]
+    list [expr {$m - $h}] [expr {$m + $h}]
 }
 proc via2_area {x1 y1 x2 y2} {
     R metal2 $x1 $y1 $x2 $y2
