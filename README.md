@@ -161,6 +161,9 @@ two-transistor SCR is a qualitative model, and every report says so.
     about 1 pF more on the nets that follow the ramp: the wells of the two
     deep-n-well SCR tubs, the diodes and the wiring. At 1800 V/s that is
     1.7 nA.
+    A scout with both pad diodes at 25 µm² gave 9.95 nA after layout, but
+    then PD settling failed after layout (21–22 ns). The diodes stay at
+    49 µm².
   - Holding: Vh(125 °C) is 2.22 V (VV, PS) and 2.31 V (ND). The glitch rows
     and leakage (2.7 nA at 125 °C) pass.
 
