@@ -54,6 +54,7 @@ bash .ci/run`, NJOBS=2), on 2026-12-16.
 | session 2, before one run per TLP level | 29.6 min (1777 s) | 36 passed, 0 failed |
 | session 2, last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
 | session 3, redrawn 20 mA path, 480 s post-layout timeout | 40.0 min (2397 s) | 36 passed, 0 failed |
+| session 3, last code commit (via1 fields fitted to whole cuts) | 37.7 min (2262 s) | 36 passed, 0 failed |
 
 Where the time goes (session 3 run, from the runner's per-test times):
 
@@ -63,7 +64,7 @@ Where the time goes (session 3 run, from the runner's per-test times):
 | pre-layout short set, with 27 single-pulse TLP runs | 5.7 min |
 | bench planted faults | ~3.5 min |
 | sign-off of all cells, and the layout faults | ~2 min |
-| post-layout short set on the R+C extraction | 26.6 min |
+| post-layout short set on the R+C extraction | 25.7–26.6 min |
 
 The post-layout part is the largest. Its extracted clamps have 9 000 to
 24 000 resistors, and the ND holding runs and the PD/NS pulse runs on them
