@@ -115,8 +115,6 @@ foreach c $cases {
             if {![dict exists $hi $g] || $x > [dict get $hi $g]} { dict set hi $g $x }
         }
     }
-    set top {}
-    foreach g [lsort -real -decreasing -stride 2 -index 1 [dict get $pw]] {}
     set lst {}
     dict for {g p} $pw { lappend lst [list $g $p] }
     set lst [lsort -real -decreasing -index 1 $lst]

@@ -60,11 +60,6 @@ set ::colgap 0.5
 proc draw_buses {buses xmin xmax} {
     dict for {net y} $buses { hwire metal3 $y $xmin $xmax [busw $net] }
 }
-proc via3_area {x1 y1 x2 y2} {
-    R metal3 $x1 $y1 $x2 $y2
-    R metal4 $x1 $y1 $x2 $y2
-    R via3 $x1 $y1 $x2 $y2
-}
 # square contact field of side w centred at x y
 proc vfield {kind x y w} {
     set h [expr {$w/2.0}]

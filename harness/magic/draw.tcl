@@ -179,6 +179,11 @@ proc via2_area {x1 y1 x2 y2} {
     R metal3 $x1 $y1 $x2 $y2
     R via2 $x1 $y1 $x2 $y2
 }
+proc via3_area {x1 y1 x2 y2} {
+    R metal3 $x1 $y1 $x2 $y2
+    R metal4 $x1 $y1 $x2 $y2
+    R via3 $x1 $y1 $x2 $y2
+}
 # Metal1 strap over the 0.17 um tap ring of a Magic-generated diode
 # (diode_pd2nw's n+ cathode ring, diode_pw2nd's p+ anode ring, pd2nw's
 # outer p+ ring).  The generator contacts that ring only in li (0.17 um
