@@ -21,6 +21,8 @@ make test   # the CI check; last line 'N passed, N failed'
   with its reason;
 - one line per bench run;
 - one verdict line per cell and sign-off step.
+- one `probe` line per clamp path: the 20 mA pad voltage before and after
+  layout and the difference.
 
 It writes into `build/`:
 - `hand.txt`;
