@@ -127,7 +127,7 @@ two-transistor SCR is a qualitative model, and every report says so.
 - Pre-layout benches. `make sim` runs all 9 points and gives 284 figures,
   0 FAIL. `make sim-short` runs the CI set (tt 27, ss -40, ff 125), where
   every row also passes. Worst values over the 9 points:
-  - Vh(125 °C) 2.156 V (ss);
+  - Vh(125 °C) 2.155 V (ss, clamp_pwr; re-run this session with the holding bench at reltol 1e-3);
   - 20 mA pulse 3.818 V (ND, ss -40);
   - settling 12.7 ns (PS, ss 125);
   - power-up 9.13 nA (clamp_pad with the pad tied to VDD, ss 125): only
