@@ -18,9 +18,10 @@
 set design {
     m_pnp 2        m_npn 16
     l_rshunt 5.73
-    area_d 100     perim_d 40
+    area_d 25      perim_d 20
     area_dio 49    perim_dio 28
-    tau_det 1e-6   w_cdet 15.6
-    w_pinv 80 nf_pinv 8  w_ninv 20 nf_ninv 4  l_inv 0.5
+    tau_det 0.5e-6 w_cdet 11
+    w_pinv 40 nf_pinv 4  w_ninv 10 nf_ninv 2  l_inv 0.5
+    w_pdrv 40 nf_pdrv 4  w_ndrv 4  w_pa 4 w_na 8  w_byp 200 nf_byp 20  l_rbl 68
     vh_margin 0.05
 }

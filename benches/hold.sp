@@ -10,6 +10,12 @@
 * latched voltage).  Vh = lowest zap voltage on the latched branch, Ih = the
 * current at turn-off.  (Stopping at turn-off also avoids the kit diode's
 * zero series resistance stalling the solver once the string floats.)
+* uic: the zap meets an unpowered chip, every node at 0 V, which is what
+* 'uic' starts from.  Without it the operating point of the floating pad
+* and rails is ill-posed (no DC path but the clamp): once the detector got
+* its bypass (session 4), the ff 125 C PS run converged to a spurious point
+* with scr_p's n-well at 5e11 V (the res_xhigh_po body model turns negative
+* there) and the pad at -0.7 V, and the pulse measured 7 V (see benches/pulse.sp).
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
@@ -27,7 +33,7 @@ Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
 Bwatch watch 0 V = time > 5u ? v(zap) : 0
 .control
 stop when v(watch) > {vstop}
-tran 50n 45u
+tran 50n 45u uic
 let ip = 20m - (time - 5u)/40u*20m
 meas tran vlatch find v(zap) at=4u
 let toff = time[length(time)-1]

@@ -2,6 +2,12 @@
 * 'zap' (rails per pad mode, see bench.tcl).  The harness reads the waveform
 * and takes the peak voltage and the settling time (into +-10 % of the value
 * at the end of the flat top) as spec/spec.tcl defines them.
+* uic: the zap meets an unpowered chip, every node at 0 V, which is what
+* 'uic' starts from.  Without it the operating point of the floating pad
+* and rails is ill-posed (no DC path but the clamp): once the detector got
+* its bypass (session 4), the ff 125 C PS run converged to a spurious point
+* with scr_p's n-well at 5e11 V (the res_xhigh_po body model turns negative
+* there) and the pad at -0.7 V, and the pulse measured 7 V.
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
@@ -12,7 +18,7 @@
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 210n 20m 220n 0)
 .control
-tran 0.05n 212n 0 0.2n
+tran 0.05n 212n 0 0.2n uic
 meas tran vpk max v(zap) from=0 to=210n
 meas tran vfin find v(zap) at=209n
 wrdata {wave} v(zap)

@@ -28,11 +28,11 @@
 * PS / NS half
 Xscr_p pad cat_p ptrig nw_p vss scr_p
 Xstr_p cat_p vss vss dstring_k{k}
-Xdet_p pad cat_p ptrig vss det_rc_hi
+Xdet_p pad cat_p vss ptrig vss det_rc_hi
 Xd_ns vss pad sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 * ND / PD half
 Xscr_n vdd cat_n ntrig pw_n vss scr_n
 Xstr_n cat_n pad vss dstring_k{k}
-Xdet_n vdd cat_n ntrig vss det_rc_lo
+Xdet_n vdd cat_n pad ntrig vss det_rc_lo
 Xd_pd pad vdd sky130_fd_pr__diode_pd2nw_05v5 area={area_dio} perim={perim_dio}
 .ends clamp_pad

@@ -11,5 +11,5 @@
 .subckt clamp_pwr vdd vss ptrig cat
 Xscr vdd cat ptrig nw vss scr_p
 Xstr cat vss vss dstring_k{k}
-Xdet vdd cat ptrig vss det_rc_hi
+Xdet vdd cat vss ptrig vss det_rc_hi
 .ends clamp_pwr
