@@ -22,6 +22,6 @@ set design {
     area_dio 49    perim_dio 28
     tau_det 0.5e-6 w_cdet 11
     w_pinv 40 nf_pinv 4  w_ninv 10 nf_ninv 2  l_inv 0.5
-    w_pdrv 40 nf_pdrv 4  w_ndrv 4  w_pa 4 w_na 8  w_byp 200 nf_byp 20  l_rbl 68
+    w_pdrv 40 nf_pdrv 4  w_ndrv 4  w_pa 4 w_na 8  w_byp 200 nf_byp 20  l_rbl 68  rseg_max 18
     vh_margin 0.05
 }

@@ -110,7 +110,12 @@ set cdet [c tt,27 c_det]
 set rpu [c tt,27 r_per_um]
 set tau [dict get $p tau_det]
 set rdet [expr {$tau / $cdet}]
-set l_rdet [expr {round($rdet / $rpu * 100) / 100.0}]
+# The layout draws R as n series segments of the generator array, each on
+# the 5 nm grid and at most rseg_max long: round l to n equal on-grid
+# segments (n = the fewest that fit; the rounding moves R by < 0.01 %).
+set l_raw [expr {$rdet / $rpu}]
+set nseg [expr {int(ceil($l_raw / [dict get $p rseg_max]))}]
+set l_rdet [expr {$nseg * round($l_raw / $nseg * 200) / 200.0}]
 dict set p l_rdet $l_rdet
 set tc1 [expr {-1.47e-3 - 5e-7*2000}]
 say c_det $cdet F "cap_mim_m3_1 [dict get $p w_cdet]x[dict get $p w_cdet] um (measured at 1 MHz)"

@@ -27,7 +27,7 @@ Xc_det rc foot sky130_fd_pr__cap_mim_m3_1 w={w_cdet} l={w_cdet}
 Xmp trig rc top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pinv} L={l_inv} nf={nf_pinv} as='0.145*{w_pinv}*({nf_pinv}+1)/{nf_pinv}' ad='0.145*{w_pinv}*({nf_pinv}+1)/{nf_pinv}' ps='({nf_pinv}+1)*({w_pinv}/{nf_pinv}+0.29)' pd='({nf_pinv}+1)*({w_pinv}/{nf_pinv}+0.29)'
 Xmn trig rc bot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ninv} L={l_inv} nf={nf_ninv} as='0.145*{w_ninv}*({nf_ninv}+1)/{nf_ninv}' ad='0.145*{w_ninv}*({nf_ninv}+1)/{nf_ninv}' ps='({nf_ninv}+1)*({w_ninv}/{nf_ninv}+0.29)' pd='({nf_ninv}+1)*({w_ninv}/{nf_ninv}+0.29)'
 Xmpg gbyp rc top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pdrv} L={l_inv} nf={nf_pdrv} as='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ad='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ps='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)' pd='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)'
-Xmng gbyp rc bot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ndrv} L={l_inv} nf=1 as='0.145*{w_ndrv}*(1+1)/1' ad='0.145*{w_ndrv}*(1+1)/1' ps='(1+1)*({w_ndrv}/1+0.29)' pd='(1+1)*({w_ndrv}/1+0.29)'
+Xmng gbyp rc foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ndrv} L={l_inv} nf=1 as='0.145*{w_ndrv}*(1+1)/1' ad='0.145*{w_ndrv}*(1+1)/1' ps='(1+1)*({w_ndrv}/1+0.29)' pd='(1+1)*({w_ndrv}/1+0.29)'
 Xmbyp bot gbyp foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_byp} L={l_inv} nf={nf_byp} as='0.145*{w_byp}*({nf_byp}+1)/{nf_byp}' ad='0.145*{w_byp}*({nf_byp}+1)/{nf_byp}' ps='({nf_byp}+1)*({w_byp}/{nf_byp}+0.29)' pd='({nf_byp}+1)*({w_byp}/{nf_byp}+0.29)'
 Xr_bl bot foot vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rbl}
 .ends det_rc_hi
