@@ -53,6 +53,10 @@ proc nets {d} { dict get $::dev $d }
 set drops {}
 set seg_max [dict get $p rseg_max]
 set lg [dict get $p l_inv]
+# MOSFET footprint: gate drop gl left of the first S/D strip (clear of the
+# pfet body patch's metal2 at -0.75), source drop gr right of the last
+# strip, gdev between one device's source drop and the next's gate drop
+set gl 1.6; set gr 0.8; set gdev 1.6
 set fp [expr {$lg + 0.29}]     ;# finger pitch of the generator (l + 0.29)
 
 # ---- resistor arrays -------------------------------------------------------
@@ -115,10 +119,10 @@ proc fet_route {xc wf nf gate src drn bw} {
     foreach x $xd { if {$bw > 0.5} { via1_col $x $yd $bw } else { via1 $x $yd } }
     set drops {}
     set yg [expr {$wf/2.0 + 0.32}]
-    set xg [expr {$xc - $nf/2.0*$fp - 2.6}]
+    set xg [expr {$xc - $nf/2.0*$fp - $::gl}]
     R metal1 $xg [expr {$yg-0.115}] [expr {$xc + ($nf/2.0)*$fp - 0.165}] [expr {$yg+0.115}]
     lappend drops [list $xg $yg $gate m1]
-    set xr [expr {$xc + $nf/2.0*$fp + 2.6}]
+    set xr [expr {$xc + $nf/2.0*$fp + $::gr}]
     hwire metal2 $ys [expr {[lindex $xs 0]-0.2}] $xr $bw
     lappend drops [list $xr $ys $src m2 $bw]
     hwire metal2 $yd [expr {[lindex $xd 0]-0.2}] [expr {[lindex $xd end]+0.2}] $bw
@@ -137,7 +141,7 @@ proc place_fet {d x {bw 0.5}} {
     lassign [nets $d] nd ng ns nb
     lassign [dict get $::cards $d] card W nf
     set wf [expr {double($W)/$nf}]
-    set xc [expr {$x + 2.6 + $nf/2.0*$::fp}]
+    set xc [expr {$x + $::gl + $nf/2.0*$::fp}]
     gen_at $card $d $xc 0 w $wf l $::lg nf $nf
     lappend ::drops {*}[fet_route $xc $wf $nf $ng $ns $nd $bw]
     if {[string match *pfet* $card]} {
@@ -153,7 +157,8 @@ proc place_fet {d x {bw 0.5}} {
         hwire metal2 $ys $gxc $xc 0.4
     } elseif {$nb ne "vss"} { error "det_rc: $d body $nb, the layout puts nfet bodies on the substrate (vss)" }
     set ::ytop [expr {max($::ytop, $wf/2.0 + 1.5)}]
-    return [expr {$xc + $nf/2.0*$::fp + 2.6}]
+    set ::yfet [expr {max($::yfet, $wf/2.0)}]
+    return [expr {$xc + $nf/2.0*$::fp + $::gr}]
 }
 # W / nf of each MOS card, from the netlist line
 set cards [dict create]
@@ -164,7 +169,8 @@ foreach l [lindex [dict get $sub $top] 1] {
     dict set cards $d [list $card $W $nf]
 }
 
-set ytop 0.0
+set ytop 0.0   ;# highest device extent (guard rings included)
+set yfet 0.0   ;# half height of the tallest MOS S/D strip (metal1)
 set x 0.0
 # 1. the bypass nfet, beside the pins
 set x [place_fet Xmbyp $x 1.0]
@@ -175,14 +181,15 @@ set ls_bl [expr {[dict get $p l_rbl]/[nseg_of [dict get $p l_rbl]]}]
 set nbl [nseg_of [dict get $p l_rbl]]
 set cxb [expr {$x + 1.8 + 1.5 + ($nbl-1)/2.0*$rpitch}]
 lassign [res_array $rsmall [dict get $p l_rbl] $cxb $ra $rb] - xr ypb
-set ytop [expr {max($ytop, $ypb + 2.0)}]
+# the generator's guard ring reaches 2.01 um beyond the pad centre
+set ytop [expr {max($ytop, $ypb + 2.01)}]
 set x $xr
 # 3. the detector resistor array with the cap over it
 lassign [nets Xr_det] ra rb
 set nr [nseg_of [dict get $p l_rdet]]
 set cxr [expr {$x + 1.8 + 1.5 + ($nr-1)/2.0*$rpitch}]
 lassign [res_array Xr_det [dict get $p l_rdet] $cxr $ra $rb] xr1 xr ypr
-set ytop [expr {max($ytop, $ypr + 2.0)}]
+set ytop [expr {max($ytop, $ypr + 2.01)}]
 set wc [dict get $p w_cdet]
 set hc [expr {$wc/2.0}]
 lassign [nets Xc_det] c_top c_bot
@@ -207,11 +214,16 @@ set ytop [expr {max($ytop, $hc + 0.93)}]
 set x $xr
 # 4. the inverters, left to right
 set order [expr {$top eq "det_rc_hi" ? {Xmp Xmn Xmpg Xmng} : {Xmp Xmn Xmpa Xmna Xmpg}}]
-foreach d $order { set x [place_fet $d [expr {$x + 2.4}]] }
+foreach d $order { set x [place_fet $d [expr {$x + $gdev}]] }
 set xmin -2.0
 set xmax [expr {$x + 1.0}]
 # ---- trunks -------------------------------------------------------------
-set ybot [expr {-max($ytop, $hc+0.93+2.5, $ypr+3.5, $ypb+3.5)}]
+# first trunk: 0.3 um (metal1 spacing 0.14 + margin) below the lowest
+# metal1 above it, the resistor pads (the generator's pad metal1 reaches
+# 1.15 um beyond the pad centre) and the MOS S/D
+# strips; the generators' guard rings are li only and the cap's plate
+# drops are metal2/metal3, so the trunks may pass under them
+set ybot [expr {-(max($ypr + 1.15, $ypb + 1.15, $yfet) + 0.3 + 0.5)}]
 set tp 1.6
 set tnets {}
 foreach v $drops { set n [lindex $v 2]; if {$n ni $tnets} { lappend tnets $n } }
@@ -243,9 +255,12 @@ foreach net {top bot foot trig} {
     pin $net metal1 $xmin [expr {$ty-0.5}] [expr {$xmin+0.5}] [expr {$ty+0.5}]
 }
 # ---- substrate ring -----------------------------------------------------
-set g 1.5; set w 0.5
-set x1 [expr {$xmin-$g-$w}]; set y1 [expr {$ylow-0.5-$g-$w}]
-set x2 [expr {$xmax+$g+$w}]; set y2 [expr {$ytop+$g+$w}]
+# 1.5 um to the sides (trunk ends, drops); 0.5 um above the devices' own
+# p+ guard rings (same net) and below the last trunk (metal1 to the ring's
+# metal1)
+set g 1.5; set gy 0.5; set w 0.5
+set x1 [expr {$xmin-$g-$w}]; set y1 [expr {$ylow-0.5-$gy-$w}]
+set x2 [expr {$xmax+$g+$w}]; set y2 [expr {$ytop+$gy+$w}]
 tapring psubdiff psubdiffcont $x1 $y1 $x2 $y2 $w
 if {[dict exists $trunks vss]} { hwire metal1 [dict get $trunks vss] $x1 $x2 1.0 }
 pin vss metal1 $x1 $y1 [expr {$x1+$w}] [expr {$y1+$w}]

@@ -16,8 +16,8 @@
 #   where a via1 field covers the generator's anode contact.  The pins are
 #   3 um tall metal2 straps.  The kit diode has no series resistance: what
 #   remains (well, contacts, metal) the extraction sees.
-# Diode pitch 13.0 um: n-well to n-well 1.52 um (rule 1.27), the generator's
-#   p+ rings 0.5 um apart (rule 0.27).
+# Diode pitch side + 3.26 um: the generators' p+ rings 0.5 um apart (rule
+#   0.27), n-well to n-well 1.52 um (rule 1.27).
 # Substrate: closed p+ tap ring (psubdiff, 0.5 um, licon/li/mcon/metal1)
 #   1.5 um outside the diodes, tied to pin vss (the netlist's substrate pin;
 #   each p+/n-well diode is also a vertical pnp to it).
@@ -29,8 +29,10 @@ set area [dict get $p area_d]; set perim [dict get $p perim_d]
 set side [expr {$perim/4.0}]
 if {abs($side*$side - $area) > 0.01} { error "dstring: area_d $area and perim_d $perim are not a square; the script draws squares" }
 newtop $top
-set pitch 13.0
 set half [expr {$side/2.0 + 1.38}]   ;# generator extent (p-well) beyond the anode
+# pitch: the generators' outer p+ rings 0.5 um apart (rule 0.27); the
+# n-wells are then 1.52 um apart (rule 1.27)
+set pitch [expr {2*$half + 0.5}]
 if {$k == 0} {
     # metal short with the res_generic_m1 marker
     R metal1 0 -1.0 6.0 1.0
