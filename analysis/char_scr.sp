@@ -6,6 +6,7 @@
 * just before turn-off (the current falls through 1 uA).
 * The diode of the string size is driven by its own current ramp
 * 25 mA -> 0.1 mA over the same 195 us: VD read at Ih and at 20 mA.
+* v_scr20 / i_scr20: the latched SCR's anode voltage and current at 4 us.
 .lib {modellib} {corner}
 .include {cells}
 .option gmin=1e-15 reltol=1e-4
@@ -27,6 +28,10 @@ meas tran ih_scr find ip at=$&tpre
 let t_ih = 5u + (25m - ih_scr)/(25m-0.1m)*195u
 meas tran vd_ih find v(da) at=$&t_ih
 meas tran vd_20m find v(da) at=44u
+* the latched SCR near 20 mA, before the ramp-down starts (the bypassed
+* clamp's pulse voltage is this plus I*Ron of the bypass)
+meas tran v_scr20 find v(an) at=4u
+meas tran i_scr20 find ip at=4u
 quit
 .endc
 .end

@@ -35,7 +35,7 @@ dict set p l_rdet 100
 dict set p modellib [model_lib]
 
 # ---- 1. characterisation runs --------------------------------------------
-set points {{tt 125} {ss 125} {ff 125} {tt 27} {tt -40} {ss 27} {ff 27}}
+set points {{tt 125} {ss 125} {ff 125} {tt 27} {tt -40} {ss 27} {ff 27} {ss -40}}
 set cells [file join $::build hand cells.spice]
 spit $cells [cells_netlist $p {scr_p dstring det_rc}]
 set runs {}
@@ -52,7 +52,7 @@ foreach pt $points {
 }
 puts "hand: characterising kit devices ([llength $runs] small ngspice runs, [njobs] at a time)..."
 set res [ngspice_many $runs 120]
-set need {char_scr {vh_scr ih_scr vd_ih vd_20m} char_dev {ion_p ioff_n ioff_p beta_sub r_per_um c_det}
+set need {char_scr {vh_scr ih_scr vd_ih vd_20m v_scr20 i_scr20} char_dev {ion_p ioff_n ioff_p beta_sub r_per_um c_det ron_byp}
           char_leak {lk_scr lk_det_hi lk_dns lk_dpd lk_det_lo}}
 set ch [dict create]
 foreach pt $points {
@@ -152,6 +152,30 @@ foreach t {27 125} {
     say ioff_p_$t [c tt,$t ioff_p] A "pfet off current at 1.8 V, $t C (tt)"
 }
 
+# ---- 4b. string bypass -----------------------------------------------------
+# Session 4.  The string sets the DC holding voltage, but in a 20 mA pulse it
+# also sits in series with the SCR: k diodes at 20 mA at -40 C plus the SCR
+# in high injection came to 3.8 V before layout, and the layout's well and
+# wiring resistance (session 3 probe: +0.56..0.85 V) put the pad above the
+# 4.0 V row.  So each detector also drives an nfet across its string while it
+# fires (tau-long, far longer than the pulse), and releases it long before
+# any DC condition: the holding voltage is still Vh_SCR + k*VD.
+puts "\n== String bypass (detector-driven, pulse only) =="
+set vs20 0; set vd20 0; set ronb 0
+foreach pt {ss,-40 tt,-40 tt,27 ss,27 ff,27 tt,125 ss,125 ff,125} {
+    set vs20 [expr {max($vs20, [c $pt v_scr20])}]
+    set vd20 [expr {max($vd20, [c $pt vd_20m])}]
+    set ronb [expr {max($ronb, [c $pt ron_byp])}]
+}
+set i20 [c ss,-40 i_scr20]
+say v_pulse_nobyp [expr {$vs20 + $k*$vd20}] V "20 mA through SCR + $k diodes, worst corner, no bypass (the design before session 4): [format %.2f [expr {4.0 - $vs20 - $k*$vd20}]] V left for the layout's series R"
+say ron_byp $ronb Ohm "bypass nfet W=[dict get $p w_byp] L=[dict get $p l_inv] nf=[dict get $p nf_byp] at Vgs = 2.0 V, Vds = 0.2 V, worst corner"
+say v_pulse_byp [expr {$vs20 + 20e-3*$ronb}] V "20 mA through the SCR ([format %.2f $vs20] V at [fmt $i20 A], worst) + 20 mA x Ron of the bypass: the pulse row's hand figure"
+set vtp 0.9
+set t_byp [expr {$r125*$cdet*log(2.0/$vtp)}]
+say t_bypass $t_byp s "bypass on-time at 125 C (shortest tau): rc rises from ~0 towards a ~2 V pad until the driver pfet's |Vgs| < |Vtp| ~ $vtp V; longer than the 210 ns pulse"
+say t_release [expr {$rm40*$cdet*log(2.5/$vtp)*3}] s "bypass fully off (3x the on-time at -40 C): far inside the holding bench's 40 us ramp, so Vh is measured with the string in"
+
 # ---- 5. leakage per pad -----------------------------------------------------
 puts "\n== Leakage per pad (terms at 1.8 V) =="
 set beta [c tt,125 beta_sub]
@@ -196,7 +220,8 @@ puts "\n== Area per clamp variant (estimate) =="
 # cell showed (ring + 2 um space each side roughly doubles a 30 um cell).
 set a_scr [expr {[dict get $p m_pnp]*(3.4+2*4.0)**2 + [dict get $p m_npn]*(1.0+2*3.0)**2 + 2*(5.73+2)*(5.73+4)}]
 set a_dio [expr {([dict get $p area_d] ** 0.5 + 2*2.5)**2}]
-set a_det [expr {([dict get $p w_cdet]+4)**2 + (0.35+2)*($l_rdet/4+4)*4 + ([dict get $p w_pinv]/[dict get $p nf_pinv]+6)*([dict get $p nf_pinv]*1.5+6) + ([dict get $p w_ninv]/[dict get $p nf_ninv]+6)*([dict get $p nf_ninv]*1.5+6)}]
+proc a_fet {w nf} { expr {(double($w)/$nf + 6)*($nf*0.79 + 6)} }
+set a_det [expr {max(([dict get $p w_cdet]+4)**2, ($l_rdet/[dict get $p rseg_max]*0.83+3)*([dict get $p rseg_max]+6)) + [a_fet [dict get $p w_pinv] [dict get $p nf_pinv]] + [a_fet [dict get $p w_ninv] [dict get $p nf_ninv]] + [a_fet [dict get $p w_pdrv] [dict get $p nf_pdrv]] + [a_fet [dict get $p w_ndrv] 1] + [a_fet [dict get $p w_byp] [dict get $p nf_byp]] + ([dict get $p l_rbl]/[dict get $p rseg_max]*0.83+3)*([dict get $p rseg_max]+6)}]
 set ovh 2.0
 foreach kk {0 1 2 3} {
     set pwr [expr {($a_scr + $kk*$a_dio + $a_det)*$ovh*1e-6}]
