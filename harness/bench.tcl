@@ -82,6 +82,19 @@ Rfl rfl 0 1Meg
 Cfl rfl 0 100p}
 }
 set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
+# The holding voltage is a latch-up figure: a latched path can only be held
+# from a powered supply, and on a powered chip VSS is the ground.  So the ND
+# path (VDD -> pad) is traced with VSS tied to the pad (the pad driven low to
+# the ground, its worst case), not left floating as in the zap modes.  With
+# the substrate floating, the string's substrate pnps charged it ~0.7 V above
+# the pad, forward-biasing the string-bypass nfet's source: the pre-layout
+# trace needed 200 000 Newton iterations (3 400 with VSS tied) and the R+C
+# extraction timed out at 480 s at every corner.  Pre-layout, tt 27: floating
+# VSS 2.856 V, tied 3.020 V; the row's worst case is the VDD-VSS and PS paths
+# (2.32 V at ff 125), so this does not move the row's verdict.
+set holddut [dict merge $zapdut {
+    clamp_pad,ND {Xdut 0 zap 0 trp trn catp catn clamp_pad}
+}]
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND clamp_pad,PSC100}
 set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 
@@ -125,7 +138,13 @@ proc add_run {key bench vals} {
     # iterations.  On the pre-layout short set 1e-3 moves the peak by <= 15
     # mV (ND ss -40, lower) and settling by <= 0.15 ns: the pre-layout view
     # keeps 1e-4, the post-layout figures carry that small difference.
-    if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3} deck }
+    # and vntol 100 uV (default 1 uV): the NS run (substrate driven 0.85 V
+    # above the pad, every well forward-biased from it, the detector nodes
+    # floating at 1e-15 S) took 31 Newton iterations per step chasing 1 uV
+    # and sat out 480 s at tt 27; with 100 uV it took 3 (40 ns: 14056 ->
+    # 657 iterations) and the peak moved by 0.26 mV.  reltol*|V| is already
+    # 1-3 mV on every node the figures read.
+    if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3 vntol=1e-4} deck }
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }
@@ -134,7 +153,7 @@ foreach pt $points {
     lassign $pt corner temp
     set base [dict create corner $corner temp $temp cells $cells_std vstop 8]
     if {"hold" in $only} {
-        foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $zapdut $m]]] }
+        foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut $m]]] }
     }
     if {"pulse" in $only} {
         foreach m $modes_pulse { add_run pulse,$m,$corner,$temp pulse [dict merge $base [dict create dut [dict get $zapdut $m]]] }

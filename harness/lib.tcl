@@ -320,3 +320,104 @@ proc rc_reduce {text {rmin 0.1} {cmin 1e-17}} {
     set stats [dict create r [llength $rs] c [llength $cs2] rmerged $nrm cdropped $ncdrop cdrop_F $cdrop series $nser parallel $npar]
     return [list [join $body \n] $stats]
 }
+
+# Quick-node elimination of an R+C netlist (after rc_reduce), the TICER
+# method (Sheehan, ICCAD 1999): a node that no device touches and that is
+# not a port, whose time constant tau = C(node) / G(node) is below tau_max,
+# is removed by Gaussian elimination.  Its neighbours i, k get the
+# conductance g_i*g_k/G (the Schur complement: exact at DC, so every IR drop
+# between device terminals is kept), and each of its capacitors c to a node
+# j is split over the neighbours as c*g_i/G (charge kept).  The error is of
+# the order tau_max over the signal's own time scale.  Nodes of lowest
+# degree go first and none above dmax is removed, which bounds the fill-in.
+# Capacitors below cmin after the split are dropped and their total reported.
+# Returns {text stats}.
+# add v to the symmetric-matrix entry d(a)(b) of the caller's dict variable
+proc rc_add {dv a b v} {
+    upvar 1 $dv d
+    if {[dict exists $d $a $b]} { dict set d $a $b [expr {[dict get $d $a $b] + $v}] } else { dict set d $a $b $v }
+}
+proc rc_eliminate {text {tau_max 1e-12} {dmax 8} {cmin 1e-18}} {
+    set lines [split $text \n]
+    set ports {}
+    foreach l $lines { if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $l -> p]} { set ports $p } }
+    set G [dict create]; set C [dict create]; set other {}
+    set scale {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 m 1e-3 "" 1}
+    set pinned [dict create]
+    foreach p $ports { dict set pinned $p 1 }
+    foreach l $lines {
+        if {[regexp {^R\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $l -> a b v]} {
+            if {$a eq $b} continue
+            rc_add G $a $b [expr {1.0/$v}]
+            rc_add G $b $a [expr {1.0/$v}]
+        } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpanum]?)\s*$} $l -> a b v u]} {
+            if {$a eq $b} continue
+            set c [expr {$v*[dict get $scale $u]}]
+            rc_add C $a $b [expr {$c}]
+            rc_add C $b $a [expr {$c}]
+        } else {
+            if {[regexp {^[XxDdMmQq]} $l]} {
+                foreach t [lrange [split $l " "] 1 end] { if {![string match *=* $t]} { dict set pinned $t 1 } }
+            }
+            lappend other $l
+        }
+    }
+    set n0 [dict size $G]
+    set nel 0
+    for {set d 1} {$d <= $dmax} {incr d} {
+        set found 1
+        while {$found} {
+            set found 0
+            foreach n [dict keys $G] {
+                if {![dict exists $G $n] || [dict exists $pinned $n]} continue
+                set nb [dict get $G $n]
+                if {[dict size $nb] > $d} continue
+                set gt 0.0
+                foreach g [dict values $nb] { set gt [expr {$gt + $g}] }
+                set ct 0.0
+                if {[dict exists $C $n]} { foreach c [dict values [dict get $C $n]] { set ct [expr {$ct + $c}] } }
+                if {$ct > $tau_max*$gt} continue
+                # conductances among the neighbours
+                set nbl [dict keys $nb]
+                foreach i $nbl { dict unset G $i $n }
+                set m [llength $nbl]
+                for {set x 0} {$x < $m} {incr x} {
+                    set i [lindex $nbl $x]; set gi [dict get $nb $i]
+                    for {set y [expr {$x+1}]} {$y < $m} {incr y} {
+                        set k [lindex $nbl $y]
+                        set g [expr {$gi*[dict get $nb $k]/$gt}]
+                        rc_add G $i $k [expr {$g}]
+                        rc_add G $k $i [expr {$g}]
+                    }
+                }
+                # capacitors split over the neighbours by conductance
+                if {[dict exists $C $n]} {
+                    dict for {j c} [dict get $C $n] {
+                        dict unset C $j $n
+                        foreach i $nbl {
+                            if {$i eq $j} continue
+                            set ci [expr {$c*[dict get $nb $i]/$gt}]
+                            rc_add C $i $j [expr {$ci}]
+                            rc_add C $j $i [expr {$ci}]
+                        }
+                    }
+                    dict unset C $n
+                }
+                dict unset G $n
+                incr nel; set found 1
+            }
+        }
+    }
+    # write out: each pair once
+    set rl {}; set cl {}; set ri 0; set ci 0; set cdrop 0.0; set ncdrop 0
+    dict for {a nb} $G { dict for {b g} $nb { if {$a < $b} { lappend rl [format "Rq%d %s %s %.6g" [incr ri] $a $b [expr {1.0/$g}]] } } }
+    dict for {a nb} $C { dict for {b c} $nb { if {$a < $b} {
+        if {$c < $cmin} { set cdrop [expr {$cdrop+$c}]; incr ncdrop; continue }
+        lappend cl [format "Cq%d %s %s %.6g" [incr ci] $a $b $c] } } }
+    set body {}; set done 0
+    foreach l $other {
+        if {!$done && [regexp -nocase {^\.ends} $l]} { set done 1; lappend body {*}$rl {*}$cl }
+        lappend body $l
+    }
+    list [join $body \n] [dict create nodes_before $n0 eliminated $nel r [llength $rl] c [llength $cl] cdropped $ncdrop cdrop_F $cdrop]
+}

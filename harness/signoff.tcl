@@ -397,10 +397,17 @@ proc do_rc {cell} {
     # R below 0.1 ohm merged (<= 2 mV each at 20 mA) and C below 0.01 fF
     # dropped: the raw netlist's 0.0005 ohm links stalled the solver.
     lassign [rc_reduce $t 0.1 1e-17] t st
+    # then every node that no device touches, all of them with tau < 1 ps
+    # (metal, contact and well-mesh nodes), by exact DC elimination: the
+    # well meshes of the SCR tubs were 5000 R each and the NS pulse and ND
+    # holding runs spent 1-30 ms per Newton iteration on 14 000 equations
+    # (NS tt 27 > 10 min).  rc_eliminate keeps every IR drop between device
+    # terminals; probe.tcl reads the same reduced network.
+    lassign [rc_eliminate $t 1e-12 30] t se
     append t "\n* wrapper: the cell's pin order -> the extraction's port order\n.subckt $cell $pins\nXrc [join $map] $flat\n.ends $cell\n"
-    spit [file join $::build pex $cell.spice] "* $cell: R+C extraction of the GDS read-back (harness/signoff.tcl do_rc, reduced by rc_reduce)\n$t"
-    row $cell rc [dict get $st r] pass [format "%d R, %d C extracted; for simulation %d R, %d C (%d R < 0.1 ohm merged, %d C < 0.01 fF = %.2g fF dropped) -> build/pex/%s.spice" \
-        $nr $nc [dict get $st r] [dict get $st c] [dict get $st rmerged] [dict get $st cdropped] [expr {[dict get $st cdrop_F]*1e15}] $cell]
+    spit [file join $::build pex $cell.spice] "* $cell: R+C extraction of the GDS read-back (harness/signoff.tcl do_rc, reduced by rc_reduce and rc_eliminate)\n$t"
+    row $cell rc [dict get $se r] pass [format "%d R, %d C extracted; %d R < 0.1 ohm merged, %d C < 0.01 fF = %.2g fF dropped; %d of %d network nodes eliminated (all that no device or pin touches; tau < 1 ps; exact at DC); for simulation %d R, %d C -> build/pex/%s.spice" \
+        $nr $nc [dict get $st rmerged] [dict get $st cdropped] [expr {([dict get $st cdrop_F]+[dict get $se cdrop_F])*1e15}] [dict get $se eliminated] [dict get $se nodes_before] [dict get $se r] [dict get $se c] $cell]
 }
 
 # ---- parallel runs: one worker process per cell, NJOBS at a time ---------
