@@ -24,7 +24,7 @@ foreach {o v} $argv {
 set view [dict get $opt -view]
 if {$view ni {pre post}} { die "unknown view '$view' (pre or post)" }
 if {[dict get $opt -only] eq ""} {
-    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch leak mc tlp} : {hold pulse pwrup glitch leak}}]
+    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch hotplug leak mc tlp} : {hold pulse pwrup glitch hotplug leak}}]
 }
 if {[dict get $opt -out] eq ""} {
     dict set opt -out [file join $::build [expr {$view eq "pre" ? "results.tsv" : "results_post.tsv"}]]
@@ -38,7 +38,7 @@ if {[dict get $opt -corner] ne "" || [dict get $opt -temp] ne ""} {
     set points [list [list [check_corner [dict get $opt -corner]] [check_temp [dict get $opt -temp]]]]
 }
 foreach b [dict get $opt -only] {
-    if {$b ni {hold pulse pwrup glitch leak mc tlp}} { die "unknown bench '$b' (hold pulse pwrup glitch leak mc tlp)" }
+    if {$b ni {hold pulse pwrup glitch hotplug leak mc tlp}} { die "unknown bench '$b' (hold pulse pwrup glitch hotplug leak mc tlp)" }
 }
 
 set P [load_params]
@@ -172,6 +172,14 @@ foreach pt $points {
                 dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
         }
     }
+    if {"hotplug" in $only} {
+        # supply switched on in 10 ns at 1.98 V: clamp_pwr; clamp_pad with the
+        # pad driven with the rail (PS path) and held at ground (ND path)
+        set hb [dict merge $base [dict create vsup $vmax rsrc 10]]
+        add_run hotplug,clamp_pwr,HV,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut vdd 0 trp cat clamp_pwr"]]
+        add_run hotplug,clamp_pad,HP,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut vdd vdd 0 trp trn catp catn clamp_pad"]]
+        add_run hotplug,clamp_pad,HN,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut 0 vdd 0 trp trn catp catn clamp_pad"]]
+    }
     if {"leak" in $only} {
         foreach vs [list $vdd $vmax] {
             set lb [dict merge $base [dict create cells $cells_leak vsup $vs]]
@@ -271,8 +279,8 @@ dict for {key m} $meta {
         }
         pulse {
             if {[catch {
-                set w [wave [file join [dict get $m dir] wave.txt]]
                 set vfin [need_val $r vfin]; set vpk [need_val $r vpk]
+                set w [wave [file join [dict get $m dir] wave.txt]]
                 set ts 0
                 foreach s $w { lassign $s t v
                     if {$t > 209e-9} break
@@ -292,6 +300,11 @@ dict for {key m} $meta {
             if {[catch { need_val $r iend } v]} { row $block glitch_latch $corner $temp $vsup "" latched $mode $v; continue }
             set latched [expr {abs($v) > 1e-6 ? 1 : 0}]
             row $block glitch_latch $corner $temp $vsup $latched latched $mode "I(500 ns after the glitch) = [format %.3g $v] A"
+        }
+        hotplug {
+            if {[catch { list [need_val $r iend] [need_val $r ipk] [need_val $r vmin] } v]} { row $block hotplug_latch $corner $temp $vsup "" latched $mode $v; continue }
+            lassign $v iend ipk vmin
+            row $block hotplug_latch $corner $temp $vsup [expr {abs($iend) > 1e-6 ? 1 : 0}] latched $mode [format "I(20 us) = %.3g A; peak %.3g A, VDD down to %.3f V while the clamp conducted" $iend $ipk $vmin]
         }
         leak {
             if {[catch {

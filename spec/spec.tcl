@@ -29,7 +29,7 @@ dict set spec hold_v125 {
     client  "Holding voltage, 125 C: > 1.98 V"
     op > limit 1.98 target 2.10 unit {V 1}
     blocks {clamp_pad clamp_pwr}
-    cond "DC holding voltage of each SCR + string path (PS: pad-VSS, ND: VDD-pad, VDD-VSS) at 125 C, all corners. The path is latched by a 20 mA current step (10 ns edge, the detector fires) and the current is ramped to 0 over 40 us (quasi-static: the detector has released after ~1 us and capacitive currents are ~0.1 uA << Ih); the run stops when the voltage runs away at turn-off. Vh is the lowest voltage on the latched branch, Ih the ramp current at turn-off."
+    cond "DC holding voltage of each SCR + string path (PS: pad-VSS with VDD unpowered, ND: VDD-pad with VSS tied to the pad as on a powered chip, VDD-VSS) at 125 C, all corners. The path is latched by a 20 mA current step (10 ns edge, the detector fires) and the current is ramped to 0 over 40 us (quasi-static: the detector has released after ~1 us and capacitive currents are ~0.1 uA << Ih); the run stops when the voltage runs away at turn-off. Vh is the lowest voltage on the latched branch, Ih the ramp current at turn-off."
     revision "confirmed: 1.98 V is VDD + 10 %, the highest supply that could hold a latched clamp; hand analysis finds the smallest k that clears it."
 }
 dict set spec pad_v_pulse {
@@ -88,6 +88,13 @@ dict set spec leak_198 {
     blocks {clamp_pad clamp_pwr}
     cond "As leak_125 with VDD = 1.98 V and the pad at 0 and 1.98 V."
     revision "own row: the +10 % supply must not break the leakage budget."
+}
+dict set spec hotplug_latch {
+    client  "(none: extra row, added in session 4) latching after a 10 ns hot plug of the supply at 1.98 V"
+    op none limit 0 target 0 unit {latched 1}
+    blocks {clamp_pad clamp_pwr}
+    cond "The supply is switched on 0 -> 1.98 V in 10 ns through 10 ohm (supply, cable, bond wire) onto an unpowered clamp (uic): clamp_pwr; clamp_pad with the pad driven with the rail (PS path) and with the pad held at VSS (ND path). The detector fires, the string bypass shorts the holding string while it does, and the SCR conducts. Latched = the supply still delivers more than 1 uA at 20 us. Figure: number of latched cases (must be 0)."
+    revision "own row, added with the detector-driven string bypass (session 4, issue 4), no other row touched: while the detector fires the bypass lowers the holding voltage to the bare SCR's (~1.1 V), below the supply, so the clamp's latch-up immunity now also rests on the detector releasing the bypass. This row proves that it does, from a live supply."
 }
 dict set spec inv_margin {
     client  "(none: extra row) detector inverter threshold margin, Monte Carlo"

@@ -15,7 +15,7 @@ set tcl [info nameofexecutable]
 test bench_short_set_meets_every_spec_row {
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set short] rc out
     set rows [results [file join $::build results.tsv]]
-    foreach fig {pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125 leak_198 hold_v125} {
+    foreach fig {pad_v_pulse settle pwrup_i glitch_latch hotplug_latch leak_27 leak_125 leak_198 hold_v125} {
         foreach b {clamp_pad clamp_pwr} { if {![llength [rows_of $rows $fig $b]]} { error "no $fig row for $b" } }
     }
     if {![llength [rows_of $rows inv_margin]]} { error "no inv_margin row" }
@@ -91,6 +91,22 @@ test fault_string_shorted_latches_on_a_glitch {
     set r [lmap x [rows_of [results [file join $d build results.tsv]] glitch_latch clamp_pwr] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
     if {![llength $r]} { error "k=0 with a 1.5 V glitch did not latch: the latch check cannot see a latch" }
     caught string_shorted_glitch_latches "k=0, 1.5 V glitch: clamp_pwr glitch_latch FAIL, [lindex $r 0 10]"
+}
+fault bypass_stuck_on "spec row hotplug_latch (bench hotplug)"
+test fault_bypass_stuck_on_latches_on_hot_plug {
+    # the string-bypass nfet's gate tied to the anode (a driver that never
+    # releases): after a hot plug the bypassed SCR (Vh ~1.1 V) must hold on
+    # from 1.98 V, and the hot-plug row must see it
+    set d [scratch_tree bypass_on]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set f [file join $d cells det_rc det_rc.spice]
+    set t [slurp $f]
+    if {[regsub -all {(?n)^Xmbyp bot gbyp } $t {Xmbyp bot top } t] != 2} { error "could not plant: bypass cards not found" }
+    spit $f $t
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -corner tt -temp 27] rc out
+    set r [lmap x [rows_of [results [file join $d build results.tsv]] hotplug_latch clamp_pwr] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
+    if {![llength $r]} { error "a bypass stuck on did not latch on hot plug: the row cannot see it" }
+    caught bypass_stuck_on "bypass gate on the anode: clamp_pwr hotplug_latch FAIL, [lindex $r 0 10]"
 }
 test design_k_holds_off_a_large_glitch {
     # the same 1.5 V glitch on the real design (k from the hand analysis) at

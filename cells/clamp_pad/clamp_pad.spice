@@ -7,6 +7,10 @@
 *                        scr_n + string clamp VDD to pad.
 *   NS  pad -, VSS ref : d_ns (p-substrate / n+ diode, VSS to pad) conducts.
 *   PD  pad +, VDD ref : d_pd (p+ / n-well diode, pad to VDD) conducts.
+* String bypass: each detector also shorts its SCR's string while it fires
+*   (det_p: cat_p -> vss; det_n: cat_n -> pad), so a 20 mA event sees the
+*   SCR alone; the string is back long before any DC condition (see
+*   cells/det_rc).
 * Pins: pad vdd vss, sense taps: ptrig (scr_p p-trigger), ntrig (scr_n
 *   n-trigger), cat_p (scr_p cathode = top of its string), cat_n (scr_n
 *   cathode = top of its string, which runs down to the pad).

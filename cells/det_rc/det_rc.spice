@@ -1,26 +1,52 @@
-* det_rc -- RC-delay ESD detectors with trigger inverters
+* det_rc -- RC-delay ESD detectors with trigger inverters and the
+*   detector-driven bypass of the holding string
 *
-* det_rc_hi: R from top to rc, C from rc to bot.  On a fast top edge rc lags,
-*   the inverter input sits low, and its pfet sources trigger current from
-*   top into 'trig' (an SCR p-trigger).  On a slow ramp rc follows top within
-*   (dV/dt)*R*C, the nfet holds trig at bot: quiet.
-*   Pins: top bot trig vss.  Used by inv_1 of the pad pair (top = pad,
-*   bot = VSS, trig = p-trigger of scr_p) and by the power clamp
-*   (top = VDD).
-* det_rc_lo: mirror image.  C from top to rc, R from rc to bot.  On a fast
-*   edge of (top - bot) rc is lifted towards top, the nfet pulls 'trig'
-*   (the n-trigger = n-well of scr_n) down to bot and draws trigger current
-*   out of the PNP base.  At rest rc = bot and the pfet holds trig at top.
-*   Pins: top bot trig vss.  inv_2 of the pad pair (top = VDD, bot = pad).
+* det_rc_hi: R from top to rc, C from rc to foot.  On a fast top edge rc
+*   lags, the inverter input sits low, and its pfet Xmp sources trigger
+*   current from top into 'trig' (an SCR p-trigger).  On a slow ramp rc
+*   follows top within (dV/dt)*R*C, the nfet Xmn holds trig at bot: quiet.
+*   The same low rc turns the driver Xmpg/Xmng high, and gbyp switches the
+*   bypass nfet Xmbyp on across the holding string (bot -> foot).
+*   Pins: top bot foot trig vss.  Used by inv_1 of the pad pair (top = pad,
+*   bot = scr_p's cathode = top of its string, foot = VSS = the string's
+*   bottom, trig = p-trigger) and by the power clamp (top = VDD).
+* det_rc_lo: mirror image.  C from top to rc, R from rc to vss.  On a fast
+*   edge of top rc is lifted, Xmn pulls 'trig' (the n-trigger = n-well of
+*   scr_n) down to bot and draws trigger current out of the PNP base; the
+*   pre-inverter Xmpa/Xmna takes xbuf low, the driver pfet Xmpg pulls gbyp
+*   to top and the bypass Xmbyp shorts scr_n's string (bot = cat_n ->
+*   foot = pad).  At rest rc = vss, Xmp holds trig at top and Xr_pd holds
+*   gbyp at vss (<= the pad: off).
+*   Pins: top bot foot trig vss.  inv_2 of the pad pair (top = VDD).
+* Why the bypass (session 4, issue 4): the string sets the DC holding
+*   voltage (Vh_SCR + k*VD > 1.98 V), but in a 20 mA pulse it also sits in
+*   series: k diodes at 20 mA and -40 C plus the SCR in high injection came
+*   to 3.8 V before layout, and the layout's well and wiring resistance took
+*   the pad to 4.2-4.5 V, over the 4.0 V row.  The bypass is on only while
+*   the detector fires (t_bypass ~0.3 us at 125 C, far longer than the
+*   210 ns pulse) and off long before any DC condition (t_release < 2 us,
+*   inside the holding bench's 40 us ramp), so the holding voltage is still
+*   the SCR's plus the string's.  While it is on, the clamp's holding
+*   voltage is the bare SCR's: the hotplug_latch row shows the clamp still
+*   lets go of a live 1.98 V supply.
 * Sizing (numbers from analysis/hand.tcl):
 *   R = res_xhigh_po_0p35, l = l_rdet (about r_det ohm); C = cap_mim_m3_1
 *   w_cdet x w_cdet.  tau = R*C fires on a 10 ns edge (tau >> 10 ns) and
 *   lags a 1 ms ramp by only (1.8 V/1 ms)*tau.  C*dV/dt on that ramp is the
 *   displacement current the power-up row counts, so C is kept small.
-*   Inverter W from the trigger current the SCR shunt needs (Vbe/r_shunt)
-*   with margin at the lowest top voltage the event reaches.
-* Layout (cells/det_rc/layout.tcl): R, C, nfet, pfet from Magic's sky130
-*   generators; metal1/2 routing by script.
+*   Trigger inverter W from the trigger current the SCR shunt needs
+*   (Vbe/r_shunt) with margin at the lowest top voltage the event reaches.
+*   Bypass Xmbyp W = w_byp in nf_byp fingers: Ron ~27 ohm worst at
+*   Vgs = 2 V, 0.55 V at 20 mA, against the k*VD ~1.5-2 V it replaces.
+*   Its driver Xmpg (w_pdrv) charges the ~1 pF bypass gate in ns; Xmng
+*   (w_ndrv) and Xr_pd (l_rbl, ~0.5 Mohm) only have to release it.  Xr_bl
+*   (l_rbl) bleeds the SCR-string node to foot so that at rest the bypass
+*   sees Vds = 0 and no leakage.  The MOS cards carry their drain/source
+*   junction areas (0.145 um contact strips) for the power-up and leakage
+*   rows.
+* Layout (cells/det_rc/layout.tcl): R, C, nfets, pfets from Magic's sky130
+*   generators; metal1/2 routing by script; the bypass nfet beside the
+*   pins with 1 um bars and via fields (it carries the 20 mA).
 .subckt det_rc_hi top bot foot trig vss
 Xr_det top rc vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rdet}
 Xc_det rc foot sky130_fd_pr__cap_mim_m3_1 w={w_cdet} l={w_cdet}

@@ -1,0 +1,30 @@
+* benches/hotplug.sp -- the supply switched on in 10 ns (hot plug): the one
+* powered event that fires the detector, and so the string bypass, while a
+* supply stands behind the clamp.
+* Why: the bypass (det_rc's Xmbyp, session 4) shorts the holding string for
+* the detector's on-time, so for that while the clamp's holding voltage is
+* the bare SCR's (~1.0-1.1 V), below the supply.  The clamp must still let
+* go: the detector releases as rc catches up with the rail, the string comes
+* back, and Vh_SCR + k*VD (> 1.98 V) cannot be held from {vsup} V.
+* Source: {vsup} V behind {rsrc} ohm (supply, cable and bond wire), which
+* keeps the latched current at tens of mA, the 20 mA pulse row's range.
+* Latched = the supply still delivers more than 1 uA at 20 us (t_release by
+* hand is < 2 us; the detector's C*dV/dt has long died away).
+* uic: the chip is unpowered before the plug, every node at 0 V.
+.lib {modellib} {corner}
+.include {cells}
+.temp {temp}
+.option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear
+Vs vs 0 pwl(0 0 10n {vsup})
+Rs vs vdd {rsrc}
+{dut}
+.control
+tran 1n 20u 0 10n uic
+let isup = -i(vs)
+meas tran ipk max isup from=0 to=20u
+meas tran iend find isup at=20u
+meas tran vmin min v(vdd) from=20n to=20u
+wrdata {wave} isup v(vdd)
+quit
+.endc
+.end
