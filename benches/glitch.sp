@@ -9,6 +9,10 @@
 * supply is not used: on the extracted clamp_pwr it converged to a node at
 * 7e9 V (the res_xhigh_po body model, r*(1 - 1e-3*|V|), turns negative
 * there), and with the pad at VDD the floating cathode node was singular.
+* uic: the ramp starts from the unpowered chip, every node at 0 V, which is
+* what uic gives.  Without it the R+C extraction at tt -40 C never left
+* t = 0.3 ps (time step too small at an internal BJT node, after the initial
+* solve with all sources at 0: 6 of 6 runs; with uic 20 s each).
 * rshunt 1e15 adds ~2 fA per node at 1.98 V against the 1 uA criterion.
 * gear: with the trapezoidal rule the supply current rang +-0.8 uA for
 * microseconds after the glitch (a numerical oscillation, not a latch).
@@ -33,7 +37,7 @@ Rg gsrc gmid 10
 Sg gmid {gnode} sctl 0 swglitch
 .model swglitch sw vt=0.5 vh=0.1 ron=1m roff=1e15
 .control
-tran 1n 1.1007m 0 2u
+tran 1n 1.1007m 0 2u uic
 * the current of the glitched SCR's own path (harness: -i(vdd) for the
 * power clamp, -i(vpad) for scr_p pad->VSS, i(vpad) for scr_n VDD->pad);
 * the glitch's coupled charge returns through other sources, not counted

@@ -22,3 +22,21 @@ clamps' wider ESD wiring.  The coupling of the resistor to the cap's bottom
 plate is a few fF against the cap's ~0.5 pF and is in the R+C extraction.
 The trunks are 1.0 um on a 1.6 um pitch, so the clamp level's 1.0 um stubs
 from the pins never meet.
+
+## String bypass (session 4)
+
+* The bypass nfet (Xmbyp, W = w_byp in nf_byp fingers) carries the 20 mA
+  of an ESD event from the SCR cathode ('bot') to the string's bottom
+  ('foot'), so it sits at the left end beside the pins, with 1.0 um metal2
+  bars, via1 fields and drops that land on the trunks right at the pins.
+  Its driver (Xmpg, and Xmng or the pull-down array Xr_pd) sits beside it.
+* The bleeder Xr_bl (det_rc_hi) and the gate pull-down Xr_pd (det_rc_lo)
+  are a second, smaller generator array of res_xhigh_po_0p35, drawn like
+  Xr_det.
+* In det_rc_lo the gate pull-down goes to vss, not to the pad ('foot'): tied
+  to the pad, the pre-layout NS pulse (pad 0.85 V below VSS) stopped with
+  a time step too small; to vss the gate sits at or below the pad whenever
+  the chip is powered (pad >= VSS), so the bypass is off at rest.
+* After extraction the bypass path (nfet, bars, trunks) is in the R+C
+  netlist like every other net; the post-layout 20 mA pulse is 2.55-2.85 V
+  at the CI corners against 4.2-4.5 V without the bypass (session 3).
