@@ -49,30 +49,29 @@ If a prerequisite is missing, `make` stops with one line naming it, e.g.
 ## Runtime
 
 `make test` was run on a clean clone pinned to two CPUs (`taskset -c 0,1
-bash .ci/run`, NJOBS=2), on 2026-12-16.
+bash .ci/run`, NJOBS=2).
 
 | commit | wall time | result |
 |---|---|---|
-| session 2, before one run per TLP level | 29.6 min (1777 s) | 36 passed, 0 failed |
 | session 2, last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
-| session 3, redrawn 20 mA path, 480 s post-layout timeout | 40.0 min (2397 s) | 36 passed, 0 failed |
-| session 3, last code commit (via1 fields fitted to whole cuts) | 37.7 min (2262 s) | 36 passed, 0 failed |
+| session 3, last code commit | 37.7 min (2262 s) | 36 passed, 0 failed |
+| session 4, c3fa80c (string bypass, reduced extraction, hot-plug row) | 41.7 min (2503 s) | 38 passed, 0 failed |
 
-Where the time goes (session 3 run, from the runner's per-test times):
+The session-4 run was measured on a machine whose CPU ran about 3x slower
+than in session 3 (ngspice took 13.5 s only to load the models, 5 s in
+session 3), so the figure is pessimistic. Where its time went:
 
 | part | time |
 |---|---|
-| hand analysis | ~2 min |
-| pre-layout short set, with 27 single-pulse TLP runs | 5.7 min |
-| bench planted faults | ~3.5 min |
-| sign-off of all cells, and the layout faults | ~2 min |
-| post-layout short set on the R+C extraction | 25.7–26.6 min |
+| hand analysis (before the runner) | ~3 min |
+| pre-layout short set (91 runs + 9 hot-plug runs) | 13.1 min |
+| bench planted faults | ~4.1 min |
+| sign-off of all cells, and the layout faults | ~4.5 min |
+| post-layout short set on the reduced R+C extraction | 16.9 min |
 
-The post-layout part is the largest. Its extracted clamps have 9 000 to
-24 000 resistors, and the ND holding runs and the PD/NS pulse runs on them
-take 1–4 min each. They ran to the end in this run: the holding bench at
-reltol 1e-3, the post-layout pulse at 1e-3, and a 480 s post-layout timeout.
-In session 2, two or three ND holding runs sat out a 240 s timeout per run.
+The post-layout set was 26 min in session 3 and three of its runs sat out
+the 480 s timeout once the bypass was in; session 4 reduced the extraction
+(see Status) and every post-layout run now takes 10-70 s.
 
 ## Prerequisites (as on this machine kind)
 
@@ -120,76 +119,75 @@ two-transistor SCR is a qualitative model, and every report says so.
 
 ## Status (what `make` shows today)
 
-- Hand analysis (`make hand`, milestone 1): k = 2 (Vh = 2.18 V by hand at
-  125 °C; k = 1 gives 1.58 V). Detector tau = 1 µs from res_xhigh_po_0p35
-  (l = 273 µm, 2 MΩ) and a 15.6 × 15.6 µm MIM (0.5 pF). Trigger inverter:
-  pfet 80 µm, nfet 20 µm. The table is confirmed and no limit has moved.
-- Pre-layout benches. `make sim` runs all 9 points and gives 284 figures,
-  0 FAIL. `make sim-short` runs the CI set (tt 27, ss -40, ff 125), where
-  every row also passes. Worst values over the 9 points:
-  - Vh(125 °C) 2.155 V (ss, clamp_pwr; re-run this session with the holding bench at reltol 1e-3);
-  - 20 mA pulse 3.818 V (ND, ss -40);
-  - settling 12.7 ns (PS, ss 125);
-  - power-up 9.13 nA (clamp_pad with the pad tied to VDD, ss 125): only
-    0.87 nA of margin;
-  - no latch from the 0.5 V glitch;
-  - leakage 11 pA at 27 °C and 2.7 nA at 125 °C;
+Session 4 (2026-12-16) changed the design: each detector now also drives a
+**string bypass**, an nfet across its SCR's holding string that is on only
+while the detector fires (see `cells/det_rc/det_rc.spice`). The reason was
+the 20 mA pulse row, which failed after layout at 4.2-4.5 V with the string
+in series. No limit moved. One own row was added (`hotplug_latch`), because
+the bypass lowers the holding voltage while it is on.
+
+- Hand analysis (`make hand`, milestone 1, table confirmed, no limit moved):
+  - k = 2: Vh = 2.25 V by hand at 125 °C; k = 1 gives 1.61 V.
+  - Detector tau = 0.5 µs: res_xhigh_po_0p35, l = 272.7 µm (2.0 MΩ), and
+    an 11 x 11 µm MIM (249 fF).
+  - Trigger inverter: pfet 40 µm, nfet 10 µm.
+  - Bypass nfet 200 µm (nf 20): Ron 27 Ω worst by hand. The hand pulse
+    figure is 2.33 V with the bypass and 3.99 V without it.
+  - Bypass on-time about 0.3 µs at 125 °C; fully off before 2 µs.
+- Pre-layout (`make sim`, all 9 points): every row passes. Worst values:
+  - Vh(125 °C) 2.291 V (ss, PS and VV);
+  - 20 mA pulse 2.364 V (VV, ss 125);
+  - settling 15.3 ns (PS, ss 125);
+  - power-up 7.63 nA (clamp_pad, ss 125);
+  - no latch from the 0.5 V glitch, nor after a 10 ns hot plug at 1.98 V;
+  - leakage 36 pA at 27 °C and 3.9 nA at 125 °C;
   - MC threshold margin 0.96 V.
-
-  All of these, with their corners and margins, are in `build/report.md`.
-  `make test` also checks that a 1.5 V glitch does not latch k = 2 at
-  ff 125 °C.
-- Layout and sign-off (`make signoff`): every cell has Magic DRC 0, KLayout
-  DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the GDS
-  read-back with no property errors, and closed guard rings. Areas: clamp_pad
-  k = 0..3 is 16539–19609 µm² and clamp_pwr is 6509–7964 µm², all under the
-  0.02 mm² row (clamp_pad k = 3 by 2 %). Session 3 re-drew the 20 mA path
-  (notes in `cells/dstring/NOTES.md`, `cells/scr_p/NOTES.md`,
-  `cells/det_rc/NOTES.md`): metal1 straps with mcon rows over the generator
-  diodes' li-only tap rings, via fields instead of single vias, 1.2 µm SCR
-  trunks, 1.0 µm clamp-level wiring and 1.6 µm buses; det_rc's MIM cap now
-  sits over its resistor array, which paid for the wiring's area.
-- Post-layout (`make post-short`, the CI set; `make post` for 9 points: the
-  five benches on the R+C extraction of the GDS read-back). **The 20 mA pulse
-  row still fails after layout, and so does clamp_pad's power-up at ff 125.**
-  - Pulse, peak pad voltage (limit 4.0 V): VV 4.15 / 4.33 / 3.88 V and PS
-    4.15 / 4.32 / 3.86 V at tt 27 / ss -40 / ff 125; ND 4.41 / 4.54 /
-    4.18 V; NS and PD pass (<= 0.93 V and <= 2.04 V). Before session 3 the
-    pulse reached 4.9–6.0 V.
-  - Settling passes in every mode now (longest: PD, 19.6 ns at ss -40, against
-    20 ns); before session 3, PS and PD took 23–31 ns.
-  - Power-up, clamp_pad at ff 125 °C: 10.6 nA against 10 nA. The
-    pre-layout run gives 8.9 nA. After the ramp stops, the two agree to
-    0.13 nA, so the difference is displacement current. The extraction puts
-    about 1 pF more on the nets that follow the ramp: the wells of the two
-    deep-n-well SCR tubs, the diodes and the wiring. At 1800 V/s that is
-    1.7 nA.
-    A scout with both pad diodes at 25 µm² gave 9.95 nA after layout, but
-    then PD settling failed after layout (21–22 ns). The diodes stay at
-    49 µm².
-  - Holding: Vh(125 °C) is 2.22 V (VV, PS) and 2.31 V (ND). The glitch rows
-    and leakage (2.7 nA at 125 °C) pass.
-
-  `make probe` (part of `make`) shows where the extra pulse voltage goes.
-  It re-runs the tt 27 pulse decks before and after layout, stops 150 ns
-  into the pulse, and takes the I·R of every extracted resistor
-  (`build/probe.md`, in the report). Measured:
-  - VV: 3.59 V before layout, 4.14 V after, so +0.56 V. The cathode net
-    takes 0.14 V and VDD/anode 0.12 V. The PNP base n-well takes 0.07 V, the
-    trigger net 0.05 V, and the string's middle node 0.03 V.
-  - ND: +0.75 V.
-  - PD: +0.85 V, almost all of it n-well spreading resistance under the
-    7 x 7 µm pad diode. extresist models the well sheet, which is the
-    series resistance that the kit diode model lacks.
-
-  Before layout, the worst case (ss -40) is already 3.78–3.82 V. Almost
-  all of that is the k = 2 string at -40 °C plus the SCR in high injection.
-  Doubling the PNPs and NPNs (m_pnp 4, m_npn 32) moved PS at ss -40 by
-  +0.02 V and VV by -0.29 V; it did not fit the area either. So the
-  4.0 V row needs another architecture step, not more wiring. The layout
-  issue stays open on it.
+- Layout and sign-off (`make signoff`). Every cell has Magic DRC 0, KLayout
+  DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the
+  GDS read-back with no property errors, and closed guard rings.
+  - Areas: clamp_pad k = 0..3 is 16214 / 16546 / 17276 / 18006 µm²;
+    clamp_pwr is 6158 / 6315 / 6662 / 7008 µm². All are under the
+    0.02 mm² row; clamp_pad k = 3 by 10 %.
+  - Cells: scr_p 1443, scr_n 2005, det_rc_hi 2514, det_rc_lo 2930 µm².
+- Post-layout (`make post`: the benches on the R+C extraction of the GDS
+  read-back).
+  - The extraction is reduced before simulation. Every node that no device
+    or pin touches is eliminated exactly at DC (`rc_eliminate` in
+    `harness/lib.tcl`, the TICER method; all such nodes have tau < 1 ps).
+    clamp_pad goes from 23824 R to 2618 R.
+  - On the CI set the reduction moved no pulse, holding or power-up figure
+    by more than 0.03 %. Leakage at the pA floor fell by about 1 pA: that
+    was gmin on the 14 000 mesh nodes.
+  - **CI set (tt 27, ss -40, ff 125): every row passes** (`make test`,
+    test 45).
+  - Worst values over all 9 points:
+    - Vh(125 °C) 2.312 V;
+    - pulse 2.903 V (ND, ss 125) and 2.728 V (VV); 4.2-4.5 V before the
+      bypass;
+    - power-up 9.44 nA (clamp_pad, ss 125), only 0.56 nA of margin;
+    - leakage 51 pA at 27 °C and 3.9 nA at 125 °C;
+    - no latch, glitch or hot plug.
+  - **Settling fails at 2 of the 9 points:** PS at ss 125 takes 21.7 ns and
+    PD at ff -40 takes 20.3 ns, against 20 ns. Both waveforms rise
+    monotonically to their final value; neither overshoots.
+    - PS: the PD pad diode's substrate pnp carries part of the current
+      while it charges the unpowered VDD rail (10 pF). Without that diode
+      the pre-layout PS run is flat from 10 ns. The higher post-layout
+      clamp level, from the cathode path's IR, lengthens that phase.
+    - PD: n-well spreading resistance under the 7 x 7 µm pad diode,
+      0.79 V at 20 mA (`make probe`).
+    - Both are layout work that is not done yet: a striped PD diode, and a
+      shorter cathode path from the SCR to the bypass (0.2 V today).
+- `make probe`, tt 27, 20 mA, post minus pre layout:
+  - VV +0.40 V and PS +0.39 V (cathode net 0.19 V, anode 0.13 V, PNP base
+    well 0.08 V);
+  - ND +0.58 V;
+  - PD +0.85 V (the pad diode's n-well).
 - PNG plots (gnuplot): holding traces, 20 mA transients per corner (pre and
   post layout), and the TLP curves, all in `build/`.
+  - TLP quasi-static Vh is now the bypassed SCR's (1.13-1.23 V at tt 27),
+    not the DC holding voltage. The measurement plan says how to tell the
+    two apart in the lab.
 
 The BJT models are valid for 0.01–10 µA/µm² only. At ESD currents the
 two-transistor SCR is a qualitative model, and every report says so.
