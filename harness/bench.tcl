@@ -91,7 +91,8 @@ set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # trace needed 200 000 Newton iterations (3 400 with VSS tied) and the R+C
 # extraction timed out at 480 s at every corner.  Pre-layout, tt 27: floating
 # VSS 2.856 V, tied 3.020 V; the row's worst case is the VDD-VSS and PS paths
-# (2.32 V at ff 125), so this does not move the row's verdict.
+# (2.29 V at ss 125 over the 9 points; ND tied: 2.55-2.59 V), so this does not
+# move the row's verdict.
 set holddut [dict merge $zapdut {
     clamp_pad,ND {Xdut 0 zap 0 trp trn catp catn clamp_pad}
 }]
