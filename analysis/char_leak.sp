@@ -19,7 +19,7 @@ Xdet_l l2 0 0 trl 0 det_rc_hi
 Vl3 lk l3 0
 Xdns_l 0 l3 sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 Vl4 lk l4 0
-Xdpd_l 0 l4 sky130_fd_pr__diode_pd2nw_05v5 area={area_dio} perim={perim_dio}
+Xdpd_l 0 l4 sky130_fd_pr__diode_pd2nw_05v5 area={area_pd} perim={perim_pd}
 Vl5 lk l5 0
 Xdet_lo l5 0 0 trlo 0 det_rc_lo
 .control

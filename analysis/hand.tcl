@@ -26,6 +26,10 @@ foreach {o v} $argv {
 }
 
 set p $design
+# The striped PD pad diode: total area and perimeter, as the netlist carries
+# them (netgen adds the stripes' area and perimeter in parallel).
+dict set p area_pd [expr {[dict get $p nstr_pd]*[dict get $p w_pd]*[dict get $p l_pd]}]
+dict set p perim_pd [expr {[dict get $p nstr_pd]*2.0*([dict get $p w_pd]+[dict get $p l_pd])}]
 # Substrate pnp of one string diode: emitter area of the diode over the
 # 3.40 x 3.40 um emitter of the kit pnp card.
 dict set p m_subpnp [expr {max(1, round([dict get $p area_d] / (3.4*3.4)))}]

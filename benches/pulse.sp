@@ -14,7 +14,14 @@
 * Gear integration: with the trapezoidal rule the NS run (substrate driven
 * above every n-well, the wells' substrate pnps in reverse-active) stalled at
 * 0.76 ns with the timestep collapsing; gear-2 damps that and ran in seconds.
-.option gmin=1e-15 reltol=1e-4 method=gear
+* vntol 100 uV (default 1 uV): in an NS zap (substrate driven 0.85 V above
+* the pad, VDD unpowered) the nodes that float at gmin made Newton chase
+* 1 uV; with the 24.5 um^2 PD diode the ss -40 C NS run stopped at 0.2 ns
+* (time step too small at the p-trigger), and with gmin 1e-12 instead the
+* tt 125 C one did.  At vntol 100 uV all nine NS corners run; over the full
+* set the peaks move by <= 1.6 mV (NS: 0.05 mV) and settling by <= 0.18 ns;
+* reltol*|V| is 0.1-0.3 mV on every node read here.
+.option gmin=1e-15 reltol=1e-4 vntol=1e-4 method=gear
 {dut}
 Iz 0 zap pwl(0 0 10n 20m 210n 20m 220n 0)
 .control

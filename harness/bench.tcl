@@ -139,13 +139,10 @@ proc add_run {key bench vals} {
     # iterations.  On the pre-layout short set 1e-3 moves the peak by <= 15
     # mV (ND ss -40, lower) and settling by <= 0.15 ns: the pre-layout view
     # keeps 1e-4, the post-layout figures carry that small difference.
-    # and vntol 100 uV (default 1 uV): the NS run (substrate driven 0.85 V
-    # above the pad, every well forward-biased from it, the detector nodes
-    # floating at 1e-15 S) took 31 Newton iterations per step chasing 1 uV
-    # and sat out 480 s at tt 27; with 100 uV it took 3 (40 ns: 14056 ->
-    # 657 iterations) and the peak moved by 0.26 mV.  reltol*|V| is already
-    # 1-3 mV on every node the figures read.
-    if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3 vntol=1e-4} deck }
+    # (The deck's vntol of 100 uV matters most here: on the extraction the
+    # NS run took 31 Newton iterations per step chasing 1 uV and sat out
+    # 480 s at tt 27; with 100 uV it took 3, and the peak moved by 0.26 mV.)
+    if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3} deck }
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }

@@ -38,5 +38,5 @@ Xd_ns vss pad sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 Xscr_n vdd cat_n ntrig pw_n vss scr_n
 Xstr_n cat_n pad vss dstring_k{k}
 Xdet_n vdd cat_n pad ntrig vss det_rc_lo
-Xd_pd pad vdd sky130_fd_pr__diode_pd2nw_05v5 area={area_dio} perim={perim_dio}
+Xd_pd pad vdd sky130_fd_pr__diode_pd2nw_05v5 area={area_pd} perim={perim_pd}
 .ends clamp_pad

@@ -6,10 +6,14 @@
 # the netlist; only the placement is chosen here.
 #
 # Devices drawn here:
-#   Xd_ns  diode_pw2nd_05v5 and Xd_pd diode_pd2nw_05v5, area_dio / perim_dio
-#          (a square of side perim_dio/4, checked against area_dio): Magic's
-#          sky130 generators, each wrapped in a small helper cell with its
-#          own closed p+ tap ring (vss) and pins; netgen flattens the helper.
+#   Xd_ns  diode_pw2nd_05v5, area_dio / perim_dio (a square of side
+#          perim_dio/4, checked against area_dio), and Xd_pd
+#          diode_pd2nw_05v5 as nstr_pd stripes of w_pd x l_pd (a generator
+#          nx array sharing the n+ tap columns between stripes; netgen adds
+#          the stripes' area and perimeter to the netlist's area_pd /
+#          perim_pd): Magic's sky130 generators, each wrapped in a small
+#          helper cell with its own closed p+ tap ring (vss) and pins;
+#          netgen flattens the helper.  Why stripes: analysis/design.tcl.
 # All other devices are in the child cells, built in this session by
 # sourcing their own layout scripts (see their headers: BJTs painted,
 # R/C/MOS/diodes from Magic's generators) and placed as instances.  No kit

@@ -213,38 +213,70 @@ proc instance_conns {top sub lib} {
 }
 
 # helper cells for a clamp's own diodes (generator device + closed p+ ring)
-proc diode_cell {name dev side} {
+# A pad diode in its own helper cell: Magic's generator diode of nx stripes
+# w x l (nx = 1: one device; nx > 1: an nx array that shares the tap
+# columns between stripes, doverlap 1), its tap ring strapped in metal1
+# with mcon rows, the anode(s) lifted by via1 fields, metal2 pins a / c, and
+# the cell's own closed p+ tap ring (vss).  Stripe pitch w + 0.85: the
+# generator's tap-contact centre sits 0.425 um outside each stripe.
+proc diode_cell {name dev w l {nx 1}} {
     newtop $name
-    gen_at $dev d 0 0 w $side l $side
-    set h [expr {$side/2.0}]
-    set an [expr {$h - 0.6}]        ;# via1 field over the generator's centre contact
+    if {$nx > 1} {
+        if {$dev ne "sky130_fd_pr__diode_pd2nw_05v5"} { error "$name: stripes only for the pd2nw diode" }
+        gen_at $dev d 0 0 w $w l $l nx $nx doverlap 1
+    } else {
+        gen_at $dev d 0 0 w $w l $l
+    }
+    set pitch [expr {$w + 0.85}]
+    set hx [expr {(($nx-1)*$pitch + $w)/2.0}]   ;# half-size of the stripe field
+    set hy [expr {$l/2.0}]
+    set ay [expr {$hy - 0.6}]
     set pw 3.0                      ;# pin straps: 3 um tall metal2 (20 mA path)
-    set e [expr {$h + 1.38 + 1.5}]
-    via1_area [expr {-$an}] [expr {-$an}] $an $an
+    set ex [expr {$hx + 1.38 + 1.5}]
+    set ey [expr {$hy + 1.38 + 1.5}]
+    # via1 field over each stripe's contact (the anode of pd2nw, the
+    # cathode of pw2nd)
+    for {set i 0} {$i < $nx} {incr i} {
+        set xc [expr {-$hx + $w/2.0 + $i*$pitch}]
+        set ax [expr {$w/2.0 - 0.6}]
+        via1_area [expr {$xc-$ax}] [expr {-$ay}] [expr {$xc+$ax}] $ay
+    }
+    if {$nx > 1} { R metal2 [expr {-$hx + 0.6}] [expr {-$ay}] [expr {$hx - 0.6}] $ay }
+    # tap ring of the generator: metal1 strap with mcon rows on every side
+    set X [expr {$hx + 0.425}]; set Y [expr {$hy + 0.425}]
+    ring metal1 [expr {-$X-0.145}] [expr {-$Y-0.145}] [expr {$X+0.145}] [expr {$Y+0.145}] 0.29
+    R mcon [expr {-$hx-0.03}] [expr {-$Y-0.085}] [expr {$hx+0.03}] [expr {-$Y+0.085}]
+    R mcon [expr {-$hx-0.03}] [expr {$Y-0.085}] [expr {$hx+0.03}] [expr {$Y+0.085}]
+    R mcon [expr {-$X-0.085}] [expr {-$hy-0.03}] [expr {-$X+0.085}] [expr {$hy+0.03}]
+    R mcon [expr {$X-0.085}] [expr {-$hy-0.03}] [expr {$X+0.085}] [expr {$hy+0.03}]
+    # the shared tap columns between stripes, strapped the same way
+    for {set i 1} {$i < $nx} {incr i} {
+        set xt [expr {-$hx + $i*$pitch - 0.425}]
+        R metal1 [expr {$xt-0.145}] [expr {-$Y}] [expr {$xt+0.145}] $Y
+        R mcon [expr {$xt-0.085}] [expr {-$hy-0.03}] [expr {$xt+0.085}] [expr {$hy+0.03}]
+    }
     if {$dev eq "sky130_fd_pr__diode_pd2nw_05v5"} {
-        # anode = p+ centre; cathode = the generator's n+ ring, strapped in
-        # metal1 (gen_ring_strap) with a plate left of it (over the outer
-        # p+ ring's li, no contact there) and a via1 field up to metal2
-        gen_ring_strap 0 0 [expr {$h + 0.425}] [expr {$h + 0.03}]
-        set c2 [expr {-$h - 0.28}]; set c1 [expr {-$h - 1.9}]
-        R metal1 $c1 [expr {-$an}] $c2 $an
-        via1_area $c1 [expr {-$an}] [expr {$c2-0.1}] $an
-        R metal2 [expr {-$e}] [expr {-$pw/2}] [expr {$c2-0.1}] [expr {$pw/2}]
-        pin c metal2 [expr {-$e}] [expr {-$pw/2}] [expr {-$e+0.5}] [expr {$pw/2}]
-        R metal2 0 [expr {-$pw/2}] $e [expr {$pw/2}]
-        pin a metal2 [expr {$e-0.5}] [expr {-$pw/2}] $e [expr {$pw/2}]
+        # anode = p+ stripes; cathode = the n+ ring and columns, with a
+        # metal1 plate left of the ring (over the outer p+ ring's li, no
+        # contact there) and a via1 field up to metal2
+        set c2 [expr {-$hx - 0.28}]; set c1 [expr {-$hx - 1.9}]
+        R metal1 $c1 [expr {-$ay}] $c2 $ay
+        via1_area $c1 [expr {-$ay}] [expr {$c2-0.1}] $ay
+        R metal2 [expr {-$ex}] [expr {-$pw/2}] [expr {$c2-0.1}] [expr {$pw/2}]
+        pin c metal2 [expr {-$ex}] [expr {-$pw/2}] [expr {-$ex+0.5}] [expr {$pw/2}]
+        R metal2 0 [expr {-$pw/2}] $ex [expr {$pw/2}]
+        pin a metal2 [expr {$ex-0.5}] [expr {-$pw/2}] $ex [expr {$pw/2}]
     } else {
         # pw2nd: cathode = n+ centre; anode = substrate: the generator's p+
         # ring strapped in metal1 and joined by metal1 bars (top and bottom)
         # to the cell's own p+ tap ring (vss)
-        gen_ring_strap 0 0 [expr {$h + 0.425}] [expr {$h + 0.03}]
-        R metal1 [expr {-$h}] [expr {-$e}] $h [expr {-$h-0.28}]
-        R metal1 [expr {-$h}] [expr {$h+0.28}] $h $e
-        R metal2 [expr {-$e}] [expr {-$pw/2}] 0 [expr {$pw/2}]
-        pin c metal2 [expr {-$e}] [expr {-$pw/2}] [expr {-$e+0.5}] [expr {$pw/2}]
+        R metal1 [expr {-$hx}] [expr {-$ey}] $hx [expr {-$hy-0.28}]
+        R metal1 [expr {-$hx}] [expr {$hy+0.28}] $hx $ey
+        R metal2 [expr {-$ex}] [expr {-$pw/2}] 0 [expr {$pw/2}]
+        pin c metal2 [expr {-$ex}] [expr {-$pw/2}] [expr {-$ex+0.5}] [expr {$pw/2}]
     }
-    tapring psubdiff psubdiffcont [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {$e+0.5}] [expr {$e+0.5}] 0.5
-    pin vss metal1 [expr {-$e-0.5}] [expr {-$e-0.5}] [expr {-$e}] [expr {-$e}]
+    tapring psubdiff psubdiffcont [expr {-$ex-0.5}] [expr {-$ey-0.5}] [expr {$ex+0.5}] [expr {$ey+0.5}] 0.5
+    pin vss metal1 [expr {-$ex-0.5}] [expr {-$ey-0.5}] [expr {-$ex}] [expr {-$ey}]
     select top cell
     lassign [box values] a b c d
     set ::cbbox($name) [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$d/200.0}]]
@@ -272,11 +304,20 @@ proc clamp_build {clamp rows} {
         set c {}
         switch -glob -- $model {
             sky130_fd_pr__diode_pw2nd_05v5 - sky130_fd_pr__diode_pd2nw_05v5 {
-                set A [dict get $P area_dio]; set PE [dict get $P perim_dio]
-                set S [expr {$PE/4.0}]
-                if {abs($S*$S - $A) > 0.01} { error "$clamp: area_dio $A / perim_dio $PE not a square" }
+                if {[string match *pw2nd* $model]} {
+                    # NS diode: one square of side perim_dio/4
+                    set A [dict get $P area_dio]; set PE [dict get $P perim_dio]
+                    set S [expr {$PE/4.0}]
+                    if {abs($S*$S - $A) > 0.01} { error "$clamp: area_dio $A / perim_dio $PE not a square" }
+                    set dims [list $S $S 1]
+                } else {
+                    # PD diode: nstr_pd stripes w_pd x l_pd (area_pd, perim_pd)
+                    set dims [list [dict get $P w_pd] [dict get $P l_pd] [dict get $P nstr_pd]]
+                    lassign $dims w l n
+                    if {abs($n*$w*$l - [dict get $P area_pd]) > 0.01} { error "$clamp: stripes $n x $w x $l do not give area_pd [dict get $P area_pd]" }
+                }
                 set cell [expr {[string match *pw2nd* $model] ? "${clamp}_dns" : "${clamp}_dpd"}]
-                if {$cell ni $built} { diode_cell $cell $model $S; lappend built $cell }
+                if {$cell ni $built} { diode_cell $cell $model {*}$dims; lappend built $cell }
                 lassign [dict values $pc] na nc
                 if {[string match *pw2nd* $model]} {
                     if {$na ne "vss"} { error "$i: pw2nd anode on '$na', the layout puts it on the substrate (vss)" }
