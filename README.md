@@ -119,14 +119,20 @@ two-transistor SCR is a qualitative model, and every report says so.
 
 ## Status (what `make` shows today)
 
-Session 4 (2026-12-16) changed the design: each detector now also drives a
-**string bypass**, an nfet across its SCR's holding string that is on only
-while the detector fires (see `cells/det_rc/det_rc.spice`). The reason was
-the 20 mA pulse row, which failed after layout at 4.2-4.5 V with the string
-in series. No limit moved. One own row was added (`hotplug_latch`), because
-the bypass lowers the holding voltage while it is on.
+Session 4 (2026-12-16) changed the design in two places, and no limit moved.
+- **String bypass.** Each detector now also drives an nfet across its SCR's
+  holding string, on only while the detector fires (see
+  `cells/det_rc/det_rc.spice`). The reason was the 20 mA pulse row, which
+  failed after layout at 4.2-4.5 V with the string in series.
+- **Striped PD pad diode.** The PD pad diode is now two 2.0 x 6.125 µm
+  stripes (24.5 µm²), not one 7 x 7 µm square (see `analysis/design.tcl`).
+  Its n-well put 0.79 V in series, and post-layout PD and PS settling
+  missed 20 ns at two corners.
+- **New own row, `hotplug_latch`.** Added because the bypass lowers the
+  holding voltage while it is on.
 
-- Hand analysis (`make hand`, milestone 1, table confirmed, no limit moved):
+Results:
+- Hand analysis (`make hand`, milestone 1, table confirmed):
   - k = 2: Vh = 2.25 V by hand at 125 °C; k = 1 gives 1.61 V.
   - Detector tau = 0.5 µs: res_xhigh_po_0p35, l = 272.7 µm (2.0 MΩ), and
     an 11 x 11 µm MIM (249 fF).
@@ -134,55 +140,45 @@ the bypass lowers the holding voltage while it is on.
   - Bypass nfet 200 µm (nf 20): Ron 27 Ω worst by hand. The hand pulse
     figure is 2.33 V with the bypass and 3.99 V without it.
   - Bypass on-time about 0.3 µs at 125 °C; fully off before 2 µs.
-- Pre-layout (`make sim`, all 9 points): every row passes. Worst values:
+- Pre-layout (`make sim`, all 9 points, 311 figures): every row passes.
+  Worst values:
   - Vh(125 °C) 2.291 V (ss, PS and VV);
   - 20 mA pulse 2.364 V (VV, ss 125);
-  - settling 15.3 ns (PS, ss 125);
-  - power-up 7.63 nA (clamp_pad, ss 125);
+  - settling 12.3 ns (PS, ss 125);
+  - power-up 7.29 nA (clamp_pad, ss 125);
   - no latch from the 0.5 V glitch, nor after a 10 ns hot plug at 1.98 V;
   - leakage 36 pA at 27 °C and 3.9 nA at 125 °C;
   - MC threshold margin 0.96 V.
 - Layout and sign-off (`make signoff`). Every cell has Magic DRC 0, KLayout
   DRC 0 (`sky130A_mr.drc`, feol/beol/offgrid), a unique LVS match on the
   GDS read-back with no property errors, and closed guard rings.
-  - Areas: clamp_pad k = 0..3 is 16214 / 16546 / 17276 / 18006 µm²;
+  - Areas: clamp_pad k = 0..3 is 16024 / 16356 / 17086 / 17816 µm²;
     clamp_pwr is 6158 / 6315 / 6662 / 7008 µm². All are under the
-    0.02 mm² row; clamp_pad k = 3 by 10 %.
+    0.02 mm² row.
   - Cells: scr_p 1443, scr_n 2005, det_rc_hi 2514, det_rc_lo 2930 µm².
-- Post-layout (`make post`: the benches on the R+C extraction of the GDS
-  read-back).
+- Post-layout (`make post`, all 9 points, 297 figures: the benches on the
+  R+C extraction of the GDS read-back). **Every row passes.**
   - The extraction is reduced before simulation. Every node that no device
     or pin touches is eliminated exactly at DC (`rc_eliminate` in
     `harness/lib.tcl`, the TICER method; all such nodes have tau < 1 ps).
-    clamp_pad goes from 23824 R to 2618 R.
+    clamp_pad goes from 23824 R to about 2600 R.
   - On the CI set the reduction moved no pulse, holding or power-up figure
     by more than 0.03 %. Leakage at the pA floor fell by about 1 pA: that
     was gmin on the 14 000 mesh nodes.
-  - **CI set (tt 27, ss -40, ff 125): every row passes** (`make test`,
-    test 45).
-  - Worst values over all 9 points:
+  - Worst values:
     - Vh(125 °C) 2.312 V;
     - pulse 2.903 V (ND, ss 125) and 2.728 V (VV); 4.2-4.5 V before the
       bypass;
-    - power-up 9.44 nA (clamp_pad, ss 125), only 0.56 nA of margin;
+    - settling 17.3 ns (PD, ff -40);
+    - power-up 9.10 nA (clamp_pad, ss 125): only 0.9 nA of margin, the
+      tightest row;
     - leakage 51 pA at 27 °C and 3.9 nA at 125 °C;
     - no latch, glitch or hot plug.
-  - **Settling fails at 2 of the 9 points:** PS at ss 125 takes 21.7 ns and
-    PD at ff -40 takes 20.3 ns, against 20 ns. Both waveforms rise
-    monotonically to their final value; neither overshoots.
-    - PS: the PD pad diode's substrate pnp carries part of the current
-      while it charges the unpowered VDD rail (10 pF). Without that diode
-      the pre-layout PS run is flat from 10 ns. The higher post-layout
-      clamp level, from the cathode path's IR, lengthens that phase.
-    - PD: n-well spreading resistance under the 7 x 7 µm pad diode,
-      0.79 V at 20 mA (`make probe`).
-    - Both are layout work that is not done yet: a striped PD diode, and a
-      shorter cathode path from the SCR to the bypass (0.2 V today).
 - `make probe`, tt 27, 20 mA, post minus pre layout:
   - VV +0.40 V and PS +0.39 V (cathode net 0.19 V, anode 0.13 V, PNP base
     well 0.08 V);
   - ND +0.58 V;
-  - PD +0.85 V (the pad diode's n-well).
+  - PD +0.51 V (the pad diode's n-well: 0.45 V; 0.79 V as a square).
 - PNG plots (gnuplot): holding traces, 20 mA transients per corner (pre and
   post layout), and the TLP curves, all in `build/`.
   - TLP quasi-static Vh is now the bypassed SCR's (1.13-1.23 V at tt 27),
