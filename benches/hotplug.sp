@@ -14,7 +14,13 @@
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear
+* Backward Euler (gear, maxord 1): the row reads whether current still
+* flows at 20 us, not a waveform, and on one node numbering of the R+C
+* extraction (ss -40 C, pad held low) gear-2 left the branch at the SCR's
+* turn-off (615 ns) for a non-physical solution with 0.30 A flowing back
+* into the supply; BE's damping (or a 2 ns step, 3x slower) kept the
+* physical one, pA at 20 us, with VDD's dip the same to 0.2 mV.
+.option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear maxord=1
 Vs vs 0 pwl(0 0 10n {vsup})
 Rs vs vdd {rsrc}
 {dut}

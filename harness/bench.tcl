@@ -302,6 +302,10 @@ dict for {key m} $meta {
         hotplug {
             if {[catch { list [need_val $r iend] [need_val $r ipk] [need_val $r vmin] } v]} { row $block hotplug_latch $corner $temp $vsup "" latched $mode $v; continue }
             lassign $v iend ipk vmin
+            # a passive clamp cannot drive current back into the supply:
+            # a negative current beyond leakage is a solver artefact, and a
+            # FAIL with that reason, never a latch count
+            if {$iend < -1e-6} { row $block hotplug_latch $corner $temp $vsup "" latched $mode [format "non-physical solution: %.3g A flows back into the supply at 20 us (see %s)" $iend [dict get $r log]]; continue }
             row $block hotplug_latch $corner $temp $vsup [expr {abs($iend) > 1e-6 ? 1 : 0}] latched $mode [format "I(20 us) = %.3g A; peak %.3g A, VDD down to %.3f V while the clamp conducted" $iend $ipk $vmin]
         }
         leak {

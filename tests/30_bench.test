@@ -158,6 +158,21 @@ test nonconverging_deck_is_a_fail_with_reason {
     if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || [string trim [lindex $r 0 10]] eq ""} { error "not reported: $r" }
     return "FAIL: [lindex $r 0 10]"
 }
+test nonphysical_hotplug_current_is_a_fail_with_reason {
+    # a current source that drives 0.3 A back into the supply after 1 us (what
+    # a solver artefact on the extraction once did): not a latch count, a
+    # FAIL that says the solution is non-physical
+    set d [scratch_tree nonphys]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    set f [file join $d benches hotplug.sp]
+    set t [slurp $f]
+    if {![regsub {\{dut\}} $t "{dut}\nIback 0 vs pwl(0 0 1u 0 1.1u 0.3)" t]} { error "could not plant" }
+    spit $f $t
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -corner tt -temp 27] rc out
+    set r [rows_of [results [file join $d build results.tsv]] hotplug_latch clamp_pwr]
+    if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || ![string match "*non-physical*" [lindex $r 0 10]]} { error "not reported: $r" }
+    return "FAIL: [lindex $r 0 10]"
+}
 test missing_tool_is_named {
     # a PATH with tclsh but no ngspice: the prerequisite check names it
     set d [file join $::build scratch nopath]
