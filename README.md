@@ -56,18 +56,19 @@ bash .ci/run`, NJOBS=2).
 | session 2, last commit | 37.9 min (2275 s) | 36 passed, 0 failed |
 | session 3, last code commit | 37.7 min (2262 s) | 36 passed, 0 failed |
 | session 4, c3fa80c (string bypass, reduced extraction, hot-plug row) | 41.7 min (2503 s) | 38 passed, 0 failed |
+| session 4, dbccfd2 (striped PD diode, last code commit) | 44.1 min (2646 s) | 39 passed, 0 failed |
 
-The session-4 run was measured on a machine whose CPU ran about 3x slower
+The session-4 runs were measured on a machine whose CPU ran about 3x slower
 than in session 3 (ngspice took 13.5 s only to load the models, 5 s in
-session 3), so the figure is pessimistic. Where its time went:
+session 3), so the figures are pessimistic. Where the last run's time went:
 
 | part | time |
 |---|---|
-| hand analysis (before the runner) | ~3 min |
-| pre-layout short set (91 runs + 9 hot-plug runs) | 13.1 min |
-| bench planted faults | ~4.1 min |
-| sign-off of all cells, and the layout faults | ~4.5 min |
-| post-layout short set on the reduced R+C extraction | 16.9 min |
+| hand analysis (before the runner) | ~4 min |
+| pre-layout short set (91 runs + 9 hot-plug runs) | 12.5 min |
+| bench planted faults and bad-input checks | 4.5 min |
+| sign-off of all cells, and the layout faults | 4.5 min |
+| post-layout short set on the reduced R+C extraction | 17.6 min |
 
 The post-layout set was 26 min in session 3 and three of its runs sat out
 the 480 s timeout once the bypass was in; session 4 reduced the extraction
