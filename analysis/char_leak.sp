@@ -13,15 +13,15 @@
 .temp {temp}
 Vlk lk 0 pwl(0 0 1m 1.8)
 Vl1 lk l1 0
-Xscr_l l1 0 ptl nwl 0 scr_p
+{x_scr_l}
 Vl2 lk l2 0
-Xdet_l l2 0 0 trl 0 det_rc_hi
+{x_det_l}
 Vl3 lk l3 0
 Xdns_l 0 l3 sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 Vl4 lk l4 0
 Xdpd_l 0 l4 sky130_fd_pr__diode_pd2nw_05v5 area={area_pd} perim={perim_pd}
 Vl5 lk l5 0
-Xdet_lo l5 0 0 trlo 0 det_rc_lo
+{x_det_lo}
 .control
 stop after {npts_char}
 tran 2u 3m

@@ -13,7 +13,7 @@
 .temp {temp}
 Vsrc src 0 pwl(0 21 5u 21 205u 0.3)
 Rsrc src an 1k
-Xscr an 0 ptrig nw 0 scr_p
+{x_scr}
 * trigger: 2 mA into the p-trigger for 2 us latches it (no breakdown in the models)
 Itrig 0 ptrig pwl(0 0 0.1u 2m 2u 2m 2.1u 0)
 Id1 0 da pwl(0 25m 5u 25m 200u 0.1m)

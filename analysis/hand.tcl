@@ -12,7 +12,7 @@
 #   area per clamp variant.
 # It prints each figure with its reason and writes build/params.tcl and
 # build/hand.tsv.  Usage: tclsh analysis/hand.tcl ?-k N? (-k forces a k, used
-# only by the planted-fault tests to show what k-1 would give).
+# only by the tests that show what k-1 would give).
 source [file join [file dirname [info script]] .. harness lib.tcl]
 source [file join $::etrix_root spec spec.tcl]
 source [file join $::etrix_root analysis design.tcl]
@@ -41,6 +41,9 @@ dict set p modellib [model_lib]
 # ---- 1. characterisation runs --------------------------------------------
 set points {{tt 125} {ss 125} {ff 125} {tt 27} {tt -40} {ss 27} {ff 27} {ss -40}}
 set cells [file join $::build hand cells.spice]
+# the cells' port order must be the one the decks wire by (spec/ports.tcl)
+set bad [ports_check netlist]
+if {[llength $bad]} { die [lindex $bad 0] }
 spit $cells [cells_netlist $p {scr_p dstring det_rc}]
 set runs {}
 foreach pt $points {
@@ -53,6 +56,12 @@ foreach pt $points {
     # harness/lib.tcl): about four times what the longest (char_scr, 10705
     # timepoints) takes
     dict set q npts_char 40000
+    # the cell instances of the decks, wired by pin name in the port order
+    # of spec/ports.tcl (inst_line, harness/lib.tcl)
+    dict set q x_scr    [inst_line Xscr scr_p {an an cat 0 ptrig ptrig nw nw vss 0}]
+    dict set q x_scr_l  [inst_line Xscr_l scr_p {an l1 cat 0 ptrig ptl nw nwl vss 0}]
+    dict set q x_det_l  [inst_line Xdet_l det_rc_hi {top l2 bot 0 foot 0 trig trl vss 0}]
+    dict set q x_det_lo [inst_line Xdet_lo det_rc_lo {top l5 bot 0 foot 0 trig trlo vss 0}]
     foreach d {char_scr char_dev char_leak} {
         set deck [render [slurp [file join $::etrix_root analysis $d.sp]] $q "analysis/$d.sp"]
         lappend runs [list $corner,$temp,$d [file join $::build hand ${d}_${corner}_$temp] $deck]

@@ -11,7 +11,14 @@
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}
-.option gmin=1e-15 reltol=1e-3 method=gear
+* maxord=1 (backward Euler): at gear order 2 the R+C extraction's ND
+* traces left the latched branch at turn-off for non-physical points (ramp,
+* ff -40 C: 3.60 V -> -0.05 V with 5.8 mA flowing, in one step; load line,
+* ss 125 C: 2.58 V -> -0.39 V with 5.4 mA), depending on the extraction's
+* node numbering; backward Euler damps that jump and gives the same branch
+* (ND ff -40 C post-layout: Vh 3.4984 V both ways, the load line 3.4985 V).
+* The quasi-static branch moves by mV per us: first order loses nothing.
+.option gmin=1e-15 reltol=1e-3 method=gear maxord=1
 {dut}
 Vsrc src 0 pwl(0 0 10n 22 5u 22 45u 0.3)
 Rsrc src zap 1k

@@ -10,7 +10,9 @@
 .option gmin=1e-15 reltol=1e-4
 Vtop top 0 pwl(0 0 10n 2 1u 2)
 Vtrig trig 0 0
-Xdet top 0 0 trig 0 det_rc_hi
+* det_rc_hi: top = top, bot = foot = vss = 0, trig = trig (harness/bench.tcl
+* builds the line from pin names, spec/ports.tcl)
+{dut}
 .control
 stop after {npts}
 tran 0.1n 1u 0 1n

@@ -92,30 +92,23 @@ set vmax $supply_max_v
 # out of it is the pulse bench's second look at its own stimulus (it must
 # be the injected 20 mA, not its negative).  A 0 V source there stopped the
 # NS zap at 0.7 ns (time step too small on its branch); the resistor runs.
-set zapdut {
-    clamp_pwr,VV {Xdut zap zref trp cat clamp_pwr
-Rsense zref 0 1m}
-    clamp_pad,PS {Xdut zap rfl zref trp trn catp catn clamp_pad
-Rsense zref 0 1m
-Rfl rfl 0 1Meg
-Cfl rfl 0 10p}
-    clamp_pad,PSC100 {Xdut zap rfl zref trp trn catp catn clamp_pad
-Rsense zref 0 1m
-Rfl rfl 0 1Meg
-Cfl rfl 0 100p}
-    clamp_pad,ND {Xdut zref zap rfl trp trn catp catn clamp_pad
-Rsense zref 0 1m
-Rfl rfl 0 1Meg
-Cfl rfl 0 100p}
-    clamp_pad,NS {Xdut zref rfl zap trp trn catp catn clamp_pad
-Rsense zref 0 1m
-Rfl rfl 0 1Meg
-Cfl rfl 0 10p}
-    clamp_pad,PD {Xdut zap zref rfl trp trn catp catn clamp_pad
-Rsense zref 0 1m
-Rfl rfl 0 1Meg
-Cfl rfl 0 100p}
-}
+# Every DUT line is built from pin names: 'dut' takes the cell and a dict
+# pin -> node and writes the nodes in the cell's port order of
+# spec/ports.tcl (inst_line, harness/lib.tcl), then the bench elements that
+# go with it.  netgen matches a top cell's pins by name, so a positional
+# line could sit on the wrong pins with every LVS passing; the order these
+# lines assume is held against the netlists before any deck is written
+# (ports_check below).  The clamp_pad tap pins go to sense nodes in every
+# mode (padtaps).
+proc dut {cell conns args} { join [list [inst_line Xdut $cell $conns] {*}$args] \n }
+set padtaps {ptrig trp ntrig trn cat_p catp cat_n catn}
+set zapdut [dict create]
+dict set zapdut clamp_pwr,VV     [dut clamp_pwr {vdd zap vss zref ptrig trp cat cat} {Rsense zref 0 1m}]
+dict set zapdut clamp_pad,PS     [dut clamp_pad [list pad zap vdd rfl vss zref {*}$padtaps] {Rsense zref 0 1m} {Rfl rfl 0 1Meg} {Cfl rfl 0 10p}]
+dict set zapdut clamp_pad,PSC100 [dut clamp_pad [list pad zap vdd rfl vss zref {*}$padtaps] {Rsense zref 0 1m} {Rfl rfl 0 1Meg} {Cfl rfl 0 100p}]
+dict set zapdut clamp_pad,ND     [dut clamp_pad [list pad zref vdd zap vss rfl {*}$padtaps] {Rsense zref 0 1m} {Rfl rfl 0 1Meg} {Cfl rfl 0 100p}]
+dict set zapdut clamp_pad,NS     [dut clamp_pad [list pad zref vdd rfl vss zap {*}$padtaps] {Rsense zref 0 1m} {Rfl rfl 0 1Meg} {Cfl rfl 0 10p}]
+dict set zapdut clamp_pad,PD     [dut clamp_pad [list pad zap vdd zref vss rfl {*}$padtaps] {Rsense zref 0 1m} {Rfl rfl 0 1Meg} {Cfl rfl 0 100p}]
 set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # The holding voltage is a latch-up figure: a latched path can only be held
 # from a powered supply, and on a powered chip VSS is the ground.  So the ND
@@ -131,10 +124,8 @@ set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # ND is also traced with VSS floating (NDF, the zap modes' rails), and the
 # row reports the worse of the two: everywhere in the full set, at the
 # row's worst point (ss 125) in the CI set.
-set holddut [dict merge $zapdut {
-    clamp_pad,ND {Xdut zref zap zref trp trn catp catn clamp_pad
-Rsense zref 0 1m}
-}]
+set holddut [dict merge $zapdut [dict create \
+    clamp_pad,ND [dut clamp_pad [list pad zref vdd zap vss zref {*}$padtaps] {Rsense zref 0 1m}]]]
 dict set holddut clamp_pad,NDF [dict get $zapdut clamp_pad,ND]
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND clamp_pad,PSC100}
 set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
@@ -159,17 +150,26 @@ if {$view eq "pre"} {
     spit $cells_std [phys_netlist $txt]
 }
 set cells_leak $cells_std
+# The DUT lines above follow spec/ports.tcl; the netlists the decks include
+# must define that very order (and the post view's R+C wrappers, which
+# build/pex may hold from an older netlist), else each bench drives the
+# wrong pins.  The layouts' own port order is held by tests/42_lvs.test:
+# the benches reach a layout only through the wrappers, which map by name.
+set bad [ports_check [expr {$view eq "pre" ? {netlist} : {netlist pex}}]]
+if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [expr {[llength $bad]-1}] more)" : ""}]" }
 
 # Timepoint count of each bench's transient: the bound of every run (see
 # harness/lib.tcl).  Each is about four times the most timepoints a normal
 # run of that bench took (n_tp in its ngspice.log; measured before and after
-# layout: hold 1041, but 5748 for the post-layout ND trace with VSS
-# floating; hold_ll 989; pulse 1158, pwrup 613, glitch 716, hotplug 3086,
+# layout: hold 1378, but 14237 for the post-layout ND trace with VSS
+# floating at backward Euler (tt 27 C: after turn-off the detector fires
+# and the SCR latches again for a while, and the trace runs on to the end
+# of the ramp); hold_ll 1385; pulse 1158, pwrup 613, glitch 716, hotplug 3086,
 # leak 2511, tlp 423, mc_inv 1001 per run); numbers, not seconds, so a
 # slower machine gives the same verdict.
 set npts_max {
-    hold    24000
-    hold_ll  5000
+    hold    60000
+    hold_ll  6000
     pulse    5000
     pwrup    3000
     glitch   3000
@@ -227,43 +227,43 @@ foreach pt $points {
         foreach m $modes_pulse { add_run pulse,$m,$corner,$temp pulse [dict merge $base [dict create dut [dict get $zapdut $m]]] }
     }
     if {"pwrup" in $only} {
-        add_run pwrup,clamp_pwr,VV,$corner,$temp pwrup [dict merge $base [dict create dut "Xdut vdd dvss trp cat clamp_pwr\nVam_vss dvss 0 0"]]
-        add_run pwrup,clamp_pad,PADVDD,$corner,$temp pwrup [dict merge $base [dict create dut "Xdut vdd vdd dvss trp trn catp catn clamp_pad\nVam_vss dvss 0 0"]]
+        add_run pwrup,clamp_pwr,VV,$corner,$temp pwrup [dict merge $base [dict create dut [dut clamp_pwr {vdd vdd vss dvss ptrig trp cat cat} {Vam_vss dvss 0 0}]]]
+        add_run pwrup,clamp_pad,PADVDD,$corner,$temp pwrup [dict merge $base [dict create dut [dut clamp_pad [list pad vdd vdd vdd vss dvss {*}$::padtaps] {Vam_vss dvss 0 0}]]]
     }
     if {"glitch" in $only} {
         foreach vs [list $vdd $vmax] {
             add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref cat gstep $::glitch_v imeas "-i(vdd)" \
-                dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
+                dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat} {Vpad padx 0 0}]]]
             add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref catp gstep $::glitch_v imeas "-i(vpad)" \
-                dut "Vpad pad 0 pwl(0 0 1m $vs)\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
+                dut "Vpad pad 0 pwl(0 0 1m $vs)\n[dut clamp_pad [list pad pad vdd vdd vss 0 {*}$::padtaps]]"]]
             add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn gref vdd gstep [expr {-$::glitch_v}] imeas "i(vpad)" \
-                dut "Vpad pad 0 0\nXdut pad vdd 0 trp trn catp catn clamp_pad"]]
+                dut "Vpad pad 0 0\n[dut clamp_pad [list pad pad vdd vdd vss 0 {*}$::padtaps]]"]]
         }
         # positive control beside the no-latch verdicts: the same bench with
         # the supply above the holding voltage and a larger glitch must latch
         # (a bench that cannot see a latch fails its rows)
         add_run glitch,clamp_pwr,CTL,$corner,$temp,$::vctl glitch [dict merge $base [dict create vsup $::vctl gnode trp gref cat gstep $::gctl imeas "-i(vdd)" \
-            dut "Xdut vdd 0 trp cat clamp_pwr\nVpad padx 0 0"]]
+            dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat} {Vpad padx 0 0}]]]
     }
     if {"trig" in $only} {
-        add_run trig,det_rc,TRIG,$corner,$temp trig $base
+        add_run trig,det_rc,TRIG,$corner,$temp trig [dict merge $base [dict create dut [inst_line Xdet det_rc_hi {top top bot 0 foot 0 trig trig vss 0}]]]
     }
     if {"hotplug" in $only} {
         # supply switched on in 10 ns at 1.98 V: clamp_pwr; clamp_pad with the
         # pad driven with the rail (PS path) and held at ground (ND path)
         set hb [dict merge $base [dict create vsup $vmax rsrc 10]]
-        add_run hotplug,clamp_pwr,HV,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut vdd 0 trp cat clamp_pwr"]]
-        add_run hotplug,clamp_pad,HP,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut vdd vdd 0 trp trn catp catn clamp_pad"]]
-        add_run hotplug,clamp_pad,HN,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut "Xdut 0 vdd 0 trp trn catp catn clamp_pad"]]
+        add_run hotplug,clamp_pwr,HV,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat}]]]
+        add_run hotplug,clamp_pad,HP,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut [dut clamp_pad [list pad vdd vdd vdd vss 0 {*}$::padtaps]]]]
+        add_run hotplug,clamp_pad,HN,$corner,$temp,$vmax hotplug [dict merge $hb [dict create dut [dut clamp_pad [list pad 0 vdd vdd vss 0 {*}$::padtaps]]]]
         # positive control: plugged at a supply above the holding voltage,
         # the clamp must stay latched once the bypass lets go
-        add_run hotplug,clamp_pwr,CTL,$corner,$temp,$::vctl hotplug [dict merge $hb [dict create vsup $::vctl dut "Xdut vdd 0 trp cat clamp_pwr"]]
+        add_run hotplug,clamp_pwr,CTL,$corner,$temp,$::vctl hotplug [dict merge $hb [dict create vsup $::vctl dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat}]]]
     }
     if {"leak" in $only} {
         foreach vs [list $vdd $vmax] {
             set lb [dict merge $base [dict create cells $cells_leak vsup $vs]]
-            add_run leak,clamp_pwr,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdl vddl 0 trl catl clamp_pwr\nXdh vddh 0 trh cath clamp_pwr"]]
-            add_run leak,clamp_pad,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut "Xdl padl vddl 0 tpl tnl cpl cnl clamp_pad\nXdh padh vddh 0 tph tnh cph cnh clamp_pad"]]
+            add_run leak,clamp_pwr,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut [join [list [inst_line Xdl clamp_pwr {vdd vddl vss 0 ptrig trl cat catl}] [inst_line Xdh clamp_pwr {vdd vddh vss 0 ptrig trh cat cath}]] \n]]]
+            add_run leak,clamp_pad,DC,$corner,$temp,$vs leak [dict merge $lb [dict create dut [join [list [inst_line Xdl clamp_pad {pad padl vdd vddl vss 0 ptrig tpl ntrig tnl cat_p cpl cat_n cnl}] [inst_line Xdh clamp_pad {pad padh vdd vddh vss 0 ptrig tph ntrig tnh cat_p cph cat_n cnh}]] \n]]]
         }
     }
 }
@@ -316,55 +316,8 @@ proc wave {f} {
     }
     return $d
 }
-# Holding point from the ramp-down trace (columns t v t i): on the latched
-# branch the voltage falls with the current; turn-off is the first sample
-# that stands 0.5 V above the lowest voltage seen so far (the SCR lets go
-# and the current source drives the node up).  Vh = that lowest voltage,
-# Ih = the ramp current there.  No turn-off before the ramp ends is a FAIL:
-# the trace then never showed the holding point.
-# Turn-off is the first jump of more than 0.5 V between two trace points
-# (the latched branch moves by mV per point) or a rise of 0.5 V above the
-# branch's lowest point.  The jump may go either way: on the R+C extraction
-# the ND trace at ss -40 C left the branch at turn-off for a non-physical
-# ~0 V solution (1 mA into VDD), once, with one node numbering of the
-# extraction; the branch before the jump is still the measurement.
-proc hold_trace {w} {
-    set vmin 1e9; set imin ""; set vp ""
-    foreach s $w {
-        lassign $s t v - i
-        if {$t < 5e-6} continue
-        if {$vp ne "" && abs($v - $vp) > 0.5} { return [list $vmin $imin] }
-        set vp $v
-        if {$v < $vmin} { set vmin $v; set imin $i; continue }
-        if {$v > $vmin + 0.5} { return [list $vmin $imin] }
-    }
-    error "no turn-off seen down to 0 A (lowest V [format %.3g $vmin] V)"
-}
-# Holding point from the load-line trace (columns t v t i): turn-off is the
-# first sample where the load-line current has collapsed below 50 uA (the
-# SCR is off; what is left is the pad's diodes charging the unpowered
-# rail).  The voltage does not always jump by 0.5 V there: the source is
-# still ramping down (PS at ss 125 C: 2.30 -> 2.61 V).  Vh = the lowest
-# voltage before it, Ih = the load-line current there.
-# Where the path still conducts after the SCR lets go (ND at -40 C: about
-# 1 mA at 4-8 V) the voltage instead climbs along the load line to the
-# bench's stop level without the current collapsing: a rise of 0.5 V above
-# the branch's lowest point, or a leap of 0.5 V between two samples, is a
-# turn-off too (as in hold_trace).
-proc hold_trace_ll {w} {
-    set vmin 1e9; set imin ""; set vp ""
-    foreach s $w {
-        lassign $s t v - i
-        if {$t < 5e-6} continue
-        if {$i < 50e-6 || ($vp ne "" && $v - $vp > 0.5) || $v > $vmin + 0.5} {
-            if {$imin eq ""} { error "the load line never held the clamp latched" }
-            return [list $vmin $imin]
-        }
-        set vp $v
-        if {$v < $vmin} { set vmin $v; set imin $i }
-    }
-    error "no turn-off seen on the load line (lowest V [format %.3g $vmin] V)"
-}
+# the holding point from a trace, and what makes a point non-physical
+source [file join [file dirname [info script]] holdtrace.tcl]
 set tlp_pts [dict create]
 dict for {key m} $meta {
     set r [dict get $res $key]

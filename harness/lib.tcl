@@ -88,6 +88,112 @@ proc cells_netlist {params {cells {}}} {
     return $txt
 }
 
+# Port order of the cells instanced by position: dict cell -> ordered pins,
+# from spec/ports.tcl, the one place that defines it.  netgen matches a top
+# cell's pins by name, so only this order, held against every view by
+# ports_check, keeps a positional instance (a bench's DUT line, the tile,
+# a hand-over view) on the pins it names.
+proc port_order {} {
+    set f [file join $::etrix_root spec ports.tcl]
+    if {[catch {apply {{f} { source $f; return $ports }} $f} p]} { die "spec/ports.tcl: $p" }
+    return $p
+}
+# One instance line 'name node ... cell' from a dict pin -> node, the nodes
+# in the cell's port order: every pin named exactly once, none unknown.
+proc inst_line {name cell conns} {
+    set order [port_order]
+    if {![dict exists $order $cell]} { die "instance $name: cell '$cell' has no port order in spec/ports.tcl" }
+    set pins [dict get $order $cell]
+    set named [dict keys $conns]
+    if {[llength $conns] % 2 || [llength $named] != [llength $conns]/2} { die "instance $name of $cell: pins not named once each ($conns)" }
+    foreach p $named { if {$p ni $pins} { die "instance $name: '$p' is not a pin of $cell ($pins)" } }
+    set nodes {}
+    foreach p $pins {
+        if {![dict exists $conns $p]} { die "instance $name: pin '$p' of $cell left unconnected" }
+        lappend nodes [dict get $conns $p]
+    }
+    return "$name [join $nodes] $cell"
+}
+# One line naming how a view's port list 'got' differs from spec/ports.tcl
+# ('want'), with 1-based positions; "" when they agree.
+proc ports_diff {cell where got want} {
+    if {$got eq $want} { return "" }
+    if {$got eq "-"} { return "ports: $cell: $where has no .subckt $cell line" }
+    if {[lsort $got] ne [lsort $want]} {
+        set miss [lmap p $want {expr {$p in $got ? [continue] : $p}}]
+        set extra [lmap p $got {expr {$p in $want ? [continue] : $p}}]
+        return "ports: $cell: $where has ports {$got}, spec/ports.tcl {$want} (missing: {$miss}, extra: {$extra})"
+    }
+    set pos {}
+    for {set i 0} {$i < [llength $want]} {incr i} { if {[lindex $got $i] ne [lindex $want $i]} { lappend pos [expr {$i+1}] } }
+    if {[llength $pos] == 2} {
+        lassign $pos i j
+        return "ports: $cell: $where exchanges positions $i and $j ('[lindex $want [expr {$i-1}]]' <-> '[lindex $want [expr {$j-1}]]'): {$got}, spec/ports.tcl {$want}"
+    }
+    return "ports: $cell: $where orders the ports {$got}, spec/ports.tcl {$want}: positions [join $pos {, }] differ"
+}
+# Hold spec/ports.tcl against each view that defines a port order, where it
+# exists: 'netlist' the .subckt lines of cells/*/*.spice (every subckt there
+# must have an order in spec/ports.tcl); 'pex' the R+C wrappers
+# build/pex/<cell>.spice of the post-layout benches; 'layout' the .subckt
+# line of each GDS read-back, build/layout/<cell>/readback/<cell>.spice
+# (the clamp variants <clamp>_k<k> included: their top cell is the clamp).
+# Returns one line per disagreement; 'checkedVar' gets the views compared.
+proc ports_check {{views {netlist pex layout}} {checkedVar ""}} {
+    if {$checkedVar ne ""} { upvar 1 $checkedVar checked }
+    set checked {}
+    set order [port_order]
+    set bad {}
+    set n [string length $::etrix_root/]
+    # first '.subckt <cell> ...' line of file f: its ports, or "-" if none
+    set subckt {{f cell} {
+        foreach l [split [slurp $f] \n] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> c p] && $c eq $cell} { return [lmap w $p {expr {[string match *=* $w] ? [continue] : $w}}] }
+        }
+        return -
+    }}
+    if {"netlist" in $views} {
+        set found {}
+        foreach f [lsort [glob -nocomplain -directory $::etrix_root cells/*/*.spice]] {
+            foreach l [split [slurp $f] \n] {
+                if {![regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $l -> c p]} continue
+                set p [lmap w $p {expr {[string match *=* $w] ? [continue] : $w}}]
+                set where "[string range $f $n end] (.subckt $c)"
+                lappend found $c
+                lappend checked "$c netlist"
+                if {![dict exists $order $c]} { lappend bad "ports: $c: $where has no port order in spec/ports.tcl"; continue }
+                set d [ports_diff $c $where $p [dict get $order $c]]
+                if {$d ne ""} { lappend bad $d }
+            }
+        }
+        foreach c [dict keys $order] { if {$c ni $found} { lappend bad "ports: $c: spec/ports.tcl orders it, but no cells/*/*.spice defines .subckt $c" } }
+    }
+    dict for {c want} $order {
+        if {"pex" in $views} {
+            set f [file join $::build pex $c.spice]
+            if {[file readable $f]} {
+                set p [apply $subckt $f $c]
+                lappend checked "$c pex"
+                set d [ports_diff $c "[string range $f $n end] (R+C wrapper)" $p $want]
+                if {$d ne ""} { lappend bad $d }
+            }
+        }
+        if {"layout" in $views} {
+            set dirs [list $c]
+            if {$c in {clamp_pad clamp_pwr}} { foreach k {0 1 2 3} { lappend dirs ${c}_k$k } }
+            foreach d $dirs {
+                set f [file join $::build layout $d readback $c.spice]
+                if {![file readable $f]} continue
+                set p [apply $subckt $f $c]
+                lappend checked "$d layout"
+                set x [ports_diff $c "the GDS read-back [string range $f $n end]" $p $want]
+                if {$x ne ""} { lappend bad $x }
+            }
+        }
+    }
+    return $bad
+}
+
 # Bench view of a netlist: every diode_pd2nw_05v5 instance becomes the
 # vertical pnp_05v5 it physically is (p+ emitter / n-well base / p-substrate
 # collector), m = round(area / 3.40^2), collector on the substrate pin of the
@@ -137,10 +243,6 @@ proc phys_netlist {txt {sub vss}} {
 #    machine seen (13.5 s) that is about 500 s, and 6000 s stays twelve
 #    times above it.  A run it stops is reported as a hang, never a figure.
 set ::hang_s 6000
-if {[info exists ::env(ETRIX_HANG_S)]} {
-    if {![string is double -strict $::env(ETRIX_HANG_S)] || $::env(ETRIX_HANG_S) <= 0} { die "ETRIX_HANG_S must be a positive number of seconds" }
-    set ::hang_s $::env(ETRIX_HANG_S)
-}
 # Check a deck before it runs: every 'tran' in its control block follows a
 # 'stop after N' (the count that bounds it).
 proc deck_count {deck} {
@@ -467,16 +569,62 @@ proc rc_eliminate {text {tau_max 1e-12} {dmax 8} {cmin 1e-18}} {
     list [join $body \n] [dict create nodes_before $n0 eliminated $nel r [llength $rl] c [llength $cl] cdropped $ncdrop cdrop_F $cdrop]
 }
 
+# Canonical form of a netlist Magic extracted (used by signoff's read-back
+# extraction), so that one GDS always gives one text:
+#  - the terminal nodes of extresist's networks ('net.tN', numbered in
+#    Magic's walk order) are named by their position from the .res.ext
+#    file ('net.tx<x>y<y>', internal units, m for a minus sign); within a
+#    net no two terminal nodes share a position (checked: an error if they
+#    do);
+#  - within each .subckt the R and C cards (node pair in sorted order) are
+#    sorted and renumbered; device cards keep their order.
+# Values are not touched.  Returns the text.
+proc netlist_canon {text {resext ""}} {
+    set tmap [dict create]
+    set seen [dict create]
+    foreach line [split $resext \n] {
+        if {![regexp {^rnode "([^"]+)\.t([0-9]+)" \S+ \S+ (-?[0-9]+) (-?[0-9]+)} $line -> net n x y]} continue
+        if {[dict exists $tmap $net.t$n]} continue
+        set key [string map {- m} "$net.tx${x}y$y"]
+        if {[dict exists $seen $key]} { return -code error "two terminal nodes of net $net at one point ($net.t$n, [dict get $seen $key])" }
+        dict set seen $key $net.t$n
+        dict set tmap $net.t$n $key
+    }
+    set out {}; set body {}
+    foreach line [split $text \n] {
+        if {[dict size $tmap] && [string first .t $line] >= 0} {
+            set line [join [lmap t [split $line " "] {expr {[dict exists $tmap $t] ? [dict get $tmap $t] : $t}}] " "]
+        }
+        if {[regexp {^[RC]\S*\s+\S+\s+\S+\s+\S+\s*$} $line]} { lappend body $line; continue }
+        if {[llength $body]} { lappend out {*}[canon_rc $body]; set body {} }
+        lappend out $line
+    }
+    if {[llength $body]} { lappend out {*}[canon_rc $body] }
+    return [join $out \n]
+}
+proc canon_rc {cards} {
+    set rl {}; set cl {}
+    foreach l $cards {
+        lassign [regexp -inline -all {\S+} $l] n a b v
+        lappend [expr {[string index $n 0] eq "R" ? "rl" : "cl"}] [list {*}[lsort [list $a $b]] $v]
+    }
+    set out {}
+    set i 0; foreach r [lsort $rl] { lappend out "R$i [join $r]"; incr i }
+    set i 0; foreach c [lsort $cl] { lappend out "C$i [join $c]"; incr i }
+    return $out
+}
+
 # Fingerprint (sha1) of every source that decides a bench figure: the hand
 # analysis, the cell netlists and layout scripts, the benches, the harness
-# that runs and measures them, and the spec.  A committed 9-point record
+# that runs and measures them, and the spec (with spec/ports.tcl, which
+# places every DUT pin).  A committed 9-point record
 # (reports/, written by harness/record.tcl) counts only for these very
 # sources.
 proc sources_fingerprint {} {
     package require sha1
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
-               harness/magic/*.tcl harness/bench.tcl harness/lib.tcl harness/signoff.tcl spec/spec.tcl} {
+               harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl spec/spec.tcl spec/ports.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }
     set n [string length $::etrix_root/]

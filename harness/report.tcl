@@ -152,25 +152,55 @@ if {[llength $tl]} {
         append out "| $b $m (tt 27 C) | [lindex $v 0] V | [lindex $v 1] V | [lindex $v 2] ohm |\n"
     }
 }
+# The papers are found through the index of ../shared/reference (its
+# 'cite as' column) and cited by that name and their own section or table
+# labels, never by file name.  A missing index, row or paper is one clear
+# line in the report (and on stdout), never a silent skip:
+# tests/50_report.test fails on it.
 set refdir [file normalize [file join $::etrix_root .. shared reference]]
-set dd [file join $refdir 001_e89fd05c8f511d42.txt]
-set ker [file join $refdir 000_bfee1d18a7dca8c7.txt]
-if {[file readable $dd]} {
+proc ref_paper {refdir cite} {
+    set idx [file join $refdir INDEX.md]
+    if {![file readable $idx]} { return -code error "REFERENCE MISSING: $cite: no index $idx" }
+    set hdr {}
+    foreach line [split [slurp $idx] \n] {
+        if {![string match |* [string trim $line]]} continue
+        set cols [lmap c [lrange [split [string trim $line] |] 1 end-1] {string trim $c}]
+        if {$hdr eq {}} { set hdr $cols; continue }
+        set ci [lsearch -exact $hdr "cite as"]; set fi [lsearch -exact $hdr file]
+        if {$ci < 0 || $fi < 0} { return -code error "REFERENCE MISSING: $cite: the index $idx has no 'cite as' and 'file' columns" }
+        if {[lindex $cols $ci] eq $cite} {
+            set f [file join $refdir [lindex $cols $fi]]
+            if {![file readable $f]} { return -code error "REFERENCE MISSING: $cite: the index names a paper that is not in $refdir" }
+            return $f
+        }
+    }
+    return -code error "REFERENCE MISSING: $cite: no row '$cite' in the index $idx"
+}
+set refmiss 0
+if {[catch {ref_paper $refdir "the DDSCR paper"} dd]} {
+    append out "\n$dd\n"; puts $dd; incr refmiss
+} else {
     set t [slurp $dd]
     set i [string first "Tab.1" $t]; set j [string first "Tab.2" $t]
     set tab [string range $t $i [expr {$j > $i ? $j : "end"}]]
-    append out "\nDDSCR seed (0.35 um BCD, TLP), its Tab.1, columns as its header reads (Vt1/V, Vh/V, It2/A):\n\n| device | Vt1 | Vh | It2 |\n|---|---|---|---|\n"
+    append out "\nThe DDSCR paper, Tab. 1 (0.35 um BCD, TLP), columns as its header reads (Vt1/V, Vh/V, It2/A):\n\n| device | Vt1 | Vh | It2 |\n|---|---|---|---|\n"
+    set nt 0
     foreach {m d a b c} [regexp -all -inline -line {^(SSSCR\S*|DUT\S*)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)\s*$} $tab] {
-        append out "| $d | $a V | $b V | $c A |\n"
+        append out "| $d | $a V | $b V | $c A |\n"; incr nt
     }
-} else { append out "\n(DDSCR seed not found at $dd)\n" }
-if {[file readable $ker]} {
-    append out "\nKer complementary-STSCR seed (0.25 um CMOS), holding voltages as its text gives them (quoted lines, two-column OCR):\n\n"
+    if {!$nt} { set m "REFERENCE MISSING: the DDSCR paper: no row of its Tab. 1 found in the text"; append out "\n$m\n"; puts $m; incr refmiss }
+}
+if {[catch {ref_paper $refdir "the STSCR paper"} ker]} {
+    append out "\n$ker\n"; puts $ker; incr refmiss
+} else {
+    append out "\nThe STSCR paper (0.25 um CMOS), holding voltages of the P_STSCR and N_STSCR with stacked diodes as its text gives them beside its Fig. 6 and Fig. 8 (quoted lines, two-column OCR):\n\n"
+    set nq 0
     foreach line [split [slurp $ker] \n] {
-        if {[regexp {are [0-9.]+, [0-9.]+,( [0-9.]+,)? and [0-9.]+ V} $line]} { append out "> [string trim $line]\n>\n" }
+        if {[regexp {are [0-9.]+, [0-9.]+,( [0-9.]+,)? and [0-9.]+ V} $line]} { append out "> [string trim $line]\n>\n"; incr nq }
     }
-    append out "\nOur clamps: Vh(125 C) in the table above (k = [dict get [load_params] k] diodes); the seeds' silicon Vh is not a limit here.\n"
-} else { append out "\n(Ker seed not found at $ker)\n" }
+    if {!$nq} { set m "REFERENCE MISSING: the STSCR paper: no holding-voltage line found in the text"; append out "\n$m\n"; puts $m; incr refmiss }
+    append out "\nOur clamps: Vh(125 C) in the table above (k = [dict get [load_params] k] diodes); the papers' silicon Vh is not a limit here.\n"
+}
 if {[file readable $so]} {
     append out "\n## Sign-off (build/signoff.tsv)\n\n| cell | check | value | status |\n|---|---|---|---|\n"
     foreach line [lrange [split [string trim [slurp $so]] \n] 1 end] {

@@ -47,6 +47,18 @@ proc scratch_tree {name} {
     file mkdir [file join $d build]
     return $d
 }
+# Plant a fault in scratch tree d: apply tests/cases/faults/<name>.patch (a
+# unified diff, paths from the repository root).  No fuzz: a patch whose
+# context no longer matches the sources fails to apply, and that is an
+# error naming it, so a test can never pass on a tree the fault is not in.
+proc apply_patch {d name} {
+    set p [file join $::etrix_root tests cases faults $name.patch]
+    if {![file readable $p]} { error "fault patch tests/cases/faults/$name.patch missing" }
+    if {[auto_execok patch] eq ""} { error "no 'patch' command to plant tests/cases/faults/$name.patch (Debian package patch)" }
+    lassign [run patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- -d $d -i $p] rc out
+    if {$rc} { error "fault patch tests/cases/faults/$name.patch does not apply: [join [split [string trim $out] \n] { | }]" }
+    return $out
+}
 # The failing figures declared in spec/unmet_declared.tcl, as
 # {view block figure where} (the unmet list carries them); a test that
 # demands a clean run accepts exactly these.
@@ -59,7 +71,7 @@ proc is_declared {view r} {
     }
     return 0
 }
-# Planted-fault register: a fault test calls 'caught' only after the check
+# Register of planted faults: a fault test calls 'caught' only after the check
 # that must catch it failed for the expected reason.  At the end every
 # registered fault is listed (build/faults.md, build/faults.tsv) with the
 # check and the line that says why, or NOT CAUGHT.

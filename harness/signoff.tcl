@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # harness/signoff.tcl -- layout sign-off (tclsh 8.6).
 #
-#   tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {c ...}? ?-fault name?
+#   tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {c ...}?
 #
 # layout  run cells/<cell>/layout.tcl in Magic -> build/layout/<top>/<top>.gds,
 #         then a FRESH Magic reads that GDS back and extracts it (sign-off
@@ -36,12 +36,10 @@
 # Several cells run as parallel worker processes, NJOBS (default 2) at a time.
 # Magic, netgen and KLayout offer no iteration count that bounds a call, so
 # each call has only the hang guard of harness/lib.tcl (hang_s, at least ten
-# times the slowest normal call; ETRIX_HANG_S overrides it for the test
-# suite): a call it stops is a FAIL 'hang', never a figure.
+# times the slowest normal call): a call it stops is a FAIL 'hang', never a
+# figure.
 # Exit 1 if any check fails, 2 on a bad input (unknown cell, missing params,
 # unreadable netlist).
-# -fault NAME is passed to the layout scripts as ETRIX_FAULT: only the
-# test suite uses it, on scratch copies of the tree.
 source [file join [file dirname [info script]] lib.tcl]
 
 # layout script -> top cells it draws (ETRIX_TOP selects one)
@@ -68,17 +66,15 @@ set ::ring_cells {scr_p scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
 set ::nring_cells {scr_n}
 
-proc usage {} { die "usage: tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {cells}? ?-fault name?" }
+proc usage {} { die "usage: tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {cells}?" }
 set argv [lassign $argv step]
 if {$step ni {layout drc lvs pex all}} usage
 set want {}
-set ::fault ""
 set ::worker_tsv ""
 while {[llength $argv]} {
     set argv [lassign $argv o v]
     switch -- $o {
         -cells { set want $v }
-        -fault { set ::fault $v }
         -tsv   { set ::worker_tsv $v }
         default usage
     }
@@ -164,6 +160,38 @@ proc magic_run {dir script env} {
     return $r
 }
 proc clean_dir {d} { file delete -force $d; file mkdir $d; return $d }
+# The read-back extraction, run so that the same GDS gives the same files
+# on every run and in every clone.  Magic's extraction walks hash tables
+# keyed by memory addresses: with address-space randomisation the R+C
+# netlist of one GDS came out with other terminal-node numbers on every run
+# (pad.t11 vs pad.t38), and with randomisation off (setarch -R) it still
+# changed with the length of the working folder's path and of the
+# environment, which shift every later heap address (measured on
+# clamp_pwr: two folders of one path length gave identical files, a longer
+# path other ones).  So Magic runs without randomisation, in a scratch
+# folder whose path has a fixed length, with a fixed environment (its own
+# PATH entry, HOME in that folder (Magic crashed without one), PDK_ROOT
+# and the ETRIX_* inputs only), on a copy of the GDS
+# and the script; the outputs are copied back.  Then each netlist is put
+# in canonical form (netlist_canon in harness/lib.tcl): terminal nodes
+# named by their position, R and C cards sorted, so that even another
+# walk order gives the same text.
+proc magic_extract {rb env} {
+    need_tool setarch
+    set arch [exec uname -m]
+    set tmp [format "/tmp/etrix-ext-%08x-%06d" [pid] [incr ::mg_n]]
+    file delete -force $tmp
+    file mkdir $tmp
+    file copy [file join $::etrix_root harness magic extract_gds.tcl] [file join $tmp extract.tcl]
+    file copy [file join $rb [dict get $env ETRIX_GDS]] $tmp
+    set cmd [list env -i PATH=[file dirname [auto_execok magic]]:/usr/bin:/bin HOME=$tmp PDK_ROOT=[pdk_root]]
+    foreach {k v} $env { lappend cmd $k=$v }
+    lappend cmd setarch $arch -R magic -dnull -noconsole -rcfile $::rc extract.tcl
+    set r [run_in $tmp $::hang_s {*}$cmd]
+    foreach f [glob -nocomplain -directory $tmp *] { file copy -force $f $rb }
+    file delete -force $tmp
+    return $r
+}
 
 # ---- layout: draw, write GDS, read back, extract -------------------------
 proc do_layout {unit cell} {
@@ -173,7 +201,7 @@ proc do_layout {unit cell} {
     set rb [clean_dir [file join $d readback]]
     file delete -force [file join $d $cell.gds]
     set script [file join $::etrix_root cells $unit layout.tcl]
-    lassign [magic_run $draw $script [list ETRIX_ROOT $::etrix_root ETRIX_OUT $draw ETRIX_TOP $top ETRIX_FAULT $::fault ETRIX_K $kv]] rc out
+    lassign [magic_run $draw $script [list ETRIX_ROOT $::etrix_root ETRIX_OUT $draw ETRIX_TOP $top ETRIX_K $kv]] rc out
     spit [file join $d draw.log] $out
     set gds [file join $draw $top.gds]
     if {$rc == 124} { row $cell layout hang fail "hang: magic gave no answer within the hang guard of $::hang_s s (see $d/draw.log)"; return 0 }
@@ -183,8 +211,18 @@ proc do_layout {unit cell} {
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $top.gds]
-    lassign [magic_run $rb [file join $::etrix_root harness magic extract_gds.tcl] [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {$cell in $::rc_cells}]]] rc out
+    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {$cell in $::rc_cells}]]] rc out
     spit [file join $d extract.log] $out
+    # canonical form of every extracted netlist (see magic_extract)
+    foreach f [list $top.spice ${top}_pex.spice ${top}_rc.spice] {
+        set p [file join $rb $f]
+        if {![file readable $p]} continue
+        set rx [file join $rb ${top}_flat.res.ext]
+        if {[catch {netlist_canon [slurp $p] [expr {$f eq "${top}_rc.spice" && [file readable $rx] ? [slurp $rx] : ""}]} t]} {
+            row $cell layout error fail "extracted netlist $f: $t"; return 0
+        }
+        spit $p $t
+    }
     if {$rc == 124} { row $cell layout hang fail "hang: the read-back extraction gave no answer within the hang guard of $::hang_s s (see $d/extract.log)"; return 0 }
     set sp [file join $rb $top.spice]
     if {$rc || ![file exists $sp] || ![regexp {BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $out -> x1 y1 x2 y2]} {
@@ -286,20 +324,34 @@ proc do_own {cell} {
 # On Magic's layers of the flattened read-back (harness/klayout/ring_check.py,
 # exact to the 5 nm grid): every part of the deep n-well that the ring does
 # not cover must lie in a hole of the ring; a gap of one grid step opens it.
+# Each deep n-well is given to the child instance of the hierarchical GDS
+# read-back whose box holds it (an SCR in a clamp), so a clamp with one ring
+# open names the SCR whose ring it is, and the others it found closed.
 proc do_guard {cell {check guardring} {types {psubdiff psubdiffcont}} {what "p+"}} {
-    set f [file join $::lay $cell readback [gds_top $cell]_flat.mag]
-    if {![file readable $f]} { row $cell $check error fail "no flattened read-back"; return }
+    set top [gds_top $cell]
+    set f [file join $::lay $cell readback ${top}_flat.mag]
+    set gds [file join $::lay $cell readback $top.gds]
+    if {![file readable $f] || ![file readable $gds]} { row $cell $check error fail "no flattened read-back"; return }
     set rep [file join $::lay $cell $check.tsv]
     file delete $rep
     lassign [run_in [file join $::lay $cell] $::hang_s klayout -b -r [file join $::etrix_root harness klayout ring_check.py] \
-        -rd mag=$f -rd ring=[join $types ,] -rd inside=dnwell -rd report=$rep] rc out
+        -rd mag=$f -rd ring=[join $types ,] -rd inside=dnwell -rd report=$rep -rd gds=$gds -rd top_cell=$top] rc out
     if {$rc == 124} { row $cell $check hang fail "hang: klayout gave no answer within the hang guard of $::hang_s s"; return }
     if {$rc || ![file readable $rep]} { row $cell $check error fail "ring check failed (rc=$rc): [lindex [split [string trim $out] \n] end]"; return }
-    lassign [split [string trim [slurp $rep]] \t] v n at
-    if {$v eq "closed"} {
-        row $cell $check closed pass "$what taps enclose $n deep n-well polygon(s) (exact, 5 nm)"
+    set lines [split [string trim [slurp $rep]] \n]
+    lassign [split [lindex $lines 0] \t] v n at
+    set open {}; set closed {}; set first {}
+    foreach l [lrange $lines 1 end] {
+        lassign [split $l \t] - oc oi ov on oat
+        set who [expr {$oi eq "-" ? $oc : "$oc (instance $oi)"}]
+        if {$ov eq "closed"} { lappend closed $who } else { lappend open $who; lappend first "$who at $oat um" }
+    }
+    if {$v eq "closed" && ![llength $open]} {
+        row $cell $check closed pass "$what taps enclose $n deep n-well polygon(s) (exact, 5 nm): closed around [join $closed {, }]"
+    } elseif {[llength $open]} {
+        row $cell $check open fail "deep n-well outside the $what ring of [join $first {, }]: $what ring not closed around [join $open {, }][expr {[llength $closed] ? ", closed around [join $closed {, }]" : ""}]"
     } else {
-        row $cell $check open fail "deep n-well outside the $what ring at $at um: $what ring not closed"
+        row $cell $check open fail "deep n-well outside the $what ring at $at um (no owner found): $what ring not closed"
     }
 }
 # ---- LVS ----------------------------------------------------------------
@@ -506,7 +558,6 @@ proc w_start {step cell} {
     set f [file join $::lay $cell rows.tsv]
     file mkdir [file dirname $f]
     set cmd [list | [info nameofexecutable] [info script] $step -cells $cell -tsv $f]
-    if {$::fault ne ""} { lappend cmd -fault $::fault }
     set ch [open "$cmd 2>@1" r]
     fconfigure $ch -blocking 0
     set ::w_out($ch) ""
@@ -558,8 +609,7 @@ set steps [expr {$step eq "all" ? {layout drc lvs pex} : [list $step]}]
 foreach t $tops {
     lassign $t unit cell
     set ok 1
-    # a planted fault never reuses a layout drawn without it
-    if {"layout" in $steps || $::fault ne "" || ![have_layout $cell]} { set ok [do_layout $unit $cell]; verdict $cell layout }
+    if {"layout" in $steps || ![have_layout $cell]} { set ok [do_layout $unit $cell]; verdict $cell layout }
     if {!$ok} continue
     if {"drc" in $steps} {
         do_magic_drc $cell

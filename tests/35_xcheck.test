@@ -21,9 +21,10 @@ test fault_swapped_dut_pins_fail_the_holding_row {
     foreach f {params.tcl hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
     set f [file join $d harness bench.tcl]
     set t [slurp $f]
-    set from "clamp_pwr,VV \{Xdut zap zref trp cat clamp_pwr"
+    # (planted in the pin map of the DUT line: vdd on the return, vss zapped)
+    set from "dut clamp_pwr {vdd zap vss zref "
     if {[string first $from $t] < 0} { error "could not plant" }
-    spit $f [string map [list $from "clamp_pwr,VV \{Xdut zref zap trp cat clamp_pwr"] $t]
+    spit $f [string map [list $from "dut clamp_pwr {vdd zref vss zap "] $t]
     lassign [run $tcl $f -only {hold} -corner ss -temp 125] rc out
     set rows [lmap l [lrange [split [string trim [slurp [file join $d build results.tsv]]] \n] 1 end] {split $l \t}]
     set r [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rows hold_v125] clamp_pwr]

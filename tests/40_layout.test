@@ -64,7 +64,46 @@ test layout_scr_p_topology_from_gds {
     return "$np pnp c=ptrig, $nn npn b=ptrig from the read-back"
 }
 
-# (b) planted faults, each on its own scratch copy of the tree.
+# (b) planted faults.  Each fault is a patch, tests/cases/faults/<name>.patch,
+# applied to its own scratch copy of the tree: the product carries no trace
+# of it.  The same check on an unpatched scratch copy must pass, so that the
+# FAIL is the fault's and not the scratch copy's.
+proc fault_scratch {name} {
+    set d [layout_scratch $name]
+    apply_patch $d $name
+    return $d
+}
+# The same command on an unpatched scratch copy, run once per cell and step
+# and shared by every fault test that uses it: {rc output rows}.
+set ::clean_runs [dict create]
+proc clean_run {cell step} {
+    set k [list $cell $step]
+    if {![dict exists $::clean_runs $k]} {
+        set d [layout_scratch clean_${cell}_$step]
+        lassign [run tclsh [file join $d harness signoff.tcl] $step -cells $cell] rc out
+        set f [file join $d build signoff.tsv]
+        dict set ::clean_runs $k [list $rc $out [expr {[file readable $f] ? [tsv_rows $f] : {}}]]
+    }
+    dict get $::clean_runs $k
+}
+# every named check of cell passes on the unpatched copy
+proc clean_passes {cell step checks} {
+    lassign [clean_run $cell $step] rc out rows
+    set cr [lsearch -all -inline -index 0 $rows $cell]
+    set got {}
+    foreach chk $checks {
+        set r [lsearch -inline -index 1 $cr $chk]
+        if {$r eq ""} { error "the unpatched scratch copy has no $cell $chk row ($step): [lindex [split [string trim $out] \n] end]" }
+        if {[lindex $r 3] ne "pass"} { error "the unpatched scratch copy fails the same check, $cell $chk=[lindex $r 2]: [lindex $r 4]" }
+        lappend got "$chk=[lindex $r 2]"
+    }
+    return "unpatched: $cell [join $got { }] pass"
+}
+# the detail of one check of cell on the unpatched copy
+proc clean_detail {cell step chk} {
+    lassign [clean_run $cell $step] rc out rows
+    lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows $cell] $chk] 4
+}
 fault trigger_net_opened "LVS (netgen, scr_p)"
 fault net_shorted "LVS (netgen, scr_p)"
 fault device_missized "LVS property check (netgen, scr_p)"
@@ -81,62 +120,111 @@ proc caught_fail {name pattern args} {
     caught $name [string trim [regsub -all {\s+} $l " "]]
 }
 test layout_fault_open_trigger_fails_lvs {
-    set d [layout_scratch open_trig]
-    caught_fail trigger_net_opened "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault open_trig
+    set ok [clean_passes scr_p lvs lvs]
+    set d [fault_scratch open_trig]
+    return "[caught_fail trigger_net_opened "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p]; $ok"
 }
 test layout_fault_short_fails_lvs {
-    set d [layout_scratch short]
-    caught_fail net_shorted "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault short
+    set ok [clean_passes scr_p lvs lvs]
+    set d [fault_scratch short]
+    return "[caught_fail net_shorted "*FAIL*scr_p*lvs*mismatch*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p]; $ok"
 }
 test layout_fault_missized_device_fails_lvs_property {
-    set d [layout_scratch missize]
-    caught_fail device_missized "*FAIL*scr_p*lvs*property errors*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p -fault missize
+    set ok [clean_passes scr_p lvs lvs]
+    set d [fault_scratch missize]
+    return "[caught_fail device_missized "*FAIL*scr_p*lvs*property errors*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p]; $ok"
 }
 test layout_fault_tap_spacing_fails_both_drc {
-    set d [layout_scratch tap_space]
-    lassign [run tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault tap_space] rc out
+    set ok [clean_passes scr_p drc {magic_drc klayout_drc}]
+    set d [fault_scratch tap_space]
+    lassign [run tclsh [file join $d harness signoff.tcl] drc -cells scr_p] rc out
     if {$rc == 0} { error "drc passed with a tap 0.10 um from the ring" }
     if {![regexp {FAIL\s+scr_p\s+drc\s+magic_drc=[1-9][^\n]*diff/tap\.3} $out]} { error "magic drc did not report diff/tap.3: $out" }
     if {![regexp {FAIL\s+scr_p\s+drc\s+[^\n]*klayout_drc=[1-9][^\n]*difftap\.3} $out]} { error "klayout did not report difftap.3: $out" }
-    caught p_tap_spacing_cut [string trim [lindex [regexp -inline -line {^FAIL\s+scr_p\s+drc.*$} $out] 0]]
+    return "[caught p_tap_spacing_cut [string trim [lindex [regexp -inline -line {^FAIL\s+scr_p\s+drc.*$} $out] 0]]]; $ok"
 }
 test layout_fault_ring_side_fails_guardring {
-    set d [layout_scratch ring_side]
-    caught_fail guard_ring_side_removed "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault ring_side
+    set ok [clean_passes scr_p drc guardring]
+    set d [fault_scratch ring_side]
+    return "[caught_fail guard_ring_side_removed "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p]; $ok"
 }
 test layout_fault_nring_side_fails_nring {
-    set d [layout_scratch nring_side]
-    caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n -fault nring_side
+    set ok [clean_passes scr_n drc {guardring nring}]
+    set d [fault_scratch nring_side]
+    return "[caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n]; $ok"
 }
 fault guard_ring_gap_one_grid_step "own guard-ring check (scr_p)"
 test layout_fault_ring_gap_of_one_grid_step_fails_guardring {
     # a slit of 5 nm through the ring's tap: the exact ring check sees it
-    set d [layout_scratch ring_gap]
-    caught_fail guard_ring_gap_one_grid_step "*FAIL*scr_p*guardring=open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault ring_gap=0.005
+    set ok [clean_passes scr_p drc guardring]
+    set d [fault_scratch ring_gap]
+    return "[caught_fail guard_ring_gap_one_grid_step "*FAIL*scr_p*guardring=open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p]; $ok"
 }
 # each deck that checks the diff/tap spacing (0.27 um) passes it at the rule
-# and fails it one 5 nm step below
+# and fails it one 5 nm step below; the unpatched copy has no such item
 test layout_drc_spacing_bites_one_grid_step_below_the_rule {
+    # which deck names the diff/tap spacing rule in a drc verdict line
+    set decks {{l} {list [regexp {magic_drc: [^;]*diff/tap\.3} $l] [regexp {klayout_drc: [^;]*difftap\.3} $l] [regexp {klayout_lydrc: rules: [^;]*difftap\.3} $l]}}
+    set l [lindex [regexp -inline -line {^\S+\s+scr_p\s+drc\s.*$} [lindex [clean_run scr_p drc] 1]] 0]
+    if {$l eq "" || [apply $decks $l] ne {0 0 0}} { error "the unpatched scratch copy has no drc line or a diff/tap spacing item (magic, mr, lydrc: [expr {$l eq "" ? "-" : [apply $decks $l]}]): $l" }
     set res {}
-    foreach sp {0.27 0.265} {
-        set d [layout_scratch tap_$sp]
-        lassign [run tclsh [file join $d harness signoff.tcl] drc -cells scr_p -fault tap_space=$sp] rc out
+    foreach {sp patch} {0.27 tap_space_0p27 0.265 tap_space_0p265} {
+        set d [fault_scratch $patch]
+        lassign [run tclsh [file join $d harness signoff.tcl] drc -cells scr_p] rc out
         set l [lindex [regexp -inline -line {^\S+\s+scr_p\s+drc\s.*$} $out] 0]
-        set hits [list [regexp {magic_drc: [^;]*diff/tap\.3} $l] [regexp {klayout_drc: [^;]*difftap\.3} $l] [regexp {klayout_lydrc: rules: [^;]*difftap\.3} $l]]
+        if {$l eq ""} { error "no scr_p drc verdict with a tap $sp um from the ring: [string range $out 0 300]" }
+        set hits [apply $decks $l]
         if {$sp == 0.27 && $hits ne {0 0 0}} { error "a tap 0.27 um from the ring is flagged (magic, mr, lydrc: $hits): $l" }
         if {$sp == 0.265 && $hits ne {1 1 1}} { error "a tap 0.265 um from the ring is not flagged by every deck (magic, mr, lydrc: $hits): $l" }
         lappend res "$sp um: $hits"
     }
-    return "spacing flagged by Magic, sky130A_mr, sky130A.lydrc at [join $res {; }]"
+    return "spacing flagged by Magic, sky130A_mr, sky130A.lydrc at [join $res {; }]; unpatched: 0 0 0"
+}
+# one of clamp_pad's two guard rings open, the other closed: the check names
+# the SCR whose ring is open (and the unpatched clamp says closed for both)
+fault clamp_pad_scr_p_ring_opened "own guard-ring check (clamp_pad), naming scr_p"
+fault clamp_pad_scr_n_ring_opened "own guard-ring check (clamp_pad), naming scr_n"
+foreach {scr other} {scr_p scr_n scr_n scr_p} {
+    test layout_fault_clamp_pad_${scr}_ring_open_names_$scr [string map [list @S $scr @O $other] {
+        set ok [clean_passes clamp_pad drc guardring]
+        set det [clean_detail clamp_pad drc guardring]
+        if {![string match "*closed around scr_n (instance Xscr_n), scr_p (instance Xscr_p)*" $det]} { error "the unpatched clamp_pad's ring check does not say closed for both SCRs: $det" }
+        set d [fault_scratch clamp_pad_ring_@S]
+        return "[caught_fail clamp_pad_@S_ring_opened "*FAIL*clamp_pad*guardring=open*outside the p+ ring of @S (instance X@S) at*p+ ring not closed around @S (instance X@S), closed around @O (instance X@O)*" tclsh [file join $d harness signoff.tcl] drc -cells clamp_pad]; $ok"
+    }]
 }
 # LVS reads every level: a 1 % W change inside a child cell, a renamed pin
 # and an extra device each fail it, for the reason they are
 fault child_device_w_1pct "LVS property check at every level (netgen, clamp_pad)"
 test layout_lvs_fails_a_1pct_w_change_in_a_child_cell {
-    set d [layout_scratch w_1pct]
-    caught_fail child_device_w_1pct "*FAIL*clamp_pad*lvs*property errors in det_rc_hi*" tclsh [file join $d harness signoff.tcl] lvs -cells clamp_pad -fault w_1pct
+    set ok [clean_passes clamp_pad lvs lvs]
+    set d [fault_scratch w_1pct]
+    return "[caught_fail child_device_w_1pct "*FAIL*clamp_pad*lvs*property errors in det_rc_hi*" tclsh [file join $d harness signoff.tcl] lvs -cells clamp_pad]; $ok"
+}
+# one pin of the layout on the wrong net: clamp_pwr's ptrig label on the cat
+# bus fails LVS naming ptrig, and every other pin still matches (netgen's
+# JSON report of the top cell)
+fault clamp_pwr_pin_on_wrong_net "LVS pin matching (netgen, clamp_pwr), naming the pin"
+test layout_lvs_fails_a_pin_on_the_wrong_net_naming_it {
+    set ok [clean_passes clamp_pwr lvs lvs]
+    set d [fault_scratch clamp_pwr_pin]
+    lassign [run tclsh [file join $d harness signoff.tcl] lvs -cells clamp_pwr] rc out
+    set l [string trim [lindex [regexp -inline -line {^FAIL\s+clamp_pwr\s+lvs.*$} $out] 0]]
+    if {$rc == 0 || $l eq ""} { error "not caught: clamp_pwr LVS passed with ptrig's label on the cat bus: [string range $out 0 300]" }
+    if {![string match "*pin*ptrig*" $l]} { error "failed, but the reason does not name the pin ptrig: $l" }
+    package require json
+    set pins {}
+    foreach c [json::json2dict [slurp [file join $d build layout clamp_pwr lvs lvs.json]]] {
+        if {[dict exists $c name] && [lindex [dict get $c name] 0] eq "clamp_pwr" && [dict exists $c pins]} { set pins [dict get $c pins] }
+    }
+    if {$pins eq ""} { error "netgen's JSON report has no pins of clamp_pwr" }
+    lassign $pins lay sch
+    set lost [lmap p $sch {expr {$p in $lay ? [continue] : $p}}]
+    if {$lost ne "ptrig"} { error "schematic pins without a layout match: {$lost}, want only ptrig (layout {$lay}, schematic {$sch})" }
+    return "[caught clamp_pwr_pin_on_wrong_net [regsub -all {\s+} $l " "]]; every other pin matched ([join [lmap p $sch {expr {$p eq "ptrig" ? [continue] : $p}}] {, }]); $ok"
 }
 test layout_lvs_fails_a_renamed_pin {
+    set ok [clean_passes scr_p lvs lvs]
     set d [layout_scratch pin_renamed]
     set f [file join $d cells scr_p scr_p.spice]
     set t [slurp $f]
@@ -145,9 +233,10 @@ test layout_lvs_fails_a_renamed_pin {
     lassign [run tclsh [file join $d harness signoff.tcl] lvs -cells scr_p] rc out
     set l [lindex [regexp -inline -line {^FAIL\s+scr_p\s+lvs.*$} $out] 0]
     if {$rc == 0 || ![string match "*pin*" $l]} { error "a pin renamed ptrig -> ptrg in the netlist passed LVS or failed for another reason: $out" }
-    return $l
+    return "$l; $ok"
 }
 test layout_lvs_fails_an_extra_device {
+    set ok [clean_passes scr_p lvs lvs]
     set d [layout_scratch extra_dev]
     set f [file join $d cells scr_p scr_p.spice]
     set t [slurp $f]
@@ -156,7 +245,7 @@ test layout_lvs_fails_an_extra_device {
     lassign [run tclsh [file join $d harness signoff.tcl] lvs -cells scr_p] rc out
     set l [lindex [regexp -inline -line {^FAIL\s+scr_p\s+lvs.*$} $out] 0]
     if {$rc == 0 || ![regexp {device counts differ|unmatched devices|do not match} $l]} { error "an extra resistor in the netlist passed LVS or failed for another reason: $out" }
-    return $l
+    return "$l; $ok"
 }
 # the area row bites 1e-6 mm^2 past the limit (the verdict the sign-off
 # gives every variant)
@@ -176,12 +265,9 @@ test layout_unreadable_netlist_is_rejected {
 }
 test layout_hang_guard_is_reported_as_a_hang {
     # Magic has no iteration count: only the hang guard can stop it, and what
-    # it stops is a hang with no figure (the guard set far below a normal
-    # call here, to see it act)
-    set d [layout_scratch hang]
-    set ::env(ETRIX_HANG_S) 0.05
-    set r [catch {expect_fail "*layout*hang: magic gave no answer within the hang guard of 0.05 s*" tclsh [file join $d harness signoff.tcl] layout -cells scr_p} msg]
-    unset ::env(ETRIX_HANG_S)
-    if {$r} { error $msg }
-    return $msg
+    # it stops is a hang with no figure (tests/cases/faults/hang.patch sets
+    # the guard far below a normal call in the scratch copy, to see it act)
+    set ok [clean_passes scr_p layout {area_um2 xchk_area}]
+    set d [fault_scratch hang]
+    return "[expect_fail "*layout*hang: magic gave no answer within the hang guard of 0.05 s*" tclsh [file join $d harness signoff.tcl] layout -cells scr_p]; $ok"
 }

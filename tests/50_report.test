@@ -2,6 +2,20 @@
 # sign-off (after tests 30 and 40 have produced them), with the client's
 # figure beside ours, and every spec row present.
 set tcl [info nameofexecutable]
+# The reference papers: found through ../shared/reference/INDEX.md by their
+# 'cite as' name and cited by that name and their own table or figure
+# labels; a file name of a paper appears nowhere in the report.  The check
+# returns the reason it fails ("" when the report cites both papers).
+proc ref_check {md} {
+    if {[regexp -line {^REFERENCE MISSING: .*$} $md m]} { return $m }
+    if {![string match "*The DDSCR paper, Tab. 1*| DUT3 |*" $md]} { return "the DDSCR paper's Tab. 1 is not printed beside the TLP results" }
+    if {![string match "*The STSCR paper (0.25 um CMOS), holding voltages*> *V*" $md]} { return "the STSCR paper's holding voltages are not quoted" }
+    set idx [file join $::etrix_root .. shared reference INDEX.md]
+    set files [lmap l [split [slurp $idx] \n] {expr {[regexp {^\|[^|]*\|\s*(\S+\.txt)\s*\|} $l -> f] ? $f : [continue]}}]
+    foreach f $files { if {[string first $f $md] >= 0} { return "the report names a paper by its file name $f" } }
+    if {[regexp {[0-9]{3}_[0-9a-f]{16}} $md m]} { return "the report names a paper by a numbered file name: $m" }
+    return ""
+}
 test report_generated_from_results {
     lassign [run $tcl [file join $::etrix_root harness report.tcl]] rc out
     set md [slurp [file join $::build report.md]]
@@ -11,8 +25,46 @@ test report_generated_from_results {
     if {![string match "*> 1.98 V*" $md]} { error "client figure not printed" }
     if {![string match "*| area | clamp_pad |*PASS*" $md]} { error "area row of clamp_pad not PASS from the layout" }
     if {![string match "*## Post-layout (R+C extraction*| pad_v_pulse | clamp_pad |*" $md]} { error "no post-layout table beside pre-layout" }
-    if {![string match "*DDSCR seed*| DUT3 |*" $md]} { error "reference figures not printed beside the TLP results" }
+    set r [ref_check $md]
+    if {$r ne ""} { error $r }
     return [string trim $out]
+}
+# A missing index row or paper is one clear line in the report and fails
+# the check above: the tree is copied so that its own ../shared/reference
+# is a damaged copy of the real one (one row removed; then one paper removed).
+test report_missing_reference_is_one_clear_line_and_fails {
+    set ref [file normalize [file join $::etrix_root .. shared reference]]
+    set res {}
+    foreach {case cite} {row "the DDSCR paper" paper "the STSCR paper"} {
+        set top [file join $::build scratch refcase_$case]
+        file delete -force $top
+        file mkdir [file join $top shared]
+        file copy $ref [file join $top shared reference]
+        set d [file join $top main]
+        file mkdir $d
+        foreach f {analysis cells spec harness benches Makefile} { file copy [file join $::etrix_root $f] $d }
+        file mkdir [file join $d build]
+        foreach f {params.tcl results.tsv signoff.tsv} { if {[file exists [file join $::build $f]]} { file copy [file join $::build $f] [file join $d build $f] } }
+        set idx [file join $top shared reference INDEX.md]
+        if {$case eq "row"} {
+            set t [slurp $idx]
+            if {![regsub -line "^\\| $cite \\|.*\n" $t "" t]} { error "could not plant: no row '$cite' in INDEX.md" }
+            spit $idx $t
+            set want "REFERENCE MISSING: $cite: no row '$cite' in the index *"
+        } else {
+            set hit [lsearch -inline -regexp [split [slurp $idx] \n] "^\\| $cite \\|"]
+            set fn [string trim [lindex [split $hit |] 2]]
+            file delete [file join $top shared reference $fn]
+            set want "REFERENCE MISSING: $cite: the index names a paper that is not in *"
+        }
+        lassign [run [info nameofexecutable] [file join $d harness report.tcl]] rc out
+        set md [slurp [file join $d build report.md]]
+        set lines [regexp -all -inline -line {^REFERENCE MISSING: .*$} $md]
+        if {[llength $lines] != 1 || ![string match $want [lindex $lines 0]]} { error "$case removed: wanted one line '$want', report has: $lines" }
+        if {[ref_check $md] eq ""} { error "$case removed: the report check passes" }
+        lappend res "$case of $cite removed: [lindex $lines 0]"
+    }
+    return [join $res "; "]
 }
 # The README's tables are generated (harness/readme.tcl) from spec/spec.tcl
 # and the committed record: the README in the tree is exactly what they

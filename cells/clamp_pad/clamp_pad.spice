@@ -1,6 +1,6 @@
 * clamp_pad -- I/O-pad protection pair, complementary substrate-triggered SCRs
 *
-* Function (after Ker's complementary STSCR scheme):
+* Function (after the complementary STSCR scheme of the STSCR paper, Fig. 10 and Fig. 12):
 *   PS  pad +, VSS ref : det_p (inv_1) injects into the p-trigger of scr_p,
 *                        scr_p + string clamp pad to VSS.
 *   ND  pad -, VDD ref : det_n (inv_2) pulls the n-trigger of scr_n,

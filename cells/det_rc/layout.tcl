@@ -167,8 +167,6 @@ foreach l [lindex [dict get $sub $top] 1] {
     if {![regexp {^(\S+)\s.*(sky130_fd_pr__[pn]fet_g5v0d10v5)\s} $l -> d card]} continue
     regexp {W=([0-9.]+)} $l -> W
     set nf 1; regexp {nf=([0-9]+)} $l -> nf
-    # planted fault 'w_1pct' (tests only): the detector pfet drawn 1 % wide
-    if {[etrix_fault] eq "w_1pct" && $d eq "Xmp"} { set W [expr {$W*1.01}] }
     dict set cards $d [list $card $W $nf]
 }
 

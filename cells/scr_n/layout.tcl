@@ -23,25 +23,19 @@
 #     n-well stays 4.6 um (> 4.5 rule) from both deep n-wells;
 #     tied to the anode 'an' by a metal2 bridge over the p+ ring.  It
 #     collects electrons injected into the substrate near the anode side.
-# Planted faults: as scr_p (ETRIX_FAULT ring_side, tap_space, open_trig
-#   (cuts 'pw'), short, missize), plus nring_side (n+ ring without its
-#   right side: fails the nring check).
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
 set p [etrix_params]
-set fault [etrix_fault]
 newtop scr_n
-set bb [scr_core an ntrig pw cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt] $fault]
-set gr [guard_ring $bb 1.5 0.5 vss $fault]
+set bb [scr_core an ntrig pw cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt]]
+set gr [guard_ring $bb 1.5 0.5 vss]
 lassign $gr x1 y1 x2 y2
 set d 2.2; set wn 1.3
 set nx1 [expr {$x1-$d-$wn}]; set ny1 [expr {$y1-$d-$wn}]
 set nx2 [expr {$x2+$d+$wn}]; set ny2 [expr {$y2+$d+$wn}]
-# planted fault 'nring_side': the n+ ring without its right side
-set nskip [expr {$fault eq "nring_side" ? "r" : ""}]
-ring nwell $nx1 $ny1 $nx2 $ny2 $wn $nskip
+ring nwell $nx1 $ny1 $nx2 $ny2 $wn
 set i 0.4
-tapring nsubdiff nsubdiffcont [expr {$nx1+$i}] [expr {$ny1+$i}] [expr {$nx2-$i}] [expr {$ny2-$i}] 0.5 $nskip
+tapring nsubdiff nsubdiffcont [expr {$nx1+$i}] [expr {$ny1+$i}] [expr {$nx2-$i}] [expr {$ny2-$i}] 0.5
 # bridge from the 'an' trunk (right end, at the trunk's y from scr_core) to the n+ ring, metal2
 # at the trunks' right end: the left end holds the pin, where the clamp
 # level puts its own via field

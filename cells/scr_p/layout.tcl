@@ -19,19 +19,10 @@
 #   Tap choice: continuous psubdiffcont/mcon ring, no gaps, so the ring is
 #   a low-resistance vss collector all round.
 # Parameters: m_pnp, m_npn, l_rshunt from build/params.tcl.
-# Planted faults (ETRIX_FAULT, scratch copies only):
-#   ring_side  guard ring without its right side
-#   ring_gap=W a slit W um wide through the ring's tap (own ring check)
-#   tap_space  extra p+ tap 0.10 um from the ring (DRC spacing); with =S
-#              at S um (the rule is 0.27)
-#   open_trig  the ptrig trunk cut in two (LVS: open net)
-#   short      ptrig trunk bridged to cat (LVS: short)
-#   missize    r_pw drawn 0.5 um longer than l_rshunt (LVS: property error)
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
 set p [etrix_params]
-set fault [etrix_fault]
 newtop scr_p
-set bb [scr_core an nw ptrig cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt] $fault]
-guard_ring $bb 1.5 0.5 vss $fault
+set bb [scr_core an nw ptrig cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt]]
+guard_ring $bb 1.5 0.5 vss
 finish scr_p

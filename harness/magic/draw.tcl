@@ -4,7 +4,6 @@
 # harness/signoff.tcl:
 #   ETRIX_ROOT   repository root (build/params.tcl is read from there)
 #   ETRIX_OUT    output folder for this cell (.mag and .gds written there)
-#   ETRIX_FAULT  optional planted fault for the test suite (empty = none)
 
 # microns -> Magic internal units (5 nm; newtop sets 'snap internal').
 # Rounded explicitly: "17.05um" was truncated to 3409 units once, which
@@ -19,7 +18,7 @@ proc E {type x1 y1 x2 y2} {
     erase $type
 }
 # rectangular ring, outer box x1 y1 x2 y2, width w; 'skip' names sides
-# (l r b t) not to paint (used only by planted faults).
+# (l r b t) not to paint (gen_ring_strap: a side another net crosses).
 proc ring {type x1 y1 x2 y2 w {skip {}}} {
     if {"b" ni $skip} { R $type $x1 $y1 $x2 [expr {$y1+$w}] }
     if {"t" ni $skip} { R $type $x1 [expr {$y2-$w}] $x2 $y2 }
@@ -28,13 +27,13 @@ proc ring {type x1 y1 x2 y2 w {skip {}}} {
 }
 # A tap ring (diff + contacts + li + mcon + metal1), width w (>= 0.5).
 #   diff psubdiff|nsubdiff, cont psubdiffcont|nsubdiffcont
-proc tapring {diff cont x1 y1 x2 y2 w {skip {}}} {
+proc tapring {diff cont x1 y1 x2 y2 w} {
     set c [expr {($w-0.17)/2.0}]
-    ring $diff $x1 $y1 $x2 $y2 $w $skip
-    ring locali $x1 $y1 $x2 $y2 $w $skip
-    ring metal1 $x1 $y1 $x2 $y2 $w $skip
-    ring $cont [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17 $skip
-    ring mcon  [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17 $skip
+    ring $diff $x1 $y1 $x2 $y2 $w
+    ring locali $x1 $y1 $x2 $y2 $w
+    ring metal1 $x1 $y1 $x2 $y2 $w
+    ring $cont [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17
+    ring mcon  [expr {$x1+$c}] [expr {$y1+$c}] [expr {$x2-$c}] [expr {$y2-$c}] 0.17
 }
 # A straight tap strip (diff + contact + li + mcon + m1), box x1 y1 x2 y2.
 proc tapstrip {diff cont x1 y1 x2 y2} {
@@ -65,10 +64,26 @@ proc hwire {type y x1 x2 {w 0.5}} { R $type [expr {min($x1,$x2)}] [expr {$y-$w/2
 # (pins are also recorded in ::pins, key "cell pin" -> {x1 y1 x2 y2 type},
 # for the clamp scripts that instance the cells)
 set ::pin_index 0
+# The port index of a pin is its position in the cell's port order of
+# spec/ports.tcl (the one place every positional instance reads; Magic
+# writes a cell's ports in index order, and ports_check in harness/lib.tcl
+# holds the read-back's order against it).  A pin of a cell that has no
+# order there is numbered after them in drawing order.
+proc port_index {cell name} {
+    if {![info exists ::etrix_ports]} {
+        set ::etrix_ports [apply {{f} { source $f; return $ports }} [file join $::env(ETRIX_ROOT) spec ports.tcl]]
+    }
+    if {[dict exists $::etrix_ports $cell]} {
+        set i [lsearch -exact [dict get $::etrix_ports $cell] $name]
+        if {$i < 0} { error "pin '$name' of $cell is not in its port order in spec/ports.tcl" }
+        return [expr {$i + 1}]
+    }
+    return [expr {100 + [incr ::pin_index]}]
+}
 proc pin {name type x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $type
-    port make [incr ::pin_index]
+    port make [port_index $::curtop $name]
     dict set ::pins "$::curtop $name" [list $x1 $y1 $x2 $y2 $type]
 }
 # design parameters from build/params.tcl (a Tcl dict file)
@@ -79,10 +94,6 @@ proc etrix_params {} {
     set fh [open $f]; set d [read $fh]; close $fh
     if {[info exists ::env(ETRIX_K)] && $::env(ETRIX_K) ne ""} { dict set d k $::env(ETRIX_K) }
     return $d
-}
-proc etrix_fault {} {
-    if {[info exists ::env(ETRIX_FAULT)]} { return $::env(ETRIX_FAULT) }
-    return ""
 }
 # place a generated device (Magic's sky130 generator) with its lower-left
 # bounding-box corner at x y; returns {x1 y1 x2 y2} of the instance.

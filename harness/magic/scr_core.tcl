@@ -48,7 +48,7 @@
 #     about as wide as both tubs together.
 set ::tw 1.2     ;# trunk width
 set ::dw 0.8     ;# drop width (2 x 2 via1 cuts)
-proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
+proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     # ---------------- tub A: NPNs ------------------------------------
     # m_npn p-base squares (Magic 'pbase' = npn layer), each with a p+
     # base-tap ring and one 1.00 x 1.00 n+ emitter, 0.4 um inside the p+
@@ -218,10 +218,8 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     set res [list [list r_nw $rx1 $pnet $nwnet] [list r_pw $rx2 $pwnet $cnet]]
     foreach rr $res {
         lassign $rr name cx top bot
-        # planted fault 'missize': r_pw drawn 0.5 um too long
-        set l [expr {$fault eq "missize" && $name eq "r_pw" ? $l_res + 0.5 : $l_res}]
         box values [um $cx] [um $cy] [um $cx] [um $cy]
-        magic::gencell sky130::sky130_fd_pr__res_xhigh_po_5p73 $name l $l guard 1
+        magic::gencell sky130::sky130_fd_pr__res_xhigh_po_5p73 $name l $l_res guard 1
         select cell $name
         lassign [box values] bx1 by1 bx2 by2
         set ox [expr {($bx1+$bx2)/2.0/200.0}]; set oy [expr {($by1+$by2)/2.0/200.0}]
@@ -253,17 +251,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
     # ---------------- routing: metal2 drops to the trunks -------------
     set xmin -1.4   ;# pins 1 um left of tub A, clear of its 0.8 um nw drop at x = 0.45
     set xmax [expr {max($x0+$wb,$wa)+0.4}]
-    dict for {net ty} $trunk {
-        if {$fault eq "open_trig" && $net eq $pwnet} {
-            # planted fault: the trunk of the trigger net is cut in two
-            # around tub B's only p-well drop, which is left isolated
-            set xm [expr {$gx1 + 0.25}]
-            hwire metal1 $ty $xmin [expr {$xm-1.0}] $::tw
-            hwire metal1 $ty [expr {$xm+1.0}] $xmax $::tw
-        } else {
-            hwire metal1 $ty $xmin $xmax $::tw
-        }
-    }
+    dict for {net ty} $trunk { hwire metal1 $ty $xmin $xmax $::tw }
     foreach v $vias {
         lassign $v x y net
         set ty [dict get $trunk $net]
@@ -271,10 +259,6 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
         via1_area [expr {$x-$d}] [expr {$y-$d}] [expr {$x+$d}] [expr {$y+$d}]
         via1_area [expr {$x-$d}] [expr {$ty-$t}] [expr {$x+$d}] [expr {$ty+$t}]
         vwire metal2 $x $y $ty $::dw
-    }
-    if {$fault eq "short"} {
-        # planted fault: a metal1 bridge from the trigger trunk to the cathode trunk
-        vwire metal1 [expr {$xmin+0.5}] [dict get $trunk $pwnet] [dict get $trunk $cnet] 0.5
     }
     foreach net [list $pnet $nwnet $pwnet $cnet] {
         set ty [dict get $trunk $net]
@@ -285,29 +269,12 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res fault} {
 }
 
 # Closed p+ guard ring (psubdiff tap ring, li + metal1 over it) at 'gap'
-# outside box bb, tied to net vss.  Planted faults (tests only):
-#   ring_side     the right side left out
-#   ring_gap=W    a slit W um wide cut through the ring's tap on the right
-#                 side (li and metal1 left whole: only the tap ring guards)
-#   tap_space[=S] an extra p+ tap strip S um (default 0.10) inside the
-#                 ring: the diff/tap spacing rule is 0.27 um
-proc guard_ring {bb gap w net fault} {
+# outside box bb, tied to net vss.  Returns the ring's outer box.
+proc guard_ring {bb gap w net} {
     lassign $bb x1 y1 x2 y2
     set x1 [expr {$x1-$gap-$w}]; set y1 [expr {$y1-$gap-$w}]
     set x2 [expr {$x2+$gap+$w}]; set y2 [expr {$y2+$gap+$w}]
-    set skip [expr {$fault eq "ring_side" ? "r" : ""}]
-    tapring psubdiff psubdiffcont $x1 $y1 $x2 $y2 $w $skip
-    if {[regexp {^tap_space(?:=([0-9.]+))?$} $fault -> sp]} {
-        if {$sp eq ""} { set sp 0.10 }
-        set yy [expr {($y1+$y2)/2.0}]
-        R psubdiff [expr {$x1+$w+$sp}] $yy [expr {$x1+$w+$sp+0.50}] [expr {$yy+1.0}]
-    }
-    if {[regexp {^ring_gap=([0-9.]+)$} $fault -> gw]} {
-        set yy [expr {($y1+$y2)/2.0}]
-        box values [um [expr {$x2-$w-0.1}]] [um $yy] [um [expr {$x2+0.1}]] [um [expr {$yy+$gw}]]
-        erase psubdiffcont
-        erase psubdiff
-    }
+    tapring psubdiff psubdiffcont $x1 $y1 $x2 $y2 $w
     pin $net metal1 $x1 $y1 [expr {$x1+$w}] [expr {$y1+$w}]
     return [list $x1 $y1 $x2 $y2]
 }

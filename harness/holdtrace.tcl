@@ -1,0 +1,83 @@
+# harness/holdtrace.tcl -- the holding point of a latched clamp from the
+# written trace of benches/hold.sp (current ramp) and benches/hold_ll.sp
+# (load line); sourced by harness/bench.tcl and by the tests, which feed
+# these procs made-up traces at the edges of each threshold.
+
+# A holding trace is taken only from physical points.  A passive clamp
+# driven by a current into 'zap' cannot sit below its reference with that
+# current flowing (it would deliver power: V x I < 0, more than the pF of
+# its rails could give for more than a few ns): anywhere in the written
+# trace, a point below 0 V with more than 50 uA flowing is a FAIL
+# 'non-physical solution' with its time and values.  And on the latched
+# branch the voltage falls smoothly with the current (mV per point): a fall
+# of more than 0.5 V in one step with the current still flowing is the
+# solver leaving the branch, a FAIL too.  Both were seen on the R+C
+# extraction with the decks at gear order 2, where the solution depended on
+# the node numbering: the load line of clamp_pad ND at ss 125 C jumped at
+# 36.37 us from 2.58 V to -0.39 V with 5.4 mA flowing, and the current
+# ramp of ND at ff -40 C from 3.60 V to -0.05 V with 5.8 mA at 33.48 us.
+# The decks now run backward Euler (benches/hold.sp), which damps that
+# jump; these checks stay, so a deck that finds such a point again fails.
+proc nonphys_check {t v i vp} {
+    if {$i > 50e-6 && $v < 0} {
+        error [format "non-physical solution at t = %.5g s: V(zap) = %.3g V with %.3g A into the clamp (V x I < 0 for a passive clamp)" $t $v $i]
+    }
+    if {$vp ne "" && $i > 50e-6 && $vp - $v > 0.5} {
+        error [format "non-physical solution at t = %.5g s: V(zap) fell from %.3g V to %.3g V in one step with %.3g A still flowing (the latched branch falls by mV per point)" $t $vp $v $i]
+    }
+}
+proc nonphys_rest {w from} {
+    foreach s $w {
+        lassign $s t v - i
+        if {$t > $from} { nonphys_check $t $v $i "" }
+    }
+}
+# Turn-off: the first point that stands 0.1 V above the branch's lowest
+# point.  On the latched branch the voltage falls with the current by mV
+# per point; when the current falls below Ih the SCR lets go and the drive
+# (a current source, or the load line's source) takes the node up.  0.1 V,
+# not more: with VSS floating (clamp_pad NDF) the fast rise at turn-off
+# fires the detector, its bypass shorts the string and the SCR latches
+# again for a while at the bare SCR's voltage (a dip to 2.2 V at ss -40 C
+# after the layout, 0.3 V above the branch's 3.16 V lowest point at turn-off
+# onset): a threshold of 0.5 V took that dip as the holding voltage.  The
+# holding voltage is the lowest point of the quasi-static branch, before
+# that rise (the branch's own wiggles are mV).
+set ::turnoff_dv 0.1
+# Holding point from the ramp-down trace (columns t v t i): Vh = the lowest
+# voltage before turn-off, Ih = the ramp current there.  No turn-off before
+# the ramp ends is a FAIL: the trace then never showed the holding point.
+proc hold_trace {w} {
+    set vmin 1e9; set imin ""; set vp ""
+    foreach s $w {
+        lassign $s t v - i
+        if {$t < 5e-6} continue
+        nonphys_check $t $v $i $vp
+        if {$v > $vmin + $::turnoff_dv} { nonphys_rest $w $t; return [list $vmin $imin] }
+        set vp $v
+        if {$v < $vmin} { set vmin $v; set imin $i }
+    }
+    error "no turn-off seen down to 0 A (lowest V [format %.3g $vmin] V)"
+}
+# Holding point from the load-line trace (columns t v t i): turn-off is also
+# the first sample where the load-line current has collapsed below 50 uA
+# (the SCR is off; what is left is the pad's diodes charging the unpowered
+# rail): the voltage does not always rise there, the source is still
+# ramping down (PS at ss 125 C).  Vh = the lowest voltage before it, Ih =
+# the load-line current there.
+proc hold_trace_ll {w} {
+    set vmin 1e9; set imin ""; set vp ""
+    foreach s $w {
+        lassign $s t v - i
+        if {$t < 5e-6} continue
+        nonphys_check $t $v $i $vp
+        if {$i < 50e-6 || $v > $vmin + $::turnoff_dv} {
+            if {$imin eq ""} { error "the load line never held the clamp latched" }
+            nonphys_rest $w $t
+            return [list $vmin $imin]
+        }
+        set vp $v
+        if {$v < $vmin} { set vmin $v; set imin $i }
+    }
+    error "no turn-off seen on the load line (lowest V [format %.3g $vmin] V)"
+}

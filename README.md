@@ -42,6 +42,25 @@ on its GDS read-back:
   tolerances (1 % in W and L, 2 % in diode area) are made ten times tighter:
   the layouts draw every device from the netlists' own values, and at 1 % a
   1 % W error inside a child cell passed.
+- **One extraction per GDS.** Magic's R+C extraction walks hash tables keyed
+  by memory addresses: the same GDS gave other node numbers on every run
+  (`pad.t11` vs `pad.t38`), and without address randomisation still others
+  whenever the working folder's path had another length; ngspice then solved
+  a differently ordered matrix and a marginal post-layout transient could
+  land elsewhere. The read-back extraction now runs without address
+  randomisation (`setarch -R`) in a scratch folder of fixed path length with
+  a fixed environment, and every extracted netlist is put in canonical form
+  (`netlist_canon` in `harness/lib.tcl`: terminal nodes named by their
+  position, R and C cards sorted). Two clones whose paths differ in length
+  give byte-identical LVS, parasitic-C and R+C netlists of clamp_pad
+  (`tests/41_extract.test`).
+- **One port order** per cell, in `spec/ports.tcl`. netgen matches a top
+  cell's pins by name, so two ports exchanged in `.subckt clamp_pad` pass
+  LVS while every positional instance would then be wired to other pins.
+  Every bench and hand-analysis deck builds its DUT line from pin names in
+  that order (`inst_line`), and `ports_check` holds the order against each
+  cell netlist, the post-layout wrappers and each layout's read-back; the
+  benches refuse to run on a disagreement (`tests/42_lvs.test`).
 - A failing check is a figure not met: it stands on the unmet list and must
   be declared there (`spec/unmet_declared.tcl`).
 
@@ -75,7 +94,7 @@ make test   # the CI check; prints the unmet list, then 'N passed, N failed'
 
 `make` first runs its set-up step (`harness/prereq.tcl`): it installs the
 Debian packages the flow needs that a fresh machine may lack (gnuplot-nox,
-tcllib; `apt-get update` first), and stops with one line naming any other
+tcllib, patch; `apt-get update` first), and stops with one line naming any other
 missing tool or `PDK_ROOT` and how to get it, e.g.
 `ERROR: tool 'ngspice' not found on PATH: install ngspice 45 ...` or
 `ERROR: PDK_ROOT is not set ...`. An empty `PDK_ROOT` counts as unset.
@@ -100,7 +119,11 @@ and ff 27: leakage; ff -40: post-layout PD settling), so two corners at
 Carlo, the sign-off of every cell and variant, and the planted faults. It
 prints one `PASS`/`FAIL` line per check, one `FAULT <name> -> <check>:
 CAUGHT -- <the check's line>` line per planted fault, the unmet list, and
-finally `N passed, N failed`. The unmet list takes the points CI does not
+finally `N passed, N failed`. A planted fault is a patch that a test
+applies to a scratch copy of the tree (the layout faults are unified diffs
+in `tests/cases/faults/`, applied with `patch`; the bench faults edit the
+copy's deck or netlist), and the same check on an unpatched copy must pass;
+the product carries no switch for any of them. The unmet list takes the points CI does not
 run (tt -40, tt 125, ss 27) from the committed record, but only when the
 record was measured on these very sources and agrees with CI's own runs
 wherever both measured.
@@ -140,6 +163,18 @@ supply that receives current during power-up is a FAIL with that reason;
 `<` rows are magnitudes. Planted faults (reversed pulse source, peak window
 before the pulse, min for max, reversed supply current, swapped DUT pins, a
 latch bench that cannot latch) each fail for their reason.
+
+A holding trace is read only from physical points
+(`harness/holdtrace.tcl`, tested on made-up traces at every threshold in
+`tests/32_holdtrace.test`): Vh is the lowest point of the quasi-static
+branch before turn-off, a rise of 0.1 V above it (with VSS floating the
+fast rise at turn-off fires the detector and the SCR latches again for a
+while at the bare SCR's voltage: that dip is not the holding voltage); a
+point below 0 V with more than 50 uA flowing anywhere in the trace, or a
+fall of more than 0.5 V in one step on the branch, is a FAIL
+`non-physical solution` with its time and values. The holding decks run
+backward Euler: at gear order 2 the extraction's ND traces jumped at
+turn-off to such points, depending on the node numbering.
 
 No condition is chosen in the design's favour: power-up is measured over the
 whole ramp from t = 0; the PS zap with 100 pF on the unpowered VDD (a chip's
@@ -193,10 +228,11 @@ the rule cases and the hand analysis.
 
 ngspice 45, Magic 8.3.629, netgen 1.5, KLayout 0.30 with the kit's
 `sky130A_mr.drc`, tclsh 8.6 with tcllib, GNU make, coreutils `timeout`,
-gnuplot (Debian `gnuplot-nox`, for the PNG plots), and sky130A under
+util-linux `setarch` (the deterministic extraction), GNU `patch` (the
+planted faults), gnuplot (Debian `gnuplot-nox`, for the PNG plots), and sky130A under
 `PDK_ROOT` (default `/opt/pdk`, set once in the `Makefile`; override with
-`make PDK_ROOT=...`). The set-up step installs gnuplot-nox and tcllib when
-missing. Models load only from
+`make PDK_ROOT=...`). The set-up step installs gnuplot-nox, tcllib and
+patch when missing. Models load only from
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`. Parallel runs:
 `NJOBS` (default 2, the CI machine's cores). Every package the brief names is
 served on this machine kind; none was substituted.

@@ -44,15 +44,33 @@ tests/40_layout.test checks this on every run.
 * scr_n also: an n-well ring 1.3 um wide with a 0.5 um n+ tap, 2.2 um outside
   the p+ ring (its n-well 4.6 um from the deep n-wells, rule 4.5), tied to
   the anode `an` by a metal2 bridge.
-* Own check in `harness/signoff.tcl` (guardring / nring): the flattened
-  read-back is rasterised at 0.25 um; a flood from outside must not reach a
-  deep n-well.  Planted fault `ring_side` (right side missing) fails it.
+* Own check in `harness/signoff.tcl` (guardring / nring,
+  `harness/klayout/ring_check.py`): on Magic's layers of the flattened
+  read-back, exact to the 5 nm grid, every part of a deep n-well the ring
+  does not cover must lie in a hole of the ring; each deep n-well is
+  judged on its own and named by the SCR instance that holds it.  The
+  planted faults `ring_side` (right side missing) and `ring_gap` (a 5 nm
+  slit) fail it.
 
-## Planted faults (ETRIX_FAULT / `signoff.tcl -fault`, scratch copies only)
+## Planted faults (patches of scratch copies, `tests/cases/faults/`)
 
-ring_side, tap_space (p+ tap 0.10 um from the ring: diff/tap.3 in both
-decks), open_trig (trigger trunk cut), short (trigger trunk to cathode),
-missize (r_pw 0.5 um long: netgen property error).
+Each fault is a unified diff that `tests/40_layout.test` applies to its own
+scratch copy of the tree (`patch -p1`, no fuzz: a patch that no longer
+applies fails its test); the layout scripts carry no fault switch.  The same
+check on an unpatched scratch copy must pass.  For scr_p: `ring_side.patch`
+(ring without its right side: guard-ring check), `ring_gap.patch` (5 nm
+slit through the ring's tap), `tap_space.patch` (p+ tap 0.10 um from the
+ring: diff/tap.3 in Magic and difftap.3 in sky130A_mr), `tap_space_0p27`
+and `tap_space_0p265` (the spacing rule's edge: no deck flags 0.27 um,
+every deck flags 0.265 um), `open_trig.patch` (ptrig trunk cut: LVS),
+`short.patch` (ptrig trunk bridged to cat: LVS), `missize.patch` (r_pw
+0.5 um longer than l_rshunt: netgen property error), and
+`clamp_pad_ring_scr_p.patch` (its ring cut at the top: clamp_pad's ring
+check names scr_p / Xscr_p and finds scr_n's closed).  Each patch that
+draws geometry adds a few Magic lines to the layout script of the scratch
+copy (erase a ring side, cut a trunk, paint a bridge); each faulted GDS is
+the same geometry as the fault switches in the layout scripts drew before
+(KLayout XOR of the two, every layer empty).
 
 ## Compaction for m_npn = 16
 
