@@ -44,34 +44,20 @@ proc nonphys_rest {w from} {
 # holding voltage is the lowest point of the quasi-static branch, before
 # that rise (the branch's own wiggles are mV).
 set ::turnoff_dv 0.1
-# Holding point from the ramp-down trace (columns t v t i): Vh = the lowest
-# voltage before turn-off, Ih = the ramp current there.  No turn-off before
+# Holding point from a trace (columns t v t i): Vh = the lowest voltage
+# before turn-off, Ih = the drive's current there.  On the load line
+# (ll = 1) turn-off is also the first sample where its current has
+# collapsed below 50 uA (the SCR is off; what is left is the pad's diodes
+# charging the unpowered rail): the voltage does not always rise there,
+# the source is still ramping down (PS at ss 125 C).  No turn-off before
 # the ramp ends is a FAIL: the trace then never showed the holding point.
-proc hold_trace {w} {
+proc hold_point {w ll} {
     set vmin 1e9; set imin ""; set vp ""
     foreach s $w {
         lassign $s t v - i
         if {$t < 5e-6} continue
         nonphys_check $t $v $i $vp
-        if {$v > $vmin + $::turnoff_dv} { nonphys_rest $w $t; return [list $vmin $imin] }
-        set vp $v
-        if {$v < $vmin} { set vmin $v; set imin $i }
-    }
-    error "no turn-off seen down to 0 A (lowest V [format %.3g $vmin] V)"
-}
-# Holding point from the load-line trace (columns t v t i): turn-off is also
-# the first sample where the load-line current has collapsed below 50 uA
-# (the SCR is off; what is left is the pad's diodes charging the unpowered
-# rail): the voltage does not always rise there, the source is still
-# ramping down (PS at ss 125 C).  Vh = the lowest voltage before it, Ih =
-# the load-line current there.
-proc hold_trace_ll {w} {
-    set vmin 1e9; set imin ""; set vp ""
-    foreach s $w {
-        lassign $s t v - i
-        if {$t < 5e-6} continue
-        nonphys_check $t $v $i $vp
-        if {$i < 50e-6 || $v > $vmin + $::turnoff_dv} {
+        if {$v > $vmin + $::turnoff_dv || ($ll && $i < 50e-6)} {
             if {$imin eq ""} { error "the load line never held the clamp latched" }
             nonphys_rest $w $t
             return [list $vmin $imin]
@@ -79,5 +65,8 @@ proc hold_trace_ll {w} {
         set vp $v
         if {$v < $vmin} { set vmin $v; set imin $i }
     }
-    error "no turn-off seen on the load line (lowest V [format %.3g $vmin] V)"
+    error "no turn-off seen [expr {$ll ? "on the load line" : "down to 0 A"}] (lowest V [format %.3g $vmin] V)"
 }
+# the current ramp (benches/hold.sp) and the load line (benches/hold_ll.sp)
+proc hold_trace {w} { hold_point $w 0 }
+proc hold_trace_ll {w} { hold_point $w 1 }
