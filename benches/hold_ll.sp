@@ -23,8 +23,20 @@
 Vsrc src 0 pwl(0 0 10n 22 5u 22 45u 0.3)
 Rsrc src zap 1k
 Bwatch watch 0 V = time > 5u ? v(zap) : 0
+* bench-only turn-off stop: vlow follows v(zap) (1 S into 1 nF, 1 ns) and
+* from 5 us on only downwards, so it holds the branch's lowest voltage; the
+* run stops once v(zap) stands 0.3 V above it (the tracer's turn-off is
+* 0.1 V, harness/holdtrace.tcl).  Without it a trace ran on to the end of
+* the ramp: with VSS floating (NDF) the detector fires on the fast rise at
+* turn-off and the SCR latches again and again, 13600 timepoints and 9 min
+* at ss 125 C after the layout.  It only senses v(zap): no current is
+* taken from the DUT.
+Clow vlow 0 1n
+Blow vlow 0 I = (time < 5u || v(vlow) > v(zap)) ? (v(vlow) - v(zap)) : 0
+Bstop wstop 0 V = time > 5u ? v(vlow) + 0.3 : 100
 .control
 stop when v(watch) > {vstop}
+stop when v(zap) > v(wstop)
 stop after {npts}
 tran 50n 45u uic
 let t_end = time[length(time)-1]

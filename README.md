@@ -174,7 +174,13 @@ point below 0 V with more than 50 uA flowing anywhere in the trace, or a
 fall of more than 0.5 V in one step on the branch, is a FAIL
 `non-physical solution` with its time and values. The holding decks run
 backward Euler: at gear order 2 the extraction's ND traces jumped at
-turn-off to such points, depending on the node numbering.
+turn-off to such points, depending on the node numbering. They stop 0.3 V
+above the branch's lowest point (a bench-only follower of the lowest
+voltage; `stop when v(zap) > v(wstop)`), so no trace runs on after
+turn-off. Over the nine points after the layout the two methods agree to
+0.04 % on every holding path (the ND path with VSS floating has no load
+line; at ss -40 C it now reads 3.157 V, where the dip after turn-off had
+given 2.232 V).
 
 No condition is chosen in the design's favour: power-up is measured over the
 whole ramp from t = 0; the PS zap with 100 pF on the unpowered VDD (a chip's
