@@ -96,8 +96,16 @@ foreach c $cases {
     set deck [slurp [file join $::build bench_post pulse_${clamp}_${mode}_tt_27 deck.sp]]
     regexp -line {^Xdut (.*) \S+$} $deck -> outer
     lassign [flat_rs $::cp $clamp] ports rs
+    # the extraction's ports are the cell's pin names (do_rc in
+    # harness/signoff.tcl checks it); the Xdut line lists its nodes in the
+    # port order of spec/ports.tcl (inst_line): map each port by its name
+    set order [dict get [port_order] $clamp]
     set map [dict create]
-    foreach p $ports o $outer { dict set map $p [string tolower $o] }
+    foreach p $ports {
+        set i [lsearch -exact $order $p]
+        if {$i < 0} { puts "FAIL  probe $clamp $mode: extracted port '$p' is not a pin of $clamp ($order)"; incr nfail; continue }
+        dict set map $p [string tolower [lindex $outer $i]]
+    }
     set pw [dict create]; set lo [dict create]; set hi [dict create]
     set post $V(post)
     foreach r $rs {
