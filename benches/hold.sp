@@ -53,7 +53,14 @@ Bstop wstop 0 V = time > 5u ? v(vlow) + 0.3 : 100
 stop when v(watch) > {vstop}
 stop when v(zap) > v(wstop)
 stop after {npts}
-tran 50n 45u uic
+* maximum step 20 ns: the drive moves by at most 10 uA a step (20 mA over
+* 40 us), 1.5 % of the lowest holding current (0.77 mA, PS at ss 125 C), so
+* the solver comes to turn-off in small steps.  At 50 ns steps the load
+* line of clamp_pad PS at ss 125 C after the layout fell at turn-off from
+* 2.31 V to 0.79 V in one 0.7 ns step with 2.3 mA flowing (a non-physical
+* point, caught by harness/holdtrace.tcl); at 20 ns it turns off at the
+* same 2.3115 V and rises.
+tran 50n 45u 0 20n uic
 let t_end = time[length(time)-1]
 let n_tp = length(time)
 print t_end n_tp

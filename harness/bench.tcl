@@ -161,14 +161,15 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # Timepoint count of each bench's transient: the bound of every run (see
 # harness/lib.tcl).  Each is about four times the most timepoints a normal
 # run of that bench took (n_tp in its ngspice.log; measured before and after
-# layout: hold 1290, but 12782 for the post-layout ND trace with VSS
-# floating at 125 C (backward Euler takes small steps on that branch, the
-# floating substrate at 100 pF; tt 125 C); hold_ll 1385; pulse 1158, pwrup 613, glitch 716, hotplug 3086,
+# layout: hold about 2500 at the 20 ns maximum step, but 12782 for the
+# post-layout ND trace with VSS floating at 125 C (backward Euler takes
+# small steps on that branch, the floating substrate at 100 pF; tt 125 C);
+# hold_ll 2349; pulse 1158, pwrup 613, glitch 716, hotplug 3086,
 # leak 2511, tlp 423, mc_inv 1001 per run); numbers, not seconds, so a
 # slower machine gives the same verdict.
 set npts_max {
     hold    50000
-    hold_ll  6000
+    hold_ll 10000
     pulse    5000
     pwrup    3000
     glitch   3000

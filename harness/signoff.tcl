@@ -552,7 +552,11 @@ proc merge_rows {files} {
             dict set rows [lrange [split $line \t] 0 1] $line
         }
     }
-    spit $::tsv "cell\tcheck\tvalue\tstatus\tdetail\n[join [dict values $rows] \n]\n"
+    # cells in name order (the workers finish in any order), each cell's
+    # checks in the order its worker ran them (lsort is stable): the same
+    # sign-off gives the same file
+    set lines [lsort -command {apply {{a b} { string compare [lindex [split $a \t] 0] [lindex [split $b \t] 0] }}} [dict values $rows]]
+    spit $::tsv "cell\tcheck\tvalue\tstatus\tdetail\n[join $lines \n]\n"
 }
 proc w_start {step cell} {
     set f [file join $::lay $cell rows.tsv]

@@ -173,8 +173,9 @@ while at the bare SCR's voltage: that dip is not the holding voltage); a
 point below 0 V with more than 50 uA flowing anywhere in the trace, or a
 fall of more than 0.5 V in one step on the branch, is a FAIL
 `non-physical solution` with its time and values. The holding decks run
-backward Euler: at gear order 2 the extraction's ND traces jumped at
-turn-off to such points, depending on the node numbering. They stop 0.3 V
+backward Euler with steps of at most 20 ns (the drive moves by at most
+10 uA a step): at gear order 2 and 50 ns steps the extraction's traces
+jumped at turn-off to such points, depending on the node numbering. They stop 0.3 V
 above the branch's lowest point (a bench-only follower of the lowest
 voltage; `stop when v(zap) > v(wstop)`), so no trace runs on after
 turn-off. Over the nine points after the layout the two methods agree to
