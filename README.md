@@ -311,12 +311,12 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources e9f74ab14dd0dd299b171ddd7ed476222459dfc4) and reports/results_post_full.tsv (sources e9f74ab14dd0dd299b171ddd7ed476222459dfc4); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9) and reports/results_post_full.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.291 V / 2.303 V / 2.595 V | 2.291 V (ss 125C PS) | 2.312 V / 2.327 V / 2.629 V | 2.312 V (ss 125C PS) | 0.3318 V | PASS |
-| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.302 V / 2.315 V | 2.291 V (ss 125C VV) | 2.312 V / 2.325 V / 2.343 V | 2.312 V (ss 125C VV) | 0.3318 V | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.291 V / 2.303 V / 2.595 V | 2.291 V (ss 125C PS) | 2.312 V / 2.326 V / 2.629 V | 2.312 V (ss 125C PS) | 0.3318 V | PASS |
+| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.316 V | 2.291 V (ss 125C VV) | 2.312 V / 2.326 V / 2.343 V | 2.312 V (ss 125C VV) | 0.3315 V | PASS |
 | pad_v_pulse | clamp_pad | < 4 V | 0.731 V / 2.174 V / 2.356 V | 2.356 V (ss 125C ND) | 0.7207 V / 2.548 V / 2.903 V | 2.903 V (ss 125C ND) | 1.097 V | PASS |
 | pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV) | 2.511 V / 2.594 V / 2.728 V | 2.728 V (ss 125C VV) | 1.272 V | PASS |
 | settle | clamp_pad | < 20 ns | 1.019 ns / 26.99 ns / 51.9 ns | 51.9 ns (ss 125C PSC100) | 1.027 ns / 51.4 ns / 73.98 ns | 73.98 ns (ss 125C PSC100) | -53.98 ns | FAIL |
@@ -326,7 +326,7 @@ From reports/results_full.tsv (sources e9f74ab14dd0dd299b171ddd7ed476222459dfc4)
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
 | leak_27 | clamp_pad | < 1 nA | 0.01984 nA / 0.03575 nA / 0.03575 nA | 0.03575 nA (tt 27C DC 1.8V) | 0.0208 nA / 0.04251 nA / 0.05209 nA | 0.05209 nA (ff 27C DC 1.8V) | 0.9479 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 0.0001817 nA / 0.0002385 nA / 0.0004021 nA | 0.0004021 nA (ff 27C DC 1.8V) | 0.0001424 nA / 0.0001965 nA / 0.0003717 nA | 0.0003717 nA (ff 27C DC 1.8V) | 0.9996 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 0.0001817 nA / 0.0002385 nA / 0.0004021 nA | 0.0004021 nA (ff 27C DC 1.8V) | 0.0001424 nA / 0.0001966 nA / 0.0003719 nA | 0.0003719 nA (ff 27C DC 1.8V) | 0.9996 nA | PASS |
 | leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.411 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 2.218 nA / 2.437 nA / 3.923 nA | 3.923 nA (ff 125C DC 1.8V) | 96.08 nA | PASS |
 | leak_125 | clamp_pwr | < 100 nA | 0.364 nA / 0.4493 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3597 nA / 0.4458 nA / 0.6705 nA | 0.6705 nA (ff 125C DC 1.8V) | 99.33 nA | PASS |
 | leak_198 | clamp_pad | < 100 nA | 2.211 nA / 2.438 nA / 4.145 nA | 4.145 nA (ff 125C DC 1.98V) | 2.232 nA / 2.464 nA / 4.184 nA | 4.184 nA (ff 125C DC 1.98V) | 95.82 nA | PASS |
@@ -341,7 +341,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources e9f74ab14dd0dd299b171ddd7ed476222459dfc4) and the results above.
+From reports/signoff.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
