@@ -15,7 +15,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help prereq hand sim sim-short post post-short probe plots xcheck report record readme unmet layout drc lvs pex signoff test clean
+.PHONY: all help ci-start prereq hand sim sim-short post post-short probe plots xcheck report record readme unmet layout drc lvs pex signoff test clean
 
 all: prereq hand sim signoff post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, post-layout benches, plots, report, the 9-point record, README tables, the unmet list
 
@@ -80,8 +80,14 @@ pex: layout ## RC extraction and post-layout re-simulation
 signoff: hand ## all of layout, drc, lvs, guard-ring check, pex
 	-$(TCLSH) harness/signoff.tcl all
 
-test: prereq hand ## CI: hand analysis, short benches, sign-off, planted faults, the unmet list; ends 'N passed, N failed'
+test: ci-start prereq hand ## CI: hand analysis, short benches, sign-off, planted faults, the unmet list, where the time went; ends 'N passed, N failed'
 	$(TCLSH) harness/runtests.tcl
+
+# make test's clock and ngspice ledger start before the hand analysis (the
+# CI time report of harness/runtests.tcl)
+test: export ETRIX_LEDGER = $(abspath $(BUILD))/ci_ledger.tsv
+ci-start:
+	@mkdir -p $(BUILD) && rm -f $(BUILD)/ci_ledger.tsv && date +%s > $(BUILD)/ci_start
 
 clean: ## remove every generated view
 	rm -rf $(BUILD)

@@ -1,10 +1,10 @@
-* benches/glitch.sp -- 0.5 V, 10 ns glitch on a trigger node, supply {vsup} V.
-* The glitch steps the node by {gstep} V (up on a p-trigger, down on an
+* benches/glitch.sp -- 0.5 V, 10 ns glitch on a trigger node, supply vsup_v.
+* The glitch steps the node by gstep_v (up on a p-trigger, down on an
 * n-trigger) for 10 ns (1 ns edges), against the inverter that holds it.
 * Latched = the glitched clamp path still conducts more than 1 uA 500 ns
 * after the glitch ends.
 * The clamp reaches rest the way a chip does: VDD (and a pad held at VDD)
-* ramps 0 -> {vsup} V in 1 ms (the power-up row shows no trigger on that
+* ramps 0 -> vsup_v in 1 ms (the power-up row shows no trigger on that
 * ramp), then the glitch comes at 1.1 ms.  A DC operating point at full
 * supply is not used: on the extracted clamp_pwr it converged to a node at
 * 7e9 V (the res_xhigh_po body model, r*(1 - 1e-3*|V|), turns negative
@@ -20,9 +20,12 @@
 .include {cells}
 .temp {temp}
 .option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear
-Vdd vdd 0 pwl(0 0 1m {vsup})
+* supply and glitch step as the deck's own parameters: the runs of one
+* circuit at other supplies share one ngspice process (harness/lib.tcl)
+.param vsup_v={vsup} gstep_v={gstep}
+Vdd vdd 0 pwl(0 0 1m {vsup_v})
 {dut}
-* The glitch: {gstep} V on the trigger node relative to its SCR's emitter
+* The glitch: gstep_v on the trigger node relative to its SCR's emitter
 * side ({gref}: the cathode for a p-trigger, the anode for an n-trigger),
 * 10 ns with 1 ns edges, from a stiff source through 10 ohm.  A bench switch
 * connects the source only while the glitch lasts, so at rest and after the
@@ -30,7 +33,7 @@ Vdd vdd 0 pwl(0 0 1m {vsup})
 * as this bench first did, the source shorted the SCR's base after the
 * glitch, and even k = 0 with a 3 V glitch could not latch; coupled through
 * a DC block, the trailing edge pulled the base off.)
-Vp pls 0 pwl(0 0 1.1m 0 1.100001m {gstep} 1.100011m {gstep} 1.100012m 0)
+Vp pls 0 pwl(0 0 1.1m 0 1.100001m {gstep_v} 1.100011m {gstep_v} 1.100012m 0)
 Bg gsrc 0 V = v({gref}) + v(pls)
 Vc sctl 0 pwl(0 0 1.1m 0 1.10000005m 1 1.10001195m 1 1.100012m 0)
 Rg gsrc gmid 10

@@ -5,8 +5,8 @@
 * the detector's on-time, so for that while the clamp's holding voltage is
 * the bare SCR's (~1.0-1.1 V), below the supply.  The clamp must still let
 * go: the detector releases as rc catches up with the rail, the string comes
-* back, and Vh_SCR + k*VD (> 1.98 V) cannot be held from {vsup} V.
-* Source: {vsup} V behind {rsrc} ohm (supply, cable and bond wire), which
+* back, and Vh_SCR + k*VD (> 1.98 V) cannot be held from vsup_v.
+* Source: vsup_v behind {rsrc} ohm (supply, cable and bond wire), which
 * keeps the latched current at tens of mA, the 20 mA pulse row's range.
 * Latched = the supply still delivers more than 1 uA at 20 us (t_release by
 * hand is < 2 us; the detector's C*dV/dt has long died away).
@@ -21,7 +21,10 @@
 * into the supply; BE's damping (or a 2 ns step, 3x slower) kept the
 * physical one, pA at 20 us, with VDD's dip the same to 0.2 mV.
 .option gmin=1e-15 reltol=1e-4 rshunt=1e15 method=gear maxord=1
-Vs vs 0 pwl(0 0 10n {vsup})
+* the supply as the deck's own parameter: the runs of one circuit at
+* other supplies share one ngspice process (harness/lib.tcl)
+.param vsup_v={vsup}
+Vs vs 0 pwl(0 0 10n {vsup_v})
 Rs vs vdd {rsrc}
 {dut}
 .control

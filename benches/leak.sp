@@ -1,4 +1,4 @@
-* benches/leak.sp -- leakage at VDD = {vsup} V, the pad at 0 and at VDD.
+* benches/leak.sp -- leakage at VDD = vsup_v, the pad at 0 and at VDD.
 * Two copies of the DUT: one with the pad at 0, one with the pad tied to VDD.
 * Both are brought up by a 1 ms ramp and held to 5 ms; the leakage is |I| at
 * 5 ms (any residual displacement current of slow internal nodes is included,
@@ -15,10 +15,13 @@
 .option gmin=1e-15
 * 'dc' is the bias of the second method below (a DC operating point); the
 * transient follows the pwl from 0 V
-Vddl vddl 0 dc {vsup} pwl(0 0 1m {vsup})
-Vddh vddh 0 dc {vsup} pwl(0 0 1m {vsup})
+* the supply as the deck's own parameter: the runs of one circuit at
+* other supplies share one ngspice process (harness/lib.tcl)
+.param vsup_v={vsup}
+Vddl vddl 0 dc {vsup_v} pwl(0 0 1m {vsup_v})
+Vddh vddh 0 dc {vsup_v} pwl(0 0 1m {vsup_v})
 Vpadl padl 0 0
-Vpadh padh 0 dc {vsup} pwl(0 0 1m {vsup})
+Vpadh padh 0 dc {vsup_v} pwl(0 0 1m {vsup_v})
 {dut}
 .control
 stop after {npts}

@@ -1,4 +1,4 @@
-* benches/tlp.sp -- one TLP-style pulse: a {level} A rectangular current
+* benches/tlp.sp -- one TLP-style pulse: a level_a rectangular current
 * pulse of 100 ns (2 ns edges) into 'zap' from rest.  Every level is its own
 * run, as every pulse of a real TLP meets a clamp at rest: in one long run
 * the unpowered rail (100 pF, 1 Mohm: tau 100 us) kept charge from pulse to
@@ -16,7 +16,10 @@
 .temp {temp}
 .option gmin=1e-15 reltol=1e-4 method=gear
 {dut}
-Iz 0 zap pwl(0 0 10n 0 12n {level} 110n {level} 112n 0)
+* the level as the deck's own parameter: the levels of one circuit share
+* one ngspice process (harness/lib.tcl)
+.param level_a={level}
+Iz 0 zap pwl(0 0 10n 0 12n {level_a} 110n {level_a} 112n 0)
 .control
 stop after {npts}
 tran 0.1n 115n 0 0.5n uic

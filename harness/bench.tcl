@@ -235,7 +235,7 @@ foreach pt $points {
             add_run glitch,clamp_pwr,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref cat gstep $::glitch_v imeas "-i(vdd)" \
                 dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat} {Vpad padx 0 0}]]]
             add_run glitch,clamp_pad,Gp,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trp gref catp gstep $::glitch_v imeas "-i(vpad)" \
-                dut "Vpad pad 0 pwl(0 0 1m $vs)\n[dut clamp_pad [list pad pad vdd vdd vss 0 {*}$::padtaps]]"]]
+                dut "Vpad pad 0 pwl(0 0 1m {vsup_v})\n[dut clamp_pad [list pad pad vdd vdd vss 0 {*}$::padtaps]]"]]
             add_run glitch,clamp_pad,Gn,$corner,$temp,$vs glitch [dict merge $base [dict create vsup $vs gnode trn gref vdd gstep [expr {-$::glitch_v}] imeas "i(vpad)" \
                 dut "Vpad pad 0 0\n[dut clamp_pad [list pad pad vdd vdd vss 0 {*}$::padtaps]]"]]
         }
@@ -281,7 +281,12 @@ if {"tlp" in $only} {
 if {$dry ne ""} {
     file delete -force $dry
     foreach r $runs { lassign $r key dir deck; spit [file join $dir deck.sp] $deck }
-    puts "bench: [llength $runs] decks rendered into $dry (not run)"
+    # and the deck of each shared ngspice process, in its first run's
+    # folder, as ngspice_many would start it (proc.sp; a run alone runs its
+    # deck.sp)
+    set groups [ng_groups $runs]
+    foreach g $groups { if {[llength $g] > 1} { spit [file join [lindex $g 0 1] proc.sp] [group_deck $g] } }
+    puts "bench: [llength $runs] decks rendered into $dry (not run), [llength $groups] ngspice processes"
     exit 0
 }
 # Inputs are valid from here on: the old results (and the report built on

@@ -53,12 +53,18 @@ proc load_params {} {
 # Substitute {name} tokens from dict 'vals' into text.  A bare identifier in
 # braces that is not in the dict is an error (a typo must not silently
 # become an ngspice expression of an undefined parameter); braces that hold
-# an expression are left for ngspice.
+# an expression, and braces that name one of the text's own '.param's
+# (a value ngspice sets, per run, see ngspice_many), are left for ngspice.
 proc render {text vals {what "netlist"}} {
+    set own {}
+    foreach {- p} [regexp -all -inline -line -nocase {^\.param\s+(.*)$} $text] {
+        foreach {- n} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $p] { lappend own $n }
+    }
     set out ""
     set pos 0
     foreach {m0 m1} [regexp -all -inline -indices {\{([A-Za-z_][A-Za-z0-9_]*)\}} $text] {
         set name [string range $text {*}$m1]
+        if {$name in $own} continue
         append out [string range $text $pos [expr {[lindex $m0 0]-1}]]
         if {![dict exists $vals $name]} { die "$what: parameter '$name' has no value" }
         append out [dict get $vals $name]
@@ -242,6 +248,8 @@ proc phys_netlist {txt {sub vss}} {
 #    cores, a machine that loads the models in 3.6 s); on the slowest
 #    machine seen (13.5 s) that is about 500 s, and 6000 s stays twelve
 #    times above it.  A run it stops is reported as a hang, never a figure.
+#    The guard is per process: a process that runs the three temperatures
+#    of that trace one after another (ngspice_many) stays four times below.
 set ::hang_s 6000
 # Check a deck before it runs: every 'tran' in its control block follows a
 # 'stop after N' (the count that bounds it).
@@ -254,16 +262,114 @@ proc deck_count {deck} {
     return $n
 }
 
-# Run ngspice decks in parallel (NJOBS at a time, default 2: the CI machine
-# has two cores), each in its own folder.  'runs' is a list of {key dir
-# deck}.  Returns a dict key -> result, where a result holds
+# Run ngspice decks in parallel (NJOBS processes at a time, default 2: the
+# CI machine has two cores), each run in its own folder.  'runs' is a list
+# of {key dir deck}.  Returns a dict key -> result, where a result holds
 #   ok 1|0, why <reason>, vals {name value ...} (every 'name = value' line)
 # A run stopped by its count, a hang, an aborted analysis or an ngspice
 # error goes into 'why'; the caller turns it into a FAIL row, never into a
 # value.
+#
+# One model load per circuit, not per point.  Loading the kit's combined
+# library costs each ngspice process 4-6 s (its 'Netlist loading time'),
+# most of a short run.  Runs whose decks differ only in their '.temp' line
+# and in the values of the deck's own '.param' lines are the same circuit:
+# they share one process (ng_groups), which loads the deck once and then,
+# for each run, sets its parameters ('alterparam'), rebuilds the circuit
+# ('reset'), sets its temperature ('option temp', after the reset: a reset
+# restores the deck's options) and runs the run's own control block.
+# Measured on the pulse bench (clamp_pad PS, ff, -40/27/125 C): the same
+# waveforms byte for byte as three separate processes, in 8.2 s instead of
+# 20.4 s; tests/33_group.test holds every bench kind to that.
+# Each run keeps its folder: its own deck (deck.sp, as it would run alone),
+# its slice of the process log (ngspice.log: the load, then its part) and
+# its waveform.  The process runs in the first run's folder (proc.sp,
+# proc.log; a run alone logs into its ngspice.log).  A count stays per analysis ('stop after N' counts the
+# timepoints of one 'tran'), and each run's breakpoints are deleted after
+# it.  If the process dies inside a run, that run fails with the reason,
+# the runs it had finished keep their results and the runs it had not begun
+# go to a new process: nothing is lost.
 proc njobs {} {
     if {[info exists ::env(NJOBS)] && [string is integer -strict $::env(NJOBS)] && $::env(NJOBS) > 0} { return $::env(NJOBS) }
     return 2
+}
+# A deck as {netlist control}: the text before '.control' and the commands
+# between '.control' and '.endc' (the last 'quit' taken off); "" when the
+# deck has no control block.
+proc deck_parts {deck} {
+    set a [string first "\n.control\n" $deck]
+    set b [string first "\n.endc" $deck]
+    if {$a < 0 || $b < $a || [string first "\n.control\n" $deck [expr {$a+1}]] >= 0} { return "" }
+    set net [string range $deck 0 $a]
+    set ctl [string range $deck [expr {$a+10}] $b]
+    set ctl [join [lsearch -all -inline -not -regexp [split $ctl \n] {^\s*quit\s*$}] \n]
+    return [list $net $ctl]
+}
+# The '.param name=value' pairs of a netlist (top level, one name=value
+# token each, no spaces in a value) as a dict, or -code error.
+proc deck_params {net} {
+    set d [dict create]
+    foreach line [split $net \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> rest]} continue
+        foreach tok [regexp -all -inline {\S+} $rest] {
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $tok -> n v]} { return -code error "'.param' token '$tok' is not name=value" }
+            dict set d $n $v
+        }
+    }
+    return $d
+}
+# What makes two runs the same circuit: the netlist with its '.temp' value
+# and its '.param' values blanked.  "" when the deck cannot share a process
+# (no control block, not exactly one '.temp' line, a '.param' that is not
+# name=value, a Monte Carlo deck that reseeds itself).
+proc deck_circuit {deck} {
+    set p [deck_parts $deck]
+    if {$p eq ""} { return "" }
+    lassign $p net ctl
+    if {[llength [regexp -all -inline -line -nocase {^\.temp\s+\S+\s*$} $net]] != 1 || [regexp -nocase {mc_source|setseed} $ctl]} { return "" }
+    if {[catch {deck_params $net}]} { return "" }
+    regsub -all -line -nocase {^\.temp\s+\S+\s*$} $net {.temp *} key
+    regsub -all -line {=\S+} [join [lmap l [split $key \n] {expr {[string match -nocase .param* $l] ? $l : [continue]}}] \n] {=*} pk
+    regsub -all -line -nocase {^\.param\s.*$} $key {} key
+    return "$key\n$pk"
+}
+# Partition runs into processes: runs of the same circuit (deck_circuit)
+# share one, in the order they were given; every other run has its own.
+proc ng_groups {runs} {
+    set groups [dict create]
+    set n 0
+    foreach r $runs {
+        set c [deck_circuit [lindex $r 2]]
+        if {$c eq ""} { set c "alone [incr n]" }
+        dict lappend groups $c $r
+    }
+    return [dict values $groups]
+}
+# The deck of one process for a group of runs (ng_groups).  A run alone
+# runs its own deck as it is, with one line that prints the load time.
+proc group_deck {group} {
+    set first [lindex $group 0 2]
+    if {[llength $group] == 1} {
+        set a [string first "\n.control\n" $first]
+        if {$a < 0} { return $first }
+        return "[string range $first 0 [expr {$a+9}]]rusage netloadtime\n[string range $first [expr {$a+10}] end]"
+    }
+    lassign [deck_parts $first] net
+    regsub -line -nocase {^\.temp\s+\S+\s*$} $net {* .temp: set for each run below ('option temp' after its 'reset')} net
+    set out "$net.control\n* harness/lib.tcl: [llength $group] run(s) of one circuit in one process (ngspice_many)\nrusage netloadtime\n"
+    set i 0
+    foreach r $group {
+        lassign $r key dir deck
+        lassign [deck_parts $deck] rnet ctl
+        regexp -line -nocase {^\.temp\s+(\S+)\s*$} $rnet -> temp
+        # the markers number the runs (ngspice's echo turns commas to blanks)
+        incr i
+        append out "* run $i: $key\necho etrix-run-begin $i\n"
+        dict for {n v} [deck_params $rnet] { append out "alterparam $n=$v\n" }
+        append out "reset\noption temp=$temp\n$ctl\necho etrix-run-end $i\ndelete all\ndestroy all\n"
+    }
+    append out "quit\n.endc\n.end\n"
+    return $out
 }
 proc ngspice_many {runs} {
     need_tool ngspice
@@ -271,53 +377,130 @@ proc ngspice_many {runs} {
     foreach r $runs {
         if {[catch {deck_count [lindex $r 2]} err]} { die "deck of run '[lindex $r 0]': $err" }
     }
-    set ::ng_todo $runs
+    # longest first, so that a long process does not start last and run
+    # on alone: a process's weight is the sum of its runs' timepoint counts
+    # (the bound of each run's work); lsort keeps the order among equals
+    set ::ng_todo [lmap x [lsort -integer -decreasing -index 0 [lmap g [ng_groups $runs] {
+        set w 0
+        foreach r $g { set n [deck_count [lindex $r 2]]; if {$n ne ""} { incr w $n } }
+        list $w $g
+    }]] {lindex $x 1}]
     set ::ng_live 0
     set ::ng_res [dict create]
     set ::ng_spinit $spinit
     while {[llength $::ng_todo] || $::ng_live} {
         while {[llength $::ng_todo] && $::ng_live < [njobs]} {
-            set ::ng_todo [lassign $::ng_todo r]
-            ng_start {*}$r
+            set ::ng_todo [lassign $::ng_todo g]
+            ng_start $g
         }
         vwait ::ng_live
     }
     return $::ng_res
 }
-proc ng_start {key dir deck} {
-    file mkdir $dir
-    file copy -force $::ng_spinit [file join $dir .spiceinit]
+proc ng_start {group} {
+    set pdir [lindex $group 0 1]
+    foreach r $group {
+        lassign $r key dir deck
+        file mkdir $dir
+        file delete [file join $dir ngspice.log] [file join $dir proc.sp] [file join $dir proc.log]
+        spit [file join $dir deck.sp] $deck
+    }
+    file copy -force $::ng_spinit [file join $pdir .spiceinit]
     # ngspice is built with OpenMP and sets its own thread count (ignoring
     # OMP_NUM_THREADS): each process ran a second, spinning thread.  With
     # NJOBS processes on the 2-core CI machine that halved every run.  One
     # thread per process; the harness parallelises by process.  Measured:
     # 9.9 s real / 15.8 s CPU -> 8.0 s / 7.9 s.
-    set fh [open [file join $dir .spiceinit] a]
+    set fh [open [file join $pdir .spiceinit] a]
     puts $fh "* harness/lib.tcl: one thread per ngspice process\nset num_threads=1"
     close $fh
-    spit [file join $dir deck.sp] $deck
+    # a run alone logs into its own ngspice.log; a shared process into
+    # proc.log, split into the runs' logs when it ends
+    spit [file join $pdir proc.sp] [group_deck $group]
+    set plog [expr {[llength $group] == 1 ? "ngspice.log" : "proc.log"}]
     set here [pwd]
-    cd $dir
-    set ch [open [list | timeout $::hang_s ngspice deck.sp < /dev/null 2>@1] r]
-    set ::ng_out($ch) [open ngspice.log w]
+    cd $pdir
+    set ch [open [list | timeout $::hang_s ngspice proc.sp < /dev/null 2>@1] r]
+    set ::ng_out($ch) [open $plog w]
     cd $here
+    set ::ng_t0($ch) [clock milliseconds]
     fconfigure $ch -blocking 0
-    fileevent $ch readable [list ng_done $ch $key $dir]
+    fileevent $ch readable [list ng_done $ch $group [file join $pdir $plog]]
     incr ::ng_live
 }
-proc ng_done {ch key dir} {
+proc ng_done {ch group plog} {
     puts -nonewline $::ng_out($ch) [read $ch]
     if {![eof $ch]} return
     close $::ng_out($ch); unset ::ng_out($ch)
+    set wall [expr {([clock milliseconds] - $::ng_t0($ch))/1000.0}]; unset ::ng_t0($ch)
     fconfigure $ch -blocking 1
     set rc [catch {close $ch} err opts]
     set code [expr {$rc ? [dict get $opts -errorcode] : ""}]
-    dict set ::ng_res $key [ng_parse $dir $rc $err $code]
+    set text [slurp $plog]
+    if {[file tail $plog] eq "ngspice.log"} {
+        # a run alone: its log is the run's log
+        dict set ::ng_res [lindex $group 0 0] [ng_parse [lindex $group 0 1] $text $rc $err $code]
+        ng_ledger $group $wall $text
+        incr ::ng_live -1
+        return
+    }
+    # split the process log into the runs' logs: the load (everything before
+    # the first run), then each run's part between its markers
+    set b0 [string first "\netrix-run-begin " $text]
+    set pre [string range $text 0 [expr {$b0 < 0 ? "end" : $b0}]]
+    if {$b0 < 0} {
+        # no run began (the netlist did not load): each run carries the load's
+        # failure
+        foreach r $group {
+            lassign $r key dir
+            spit [file join $dir ngspice.log] $pre
+            dict set ::ng_res $key [ng_parse $dir $pre [expr {$rc ? $rc : 1}] [expr {$rc ? $err : "ngspice ended before any run began"}] $code]
+        }
+        ng_ledger $group $wall $text
+        incr ::ng_live -1
+        return
+    }
+    set again {}
+    set i 0
+    foreach r $group {
+        lassign $r key dir
+        incr i
+        set b [string first "\netrix-run-begin $i\n" $text]
+        set e [string first "\netrix-run-end $i\n" $text]
+        if {$b < 0} {
+            # not begun: the process ended before it
+            if {$rc} { lappend again $r; continue }
+            set part "ngspice ended before this run began"
+            spit [file join $dir ngspice.log] "$pre\n$part\n"
+            dict set ::ng_res $key [dict create ok 0 why $part vals {} log [file join $dir ngspice.log]]
+            continue
+        }
+        set part [string range $text $b [expr {$e < 0 ? "end" : $e}]]
+        spit [file join $dir ngspice.log] "$pre$part"
+        # a run the process finished is judged by its own part; the run the
+        # process died in carries the process's exit
+        dict set ::ng_res $key [ng_parse $dir "$pre$part" [expr {$e < 0 ? ($rc ? $rc : 1) : 0}] [expr {$e < 0 && !$rc ? "ngspice ended inside this run without finishing it" : $err}] [expr {$e < 0 ? $code : ""}]]
+    }
+    ng_ledger $group $wall $text
+    if {[llength $again]} {
+        # the runs the dead process never began, in a process of their own
+        lappend ::ng_todo $again
+    }
     incr ::ng_live -1
 }
-proc ng_parse {dir rc err code} {
+# One line per ngspice process into the ledger named by ETRIX_LEDGER (set by
+# the test runner, harness/runtests.tcl, for its time report): caller,
+# runs, wall seconds, seconds spent loading the netlist and models.
+proc ng_ledger {group wall text} {
+    if {![info exists ::env(ETRIX_LEDGER)] || $::env(ETRIX_LEDGER) eq ""} return
+    set load ""
+    regexp {Netlist loading time\s*=\s*([0-9.eE+-]+)} $text -> load
+    set fh [open $::env(ETRIX_LEDGER) a]
+    puts $fh [join [list [file tail $::argv0] [llength $group] [format %.2f $wall] $load] \t]
+    close $fh
+}
+proc ng_parse {dir text rc err code} {
     set log [file join $dir ngspice.log]
-    set text [slurp $log]
     set vals [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> n v]} {

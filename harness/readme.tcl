@@ -8,7 +8,8 @@
 # record.tcl): the specification table, the key figures (min / typ / max
 # over the nine points, before and after layout, worst case and margin) and
 # each block's stage status (spec before and after layout, DRC, LVS, guard
-# ring, extraction, area).  No figure in the README is typed.  With -check
+# ring, extraction, area), and where CI's time goes (reports/ci_time.tsv).
+# No figure in the README is typed.  With -check
 # nothing is written and the exit is 1 when README.md differs from what the
 # record gives (make test runs it: a hand-edited or stale table fails).
 source [file join [file dirname [info script]] lib.tcl]
@@ -109,6 +110,25 @@ if {![llength $so]} {
             lappend v [expr {$r eq "" ? "-" : ($chk eq "area_um2" ? [lindex $r 2] : "[lindex $r 2] [lindex $r 3]")}]
         }
         append t "| $c | [join $v { | }] |\n"
+    }
+}
+# where CI's time goes, from the record of a make test (reports/ci_time.tsv,
+# harness/runtests.tcl's CI time report)
+append t "\n### CI time\n\n"
+set cf [file join $::etrix_root reports ci_time.tsv]
+if {![file readable $cf]} {
+    append t "No CI time record in reports/ (make test, then make record).\n"
+} else {
+    set cl [split [string trim [slurp $cf]] \n]
+    set cfp ""; set cpu "?"; set nj "?"
+    regexp {^# sources ([0-9a-f]+)} [lindex $cl 0] -> cfp
+    regexp {^# cpus (\S+) njobs (\S+)} [lindex $cl 1] -> cpu nj
+    append t "From reports/ci_time.tsv (make test on sources $cfp, [expr {$cpu eq "?" ? "" : "$cpu CPU(s), "}]NJOBS=$nj). CI is given 60 minutes.\n\n"
+    append t "| step | minutes | ngspice processes | runs | process-min | model-load min |\n|---|---|---|---|---|---|\n"
+    foreach line [lrange [lsearch -all -inline -not -glob $cl #*] 1 end] {
+        set r [split $line \t]
+        if {[lindex $r 0] eq "total"} { set r [lreplace $r 0 1 "**total**" "**[lindex $r 1]** of 60"] }
+        append t "| [join $r { | }] |\n"
     }
 }
 append t "\n$end"

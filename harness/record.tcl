@@ -4,7 +4,8 @@
 # Copies build/results.tsv (make sim) and build/results_post.tsv (make
 # post) to reports/results_full.tsv and reports/results_post_full.tsv, and
 # build/signoff.tsv to reports/signoff.tsv, first line '# sources <sha1>'
-# (sources_fingerprint in harness/lib.tcl).  The README's tables
+# (sources_fingerprint in harness/lib.tcl), and build/ci_time.tsv (make
+# test's CI time report) to reports/ci_time.tsv.  The README's tables
 # (harness/readme.tcl) are generated from these files.
 # CI runs only the short set; harness/unmet.tcl takes the other points from
 # this record, but only for the same sources and only where the record
@@ -38,4 +39,14 @@ if {[file readable $f] && (![file readable $fs] || [string trim [slurp $fs]] ne 
     puts "record: reports/signoff.tsv from build/signoff.tsv"
     incr n
 } else { puts "record: no build/signoff.tsv, not recorded" }
+# the CI time report of the last make test (the README's CI time table)
+set f [file join $::build ci_time.tsv]
+if {![file readable $f]} { puts "record: no build/ci_time.tsv (make test writes it), not recorded"
+} elseif {![regexp {^# sources ([0-9a-f]+)} [slurp $f] -> cfp] || $cfp ne $fp} {
+    puts "record: build/ci_time.tsv was measured on other sources than the tree's (make test again), not recorded"
+} else {
+    spit [file join $::etrix_root reports ci_time.tsv] [slurp $f]
+    puts "record: reports/ci_time.tsv from build/ci_time.tsv"
+    incr n
+}
 exit [expr {$n ? 0 : 1}]

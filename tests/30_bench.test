@@ -215,6 +215,11 @@ test missing_tool_is_named {
 # is the spec's.
 proc pwl_of {deck src} {
     if {![regexp -line "^$src \\S+ \\S+ (?:dc \\S+ )?pwl\\((\[^)\]*)\\)" $deck -> p]} { error "no pwl source $src" }
+    # a value the deck sets as its own '.param' (the runs of one circuit
+    # share a process, harness/lib.tcl): read it from that line
+    foreach {- n v} [regexp -all -inline -line {(?:^\.param\s+|\s)([A-Za-z_]\w*)=(\S+)} [join [regexp -all -inline -line {^\.param\s.*$} $deck] \n]] {
+        set p [string map [list "{$n}" $v] $p]
+    }
     return $p
 }
 proc si {v} {
