@@ -335,6 +335,12 @@ proc deck_circuit {deck} {
 }
 # Partition runs into processes: runs of the same circuit (deck_circuit)
 # share one, in the order they were given; every other run has its own.
+# A process takes runs only while their timepoint counts together stay
+# within ng_share_max, the count of the longest bench (the holding trace):
+# a holding trace runs alone.  Its model load is a small part of it (the
+# post-layout trace with VSS floating runs for minutes), and three of them
+# in one process would run one after another while other cores wait.
+set ::ng_share_max 50000
 proc ng_groups {runs} {
     set groups [dict create]
     set n 0
@@ -343,7 +349,18 @@ proc ng_groups {runs} {
         if {$c eq ""} { set c "alone [incr n]" }
         dict lappend groups $c $r
     }
-    return [dict values $groups]
+    set out {}
+    foreach g [dict values $groups] {
+        set cur {}; set w 0
+        foreach r $g {
+            set k [deck_count [lindex $r 2]]
+            if {$k eq ""} { set k 0 }
+            if {[llength $cur] && $w + $k > $::ng_share_max} { lappend out $cur; set cur {}; set w 0 }
+            lappend cur $r; incr w $k
+        }
+        if {[llength $cur]} { lappend out $cur }
+    }
+    return $out
 }
 # The deck of one process for a group of runs (ng_groups).  A run alone
 # runs its own deck as it is, with one line that prints the load time.

@@ -8,6 +8,10 @@
 # the first run's folder of each shared process).
 set gdry [file join $::build dry group]
 lassign [run [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -set short -dry $gdry] grc gout
+# the load-line traces (stopped by a condition, and sharing a process) of
+# two temperatures of one corner are in the full set only
+set gdry_ll [file join $::build dry group_ll]
+if {!$grc} { lassign [run [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -set full -only hold -dry $gdry_ll] grc gout }
 
 # Read back a process deck into its runs, independently of the code that
 # wrote it: for each run, the netlist with its temperature and parameters
@@ -69,13 +73,13 @@ test process_deck_reader_sees_a_wrong_temperature {
     error "a run at the wrong temperature passed the reader"
 }
 
-# The runs 'names' of the rendered folder 'src', re-homed under 'base'.
-# Alone, each deck gets a comment line of its own, so that no two are the
-# same circuit and each runs in a process of its own, its deck as it is.
-proc runs_of {src names base alone} {
-    lmap n $names {
-        set d [file join $src $n]
-        set deck [string map [list $src $base] [slurp [file join $d deck.sp]]]
+# The rendered runs in folders 'dirs', re-homed under 'base'.  Alone,
+# each deck gets a comment line of its own, so that no two are the same
+# circuit and each runs in a process of its own, its deck as it is.
+proc runs_of {dirs base alone} {
+    lmap d $dirs {
+        set n [file tail $d]
+        set deck [string map [list [file dirname $d] $base] [slurp [file join $d deck.sp]]]
         if {$alone} { set deck [string map [list "\n.control\n" "\n* alone: $n\n.control\n"] $deck] }
         list $n [file join $base $n] $deck
     }
@@ -111,26 +115,41 @@ proc same_outcome {A S} {
     }
     return "[dict size $A] runs: $nv printed values and $nw waveforms the same alone and shared"
 }
-# One group of each kind of sharing: temperature (pulse, ff -40/27/125 C),
+# One group of each kind of sharing: temperature (pulse, ff -40/125 C),
 # the deck's parameter (TLP levels, at 27 C), runs stopped by a condition
-# before the next (holding traces, ss -40 and 125 C) and DC analyses after
-# a ramp at two supplies (leakage, tt).
-set ::gnames {
+# before the next (load-line holding traces, ss -40 and 125 C) and DC
+# analyses after a ramp at two supplies (leakage, tt).
+set ::gdirs [concat [lmap n {
     pulse_clamp_pwr_VV_ff_-40 pulse_clamp_pwr_VV_ff_125
     tlp_clamp_pwr_VV_tt_27_1m tlp_clamp_pwr_VV_tt_27_50m
-    hold_clamp_pwr_VV_ss_-40 hold_clamp_pwr_VV_ss_125
     leak_clamp_pwr_DC_tt_27_1.8 leak_clamp_pwr_DC_tt_27_1.98
-}
+} {file join $gdry $n}] [lmap n {hold_ll_clamp_pwr_VV_ss_-40 hold_ll_clamp_pwr_VV_ss_125} {file join $gdry_ll $n}]]
 set ::galone {}
 test shared_process_gives_the_digits_of_separate_processes {
     if {$grc} { error $gout }
     set base [file join $::build group]
     file delete -force $base
-    set ::galone [outcome [runs_of $gdry $::gnames [file join $base alone] 1]]
-    set rs [runs_of $gdry $::gnames [file join $base shared] 0]
+    set ::galone [outcome [runs_of $::gdirs [file join $base alone] 1]]
+    set rs [runs_of $::gdirs [file join $base shared] 0]
     set ng [llength [ng_groups $rs]]
-    if {$ng != 4} { error "the [llength $rs] runs made $ng processes, not 4 (pulse, TLP, holding, leakage)" }
+    if {$ng != 4} { error "the [llength $rs] runs made $ng processes, not 4 (pulse, TLP, leakage, load line)" }
     return "[same_outcome $::galone [outcome $rs]] (4 processes instead of [llength $rs])"
+}
+test a_holding_trace_runs_alone {
+    # the current-ramp holding traces (count 50000 each, minutes after
+    # layout) of one circuit at two temperatures: two processes
+    if {$grc} { error $gout }
+    set rs [runs_of [lmap n {hold_clamp_pwr_VV_ss_-40 hold_clamp_pwr_VV_ss_125} {file join $gdry_ll $n}] [file join $::build group hold] 0]
+    if {[deck_circuit [lindex $rs 0 2]] ne [deck_circuit [lindex $rs 1 2]]} { error "the two traces are not one circuit" }
+    set g [ng_groups $rs]
+    if {[llength $g] != 2} { error "two holding traces in [llength $g] process(es)" }
+    # and one count less per trace would let them share
+    set save $::ng_share_max
+    set ::ng_share_max [expr {2*[deck_count [lindex $rs 0 2]]}]
+    set g2 [llength [ng_groups $rs]]
+    set ::ng_share_max $save
+    if {$g2 != 1} { error "with room for both, they made $g2 processes" }
+    return "two traces of [deck_count [lindex $rs 0 2]] timepoints each: two processes (one with a share limit of twice that)"
 }
 # Planted: the process deck's temperature line (option temp) or parameter
 # line (alterparam) taken out on a scratch copy of the harness; the runs
@@ -143,6 +162,7 @@ foreach {fname patch names} {
     group_parameter_not_set group_no_alterparam {tlp_clamp_pwr_VV_tt_27_1m tlp_clamp_pwr_VV_tt_27_50m}
 } {
     test fault_${fname}_is_caught [list apply {{fname patch names gdry} {
+        set dirs [lmap n $names {file join $gdry $n}]
         if {![dict size $::galone]} { error "no separate runs to compare with" }
         set d [scratch_tree $patch]
         apply_patch $d $patch
@@ -152,7 +172,7 @@ foreach {fname patch names} {
         $i eval [list set argv0 x]
         $i eval [list source [file join $d harness lib.tcl]]
         foreach p {runs_of outcome} { $i eval [list proc $p [info args $p] [info body $p]] }
-        set S [$i eval [list outcome [$i eval [list runs_of $gdry $names [file join $d build group shared] 0]]]]
+        set S [$i eval [list outcome [$i eval [list runs_of $dirs [file join $d build group shared] 0]]]]
         interp delete $i
         set A [dict filter $::galone script {k v} {expr {$k in $names}}]
         if {![catch {same_outcome $A $S} e]} { error "not caught: $e" }
