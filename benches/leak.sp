@@ -25,7 +25,12 @@ Vpadh padh 0 dc {vsup_v} pwl(0 0 1m {vsup_v})
 {dut}
 .control
 stop after {npts}
-tran 2u 5m
+* maximum step 20 us (the default, the 2 us print step, forced 2511
+* timepoints): the ramp takes 50 steps and the 4 ms hold is DC.  Measured
+* at ss 125 C, 1.98 V on clamp_pad: 264 timepoints, the four pin currents
+* within 0.03 % of the 2 us run, before and after layout (post-layout run
+* 86 s -> 27 s); the DC operating point is the same.
+tran 2u 5m 0 20u
 let t_end = time[length(time)-1]
 let n_tp = length(time)
 print t_end n_tp

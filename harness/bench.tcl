@@ -165,7 +165,8 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # post-layout ND trace with VSS floating at 125 C (backward Euler takes
 # small steps on that branch, the floating substrate at 100 pF; tt 125 C);
 # hold_ll 2349; pulse 1158, pwrup 613, glitch 716, hotplug 3086,
-# leak 2511, tlp 423, mc_inv 1001 per run); numbers, not seconds, so a
+# leak 264 (2511 before its 20 us maximum step), tlp 423, mc_inv 1001
+# per run); numbers, not seconds, so a
 # slower machine gives the same verdict.
 set npts_max {
     hold    50000
@@ -174,7 +175,7 @@ set npts_max {
     pwrup    3000
     glitch   3000
     hotplug 12000
-    leak    10000
+    leak     2000
     tlp      2000
     mc_inv   4000
     trig     4000

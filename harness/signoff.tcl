@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # harness/signoff.tcl -- layout sign-off (tclsh 8.6).
 #
-#   tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {c ...}?
+#   tclsh harness/signoff.tcl layout|drc|ring|lvs|pex|all ?-cells {c ...}?
 #
 # layout  run cells/<cell>/layout.tcl in Magic -> build/layout/<top>/<top>.gds,
 #         then a FRESH Magic reads that GDS back and extracts it (sign-off
@@ -12,6 +12,8 @@
 #         build/kit/), the own rule checks (harness/klayout/own_rules.py)
 #         and the own guard-ring checks on SCR cells (closed p+ tap ring
 #         around every deep n-well; harness/klayout/ring_check.py).
+# ring    the guard-ring checks of the drc step alone (a planted ring fault
+#         needs only the check that must catch it)
 # lvs     netgen (kit setup) of the read-back extraction against the cell
 #         netlist rendered by cells_netlist; pass only when netgen's JSON
 #         and text report show a unique match at every level of the
@@ -66,9 +68,9 @@ set ::ring_cells {scr_p scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
 set ::nring_cells {scr_n}
 
-proc usage {} { die "usage: tclsh harness/signoff.tcl layout|drc|lvs|pex|all ?-cells {cells}?" }
+proc usage {} { die "usage: tclsh harness/signoff.tcl layout|drc|ring|lvs|pex|all ?-cells {cells}?" }
 set argv [lassign $argv step]
-if {$step ni {layout drc lvs pex all}} usage
+if {$step ni {layout drc ring lvs pex all}} usage
 set want {}
 set ::worker_tsv ""
 while {[llength $argv]} {
@@ -623,6 +625,11 @@ foreach t $tops {
         if {$unit in $::ring_cells} { do_guard $cell }
         if {$unit in $::nring_cells} { do_guard $cell nring {nsubdiff nsubdiffcont} n+ }
         verdict $cell drc
+    }
+    if {"ring" in $steps && ($unit in $::ring_cells || $unit in $::nring_cells)} {
+        if {$unit in $::ring_cells} { do_guard $cell }
+        if {$unit in $::nring_cells} { do_guard $cell nring {nsubdiff nsubdiffcont} n+ }
+        verdict $cell ring
     }
     if {"lvs" in $steps} { do_lvs $cell; verdict $cell lvs }
     # the variants other than the design k are not extracted: the

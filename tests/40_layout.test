@@ -69,23 +69,52 @@ test layout_scr_p_topology_from_gds {
 # of it.  The same check on an unpatched scratch copy must pass, so that the
 # FAIL is the fault's and not the scratch copy's.
 proc fault_scratch {name} {
+    # once per run of this file: the prefetch below plants and runs it
+    if {[dict exists $::made $name]} { return [dict get $::made $name] }
     set d [layout_scratch $name]
     apply_patch $d $name
+    dict set ::made $name $d
     return $d
 }
+set ::made [dict create]
 # The same command on an unpatched scratch copy, run once per cell and step
 # and shared by every fault test that uses it: {rc output rows}.
 set ::clean_runs [dict create]
 proc clean_run {cell step} {
     set k [list $cell $step]
     if {![dict exists $::clean_runs $k]} {
-        set d [layout_scratch clean_${cell}_$step]
+        set d [clean_tree $cell $step]
         lassign [run tclsh [file join $d harness signoff.tcl] $step -cells $cell] rc out
         set f [file join $d build signoff.tsv]
         dict set ::clean_runs $k [list $rc $out [expr {[file readable $f] ? [tsv_rows $f] : {}}]]
     }
     dict get $::clean_runs $k
 }
+proc clean_tree {cell step} {
+    set n clean_${cell}_$step
+    if {![dict exists $::made $n]} { dict set ::made $n [layout_scratch $n] }
+    dict get $::made $n
+}
+# The sign-offs of the planted faults and of their unpatched copies are
+# independent: they run here, NJOBS at a time (prefetch, harness/
+# runtests.tcl), and each test below judges its command's result.
+set pf {}
+foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring clamp_pad ring clamp_pad lvs clamp_pwr lvs} {
+    lappend pf [list tclsh [file join [clean_tree $cell $step] harness signoff.tcl] $step -cells $cell]
+}
+foreach {patch step cell} {
+    open_trig lvs scr_p  short lvs scr_p  missize lvs scr_p  tap_space drc scr_p
+    ring_side ring scr_p  nring_side ring scr_n  ring_gap ring scr_p
+    tap_space_0p27 drc scr_p  tap_space_0p265 drc scr_p
+    clamp_pad_ring_scr_p ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
+    w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr
+} {
+    # a patch that does not apply is left to its test, which fails naming it
+    if {[catch {fault_scratch $patch} d]} continue
+    lappend pf [list tclsh [file join $d harness signoff.tcl] $step -cells $cell]
+}
+# the longest first (the clamps build every child again)
+prefetch [lsort -command {apply {{a b} { expr {[string match *clamp* $b] - [string match *clamp* $a]} }}} $pf]
 # every named check of cell passes on the unpatched copy
 proc clean_passes {cell step checks} {
     lassign [clean_run $cell $step] rc out rows
@@ -144,21 +173,21 @@ test layout_fault_tap_spacing_fails_both_drc {
     return "[caught p_tap_spacing_cut [string trim [lindex [regexp -inline -line {^FAIL\s+scr_p\s+drc.*$} $out] 0]]]; $ok"
 }
 test layout_fault_ring_side_fails_guardring {
-    set ok [clean_passes scr_p drc guardring]
+    set ok [clean_passes scr_p ring guardring]
     set d [fault_scratch ring_side]
-    return "[caught_fail guard_ring_side_removed "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p]; $ok"
+    return "[caught_fail guard_ring_side_removed "*FAIL*scr_p*guardring*open*not closed*" tclsh [file join $d harness signoff.tcl] ring -cells scr_p]; $ok"
 }
 test layout_fault_nring_side_fails_nring {
-    set ok [clean_passes scr_n drc {guardring nring}]
+    set ok [clean_passes scr_n ring {guardring nring}]
     set d [fault_scratch nring_side]
-    return "[caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n]; $ok"
+    return "[caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] ring -cells scr_n]; $ok"
 }
 fault guard_ring_gap_one_grid_step "own guard-ring check (scr_p)"
 test layout_fault_ring_gap_of_one_grid_step_fails_guardring {
     # a slit of 5 nm through the ring's tap: the exact ring check sees it
-    set ok [clean_passes scr_p drc guardring]
+    set ok [clean_passes scr_p ring guardring]
     set d [fault_scratch ring_gap]
-    return "[caught_fail guard_ring_gap_one_grid_step "*FAIL*scr_p*guardring=open*not closed*" tclsh [file join $d harness signoff.tcl] drc -cells scr_p]; $ok"
+    return "[caught_fail guard_ring_gap_one_grid_step "*FAIL*scr_p*guardring=open*not closed*" tclsh [file join $d harness signoff.tcl] ring -cells scr_p]; $ok"
 }
 # each deck that checks the diff/tap spacing (0.27 um) passes it at the rule
 # and fails it one 5 nm step below; the unpatched copy has no such item
@@ -186,11 +215,11 @@ fault clamp_pad_scr_p_ring_opened "own guard-ring check (clamp_pad), naming scr_
 fault clamp_pad_scr_n_ring_opened "own guard-ring check (clamp_pad), naming scr_n"
 foreach {scr other} {scr_p scr_n scr_n scr_p} {
     test layout_fault_clamp_pad_${scr}_ring_open_names_$scr [string map [list @S $scr @O $other] {
-        set ok [clean_passes clamp_pad drc guardring]
-        set det [clean_detail clamp_pad drc guardring]
+        set ok [clean_passes clamp_pad ring guardring]
+        set det [clean_detail clamp_pad ring guardring]
         if {![string match "*closed around scr_n (instance Xscr_n), scr_p (instance Xscr_p)*" $det]} { error "the unpatched clamp_pad's ring check does not say closed for both SCRs: $det" }
         set d [fault_scratch clamp_pad_ring_@S]
-        return "[caught_fail clamp_pad_@S_ring_opened "*FAIL*clamp_pad*guardring=open*outside the p+ ring of @S (instance X@S) at*p+ ring not closed around @S (instance X@S), closed around @O (instance X@O)*" tclsh [file join $d harness signoff.tcl] drc -cells clamp_pad]; $ok"
+        return "[caught_fail clamp_pad_@S_ring_opened "*FAIL*clamp_pad*guardring=open*outside the p+ ring of @S (instance X@S) at*p+ ring not closed around @S (instance X@S), closed around @O (instance X@O)*" tclsh [file join $d harness signoff.tcl] ring -cells clamp_pad]; $ok"
     }]
 }
 # LVS reads every level: a 1 % W change inside a child cell, a renamed pin
