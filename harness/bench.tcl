@@ -181,6 +181,10 @@ set npts_max {
     trig     4000
 }
 
+# after layout a holding trace runs for minutes: it gets an ngspice process
+# of its own (ng_groups, harness/lib.tcl)
+if {$view eq "post"} { set ::ng_share_max [dict get $npts_max hold] }
+
 set runs {}
 set meta [dict create]
 proc add_run {key bench vals} {

@@ -248,8 +248,8 @@ proc phys_netlist {txt {sub vss}} {
 #    cores, a machine that loads the models in 3.6 s); on the slowest
 #    machine seen (13.5 s) that is about 500 s, and 6000 s stays twelve
 #    times above it.  A run it stops is reported as a hang, never a figure.
-#    The guard is per process: a process that runs the three temperatures
-#    of that trace one after another (ngspice_many) stays four times below.
+#    The guard is per process; a holding trace has a process of its own
+#    (ngspice_many).
 set ::hang_s 6000
 # Check a deck before it runs: every 'tran' in its control block follows a
 # 'stop after N' (the count that bounds it).
@@ -336,11 +336,12 @@ proc deck_circuit {deck} {
 # Partition runs into processes: runs of the same circuit (deck_circuit)
 # share one, in the order they were given; every other run has its own.
 # A process takes runs only while their timepoint counts together stay
-# within ng_share_max, the count of the longest bench (the holding trace):
-# a holding trace runs alone.  Its model load is a small part of it (the
-# post-layout trace with VSS floating runs for minutes), and three of them
-# in one process would run one after another while other cores wait.
-set ::ng_share_max 50000
+# within ng_share_max (0: no limit).  The post-layout benches set it to the
+# holding trace's count, so that a holding trace runs alone there: its
+# model load is a small part of it (the trace with VSS floating runs for
+# minutes), and three of them in one process would run one after another
+# while other cores wait.  Before layout every run takes seconds.
+set ::ng_share_max 0
 proc ng_groups {runs} {
     set groups [dict create]
     set n 0
@@ -353,9 +354,9 @@ proc ng_groups {runs} {
     foreach g [dict values $groups] {
         set cur {}; set w 0
         foreach r $g {
-            set k [deck_count [lindex $r 2]]
-            if {$k eq ""} { set k 0 }
-            if {[llength $cur] && $w + $k > $::ng_share_max} { lappend out $cur; set cur {}; set w 0 }
+            # (a deck without its count is refused by ngspice_many)
+            if {[catch {deck_count [lindex $r 2]} k] || $k eq ""} { set k 0 }
+            if {[llength $cur] && $::ng_share_max > 0 && $w + $k > $::ng_share_max} { lappend out $cur; set cur {}; set w 0 }
             lappend cur $r; incr w $k
         }
         if {[llength $cur]} { lappend out $cur }
@@ -399,7 +400,7 @@ proc ngspice_many {runs} {
     # (the bound of each run's work); lsort keeps the order among equals
     set ::ng_todo [lmap x [lsort -integer -decreasing -index 0 [lmap g [ng_groups $runs] {
         set w 0
-        foreach r $g { set n [deck_count [lindex $r 2]]; if {$n ne ""} { incr w $n } }
+        foreach r $g { if {![catch {deck_count [lindex $r 2]} n] && $n ne ""} { incr w $n } }
         list $w $g
     }]] {lindex $x 1}]
     set ::ng_live 0
