@@ -4,8 +4,10 @@
 # corner/temperature/mode/supply of each run is data in the tables below.
 #
 # usage: tclsh harness/bench.tcl -set short|full ?-only {bench ...}?
-#                                ?-corner C -temp T? ?-out FILE? ?-view pre|post?
-#                                ?-dry DIR?
+#                                ?-modes {mode ...}? ?-corner C -temp T?
+#                                ?-out FILE? ?-view pre|post? ?-dry DIR?
+# -modes keeps only the runs of those clamp paths (VV, PS, ND, ...; a
+# planted fault runs the path its check reads).
 # -dry DIR renders every deck of the set into DIR/<run>/deck.sp and stops:
 # the decks exactly as they would run (tests compare their conditions with
 # the spec and the brief).
@@ -20,8 +22,8 @@ source [file join [file dirname [info script]] specload.tcl]
 set spec [spec_load]
 source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
 
-set opt [dict create -set short -only {} -corner "" -temp "" -out "" -view pre -dry ""]
-if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-corner C -temp T? ?-out FILE?" }
+set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry ""]
+if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-modes {modes}? ?-corner C -temp T? ?-out FILE?" }
 foreach {o v} $argv {
     if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
     dict set opt $o $v
@@ -53,6 +55,10 @@ if {[dict get $opt -corner] ne "" || [dict get $opt -temp] ne ""} {
 }
 foreach b [dict get $opt -only] {
     if {$b ni {hold pulse pwrup glitch hotplug leak mc tlp trig}} { die "unknown bench '$b' (hold pulse pwrup glitch hotplug leak mc tlp trig)" }
+}
+set known_modes {VV PS PSC100 ND NDF NS PD PADVDD Gp Gn CTL HV HP HN DC TRIG MC}
+foreach m [dict get $opt -modes] {
+    if {$m ni $known_modes} { die "unknown mode '$m' ($known_modes)" }
 }
 
 set P [load_params]
@@ -189,6 +195,7 @@ set runs {}
 set meta [dict create]
 proc add_run {key bench vals} {
     global runs meta P npts_max
+    if {[llength [dict get $::opt -modes]] && [lindex [split $key ,] 2] ni [dict get $::opt -modes]} return
     set base [expr {$::dry ne "" ? $::dry : [file join $::build [expr {$::view eq "pre" ? "bench" : "bench_post"}]]}]
     set dir [file join $base [string map {, _ " " _} $key]]
     set v [dict merge $P $vals]

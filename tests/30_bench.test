@@ -40,8 +40,13 @@ test bench_rejects_bad_temperature {
 test bench_rejects_unknown_bench {
     expect_fail "*unknown bench*" $tcl [file join $::etrix_root harness bench.tcl] -only foo
 }
+test bench_rejects_unknown_mode {
+    expect_fail "*unknown mode 'VX'*" $tcl [file join $::etrix_root harness bench.tcl] -only pulse -modes {VV VX}
+}
 
 # ---- planted faults: each on a scratch copy, each must be caught ------------
+# Each runs the clamp paths its check reads (bench.tcl -modes): a fault in
+# clamp_pwr's power-up row needs no run of clamp_pad.
 proc scratch_with_params {name edits} {
     set d [scratch_tree $name]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
@@ -56,7 +61,7 @@ fault trigger_pfet_shrunk_10x "spec rows (bench pulse, ss -40 C)"
 test fault_one_diode_dropped_fails_holding_row {
     set k [dict get [load_params] k]
     set d [scratch_with_params drop_diode [list k [expr {$k-1}]]]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only hold -corner tt -temp 125] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hold -modes VV -corner tt -temp 125] rc out
     set r [rows_of [results [file join $d build results.tsv]] hold_v125 clamp_pwr]
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "k-1 not caught: $r" }
     caught one_diode_dropped "k=[expr {$k-1}]: clamp_pwr hold_v125 = [format %.3f [lindex $r 0 5]] V FAIL (limit > 1.98 V)"
@@ -69,7 +74,7 @@ test fault_detector_cap_x1000_fails_powerup_row {
     set n [regsub -all {(sky130_fd_pr__cap_mim_m3_1 w=\{w_cdet\} l=\{w_cdet\})} $t {\1 m=1000} t]
     if {$n != 2} { error "could not plant: $n caps" }
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes VV -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "C x1000 not caught: $r" }
     caught detector_cap_x1000 "C x1000: clamp_pwr pwrup_i = [format %.3g [lindex $r 0 5]] A FAIL (limit < 10 nA)"
@@ -77,7 +82,7 @@ test fault_detector_cap_x1000_fails_powerup_row {
 test fault_trigger_pfet_shrunk_10x_fails_a_row {
     set P [load_params]
     set d [scratch_with_params pfet_small [list w_pinv [expr {[dict get $P w_pinv]/10.0}] nf_pinv 1]]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -corner ss -temp -40] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -modes PS -corner ss -temp -40] rc out
     set f [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
     if {![llength $f]} { error "pfet/10 not caught by any row" }
     caught trigger_pfet_shrunk_10x "pfet W/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows fail)"
@@ -91,7 +96,7 @@ test fault_string_shorted_latches_on_a_glitch {
     set t [slurp $f]
     if {![regsub -line {^set glitch_v .*$} $t {set glitch_v 1.5} t]} { error "could not plant the glitch amplitude" }
     spit $f $t
-    lassign [run $::tcl $f -only glitch -corner tt -temp 27] rc out
+    lassign [run $::tcl $f -only glitch -modes {Gp CTL} -corner tt -temp 27] rc out
     set r [lmap x [rows_of [results [file join $d build results.tsv]] glitch_latch clamp_pwr] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
     if {![llength $r]} { error "k=0 with a 1.5 V glitch did not latch: the latch check cannot see a latch" }
     caught string_shorted_glitch_latches "k=0, 1.5 V glitch: clamp_pwr glitch_latch FAIL, [lindex $r 0 10]"
@@ -107,7 +112,7 @@ test fault_bypass_stuck_on_latches_on_hot_plug {
     set t [slurp $f]
     if {[regsub -all {(?n)^Xmbyp bot gbyp } $t {Xmbyp bot top } t] != 2} { error "could not plant: bypass cards not found" }
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -modes {HV CTL} -corner tt -temp 27] rc out
     set r [lmap x [rows_of [results [file join $d build results.tsv]] hotplug_latch clamp_pwr] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
     if {![llength $r]} { error "a bypass stuck on did not latch on hot plug: the row cannot see it" }
     caught bypass_stuck_on "bypass gate on the anode: clamp_pwr hotplug_latch FAIL, [lindex $r 0 10]"
@@ -133,7 +138,7 @@ test failed_measurement_is_a_fail_with_reason {
     set t [slurp $f]
     regsub {meas tran ipk max isup} $t {meas tran ipk max isup_typo} t
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes VV -corner tt -temp 27] rc out
     if {$rc == 0} { error "bench exited 0 with a broken measurement" }
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
     if {[lindex $r 0 8] ne "FAIL" || ![string match "*ipk*missing*" [lindex $r 0 10]]} { error "not reported: $r" }
@@ -150,7 +155,7 @@ test run_stopped_by_its_timepoint_count_is_a_fail_naming_the_count {
     set t [slurp $f]
     if {![regsub -line {^tran 0.5u 1.2m 0 2u$} $t {tran 0.5u 1.2m 0 1n} t]} { error "could not plant: tran line not found" }
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes VV -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
     if {![regexp {count of (\d+) timepoints at t = (\S+) s of 1.2m} [lindex $r 0 10] -> n tend]} { error "not reported as stopped by its count: $r" }
     if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || [lindex $r 0 5] ne "-"} { error "not a FAIL without a value: $r" }
@@ -174,7 +179,7 @@ test nonconverging_deck_is_a_fail_with_reason {
     set t [slurp $f]
     regsub {\{dut\}} $t "{dut}\nVfight1 fight 0 1\nVfight2 fight 0 2" t
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes VV -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
     if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || [string trim [lindex $r 0 10]] eq ""} { error "not reported: $r" }
     return "FAIL: [lindex $r 0 10]"
@@ -189,7 +194,7 @@ test nonphysical_hotplug_current_is_a_fail_with_reason {
     set t [slurp $f]
     if {![regsub {\{dut\}} $t "{dut}\nIback 0 vs pwl(0 0 1u 0 1.1u 0.3)" t]} { error "could not plant" }
     spit $f $t
-    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only hotplug -modes {HV CTL} -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] hotplug_latch clamp_pwr]
     if {$rc == 0 || [lindex $r 0 8] ne "FAIL" || ![string match "*non-physical*" [lindex $r 0 10]]} { error "not reported: $r" }
     return "FAIL: [lindex $r 0 10]"
@@ -352,7 +357,7 @@ proc pulse_fault {name from to {bench pulse} {only pulse}} {
     set t [slurp $f]
     if {[string first $from $t] < 0} { error "could not plant $name: '$from' not in benches/$bench.sp" }
     spit $f [string map [list $from $to] $t]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only $only -corner tt -temp 27] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only $only -modes VV -corner tt -temp 27] rc out
     set f [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
     if {$rc == 0 || ![llength $f]} { error "$name: every row passed" }
     return $f

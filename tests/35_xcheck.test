@@ -25,7 +25,7 @@ test fault_swapped_dut_pins_fail_the_holding_row {
     set from "dut clamp_pwr \{vdd zap vss zref "
     if {[string first $from $t] < 0} { error "could not plant" }
     spit $f [string map [list $from "dut clamp_pwr \{vdd zref vss zap "] $t]
-    lassign [run $tcl $f -only {hold} -corner ss -temp 125] rc out
+    lassign [run $tcl $f -only {hold} -modes VV -corner ss -temp 125] rc out
     set rows [lmap l [lrange [split [string trim [slurp [file join $d build results.tsv]]] \n] 1 end] {split $l \t}]
     set r [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rows hold_v125] clamp_pwr]
     if {[lindex $r 8] ne "FAIL" || ![string match "*no turn-off*" [lindex $r 10]]} { error "swapped pins passed the holding row: $r" }
