@@ -31,13 +31,19 @@ test netlist_canon_same_network_same_text {
 test extraction_of_clamp_pad_is_byte_identical_in_two_clones {
     package require sha1
     set sums {}
+    # the two clones lay out and extract at once (the pex step draws the
+    # layout first when there is none)
+    set pf {}
     foreach n {ext_a ext_determinism_in_a_longer_path} {
         set d [scratch_tree $n]
         file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
-        foreach step {layout pex} {
-            lassign [run tclsh [file join $d harness signoff.tcl] $step -cells clamp_pad] rc out
-            if {$rc} { error "$n: signoff $step failed: [lindex [split [string trim $out] \n] end]" }
-        }
+        lappend pf [list tclsh [file join $d harness signoff.tcl] pex -cells clamp_pad]
+    }
+    prefetch $pf
+    foreach n {ext_a ext_determinism_in_a_longer_path} {
+        set d [file join $::build scratch $n]
+        lassign [run tclsh [file join $d harness signoff.tcl] pex -cells clamp_pad] rc out
+        if {$rc} { error "$n: signoff pex failed: [lindex [split [string trim $out] \n] end]" }
         set s {}
         foreach f [list build/layout/clamp_pad/readback/clamp_pad.spice build/layout/clamp_pad/readback/clamp_pad_pex.spice \
                         build/layout/clamp_pad/readback/clamp_pad_rc.spice build/pex/clamp_pad.spice] {
