@@ -37,11 +37,36 @@ proc lydrc_counts {case variant} {
     foreach {- c} [regexp -all -inline {<item>.*?<category>'?([^<']*)'?</category>} $x] { dict incr n $c }
     return [set ::ly_cache($case,$variant) $n]
 }
-# each own rule: 0 at the rule, > 0 one step past it
-foreach {rule case} {
+set ::own_cases {
     dnwell.4 dnwell_pnp  capm.10 capm_poly  licon.1 licon_sq  licon.1 licon_urpm  licon.7 tap_licon
     licon.12 sd_contacted  m1.3ab huge_arm  m2.3ab huge_arm  m3.3cd huge_arm  m4.5ab huge_arm
-} {
+}
+# The KLayout calls are independent: the cases are drawn, then checked,
+# NJOBS at a time (prefetch, harness/runtests.tcl); the procs above then
+# read each call's result as if they had made it.
+set cv {}
+foreach {- c} $::own_cases { foreach v {ok bad} { if {"$c $v" ni $cv} { lappend cv "$c $v" } } }
+dict for {cat v} $::lydrc_wrong { if {"[dict get $v case] ok" ni $cv} { lappend cv "[dict get $v case] ok" } }
+prefetch [lmap x $cv {
+    lassign $x c v
+    list klayout -b -r [file join $::etrix_root tests cases rule_cases.py] -rd case=$c -rd variant=$v -rd out=[file join $::rc_dir ${c}_$v.gds]
+}]
+set pf {}
+foreach x $cv {
+    lassign $x c v
+    set g [file join $::rc_dir ${c}_$v.gds]
+    lappend pf [list klayout -b -r [file join $::etrix_root harness klayout own_rules.py] -rd input=$g -rd top_cell=$c -rd report=[file join $::rc_dir ${c}_$v.own.tsv]]
+}
+dict for {cat v} $::lydrc_wrong {
+    set c [dict get $v case]
+    set x [list klayout -b -r [lydrc_deck] -rd input=[file join $::rc_dir ${c}_ok.gds] -rd report=[file join $::rc_dir ${c}_ok.lyrdb]]
+    if {$x ni $pf} { lappend pf $x }
+}
+# (a draw that failed leaves its GDS missing: rcase then draws it again in
+# its test and fails naming it)
+prefetch $pf
+# each own rule: 0 at the rule, > 0 one step past it
+foreach {rule case} $::own_cases {
     test own_check_${rule}_bites_one_grid_step_past_the_rule_on_$case [list apply {{rule case} {
         set ok [dict get [own_counts $case ok] $rule]
         set bad [dict get [own_counts $case bad] $rule]
