@@ -138,7 +138,7 @@ proc tol_edge {name cell file inst key param dev prop} {
         set v [format %.10g [expr {$v0 * (1 + $m*$tol)}]]
         damage_inst [file join $d cells $file $file.spice] $cell $inst "$key=\{$param\}" "$key=$v"
         set l [dict get [lvs_on $d $cell] $cell]
-        set got [lindex $l 0]
+        set got [lindex [split $l " "] 0]
         if {$got ne $want} { error "$inst $key=$v ($m x the tolerance $tol) in $cell: LVS $got, want $want: $l" }
         if {$want eq "FAIL" && ![string match "*property errors in $cell*" $l]} { error "$inst $key=$v failed LVS, but not for a property error: $l" }
         set np [netgen_prop_line $d $cell $prop]
@@ -175,8 +175,9 @@ proc child_swap {name child file a b parent} {
     set pos [swap_ports [file join $d cells $file $file.spice] $child $a $b]
     set r [lvs_on $d [list $child $parent]]
     set lc [dict get $r $child]; set lp [dict get $r $parent]
-    if {[lindex $lc 0] ne "PASS"} { error "$child with ports $a/$b exchanged failed its own LVS (its pins match by name): $lc" }
-    if {[lindex $lp 0] ne "FAIL"} { error "$child with ports $a/$b exchanged passed the LVS of $parent: $lp" }
+    # (a verdict line is text, not a Tcl list: its first word by split)
+    if {[lindex [split $lc " "] 0] ne "PASS"} { error "$child with ports $a/$b exchanged failed its own LVS (its pins match by name): $lc" }
+    if {[lindex [split $lp " "] 0] ne "FAIL"} { error "$child with ports $a/$b exchanged passed the LVS of $parent: $lp" }
     if {![regexp {unmatched nets|pin} $lp]} { error "$parent failed, but not for a net or pin mismatch: $lp" }
     return [list "$child ports $pos ('$a' <-> '$b') exchanged: $child alone PASS (pins by name); $parent FAIL -- [regsub {^FAIL \S+ lvs } $lp {}]" $lp]
 }
@@ -215,7 +216,7 @@ test top_level_ports_swapped_pass_lvs_and_fail_the_port_check {
     set d [lvs_copy swap_top]
     set pos [swap_ports [file join $d cells clamp_pad clamp_pad.spice] clamp_pad vdd vss]
     set l [dict get [lvs_on $d clamp_pad] clamp_pad]
-    if {[lindex $l 0] ne "PASS"} { error "clamp_pad with vdd/vss exchanged failed LVS (netgen is expected to match top pins by name): $l" }
+    if {[lindex [split $l " "] 0] ne "PASS"} { error "clamp_pad with vdd/vss exchanged failed LVS (netgen is expected to match top pins by name): $l" }
     lassign [ports_check_in $d netlist] bad n
     set mine [lsearch -all -inline $bad "ports: clamp_pad: *"]
     if {[llength $mine] != 1 || ![string match "*positions $pos *" [lindex $mine 0]]} { error "the port check did not name clamp_pad and positions $pos in one line: $bad" }

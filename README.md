@@ -211,21 +211,39 @@ No verdict depends on the wall clock.
 
 ## Runtime
 
-CI is given 60 minutes on two cores. Most of a short ngspice run is the
-load of the kit's model library (4-6 s a process), so runs of one circuit
-share a process: runs whose decks differ only in temperature and in the
-deck's own `.param` values (supply, glitch step, TLP level) are loaded once
-and run one after another (`option temp`, `alterparam`, `reset`;
-`ngspice_many` in `harness/lib.tcl`). The short pre-layout set is 194 runs
-in 68 processes. `tests/33_group.test` holds the shared runs to the printed
-digits and waveforms of separate processes, and fails when a run's
-temperature or parameter is not applied.
+CI is given 60 minutes on two cores. Three things keep it inside:
+
+- **One model load per circuit, not per point.** Loading the kit's model
+  library costs an ngspice process 4-7 s, most of a short pre-layout run.
+  Runs whose decks differ only in temperature and in the deck's own
+  `.param` values (supply, glitch step, TLP level) are one circuit: they
+  share a process, which loads it once and then, run by run, sets the
+  parameters (`alterparam`), rebuilds the circuit (`reset`), sets the
+  temperature (`option temp`) and runs the run's own control block
+  (`ngspice_many` in `harness/lib.tcl`). The short pre-layout set is 194
+  runs in 68 processes. After layout a holding trace, minutes long, keeps a
+  process of its own. `tests/33_group.test` holds the shared runs to the
+  printed digits and waveforms of separate processes, and fails when a
+  run's temperature or parameter is not applied.
+- **Both cores busy.** Processes start longest first (by their timepoint
+  counts); the layout faults' sign-offs, the rule cases and the two
+  extraction clones run two at a time; the post-layout benches start in the
+  background as soon as the sign-off has written the extraction; a planted
+  fault runs only the clamp paths its check reads (`bench.tcl -modes`).
+- **No step finer than the figure needs.** The leakage bench holds DC for
+  4 ms: at a 20 us maximum step it takes 264 timepoints instead of 2511, the
+  pin currents within 0.03 %.
 
 `make test` ends with a CI time report (`build/ci_time.md`): minutes per
 step and test file, the ngspice processes and runs each started, and the
 share of their time spent loading models. The last one recorded is the
 *CI time* table under [Tables](#tables) (`reports/ci_time.tsv`, written by
-`make record` from a `make test` of the same sources).
+`make record` from a `make test` of the same sources). The longest single
+run is the post-layout holding trace of clamp_pad's ND path with VSS
+floating at ss 125 C (16 000 timepoints): run to 38 us, it took 27 Newton
+iterations per accepted timepoint and rejected one step in four, 4100 of
+its 6250 timepoints after 36 us (4.5 mA), where the steps fall from 20 ns
+to under 0.1 ns. That one run is most of the post-layout set's wall time.
 
 ## Prerequisites (as on this machine kind)
 
