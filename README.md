@@ -325,7 +325,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9) and reports/results_post_full.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources df0120bffd28ee48c12ef1d18694fb8b55fa3e12) and reports/results_post_full.tsv (sources df0120bffd28ee48c12ef1d18694fb8b55fa3e12); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -339,12 +339,12 @@ From reports/results_full.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9)
 | pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V) | 2.171 nA / 2.603 nA / 3.361 nA | 3.361 nA (ss 125C VV 1.8V) | 6.639 nA | PASS |
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.01984 nA / 0.03575 nA / 0.03575 nA | 0.03575 nA (tt 27C DC 1.8V) | 0.0208 nA / 0.04251 nA / 0.05209 nA | 0.05209 nA (ff 27C DC 1.8V) | 0.9479 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 0.0001817 nA / 0.0002385 nA / 0.0004021 nA | 0.0004021 nA (ff 27C DC 1.8V) | 0.0001424 nA / 0.0001966 nA / 0.0003719 nA | 0.0003719 nA (ff 27C DC 1.8V) | 0.9996 nA | PASS |
-| leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.411 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 2.218 nA / 2.437 nA / 3.923 nA | 3.923 nA (ff 125C DC 1.8V) | 96.08 nA | PASS |
-| leak_125 | clamp_pwr | < 100 nA | 0.364 nA / 0.4493 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3597 nA / 0.4458 nA / 0.6705 nA | 0.6705 nA (ff 125C DC 1.8V) | 99.33 nA | PASS |
-| leak_198 | clamp_pad | < 100 nA | 2.211 nA / 2.438 nA / 4.145 nA | 4.145 nA (ff 125C DC 1.98V) | 2.232 nA / 2.464 nA / 4.184 nA | 4.184 nA (ff 125C DC 1.98V) | 95.82 nA | PASS |
-| leak_198 | clamp_pwr | < 100 nA | 0.3677 nA / 0.459 nA / 0.695 nA | 0.695 nA (ff 125C DC 1.98V) | 0.3634 nA / 0.4556 nA / 0.6973 nA | 0.6973 nA (ff 125C DC 1.98V) | 99.3 nA | PASS |
+| leak_27 | clamp_pad | < 1 nA | 0.01981 nA / 0.03573 nA / 0.03573 nA | 0.03573 nA (tt 27C DC 1.8V) | 0.02084 nA / 0.04254 nA / 0.05211 nA | 0.05211 nA (ff 27C DC 1.8V) | 0.9479 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0002383 nA | 0.0002383 nA (ff 27C DC 1.8V) | 0.0004948 nA / 0.0004948 nA / 0.0005882 nA | 0.0005882 nA (ss 27C DC 1.8V) | 0.9994 nA | PASS |
+| leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.412 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 2.218 nA / 2.437 nA / 3.923 nA | 3.923 nA (ff 125C DC 1.8V) | 96.08 nA | PASS |
+| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3603 nA / 0.4462 nA / 0.6708 nA | 0.6708 nA (ff 125C DC 1.8V) | 99.33 nA | PASS |
+| leak_198 | clamp_pad | < 100 nA | 2.211 nA / 2.439 nA / 4.145 nA | 4.145 nA (ff 125C DC 1.98V) | 2.233 nA / 2.464 nA / 4.184 nA | 4.184 nA (ff 125C DC 1.98V) | 95.82 nA | PASS |
+| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6951 nA | 0.6951 nA (ff 125C DC 1.98V) | 0.364 nA / 0.456 nA / 0.6977 nA | 0.6977 nA (ff 125C DC 1.98V) | 99.3 nA | PASS |
 | hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V) | - | PASS |
 | hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V) | - | PASS |
 | inv_margin | det_rc | > 0.3 V | 0.9573 V / - / 0.9573 V | 0.9573 V (tt_mm 27C MC 1.8V) | - | - | 0.6573 V | PASS |
@@ -355,7 +355,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 69ecb79c06d1545cadbcffbd55d2692ca85972e9) and the results above.
+From reports/signoff.tsv (sources df0120bffd28ee48c12ef1d18694fb8b55fa3e12) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
