@@ -49,6 +49,13 @@ test layout_signoff_all_cells_clean_but_the_declared {
     return "[llength $cells] cells and variants; [llength $held] failing checks, all declared (unmet list): [join [lsort -unique [lmap h $held {lindex $h 1}]] {, }]"
 }
 
+# The post-layout benches of tests/45_post.test need only the extraction
+# written just now: when that file runs too, they start here and run beside
+# the tests below.
+if {[lsearch -glob $::files *45_post.test] >= 0 && [file readable [file join $::build pex clamp_pad.spice]] && [file readable [file join $::build pex clamp_pwr.spice]]} {
+    bg_start [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -view post -set short
+}
+
 # (a') the SCR topology survives the GDS read-back: the extracted netlist
 # (from the GDS, not the .mag) has the PNP collector on ptrig and the NPN
 # base on ptrig, with ptrig and nw their own nets.

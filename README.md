@@ -227,8 +227,9 @@ CI is given 60 minutes on two cores. Three things keep it inside:
   run's temperature or parameter is not applied.
 - **Both cores busy.** Processes start longest first (by their timepoint
   counts); the layout faults' sign-offs, the rule cases and the two
-  extraction clones run two at a time; a planted fault runs only the clamp
-  paths its check reads (`bench.tcl -modes`).
+  extraction clones run two at a time; the post-layout benches start in the
+  background as soon as the sign-off has written the extraction; a planted
+  fault runs only the clamp paths its check reads (`bench.tcl -modes`).
 - **No step finer than the figure needs.** The leakage bench holds DC for
   4 ms: at a 20 us maximum step it takes 264 timepoints instead of 2511, the
   pin currents within 0.03 %.
