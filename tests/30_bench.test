@@ -322,6 +322,8 @@ test ci_set_covers_every_rows_worst_point {
     }
     if {[llength [lsearch -all -glob [dict keys $ci] "* 125"]] < 2} { error "CI runs [llength [lsearch -all -glob [dict keys $ci] {* 125}]] corner(s) at 125 C" }
     source [file join $::etrix_root spec spec.tcl]
+    # the floor per unit, read from its one place (harness/unmet.tcl)
+    if {![regexp {(?n)^set tol_floor \{([^\}]*)\}} [slurp [file join $::etrix_root harness unmet.tcl]] -> floor]} { error "no tol_floor in harness/unmet.tcl" }
     set n 0
     foreach f {results_full.tsv results_post_full.tsv} {
         set p [file join $::etrix_root reports $f]
@@ -334,8 +336,11 @@ test ci_set_covers_every_rows_worst_point {
                 if {![llength $sel]} continue
                 lassign [worst_of $sel [dict get $row op]] wv wc
                 # a row that is flat over the points (within 1 % of its worst
-                # value) has its worst at any of them: CI must run one
-                set near [lmap r $sel {expr {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= 0.01*abs($wv) ? "[lindex $r 2] [lindex $r 3]" : [continue]}}]
+                # value, or within the solver-noise floor of its unit that
+                # the unmet list's record agreement uses: 2 pA for a
+                # current) has its worst at any of them: CI must run one
+                set fl [expr {[dict exists $floor [lindex $sel 0 6]] ? [dict get $floor [lindex $sel 0 6]] : 0}]
+                set near [lmap r $sel {expr {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= max(0.01*abs($wv), $fl) ? "[lindex $r 2] [lindex $r 3]" : [continue]}}]
                 if {![llength [lmap p $near {expr {[dict exists $ci $p] ? $p : [continue]}}]]} {
                     error "$f: the worst $id of $b is at $wc, and CI runs no point within 1 % of it"
                 }
