@@ -311,6 +311,32 @@ test deck_check_catches_a_changed_condition {
 # after layout, is a point of the CI set (bench.tcl -set short), or CI runs
 # a point within 1 % of that worst value (a flat row); the set also holds
 # two corners at 125 C.
+# does CI (dict of "corner temp") run a point of rows sel whose value lies
+# within 1 % of the worst value wv, or within the floor of its unit?
+proc ci_near {sel wv ci floor} {
+    set fl [expr {[dict exists $floor [lindex $sel 0 6]] ? [dict get $floor [lindex $sel 0 6]] : 0}]
+    foreach r $sel {
+        if {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= max(0.01*abs($wv), $fl) && [dict exists $ci "[lindex $r 2] [lindex $r 3]"]} { return 1 }
+    }
+    return 0
+}
+test ci_near_bites_at_the_noise_floor {
+    # worst 5 pA at ss 27 (not a CI point); CI runs ff 27.  1e-16 A inside
+    # the 2 pA floor: covered; 1e-16 A past it: not; a volt row uses its
+    # own floor (2 mV), in both orders of the rows
+    set floor {V 2e-3 A 2e-12}
+    set ci [dict create {ff 27} 1]
+    set res {}
+    foreach {v want} {3.0001e-12 1 2.9999e-12 0} {
+        foreach sel [list [list [list b f ss 27 - 5e-12 A] [list b f ff 27 - $v A]] [list [list b f ff 27 - $v A] [list b f ss 27 - 5e-12 A]]] {
+            if {[ci_near $sel 5e-12 $ci $floor] != $want} { error "CI point at $v A, worst 5e-12 A: covered [ci_near $sel 5e-12 $ci $floor], want $want" }
+        }
+        lappend res "$v A: [expr {$want ? "covered" : "not covered"}]"
+    }
+    if {[ci_near [list [list b f ss 27 - 0.1 V] [list b f ff 27 - 0.0975 V]] 0.1 $ci $floor]} { error "2.5 mV below a 0.1 V worst counted as covered (floor 2 mV, 1 % 1 mV)" }
+    if {![ci_near [list [list b f ss 27 - 0.1 V] [list b f ff 27 - 0.0985 V]] 0.1 $ci $floor]} { error "1.5 mV below a 0.1 V worst not covered (floor 2 mV)" }
+    return [join $res "; "]
+}
 test ci_set_covers_every_rows_worst_point {
     set dir [file join $::build dry short]
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set short -dry $dir] rc out
@@ -339,10 +365,8 @@ test ci_set_covers_every_rows_worst_point {
                 # value, or within the solver-noise floor of its unit that
                 # the unmet list's record agreement uses: 2 pA for a
                 # current) has its worst at any of them: CI must run one
-                set fl [expr {[dict exists $floor [lindex $sel 0 6]] ? [dict get $floor [lindex $sel 0 6]] : 0}]
-                set near [lmap r $sel {expr {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= max(0.01*abs($wv), $fl) ? "[lindex $r 2] [lindex $r 3]" : [continue]}}]
-                if {![llength [lmap p $near {expr {[dict exists $ci $p] ? $p : [continue]}}]]} {
-                    error "$f: the worst $id of $b is at $wc, and CI runs no point within 1 % of it"
+                if {![ci_near $sel $wv $ci $floor]} {
+                    error "$f: the worst $id of $b is at $wc, and CI runs no point within 1 % (or the noise floor) of it"
                 }
                 incr n
             }
