@@ -15,9 +15,10 @@
 #          helper cell with its own closed p+ tap ring (vss) and pins;
 #          netgen flattens the helper.  Why stripes: analysis/design.tcl.
 # All other devices are in the child cells, built in this Magic run by
-# sourcing their own layout scripts (see their headers: BJTs painted,
-# R/C/MOS/diodes from Magic's generators) and placed as instances.  No kit
-# cell is used.  Each SCR keeps its own closed p+ guard ring (and scr_n its
+# sourcing their own layout scripts (see their headers: the BJTs are the
+# kit's fixed device layouts, R/C/MOS/diodes parameterised devices, all
+# from Magic's device generators) and placed as instances.  No kit macro
+# (standard cell, IO cell) is used.  Each SCR keeps its own closed p+ guard ring (and scr_n its
 # n+ ring to the anode).
 # Routing (harness/magic/assemble.tcl): one metal3 bus per net between the
 #   rows; metal2 stubs/drops beside each child of the top row, metal4

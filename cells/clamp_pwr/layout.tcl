@@ -5,9 +5,10 @@
 # layout follows the netlist; only the placement is chosen here.
 #
 # Devices: none drawn here; the children are built in this Magic run by
-# sourcing their own layout scripts (cells/*/layout.tcl: BJTs painted,
-# R/C/MOS/diodes from Magic's generators, see their headers) and placed as
-# instances.  No kit cell is used.
+# sourcing their own layout scripts (cells/*/layout.tcl: the BJTs are the
+# kit's fixed device layouts and R/C/MOS/diodes Magic's parameterised
+# devices, all placed by Magic's device generators, see their headers) and
+# placed as instances.  No kit macro (standard cell, IO cell) is used.
 # Routing (harness/magic/assemble.tcl): children in a row, bottoms aligned;
 # one metal3 bus per net below the row; metal2 stubs and drops in 0.9 um
 # columns beside each child.  scr_p's closed p+ guard ring (vss) is the

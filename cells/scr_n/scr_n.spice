@@ -16,11 +16,10 @@
 * Sizing: as scr_p (same devices, same shunts) so the two SCRs of the pad
 *   pair have the same holding voltage; r_nw is now the shunt the
 *   trigger current must overcome (about Veb/r_nw).
-* Layout (cells/scr_n/layout.tcl): the core of scr_p (PNP islands in the
-*   p-substrate, no deep n-well, inside an n-well ring; NPNs in their
-*   deep-n-well tub),
-*   resistors from Magic's generator, closed p+ guard ring to vss plus an
-*   n+ ring to the anode around it.
+* Layout (cells/scr_n/layout.tcl): the core of scr_p (the kit's fixed
+*   PNP and NPN layouts placed by Magic's device generators, the PNP region
+*   under SUBCUT inside an n-well ring), resistors from Magic's generator,
+*   closed p+ guard ring to vss plus an n+ ring to the anode around it.
 * Modelling limits: as scr_p (BJT models far outside their range; the
 *   substrate resistance from pw to vss is in no netlist).
 .subckt scr_n an cat ntrig pw vss

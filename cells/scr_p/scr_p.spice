@@ -23,12 +23,15 @@
 *   is set, extracted and LVS-checked, not guessed.  The shunt on ptrig
 *   sets the trigger current the detector must deliver (about Vbe/r_pw)
 *   and keeps the NPN off against small glitches.
-* Layout (cells/scr_p/layout.tcl, harness/magic/scr_core.tcl): BJTs
-*   painted by script (pnp/npn identification layers, no kit fixed cell),
-*   the PNP islands in the p-substrate (no deep n-well: rule dnwell.4)
-*   inside an n-well ring on nw that cuts the surface p-well to VSS,
-*   resistors from Magic's sky130 generator; closed p+ guard ring to vss
-*   around the NPN tub, the PNP islands and the local substrate.
+* Layout (cells/scr_p/layout.tcl, harness/magic/scr_core.tcl): both BJTs
+*   are the kit's fixed device layouts placed by Magic's device generators
+*   (the PNP as sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, its p+ collector
+*   rings under a SUBCUT marker, inside an n-well ring on nw that cuts the
+*   surface p-well to VSS; the NPNs as a 4 x 4 array of
+*   sky130_fd_pr__rf_npn_05v5_W1p00L1p00), resistors from Magic's sky130
+*   generator; metal straps on the fixed cells' li-only rings; closed p+
+*   guard ring to vss around the NPN tubs, the PNP region and the local
+*   substrate.
 * Modelling limits (in every report):
 *   - The BJT models are valid for 0.01-10 uA/um^2 only: at ESD currents
 *     this is a qualitative two-transistor SCR model, not a calibrated one.

@@ -60,11 +60,6 @@ set ::colgap 0.5
 proc draw_buses {buses xmin xmax} {
     dict for {net y} $buses { hwire metal3 $y $xmin $xmax [busw $net] }
 }
-# square contact field of side w centred at x y
-proc vfield {kind x y w} {
-    set h [expr {$w/2.0}]
-    ${kind}_area [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-}
 # connect an instance's pins to buses.  conns: list of {pin net}.
 # Pins on the child's left half use columns left of it, right half right.
 proc connect_inst {inst conns buses} {

@@ -141,6 +141,24 @@ proc gen_at {dev inst cx cy args} {
     move to [um [expr {$cx-$w/2.0}]] [um [expr {$cy-$h/2.0}]]
     select clear
 }
+# Place Magic's generator device 'dev' (a fixed-layout BJT) as instance
+# 'inst' with its lower-left corner at x y, as an nx x ny array at the
+# kit's own pitch.  The kit's fixed cell is read from the PDK; it is never
+# written back (set read-only here, so 'writeall force' skips it).
+proc place_fixed {dev inst x y nx ny} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$dev $inst nx $nx ny $ny
+    set cell [instance list celldef $inst]
+    cellname writeable $cell false
+    select cell $inst
+    lassign [box values] bx1 by1
+    if {$bx1 != [um $x] || $by1 != [um $y]} { move to [um $x] [um $y] }
+    select clear
+    return $cell
+}
+# via stack metal1 -> metal3, square field of side w centred at x y
+proc stack13 {x y w} { vfield via1 $x $y $w; vfield via2 $x $y $w }
+
 # Route drops to metal1 trunks: drops = list of {x y net start} where start
 # is m1 (via1 at x y) or m2 (metal2 already there).  trunks = dict net -> y.
 proc route_drops {drops trunks xmin xmax {tw 0.5}} {
@@ -184,6 +202,11 @@ proc cut_fit {a b} {
     # on the 5 nm grid, never wider than asked
     set h [expr {floor($wf/2.0*200.0 + 1e-6)/200.0}]
     list [expr {$m - $h}] [expr {$m + $h}]
+}
+# square contact field (kind via1, via2, via3) of side w centred at x y
+proc vfield {kind x y w} {
+    set h [expr {$w/2.0}]
+    ${kind}_area [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 proc via2_area {x1 y1 x2 y2} {
     R metal2 $x1 $y1 $x2 $y2
