@@ -182,6 +182,8 @@ foreach c $cells {
     if {[file readable $of]} {
         foreach line [lrange [split [string trim [slurp $of]] \n] 1 end] {
             lassign [split $line \t] r k
+            # a rule that could not be checked (count 'error') fails
+            if {![string is integer -strict $k]} { set k 1 }
             if {$k > 0} { foreach x [codes_of_own $r] { dict incr d $x $k } }
         }
     }

@@ -329,6 +329,12 @@ proc do_own {cell} {
     if {$rc || ![file readable $rep]} { row $cell own_rules error fail "own rule checks failed (rc=$rc): [lindex [split [string trim $out] \n] end]"; return }
     foreach line [lrange [split [string trim [slurp $rep]] \n] 1 end] {
         lassign [split $line \t] rule n first text
+        # a rule that could not be checked has no count; its reason stands
+        # in the box column (x.25 without the kit GDS)
+        if {![string is integer -strict $n]} {
+            row $cell own_$rule error fail "not checked: $first; $text"
+            continue
+        }
         row $cell own_$rule $n [expr {$n == 0 ? "pass" : "fail"}] [expr {$n ? "first at $first; " : ""}]$text
     }
 }

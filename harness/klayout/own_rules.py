@@ -2,10 +2,13 @@
 # no deck we run checks right (KLayout Python, run by harness/signoff.tcl):
 #
 #   klayout -b -r harness/klayout/own_rules.py -rd input=X.gds -rd top_cell=X -rd report=X.tsv
+#       [-rd kit_gds=PATH]   (x.25's kit GDS, see x.25 below)
 #
 # Each rule is coded from the text of SkyWater's periphery rules (quoted
 # beside it), on the flattened GDS read-back.  The report has one line per
-# rule: rule, item count, the first item's box (um), the rule text.
+# rule: rule, item count, the first item's box (um), the rule text; a rule
+# that could not be checked has the count 'error' and the reason in the box
+# column.
 #  dnwell.4   neither deck we run checks it (sky130A_mr.drc has no such
 #             rule; the older sky130A.lydrc codes it, FEOL only).
 #  capm.10    the older deck flags every edge of those layers under capm,
@@ -41,8 +44,45 @@
 #             not straddling urpm (rpm.8), body to hvntm 0.185 no overlap
 #             (rpm.9).  sky130A_mr.drc codes urpm.1a and urpm.2 only; the
 #             older deck codes them for rpm only.
-#  x.25       no deck codes it: the pnp marker (pnp.dg) only inside the
-#             kit's own PNP cells, by cell name.
+#  x.25       no deck codes it.  The rule text, "pnp.dg must be only
+#             within cell name s8rf_pnp, s8rf_pnp5x or s8tesd_iref_pnp,
+#             stk14ecx_*", names the foundry's fixed PNP layouts: the
+#             vertical PNP is qualified only as drawn there, so a cell is
+#             one of them by its name AND its shapes.  The open kit carries
+#             those cells under other names (KIT_PNP below):
+#               s8rf_pnp5x  sky130_fd_pr__rf_pnp_05v5_W3p40L3p40: emitter
+#                 (diff) 3.40 x 3.40 um; its device's model card,
+#                 sky130_fd_pr/spice/sky130_fd_pr__pnp_05v5_W3p40L3p40.
+#                 model.spice, scales bf by dkbfpp5x, is by dkispp5x, nf by
+#                 dknfpp5x and ise by dkisepp5x
+#               s8rf_pnp    sky130_fd_pr__rf_pnp_05v5_W0p68L0p68: emitter
+#                 0.68 x 0.68 um; its card, sky130_fd_pr__pnp_05v5_
+#                 W0p68L0p68.model.spice, scales bf by dkbfpp, is by dkispp
+#                 and nf by dknfpp
+#             (the '5x' of the rule's name is the '5x' of that parameter
+#             set, and 3.40 = 5 x 0.68).  s8tesd_iref_pnp and stk14ecx_*
+#             have no cell in the open kit: nothing maps to them.  Magic's
+#             generator device sky130_fd_pr__pnp_05v5_W3p40L3p40 (W0p68L0p68)
+#             places the fixed cell of that name with rf_ (magic::gencell),
+#             and Magic's 'gds write' copies the kit cell's bytes.
+#             A marker is legal only in a cell of a mapped name whose
+#             content (flattened, with its child cells) equals, layer by
+#             layer, that kit cell, read at run time from the kit GDS
+#             (sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds under
+#             PDK_ROOT, /opt/pdk when that is empty or unset as in the
+#             Makefile; '-rd kit_gds=PATH' overrides it): the XOR of the
+#             polygons is empty and the labels are the same on every layer.
+#             A cell placed only inside such cells is inside.  Items, boxes
+#             in the top cell's coordinates (the cell's first placement
+#             outside such cells): each marker shape of a cell that holds
+#             pnp.dg itself and is not inside; each mapped-name cell holding
+#             pnp.dg whose content differs from the kit's (its first
+#             difference).  With pnp.dg in the layout and the kit GDS
+#             missing, unreadable or without the mapped cells, the check
+#             cannot run: the count is 'error', the box column says why, and
+#             the sign-off fails the row (harness/signoff.tcl, do_own).  A
+#             mapped-name cell without pnp.dg is outside this rule, and a
+#             layout without pnp.dg needs no kit GDS.
 #  m1.3ab m2.3ab m3.3cd m4.5ab  the older deck splits a metal shape into
 #             its huge and non-huge parts and reports the line where they
 #             join, at zero distance, as a spacing.  Metal is read on every
@@ -84,6 +124,153 @@ XHR = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
 def um(v, dbu):
     return int(round(v / dbu))
+
+
+# x.25: the open kit's name of each fixed PNP cell the rule lists -> the
+# rule's name for it (sources in the header)
+KIT_PNP = {
+    "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40": "s8rf_pnp5x",
+    "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68": "s8rf_pnp",
+}
+PNP_DG = (82, 44)
+
+
+def kit_gds_path():
+    # '-rd kit_gds=PATH' (a test's stand-in), else the kit under PDK_ROOT,
+    # an empty or unset PDK_ROOT being /opt/pdk as in the Makefile
+    if "kit_gds" in globals():
+        return globals()["kit_gds"]
+    root = os.environ.get("PDK_ROOT", "").strip() or "/opt/pdk"
+    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_pr", "gds", "sky130_fd_pr.gds")
+
+
+class Item:
+    # an item given by its box only (a label, a difference)
+    def __init__(self, box):
+        self.box = box
+
+    def bbox(self):
+        return self.box
+
+
+def content(ly, cell, scale):
+    """A cell flattened with its children, per (layer, datatype): the merged
+    polygons and the labels (text, x, y), in units of scale x ly.dbu."""
+    t = db.ICplxTrans(scale)
+    out = {}
+    for li in ly.layer_indexes():
+        if cell.begin_shapes_rec(li).at_end():
+            continue
+        info = ly.get_info(li)
+        reg, labels = out.get((info.layer, info.datatype), (db.Region(), []))
+        reg = (reg + db.Region(cell.begin_shapes_rec(li)).transformed(t)).merged()
+        for tx in db.Texts(cell.begin_shapes_rec(li)).transformed(t).each():
+            labels.append((tx.string, tx.trans.disp.x, tx.trans.disp.y))
+        out[(info.layer, info.datatype)] = (reg, labels)
+    return {k: (r, sorted(lb)) for k, (r, lb) in out.items()}
+
+
+def first_difference(mine, kit):
+    """The first layer whose polygons (XOR) or labels differ, and a box of
+    the difference; None when the two are equal on every layer."""
+    none = (db.Region(), [])
+    for key in sorted(set(mine) | set(kit)):
+        a, la = mine.get(key, none)
+        b, lb = kit.get(key, none)
+        x = a ^ b
+        if not x.is_empty():
+            box = min((p.bbox() for p in x.each()), key=lambda bx: (bx.left, bx.bottom, bx.right, bx.top))
+            return "%d/%d" % key, box
+        if la != lb:
+            odd = sorted(set(la) ^ set(lb)) or sorted(la)
+            s, lx, ly_ = odd[0]
+            return "%d/%d label '%s'" % (key[0], key[1], s), db.Box(lx, ly_, lx, ly_)
+    return None
+
+
+def load_kit(path):
+    """The kit GDS as a Layout, or (None, the reason it cannot be used)."""
+    if not os.path.isfile(path):
+        return None, "the layout holds pnp.dg and the kit GDS %s is missing" % path
+    kit = db.Layout()
+    try:
+        kit.read(path)
+    except Exception as e:
+        return None, "the layout holds pnp.dg and the kit GDS %s is unreadable: %s" % (path, str(e).split("\n")[0])
+    for name in sorted(KIT_PNP):
+        if not kit.has_cell(name):
+            return None, "the layout holds pnp.dg and the kit GDS %s has no cell %s" % (path, name)
+    return kit, None
+
+
+def first_placement(ly, top, ci, avoid=()):
+    """Transformation of cell ci into the top cell at its first placement
+    (depth first, each array at its first member) not inside a cell of
+    avoid."""
+    clean = set(avoid)
+
+    def walk(c, t):
+        if c.cell_index() == ci:
+            return t
+        for inst in c.each_inst():
+            cc = inst.cell_index
+            if cc in clean:
+                continue
+            r = walk(ly.cell(cc), t * inst.cplx_trans)
+            if r is not None:
+                return r
+            clean.add(cc)
+        return None
+    return walk(top, db.ICplxTrans())
+
+
+def x25(ly, top):
+    """x.25 on the top cell's hierarchy: (items, None), or (None, the reason
+    the check cannot run)."""
+    li = ly.find_layer(*PNP_DG)
+    tree = set(top.called_cells()) | {top.cell_index()}
+    if li is None or all(ly.cell(ci).shapes(li).is_empty() for ci in tree):
+        return [], None
+    kit, why = load_kit(kit_gds_path())
+    if kit is None:
+        print("own_rules: x.25 not checked: %s" % why)
+        return None, why
+    # each mapped-name cell holding pnp.dg: equal to the kit's, or its
+    # first difference
+    scale = kit.dbu / ly.dbu
+    good, items = {}, []
+    for ci in sorted(tree, key=lambda i: ly.cell(i).name):
+        c = ly.cell(ci)
+        if c.name not in KIT_PNP or c.begin_shapes_rec(li).at_end():
+            continue
+        d = first_difference(content(ly, c, 1.0), content(kit, kit.cell(c.name), scale))
+        good[ci] = d is None
+        if d is not None:
+            b = d[1].transformed(first_placement(ly, top, ci))
+            print("own_rules: x.25: cell %s (the rule's %s) differs from the kit's on %s at (%.3f,%.3f;%.3f,%.3f)" % (
+                c.name, KIT_PNP[c.name], d[0], b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
+            items.append(Item(b))
+    # a cell lies in a kit PNP cell when it is one, or when every cell that
+    # places it does (the top cell has none)
+    memo = {}
+
+    def inside(ci):
+        if ci in good:
+            return good[ci]
+        if ci not in memo:
+            memo[ci] = False
+            ps = [p for p in ly.cell(ci).each_parent_cell() if p in tree]
+            memo[ci] = bool(ps) and all(inside(p) for p in ps)
+        return memo[ci]
+    for ci in sorted(tree, key=lambda i: ly.cell(i).name):
+        c = ly.cell(ci)
+        if c.shapes(li).is_empty() or inside(ci) or ci in good:
+            continue
+        t = first_placement(ly, top, ci, [g for g in good if good[g]])
+        own = [Item(sh.bbox().transformed(t)) for sh in c.shapes(li).each()]
+        print("own_rules: x.25: cell %s holds %d pnp.dg shape(s) outside the kit's PNP cells" % (c.name, len(own)))
+        items += own
+    return items, None
 
 
 def main(gds, top_name, report):
@@ -221,19 +408,8 @@ def main(gds, top_name, report):
     found["urpm.7"] = list(urpm.separation_check(poly.outside(urpm), um(0.2, dbu)).each())
     found["urpm.8"] = list(poly.overlapping(urpm).not_inside(urpm).each())
     found["urpm.9"] = list((body & hvntm).each()) + list(body.separation_check(hvntm, um(0.185, dbu)).each())
-    # x.25: the pnp marker only in the kit's own PNP cells (by cell name):
-    # each cell that holds pnp.dg shapes itself, under another name, is an
-    # item (its marker shapes)
-    import re
-    kit_pnp = re.compile(r"^(s8rf_pnp|s8rf_pnp5x|s8tesd_iref_pnp|stk14ecx_.*)$")
-    li_pnp = ly.find_layer(82, 44)
-    items = []
-    if li_pnp is not None:
-        for c in ly.each_cell():
-            if c.shapes(li_pnp).is_empty() or kit_pnp.match(c.name):
-                continue
-            items += [sh.polygon for sh in c.shapes(li_pnp).each() if sh.polygon is not None]
-    found["x.25"] = items
+    # x.25 (see the header): items, or the reason the check cannot run
+    found["x.25"], x25_error = x25(ly, top)
     # huge-metal spacing: a huge feature is metal wider than 3 um in every
     # direction; it and what is attached to it within d must keep d to the
     # metal around it (edges facing each other across a gap)
@@ -258,6 +434,10 @@ def main(gds, top_name, report):
         f.write("rule\tcount\tfirst\ttext\n")
         for rule, text in RULES:
             its = found[rule]
+            if rule == "x.25" and x25_error:
+                # not checked: no count, the reason in the box column
+                f.write("%s\terror\t%s\t%s\n" % (rule, " ".join(x25_error.split()), text))
+                continue
             first = ""
             if its:
                 b = its[0].bbox()
