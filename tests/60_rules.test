@@ -51,29 +51,92 @@ set ::own_cases {
     urpm.1bf xhr_1bf  urpm.1bf xhr_1bf_n  urpm.1gk xhr_1gk  urpm.3 xhr_3  urpm.4 xhr_4  urpm.5 xhr_5
     urpm.6 xhr_6  urpm.7 xhr_7  urpm.8 xhr_8  urpm.9 xhr_9
     m1.3ab huge_arm  m2.3ab huge_arm  m3.3cd huge_arm  m4.5ab huge_arm  m1.3ab huge_pin
-    x.25 pnp_cell
+    x.25 pnp_kit_cell
+}
+# x.25's other cases (rule_cases.py), each with a test of its own below: the
+# kit's W0p68L0p68 cell with one shape removed, the kit's shapes under
+# another name, a marker painted in an own cell beside the kit's cell
+set ::x25_cases {pnp_kit_small pnp_renamed pnp_painted}
+# x.25 on the generator's layout: Magic draws it as sign-off draws the cells
+# (tests/cases/pnp_gen.tcl, in a folder of its own that must start empty),
+# and the check runs with the kit GDS and with stand-ins for a kit GDS that
+# cannot be used (missing, garbled: not a stream or cut short, a valid GDS
+# without the PNP cells)
+set ::x25_dir [file join $::rc_dir pnp_gen]
+file mkdir $::x25_dir
+set ::x25_gds [file join $::x25_dir pnp_gen.gds]
+set ::x25_kits [dict create \
+    kit "" \
+    missing /nonexistent/sky130_fd_pr.gds \
+    not_a_stream [file join $::rc_dir kit_not_a_stream.gds] \
+    cut_short [file join $::rc_dir kit_cut_short.gds] \
+    no_pnp_cells [file join $::rc_dir dnwell_pnp_ok.gds]]
+proc x25_draw_cmd {} {
+    list env ETRIX_ROOT=$::etrix_root ETRIX_OUT=$::x25_dir magic -dnull -noconsole \
+        -rcfile [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc] [file join $::etrix_root tests cases pnp_gen.tcl]
+}
+# the generator's layout (drawn once); returns its GDS
+proc x25_gen {} {
+    if {![info exists ::x25_out]} {
+        lassign [run {*}[x25_draw_cmd]] rc out
+        set ::x25_out $out
+        if {$rc || ![file exists $::x25_gds] || [regexp -line {^Error.*$} $out m]} {
+            error "tests/cases/pnp_gen.tcl drew no layout (rc=$rc): [expr {[info exists m] ? $m : [lindex [split [string trim $out] \n] end]}]"
+        }
+    }
+    if {![file exists $::x25_gds]} { error "tests/cases/pnp_gen.tcl drew no layout: [lindex [split [string trim $::x25_out] \n] end]" }
+    return $::x25_gds
+}
+# own_rules.py on a GDS with kit stand-in 'kit' (a key of ::x25_kits)
+proc x25_cmd {gds top kit} {
+    set c [list klayout -b -r [file join $::etrix_root harness klayout own_rules.py] -rd input=$gds -rd top_cell=$top -rd report=[file join $::rc_dir x25_${top}_$kit.tsv]]
+    if {[dict get $::x25_kits $kit] ne ""} { lappend c -rd kit_gds=[dict get $::x25_kits $kit] }
+    return $c
+}
+# -> {count first}: the x.25 line of that report
+proc own_x25 {gds top kit} {
+    if {[info exists ::x25_cache($top,$kit)]} { return $::x25_cache($top,$kit) }
+    lassign [run {*}[x25_cmd $gds $top $kit]] rc out
+    set rep [file join $::rc_dir x25_${top}_$kit.tsv]
+    if {$rc || ![file readable $rep]} { error "own checks failed on $top with kit '$kit': $out" }
+    foreach line [split [slurp $rep] \n] {
+        if {[string match "x.25\t*" $line]} { return [set ::x25_cache($top,$kit) [lrange [split $line \t] 1 2]] }
+    }
+    error "no x.25 line in the report on $top with kit '$kit'"
+}
+# the garbled kit stand-ins: a text file, and the kit GDS cut after 64 KiB
+# (in the scratch folder; a kit GDS that cannot be read leaves the second
+# missing and its test fails naming it)
+spit [dict get $::x25_kits not_a_stream] "not a GDS stream\n"
+catch {
+    set fh [open [file join [pdk_root] sky130A libs.ref sky130_fd_pr gds sky130_fd_pr.gds] rb]
+    set b [read $fh 65536]; close $fh
+    set fh [open [dict get $::x25_kits cut_short] wb]; puts -nonewline $fh $b; close $fh
 }
 # The KLayout calls are independent: the cases are drawn, then checked,
 # NJOBS at a time (prefetch, harness/runtests.tcl); the procs above then
 # read each call's result as if they had made it.
 set cv {}
 foreach {- c} $::own_cases { foreach v {ok bad} { if {"$c $v" ni $cv} { lappend cv "$c $v" } } }
+foreach c $::x25_cases { foreach v {ok bad} { lappend cv "$c $v" } }
 dict for {cat v} $::lydrc_wrong {
     foreach c [list [dict get $v case] [dict get $v mix]] { if {"$c ok" ni $cv} { lappend cv "$c ok" } }
 }
 dict for {r v} $::own_exempt {
     foreach c [list [dict get $v case] [dict get $v bites]] { if {"$c ok" ni $cv} { lappend cv "$c ok" } }
 }
-prefetch [lmap x $cv {
+prefetch [concat [lmap x $cv {
     lassign $x c v
     list klayout -b -r [file join $::etrix_root tests cases rule_cases.py] -rd case=$c -rd variant=$v -rd out=[file join $::rc_dir ${c}_$v.gds]
-}]
+}] [list [x25_draw_cmd]]]
 set pf {}
 foreach x $cv {
     lassign $x c v
     set g [file join $::rc_dir ${c}_$v.gds]
     lappend pf [list klayout -b -r [file join $::etrix_root harness klayout own_rules.py] -rd input=$g -rd top_cell=$c -rd report=[file join $::rc_dir ${c}_$v.own.tsv]]
 }
+foreach kit [dict keys $::x25_kits] { lappend pf [x25_cmd $::x25_gds pnp_gen $kit] }
+lappend pf [x25_cmd [file join $::rc_dir licon_sq_ok.gds] licon_sq missing]
 set ff {}
 dict for {cat v} $::lydrc_wrong {
     foreach c [list [dict get $v case] [dict get $v mix]] {
@@ -109,6 +172,85 @@ foreach {rule case} $::own_cases {
         if {$bad < 1} { error "$rule: no item on '$case' drawn one 5 nm step past the rule" }
         return "$case: at the rule 0, one step past $bad"
     }} $rule $case]
+}
+# x.25: the marker legal only in a cell of a kit PNP cell's name with the
+# kit cell's shapes (harness/klayout/own_rules.py, its header)
+test own_check_x.25_passes_the_generator_pnp_cells_as_magic_writes_them {
+    set g [x25_gen]
+    foreach c {sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 sky130_fd_pr__rf_pnp_05v5_W0p68L0p68} {
+        if {![regexp "Copying output for cell $c from" $::x25_out]} { error "Magic did not copy the kit's $c into the GDS: the case is not the generator's cell" }
+    }
+    lassign [own_x25 $g pnp_gen kit] n first
+    if {$n ne "0"} { error "x.25: $n on Magic's generator layout (first $first)" }
+    # the marker is there: without the kit GDS the same layout cannot pass
+    lassign [own_x25 $g pnp_gen missing] n2
+    if {$n2 ne "error"} { error "x.25 on the generator layout without the kit GDS gave '$n2': the layout holds no pnp.dg, or the check ran without the kit" }
+    return "pnp_gen (magic::gencell W3p40L3p40 nx 2, W0p68L0p68, a metal1 strap; Magic copied both kit cells): 0 items"
+}
+foreach {kit why} {missing "*missing*" not_a_stream "*unreadable*" cut_short "*unreadable*" no_pnp_cells "*has no cell sky130_fd_pr__rf_pnp_05v5_*"} {
+    test own_check_x.25_fails_not_passes_on_pnp_dg_with_kit_gds_$kit [list apply {{kit why} {
+        if {![file exists [dict get $::x25_kits $kit]] && $kit ne "missing"} { error "the stand-in [dict get $::x25_kits $kit] was not written" }
+        lassign [own_x25 [x25_gen] pnp_gen $kit] n first
+        if {$n ne "error"} { error "x.25 gave '$n' on the generator layout with kit_gds=[dict get $::x25_kits $kit]: a check that cannot run must fail" }
+        if {![string match $why $first]} { error "x.25 failed without the reason (want '$why'): $first" }
+        return "pnp_gen with kit_gds=[dict get $::x25_kits $kit]: count 'error', $first"
+    }} $kit $why]
+}
+test own_check_x.25_needs_no_kit_gds_without_pnp_dg {
+    lassign [own_x25 [rcase licon_sq ok] licon_sq missing] n first
+    if {$n ne "0"} { error "x.25 gave '$n' on a layout without pnp.dg with no kit GDS: $first" }
+    return "licon_sq (no pnp.dg), kit_gds=/nonexistent: 0 items"
+}
+test own_check_x.25_fails_a_kit_named_cell_with_one_shape_removed {
+    set ok [dict get [own_counts pnp_kit_small ok] x.25]
+    set bad [dict get [own_counts pnp_kit_small bad] x.25]
+    if {$ok != 0} { error "x.25: $ok item(s) on the kit's W0p68L0p68 cell as it is" }
+    if {$bad != 1} { error "x.25: $bad item(s) on the kit's W0p68L0p68 cell with one licon removed, want 1 (the cell)" }
+    return "W0p68L0p68 as the kit draws it 0, one licon removed $bad"
+}
+test own_check_x.25_fails_the_kit_shapes_under_another_name {
+    set ok [dict get [own_counts pnp_renamed ok] x.25]
+    set bad [dict get [own_counts pnp_renamed bad] x.25]
+    if {$ok != 0} { error "x.25: $ok item(s) on the kit's W3p40L3p40 cell under its own name" }
+    if {$bad != 1} { error "x.25: $bad item(s) on the kit's shapes in a cell named pnp_own, want 1 (its marker)" }
+    return "W3p40L3p40 under the kit's name 0, the same shapes as pnp_own $bad"
+}
+test own_check_x.25_fails_a_marker_painted_in_an_own_cell_beside_the_kit_cell {
+    set ok [dict get [own_counts pnp_painted ok] x.25]
+    set bad [dict get [own_counts pnp_painted bad] x.25]
+    if {$ok != 0} { error "x.25: $ok item(s) on the kit's cell alone" }
+    if {$bad != 1} { error "x.25: $bad item(s) with a marker painted in pnp_own beside the kit's cell, want 1 (that marker; the kit's cell passes)" }
+    return "kit cell alone 0, with a marker painted in an own cell beside it $bad"
+}
+# sign-off (harness/signoff.tcl, do_own) on the report of a check that could
+# not run: its do_own, taken from the script, with the report of x.25
+# without the kit GDS in place of KLayout's run
+test signoff_own_row_of_a_rule_not_checked_is_a_fail {
+    lassign [own_x25 [x25_gen] pnp_gen missing] n first
+    if {$n ne "error"} { error "no 'error' report to give do_own (x.25 gave '$n')" }
+    if {![regexp {\nproc do_own \{cell\} \{\n.*?\n\}\n} [slurp [file join $::etrix_root harness signoff.tcl]] def]} { error "no proc do_own in harness/signoff.tcl" }
+    set d [file join $::rc_dir do_own]
+    file mkdir $d
+    file copy -force [file join $::rc_dir x25_pnp_gen_missing.tsv] [file join $d own.tsv]
+    set i [interp create]
+    $i eval [list set ::d $d]
+    $i eval [list set ::etrix_root $::etrix_root]
+    $i eval {
+        set ::lay /nonexistent; set ::hang_s 60; set ::rows {}
+        proc clean_dir {x} { return $::d }
+        proc run_in {args} { return {0 ""} }
+        proc spit {f t} {}
+        proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+        proc gds_top {c} { return $c }
+        proc row {cell check value status detail} { lappend ::rows [list $check $value $status $detail] }
+    }
+    $i eval $def
+    $i eval {do_own pnp_gen}
+    set r [lsearch -inline -index 0 [$i eval {set ::rows}] own_x.25]
+    interp delete $i
+    lassign $r chk value status detail
+    if {$status ne "fail" || $value ne "error" || ![string match "not checked: *kit GDS*is missing*" $detail]} { error "do_own's row for x.25 not checked: {$r}" }
+    return "own_x.25 $value $status: [string range $detail 0 80]..."
 }
 # each rule set aside in sign-off: the deck flags a layout that obeys it
 dict for {cat v} $::lydrc_wrong {

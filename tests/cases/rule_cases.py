@@ -7,6 +7,7 @@
 #   klayout -b -r tests/cases/rule_cases.py -rd case=NAME -rd variant=ok|bad -rd out=X.gds
 #
 # The top cell is named after the case.  Units: um.
+import os
 import klayout.db as db
 
 L = {
@@ -40,6 +41,24 @@ def fingers(box, e):
             y = 0.3 + k * 0.55
             box("licon", c, y, c + 0.17, y + 0.17)
         box("li", c - 0.02, 0.2, c + 0.19, 5.8)
+
+
+def kit_cell(ly, name, as_name):
+    """Copy cell 'name' of the kit GDS (PDK_ROOT, /opt/pdk when empty or
+    unset, as in the Makefile) into ly under the name as_name."""
+    root = os.environ.get("PDK_ROOT", "").strip() or "/opt/pdk"
+    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_pr", "gds", "sky130_fd_pr.gds")
+    if not os.path.isfile(path):
+        raise SystemExit("rule_cases: kit GDS %s missing (the x.25 cases copy its PNP cells)" % path)
+    kit = db.Layout()
+    kit.read(path)
+    if not kit.has_cell(name):
+        raise SystemExit("rule_cases: kit GDS %s has no cell %s" % (path, name))
+    if kit.dbu != ly.dbu:
+        raise SystemExit("rule_cases: kit GDS dbu %g, the cases draw in %g" % (kit.dbu, ly.dbu))
+    c = ly.create_cell(as_name)
+    c.copy_tree(kit.cell(name))
+    return c
 
 
 def draw(case, bad):
@@ -248,13 +267,38 @@ def draw(case, bad):
                 box(m, x0, 0.0, x0 + 3.2, 3.2)
                 box(m, x0 + 3.2, 1.0, x0 + 5.2, 1.5)
                 box(m, x0, 3.2 + s_ - 0.03, x0 + 3.2, 3.2 + s_ - 0.03 + 1.0)
-    elif case == "pnp_cell":
-        # a pnp marker over an n-well: 'ok' in a child cell named as the
-        # kit's PNP cell (s8rf_pnp), 'bad' in a child cell of another name
-        child = ly.create_cell("pnp_own" if bad else "s8rf_pnp")
-        child.shapes(ly.layer(*L["nwell"])).insert(db.DBox(0.0, 0.0, 5.0, 5.0))
-        child.shapes(ly.layer(*L["pnp"])).insert(db.DBox(0.0, 0.0, 5.0, 5.0))
-        top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    elif case in ("pnp_kit_cell", "pnp_kit_small", "pnp_renamed", "pnp_painted"):
+        # x.25: the kit's fixed PNP cell, read at run time from the kit GDS
+        # (nothing of it is kept in the repository), instanced in a top cell
+        # that holds other shapes (a metal1 strap), as Magic's generator
+        # places it: W3p40L3p40 in an nx 2 array on its 6.44 um pitch,
+        # W0p68L0p68 once.  'ok' is the kit's cell as it is; 'bad':
+        #   pnp_kit_cell   one licon of the cell one 5 nm step to the right
+        #   pnp_kit_small  (W0p68L0p68) one licon of the cell removed
+        #   pnp_renamed    the kit's shapes unchanged in a cell of another
+        #                  name (pnp_own)
+        #   pnp_painted    beside the kit's cell, a marker painted over an
+        #                  n-well in an own child cell (pnp_own)
+        name = "sky130_fd_pr__rf_pnp_05v5_W%s" % ("0p68L0p68" if case == "pnp_kit_small" else "3p40L3p40")
+        pnp = kit_cell(ly, name, "pnp_own" if bad and case == "pnp_renamed" else name)
+        li_licon = ly.layer(*L["licon"])
+        if bad and case in ("pnp_kit_cell", "pnp_kit_small"):
+            first = next(iter(pnp.shapes(li_licon).each()))
+            if case == "pnp_kit_cell":
+                first.transform(db.Trans(int(round(G / ly.dbu)), 0))
+            else:
+                first.delete()
+        if case == "pnp_kit_small":
+            top.insert(db.CellInstArray(pnp.cell_index(), db.Trans()))
+        else:
+            pitch = int(round(6.44 / ly.dbu))
+            top.insert(db.CellInstArray(pnp.cell_index(), db.Trans(), db.Vector(pitch, 0), db.Vector(0, pitch), 2, 1))
+        box("met1", 0.0, 15.0, 2.0, 17.0)
+        if bad and case == "pnp_painted":
+            own = ly.create_cell("pnp_own")
+            own.shapes(ly.layer(*L["nwell"])).insert(db.DBox(20.0, 0.0, 25.0, 5.0))
+            own.shapes(ly.layer(*L["pnp"])).insert(db.DBox(20.0, 0.0, 25.0, 5.0))
+            top.insert(db.CellInstArray(own.cell_index(), db.Trans()))
     else:
         raise SystemExit("rule_cases: unknown case '%s'" % case)
     return ly
