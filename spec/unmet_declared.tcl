@@ -21,18 +21,6 @@
 # REASON   why it fails (physics, rule), one paragraph
 # ATTEMPTS list of {what-was-tried figure-it-gave}, oldest first
 
-# x.25 in every cell that holds an SCR: the rule allows the pnp marker
-# (pnp.dg) only inside the kit's own PNP cells, by name (s8rf_pnp,
-# s8rf_pnp5x, s8tesd_iref_pnp, stk14ecx_*).  The tile's PNPs are the kit's
-# pnp_05v5 drawn in the tile's own SCR cells: this project instances no kit
-# cell, so the marker sits in scr_p and scr_n.
-declare signoff {scr_p scr_n clamp_pwr clamp_pad clamp_pwr_k0 clamp_pwr_k1 clamp_pwr_k3 clamp_pad_k0 clamp_pad_k1 clamp_pad_k3} \
-    {own_x.25} {- - - -} \
-    "x.25 (pnp.dg must be only within cell name s8rf_pnp, s8rf_pnp5x, s8tesd_iref_pnp, stk14ecx_*): the SCR's two pnp_05v5 are painted in the tile's own cells (scr_p, scr_n) with the marker Magic needs to extract them as the kit's device; instancing the kit's fixed PNP cell would meet the rule, and this project instances no kit cell. Meeting it needs the kit cell (not allowed here) or a PNP without the marker, which no extraction then describes as the kit's device." \
-    {
-        {"SCR redrawn legal on dnwell.4: the PNP islands with pnp.dg in the p-substrate of scr_p / scr_n" "1 x.25 item per SCR (its marker polygon), 2 per clamp_pad"}
-    }
-
 # Settling of a PS zap with the core decoupling of a chip behind the pads
 # (100 pF on the unpowered VDD, bench mode PSC100), now a case of the
 # settling row like the others.

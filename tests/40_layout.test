@@ -111,18 +111,58 @@ if {[lsearch -glob $::files *45_post.test] >= 0 && [file readable [file join $::
 # (a') the SCR topology survives the GDS read-back: the extracted netlist
 # (from the GDS, not the .mag) has the PNP collector on the trigger node
 # (scr_p: ptrig; scr_n: pw, the local substrate under SUBCUT) and the NPN
-# base on the same node, with both loop nodes their own nets.
+# base on the same node, with both loop nodes their own nets.  The BJTs are
+# the kit's fixed cells: each read-back instance of one is a subcircuit
+# that holds the device, whose terminals are mapped through its ports.
+# read-back netlist -> {model net ...} of every device of cell 'top', one
+# level of subcircuits resolved
+proc readback_devices {t top} {
+    set sub [dict create]
+    set cur ""
+    foreach l [split $t \n] {
+        set w [lmap x $l {expr {[string match *=* $x] ? [continue] : $x}}]
+        if {[regexp {^\.subckt\s} $l]} {
+            set cur [lindex $w 1]
+            dict set sub $cur [list [lrange $w 2 end] {}]
+        } elseif {[regexp {^\.ends} $l]} {
+            set cur ""
+        } elseif {$cur ne "" && [string match X* $l]} {
+            lassign [dict get $sub $cur] ports lines
+            dict set sub $cur [list $ports [linsert $lines end $w]]
+        }
+    }
+    if {![dict exists $sub $top]} { error "no .subckt $top in the read-back" }
+    set devs {}
+    foreach l [lindex [dict get $sub $top] 1] {
+        set model [lindex $l end]
+        set nets [lrange $l 1 end-1]
+        if {![dict exists $sub $model]} { lappend devs [list $model {*}$nets]; continue }
+        lassign [dict get $sub $model] ports inner
+        if {[llength $ports] != [llength $nets]} { error "[lindex $l 0]: [llength $nets] nets for $model with ports $ports" }
+        set map [dict create]
+        foreach p $ports n $nets { dict set map $p $n }
+        foreach d $inner {
+            lappend devs [list [lindex $d end] {*}[lmap x [lrange $d 1 end-1] {expr {[dict exists $map $x] ? [dict get $map $x] : "$model/$x"}}]]
+        }
+    }
+    return $devs
+}
 foreach {cell tn wn} {scr_p ptrig nw scr_n pw ntrig} {
     test layout_${cell}_topology_from_gds [string map [list @C $cell @T $tn @W $wn] {
         set f [file join $::build layout @C readback @C.spice]
         if {![file readable $f]} { error "no read-back netlist for @C" }
-        set t [slurp $f]
-        set np [regexp -all -line {^X\S+ @T @W an sky130_fd_pr__pnp_05v5_W3p40L3p40} $t]
-        set nn [regexp -all -line {^X\S+ @W @T cat vss sky130_fd_pr__npn_05v5_W1p00L1p00} $t]
+        set devs [readback_devices [slurp $f] @C]
+        set np [llength [lsearch -all -exact $devs {sky130_fd_pr__pnp_05v5_W3p40L3p40 @T @W an}]]
+        set nn [llength [lsearch -all -exact $devs {sky130_fd_pr__npn_05v5_W1p00L1p00 @W @T cat vss}]]
         set p [load_params]
         if {$np != [dict get $p m_pnp]} { error "$np pnp (c=@T b=@W e=an) from the GDS, want [dict get $p m_pnp]" }
         if {$nn != [dict get $p m_npn]} { error "$nn npn (c=@W b=@T e=cat s=vss) from the GDS, want [dict get $p m_npn]" }
-        return "$np pnp c=@T, $nn npn b=@T from the read-back"
+        # and inside the kit's own fixed cells, as the generator placed them
+        set t [slurp $f]
+        foreach fc {sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 sky130_fd_pr__rf_npn_05v5_W1p00L1p00} {
+            if {![regexp "(?n)^X\\S+ \[^\\n\]* $fc\$" $t]} { error "no instance of the kit's fixed cell $fc in the read-back" }
+        }
+        return "$np pnp c=@T, $nn npn b=@T from the read-back, each in the kit's fixed cell"
     }]
 }
 

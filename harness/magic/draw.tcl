@@ -125,6 +125,15 @@ proc savetop {name} {
     set here [pwd]
     cd $out
     select top cell
+    # a cell Magic read from elsewhere (the kit's fixed BJT layouts that
+    # the device generators place, from $PDK_ROOT) is never written back:
+    # 'writeall force' would rewrite it there.  Its GDS is copied from the
+    # kit's GDS.
+    foreach c [cellname list allcells] {
+        set fp [cellname list filepath $c]
+        if {$fp eq "default" || [file pathtype $fp] ne "absolute"} continue
+        if {[string first "[file normalize $out]/" "[file normalize $fp]/"] != 0} { cellname writeable $c false }
+    }
     writeall force
     gds write $name
     cd $here
@@ -143,13 +152,12 @@ proc gen_at {dev inst cx cy args} {
 }
 # Place Magic's generator device 'dev' (a fixed-layout BJT) as instance
 # 'inst' with its lower-left corner at x y, as an nx x ny array at the
-# kit's own pitch.  The kit's fixed cell is read from the PDK; it is never
-# written back (set read-only here, so 'writeall force' skips it).
+# kit's own pitch.  The kit's fixed cell is read from the PDK (savetop
+# never writes it back).
 proc place_fixed {dev inst x y nx ny} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$dev $inst nx $nx ny $ny
     set cell [instance list celldef $inst]
-    cellname writeable $cell false
     select cell $inst
     lassign [box values] bx1 by1
     if {$bx1 != [um $x] || $by1 != [um $y]} { move to [um $x] [um $y] }

@@ -50,7 +50,10 @@
 #       NPN array: every row has a metal2 emitter bus, joined by a metal2
 #         cnet spine over the last column's right side, and a metal2 base
 #         bus, joined by a metal2 pwnet spine over the first column's left
-#         side; the collector rings are one metal1 mesh (nwnet).
+#         side; the collector rings are one metal1 mesh (nwnet), widened
+#         by metal1 plates between the p-bases (with the 0.29 um rings
+#         alone, clamp_pad's reduced R+C netlist held 5130 resistors, 2600
+#         of them on that mesh; with the plates 2562 in all).
 #       Left column: each terminal rises to a metal3 line of its own
 #         height, which runs right over the array to its net (the pwnet
 #         spine, the cnet spine, the first column's collector ring); the
@@ -156,6 +159,20 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     set xcr [expr {$xa + 0.795}]                   ;# first column's collector ring, left side
     set xcl [expr {$xa + ($ncol-1)*$np + 7.825}]   ;# last column's, right side
     set xe_last [expr {$xa + ($ncol-1)*$np + 4.31}]
+    # collector: the cells' n+ rings overlap into one 0.29 um metal1 mesh;
+    # metal1 plates widen it between the p-bases (0.66 um from their rings)
+    for {set c 1} {$c < $ncol} {incr c} {
+        set xm [expr {$xa + ($c-1)*$np + 7.825}]
+        R metal1 [expr {$xm-1.2}] 0.65 [expr {$xm+1.2}] [expr {$ha-0.65}]
+    }
+    for {set r 1} {$r < $nrow} {incr r} {
+        set ym [expr {($r-1)*$np + 7.825}]
+        R metal1 [expr {$xa+0.65}] [expr {$ym-1.2}] [expr {$xa+$wa-0.65}] [expr {$ym+1.2}]
+    }
+    R metal1 [expr {$xa+0.65}] 0.65 [expr {$xa+2.0}] [expr {$ha-0.65}]
+    R metal1 [expr {$xa+$wa-2.0}] 0.65 [expr {$xa+$wa-0.65}] [expr {$ha-0.65}]
+    R metal1 [expr {$xa+0.65}] 0.65 [expr {$xa+$wa-0.65}] 2.0
+    R metal1 [expr {$xa+0.65}] [expr {$ha-2.0}] [expr {$xa+$wa-0.65}] [expr {$ha-0.65}]
     for {set r 0} {$r < $nrow} {incr r} {
         set ye [expr {$r*$np + 4.31}]
         set yq [expr {$r*$np + 2.805}]

@@ -1,8 +1,9 @@
 # Etrix SCR tile — substrate-triggered SCR pad protection on SKY130
 
 A SKY130 test tile for a sensor start-up whose microwatt amplifiers sit behind
-analog pads: an RC-delay detector and inverter inject trigger current into a
-lateral SCR built from the kit's `pnp_05v5` and `npn_05v5`; a string of k
+analog pads: an RC-delay detector and inverter inject trigger current into an
+SCR built from the kit's `pnp_05v5` and `npn_05v5` (the foundry's own fixed
+device layouts, placed by Magic's device generators); a string of k
 `diode_pd2nw_05v5` lifts the holding voltage above the 1.8 V supply so the SCR
 cannot latch up. An I/O-pad pair (p-type SCR pad→VSS, n-type SCR VDD→pad) and a
 VDD→VSS power clamp. Client brief: `../shared/BRIEF.md`.
@@ -29,8 +30,9 @@ on its GDS read-back:
   SkyWater's periphery rules: dnwell.4, capm.10, licon.1/1b/1c (on the
   merged licon layer), licon.2b/c/d, licon.7, licon.9, licon.12 (each
   source/drain region from its own licons), the rpm rules on the urpm
-  resistors (rpm.1b-k, 3-9), x.25 (the pnp marker only in the kit's PNP
-  cells; every SCR cell fails it, declared) and the huge-metal spacings of metal 1-4 (on
+  resistors (rpm.1b-k, 3-9), x.25 (the pnp marker only in a cell of the
+  kit's PNP cell names whose shapes equal the kit's, by an XOR against the
+  kit's GDS read at run time; a missing kit GDS fails it) and the huge-metal spacings of metal 1-4 (on
   every datatype that carries metal). Where `sky130A.lydrc` codes a rule
   wrongly, a minimal case in `tests/cases/rule_cases.py` shows it (the case
   obeys the rule, the deck flags it); only the deck's items of that rule
@@ -314,12 +316,20 @@ served on this machine kind; none was substituted.
   two-transistor SCR is a qualitative model, and every report says so.
 - **The SCR redrawn legal** (dnwell.4). The PNPs are the kit's vertical
   pnp_05v5 in the p-substrate (no deep n-well under their marker); their
-  collector, the local substrate, is tapped by a p+ grid under a SUBCUT
-  marker and inside an n-well ring that cuts the surface p-well to VSS,
-  so it stays the trigger node in LVS, and metal ties it to the
-  npn_05v5 bases in their deep-n-well tub. The candidates and why this one:
-  `cells/scr_p/NOTES.md`. Modelling limit: the substrate resistance from
-  the trigger node to VSS is in no netlist, and every report says so.
+  collector, the local substrate, lies under a SUBCUT marker and inside an
+  n-well ring that cuts the surface p-well to VSS, so it stays the trigger
+  node in LVS, and metal ties it to the npn_05v5 bases in their deep-n-well
+  tubs. The candidates and why this one: `cells/scr_p/NOTES.md`. Modelling
+  limit: the substrate resistance from the trigger node to VSS is in no
+  netlist, and every report says so.
+- **The SCR's BJTs are the foundry's own fixed layouts** (x.25). Magic's
+  device generators place `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` (the
+  rule's s8rf_pnp5x; the pnp marker is legal only there) and a 4 x 4 array
+  of `sky130_fd_pr__rf_npn_05v5_W1p00L1p00`, each the device its model card
+  describes; nothing of the kit is copied into the repo. The SCR has no
+  trunks (they cost 7 um of width, paid twice in clamp_pad): metal2 spines
+  in the NPN array, metal3 lines from the PNP and resistor column, all pins
+  at its right edge (`harness/magic/scr_core.tcl`).
 - **Detector cap beside its resistor, not over it.** The MIM sat over the
   res_xhigh_po array, which broke capm.10 (capm may not straddle poly, li1 or
   metal1); a resistor under the cap cannot leave it legally, so the cap now

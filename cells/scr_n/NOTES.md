@@ -11,8 +11,9 @@ are those of `cells/scr_p/NOTES.md`. What differs:
   its collector current enters the local substrate (`pw`, under the SUBCUT
   marker), which metal takes to the NPN p-bases.
 * **`pw` is a net of its own only by the SUBCUT marker**, as ptrig is in
-  scr_p: the read-back extracts `X.. pw ntrig an sky130_fd_pr__pnp_05v5_W3p40L3p40`
-  x 2 and `X.. ntrig pw cat vss sky130_fd_pr__npn_05v5_W1p00L1p00` x 16
+  scr_p: the read-back holds the kit's fixed cells, and through their ports
+  `sky130_fd_pr__pnp_05v5_W3p40L3p40 pw ntrig an` x 2 and
+  `sky130_fd_pr__npn_05v5_W1p00L1p00 ntrig pw cat vss` x 16
   (tests/40_layout.test, `layout_scr_n_topology_from_gds`).
 * **Modelling limit.** The bulk substrate resistance (under the n-well
   ring) from `pw` to vss lies
@@ -20,7 +21,9 @@ are those of `cells/scr_p/NOTES.md`. What differs:
   to `cat`) and is in no netlist: here it raises the current the trigger
   must draw before the loop latches. See scr_p's notes.
 * **Rings.** Besides the p+ guard ring (to vss) an n-well ring with an n+
-  tap, tied to the anode, 2.2 um outside the p+ ring: its n-well stays
-  4.6 um from the NPN tub's deep n-well (rule 4.5 um). The own checks
+  tap, tied to the anode, 2.2 um outside the p+ ring where the NPN tubs are
+  near: its n-well stays 4.6 um from their deep n-wells (rule 4.5 um); on
+  the left, 17 um from them, 0.5 um (it saves 1.7 um of clamp_pad's
+  width). The own checks
   (`guardring`, `nring`) ask both rings to enclose the NPN tub, the PNP
   islands and the local substrate.

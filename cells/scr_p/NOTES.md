@@ -16,6 +16,16 @@
   Its base is a node of its own by construction.
 * Neither model has a lateral device, avalanche breakdown or a substrate
   resistance, and both are valid only up to 10 uA/um^2.
+* **Both are qualified as fixed layouts.** The periphery rules allow the pnp
+  marker only in the foundry's own PNP cells (x.25: s8rf_pnp, s8rf_pnp5x,
+  ...), and caption the NPN "Allowed NPN layout: npnpar1x1". In the open kit
+  these cells are `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` (s8rf_pnp5x: the
+  3.40 um emitter, the model card's `dk*pp5x` parameters) and
+  `sky130_fd_pr__rf_npn_05v5_W1p00L1p00`; Magic's device generators for
+  pnp_05v5 and npn_05v5 place exactly these cells (`magic::gencell
+  sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 ... ny 2`), and Magic's GDS
+  writer copies their shapes from the kit's GDS. What each model card
+  describes is that cell: its collector ring, its tub, its contacts.
 
 A thyristor needs the PNP's collector to be the NPN's base and the NPN's
 collector to be the PNP's base. With these two devices, the PNP's collector
@@ -43,21 +53,25 @@ is always the p-substrate.
     tub B: p+ / n-well island / isolated p-well (lateral) under pnp:dg
     tub A: npn_05v5 as in (2); metal closes the loop
 
-(4) chosen: vertical pnp_05v5 in the substrate + npn_05v5 tub, metal loop
-        an        ptrig            |  cat (tub A, elsewhere in the cell)
-        p+   n+   p+ grid          |  n+ in p-base (npn marker)
-  [nw ring] [ n-well ] .. SUBCUT .. [nw ring] | [== p-base ==][ deep n-well ]
+(4) chosen: vertical pnp_05v5 in the substrate + npn_05v5 tubs, metal loop,
+    both as the kit's fixed cells
+  PNP cell (rf_pnp_05v5_W3p40L3p40, 6.70 um, x2 stacked at 6.44 um)   NPN cell (rf_npn_05v5_W1p00L1p00, 8.62 um, 4 x 4 at 7.03 um)
+        an        nw      ptrig            |  cat      ptrig      nw
+        p+ emit.  n+ ring p+ ring (cell)   |  n+ emit. p+ ring    n+ ring
+  [nw ring] [ n-well ] .. SUBCUT .. [nw ring] | [== p-base ==][ n-well ring ]
+                                           |  [======= deep n-well =======]
       ~~~~~ p-substrate (local) ~~~ R_sub (under the ring) ~~~ p+ ring (vss)
-    PNP: p+ / n-well / p-sub = the kit's pnp_05v5 as modelled
-    its collector current is taken by the p+ grid 0.13 um from the island
-    -> metal ptrig -> npn_05v5 p-bases; npn collector -> metal -> n-well
+    PNP: p+ / n-well / p-sub = the kit's pnp_05v5 as modelled, in its own
+    cell; its collector current is taken by the cell's p+ ring (under SUBCUT:
+    the net ptrig) -> metal -> the npn_05v5 p-bases; npn collectors (their
+    n-well rings, one metal1 mesh) -> metal -> the PNP n-well (nw)
 ```
 
 ### What each tool can see
 
 | | (1) P_STSCR in bulk | (2) one-tub lateral | (3) earlier two tubs | (4) chosen |
 |---|---|---|---|---|
-| legal on every documented rule | yes | yes only without pnp:dg | **no**: dnwell.4 | yes (dnwell.4 = 0 on all three decks and the own check) |
+| legal on every documented rule | yes | yes only without pnp:dg | **no**: dnwell.4 | yes (dnwell.4 = 0 on all three decks and the own check; x.25 = 0 since the BJTs are the kit's fixed cells) |
 | PNP a kit device whose model describes it | yes (pnp_05v5) | no: lateral PNP, no model; with pnp:dg illegal | no: lateral device, marked as the vertical one | yes (pnp_05v5, substrate collector) |
 | NPN a kit device whose model describes it | no: lateral n-well/p-sub/n+, no model, Magic extracts no device (its npn rule needs deep n-well) | yes (npn_05v5) | yes | yes (npn_05v5) |
 | trigger node its own net in LVS | no: the p+ trigger is a substrate tap, extracted as vss | yes (isolated p-well) | yes | yes: the local substrate under a SUBCUT marker (GDS 81/53, Magic `isosub`) is a net of its own |
@@ -90,9 +104,8 @@ the kit's BJTs found none to compare with.
    VSS tap, as the STSCR paper's n-well under the cathode raises R_sub
    (section II-A). DRC 0 on all decks and own checks, LVS unique match,
    guard rings closed; the R+C extraction no longer joins ptrig and vss
-   (2622 resistors as before). **Built.** Its post-layout figures at tt 27
-   and ss 125 beside the earlier cell's are in the record and the issue
-   note.
+   (2622 resistors as before). Built with painted BJTs (attempts 5-8 replace
+   them by the kit's fixed cells).
 3. **(4) without the SUBCUT marker** (planted fault `subcut_removed`): the
    p+ grid is then a substrate tap; LVS fails, the PNP collector and the
    NPN bases fall onto vss and the ptrig pin is lost (tests/40_layout.test).
@@ -102,16 +115,45 @@ the kit's BJTs found none to compare with.
    (1 item per SCR), and the extraction's pnp_05v5 with its collector on
    the isolated p-well described a device that is not the one drawn.
 
-### A rule the chosen structure breaks: x.25 (declared)
+5. **(4) with the PNP as the kit's fixed cell, the NPN still painted** (a
+   scratch copy, before this drawing): every deck and own check 0 but x.25
+   (the old own check matched the rule's cell names only); LVS unique; the
+   PNP's collector, the cell's p+ ring under SUBCUT, extracted on ptrig.
+   The NPN stayed a painted p-base array, which the model card does not
+   describe (its collector resistance and tub capacitance are the fixed
+   cell's).
+6. **(4) with both BJTs as the kit's fixed cells, the earlier floor plan**
+   (four 1.2 um metal1 trunks between the PNP/resistor column and a 4 x 4
+   NPN array, pins at the left): DRC 0 on all decks and own checks, LVS
+   unique in every cell, but scr_p grew from 43.06 to 59.57 um wide and
+   clamp_pad to 20104.6 / 20842.7 um^2 at k = 2 / 3, over the 0.02 mm^2
+   limit (the NPN cell is 7.03 um on its pitch, against 4.4 um for the
+   painted p-base squares). Moving the PD pad diode to the other row gave
+   20057 / 20795 um^2.
+7. **No trunks** (the NPN array's metal2 emitter and base buses joined by
+   metal2 spines over its first and last columns; metal3 lines from the
+   PNP and resistor column to them; the PNP cells stacked vertically so
+   the column is as wide as the two resistors): scr_p 50.55 um wide,
+   clamp_pad k3 20037 um^2, still over.
+8. **All pins at the SCR's right edge** (the clamp needs its columns on one
+   side only), the resistors' guard rings 0.4 um apart, scr_n's n+ ring
+   0.5 um from its p+ ring on the left (17 um from the NPN tubs there):
+   scr_p 49.95 x 33.97 um, scr_n 55.00 x 40.71 um, clamp_pad 18019.7 /
+   18355.6 / 19093.6 / 19831.7 um^2 at k = 0..3 (limit 20000), clamp_pwr
+   7171.3 / 7330.9 / 7681.4 / 8032.0 um^2. **Built.** DRC 0 on the three
+   decks and every own check in all 18 cells, LVS unique with properties
+   at every level.
+
+### x.25: the pnp marker only in the kit's PNP cell (met)
 The periphery rules allow the pnp marker (pnp.dg) only inside the kit's own
-PNP cells, by name (x.25: s8rf_pnp, s8rf_pnp5x, s8tesd_iref_pnp,
-stk14ecx_*). The tile paints its pnp_05v5 in its own cells (scr_p, scr_n):
-this project instances no kit cell, and Magic extracts the kit's device only
-from that marker. The own check x.25 (harness/klayout/own_rules.py) flags
-every SCR cell, 1 item per SCR; it is declared in spec/unmet_declared.tcl
-and stands on the unmet list. Meeting it needs the kit's fixed PNP cell, or
-a PNP without the marker, which no extraction then describes as the kit's
-device. DRC 'clean' above means every deck and every other own check.
+PNP cells (x.25: s8rf_pnp, s8rf_pnp5x, s8tesd_iref_pnp, stk14ecx_*). The
+marker now sits only in `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40`, placed by
+Magic's generator; the own check x.25 (harness/klayout/own_rules.py) takes
+a marker as legal only in a cell of the open kit's name for a listed cell
+whose shapes on every layer equal the kit cell's (an XOR against the kit's
+GDS read at run time from `$PDK_ROOT`), and finds 0 items in every cell.
+When it painted its own PNP islands, every SCR cell failed it (1 item per
+SCR, declared until this drawing).
 
 ### The modelling limit this leaves: R_sub
 The silicon under SUBCUT is not cut. Under the n-well ring the lightly
@@ -128,24 +170,32 @@ against a range of R_sub before the figures are trusted (the clamps'
 re-proof).
 
 ### Metal and vias: what the SCR can carry
-Trunks: 1.2 um metal1 (four, one per net), drops 0.8 um metal2 with via1
-fields of 2 x 2 cuts at both ends, NPN emitter buses 0.8 um metal2 per row,
-each PNP emitter a via1 field over its whole 2.7 x 2.7 um metal1 (8 x 8
-cuts). At the kit's DC electromigration limits (FIELD_NOTES: met1/met2 2.8
-mA/um, via1 0.29 mA per cut, Tj 90 C) a trunk carries 3.4 mA, a drop 2.2
-mA and its 2 x 2 via field 1.2 mA: the cell is drawn for the 20 mA pulse
-rows, not for ESD. The kit gives no 100 ns (ESD) current limits. The
-structure grows by count: m_pnp islands and m_npn p-base squares are
-parameters, every device drops to the trunks on its own, so a 2 kV HBM
-path (1.3 A peak) is sized by widening the trunks and drops and adding
-devices (the HBM issue).
+- **PNP cells:** each emitter is a via1 field over its whole 3.05 um metal1
+  (9 x 9 cuts) with a via2 field to the metal3 strap that joins the two
+  emitters; the fixed cell contacts its base and collector rings in li only
+  (0.36 and 0.50 um wide), so a metal1 strap with mcon rows (0.29 um) goes
+  over each (`gen_ring_strap`), and three via1 take each to its metal2
+  strip.
+- **NPN array:** per row a 0.8 um metal2 emitter bus (2 x 2 via1 on each
+  1.01 um emitter) and a 0.5 um base bus (three via1 on each base ring's
+  metal1); the emitter buses meet a 0.8 um metal2 spine over the last
+  column, the base buses a 0.5 um spine over the first; the collector rings
+  of the 16 cells overlap into one metal1 mesh.
+- **Lines:** 1.0 um metal3 from the PNP and resistor column to the spines
+  and the first column's collector ring, each with its own height.
+- At the kit's DC electromigration limits (FIELD_NOTES: met1/met2 2.8
+  mA/um, via1 0.29 mA per cut, Tj 90 C) a 0.8 um bus carries 2.2 mA and a
+  2 x 2 via field 1.2 mA: the cell is drawn for the 20 mA pulse rows, not
+  for ESD. The kit gives no 100 ns (ESD) current limits. The SCR grows by
+  count (m_pnp, m_npn), so a 2 kV HBM path is sized by the bond-pad issue.
 
 ## Rings
 
 * scr_p, scr_n: closed psubdiff ring 0.5 um (licon/li/mcon/metal1), 1.5 um
-  outside the NPN tub, the PNP region, resistors and trunks, tied to vss.
+  outside the NPN array, the PNP region and the resistors, tied to vss.
 * scr_n also: an n-well ring 1.3 um wide with a 0.5 um n+ tap, 2.2 um outside
-  the p+ ring (its n-well 4.6 um from the deep n-wells, rule 4.5), tied to
+  the p+ ring where the NPN tubs are near (right, top, bottom: its n-well
+  4.6 um from their deep n-wells, rule 4.5) and 0.5 um on the left, tied to
   the anode `an` by a metal2 bridge.
 * Own check in `harness/signoff.tcl` (guardring / nring,
   `harness/klayout/ring_check.py`): on Magic's layers of the flattened
@@ -160,71 +210,30 @@ devices (the HBM issue).
 
 Each fault is a unified diff that `tests/40_layout.test` applies to its own
 scratch copy of the tree (`patch -p1`, no fuzz: a patch that no longer
-applies fails its test); the layout scripts carry no fault switch.  The same
-check on an unpatched scratch copy must pass.  For scr_p: `ring_side.patch`
-(ring without its right side: guard-ring check), `ring_gap.patch` (5 nm
-slit through the ring's tap), `tap_space.patch` (p+ tap 0.10 um from the
-ring: diff/tap.3 in Magic and difftap.3 in sky130A_mr), `tap_space_0p27`
-and `tap_space_0p265` (the spacing rule's edge: no deck flags 0.27 um,
-every deck flags 0.265 um), `open_trig.patch` (ptrig trunk cut: LVS),
-`short.patch` (ptrig trunk bridged to cat: LVS), `missize.patch` (r_pw
-0.5 um longer than l_rshunt: netgen property error), and
-`clamp_pad_ring_scr_p.patch` (its ring cut at the top: clamp_pad's ring
-check names scr_p / Xscr_p and finds scr_n's closed).  Each patch that
-draws geometry adds a few Magic lines to the layout script of the scratch
-copy (erase a ring side, cut a trunk, paint a bridge); each faulted GDS is
-the same geometry as the fault switches in the layout scripts drew before
-(KLayout XOR of the two, every layer empty).
+applies fails its test); its first lines say it is a deliberate test bug, and
+the layout scripts carry no fault switch.  The same check on an unpatched
+scratch copy must pass.  For scr_p: `ring_side.patch` (ring without its
+right side: guard-ring check), `ring_gap.patch` (5 nm slit through the
+ring's tap), `tap_space.patch` (p+ tap 0.10 um from the ring: diff/tap.3 in
+Magic and difftap.3 in sky130A_mr), `tap_space_0p27` and `tap_space_0p265`
+(the spacing rule's edge: no deck flags 0.27 um, every deck flags
+0.265 um), `open_trig.patch` (the ptrig spine cut between the second and
+third base buses: LVS, an open net), `short.patch` (a metal2 bridge from
+the cat pin to the ptrig pin: LVS), `subcut_removed.patch` (no SUBCUT: LVS,
+ptrig merged into vss, its pin lost), `missize.patch` (r_pw 0.5 um longer
+than l_rshunt: netgen property error), and `clamp_pad_ring_scr_p.patch`
+(its ring cut at the top: clamp_pad's ring check names scr_p / Xscr_p and
+finds scr_n's closed).  For scr_n: `nring_side.patch` and
+`clamp_pad_ring_scr_n.patch`.  The faults of the trunks drawing were
+re-based on this drawing (open_trig, short, missize, subcut_removed,
+nring_side, clamp_pad_ring_scr_n) and each is caught for its reason.
 
-## Compaction for m_npn = 16
+## Before the fixed cells (history)
 
-With m_npn = 16 the old array (5.0 um p-base squares on 2.0 um n-well strips,
-4 x 4, tub B beside tub A, resistors under tub A) made clamp_pad 21400 to
-25600 um^2 (k = 0..3), over the 20000 um^2 limit.
-
-* One shared p-base with 16 emitters was tried first: Magic extracts one npn
-  per connected `npn`/`pbase` region, so it read back as ONE npn (LVS
-  property/count mismatch).  Every emitter keeps its own p-base.
-* The squares are packed instead: 3.4 um p-base (p+ ring 0.5 um, 0.3 um
-  inside the edge; 1.00 x 1.00 emitter 0.4 um inside the ring), 1.0 um
-  n-well strips, pitch 4.4 um.  Rows: as many as fit in the PNP region's height (2
-  for the current one), filled bottom-up in columns (16 -> 2 x 8).  Base
-  rings joined by metal1 bridges across the strips; emitters by one metal2
-  bus per row, dropped to the cat trunk at the first and last column; base
-  drops on the outer left/right rings.
-* Floor plan: tub A on top, trunks, then the two resistors with the PNP
-  region (tub B before the redraw) to their right; its drops climb to the trunks.  The resistor via columns
-  avoid only drops whose y span they meet.  Planted fault open_trig now cuts
-  the ptrig trunk around the PNP region's single grid drop.
-* Result: scr_p 42.06 x 33.52 um (was 57.89 x 51.51), scr_n 48.80 x 40.26 um
-  (was 64.63 x 58.25); clamp_pad k0..k3 = 14350 / 15120 / 16262 / 17404 um^2,
-  clamp_pwr k0..k3 = 5749 / 6130 / 6695 / 7261 um^2.
-
-## Collector taps in the NPN array
-
-Each n-well strip between p-bases, across columns and across rows, now
-carries an n+ tap strip (licon + li) merged with the tub's n+ ring. Every NPN
-therefore has a collector contact 0.3 um from its p-base on each side.
-Before, the only collector contact was the ring, and the collector current
-of the inner NPNs had to cross the deep n-well sideways (2.2 kohm/sq). The
-strips are li, not metal1, because the base bridges cross them in metal1.
-
-Magic's R+C extraction did not change with the strips. The flow's
-extraction lumps every NPN collector on the `nw` port node either way. So
-this is a physical fix that the extraction cannot show.
-
-Post-layout, the clamp's 20 mA voltage sits about 1 V above the schematic.
-Where it goes is in README, Status, and in the issue note.
-
-## Trunks and drops for the 20 mA pulse (a33e3cf)
-
-The four trunks are now 1.2 um metal1 (they were 0.5 um, ~10 ohm end to
-end) on a 1.6 um pitch, filling the band between tub A's n+ ring and tub
-B's; drops are 0.8 um metal2 with via1 fields (2 x 2 cuts) at both ends
-instead of single 0.26 um vias (~4.5 ohm each); each PNP emitter has a
-via1 field over its whole metal1; the NPN emitter row buses are 0.8 um.
-The PNP base drop moved to the island's top-right ring corner (the 0.8 um
-drop on the left ring met the p-well drop); the pins sit 1 um left of tub A
-(x = -1.4) so the clamp level's via field on a pin clears tub A's nw drop;
-scr_n's n-ring bridge joins the an trunk at its right end for the same
-reason.
+The painted SCR (until this drawing) packed its 16 NPNs as 3.4 um p-base
+squares on 1.0 um n-well strips (pitch 4.4 um, one p-base per emitter:
+Magic extracts one npn per connected p-base), with n+ collector tap strips
+between the squares, four 1.2 um metal1 trunks and 0.8 um metal2 drops:
+scr_p 43.06 x 33.52 um, clamp_pad 17389-19183 um^2 (k = 0..3).  The fixed
+NPN cell carries its own n+ collector ring around each tub, so the tap
+strips are the cell's own now.
