@@ -130,6 +130,19 @@ proc row {cell check value status detail} {
     if {$status ne "pass"} { incr ::nbad; lappend ::badlist "$cell $check" }
     lappend ::pending [list $check $value $status $detail]
 }
+# A cell laid out again makes every earlier row of it stale (its checks ran
+# on the layout before): they are dropped, so a failure of an earlier
+# layout can never outlive it (a 'layout error' row of a failed draw stood
+# beside the rows of the next, clean one), nor a pass of it hide a check
+# that no longer runs.
+proc drop_cell_rows {cell} {
+    if {![file readable $::tsv]} return
+    set keep {}
+    foreach line [lrange [split [string trimright [slurp $::tsv] \n] \n] 1 end] {
+        if {[lindex [split $line \t] 0] ne $cell} { lappend keep $line }
+    }
+    spit $::tsv "cell\tcheck\tvalue\tstatus\tdetail\n[join $keep \n][expr {[llength $keep] ? "\n" : ""}]"
+}
 # One verdict line per cell and step: every check as check=value, then the
 # details (all of them when something failed, else the first one).
 set ::pending {}
@@ -200,6 +213,7 @@ proc magic_extract {rb env} {
 # ---- layout: draw, write GDS, read back, extract -------------------------
 proc do_layout {unit cell} {
     lassign [variant_of $cell] top kv
+    drop_cell_rows $cell
     set d [file join $::lay $cell]
     set draw [clean_dir [file join $d draw]]
     set rb [clean_dir [file join $d readback]]
@@ -561,9 +575,21 @@ proc area_rows {tops} {
 # Each worker is this script on one cell with its own row file; the rows are
 # merged into build/signoff.tsv and each worker's lines printed as a block.
 proc merge_rows {files} {
+    # the cells a worker laid out again: their earlier rows are stale
+    # (drop_cell_rows); a worker's layout step always writes area_um2 or,
+    # failing, a layout row
+    set anew {}
+    foreach f $files {
+        if {![file readable $f]} continue
+        foreach line [lrange [split [string trimright [slurp $f] \n] \n] 1 end] {
+            lassign [split $line \t] c k
+            if {$k in {area_um2 layout}} { lappend anew $c }
+        }
+    }
     set rows [dict create]
     if {[file readable $::tsv]} {
         foreach line [lrange [split [string trimright [slurp $::tsv] \n] \n] 1 end] {
+            if {[lindex [split $line \t] 0] in $anew} continue
             dict set rows [lrange [split $line \t] 0 1] $line
         }
     }

@@ -87,6 +87,12 @@ foreach c {scr_p scr_n dstring_k0 dstring_k1 dstring_k2 dstring_k3 det_rc_hi det
 }
 foreach c {scr_p scr_n} {
     item ring.$c {Each SCR gets a guard ring.} [list [list signoff $c guardring]]
+    # the brief's "the kit's pnp_05v5 and npn_05v5" as the foundry qualifies
+    # them: its own fixed device layouts (rule x.25 for the pnp marker),
+    # found in the GDS read-back as the kit's cells, and x.25 run on it
+    item bjt.$c {The SCR is built from the kit's pnp_05v5 and npn_05v5 (the foundry's own fixed device layouts).} [list \
+        [list grep build/layout/$c/readback/$c.spice {(?n)^X\S+ .* sky130_fd_pr__rf_pnp_05v5_W3p40L3p40$} {(?n)^X\S+ .* sky130_fd_pr__rf_npn_05v5_W1p00L1p00$}] \
+        [list signoff $c own_x.25]]
 }
 foreach c {clamp_pad clamp_pwr} {
     item resim.$c {Then DRC, LVS, RC extraction and re-simulation. (re-simulation)} [list [list signoff $c rc] [list rows post $c hold_v125 pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125]]

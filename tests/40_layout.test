@@ -15,6 +15,20 @@ proc tsv_rows {file} {
     return $rows
 }
 
+# The kit's Magic cells as they are before any sign-off of this file: the
+# device generators place the kit's fixed BJT layouts, read from
+# $PDK_ROOT, and no step may write them back (harness/magic/draw.tcl,
+# savetop).  {file mtime size} of every .mag of the kit's primitives.
+proc kit_mag_snapshot {} {
+    set d [file join [pdk_root] sky130A libs.ref sky130_fd_pr mag]
+    set fs [lsort [glob -nocomplain -directory $d *.mag]]
+    if {![llength $fs]} { error "no .mag files in $d" }
+    set s {}
+    foreach f $fs { lappend s [list [file tail $f] [file mtime $f] [file size $f]] }
+    return $s
+}
+set ::kit_before [kit_mag_snapshot]
+
 # (a) the real sign-off: every cell that has a layout script and every
 # clamp variant, all checks.  A failing check must be one declared in
 # spec/unmet_declared.tcl (the unmet list carries it); any other fails here.
@@ -164,6 +178,72 @@ foreach {cell tn wn} {scr_p ptrig nw scr_n pw ntrig} {
         }
         return "$np pnp c=@T, $nn npn b=@T from the read-back, each in the kit's fixed cell"
     }]
+}
+
+# (a'') the sign-off leaves the kit as it found it: every .mag of the kit's
+# primitives keeps its time and size through the full sign-off above
+test layout_signoff_writes_nothing_into_the_kit {
+    set after [kit_mag_snapshot]
+    set moved {}
+    foreach a $::kit_before b $after { if {$a ne $b} { lappend moved "$a -> $b" } }
+    if {[llength $moved]} { error "[llength $moved] kit cell(s) rewritten by the sign-off: [join [lrange $moved 0 2] { | }]" }
+    return "[llength $after] .mag files of the kit's primitives unchanged (time and size) through the sign-off"
+}
+# A cell laid out again drops its earlier rows of build/signoff.tsv (a
+# failed draw's 'layout error' row once stood beside the next clean run's
+# rows), in one process and through the parallel workers' merge; the rows
+# of cells not laid out again stay.
+test layout_again_drops_the_cells_stale_rows {
+    set got {}
+    foreach {mode cells nj} {one dstring_k0 1 workers {dstring_k0 dstring_k1} 2} {
+        set d [layout_scratch stale_rows_$mode]
+        set t [file join $d build signoff.tsv]
+        spit $t "cell\tcheck\tvalue\tstatus\tdetail\ndstring_k0\tlayout\terror\tfail\tstale\ndstring_k0\town_bogus\t3\tfail\tstale\nscr_p\tlvs\tmatch\tpass\tkept\n"
+        lassign [run env NJOBS=$nj tclsh [file join $d harness signoff.tcl] layout -cells $cells] rc out
+        if {$rc} { error "$mode: the layout of $cells failed: [lindex [regexp -inline -line {^FAIL.*$} $out] 0]" }
+        set rows [tsv_rows $t]
+        set k0 [lmap r $rows {expr {[lindex $r 0] eq "dstring_k0" ? [lindex $r 1] : [continue]}}]
+        if {"layout" in $k0 || "own_bogus" in $k0} { error "$mode: stale rows of dstring_k0 survived its new layout: $k0" }
+        if {"area_um2" ni $k0} { error "$mode: no new area_um2 row of dstring_k0: $k0" }
+        if {[lsearch -exact $rows [list scr_p lvs match pass kept]] < 0} { error "$mode: the row of scr_p (not laid out) was lost" }
+        lappend got "$mode: dstring_k0 now [join $k0 ,]; scr_p's row kept"
+    }
+    return [join $got "; "]
+}
+# The guard itself (savetop): a cell script that places the kit's fixed PNP,
+# read from a scratch copy put first on Magic's search path
+# (tests/cases/kit_write.tcl), must leave that copy unwritten; with the
+# guard taken out (planted fault savetop_writes_kit) the copy is rewritten.
+# Only the scratch copy is ever at stake.  Returns {rc output mtime gds}.
+proc kit_write {root tag} {
+    set base [file join $::build scratch kit_write_$tag]
+    file delete -force $base
+    set kit [file join $base kit]
+    set out [file join $base out]
+    file mkdir $kit $out
+    set src [file join [pdk_root] sky130A libs.ref sky130_fd_pr mag sky130_fd_pr__rf_pnp_05v5_W3p40L3p40.mag]
+    set cp [file join $kit [file tail $src]]
+    file copy $src $cp
+    file mtime $cp 946684800   ;# 2000-01-01: a write moves it
+    set magicrc [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    lassign [run env ETRIX_ROOT=$root ETRIX_OUT=$out ETRIX_KIT=$kit timeout $::hang_s magic -dnull -noconsole -rcfile $magicrc [file join $::etrix_root tests cases kit_write.tcl]] rc o
+    if {![string match "*read from path $kit*" $o]} { error "the kit's PNP cell was not read from the scratch copy $kit: [string range $o end-300 end]" }
+    list $rc $o [file mtime $cp] [file exists [file join $out kit_write.gds]]
+}
+test layout_draw_never_writes_a_kit_cell_back {
+    lassign [kit_write $::etrix_root product] rc o mt gds
+    if {$mt != 946684800} { error "the scratch copy of the kit's PNP cell was rewritten by savetop" }
+    if {!$gds} { error "the cell script wrote no GDS (rc $rc): [string range $o end-300 end]" }
+    if {![string match "*read_only and cannot be written*" $o]} { error "Magic did not refuse to write the kit cell back: [string range $o end-300 end]" }
+    return "the kit's fixed PNP cell read from a scratch copy, left unwritten (read-only in savetop), the GDS written"
+}
+fault savetop_writes_kit "layout_draw_never_writes_a_kit_cell_back (savetop's guard)"
+test layout_fault_savetop_without_its_guard_writes_the_kit_cell_back {
+    set d [layout_scratch savetop_writes_kit]
+    apply_patch $d savetop_writes_kit
+    lassign [kit_write $d fault] rc o mt gds
+    if {$mt == 946684800} { error "not caught: with the guard taken out the scratch copy was not rewritten" }
+    caught savetop_writes_kit "the scratch copy of sky130_fd_pr__rf_pnp_05v5_W3p40L3p40.mag rewritten at [clock format $mt -format {%Y-%m-%d %H:%M:%S} -gmt 1]"
 }
 
 # (b) planted faults.  Each fault is a patch, tests/cases/faults/<name>.patch,
