@@ -360,56 +360,56 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 31d99512a1027012b8360b69da5fbef6c22a73b8) and reports/results_post_full.tsv (sources 31d99512a1027012b8360b69da5fbef6c22a73b8); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 71a58b5fe5a7c188e04be9ee0f9caf47bb9d13b6) and reports/results_post_full.tsv (sources 71a58b5fe5a7c188e04be9ee0f9caf47bb9d13b6); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.29 V / 2.303 V / 2.595 V | 2.29 V (ss 125C PS) | 2.311 V / 2.326 V / 2.629 V | 2.311 V (ss 125C PS) | 0.3309 V | PASS |
-| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.316 V | 2.291 V (ss 125C VV) | 2.311 V / 2.326 V / 2.342 V | 2.311 V (ss 125C VV) | 0.331 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.731 V / 2.174 V / 2.356 V | 2.356 V (ss 125C ND) | 0.7207 V / 2.546 V / 2.901 V | 2.901 V (ss 125C ND) | 1.099 V | PASS |
-| pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV) | 2.509 V / 2.592 V / 2.726 V | 2.726 V (ss 125C VV) | 1.274 V | PASS |
-| settle | clamp_pad | < 20 ns | 1.019 ns / 26.99 ns / 51.9 ns | 51.9 ns (ss 125C PSC100) | 1.052 ns / 51.37 ns / 73.8 ns | 73.8 ns (ss 125C PSC100) | -53.8 ns | FAIL |
-| settle | clamp_pwr | < 20 ns | 7.305 ns / 7.486 ns / 7.73 ns | 7.73 ns (ss 125C VV) | 7.942 ns / 8.138 ns / 8.177 ns | 8.177 ns (ff 125C VV) | 11.82 ns | PASS |
-| pwrup_i | clamp_pad | < 10 nA | 3.244 nA / 4.042 nA / 7.289 nA | 7.289 nA (ss 125C PADVDD 1.8V) | 4.927 nA / 5.736 nA / 9.026 nA | 9.026 nA (ss 125C PADVDD 1.8V) | 0.9744 nA | PASS |
-| pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V) | 2.109 nA / 2.541 nA / 3.299 nA | 3.299 nA (ss 125C VV 1.8V) | 6.701 nA | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.29 V / 2.303 V / 2.595 V | 2.29 V (ss 125C PS) | 2.312 V / 2.327 V / 2.621 V | 2.312 V (ss 125C PS) | 0.3319 V | PASS |
+| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.316 V | 2.291 V (ss 125C VV) | 2.312 V / 2.327 V / 2.344 V | 2.312 V (ss 125C VV) | 0.3319 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.731 V / 2.174 V / 2.356 V | 2.356 V (ss 125C ND) | 0.7207 V / 2.552 V / 2.91 V | 2.91 V (ss 125C ND) | 1.09 V | PASS |
+| pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV) | 2.516 V / 2.599 V / 2.732 V | 2.732 V (ss 125C VV) | 1.268 V | PASS |
+| settle | clamp_pad | < 20 ns | 1.019 ns / 26.99 ns / 51.9 ns | 51.9 ns (ss 125C PSC100) | 1.027 ns / 51.79 ns / 74.22 ns | 74.22 ns (ss 125C PSC100) | -54.22 ns | FAIL |
+| settle | clamp_pwr | < 20 ns | 7.305 ns / 7.486 ns / 7.73 ns | 7.73 ns (ss 125C VV) | 8.009 ns / 8.043 ns / 8.205 ns | 8.205 ns (ff 125C VV) | 11.79 ns | PASS |
+| pwrup_i | clamp_pad | < 10 nA | 3.244 nA / 4.042 nA / 7.289 nA | 7.289 nA (ss 125C PADVDD 1.8V) | 5.239 nA / 6.045 nA / 9.331 nA | 9.331 nA (ss 125C PADVDD 1.8V) | 0.6688 nA | PASS |
+| pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V) | 2.278 nA / 2.709 nA / 3.467 nA | 3.467 nA (ss 125C VV 1.8V) | 6.533 nA | PASS |
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.01981 nA / 0.03573 nA / 0.03573 nA | 0.03573 nA (tt 27C DC 1.8V) | 0.02075 nA / 0.04218 nA / 0.04842 nA | 0.04842 nA (ff 27C DC 1.8V) | 0.9516 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0002383 nA | 0.0002383 nA (ff 27C DC 1.8V) | 0.0004452 nA / 0.0004452 nA / 0.0005319 nA | 0.0005319 nA (ss 27C DC 1.8V) | 0.9995 nA | PASS |
-| leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.412 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 2.218 nA / 2.437 nA / 3.923 nA | 3.923 nA (ff 125C DC 1.8V) | 96.08 nA | PASS |
-| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3603 nA / 0.4462 nA / 0.6708 nA | 0.6708 nA (ff 125C DC 1.8V) | 99.33 nA | PASS |
+| leak_27 | clamp_pad | < 1 nA | 0.01981 nA / 0.03573 nA / 0.03573 nA | 0.03573 nA (tt 27C DC 1.8V) | 0.02097 nA / 0.04312 nA / 0.05701 nA | 0.05701 nA (ff 27C DC 1.8V) | 0.943 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0002383 nA | 0.0002383 nA (ff 27C DC 1.8V) | 0.0005902 nA / 0.0005902 nA / 0.0006964 nA | 0.0006964 nA (ss 27C DC 1.8V) | 0.9993 nA | PASS |
+| leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.412 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 2.219 nA / 2.437 nA / 3.923 nA | 3.923 nA (ff 125C DC 1.8V) | 96.08 nA | PASS |
+| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3604 nA / 0.4464 nA / 0.6709 nA | 0.6709 nA (ff 125C DC 1.8V) | 99.33 nA | PASS |
 | leak_198 | clamp_pad | < 100 nA | 2.211 nA / 2.439 nA / 4.145 nA | 4.145 nA (ff 125C DC 1.98V) | 2.233 nA / 2.464 nA / 4.184 nA | 4.184 nA (ff 125C DC 1.98V) | 95.82 nA | PASS |
-| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6951 nA | 0.6951 nA (ff 125C DC 1.98V) | 0.3639 nA / 0.456 nA / 0.6976 nA | 0.6976 nA (ff 125C DC 1.98V) | 99.3 nA | PASS |
+| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6951 nA | 0.6951 nA (ff 125C DC 1.98V) | 0.3641 nA / 0.4561 nA / 0.6978 nA | 0.6978 nA (ff 125C DC 1.98V) | 99.3 nA | PASS |
 | hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V) | - | PASS |
 | hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V) | - | PASS |
 | inv_margin | det_rc | > 0.3 V | 0.9573 V / - / 0.9573 V | 0.9573 V (tt_mm 27C MC 1.8V) | - | - | 0.6573 V | PASS |
 
-Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01739 mm^2, k1 0.01772 mm^2, k2 0.01845 mm^2, k3 0.01918 mm^2; margin 0.0008167 mm^2; PASS.
+Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01802 mm^2, k1 0.01836 mm^2, k2 0.01909 mm^2, k3 0.01983 mm^2; margin 0.0001683 mm^2; PASS.
 
-Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006814 mm^2, k1 0.006972 mm^2, k2 0.007319 mm^2, k3 0.007666 mm^2; margin 0.01233 mm^2; PASS.
+Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007171 mm^2, k1 0.007331 mm^2, k2 0.007681 mm^2, k3 0.008032 mm^2; margin 0.01197 mm^2; PASS.
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 31d99512a1027012b8360b69da5fbef6c22a73b8) and the results above.
+From reports/signoff.tsv (sources 71a58b5fe5a7c188e04be9ee0f9caf47bb9d13b6) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | FAIL 6/171 | FAIL 9/171 | 0 pass | 0 pass | 0 pass | fail: x.25=2 | match pass | closed pass | 568 pass | 18452.2 |
-| clamp_pad_k0 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=2 | match pass | closed pass | - | 17388.5 |
-| clamp_pad_k1 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=2 | match pass | closed pass | - | 17721.2 |
-| clamp_pad_k3 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=2 | match pass | closed pass | - | 19183.3 |
-| clamp_pwr | PASS 66 | PASS 66 | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | 381 pass | 7319.2 |
-| clamp_pwr_k0 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | - | 6813.8 |
-| clamp_pwr_k1 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | - | 6971.9 |
-| clamp_pwr_k3 | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | - | 7666.4 |
+| clamp_pad | FAIL 6/171 | FAIL 9/171 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 555 pass | 19093.6 |
+| clamp_pad_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18019.7 |
+| clamp_pad_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18355.6 |
+| clamp_pad_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 19831.7 |
+| clamp_pwr | PASS 66 | PASS 66 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7681.4 |
+| clamp_pwr_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 7171.3 |
+| clamp_pwr_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 7330.9 |
+| clamp_pwr_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 8032.0 |
 | det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 322 pass | 3022.6 |
 | det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 338 pass | 3486.9 |
 | dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 3 pass | 64.2 |
 | dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 6 pass | 168.5 |
 | dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 8 pass | 267.8 |
 | dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 10 pass | 367.1 |
-| scr_n | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | 13 pass | 2004.9 |
-| scr_p | - | - | 0 pass | 0 pass | 0 pass | fail: x.25=1 | match pass | closed pass | 13 pass | 1443.4 |
+| scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 2238.8 |
+| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 1697.0 |
 
 ### CI time
 

@@ -180,7 +180,13 @@ re-proof).
   1.01 um emitter) and a 0.5 um base bus (three via1 on each base ring's
   metal1); the emitter buses meet a 0.8 um metal2 spine over the last
   column, the base buses a 0.5 um spine over the first; the collector rings
-  of the 16 cells overlap into one metal1 mesh.
+  of the 16 cells overlap into one metal1 mesh of 0.29 um lines, which
+  metal1 plates widen between the p-bases (2.4 um, 0.66 um from the base
+  rings). With the bare mesh, clamp_pad's reduced R+C netlist held 5130
+  resistors (2600 of them on the two SCRs' collector meshes, whose nodes
+  the elimination's degree bound keeps) and the short post-layout set took
+  30.6 process-minutes; with the plates, 2562 resistors (the painted SCR:
+  2622).
 - **Lines:** 1.0 um metal3 from the PNP and resistor column to the spines
   and the first column's collector ring, each with its own height.
 - At the kit's DC electromigration limits (FIELD_NOTES: met1/met2 2.8
