@@ -15,9 +15,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help ci-start prereq hand sim sim-short post post-short probe plots xcheck report record readme unmet layout drc lvs pex signoff test clean
+.PHONY: all help ci-start prereq hand sim sim-short post post-short probe plots xcheck report record readme unmet layout drc lvs pex signoff substrate test clean
 
-all: prereq hand sim signoff post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, post-layout benches, plots, report, the 9-point record, README tables, the unmet list
+all: prereq hand sim signoff substrate post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, the substrate networks, post-layout benches, plots, report, the 9-point record, README tables, the unmet list
 
 help: ## list every target
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -80,6 +80,9 @@ pex: layout ## RC extraction and post-layout re-simulation
 signoff: hand ## all of layout, drc, lvs, guard-ring check, pex; then which deck or own check codes each periphery rule (build/rule_coverage.md)
 	-$(TCLSH) harness/signoff.tcl all
 	-$(TCLSH) harness/rule_coverage.tcl
+
+substrate: signoff ## each SCR's substrate network (trigger tap, PNP collector region, VSS taps) from its read-back at the corners of spec/substrate.tcl -> build/substrate.tsv, build/substrate.md
+	-$(TCLSH) harness/substrate.tcl
 
 test: ci-start prereq hand ## CI: hand analysis, short benches, sign-off, planted faults, the unmet list, where the time went; ends 'N passed, N failed'
 	$(TCLSH) harness/runtests.tcl

@@ -94,6 +94,23 @@ foreach c {scr_p scr_n} {
         [list grep build/layout/$c/readback/$c.spice {(?n)^X\S+ .* sky130_fd_pr__rf_pnp_05v5_W3p40L3p40$} {(?n)^X\S+ .* sky130_fd_pr__rf_npn_05v5_W1p00L1p00$}] \
         [list signoff $c own_x.25]]
 }
+# the substrate the trigger works against (the brief's "substrate-triggered
+# SCR"): no extractor sees it, so harness/substrate.tcl extracts it from
+# each SCR's read-back at the corners of spec/substrate.tcl; the network
+# then has to enter the post-layout netlists and the benches
+item substrate.network {substrate-triggered SCR pad protection (the substrate network of each SCR, extracted from its layout)} {
+    {grep build/substrate.tsv {(?n)^scr_p\tmin\t} {(?n)^scr_n\tmin\t}}
+}
+item substrate.hand {substrate-triggered SCR pad protection (the substrate network by hand beside the extraction: doping and mobility against temperature, R_sub per SCR and corner)} {
+    {file analysis/substrate.tcl}
+}
+item substrate.post {substrate-triggered SCR pad protection (the substrate network in the post-layout netlists)} {
+    {grep build/pex/clamp_pad.spice {(?n)^\* substrate network of }}
+    {grep build/pex/clamp_pwr.spice {(?n)^\* substrate network of }}
+}
+item substrate.pre {substrate-triggered SCR pad protection (the pre-layout benches at the substrate corners)} {
+    {grep harness/bench.tcl {substrate_corners}}
+}
 foreach c {clamp_pad clamp_pwr} {
     item resim.$c {Then DRC, LVS, RC extraction and re-simulation. (re-simulation)} [list [list signoff $c rc] [list rows post $c hold_v125 pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125]]
 }

@@ -22,23 +22,14 @@
 # polygons, the first point outside (um), the ring layers.  Then one line
 # per owner: 'owner', cell, instance (- for the top cell), verdict, its
 # polygons, its first point outside (um) or -.
+import os
+import sys
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rulelib import mag_rects as rects  # noqa: E402 (shared with substrate.py)
+
 MAG_NM = 5  # Magic's internal unit of the read-back (magscale 1 2): 5 nm
-
-
-def rects(path, types):
-    out = {t: db.Region() for t in types}
-    cur = None
-    with open(path) as f:
-        for line in f:
-            if line.startswith("<< "):
-                cur = line.split()[1]
-                continue
-            if cur in out and line.startswith("rect "):
-                x1, y1, x2, y2 = (int(v) for v in line.split()[1:5])
-                out[cur].insert(db.Box(x1, y1, x2, y2))
-    return out
 
 
 def children(gds, top_name):

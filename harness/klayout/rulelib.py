@@ -1,6 +1,8 @@
 # harness/klayout/rulelib.py -- geometry shared by the own rule checks
 # (own_rules.py) and the set-aside filter of the older deck (lydrc_filter.py),
-# so that the filter judges licon.12 by the very rule the own check codes.
+# so that the filter judges licon.12 by the very rule the own check codes;
+# and the reader of Magic's flattened read-back (.mag text) that the ring
+# check (ring_check.py) and the substrate extraction (substrate.py) share.
 # Imported by those scripts from their own folder.
 import math
 import klayout.db as db
@@ -32,4 +34,20 @@ def licon12(diff, poly, licon, dbu):
             out.append((p, False, items))
         else:
             out.append((p, True, list((reg - own.minkowski_sum(reach)).each())))
+    return out
+
+
+def mag_rects(path, types):
+    """The rectangles of each Magic layer in 'types' of a .mag text file,
+    as one Region per layer (Magic's units: 5 nm in the read-back)."""
+    out = {t: db.Region() for t in types}
+    cur = None
+    with open(path) as f:
+        for line in f:
+            if line.startswith("<< "):
+                cur = line.split()[1]
+                continue
+            if cur in out and line.startswith("rect "):
+                x1, y1, x2, y2 = (int(v) for v in line.split()[1:5])
+                out[cur].insert(db.Box(x1, y1, x2, y2))
     return out

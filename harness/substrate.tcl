@@ -1,0 +1,120 @@
+#!/usr/bin/env tclsh
+# harness/substrate.tcl -- the substrate network of each SCR at every
+# substrate corner of spec/substrate.tcl and every temperature (make
+# substrate, after the sign-off):
+#
+#   tclsh harness/substrate.tcl ?-cells {scr_p scr_n}? ?-corners {min typ open}? ?-h 0.25?
+#
+# For each SCR cell: the finite-volume solve of harness/klayout/substrate.py
+# on the flattened GDS read-back (build/layout/<cell>/readback/<cell>_flat.mag,
+# written by the sign-off) gives, at 300 K, the resistances between the
+# trigger tap (trig), the PNP collector region (c) and the VSS taps (vss).
+# Each corner sets the background doping and the bias of the n-well
+# junctions (their depletion width, computed here); the temperatures scale
+# the result by (T / 300 K)^mu_exp (the lightly doped substrate's hole
+# mobility).  Writes build/substrate.tsv (cell corner temp_C r_trig_vss
+# r_c_trig r_c_vss, ohm; 'inf' where a path is pinched shut) and
+# build/substrate.md.  The solves run NJOBS at a time, each bounded by its
+# CG iteration count; one that fails writes 'error' and the script exits 1.
+# Exit 2 on a bad input (no read-back, an unknown corner).
+source [file join [file dirname [info script]] lib.tcl]
+
+set opt [dict create -cells {scr_p scr_n} -corners {} -h 0.25]
+if {[llength $argv] % 2} { die "usage: tclsh harness/substrate.tcl ?-cells {cells}? ?-corners {corners}? ?-h um?" }
+foreach {o v} $argv {
+    if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
+    dict set opt $o $v
+}
+source [file join $::etrix_root spec substrate.tcl]
+set corners [dict get $opt -corners]
+if {$corners eq {}} { set corners [dict keys $substrate_corners] }
+foreach c $corners { if {![dict exists $substrate_corners $c]} { die "unknown substrate corner '$c' (spec/substrate.tcl: [dict keys $substrate_corners])" } }
+if {![string is double -strict [dict get $opt -h]] || [dict get $opt -h] <= 0} { die "-h takes a cell size in um, not '[dict get $opt -h]'" }
+need_tool klayout
+need_tool timeout
+
+# zero-bias built-in voltage and depletion width into the p side (one-sided
+# abrupt junction), um
+proc depletion_um {na nd vr} {
+    if {$vr eq "none"} { return 0.0 }
+    set kT 0.025852; set ni 1.0e10; set eps [expr {11.7*8.854e-14}]; set q 1.602e-19
+    set vbi [expr {$kT*log($na*$nd/($ni*$ni))}]
+    expr {sqrt(2.0*$eps*($vbi+$vr)/($q*$na))*1e4}
+}
+
+set dir [file join $::build substrate]
+file mkdir $dir
+set jobs {}
+foreach cell [dict get $opt -cells] {
+    set mag [file join $::build layout $cell readback ${cell}_flat.mag]
+    if {![file readable $mag]} { die "no flattened read-back of $cell ($mag): make signoff first" }
+    foreach c $corners {
+        set na [dict get $substrate_corners $c na]
+        set w [depletion_um $na $substrate_nd [dict get $substrate_corners $c vr]]
+        set rep [file join $dir ${cell}_$c.tsv]
+        file delete $rep
+        lappend jobs [list $cell $c $w $rep [list timeout $::hang_s klayout -b -r [file join $::etrix_root harness klayout substrate.py] \
+            -rd mag=$mag -rd report=$rep -rd params=[format "na %g wdep %.4f h %g" $na $w [dict get $opt -h]]]]
+    }
+}
+# NJOBS at a time
+set ::live 0
+proc done {ch} {
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    incr ::live -1
+}
+set todo $jobs
+while {[llength $todo] || $::live} {
+    while {[llength $todo] && $::live < [njobs]} {
+        set todo [lassign $todo j]
+        set ch [open "|[lindex $j 4] < /dev/null 2>@1" r]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list done $ch]
+        incr ::live
+    }
+    vwait ::live
+}
+
+set rows {}
+set bad 0
+foreach j $jobs {
+    lassign $j cell c w rep
+    set r [dict create]
+    if {![file readable $rep]} {
+        set why "the solve wrote no report"
+    } else {
+        set lines [split [string trim [slurp $rep]] \n]
+        set why [expr {[lindex $lines 0] eq "ok" ? "" : [lindex [split [lindex $lines 0] \t] end]}]
+        foreach l [lrange $lines 1 end] { dict set r {*}[split $l \t] }
+    }
+    foreach k {r_trig_vss r_c_trig r_c_vss} {
+        if {$why eq "" && (![dict exists $r $k] || ![string is double -strict [dict get $r $k]])} { set why "no figure $k in $rep" }
+    }
+    if {$why ne ""} {
+        incr bad
+        puts "substrate: $cell $c: $why"
+        foreach t $substrate_temps { lappend rows [list $cell $c $t error error error "$why"] }
+        continue
+    }
+    foreach t $substrate_temps {
+        set f [expr {pow(($t + 273.15)/300.0, $substrate_mu_exp)}]
+        set vals {}
+        foreach k {r_trig_vss r_c_trig r_c_vss} {
+            set v [dict get $r $k]
+            # above 1 Tohm: no path (a pinched neck conducts no hole current)
+            if {[string match -nocase *inf* $v] || $v > 1e12} { lappend vals inf } else { lappend vals [format %.4g [expr {$v*$f}]] }
+        }
+        lappend rows [list $cell $c $t {*}$vals [format "depletion %.2f um; grid %s, %s CG iterations" $w [dict get $r grid] [dict get $r iterations]]]
+    }
+}
+set tsv "cell\tcorner\ttemp_C\tr_trig_vss\tr_c_trig\tr_c_vss\tnote\n"
+foreach r $rows { append tsv [join $r \t] \n }
+spit [file join $::build substrate.tsv] $tsv
+set md "# Substrate network of each SCR\n\nGenerated by harness/substrate.tcl (make substrate) from the flattened GDS read-back, at the substrate corners of spec/substrate.tcl. Resistances in ohm between the trigger tap (trig), the PNP collector region under the n-well islands (c) and the VSS taps (vss); 'inf' where the path is pinched shut. A low-level (ohmic, no injection) view: at milliamps the collector region is conductivity-modulated.\n\n| cell | corner | T (C) | trig-vss | c-trig | c-vss | note |\n|---|---|---|---|---|---|---|\n"
+foreach r $rows { append md "| [join $r { | }] |\n" }
+spit [file join $::build substrate.md] $md
+puts "substrate: [llength $jobs] solve(s), [expr {[llength $jobs]-$bad}] ok -> build/substrate.tsv, build/substrate.md"
+exit [expr {$bad ? 1 : 0}]

@@ -321,7 +321,10 @@ served on this machine kind; none was substituted.
   node in LVS, and metal ties it to the npn_05v5 bases in their deep-n-well
   tubs. The candidates and why this one: `cells/scr_p/NOTES.md`. Modelling
   limit: the substrate resistance from the trigger node to VSS is in no
-  netlist, and every report says so.
+  netlist, and every report says so. `make substrate` extracts it from each
+  SCR's read-back (a finite-volume solve, `harness/substrate.tcl`, at the
+  corners of `spec/substrate.tcl`: build/substrate.md); the netlists and
+  benches do not carry it yet (on the unmet list).
 - **The SCR's BJTs are the foundry's own fixed layouts** (x.25). Magic's
   device generators place `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` (the
   rule's s8rf_pnp5x; the pnp marker is legal only there) and a 4 x 4 array

@@ -169,6 +169,42 @@ how the surface path alone did that). The clamp benches must be run
 against a range of R_sub before the figures are trusted (the clamps'
 re-proof).
 
+**First extraction of the fixed-cell drawing** (`make substrate`:
+harness/substrate.tcl, a finite-volume solve of the silicon under the
+read-back at h = 0.25 um, build/substrate.md; not yet in any netlist).
+Three terminals: the trigger tap (the fixed cells' p+ rings under SUBCUT),
+the PNP collector region (the bottom of the depletion under the two n-well
+islands) and the VSS taps; ohm at 27 C (x0.57 at -40 C, x1.86 at 125 C):
+
+| corner (spec/substrate.tcl) | scr_p trig-vss | c-trig | c-vss | scr_n trig-vss | c-trig | c-vss |
+|---|---|---|---|---|---|---|
+| min: 8e14, no depletion | 8818 | 5632 | 12970 | 9035 | 5592 | 13390 |
+| typ: 8e14, zero-bias depletion (1.07 um) | 535400 | 392600 | 8712 | 615200 | 359000 | 10070 |
+| open: 5.5e14, 1.8 V (2.42 um) | open | open | 14670 | open | open | 34910 |
+
+- **Without depletion** the network is of the size the painted cell's
+  scratch mesh gave (7.7 / 4.3 / 10.9 kohm there).
+- **With the zero-bias depletion the trigger tap is cut from the bulk.** The
+  p-substrate between the two stacked n-well islands is 1.27 um wide (the
+  kit's 6.44 um array pitch) and between the islands and the n-well ring
+  1.74 um: both narrower than twice the 1.07 um depletion, so below the
+  p-well (0.75 um) the necks close and the trigger tap reaches the bulk,
+  and the PNP's collector region, only through 0.4-0.6 Mohm. At 1.8 V they
+  are shut. In that low-level view the vertical PNP's collector current
+  goes to VSS (8.7 kohm), not to the NPN bases: the loop would not close
+  until the collector region is flooded (at milliamps it is
+  conductivity-modulated, which an ohmic network cannot show).
+- What follows for the design (the substrate issue): the trigger region
+  needs necks wider than twice the depletion at the worst bias (about 5 um
+  at 1.8 V and 5.5e14), i.e. the PNP cells placed apart (the generator's
+  deltay) and the n-well ring moved out, and the clamp rows' area budget
+  (clamp_pad k = 3 at 19832 of 20000 um^2) has about 1 um of width left for it.
+- Discretisation, measured on the 'min' corner: h 0.5 / 0.25 / 0.125 um gave
+  trig-vss 10294 / 8808 / 8736 ohm, c-trig 6560 / 5626 / 5103, c-vss 12018 /
+  12956 / 12510; a window margin of 5 / 8 / 12 um and depth 20 / 30 / 40 um
+  moved them by +6 / 0 / -3 %; top cells of 0.05 instead of 0.1 um by
+  +5 %: about +-10 %, far inside the corners' spread.
+
 ### Metal and vias: what the SCR can carry
 - **PNP cells:** each emitter is a via1 field over its whole 3.05 um metal1
   (9 x 9 cuts) with a via2 field to the metal3 strap that joins the two
