@@ -82,6 +82,7 @@ signoff: hand ## all of layout, drc, lvs, guard-ring check, pex; then which deck
 	-$(TCLSH) harness/rule_coverage.tcl
 
 substrate: signoff ## each SCR's substrate network (trigger tap, PNP collector region, VSS taps) from its read-back at the corners of spec/substrate.tcl -> build/substrate.tsv, build/substrate.md
+	-$(TCLSH) analysis/substrate.tcl | tee $(BUILD)/substrate_hand.txt
 	-$(TCLSH) harness/substrate.tcl
 
 test: ci-start prereq hand ## CI: hand analysis, short benches, sign-off, planted faults, the unmet list, where the time went; ends 'N passed, N failed'

@@ -138,3 +138,40 @@ test substrate_network_of_both_scrs_at_every_corner_from_spec {
     set ex [lmap c $corners {expr {"$c [lindex [dict get $byk [list scr_p $c 27]] 0]"}}]
     return "[llength $rows] rows ([llength $corners] corners x [llength $substrate_temps] temperatures x 2 SCRs); scr_p trig-vss at 27 C: [join $ex {, }] ohm"
 }
+
+# the extraction against the hand analysis (analysis/substrate.tcl), two
+# methods: where the hand analysis finds a neck narrower than twice the
+# depletion, the extraction's trigger tap is cut from the bulk (trig-vss
+# open, or at least 20 x its 'min' value); where none is, trig-vss at 27 C
+# within 40 % of the closed form (x2 or /2 falls outside; the extraction at
+# h 0.5 um reads 17 % above its value at 0.25 um, cells/scr_p/NOTES.md)
+test substrate_extraction_beside_the_hand_analysis {
+    source [file join $::etrix_root spec substrate.tcl]
+    lassign [run tclsh [file join $::etrix_root analysis substrate.tcl]] rc out
+    if {$rc} { error "analysis/substrate.tcl failed: [string range $out end-300 end]" }
+    set hand [dict create]
+    foreach l [lrange [split [string trim [slurp [file join $::build substrate_hand.tsv]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
+    set f [file join $::build substrate.tsv]
+    if {![file readable $f]} { error "no build/substrate.tsv (the extraction test above writes it)" }
+    set ext [dict create]
+    foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] { set r [split $l \t]; dict set ext [lrange $r 0 2] [lindex $r 3] }
+    set got {}
+    foreach cell {scr_p scr_n} {
+        set rmin [dict get $ext [list $cell min 27]]
+        foreach c [dict keys $substrate_corners] {
+            set r [dict get $ext [list $cell $c 27]]
+            if {[dict get $hand pinched_$c]} {
+                if {$r ne "inf" && $r < 20*$rmin} { error "$cell $c: the hand analysis finds a neck pinched, the extraction gives trig-vss $r ohm (min $rmin)" }
+            } else {
+                if {$r eq "inf"} { error "$cell $c: no neck pinched by hand, the extraction cuts the trigger tap" }
+                if {$c eq "min"} {
+                    set h [dict get $hand r_trig_vss_min]
+                    if {abs($r/$h-1) > 0.40} { error "$cell: trig-vss $r ohm extracted, [format %.4g $h] by hand" }
+                    lappend got [format "%s min %.4g ohm, hand %.4g (%+.0f %%)" $cell $r $h [expr {($r/$h-1)*100}]]
+                }
+            }
+        }
+    }
+    set p [lmap c [dict keys $substrate_corners] {expr {[dict get $hand pinched_$c] ? $c : [continue]}}]
+    return "[join $got {; }]; pinched by hand and cut in the extraction: [join $p {, }]"
+}
