@@ -143,8 +143,9 @@ test substrate_network_of_both_scrs_at_every_corner_from_spec {
 # methods: where the hand analysis finds a neck narrower than twice the
 # depletion, the extraction's trigger tap is cut from the bulk (trig-vss
 # open, or at least 20 x its 'min' value); where none is, trig-vss at 27 C
-# within 40 % of the closed form (x2 or /2 falls outside; the extraction at
-# h 0.5 um reads 17 % above its value at 0.25 um, cells/scr_p/NOTES.md)
+# within 35 % of the closed form (x2 or /2 falls outside), the 'min' corner
+# solved again at make's h 0.25 um (at 0.5 um it reads 17 % higher,
+# cells/scr_p/NOTES.md)
 test substrate_extraction_beside_the_hand_analysis {
     source [file join $::etrix_root spec substrate.tcl]
     lassign [run tclsh [file join $::etrix_root analysis substrate.tcl]] rc out
@@ -155,6 +156,11 @@ test substrate_extraction_beside_the_hand_analysis {
     if {![file readable $f]} { error "no build/substrate.tsv (the extraction test above writes it)" }
     set ext [dict create]
     foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] { set r [split $l \t]; dict set ext [lrange $r 0 2] [lindex $r 3] }
+    set f25 [file join $::sub_dir substrate_min_h025.tsv]
+    lassign [run tclsh [file join $::etrix_root harness substrate.tcl] -corners min -h 0.25 -out $f25] rc out
+    if {$rc} { error "the 'min' corner at h 0.25 failed: [string range $out end-300 end]" }
+    set fine [dict create]
+    foreach l [lrange [split [string trim [slurp $f25]] \n] 1 end] { set r [split $l \t]; dict set fine [lrange $r 0 2] [lindex $r 3] }
     set got {}
     foreach cell {scr_p scr_n} {
         set rmin [dict get $ext [list $cell min 27]]
@@ -166,8 +172,9 @@ test substrate_extraction_beside_the_hand_analysis {
                 if {$r eq "inf"} { error "$cell $c: no neck pinched by hand, the extraction cuts the trigger tap" }
                 if {$c eq "min"} {
                     set h [dict get $hand r_trig_vss_min]
-                    if {abs($r/$h-1) > 0.40} { error "$cell: trig-vss $r ohm extracted, [format %.4g $h] by hand" }
-                    lappend got [format "%s min %.4g ohm, hand %.4g (%+.0f %%)" $cell $r $h [expr {($r/$h-1)*100}]]
+                    set r [dict get $fine [list $cell min 27]]
+                    if {abs($r/$h-1) > 0.35} { error "$cell: trig-vss $r ohm extracted (h 0.25 um), [format %.4g $h] by hand" }
+                    lappend got [format "%s min %.4g ohm at h 0.25 um, hand %.4g (%+.0f %%)" $cell $r $h [expr {($r/$h-1)*100}]]
                 }
             }
         }
