@@ -8,9 +8,24 @@
 #
 #   tclsh analysis/substrate.tcl
 #
-# Run by 'make substrate' before the extraction; tests/47_substrate.test
-# holds the extraction against it.
+# Run by 'make substrate' before the extraction, which takes each corner's
+# depletion width from it (wdep_<corner>); tests/47_substrate.test holds the
+# extraction against it.  Sourced, it only defines its procs (the tests
+# call them).
 source [file join [file dirname [info script]] .. harness lib.tcl]
+# the narrowest neck of a dict name -> width, and whether a depletion w
+# (from each side) shuts it: {name width pinched}
+proc narrowest_neck {necks} {
+    set best ""
+    dict for {n w} $necks { if {$best eq "" || $w < [lindex $best 1]} { set best [list $n $w] } }
+    if {$best eq ""} { error "no neck" }
+    return $best
+}
+proc pinched {necks w} {
+    lassign [narrowest_neck $necks] n wn
+    expr {2.0*$w > $wn ? 1 : 0}
+}
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 source [file join $::etrix_root spec substrate.tcl]
 set rows {}
 proc say {name v unit why} {
@@ -63,7 +78,7 @@ foreach t $substrate_temps {
 # width is shut below the p-well.
 set necks [dict create islands [expr {6.44-5.17}] ring [expr {0.765+1.97-1.0}]]
 dict for {n w} $necks { say neck_$n $w um "p-substrate between [expr {$n eq "islands" ? "the two PNP islands" : "an island and the n-well ring"}]" }
-set wmin [tcl::mathfunc::min {*}[dict values $necks]]
+lassign [narrowest_neck $necks] nmin wmin
 foreach c [dict keys $substrate_corners] {
     set na [dict get $substrate_corners $c na]
     set vr [dict get $substrate_corners $c vr]
@@ -76,7 +91,8 @@ foreach c [dict keys $substrate_corners] {
         set why "sqrt(2 eps (Vbi [format %.2f $vbi] + $vr V) / (q $na)): one-sided, into the background"
     }
     say wdep_$c $w um $why
-    say pinched_$c [expr {2*$w > $wmin ? 1 : 0}] - "the narrowest neck ([format %.2f $wmin] um) [expr {2*$w > $wmin ? "is" : "is not"}] narrower than twice the depletion: the trigger tap [expr {2*$w > $wmin ? "is cut from the bulk" : "reaches the bulk"}]"
+    set pc [pinched $necks $w]
+    say pinched_$c $pc - "the narrowest neck ($nmin, [format %.2f $wmin] um) [expr {$pc ? "is" : "is not"}] narrower than twice the depletion: the trigger tap [expr {$pc ? "is cut from the bulk" : "reaches the bulk"}]"
 }
 
 # ---- 4. closed form, trigger tap to VSS, where nothing pinches ('min') ---------

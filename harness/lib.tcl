@@ -293,6 +293,47 @@ proc njobs {} {
     if {[info exists ::env(NJOBS)] && [string is integer -strict $::env(NJOBS)] && $::env(NJOBS) > 0} { return $::env(NJOBS) }
     return 2
 }
+# Run independent command lines NJOBS at a time; returns their {rc output}
+# in the order given (rc as exec gives it: the child's exit status, and
+# "child process exited abnormally" appended to a non-zero one's output).
+# Used by the test runner's prefetch and by harness/substrate.tcl.
+proc run_many {cmds} {
+    set ::rm_live 0
+    set ::rm_res [dict create]
+    set todo {}
+    set i 0
+    foreach c $cmds { lappend todo [list [incr i] $c] }
+    while {[llength $todo] || $::rm_live} {
+        while {[llength $todo] && $::rm_live < [njobs]} {
+            set todo [lassign $todo ic]
+            lassign $ic k c
+            set ch [open "|[list {*}$c] < /dev/null 2>@1" r]
+            fconfigure $ch -blocking 0
+            set ::rm_out($ch) ""
+            fileevent $ch readable [list rm_read $ch $k]
+            incr ::rm_live
+        }
+        vwait ::rm_live
+    }
+    set out {}
+    for {set k 1} {$k <= $i} {incr k} { lappend out [dict get $::rm_res $k] }
+    return $out
+}
+proc rm_read {ch k} {
+    append ::rm_out($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch} err opts]
+    set out [string trimright $::rm_out($ch) \n]
+    unset ::rm_out($ch)
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        append out "\nchild process exited abnormally"
+    }
+    dict set ::rm_res $k [list $rc $out]
+    incr ::rm_live -1
+}
 # A deck as {netlist control}: the text before '.control' and the commands
 # between '.control' and '.endc' (the last 'quit' taken off); "" when the
 # deck has no control block.

@@ -40,35 +40,7 @@ proc run {args} {
 # line then returns its {rc output}, as if it ran there.  Two cores do two
 # sign-offs at once where the tests would run them one after another.
 proc prefetch {cmds} {
-    set ::pf_live 0
-    set todo $cmds
-    while {[llength $todo] || $::pf_live} {
-        while {[llength $todo] && $::pf_live < [njobs]} {
-            set todo [lassign $todo c]
-            set ch [open "|[list {*}$c] < /dev/null 2>@1" r]
-            fconfigure $ch -blocking 0
-            set ::pf_out($ch) ""
-            fileevent $ch readable [list pf_read $ch $c]
-            incr ::pf_live
-        }
-        vwait ::pf_live
-    }
-}
-proc pf_read {ch c} {
-    append ::pf_out($ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch} err opts]
-    set out [string trimright $::pf_out($ch) \n]
-    unset ::pf_out($ch)
-    if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        # as exec words it
-        append out "\nchild process exited abnormally"
-    }
-    set ::prefetched($c) [list $rc $out]
-    incr ::pf_live -1
+    foreach c $cmds r [run_many $cmds] { set ::prefetched($c) $r }
 }
 # Start a long command now, in the background, for a later test file:
 # 'run' of the same command line waits for it and returns its {rc output}.

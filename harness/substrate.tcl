@@ -10,14 +10,25 @@
 # written by the sign-off) gives, at 300 K, the resistances between the
 # trigger tap (trig), the PNP collector region (c) and the VSS taps (vss).
 # Each corner sets the background doping and the bias of the n-well
-# junctions (their depletion width, computed here); the temperatures scale
+# junctions, whose depletion width the hand analysis gives
+# (build/substrate_hand.tsv, wdep_<corner>: analysis/substrate.tcl runs
+# first, so the width is computed in one place); the temperatures scale
 # the result by (T / 300 K)^mu_exp (the lightly doped substrate's hole
 # mobility).  Writes build/substrate.tsv (cell corner temp_C r_trig_vss
 # r_c_trig r_c_vss, ohm; 'inf' where a path is pinched shut; -out another
-# file) and build/substrate.md (beside it, .md for .tsv).  The solves run NJOBS at a time, each bounded by its
-# CG iteration count; one that fails writes 'error' and the script exits 1.
-# Exit 2 on a bad input (no read-back, an unknown corner).
+# file) and build/substrate.md (beside it, .md for .tsv).  The solves run
+# NJOBS at a time (run_many), each bounded by its CG iteration count (maxit
+# in substrate.py), not by a clock; one that fails writes 'error' and the
+# script exits 1.  Exit 2 on a bad input (no read-back, no hand analysis,
+# an unknown corner).  Sourced, it only defines sub_value (the tests call it).
 source [file join [file dirname [info script]] lib.tcl]
+# a resistance at 300 K scaled by f for the table; above 1 Tohm there is
+# no path (a pinched neck conducts no hole current): 'inf'
+proc sub_value {v f} {
+    if {[string match -nocase *inf* $v] || $v > 1e12} { return inf }
+    format %.4g [expr {$v*$f}]
+}
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
 set opt [dict create -cells {scr_p scr_n} -corners {} -h 0.25 -out [file join $::build substrate.tsv]]
 if {[llength $argv] % 2} { die "usage: tclsh harness/substrate.tcl ?-cells {cells}? ?-corners {corners}? ?-h um? ?-out file.tsv?" }
@@ -31,16 +42,10 @@ if {$corners eq {}} { set corners [dict keys $substrate_corners] }
 foreach c $corners { if {![dict exists $substrate_corners $c]} { die "unknown substrate corner '$c' (spec/substrate.tcl: [dict keys $substrate_corners])" } }
 if {![string is double -strict [dict get $opt -h]] || [dict get $opt -h] <= 0} { die "-h takes a cell size in um, not '[dict get $opt -h]'" }
 need_tool klayout
-need_tool timeout
-
-# zero-bias built-in voltage and depletion width into the p side (one-sided
-# abrupt junction), um
-proc depletion_um {na nd vr} {
-    if {$vr eq "none"} { return 0.0 }
-    set kT 0.025852; set ni 1.0e10; set eps [expr {11.7*8.854e-14}]; set q 1.602e-19
-    set vbi [expr {$kT*log($na*$nd/($ni*$ni))}]
-    expr {sqrt(2.0*$eps*($vbi+$vr)/($q*$na))*1e4}
-}
+set hf [file join $::build substrate_hand.tsv]
+if {![file readable $hf]} { die "no $hf: run analysis/substrate.tcl first (make substrate does)" }
+set hand [dict create]
+foreach l [lrange [split [string trim [slurp $hf]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
 
 set dir [file join $::build substrate]
 file mkdir $dir
@@ -50,33 +55,15 @@ foreach cell [dict get $opt -cells] {
     if {![file readable $mag]} { die "no flattened read-back of $cell ($mag): make signoff first" }
     foreach c $corners {
         set na [dict get $substrate_corners $c na]
-        set w [depletion_um $na $substrate_nd [dict get $substrate_corners $c vr]]
+        if {![dict exists $hand wdep_$c] || ![string is double -strict [dict get $hand wdep_$c]]} { die "$hf has no depletion width wdep_$c" }
+        set w [dict get $hand wdep_$c]
         set rep [file join $dir ${cell}_${c}_[dict get $opt -h].tsv]
         file delete $rep
-        lappend jobs [list $cell $c $w $rep [list timeout $::hang_s klayout -b -r [file join $::etrix_root harness klayout substrate.py] \
+        lappend jobs [list $cell $c $w $rep [list klayout -b -r [file join $::etrix_root harness klayout substrate.py] \
             -rd mag=$mag -rd report=$rep -rd params=[format "na %g wdep %.4f h %g" $na $w [dict get $opt -h]]]]
     }
 }
-# NJOBS at a time
-set ::live 0
-proc done {ch} {
-    read $ch
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    catch {close $ch}
-    incr ::live -1
-}
-set todo $jobs
-while {[llength $todo] || $::live} {
-    while {[llength $todo] && $::live < [njobs]} {
-        set todo [lassign $todo j]
-        set ch [open "|[lindex $j 4] < /dev/null 2>@1" r]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list done $ch]
-        incr ::live
-    }
-    vwait ::live
-}
+run_many [lmap j $jobs {lindex $j 4}]
 
 set rows {}
 set bad 0
@@ -101,12 +88,7 @@ foreach j $jobs {
     }
     foreach t $substrate_temps {
         set f [expr {pow(($t + 273.15)/300.0, $substrate_mu_exp)}]
-        set vals {}
-        foreach k {r_trig_vss r_c_trig r_c_vss} {
-            set v [dict get $r $k]
-            # above 1 Tohm: no path (a pinched neck conducts no hole current)
-            if {[string match -nocase *inf* $v] || $v > 1e12} { lappend vals inf } else { lappend vals [format %.4g [expr {$v*$f}]] }
-        }
+        set vals [lmap k {r_trig_vss r_c_trig r_c_vss} {sub_value [dict get $r $k] $f}]
         lappend rows [list $cell $c $t {*}$vals [format "depletion %.2f um; grid %s, %s CG iterations" $w [dict get $r grid] [dict get $r iterations]]]
     }
 }

@@ -182,10 +182,23 @@ foreach {cell tn wn} {scr_p ptrig nw scr_n pw ntrig} {
 
 # (a'') the sign-off leaves the kit as it found it: every .mag of the kit's
 # primitives keeps its time and size through the full sign-off above
+# the entries of two snapshots that differ (a file added or gone too)
+proc kit_moved {before after} {
+    set moved {}
+    foreach a $before b $after { if {$a ne $b} { lappend moved "$a -> $b" } }
+    return $moved
+}
+test layout_kit_snapshot_sees_one_file_moved_in_time_or_size {
+    set s {{a.mag 100 10} {b.mag 200 20} {c.mag 300 30}}
+    foreach {what t} {time {{a.mag 100 10} {b.mag 201 20} {c.mag 300 30}} size {{a.mag 100 10} {b.mag 200 21} {c.mag 300 30}} gone {{a.mag 100 10} {c.mag 300 30}}} {
+        if {![llength [kit_moved $s $t]] || ![llength [kit_moved $t $s]]} { error "one file's $what changed, not seen" }
+    }
+    if {[llength [kit_moved $s $s]]} { error "an unchanged snapshot reported as moved" }
+    return "one file's time, size or presence changed: seen both ways; unchanged: nothing"
+}
 test layout_signoff_writes_nothing_into_the_kit {
     set after [kit_mag_snapshot]
-    set moved {}
-    foreach a $::kit_before b $after { if {$a ne $b} { lappend moved "$a -> $b" } }
+    set moved [kit_moved $::kit_before $after]
     if {[llength $moved]} { error "[llength $moved] kit cell(s) rewritten by the sign-off: [join [lrange $moved 0 2] { | }]" }
     return "[llength $after] .mag files of the kit's primitives unchanged (time and size) through the sign-off"
 }
@@ -226,7 +239,11 @@ proc kit_write {root tag} {
     file copy $src $cp
     file mtime $cp 946684800   ;# 2000-01-01: a write moves it
     set magicrc [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc]
+    # Magic has no count that bounds a call: the project's hang guard
+    # (harness/lib.tcl, hang_s, far above a normal call) stops a hung one,
+    # and that is a failure, never a pass
     lassign [run env ETRIX_ROOT=$root ETRIX_OUT=$out ETRIX_KIT=$kit timeout $::hang_s magic -dnull -noconsole -rcfile $magicrc [file join $::etrix_root tests cases kit_write.tcl]] rc o
+    if {$rc == 124} { error "hang: magic gave no answer within the hang guard of $::hang_s s" }
     if {![string match "*read from path $kit*" $o]} { error "the kit's PNP cell was not read from the scratch copy $kit: [string range $o end-300 end]" }
     list $rc $o [file mtime $cp] [file exists [file join $out kit_write.gds]]
 }

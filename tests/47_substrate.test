@@ -29,12 +29,25 @@ proc sub_solve {name mag params} {
     foreach l [lrange $lines 1 end] { dict set d {*}[split $l \t] }
     return $d
 }
-# the background resistivity the solver's mobility model gives, ohm um
-# (Caughey-Thomas, as harness/klayout/substrate.py states it)
-proc rho_um {na} {
-    set mu [expr {54.3 + (470.5-54.3)/(1.0 + pow($na/2.35e17, 0.88))}]
-    expr {1.0/(1.602e-19*$na*$mu)*1e4}
+# the hand analysis first (analysis/substrate.tcl): its resistivity and
+# depletion widths are what the extraction is held against, and the
+# extraction takes its depletion widths from it
+lassign [run tclsh [file join $::etrix_root analysis substrate.tcl]] rc out
+set ::hand [dict create]
+if {!$rc} {
+    foreach l [lrange [split [string trim [slurp [file join $::build substrate_hand.tsv]]] \n] 1 end] { dict set ::hand {*}[lrange [split $l \t] 0 1] }
 }
+proc hand {name} {
+    if {![dict exists $::hand $name]} { error "the hand analysis (analysis/substrate.tcl) gives no $name" }
+    dict get $::hand $name
+}
+# background resistivity of the 'min' corner (8e14), ohm um, by hand
+proc rho_um {} { expr {[hand rho_min]*1e4} }
+# the two judgements of the extraction against the hand analysis:
+# agreement of a resistance within 35 % (x2 and /2 fall outside), and a
+# trigger tap 'cut from the bulk' (open, or at least 20 x its 'min' value)
+proc sub_agree {r h} { expr {abs($r/double($h)-1) <= 0.35} }
+proc sub_cut {r rmin} { expr {$r eq "inf" || $r >= 20.0*$rmin} }
 set ::uniform "pw_pk 0 wdep 0 need_c 0 window all"
 
 # a bar 20 x 2 x 1 um between two plane contacts 1 um wide at its ends:
@@ -42,7 +55,7 @@ set ::uniform "pw_pk 0 wdep 0 need_c 0 window all"
 test substrate_bar_between_plane_contacts_is_rho_L_over_A {
     set m [sub_mag bar {isosubstrate {{0 0 2 2}} psubdiff {{0 0 1 2} {19 0 20 2}}}]
     set r [dict get [sub_solve bar $m "$::uniform plane 1 depth 1.0 zfine 1.0 dz0 0.1 h 0.25"] r_trig_vss]
-    set want [expr {[rho_um 8e14]*18.25/(2.0*1.0)}]
+    set want [expr {[rho_um]*18.25/(2.0*1.0)}]
     if {abs($r/$want-1) > 0.005} { error "R $r ohm, rho L / A $want ohm" }
     # the resistivity itself against the documented figure (FIELD_NOTES:
     # about 17 ohm cm at 8e14 cm^-3, 27 C)
@@ -62,7 +75,7 @@ test substrate_disk_on_a_half_space_is_rho_over_4a_at_two_grids {
     }
     set ring [list [list 0 0 $W 0.25] [list 0 [expr {$W-0.25}] $W $W] [list 0 0 0.25 $W] [list [expr {$W-0.25}] 0 $W $W]]
     set m [sub_mag disk [dict create isosubstrate [list [list [expr {$c-$a-0.5}] [expr {$c-$a-0.5}] [expr {$c+$a+0.5}] [expr {$c+$a+0.5}]]] psubdiff [concat $disk $ring]]]
-    set rho [rho_um 8e14]
+    set rho [rho_um]
     set want [expr {$rho/(4*$a) - $rho/(2*3.14159265*$c)}]
     set got {}
     foreach h {0.4 0.2} {
@@ -148,10 +161,8 @@ test substrate_network_of_both_scrs_at_every_corner_from_spec {
 # cells/scr_p/NOTES.md)
 test substrate_extraction_beside_the_hand_analysis {
     source [file join $::etrix_root spec substrate.tcl]
-    lassign [run tclsh [file join $::etrix_root analysis substrate.tcl]] rc out
-    if {$rc} { error "analysis/substrate.tcl failed: [string range $out end-300 end]" }
-    set hand [dict create]
-    foreach l [lrange [split [string trim [slurp [file join $::build substrate_hand.tsv]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
+    set hand $::hand
+    if {![dict size $hand]} { error "no hand analysis (analysis/substrate.tcl failed)" }
     set f [file join $::build substrate.tsv]
     if {![file readable $f]} { error "no build/substrate.tsv (the extraction test above writes it)" }
     set ext [dict create]
@@ -167,13 +178,13 @@ test substrate_extraction_beside_the_hand_analysis {
         foreach c [dict keys $substrate_corners] {
             set r [dict get $ext [list $cell $c 27]]
             if {[dict get $hand pinched_$c]} {
-                if {$r ne "inf" && $r < 20*$rmin} { error "$cell $c: the hand analysis finds a neck pinched, the extraction gives trig-vss $r ohm (min $rmin)" }
+                if {![sub_cut $r $rmin]} { error "$cell $c: the hand analysis finds a neck pinched, the extraction gives trig-vss $r ohm (min $rmin)" }
             } else {
                 if {$r eq "inf"} { error "$cell $c: no neck pinched by hand, the extraction cuts the trigger tap" }
                 if {$c eq "min"} {
                     set h [dict get $hand r_trig_vss_min]
                     set r [dict get $fine [list $cell min 27]]
-                    if {abs($r/$h-1) > 0.35} { error "$cell: trig-vss $r ohm extracted (h 0.25 um), [format %.4g $h] by hand" }
+                    if {![sub_agree $r $h]} { error "$cell: trig-vss $r ohm extracted (h 0.25 um), [format %.4g $h] by hand" }
                     lappend got [format "%s min %.4g ohm at h 0.25 um, hand %.4g (%+.0f %%)" $cell $r $h [expr {($r/$h-1)*100}]]
                 }
             }
@@ -181,4 +192,25 @@ test substrate_extraction_beside_the_hand_analysis {
     }
     set p [lmap c [dict keys $substrate_corners] {expr {[dict get $hand pinched_$c] ? $c : [continue]}}]
     return "[join $got {; }]; pinched by hand and cut in the extraction: [join $p {, }]"
+}
+
+# the judgements themselves at their edges, and the picks on unequal inputs
+# in both orders
+test substrate_judgements_bite_just_past_their_edges {
+    source [file join $::etrix_root analysis substrate.tcl]
+    source [file join $::etrix_root harness substrate.tcl]
+    set got {}
+    # agreement within 35 %, on each side
+    foreach {r ok} {1.34 1 1.36 0 0.66 1 0.64 0} { if {[sub_agree [expr {$r*1000}] 1000] != $ok} { error "sub_agree at x$r gave [sub_agree [expr {$r*1000}] 1000]" } }
+    # cut from the bulk: open, or 20 x 'min'
+    foreach {r ok} {20100 1 19900 0 inf 1} { if {[sub_cut $r 1000] != $ok} { error "sub_cut of $r against 1000 gave [sub_cut $r 1000]" } }
+    # above 1 Tohm no path
+    if {[sub_value 1e12 1.0] eq "inf" || [sub_value 1.001e12 1.0] ne "inf" || [sub_value inf 1.0] ne "inf"} { error "the 1 Tohm edge: [sub_value 1e12 1.0] / [sub_value 1.001e12 1.0]" }
+    # the narrowest neck, its name and width, whichever order the necks come in
+    foreach order {{a 1.27 b 1.74} {b 1.74 a 1.27}} {
+        if {[narrowest_neck $order] ne {a 1.27}} { error "narrowest of {$order}: [narrowest_neck $order]" }
+    }
+    # pinched one step past twice the depletion, open one step inside
+    foreach {w ok} {0.640 1 0.630 0} { if {[pinched {a 1.27 b 1.74} $w] != $ok} { error "pinched at w $w gave [pinched {a 1.27 b 1.74} $w]" } }
+    return "35 % both sides (1.34/1.36, 0.66/0.64), 20 x min (20100/19900, inf), 1 Tohm (1e12 finite, 1.001e12 open), narrowest in both orders, pinch at 2w = 1.28 / 1.26 um against 1.27"
 }

@@ -199,11 +199,13 @@ islands) and the VSS taps; ohm at 27 C (x0.57 at -40 C, x1.86 at 125 C):
   at 1.8 V and 5.5e14), i.e. the PNP cells placed apart (the generator's
   deltay) and the n-well ring moved out, and the clamp rows' area budget
   (clamp_pad k = 3 at 19832 of 20000 um^2) has about 1 um of width left for it.
-- Discretisation, measured on the 'min' corner: h 0.5 / 0.25 / 0.125 um gave
-  trig-vss 10294 / 8808 / 8736 ohm, c-trig 6560 / 5626 / 5103, c-vss 12018 /
-  12956 / 12510; a window margin of 5 / 8 / 12 um and depth 20 / 30 / 40 um
-  moved them by +6 / 0 / -3 %; top cells of 0.05 instead of 0.1 um by
-  +5 %: about +-10 %, far inside the corners' spread.
+- Discretisation: the 'min' trig-vss of scr_p is 10310 ohm at h 0.5 um
+  (tests/47_substrate.test, the corner table) and 8818 ohm at h 0.25 um
+  (make substrate, and tests/47 again): 17 % between the two grids, far
+  inside the corners' spread. The solver itself meets rho L / A to 0.0 %
+  and rho/4a on a disk to -2.1 / -0.5 % at h 0.4 / 0.2 um (tests/47). The
+  hand analysis (analysis/substrate.tcl) gives 7588 ohm by a closed form
+  and the same pinch verdicts.
 
 ### Metal and vias: what the SCR can carry
 - **PNP cells:** each emitter is a via1 field over its whole 3.05 um metal1
