@@ -363,7 +363,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 2f47e05263268738a2745c310a336aff0c96fd7e) and reports/results_post_full.tsv (sources 2f47e05263268738a2745c310a336aff0c96fd7e); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources f6e5808782db41804fc71b729d0a711f2a47be3b) and reports/results_post_full.tsv (sources f6e5808782db41804fc71b729d0a711f2a47be3b); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -393,7 +393,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 2f47e05263268738a2745c310a336aff0c96fd7e) and the results above.
+From reports/signoff.tsv (sources f6e5808782db41804fc71b729d0a711f2a47be3b) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
