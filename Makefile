@@ -25,22 +25,26 @@ help: ## list every target
 prereq: ## set-up: install the Debian packages the flow needs; one clear line and stop if a tool or PDK_ROOT is missing
 	@$(TCLSH) harness/prereq.tcl
 
-hand: prereq $(BUILD)/params.tcl ## hand analysis: k, R, C, inverter, leakage per pad, area (prints each with its reason)
+hand: prereq $(BUILD)/params.tcl $(BUILD)/substrate_hand.tsv ## hand analysis: k, R, C, inverter, leakage per pad, area, the substrate under each SCR (prints each with its reason)
 
 $(BUILD)/params.tcl: analysis/hand.tcl analysis/design.tcl analysis/char_scr.sp analysis/char_dev.sp analysis/char_leak.sp spec/spec.tcl harness/lib.tcl $(wildcard cells/*/*.spice)
 	@mkdir -p $(BUILD)
 	$(TCLSH) analysis/hand.tcl | tee $(BUILD)/hand.txt
 
-sim: hand ## every bench at tt/ss/ff x -40/27/125 C plus MC and TLP -> build/results.tsv
+$(BUILD)/substrate_hand.tsv: analysis/substrate.tcl spec/substrate.tcl harness/lib.tcl $(BUILD)/params.tcl
+	@mkdir -p $(BUILD)
+	$(TCLSH) analysis/substrate.tcl | tee $(BUILD)/substrate_hand.txt
+
+sim: hand ## every bench at tt/ss/ff x -40/27/125 C x the substrate corners, plus MC and TLP -> build/results.tsv
 	-$(TCLSH) harness/bench.tcl -set full
 
 sim-short: hand ## the CI set: tt 27, ss -40, ss 125, ff -40, ff 27, ff 125, and the MC
 	-$(TCLSH) harness/bench.tcl -set short
 
-post: signoff ## the five benches on the R+C extraction of the clamps, 9 points -> build/results_post.tsv
+post: substrate ## the five benches on the R+C extraction of the clamps with the substrate network, 9 points x the substrate corners -> build/results_post.tsv
 	-$(TCLSH) harness/bench.tcl -view post -set full
 
-post-short: ## the five benches on the R+C extraction at the CI set (needs make signoff)
+post-short: ## the five benches on the R+C extraction at the CI set (needs make substrate)
 	-$(TCLSH) harness/bench.tcl -view post -set short
 
 plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP curves into build/
@@ -81,8 +85,7 @@ signoff: hand ## all of layout, drc, lvs, guard-ring check, pex; then which deck
 	-$(TCLSH) harness/signoff.tcl all
 	-$(TCLSH) harness/rule_coverage.tcl
 
-substrate: signoff ## each SCR's substrate network (trigger tap, PNP collector region, VSS taps) from its read-back at the corners of spec/substrate.tcl -> build/substrate.tsv, build/substrate.md
-	-$(TCLSH) analysis/substrate.tcl | tee $(BUILD)/substrate_hand.txt
+substrate: signoff hand ## each SCR's substrate network (trigger tap, PNP collector region, VSS taps) from its read-back at the corners of spec/substrate.tcl -> build/substrate.tsv, build/substrate.md, and into the clamps' R+C netlists -> build/pex_sub/
 	-$(TCLSH) harness/substrate.tcl
 
 test: ci-start prereq hand ## CI: hand analysis, short benches, sign-off, planted faults, the unmet list, where the time went; ends 'N passed, N failed'

@@ -27,6 +27,19 @@
 # settling went 12.7 / 14.3 / 17.3 ns (worst, ff -40 C): two stripes leave
 # ~3 ns on both.  The NS diode (n+ pad in the substrate) stays a 7 x 7 um
 # square: its substrate side is the lumped vss node, no well in series.
+# Since the substrate network (spec/substrate.tcl): det_rc_lo's bypass and
+# trigger nfets have their own W / L (w_byp_lo, l_byp_lo, w_ninv_lo,
+# l_ninv_lo).  With R_sub tying scr_n's pw, and through r_pw the bypass
+# source cat_n, to VSS, both sit at Vgs = 0 under 1.8 V at 125 C, where
+# the thick-oxide nfet at L 0.5 um leaks most (drain-induced barrier
+# lowering).  L 1 um cuts the leakage per um about 4x; W 120 in 12
+# fingers keeps the cell as wide as W 200 in 20 (pitch L + 0.29 um: the
+# clamp_pad area row has about 1.9 um of width left at k = 3), Xmn W 20 L 1
+# keeps its W/L and so its trigger current.  A longer bypass at W 200 (L 1
+# or 2 um, or two L 0.5 in series) is 10-30 um wider: over the area row.
+# The figures before and after: the planted fault det_rc_lo_fix_reverted
+# (make test, build/faults.tsv) and the record (reports/).  The cost is
+# the bypass's Ron, about 3.3x: the ND pulse row (the record, mode ND).
 set design {
     m_pnp 2        m_npn 16
     l_rshunt 5.73
@@ -36,5 +49,6 @@ set design {
     tau_det 0.5e-6 w_cdet 11
     w_pinv 40 nf_pinv 4  w_ninv 10 nf_ninv 2  l_inv 0.5
     w_pdrv 40 nf_pdrv 4  w_ndrv 4  w_pa 4 w_na 8  w_byp 200 nf_byp 20  l_rbl 68  rseg_max 18
+    w_byp_lo 120 nf_byp_lo 12 l_byp_lo 1  w_ninv_lo 20 nf_ninv_lo 2 l_ninv_lo 1
     vh_margin 0.05
 }

@@ -125,6 +125,48 @@ say r_tv_down $r_a ohm "(a) rho x 0.35 um / [format %.1f [expr {$a_in-$a_isl}]] 
 say r_tv_spread $r_b ohm "(b) hemispherical shells from [format %.2f $ah] um (a disc of the interior's area) to [format %.2f [expr {$ah+$s}]] um"
 say r_tv_taps $r_c ohm "(c) strips of 0.5 um, [format %.1f $l] um of them, [format %.1f [expr {$s+1.1}]] um from the source"
 say r_trig_vss_min [expr {$r_a+$r_b+$r_c}] ohm "trigger tap to VSS at 27 C, corner min, by hand (scr_p and scr_n alike: the same core)"
+set r_min [expr {$r_a+$r_b+$r_c}]
+
+# ---- 5. the network of the pre-layout netlists --------------------------------
+# R_sub from the trigger tap to VSS at each corner and bench temperature
+# (harness/lib.tcl sub_network reads these): where the narrowest neck does
+# not pinch, the closed form above scaled with temperature; where it
+# pinches, open.  The collector region's parallel path through the bulk is
+# not estimated by hand (the extraction's network reduced onto the tap,
+# sub_reduce, puts it about 20 % below the tap's own path at 'min').
+foreach c [dict keys $substrate_corners] {
+    set pc [expr {[lindex [lsearch -inline -index 0 $rows pinched_$c] 1]}]
+    foreach t $substrate_temps {
+        set sc [expr {pow(($t+273.15)/300.0, $substrate_mu_exp)}]
+        if {$pc} {
+            say rsub_${c}_$t inf ohm "pre-layout R_sub, corner $c, $t C: the narrowest neck pinches, no path"
+        } else {
+            say rsub_${c}_$t [expr {$r_min*$sc}] ohm "pre-layout R_sub, corner $c, $t C: the closed form x [format %.3f $sc] (rho_scale_$t)"
+        }
+    }
+}
+# ---- 6. the trigger current the SCR needs against what the detector delivers ---
+# The detector must lift the NPN base (the tap) to Vbe against the drawn
+# shunt r_pw and now R_sub in parallel: I_need = Vbe(T) (1/r_shunt +
+# 1/R_sub).  Vbe(T) from the hand analysis's -40 C figure (0.85 V) falling
+# 2 mV/K; r_shunt and the delivered current (the inverter's pfet with the
+# gate coupling, lowest over the corners) from build/hand.tsv.  At 'open'
+# this is the hand analysis's i_trig_need at -40 C.
+set hf [file join $::build hand.tsv]
+if {![file readable $hf]} { die "no $hf: run analysis/hand.tcl first (make hand)" }
+set hh [dict create]
+foreach l [lrange [split [string trim [slurp $hf]] \n] 1 end] { dict set hh {*}[lrange [split $l \t] 0 1] }
+foreach n {r_shunt i_trig} { if {![dict exists $hh $n]} { die "$hf has no $n" } }
+set rsh [dict get $hh r_shunt]
+set idel [dict get $hh i_trig]
+foreach c [dict keys $substrate_corners] {
+    foreach t $substrate_temps {
+        set vbe [expr {0.85 - 2e-3*($t + 40)}]
+        set rs [lindex [lsearch -inline -index 0 $rows rsub_${c}_$t] 1]
+        set need [expr {$vbe/$rsh + ($rs eq "inf" ? 0.0 : $vbe/$rs)}]
+        say i_trig_need_${c}_$t $need A "Vbe [format %.2f $vbe] V over r_shunt [format %.0f $rsh] ohm || R_sub [expr {$rs eq "inf" ? "open" : [format %.0f $rs]}] ohm; the detector delivers [format %.3g $idel] A by hand (x[format %.2f [expr {$idel/$need}]])"
+    }
+}
 set f [open [file join $::build substrate_hand.tsv] w]
 puts $f "name\tvalue\tunit\treason"
 foreach r $rows { puts $f [join $r \t] }

@@ -6,6 +6,7 @@
 # usage: tclsh harness/bench.tcl -set short|full ?-only {bench ...}?
 #                                ?-modes {mode ...}? ?-corner C -temp T?
 #                                ?-out FILE? ?-view pre|post? ?-dry DIR?
+#                                ?-substrate {corner ...}?
 # -modes keeps only the runs of those clamp paths (VV, PS, ND, ...; a
 # planted fault runs the path its check reads).
 # -dry DIR renders every deck of the set into DIR/<run>/deck.sp and stops:
@@ -14,6 +15,12 @@
 # -view post runs the five benches on the R+C extraction of the clamp
 # layouts (build/pex/*.spice from 'make signoff') instead of the hand-written
 # netlists, into build/results_post.tsv.
+# Each bench that holds an SCR runs at the substrate corners of
+# spec/substrate.tcl (substrate_bench: every corner in the full set, one
+# per bench in the short set; -substrate overrides): the cells it includes
+# carry R_sub from each SCR's trigger tap to VSS (pre: the hand analysis;
+# post: the extraction, build/pex_sub/).  A run's key and folder carry the
+# corner after its mode (PS.min), its rows in the column 'substrate'.
 # Every run is bounded by its timepoint count (npts below); a run that
 # aborts, is stopped by its count or lacks a measurement gives a FAIL row
 # with its reason, never a value.
@@ -21,8 +28,9 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] specload.tcl]
 set spec [spec_load]
 source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
+source [file join $::etrix_root spec substrate.tcl]  ;# substrate_bench, substrate_taps_*
 
-set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry ""]
+set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry "" -substrate ""]
 if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-modes {modes}? ?-corner C -temp T? ?-out FILE?" }
 foreach {o v} $argv {
     if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
@@ -59,6 +67,19 @@ foreach b [dict get $opt -only] {
 set known_modes {VV PS PSC100 ND NDF NS PD PADVDD Gp Gn CTL HV HP HN DC TRIG MC}
 foreach m [dict get $opt -modes] {
     if {$m ni $known_modes} { die "unknown mode '$m' ($known_modes)" }
+}
+foreach s [dict get $opt -substrate] {
+    if {$s ni [dict get $substrate_bench full]} { die "unknown substrate corner '$s' (spec/substrate.tcl: [dict get $substrate_bench full])" }
+}
+# the substrate corners of a bench in this set ('-' for the detector-only
+# benches, which hold no SCR)
+proc sub_corners {bench} {
+    global substrate_bench opt
+    if {$bench in {trig mc_inv}} { return - }
+    if {[dict get $opt -substrate] ne ""} { return [dict get $opt -substrate] }
+    if {[dict get $opt -set] eq "full"} { return [dict get $substrate_bench full] }
+    if {![dict exists $substrate_bench short $bench]} { die "spec/substrate.tcl: no short-set substrate corner for bench '$bench'" }
+    return [dict get $substrate_bench short $bench]
 }
 
 set P [load_params]
@@ -142,18 +163,39 @@ set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # Darlington leakage; phantom uA currents through the kit diode's ~0 ohm
 # internal node).  Cells, LVS and layout keep the kit diode.
 # Post-layout view: the same benches on the R+C extraction of the clamps.
+# cells_std: the netlists without a substrate network (the detector-only
+# benches); cells_sub(<corner>): with each SCR's R_sub at that corner.
+set subs_used [lsort -unique [concat {*}[lmap b {hold hold_ll pulse pwrup glitch hotplug leak tlp} {sub_corners $b}]]]
+set subs_used [lsearch -all -inline -not -exact $subs_used -]
 if {$view eq "pre"} {
     set cells_std [file join $::build bench cells_sub.spice]
-    spit $cells_std [phys_netlist [cells_netlist $P]]
+    set txt [cells_netlist $P]
+    spit $cells_std [phys_netlist $txt]
+    foreach s $subs_used {
+        if {[catch { sub_netlist $txt $substrate_taps_pre [sub_network pre $s] } net]} { die "substrate corner $s: $net" }
+        set cells_sub($s) [file join $::build bench cells_sub_$s.spice]
+        spit $cells_sub($s) "* the cells with each SCR's R_sub at substrate corner $s (spec/substrate.tcl; the hand analysis, build/substrate_hand.tsv)\n[phys_netlist $net]"
+    }
 } else {
     set cells_std [file join $::build bench_post cells_post.spice]
-    set txt [cells_netlist $P [lmap c $::cell_files {expr {$c in {clamp_pad clamp_pwr} ? [continue] : $c}}]]
+    set base [cells_netlist $P [lmap c $::cell_files {expr {$c in {clamp_pad clamp_pwr} ? [continue] : $c}}]]
+    set txt $base
     foreach c {clamp_pad clamp_pwr} {
         set f [file join $::build pex $c.spice]
         if {![file readable $f]} { die "no R+C netlist $f: run 'make signoff' first" }
         append txt [slurp $f] \n
     }
     spit $cells_std [phys_netlist $txt]
+    foreach s $subs_used {
+        set txt $base
+        foreach c {clamp_pad clamp_pwr} {
+            set f [file join $::build pex_sub ${c}_$s.spice]
+            if {![file readable $f]} { die "no R+C netlist with the substrate network $f: run 'make substrate' first" }
+            append txt [slurp $f] \n
+        }
+        set cells_sub($s) [file join $::build bench_post cells_post_$s.spice]
+        spit $cells_sub($s) [phys_netlist $txt]
+    }
 }
 set cells_leak $cells_std
 # The DUT lines above follow spec/ports.tcl; the netlists the decks include
@@ -191,6 +233,22 @@ set meta [dict create]
 proc add_run {key bench vals} {
     global runs meta P npts_max
     if {[llength [dict get $::opt -modes]] && [lindex [split $key ,] 2] ni [dict get $::opt -modes]} return
+    # one run per substrate corner of the bench: the mode in the key gets
+    # the corner ('PS.min'), the cells the network of that corner
+    set subs [sub_corners $bench]
+    if {$subs ne "-"} {
+        set parts [split $key ,]
+        foreach s $subs {
+            set v $vals
+            if {[dict exists $v cells]} { dict set v cells $::cells_sub($s) }
+            add_run1 [join [lreplace $parts 2 2 "[lindex $parts 2].$s"] ,] $bench $v
+        }
+        return
+    }
+    add_run1 $key $bench $vals
+}
+proc add_run1 {key bench vals} {
+    global runs meta P npts_max
     set base [expr {$::dry ne "" ? $::dry : [file join $::build [expr {$::view eq "pre" ? "bench" : "bench_post"}]]}]
     set dir [file join $base [string map {, _ " " _} $key]]
     set v [dict merge $P $vals]
@@ -321,7 +379,8 @@ set res [ngspice_many $runs]
 # ---- measure and compare -------------------------------------------------------
 set rows {}
 proc row {block fig corner temp vsup value unit mode {why ""}} {
-    # status from spec/ when the figure is a spec row, INFO otherwise
+    # status from spec/ when the figure is a spec row, INFO otherwise; the
+    # substrate corner of the run being read is ::cur_sub
     global spec rows
     set lim "-"; set st INFO
     if {[dict exists $spec $fig]} {
@@ -330,7 +389,7 @@ proc row {block fig corner temp vsup value unit mode {why ""}} {
         if {![string is double -strict $value]} { set value "-"
         } elseif {$value < 0 && [dict get $spec $fig op] eq "<"} { set why "sense: negative value for a magnitude (the row is an absolute value)[expr {$why ne "" ? "; $why" : ""}]" }
     } elseif {$value eq ""} { set st FAIL; set value "-" }
-    lappend rows [list $block $fig $corner $temp $vsup $value $unit $lim $st $mode $why]
+    lappend rows [list $block $fig $corner $temp $vsup $value $unit $lim $st $mode $why $::cur_sub]
 }
 proc wave {f} {
     if {![file readable $f]} { return -code error "no waveform written" }
@@ -346,7 +405,9 @@ set tlp_pts [dict create]
 dict for {key m} $meta {
     set r [dict get $res $key]
     set parts [split $key ,]
-    set bench [lindex $parts 0]; set block [lindex $parts 1]; set mode [lindex $parts 2]
+    set bench [lindex $parts 0]; set block [lindex $parts 1]
+    lassign [split [lindex $parts 2] .] mode ::cur_sub
+    if {$::cur_sub eq ""} { set ::cur_sub - }
     set corner [lindex $parts 3]; set temp [lindex $parts 4]
     set vsup [expr {[llength $parts] > 5 ? [lindex $parts 5] : $vdd}]
     set fail [expr {[dict get $r ok] ? "" : [dict get $r why]}]
@@ -382,7 +443,8 @@ dict for {key m} $meta {
                 # sense: a positive current into the zapped terminal drives
                 # it above its reference; the same current leaves the
                 # reference pin (the unpowered rail's 1 Mohm and its
-                # capacitor, charged by then, take microamps)
+                # capacitor take microamps, and a floating VSS charging
+                # through R_sub about 1 %: agree_to pulse_iref)
                 if {$vfin <= 0} { error [format "sense: V(zap) = %.3g V at the end of a positive 20 mA pulse (reversed source or pins)" $vfin] }
                 if {![agree_to pulse_iref $iref $::ipulse]} { error [format "sense: %.4g A leaves the reference pin, the pulse injects %.4g A (reversed source, or current lost elsewhere)" $iref $::ipulse] }
                 # second method: peak |V| over the whole pulse from the
@@ -465,6 +527,12 @@ dict for {key m} $meta {
                 set fig [expr {$temp == 125 ? "leak_125" : ($temp == 27 ? "leak_27" : "leak")}] }
             row $block $fig $corner $temp $vsup $v A $mode $why
             if {$why eq ""} { row $block xchk_leak_op $corner $temp $vsup $dmax A $mode "largest |I(ramp and hold) - I(DC op)| over the four pins ($dnote)[expr {$temp >= 125 ? "" : "; not compared below 125 C"}]" }
+            # the row's own figure at the DC operating point (the hand
+            # analysis's 27 C pair, harness/xcheck.tcl)
+            if {$why eq "" && $fig eq "leak_27"} {
+                set dc [expr {$block eq "clamp_pad" ? max(abs([need_val $r op_ipad_lo]), abs([need_val $r op_ipad_hi])) : abs([need_val $r op_isup_hi])}]
+                row $block xchk_leak_27_dc $corner $temp $vsup $dc A $mode "the leak_27 figure at the DC operating point (held 5 ms: [format %.4g $v] A)"
+            }
         }
         mc {
             set vms {}
@@ -500,7 +568,7 @@ dict for {key m} $meta {
             if {[catch { list [need_val $r vqs] [need_val $r vpk] } v]} {
                 row $block tlp_point $corner $temp - "" V $mode "$lvl: $v"; continue
             }
-            dict lappend tlp_pts "$block $mode" [list [expr {[string map {m e-3} $lvl]}] {*}$v]
+            dict lappend tlp_pts "$block $mode $::cur_sub" [list [expr {[string map {m e-3} $lvl]}] {*}$v]
         }
     }
     if {$fail ne "" && $bench ni {hold hold_ll pulse pwrup glitch leak mc tlp trig}} { row $block run $corner $temp - "" - $mode $fail }
@@ -513,7 +581,7 @@ foreach x [lsearch -all -inline -index 1 $rows xchk_hold_ll] {
     lassign $x b - c t - vll
     set i 0
     foreach r $rows {
-        if {[lindex $r 0] eq $b && [lindex $r 1] in {hold_v125 hold_v} && [lindex $r 2] eq $c && [lindex $r 3] eq $t && [lindex $r 9] eq [lindex $x 9]} {
+        if {[lindex $r 0] eq $b && [lindex $r 1] in {hold_v125 hold_v} && [lindex $r 2] eq $c && [lindex $r 3] eq $t && [lindex $r 9] eq [lindex $x 9] && [lindex $r 11] eq [lindex $x 11]} {
             set vr [lindex $r 5]
             if {![string is double -strict $vll]} {
                 lset rows $i 8 FAIL; lset rows $i 10 "second method failed: [lindex $x 10]"
@@ -529,16 +597,16 @@ foreach x [lsearch -all -inline -index 1 $rows xchk_hold_ll] {
 foreach {bench fig ctl} {glitch glitch_latch xchk_glitch_control hotplug hotplug_latch xchk_hotplug_control} {
     foreach c [lsearch -all -inline -index 1 $rows $ctl] {
         if {[lindex $c 5] eq "1"} continue
-        set why "positive control ($ctl at [lindex $c 4] V, [lindex $c 2] [lindex $c 3] C) did not latch ([lindex $c 10]): the bench cannot see a latch"
-        set rows [lmap r $rows {expr {[lindex $r 1] eq $fig && [lindex $r 2] eq [lindex $c 2] && [lindex $r 3] eq [lindex $c 3] ? [lreplace [lreplace $r 10 10 $why] 8 8 FAIL] : $r}}]
+        set why "positive control ($ctl at [lindex $c 4] V, [lindex $c 2] [lindex $c 3] C, substrate [lindex $c 11]) did not latch ([lindex $c 10]): the bench cannot see a latch"
+        set rows [lmap r $rows {expr {[lindex $r 1] eq $fig && [lindex $r 2] eq [lindex $c 2] && [lindex $r 3] eq [lindex $c 3] && [lindex $r 11] eq [lindex $c 11] ? [lreplace [lreplace $r 10 10 $why] 8 8 FAIL] : $r}}]
     }
 }
 # TLP curves: quasi-static voltage per level, Vt1 = peak of the first
 # (1 mA) pulse, Vh = lowest quasi-static voltage, Ron = slope of the top two
 dict for {bm pts} $tlp_pts {
-    lassign $bm block mode
+    lassign $bm block mode ::cur_sub
     set pts [lsort -real -index 0 $pts]
-    set f [open [file join $::build tlp_${block}_$mode.tsv] w]
+    set f [open [file join $::build tlp_${block}_${mode}[expr {$::cur_sub eq "-" ? "" : "_$::cur_sub"}].tsv] w]
     puts $f "I_A\tV_qs_V\tV_peak_V"
     foreach p $pts { puts $f [join $p \t] }
     close $f
@@ -553,10 +621,10 @@ dict for {bm pts} $tlp_pts {
 set out [dict get $opt -out]
 file mkdir [file dirname $out]
 set fh [open $out w]
-puts $fh "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote"
+puts $fh "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate"
 foreach r [lsort -index 1 $rows] { puts $fh [join $r \t] }
 close $fh
 set nf [llength [lsearch -all -index 8 $rows FAIL]]
 puts "bench: [llength $rows] figures, $nf FAIL -> $out"
-foreach r $rows { if {[lindex $r 8] eq "FAIL"} { puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V: [lindex $r 5] [lindex $r 10]" } }
+foreach r $rows { if {[lindex $r 8] eq "FAIL"} { puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V substrate [lindex $r 11]: [lindex $r 5] [lindex $r 10]" } }
 exit [expr {$nf ? 1 : 0}]

@@ -852,7 +852,8 @@ proc sources_fingerprint {} {
     package require sha1
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
-               harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl spec/spec.tcl spec/ports.tcl} {
+               harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
+               harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }
     set n [string length $::etrix_root/]
@@ -876,10 +877,10 @@ proc worst_of {sel op} {
     set wv ""; set wc ""
     foreach r $sel {
         set v [lindex $r 5]
-        if {![string is double -strict $v]} { return [list "" "[lindex $r 2] [lindex $r 3]C [lindex $r 9]: no value [lindex $r 10]"] }
+        if {![string is double -strict $v]} { return [list "" "[lindex $r 2] [lindex $r 3]C [lindex $r 9][expr {[lindex $r 11] ni {- ""} ? " substrate [lindex $r 11]" : ""}]: no value [lindex $r 10]"] }
         if {$wv eq "" || ($op eq ">" && $v < $wv) || ($op ne ">" && $v > $wv)} {
             set wv $v
-            set wc "[lindex $r 2][expr {[lindex $r 3] ne "-" ? " [lindex $r 3]C" : ""}] [lindex $r 9][expr {[lindex $r 4] ne "-" ? " [lindex $r 4]V" : ""}]"
+            set wc "[lindex $r 2][expr {[lindex $r 3] ne "-" ? " [lindex $r 3]C" : ""}] [lindex $r 9][expr {[lindex $r 4] ne "-" ? " [lindex $r 4]V" : ""}][expr {[lindex $r 11] ni {- ""} ? " substrate [lindex $r 11]" : ""}]"
         }
     }
     return [list $wv $wc]
@@ -933,9 +934,14 @@ proc spec_verdict {row value} {
 # abs).  Every second-method comparison names its tolerance here, with the
 # reason where it acts; tests/10_spec.test holds each at its edge (a
 # disagreement just past it fails, one just inside passes).
+# pulse_iref 5 %: with the substrate network an ND zap (VSS floating on
+# 100 pF) charges that capacitor through scr_n's R_sub for the whole
+# pulse (tau = R_sub x 100 pF, 0.3-1.4 us): 1.05 % of the 20 mA still
+# left by VSS at 209 ns (pre-layout, substrate corner min, tt 27 C); a
+# reversed source (-100 %) or a lost path (~ -100 %) stays far outside.
 set ::xtol {
     pulse_peak  {1e-4 1e-3}
-    pulse_iref  {0.01 0}
+    pulse_iref  {0.05 0}
     settle      {0 0.15e-9}
     pwrup_ivss  {0.01 10e-12}
     leak_op     {0.05 2e-12}
@@ -967,4 +973,130 @@ proc load_declarations {} {
     if {[catch {uplevel #0 [list source [file join $::etrix_root spec unmet_declared.tcl]]} err]} { die "spec/unmet_declared.tcl: $err" }
     rename ::declare {}
     return $::decls
+}
+
+# ---- the substrate network in the netlists (spec/substrate.tcl) ---------------
+# R_sub of one SCR at one corner, from the three-terminal network of its
+# extraction (trigger tap, PNP collector region c, VSS taps): the netlists
+# have no node for c (the kit's pnp_05v5 card puts the collector on the
+# cell's p+ ring, the tap), so c is eliminated: R_sub = R_tv || (R_ct +
+# R_cv).  'inf' stands for no path.
+proc sub_reduce {rtv rct rcv} {
+    set g 0.0
+    if {$rtv ne "inf"} { set g [expr {1.0/$rtv}] }
+    if {$rct ne "inf" && $rcv ne "inf"} { set g [expr {$g + 1.0/($rct + $rcv)}] }
+    if {$g > 0} { return [expr {1.0/$g}] }
+    return inf
+}
+# The temperature law of one R_sub from its values at the bench
+# temperatures (dict temp -> ohm, 'inf' everywhere or nowhere): {r27 tc1
+# tc2} for ngspice's R(T) = r27 (1 + tc1 dT + tc2 dT^2), dT = T - 27 C
+# (the circuit's tnom: the kit sets none, ngspice's is 27 C), exact at the
+# three temperatures; 'inf' when the path is open at every temperature.
+proc sub_tc {vals} {
+    set temps [lsort -real [dict keys $vals]]
+    if {[llength $temps] != 3 || 27 ni $temps} { return -code error "the substrate network needs its values at three temperatures, 27 C one of them (got [join $temps {, }])" }
+    set inf [llength [lsearch -all [dict values $vals] inf]]
+    if {$inf == 3} { return inf }
+    if {$inf} { return -code error "R_sub open at some temperatures only ($vals)" }
+    dict for {t v} $vals { if {![string is double -strict $v] || $v <= 0} { return -code error "R_sub '$v' at $t C is not a resistance" } }
+    set r0 [expr {double([dict get $vals 27])}]
+    lassign [lsearch -all -inline -not -exact $temps 27] ta tb
+    set xa [expr {$ta - 27.0}]; set ya [expr {[dict get $vals $ta]/$r0 - 1.0}]
+    set xb [expr {$tb - 27.0}]; set yb [expr {[dict get $vals $tb]/$r0 - 1.0}]
+    # tc1 x + tc2 x^2 = y at both temperatures
+    set det [expr {$xa*$xb*$xb - $xb*$xa*$xa}]
+    set tc1 [expr {($ya*$xb*$xb - $yb*$xa*$xa)/$det}]
+    set tc2 [expr {($xa*$yb - $xb*$ya)/$det}]
+    list $r0 $tc1 $tc2
+}
+# The network in a netlist: for every PNP (sky130_fd_pr__pnp_05v5_*) whose
+# collector lies on a tap net of its subckt (taps: dict subckt -> dict
+# net -> SCR cell; a node 'net.tx..y..' of an extraction is on 'net'), a
+# resistor from that collector node to 'vss' of R_sub x (the SCR's PNP
+# count) / (the device's m), so that the SCR's resistors in parallel are
+# R_sub (rvals: dict cell -> {r27 tc1 tc2} | inf).  Cards 'Rsub<i>' with
+# the node pair sorted, numbered in the order of the devices, just before
+# the subckt's .ends; an open R_sub leaves a comment line instead.  Every
+# tap net must hold a PNP, every PNP collector off vss must be a tap net,
+# every subckt of 'taps' must be in the text: else -code error (a network
+# that cannot be placed is never silently left out).
+proc sub_netlist {text taps rvals} {
+    set out {}; set sub ""; set found [dict create]; set devs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> sub]} { set devs {}; dict set found $sub {} }
+        if {[regexp -nocase {^\.ends} $line] && $sub ne "" && [dict exists $taps $sub]} {
+            set mtot [dict create]
+            foreach d $devs { lassign $d net node m cell; dict incr mtot $net $m }
+            dict for {net cell} [dict get $taps $sub] {
+                if {![dict exists $mtot $net]} { return -code error "substrate network: no PNP collector on tap net '$net' ($cell) in subckt $sub" }
+            }
+            set i 0
+            foreach d $devs {
+                lassign $d net node m cell
+                if {![dict exists $rvals $cell]} { return -code error "substrate network: no R_sub for $cell" }
+                set rv [dict get $rvals $cell]
+                if {$rv eq "inf"} {
+                    lappend out "* Rsub: $cell tap $node to vss open (its necks pinched: no substrate path)"
+                    continue
+                }
+                lassign $rv r0 tc1 tc2
+                set r [expr {$r0*[dict get $mtot $net]/double($m)}]
+                lappend out [format "Rsub%d %s %.6g tc1=%.6g tc2=%.6g" [incr i] [join [lsort [list $node vss]]] $r $tc1 $tc2]
+            }
+            set devs {}
+        }
+        if {[regexp -nocase {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__pnp_05v5_\S+(.*)$} $line -> name c b e rest]} {
+            set net $c
+            regexp {^(.+)\.tx(m?[0-9]+)y(m?[0-9]+)$} $c -> net
+            if {$net ne "vss"} {
+                if {$sub eq "" || ![dict exists $taps $sub] || ![dict exists [dict get $taps $sub] $net]} {
+                    return -code error "substrate network: PNP $name in subckt '$sub' has its collector on '$net', which is neither vss nor a tap net of spec/substrate.tcl"
+                }
+                set m 1; regexp -nocase {(?:^|\s)m=([0-9]+)(?:\s|$)} $rest -> m
+                lappend devs [list $net $c $m [dict get $taps $sub $net]]
+            }
+        }
+        lappend out $line
+    }
+    foreach s [dict keys $taps] {
+        if {![dict exists $found $s]} { return -code error "substrate network: subckt $s (spec/substrate.tcl) is not in the netlist" }
+    }
+    return [join $out \n]
+}
+# The network of every SCR at one corner as rvals for sub_netlist: view
+# pre from the hand analysis (build/substrate_hand.tsv, rsub_<corner>_<T>),
+# view post from the extraction (build/substrate.tsv, reduced by
+# sub_reduce); -code error when a value is missing or an error.
+proc sub_network {view corner {cells {scr_p scr_n}} {f ""}} {
+    source [file join $::etrix_root spec substrate.tcl]
+    set rv [dict create]
+    if {$view eq "pre"} {
+        if {$f eq ""} { set f [file join $::build substrate_hand.tsv] }
+        if {![file readable $f]} { return -code error "no $f: run the hand analysis (make hand)" }
+        set h [dict create]
+        foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] { dict set h {*}[lrange [split $l \t] 0 1] }
+        set vals [dict create]
+        foreach t $substrate_temps {
+            if {![dict exists $h rsub_${corner}_$t]} { return -code error "$f has no rsub_${corner}_$t" }
+            dict set vals $t [dict get $h rsub_${corner}_$t]
+        }
+        foreach c $cells { dict set rv $c [sub_tc $vals] }
+        return $rv
+    }
+    if {$f eq ""} { set f [file join $::build substrate.tsv] }
+    if {![file readable $f]} { return -code error "no $f: run the substrate extraction (make substrate)" }
+    set rows [lmap l [lrange [split [string trim [slurp $f]] \n] 1 end] {split $l \t}]
+    foreach c $cells {
+        set vals [dict create]
+        foreach r $rows {
+            lassign $r cell cor t rtv rct rcv
+            if {$cell ne $c || $cor ne $corner} continue
+            foreach x [list $rtv $rct $rcv] { if {$x ne "inf" && ![string is double -strict $x]} { return -code error "$f: $c $corner $t C holds '$x'" } }
+            dict set vals $t [sub_reduce $rtv $rct $rcv]
+        }
+        foreach t $substrate_temps { if {![dict exists $vals $t]} { return -code error "$f has no $c at corner $corner, $t C" } }
+        dict set rv $c [sub_tc $vals]
+    }
+    return $rv
 }

@@ -19,7 +19,11 @@ set ipulse 20e-3
 set out [file join $::build probe]
 file delete -force $out [file join $::build probe.tsv] [file join $::build probe.md]
 file mkdir $out
-set cells_post [file join $::build bench_post cells_post.spice]
+# the runs of substrate corner 'open' (every set runs the pulse there: the
+# CI set's corner of the pulse bench, spec/substrate.tcl), before and after
+# layout alike; its netlist holds the same R+C extraction and R_sub
+set psub open
+set cells_post [file join $::build bench_post cells_post_$psub.spice]
 if {![file exists $cells_post]} { die "probe: $cells_post missing: run 'make post-short' first" }
 set cp [slurp $cells_post]
 
@@ -41,7 +45,7 @@ set runs {}
 foreach c $cases {
     lassign $c clamp mode
     foreach view {pre post} {
-        set src [file join $::build [expr {$view eq "pre" ? "bench" : "bench_post"}] pulse_${clamp}_${mode}_tt_27 deck.sp]
+        set src [file join $::build [expr {$view eq "pre" ? "bench" : "bench_post"}] pulse_${clamp}_${mode}.${psub}_tt_27 deck.sp]
         if {![file exists $src]} { die "probe: $src missing: run 'make sim-short' and 'make post-short' first" }
         set dir [file join $out ${clamp}_${mode}_$view]
         lappend runs [list "$c $view" $dir [probe_deck $src nodes.txt]]
@@ -93,7 +97,7 @@ foreach c $cases {
     }
     if {!$ok} continue
     # port map: wrapper ports -> the deck's Xdut nets
-    set deck [slurp [file join $::build bench_post pulse_${clamp}_${mode}_tt_27 deck.sp]]
+    set deck [slurp [file join $::build bench_post pulse_${clamp}_${mode}.${psub}_tt_27 deck.sp]]
     regexp -line {^Xdut (.*) \S+$} $deck -> outer
     lassign [flat_rs $::cp $clamp] ports rs
     # the extraction's ports are the cell's pin names (do_rc in

@@ -43,7 +43,7 @@ append t "\n### Key figures over tt/ss/ff x -40/27/125 C\n\n"
 if {![llength $pre]} {
     append t "No 9-point record in reports/ (make, then make record).\n"
 } else {
-    append t "From reports/results_full.tsv (sources $fp_pre) and reports/results_post_full.tsv (sources $fp_post); typ is tt 27 C (tt 125 C for the 125 C rows); the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.\n\n"
+    append t "From reports/results_full.tsv (sources $fp_pre) and reports/results_post_full.tsv (sources $fp_post); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.\n\n"
     append t "| figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {id row} $spec {
         if {$id eq "area"} continue
@@ -56,7 +56,7 @@ if {![llength $pre]} {
                 set vals [lmap r $sel {expr {[string is double -strict [lindex $r 5]] ? [lindex $r 5] : [continue]}}]
                 # typ: tt 27 C, or tt at the row's own temperature (hold_v125)
                 set typ "-"
-                foreach r $sel { if {[lindex $r 2] eq "tt" && ($typ eq "-" || [lindex $r 3] eq "27")} { set typ [lindex $r 5] } }
+                foreach r $sel { if {[lindex $r 2] eq "tt" && ($typ eq "-" || [lindex $r 3] eq "27") && [lindex $r 11] in {typ - ""}} { set typ [lindex $r 5] } }
                 set mmm [expr {[llength $vals] ? "[show [tcl::mathfunc::min {*}$vals] $u] / [show $typ $u] / [show [tcl::mathfunc::max {*}$vals] $u]" : "-"}]
                 lassign [worst_of $sel $op] wv wc
                 lappend cells $mmm "[show $wv $u] ($wc)"

@@ -83,6 +83,10 @@ proc scratch_tree {name} {
         if {[file exists [file join $::etrix_root $f]]} { file copy [file join $::etrix_root $f] $d }
     }
     file mkdir [file join $d build]
+    # the hand analysis's substrate network, which every bench run reads
+    # (a fault that needs it changed writes its own)
+    set sh [file join $::build substrate_hand.tsv]
+    if {[file readable $sh]} { file copy $sh [file join $d build] }
     return $d
 }
 # Plant a fault in scratch tree d: apply tests/cases/faults/<name>.patch (a
@@ -105,7 +109,7 @@ proc declared_fails {} { lmap d [load_declarations] {lrange $d 0 3} }
 proc is_declared {view r} {
     foreach d [declared_fails] {
         lassign $d dv db df dw
-        if {$dv eq $view && $db eq [lindex $r 0] && $df eq [lindex $r 1] && [string match $dw "[lindex $r 2] [lindex $r 3] [lindex $r 9] [lindex $r 4]"]} { return 1 }
+        if {$dv eq $view && $db eq [lindex $r 0] && $df eq [lindex $r 1] && [string match $dw "[lindex $r 2] [lindex $r 3] [lindex $r 9] [lindex $r 4] [lindex $r 11]"]} { return 1 }
     }
     return 0
 }

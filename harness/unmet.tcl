@@ -82,8 +82,8 @@ foreach view {pre post} {
     if {$rfp ne $fp} { lappend ::notes "9-point record [file tail $rf] was measured on other sources ($rfp, these are $fp): not used"; continue }
     set rec [tsv $rf]
     set own [dict create]
-    # a measurement is block figure corner temp supply mode
-    proc mkey {r} { list {*}[lrange $r 0 4] [lindex $r 9] }
+    # a measurement is block figure corner temp supply mode substrate
+    proc mkey {r} { list {*}[lrange $r 0 4] [lindex $r 9] [lindex $r 11] }
     foreach r $res($view) { dict set own [mkey $r] [list [lindex $r 5] [lindex $r 6] [lindex $r 8]] }
     set bad {}
     foreach r $rec {
@@ -231,17 +231,18 @@ dict for {id row} $spec {
 foreach view {pre post} {
     foreach r $res($view) {
         if {[lindex $r 8] ne "FAIL"} continue
-        lassign $r block fig corner temp vsup value unit lim st mode note
+        lassign $r block fig corner temp vsup value unit lim st mode note sub
+        if {$sub eq ""} { set sub - }
         set client "-"; set lt $lim
         if {[dict exists $spec $fig]} { set client [dict get $spec $fig client]; set lt [limtxt [dict get $spec $fig]]; set value [show $value [dict get $spec $fig unit]] }
-        lappend fails [list $view $block $fig "$corner $temp $mode $vsup" $value $lt $client $note]
+        lappend fails [list $view $block $fig "$corner $temp $mode $vsup $sub" $value $lt $client $note]
     }
 }
 foreach r $so {
     lassign $r cell chk value st detail
     if {$st eq "pass"} continue
     set lt [expr {[string match area_k* $chk] ? [limtxt [dict get $spec area]] : "0 items (clean)"}]
-    lappend fails [list signoff $cell $chk "- - - -" $value $lt [expr {[string match area* $chk] ? [dict get $spec area client] : "-"}] $detail]
+    lappend fails [list signoff $cell $chk "- - - - -" $value $lt [expr {[string match area* $chk] ? [dict get $spec area client] : "-"}] $detail]
 }
 # ---- declarations: every failing figure declared, none stale ------------------
 set undeclared {}; set used {}
@@ -270,7 +271,7 @@ proc measured {view block fig where} {
     global res so
     if {$view eq "signoff"} { return [expr {[lsearch -index 1 [lsearch -all -inline -index 0 $so $block] $fig] >= 0}] }
     foreach r $res($view) {
-        if {[lindex $r 0] eq $block && [lindex $r 1] eq $fig && [string match $where "[lindex $r 2] [lindex $r 3] [lindex $r 9] [lindex $r 4]"]} { return 1 }
+        if {[lindex $r 0] eq $block && [lindex $r 1] eq $fig && [string match $where "[lindex $r 2] [lindex $r 3] [lindex $r 9] [lindex $r 4] [lindex $r 11]"]} { return 1 }
     }
     return 0
 }

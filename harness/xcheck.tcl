@@ -79,8 +79,14 @@ pair "power-up current, detector C x dV/dt (floor), clamp_pwr (lowest)" i_pwrup_
 #    whole clamp with the string's substrate pnps.  Junction currents over
 #    the corners spread by about 2x: a factor of 2 (rel 0.5 on the low side
 #    is 2x, on the high side 1.5x; taken as |ratio - 1| <= 0.6).
-pair "pad leakage, 27 C (highest)" leak_pad_27 [hv leak_pad_27] [pick $res clamp_pad leak_27] max rel 0.6 \
-    "sum of characterised junction currents vs the solved clamp"
+# At 27 C the bench's row is the current held 5 ms after the ramp, an upper
+# bound where a node floats (spec/spec.tcl, leak_27): with the trigger
+# node unshunted (substrate corners typ and open) clamp_pad's held figure
+# was 2.1x its own DC operating point at ff 27 C (34.1 pA held, 15.9 pA at
+# DC), while the hand analysis is a DC sum: so it is compared with the
+# bench's DC operating point (xchk_leak_27_dc), the same bias settled.
+pair "pad leakage, 27 C, DC operating point (highest)" leak_pad_27 [hv leak_pad_27] [pick $res clamp_pad xchk_leak_27_dc] max rel 0.6 \
+    "sum of characterised junction currents vs the solved clamp's DC operating point"
 pair "pad leakage, 125 C (highest)" leak_pad_125 [hv leak_pad_125] [pick $res clamp_pad leak_125] max rel 0.6 \
     "sum of characterised junction currents vs the solved clamp"
 

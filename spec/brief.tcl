@@ -104,12 +104,20 @@ item substrate.network {substrate-triggered SCR pad protection (the substrate ne
 item substrate.hand {substrate-triggered SCR pad protection (the substrate network by hand beside the extraction: doping and mobility against temperature, R_sub per SCR and corner)} {
     {file analysis/substrate.tcl}
 }
-item substrate.post {substrate-triggered SCR pad protection (the substrate network in the post-layout netlists)} {
-    {grep build/pex/clamp_pad.spice {(?n)^\* substrate network of }}
-    {grep build/pex/clamp_pwr.spice {(?n)^\* substrate network of }}
+item substrate.post {substrate-triggered SCR pad protection (the substrate network in the post-layout netlists, and the post-layout benches at the substrate corners)} {
+    {grep build/pex_sub/clamp_pad_min.spice {(?n)^Rsub\d+ \S+ vss } {(?n)^Rsub\d+ Xscr_n\.pw\S* vss }}
+    {grep build/pex_sub/clamp_pwr_min.spice {(?n)^Rsub\d+ \S+ vss }}
+    {grep build/results_post.tsv {(?n)\tmin$} {(?n)\topen$}}
 }
 item substrate.pre {substrate-triggered SCR pad protection (the pre-layout benches at the substrate corners)} {
-    {grep harness/bench.tcl {substrate_corners}}
+    {grep build/bench/cells_sub_min.spice {(?n)^Rsub\d+ ptrig vss } {(?n)^Rsub\d+ pw vss }}
+    {grep build/results.tsv {(?n)\tmin$} {(?n)\topen$}}
+}
+item substrate.fault_dropped {substrate-triggered SCR pad protection (planted fault: the substrate network left out of the post-layout netlist)} {
+    {fault substrate_network_dropped}
+}
+item substrate.fault_leakfix {substrate-triggered SCR pad protection (planted fault: det_rc_lo's leakage fix reverted, the 125 C power-up row with the substrate network in)} {
+    {fault det_rc_lo_fix_reverted}
 }
 foreach c {clamp_pad clamp_pwr} {
     item resim.$c {Then DRC, LVS, RC extraction and re-simulation. (re-simulation)} [list [list signoff $c rc] [list rows post $c hold_v125 pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125]]

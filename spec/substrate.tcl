@@ -40,3 +40,47 @@ set substrate_nd 1e17
 set substrate_mu_exp 2.2
 # the temperatures the network is given at (the benches' own)
 set substrate_temps {-40 27 125}
+
+# ---- how the network enters the netlists ---------------------------------------
+# The netlists have no node for the PNP collector region: the kit's
+# pnp_05v5 card puts the collector on the fixed cell's own p+ ring (the
+# trigger tap; rc = 100 ohm, fitted on that very cell).  So the
+# three-terminal network is reduced onto the tap: R_sub = R_tv || (R_ct +
+# R_cv) (harness/lib.tcl sub_reduce), and R_sub is drawn from each PNP's
+# collector terminal to vss (sub_netlist), with a temperature law exact at
+# the three temperatures above.  Before layout R_sub is the hand analysis's
+# (analysis/substrate.tcl: the closed form where nothing pinches, open where
+# a neck does); after layout the extraction's (harness/substrate.tcl, which
+# writes build/pex_sub/<clamp>_<corner>.spice).
+# What the reduction leaves out, stated in the report: in the low-level
+# network the collector region reaches the tap through R_ct (5.6 kohm at
+# 27 C, 'min') and VSS through R_cv; that ohmic view, with no high
+# injection, latches no SCR (harness/substrate.tcl's note); at the
+# milliamps of a triggered SCR the region is flooded and the card's rc
+# describes it.
+# The tap net of each SCR, per subckt that holds the PNPs: the SCR cells
+# (pre-layout) and the clamps' flattened extractions (post-layout).
+set substrate_taps_pre {
+    scr_p {ptrig scr_p}
+    scr_n {pw    scr_n}
+}
+set substrate_taps_post {
+    clamp_pad_flat {ptrig scr_p Xscr_n.pw scr_n}
+    clamp_pwr_flat {ptrig scr_p}
+}
+# ---- the corners the benches run at -------------------------------------------
+# 'full' (make sim, make post): every bench that holds an SCR at every
+# corner.  'short' (make test): each bench at the corners where the
+# committed 9-point record, before and after layout, puts the worst value
+# of each of its rows, or a value within 1 % of it (held against the record
+# by tests/30_bench.test, ci_set_covers_every_rows_worst_point): the
+# holding traces and the pulse at 'open' (an unshunted trigger node latches
+# lowest and turns on latest: PSC100 settling), power-up at 'min' (R_sub
+# ties scr_n's cathode to VSS under 1.8 V), leakage at both (the 125 C rows
+# at 'min', clamp_pad's 27 C row at 'open'), the latch benches at 'open'
+# (the easiest trigger node to latch).  The detector-only benches (trig, mc)
+# hold no SCR: '-'.
+set substrate_bench {
+    full  {min typ open}
+    short {hold open hold_ll open pulse open pwrup min leak {min open} tlp min glitch open hotplug open}
+}

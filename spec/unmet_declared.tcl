@@ -16,8 +16,9 @@
 # BLOCKS   the block(s) (results) or cell(s) (sign-off), a list
 # FIGURES  the figure(s) (results) or check(s) (sign-off), a list; every
 #          pair of BLOCKS x FIGURES must fail, or the declaration is stale
-# WHERE    glob over "corner temp mode supply" of the failing row ("*" for
-#          every point; sign-off rows have "- - - -")
+# WHERE    glob over "corner temp mode supply substrate" of the failing row
+#          ("*" for every point; the substrate corner of spec/substrate.tcl,
+#          '-' for a bench without an SCR; sign-off rows have "- - - - -")
 # REASON   why it fails (physics, rule), one paragraph
 # ATTEMPTS list of {what-was-tried figure-it-gave}, oldest first
 
@@ -35,3 +36,15 @@ declare post clamp_pad settle {* * PSC100 *} \
         {"the design as drawn, on the R+C extraction, 100 pF on VDD" "post-layout settling 38-74 ns at every point: 74.0 ns at ss 125, 51.4 ns at tt 27, 38.0 ns at ff -40"}
     }
 
+
+# The 125 C power-up row of clamp_pad with the substrate network at the
+# corners where R_sub ties the trigger nodes to VSS (min; after layout also
+# typ).
+set pwrup_sub_reason "With R_sub (spec/substrate.tcl) scr_n's pw, and through r_pw its cathode cat_n, sit at VSS: det_rc_lo's bypass (cat_n -> pad) and trigger nfet (ntrig -> cat_n) then hold 1.8 V at Vgs = 0, and scr_n's junctions to pw see the full supply; at 125 C that leakage adds to the two detectors' C dV/dt (2 x 1.8 nA). Where the trigger node floats (corner open, the necks pinched) the row passes: 6.2-7.0 nA before layout, 8.3-9.0 nA after. The low-level corners min and typ assume necks that the off clamp's 1.8 V reverse bias pinches (the hand analysis: 1.07 um of depletion at zero bias, 2.42 um at 1.8 V, against necks of 1.27 um), so a bias-aware network (the neck as a p-channel JFET gated by the n-wells) would likely put this bench at 'open'; it is not built. A design that meets the row at min needs less off current at cat_n: a longer bypass at the same W (10-30 um wider, over the clamp_pad area row) or a bypass off a node R_sub does not tie down."
+set pwrup_sub_attempts {
+    {"det_rc_lo as before (bypass W 200 L 0.5 in 20 fingers, trigger nfet W 10 L 0.5), substrate corner min" "pre-layout 125 C power-up peak far over 10 nA at ss and ff (make test: planted fault det_rc_lo_fix_reverted, build/faults.tsv)"}
+    {"det_rc_lo's bypass W 120 L 1 in 12 fingers and trigger nfet W 20 L 1 (built; same cell width), substrate corner min" "pre-layout 9.02 / 9.40 / 10.38 nA at ss / tt / ff 125 C; post-layout 10.96 / 11.38 / 12.44 nA (corner typ: 10.93 / 11.31 / 12.28 nA)"}
+}
+declare pre clamp_pad pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
+declare post clamp_pad pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
+declare post clamp_pad pwrup_i {* 125 PADVDD * typ} $pwrup_sub_reason $pwrup_sub_attempts

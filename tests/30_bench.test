@@ -66,6 +66,28 @@ test fault_one_diode_dropped_fails_holding_row {
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "k-1 not caught: $r" }
     caught one_diode_dropped "k=[expr {$k-1}]: clamp_pwr hold_v125 = [format %.3f [lindex $r 0 5]] V FAIL (limit > 1.98 V)"
 }
+# det_rc_lo's leakage fix (cells/det_rc/det_rc.spice: its bypass W 120 L 1,
+# its trigger nfet W 20 L 1) reverted on a scratch copy: with the substrate
+# network in (corner min, the CI set's power-up corner), the 125 C power-up
+# row of clamp_pad fails at ss 125 C, where the design as built passes it
+# (the short set's own row, above)
+fault det_rc_lo_fix_reverted "spec row pwrup_i at 125 C with the substrate network (bench pwrup, ss 125 C, corner min)"
+test fault_det_rc_lo_fix_reverted_fails_the_125C_powerup_row {
+    set own [lmap r [rows_of [results [file join $::build results.tsv]] pwrup_i clamp_pad] {expr {[lindex $r 2] eq "ss" && [lindex $r 3] eq "125" && [lindex $r 11] eq "min" ? $r : [continue]}}]
+    if {[llength $own] != 1 || [lindex $own 0 8] ne "PASS"} { error "the design as built: clamp_pad pwrup_i at ss 125 C, corner min: $own (the control must pass)" }
+    set d [scratch_tree det_rc_lo_revert]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    apply_patch $d det_rc_lo_fix_reverted
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes PADVDD -corner ss -temp 125 -substrate min] rc out
+    set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pad]
+    if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "the fix reverted not caught: $r" }
+    # and at ff 125 C, the power-up row's worst point, for the record of
+    # what the fix buys there (both fail: on the unmet list)
+    set ownf [lmap x [rows_of [results [file join $::build results.tsv]] pwrup_i clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 3] eq "125" && [lindex $x 11] eq "min" ? $x : [continue]}}]
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes PADVDD -corner ff -temp 125 -substrate min -out [file join $d build results_ff.tsv]] rc out
+    set rf [rows_of [results [file join $d build results_ff.tsv]] pwrup_i clamp_pad]
+    caught det_rc_lo_fix_reverted [format "fix reverted: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C %.3g A reverted, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5]]
+}
 test fault_detector_cap_x1000_fails_powerup_row {
     set d [scratch_tree cap_x1000]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
@@ -232,13 +254,32 @@ proc si {v} {
     if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $v -> x u]} { return [expr {$x * ($u eq "" ? 1 : [dict get $m $u])}] }
     error "not a number: $v"
 }
-proc check_decks {dir} {
+proc check_decks {dir {set full}} {
     source [file join $::etrix_root spec spec.tcl]
+    source [file join $::etrix_root spec substrate.tcl]
     set pts [dict create]
     set sup [dict create]
+    set subs [dict create]
+    set nets [dict create]
     foreach d [glob -directory $dir -type d *] {
         set deck [slurp [file join $d deck.sp]]
         set b [lindex [split [file tail $d] _] 0]
+        # the substrate corner: in the folder name after the mode, and the
+        # cells the deck includes must carry that corner's network
+        set sc -
+        regexp {^[a-z_]+?_(?:clamp_pad|clamp_pwr|det_rc)_[A-Za-z0-9]+\.([a-z]+)_} [file tail $d] -> sc
+        set inc ""
+        regexp -line {^\.include (\S+)$} $deck -> inc
+        if {$sc eq "-"} {
+            # the detector-only benches: the cells without a network, or
+            # none (the Monte Carlo deck holds its own inverter)
+            if {$inc ne "" && [file tail $inc] ne "cells_sub.spice"} { error "[file tail $d]: a run without a substrate corner includes [file tail $inc]" }
+        } else {
+            if {$inc eq ""} { error "[file tail $d]: no .include" }
+            if {[file tail $inc] ne "cells_sub_$sc.spice"} { error "[file tail $d]: substrate corner $sc, but the deck includes [file tail $inc]" }
+            dict set subs $b $sc 1
+            dict set nets [list $sc $inc] 1
+        }
         regexp -line {^\.lib \S+ (\S+)$} $deck -> corner
         regexp -line {^\.temp (\S+)$} $deck -> temp
         dict set pts $b "$corner $temp" 1
@@ -256,7 +297,7 @@ proc check_decks {dir} {
                 set w [expr {[si $tc] - [si $tb]}]
                 # the positive control (mode CTL) is meant to latch: a larger
                 # glitch from a supply above the holding voltage
-                set ctl [string match *_CTL_* [file tail $d]]
+                set ctl [regexp {_CTL[._]} [file tail $d]]
                 if {(!$ctl && abs(abs($va) - 0.5) > 1e-12) || $va != $vb || abs($w - 10e-9) > 1e-15} { error "[file tail $d]: glitch [pwl_of $deck Vp] is not 0.5 V for 10 ns" }
                 if {!$ctl} { dict set sup glitch [lindex [pwl_of $deck Vdd] 3] 1 }
             }
@@ -271,12 +312,39 @@ proc check_decks {dir} {
     foreach b {hold pulse pwrup glitch hotplug leak} {
         if {![dict exists $pts $b]} { error "no $b decks" }
         set got [lsort [dict keys [dict get $pts $b]]]
-        if {$got ne [lsort $all]} { error "$b runs at {$got}, not tt/ss/ff x -40/27/125" }
+        if {$set eq "full" && $got ne [lsort $all]} { error "$b runs at {$got}, not tt/ss/ff x -40/27/125" }
     }
     foreach b {glitch leak} {
         if {[lsort -real [dict keys [dict get $sup $b]]] ne [lsort -real [list $supply_v $supply_max_v]]} { error "$b supplies [dict keys [dict get $sup $b]], not $supply_v and $supply_max_v" }
     }
-    return "[llength [glob -directory $dir -type d *]] decks"
+    # every bench that holds an SCR at the substrate corners of the set
+    # (spec/substrate.tcl), the detector-only ones at none
+    foreach b {hold pulse pwrup glitch hotplug leak tlp} {
+        set want [expr {$set eq "full" ? [dict get $substrate_bench full] : [dict get $substrate_bench short $b]}]
+        if {![dict exists $subs $b] || [lsort [dict keys [dict get $subs $b]]] ne [lsort $want]} { error "$b runs at substrate corners {[expr {[dict exists $subs $b] ? [dict keys [dict get $subs $b]] : ""}]}, spec/substrate.tcl says {$want}" }
+    }
+    foreach b {trig mc} { if {[dict exists $subs $b]} { error "the detector-only bench $b runs at a substrate corner" } }
+    # and each corner's cells carry R_sub of the hand analysis at that
+    # corner: one card per SCR subckt (tap net of spec/substrate.tcl) with
+    # the value and temperature law of sub_network, or the 'open' line
+    foreach key [dict keys $nets] {
+        lassign $key sc inc
+        set rv [sub_network pre $sc]
+        set txt [slurp $inc]
+        dict for {sub taps} $substrate_taps_pre {
+            dict for {net cell} $taps {
+                if {![regexp "\\.subckt $sub \[^\n\]*\n(.*?)\n\\.ends" $txt -> body]} { error "[file tail $inc]: no subckt $sub" }
+                set r [dict get $rv $cell]
+                if {$r eq "inf"} {
+                    if {[regexp -line {^Rsub} $body] || ![regexp -line "^\\* Rsub: $cell tap $net to vss open" $body]} { error "[file tail $inc]: $sub is not open at corner $sc" }
+                } else {
+                    if {![regexp -line "^Rsub\\d+ $net vss (\\S+) tc1=(\\S+) tc2=(\\S+)$" $body -> v a b]} { error "[file tail $inc]: no Rsub card on $net in $sub at corner $sc" }
+                    foreach x [list $v $a $b] y $r { if {abs($x - $y) > 1e-5*abs($y) + 1e-12} { error "[file tail $inc]: $sub R_sub {$v $a $b}, the hand analysis gives {$r} at corner $sc" } }
+                }
+            }
+        }
+    }
+    return "[llength [glob -directory $dir -type d *]] decks, substrate corners [lsort -unique [lmap k [dict keys $nets] {lindex $k 0}]] with the hand analysis's R_sub"
 }
 test decks_simulate_the_spec_conditions {
     set dir [file join $::build dry pre]
@@ -293,17 +361,42 @@ test decks_simulate_the_spec_conditions {
         incr n
     }
     if {!$n} { error "no spec figure in build/results.tsv" }
+    # the short set's decks at the short set's substrate corners
+    set sdir [file join $::build dry short_sub]
+    lassign [run $::tcl [file join $::etrix_root harness bench.tcl] -set short -dry $sdir] rc out
+    if {$rc} { error $out }
+    check_decks $sdir short
     return "$m: 20 mA / 10 ns, 1 ms to 1.8 V, 0.5 V / 10 ns, 1.8 and 1.98 V, 3 corners x 3 temperatures, MC 20 from seed 1; $n limits as in spec/spec.tcl"
 }
 test deck_check_catches_a_changed_condition {
     # the pulse rise planted at 12 ns in one rendered deck
     set dir [file join $::build dry pre]
-    set f [lindex [glob [file join $dir pulse_clamp_pwr_VV_tt_27 deck.sp]] 0]
-    set t [slurp $f]
-    if {![regsub {pwl\(0 0 10n 20m} $t {pwl(0 0 12n 20m} t]} { error "could not plant" }
-    spit $f $t
-    if {![catch {check_decks $dir} e]} { error "a 12 ns rise passed the deck check" }
-    return $e
+    set g [file join $dir pulse_clamp_pwr_VV.min_tt_27 deck.sp]
+    if {![file readable $g]} { error "no rendered deck $g (decks_simulate_the_spec_conditions renders them)" }
+    set t0 [slurp $g]
+    if {![regsub {pwl\(0 0 10n 20m} $t0 {pwl(0 0 12n 20m} t]} { error "could not plant" }
+    spit $g $t
+    if {![catch {check_decks $dir} e]} { spit $g $t0; error "a 12 ns rise passed the deck check" }
+    if {![string match "*VV.min_tt_27*not 20 mA in 10 ns*" $e]} { spit $g $t0; error "the deck check failed, but not on the planted rise: $e" }
+    set got [list $e]
+    # a deck of substrate corner min that includes the open corner's cells
+    if {![regsub -line {cells_sub_min\.spice$} $t0 {cells_sub_open.spice} t]} { spit $g $t0; error "could not plant the include" }
+    spit $g $t
+    if {![catch {check_decks $dir} e]} { spit $g $t0; error "a min-corner deck with the open corner's cells passed" }
+    if {![string match "*substrate corner min, but the deck includes cells_sub_open.spice*" $e]} { spit $g $t0; error "the deck check failed, but not on the planted include: $e" }
+    lappend got $e
+    # a min-corner cells file whose R_sub is 2 % off the hand analysis's
+    regexp -line {^\.include (\S+)$} $t0 -> inc
+    set pl [file join $::build scratch sub_planted cells_sub_min.spice]
+    set c [slurp $inc]
+    if {![regexp -line {^Rsub1 ptrig vss (\S+) } $c -> v]} { spit $g $t0; error "no Rsub card in $inc" }
+    spit $pl [regsub -line {^(Rsub1 ptrig vss )\S+ } $c "\\1[expr {$v*1.02}] "]
+    spit $g [string map [list $inc $pl] $t0]
+    if {![catch {check_decks $dir} e]} { spit $g $t0; error "an R_sub 2 % off the hand analysis passed" }
+    if {![string match "*scr_p R_sub *the hand analysis gives*corner min*" $e]} { spit $g $t0; error "the deck check failed, but not on the planted R_sub: $e" }
+    lappend got $e
+    spit $g $t0
+    return [join $got " | "]
 }
 
 # ---- CI runs each row's worst point ------------------------------------------
@@ -313,10 +406,13 @@ test deck_check_catches_a_changed_condition {
 # two corners at 125 C.
 # does CI (dict of "corner temp") run a point of rows sel whose value lies
 # within 1 % of the worst value wv, or within the floor of its unit?
+# (a point is 'corner temp substrate'; a row without a substrate corner,
+# as before the substrate network, counts as '-')
 proc ci_near {sel wv ci floor} {
     set fl [expr {[dict exists $floor [lindex $sel 0 6]] ? [dict get $floor [lindex $sel 0 6]] : 0}]
     foreach r $sel {
-        if {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= max(0.01*abs($wv), $fl) && [dict exists $ci "[lindex $r 2] [lindex $r 3]"]} { return 1 }
+        set s [expr {[lindex $r 11] eq "" ? "-" : [lindex $r 11]}]
+        if {[string is double -strict [lindex $r 5]] && abs([lindex $r 5] - $wv) <= max(0.01*abs($wv), $fl) && [dict exists $ci "[lindex $r 2] [lindex $r 3] $s"]} { return 1 }
     }
     return 0
 }
@@ -325,7 +421,7 @@ test ci_near_bites_at_the_noise_floor {
     # the 2 pA floor: covered; 1e-16 A past it: not; a volt row uses its
     # own floor (2 mV), in both orders of the rows
     set floor {V 2e-3 A 2e-12}
-    set ci [dict create {ff 27} 1]
+    set ci [dict create {ff 27 -} 1]
     set res {}
     foreach {v want} {3.0001e-12 1 2.9999e-12 0} {
         foreach sel [list [list [list b f ss 27 - 5e-12 A] [list b f ff 27 - $v A]] [list [list b f ff 27 - $v A] [list b f ss 27 - 5e-12 A]]] {
@@ -335,19 +431,34 @@ test ci_near_bites_at_the_noise_floor {
     }
     if {[ci_near [list [list b f ss 27 - 0.1 V] [list b f ff 27 - 0.0975 V]] 0.1 $ci $floor]} { error "2.5 mV below a 0.1 V worst counted as covered (floor 2 mV, 1 % 1 mV)" }
     if {![ci_near [list [list b f ss 27 - 0.1 V] [list b f ff 27 - 0.0985 V]] 0.1 $ci $floor]} { error "1.5 mV below a 0.1 V worst not covered (floor 2 mV)" }
+    # the substrate corner is part of the point: the worst at ff 27 typ is
+    # not covered by a CI run at ff 27 min, in both orders of the rows
+    set ci2 [dict create {ff 27 min} 1]
+    foreach sel [list [list [list b f ff 27 - 2.0 V - - m - min] [list b f ff 27 - 2.5 V - - m - typ]] [list [list b f ff 27 - 2.5 V - - m - typ] [list b f ff 27 - 2.0 V - - m - min]]] {
+        if {[ci_near $sel 2.5 $ci2 $floor]} { error "worst at substrate typ counted as covered by a run at min" }
+    }
+    if {![ci_near [list [list b f ff 27 - 2.5 V - - m - min]] 2.5 $ci2 $floor]} { error "worst at ff 27 min not covered by the run there" }
+    lappend res "substrate corner part of the point"
     return [join $res "; "]
 }
 test ci_set_covers_every_rows_worst_point {
     set dir [file join $::build dry short]
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set short -dry $dir] rc out
     if {$rc} { error $out }
+    # the points CI runs, per bench: corner, temperature and substrate corner
     set ci [dict create]
+    set ct [dict create]
     foreach d [glob -directory $dir -type d *] {
         set deck [slurp [file join $d deck.sp]]
-        if {[regexp -line {^\.lib \S+ (tt|ss|ff)$} $deck -> c] && [regexp -line {^\.temp (\S+)$} $deck -> t]} { dict set ci "$c $t" 1 }
+        set b [lindex [split [file tail $d] _] 0]
+        set s -
+        regexp {^[a-z_]+?_(?:clamp_pad|clamp_pwr|det_rc)_[A-Za-z0-9]+\.([a-z]+)_} [file tail $d] -> s
+        if {[regexp -line {^\.lib \S+ (tt|ss|ff)$} $deck -> c] && [regexp -line {^\.temp (\S+)$} $deck -> t]} { dict set ci $b "$c $t $s" 1; dict set ct "$c $t" 1 }
     }
-    if {[llength [lsearch -all -glob [dict keys $ci] "* 125"]] < 2} { error "CI runs [llength [lsearch -all -glob [dict keys $ci] {* 125}]] corner(s) at 125 C" }
+    if {[llength [lsearch -all -glob [dict keys $ct] "* 125"]] < 2} { error "CI runs [llength [lsearch -all -glob [dict keys $ct] {* 125}]] corner(s) at 125 C" }
     source [file join $::etrix_root spec spec.tcl]
+    # the bench that measures each row
+    set bench_of {hold_v125 hold pad_v_pulse pulse settle pulse pwrup_i pwrup leak_27 leak leak_125 leak leak_198 leak}
     # the floor per unit, read from its one place (harness/unmet.tcl)
     if {![regexp {(?n)^set tol_floor \{([^\}]*)\}} [slurp [file join $::etrix_root harness unmet.tcl]] -> floor]} { error "no tol_floor in harness/unmet.tcl" }
     set n 0
@@ -360,19 +471,21 @@ test ci_set_covers_every_rows_worst_point {
             foreach b [dict get $row blocks] {
                 set sel [lmap r $rows {expr {[lindex $r 0] eq $b && [lindex $r 1] eq $id && [lindex $r 2] in {tt ss ff} ? $r : [continue]}}]
                 if {![llength $sel]} continue
+                if {![dict exists $bench_of $id]} { error "no bench known for row $id" }
+                set bci [expr {[dict exists $ci [dict get $bench_of $id]] ? [dict get $ci [dict get $bench_of $id]] : {}}]
                 lassign [worst_of $sel [dict get $row op]] wv wc
                 # a row that is flat over the points (within 1 % of its worst
                 # value, or within the solver-noise floor of its unit that
                 # the unmet list's record agreement uses: 2 pA for a
                 # current) has its worst at any of them: CI must run one
-                if {![ci_near $sel $wv $ci $floor]} {
-                    error "$f: the worst $id of $b is at $wc, and CI runs no point within 1 % (or the noise floor) of it"
+                if {![ci_near $sel $wv $bci $floor]} {
+                    error "$f: the worst $id of $b is at $wc, and CI runs no point (corner, temperature, substrate corner) within 1 % (or the noise floor) of it"
                 }
                 incr n
             }
         }
     }
-    return "CI runs [lsort [dict keys $ci]]: the worst point of all $n row/block/view figures"
+    return "CI runs [lsort [dict keys $ct]], each bench at its substrate corner: the worst point of all $n row/block/view figures"
 }
 
 # ---- sense faults: each must fail, for its reason ----------------------------

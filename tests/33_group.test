@@ -62,7 +62,7 @@ test process_decks_carry_every_runs_own_conditions {
 }
 test process_deck_reader_sees_a_wrong_temperature {
     # the reader above must see a run whose temperature is not its own
-    set p [lindex [lsort [glob [file join $gdry pulse_clamp_pwr_VV_ff_-40 proc.sp]]] 0]
+    set p [lindex [lsort [glob [file join $gdry pulse_clamp_pwr_VV.open_ff_-40 proc.sp]]] 0]
     set t [slurp $p]
     if {![regsub {option temp=27\n} $t "option temp=-40\n" t]} { error "could not plant" }
     dict for {key v} [proc_runs $t] {
@@ -120,10 +120,10 @@ proc same_outcome {A S} {
 # before the next (load-line holding traces, ss -40 and 125 C) and DC
 # analyses after a ramp at two supplies (leakage, tt).
 set ::gdirs [concat [lmap n {
-    pulse_clamp_pwr_VV_ff_-40 pulse_clamp_pwr_VV_ff_125
-    tlp_clamp_pwr_VV_tt_27_1m tlp_clamp_pwr_VV_tt_27_50m
-    leak_clamp_pwr_DC_tt_27_1.8 leak_clamp_pwr_DC_tt_27_1.98
-} {file join $gdry $n}] [lmap n {hold_ll_clamp_pwr_VV_ss_-40 hold_ll_clamp_pwr_VV_ss_125} {file join $gdry_ll $n}]]
+    pulse_clamp_pwr_VV.open_ff_-40 pulse_clamp_pwr_VV.open_ff_125
+    tlp_clamp_pwr_VV.min_tt_27_1m tlp_clamp_pwr_VV.min_tt_27_50m
+    leak_clamp_pwr_DC.min_tt_27_1.8 leak_clamp_pwr_DC.min_tt_27_1.98
+} {file join $gdry $n}] [lmap n {hold_ll_clamp_pwr_VV.min_ss_-40 hold_ll_clamp_pwr_VV.min_ss_125} {file join $gdry_ll $n}]]
 set ::galone {}
 test shared_process_gives_the_digits_of_separate_processes {
     if {$grc} { error $gout }
@@ -150,8 +150,8 @@ test shared_process_gives_the_digits_of_separate_processes {
 fault group_temperature_not_set "alone-vs-shared comparison (tests/33_group.test)"
 fault group_parameter_not_set "alone-vs-shared comparison (tests/33_group.test)"
 foreach {fname patch names} {
-    group_temperature_not_set group_no_temp {pulse_clamp_pwr_VV_ff_-40 pulse_clamp_pwr_VV_ff_125}
-    group_parameter_not_set group_no_alterparam {tlp_clamp_pwr_VV_tt_27_1m tlp_clamp_pwr_VV_tt_27_50m}
+    group_temperature_not_set group_no_temp {pulse_clamp_pwr_VV.open_ff_-40 pulse_clamp_pwr_VV.open_ff_125}
+    group_parameter_not_set group_no_alterparam {tlp_clamp_pwr_VV.min_tt_27_1m tlp_clamp_pwr_VV.min_tt_27_50m}
 } {
     test fault_${fname}_is_caught [list apply {{fname patch names gdry} {
         set dirs [lmap n $names {file join $gdry $n}]

@@ -296,7 +296,7 @@ proc check_dut_decks {dir} {
     set n 0; set ninst 0
     foreach dd [lsort [glob -directory $dir -type d *]] {
         set name [file tail $dd]
-        if {![regexp {^(hold_ll|hold|pulse|pwrup|glitch|hotplug|leak|tlp|trig|mc)_(clamp_pad|clamp_pwr|det_rc)_([A-Za-z0-9]+)_} $name -> bench cell mode]} { error "deck $name: name not understood" }
+        if {![regexp {^(hold_ll|hold|pulse|pwrup|glitch|hotplug|leak|tlp|trig|mc)_(clamp_pad|clamp_pwr|det_rc)_([A-Za-z0-9]+)(?:\.[a-z]+)?_} $name -> bench cell mode]} { error "deck $name: name not understood" }
         set deck [slurp [file join $dd deck.sp]]
         set maps [deck_dut_maps $deck]
         if {$bench eq "mc"} continue
@@ -368,6 +368,6 @@ test deck_check_catches_a_dut_pin_on_the_wrong_node {
     lassign [run tclsh $f -set short -only pulse -dry [file join $d build dry]] rc out
     if {$rc} { error "the planted decks did not render: $out" }
     if {![catch {check_dut_decks [file join $d build dry]} e]} { error "a PS zap on the vdd pin passed the deck check" }
-    if {![string match "*pulse_clamp_pad_PS_*pin pad on 'rfl'*'zap'*" $e]} { error "the deck check failed, but not on the pad pin: $e" }
+    if {![string match "*pulse_clamp_pad_PS.*pin pad on 'rfl'*'zap'*" $e]} { error "the deck check failed, but not on the pad pin: $e" }
     return $e
 }

@@ -14,8 +14,11 @@ test post_layout_benches_run_on_the_extraction {
         if {![regexp -line {^R\S*\s} [slurp $f]]} { error "$f holds no resistor: not an R+C extraction" }
     }
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -view post -set short] rc out
-    set cells [slurp [file join $::build bench_post cells_post.spice]]
+    set cells [slurp [file join $::build bench_post cells_post_min.spice]]
     if {![string match "*clamp_pad_flat*" $cells]} { error "post view did not include the extracted clamp_pad" }
+    # with the substrate network of corner min (tests/44_substrate.test
+    # checks the cards themselves)
+    if {![regexp -line {^Rsub\d+ \S+ vss } $cells]} { error "the post view's cells at corner min hold no substrate network" }
     set rows {}
     foreach line [lrange [split [string trim [slurp [file join $::build results_post.tsv]]] \n] 1 end] { lappend rows [split $line \t] }
     foreach fig {hold_v125 pad_v_pulse settle pwrup_i glitch_latch hotplug_latch leak_27 leak_125 leak_198} {

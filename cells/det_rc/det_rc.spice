@@ -38,6 +38,17 @@
 *   (Vbe/r_shunt) with margin at the lowest top voltage the event reaches.
 *   Bypass Xmbyp W = w_byp in nf_byp fingers: Ron ~27 ohm worst at
 *   Vgs = 2 V, 0.55 V at 20 mA, against the k*VD ~1.5-2 V it replaces.
+*   det_rc_lo's bypass is w_byp_lo / l_byp_lo (120 / 1 um, 12 fingers) and
+*   its trigger nfet Xmn w_ninv_lo / l_ninv_lo (20 / 1 um): once the
+*   substrate network ties scr_n's pw, and through r_pw the bypass source
+*   cat_n, to VSS (spec/substrate.tcl), both sit at Vgs = 0 with the pad or
+*   VDD 1.8 V above them, and at L = 0.5 um the bypass alone leaked 9-37 nA
+*   at 125 C (W 200).  At L = 1 um the leakage per um falls about 4x (short
+*   channel: less drain-induced barrier lowering); W 120 keeps the cell as
+*   wide (12 fingers of 1.29 um pitch against 20 of 0.79), Xmn W 20 L 1
+*   keeps its W/L and so its trigger current.  Cost: Ron about 3.3x (the ND
+*   pulse row; cells/det_rc/NOTES.md has the figures).  det_rc_hi keeps
+*   w_byp / l_inv: its bleeder Xr_bl holds its bypass at Vds = 0.
 *   Its driver Xmpg (w_pdrv) charges the ~1 pF bypass gate in ns; Xmng
 *   (w_ndrv) and Xr_pd (l_rbl, ~0.5 Mohm) only have to release it.  Xr_bl
 *   (l_rbl) bleeds the SCR-string node to foot so that at rest the bypass
@@ -61,10 +72,10 @@ Xr_bl bot foot vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rbl}
 Xc_det top rc sky130_fd_pr__cap_mim_m3_1 w={w_cdet} l={w_cdet}
 Xr_det rc vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rdet}
 Xmp trig rc top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pinv} L={l_inv} nf={nf_pinv} as='0.145*{w_pinv}*({nf_pinv}+1)/{nf_pinv}' ad='0.145*{w_pinv}*({nf_pinv}+1)/{nf_pinv}' ps='({nf_pinv}+1)*({w_pinv}/{nf_pinv}+0.29)' pd='({nf_pinv}+1)*({w_pinv}/{nf_pinv}+0.29)'
-Xmn trig rc bot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ninv} L={l_inv} nf={nf_ninv} as='0.145*{w_ninv}*({nf_ninv}+1)/{nf_ninv}' ad='0.145*{w_ninv}*({nf_ninv}+1)/{nf_ninv}' ps='({nf_ninv}+1)*({w_ninv}/{nf_ninv}+0.29)' pd='({nf_ninv}+1)*({w_ninv}/{nf_ninv}+0.29)'
+Xmn trig rc bot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ninv_lo} L={l_ninv_lo} nf={nf_ninv_lo} as='0.145*{w_ninv_lo}*({nf_ninv_lo}+1)/{nf_ninv_lo}' ad='0.145*{w_ninv_lo}*({nf_ninv_lo}+1)/{nf_ninv_lo}' ps='({nf_ninv_lo}+1)*({w_ninv_lo}/{nf_ninv_lo}+0.29)' pd='({nf_ninv_lo}+1)*({w_ninv_lo}/{nf_ninv_lo}+0.29)'
 Xmpa xbuf rc top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pa} L={l_inv} nf=1 as='0.145*{w_pa}*(1+1)/1' ad='0.145*{w_pa}*(1+1)/1' ps='(1+1)*({w_pa}/1+0.29)' pd='(1+1)*({w_pa}/1+0.29)'
 Xmna xbuf rc foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_na} L={l_inv} nf=1 as='0.145*{w_na}*(1+1)/1' ad='0.145*{w_na}*(1+1)/1' ps='(1+1)*({w_na}/1+0.29)' pd='(1+1)*({w_na}/1+0.29)'
 Xmpg gbyp xbuf top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pdrv} L={l_inv} nf={nf_pdrv} as='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ad='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ps='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)' pd='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)'
 Xr_pd gbyp vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rbl}
-Xmbyp bot gbyp foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_byp} L={l_inv} nf={nf_byp} as='0.145*{w_byp}*({nf_byp}+1)/{nf_byp}' ad='0.145*{w_byp}*({nf_byp}+1)/{nf_byp}' ps='({nf_byp}+1)*({w_byp}/{nf_byp}+0.29)' pd='({nf_byp}+1)*({w_byp}/{nf_byp}+0.29)'
+Xmbyp bot gbyp foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_byp_lo} L={l_byp_lo} nf={nf_byp_lo} as='0.145*{w_byp_lo}*({nf_byp_lo}+1)/{nf_byp_lo}' ad='0.145*{w_byp_lo}*({nf_byp_lo}+1)/{nf_byp_lo}' ps='({nf_byp_lo}+1)*({w_byp_lo}/{nf_byp_lo}+0.29)' pd='({nf_byp_lo}+1)*({w_byp_lo}/{nf_byp_lo}+0.29)'
 .ends det_rc_lo

@@ -17,7 +17,8 @@
 #           poly, li1 or met1, so no resistor runs under it); c0 = top plate
 #           (metal4, via3 to a metal3 island), c1 = bottom plate (metal3 tab).
 #   MOSFETs pfet/nfet_g5v0d10v5, W total and nf fingers as in the netlist
-#           (generator w is per finger), L = l_inv: sources joined by a
+#           (generator w is per finger), L from the netlist line (l_inv, or
+#           det_rc_lo's l_byp_lo / l_ninv_lo), pitch L + 0.29: sources joined by a
 #           metal2 bar over the tops of the S/D strips, drains by a bar at
 #           the bottoms, gates by a metal1 bar over the generator's top gate
 #           contacts.  pfet body = its n-well guard ring, tied to its source
@@ -140,10 +141,13 @@ proc via1_col {x y bw} {
 # x; returns the x of its right edge (incl. source drop)
 proc place_fet {d x {bw 0.5}} {
     lassign [nets $d] nd ng ns nb
-    lassign [dict get $::cards $d] card W nf
+    lassign [dict get $::cards $d] card W nf L
+    # each device's own L and finger pitch (det_rc_lo's bypass and trigger
+    # nfet are longer than the rest)
+    set ::fp [expr {$L + 0.29}]
     set wf [expr {double($W)/$nf}]
     set xc [expr {$x + $::gl + $nf/2.0*$::fp}]
-    gen_at $card $d $xc 0 w $wf l $::lg nf $nf
+    gen_at $card $d $xc 0 w $wf l $L nf $nf
     lappend ::drops {*}[fet_route $xc $wf $nf $ng $ns $nd $bw]
     if {[string match *pfet* $card]} {
         if {$nb ne $ns} { error "det_rc: $d body $nb is not its source $ns (the layout ties them)" }
@@ -161,13 +165,14 @@ proc place_fet {d x {bw 0.5}} {
     set ::yfet [expr {max($::yfet, $wf/2.0)}]
     return [expr {$xc + $nf/2.0*$::fp + $::gr}]
 }
-# W / nf of each MOS card, from the netlist line
+# W / nf / L of each MOS card, from the netlist line
 set cards [dict create]
 foreach l [lindex [dict get $sub $top] 1] {
     if {![regexp {^(\S+)\s.*(sky130_fd_pr__[pn]fet_g5v0d10v5)\s} $l -> d card]} continue
     regexp {W=([0-9.]+)} $l -> W
+    if {![regexp {L=([0-9.]+)} $l -> L]} { error "det_rc: $d has no L in its netlist line" }
     set nf 1; regexp {nf=([0-9]+)} $l -> nf
-    dict set cards $d [list $card $W $nf]
+    dict set cards $d [list $card $W $nf $L]
 }
 
 set ytop 0.0   ;# highest device extent (guard rings included)

@@ -21,7 +21,8 @@
 *   under SUBCUT inside an n-well ring), resistors from Magic's generator,
 *   closed p+ guard ring to vss plus an n+ ring to the anode around it.
 * Modelling limits: as scr_p (BJT models far outside their range; the
-*   substrate resistance from pw to vss is in no netlist).
+*   substrate resistance from pw to vss is added by the benches at the
+*   substrate corners, not in this LVS netlist).
 .subckt scr_n an cat ntrig pw vss
 Xq_pnp pw ntrig an sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m_pnp}
 Xq_npn ntrig pw cat vss sky130_fd_pr__npn_05v5_W1p00L1p00 m={m_npn}

@@ -38,8 +38,10 @@
 *   - The local substrate under the SUBCUT marker (ptrig) is not cut from
 *     the rest of the p-substrate: under the n-well ring a bulk substrate
 *     resistance R_sub from ptrig to vss lies in parallel with r_pw in
-*     silicon and is in no netlist (neither extraction nor LVS sees it;
-*     see cells/scr_p/NOTES.md).
+*     silicon.  Neither extraction nor LVS sees it, so this netlist (the
+*     one LVS compares) has no card for it; every bench adds it at the
+*     substrate corners of spec/substrate.tcl (harness/lib.tcl sub_netlist:
+*     by hand before layout, extracted after; cells/scr_p/NOTES.md).
 .subckt scr_p an cat ptrig nw vss
 Xq_pnp ptrig nw an sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m_pnp}
 Xq_npn nw ptrig cat vss sky130_fd_pr__npn_05v5_W1p00L1p00 m={m_npn}

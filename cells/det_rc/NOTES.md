@@ -45,3 +45,23 @@ level's 1.0 um stubs from the pins never meet.
 * After extraction the bypass path (nfet, bars, trunks) is in the R+C
   netlist like every other net; the post-layout 20 mA pulse is 2.55-2.85 V
   at the CI corners against 4.2-4.5 V without the bypass (a33e3cf).
+
+## det_rc_lo's bypass and trigger nfet at L = 1 um (the substrate network)
+
+* With the substrate network in the netlists (spec/substrate.tcl), scr_n's
+  pw, and through r_pw the bypass source cat_n, are tied to VSS by R_sub.
+  At rest with the pad or VDD at 1.8 V, det_rc_lo's bypass Xmbyp (cat_n ->
+  pad) and its trigger nfet Xmn (ntrig -> cat_n) then sit at Vgs = 0 with
+  1.8 V across them; at L = 0.5 um the thick-oxide nfet's off current at
+  125 C put the clamp_pad power-up row over 10 nA (the planted fault
+  `det_rc_lo_fix_reverted`, make test, gives the figures).
+* det_rc_lo has its own sizes now: Xmbyp W 120 L 1 in 12 fingers (w_byp_lo,
+  l_byp_lo, nf_byp_lo), Xmn W 20 L 1 (same W/L as W 10 L 0.5, so the same
+  trigger current).  The finger pitch is L + 0.29 um, so 12 fingers of
+  1.29 um take the width 20 of 0.79 um took: det_rc_lo stays inside the
+  clamp_pad area row (19892 um^2 at k = 3, 108 um^2 left).  det_rc_hi keeps
+  W 200 L 0.5: its bleeder Xr_bl holds its bypass at Vds = 0.
+* The layout takes each device's L from its netlist line (layout.tcl,
+  place_fet): the generator's gate length and the finger pitch follow it.
+* Cost: the bypass's Ron is about 3.3x; the ND pulse (the bypass carries
+  the 20 mA around the string) is the row that pays (the record, mode ND).

@@ -155,19 +155,33 @@ GDS read at run time from `$PDK_ROOT`), and finds 0 items in every cell.
 When it painted its own PNP islands, every SCR cell failed it (1 item per
 SCR, declared until this drawing).
 
-### The modelling limit this leaves: R_sub
+### R_sub: the substrate under the trigger region, in every netlist
 The silicon under SUBCUT is not cut. Under the n-well ring the lightly
 doped p-substrate still joins the trigger node (ptrig; in scr_n, pw) to
 the VSS guard ring: a resistance R_sub in parallel with the drawn shunt
-r_pw (in scr_n across the NPN's base and emitter side). Magic's extraction
-knows only the surface p-well sheet, which the ring cuts, so no netlist
-holds the bulk path: every figure of the clamps is that of an SCR whose
-trigger node has no substrate shunt. In silicon R_sub raises the trigger
-current (about Vbe / (r_pw || R_sub)) and the holding current, and below a
-few hundred ohms it keeps the SCR from latching at 20 mA (attempt 1 shows
-how the surface path alone did that). The clamp benches must be run
-against a range of R_sub before the figures are trusted (the clamps'
-re-proof).
+r_pw. Magic's extraction knows only the surface p-well sheet, which the
+ring cuts, so no extractor sees it; it is worked out by hand
+(analysis/substrate.tcl) and by a finite-volume solve of the read-back
+(harness/substrate.tcl), at the corners of spec/substrate.tcl, and it now
+sits in every netlist the benches run: R_sub from each PNP's collector
+terminal (the tap) to vss, before layout the hand analysis's, after layout
+the extraction's (build/pex_sub/<clamp>_<corner>.spice, written in the
+canonical form of the R+C netlists).
+
+**Why the network is reduced onto the tap.** The solve has three
+terminals: the tap, the PNP collector region under the n-well islands (c)
+and the VSS taps. The netlists have no node for c: the kit's pnp_05v5 card
+puts the collector on the fixed cell's own p+ ring (rc = 100 ohm, fitted on
+this very cell). So c is eliminated: R_sub = R_tv || (R_ct + R_cv). What
+that leaves out: in the low-level network the collector current would
+have to reach the tap through R_ct (5.6 kohm at 'min', 27 C), and a
+kilohm path cannot carry the NPN's ~1 mA of base current. At 1 mA through
+the ~25 um^2 under an island the hole density needed even at saturation
+velocity is J / (q v_sat) = 4000 A/cm^2 / (1.6e-19 C x 1e7 cm/s) = 2.5e15
+cm^-3, three times the 8e14 doping: the region is in high injection, which
+an ohmic network does not describe and the card's fitted rc does. A
+bias-aware model of the necks (a p-channel JFET whose gate is the n-well)
+would describe both ends; it is not built.
 
 **First extraction of the fixed-cell drawing** (`make substrate`:
 harness/substrate.tcl, a finite-volume solve of the silicon under the
