@@ -84,9 +84,12 @@ test fault_det_rc_lo_fix_reverted_fails_the_125C_powerup_row {
     # and at ff 125 C, the power-up row's worst point, for the record of
     # what the fix buys there (both fail: on the unmet list)
     set ownf [lmap x [rows_of [results [file join $::build results.tsv]] pwrup_i clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 3] eq "125" && [lindex $x 11] eq "min" ? $x : [continue]}}]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes PADVDD -corner ff -temp 125 -substrate min -out [file join $d build results_ff.tsv]] rc out
+    # (with the pad leakage at 125 C there: leak_125 passes either way)
+    lassign [run $::tcl [file join $d harness bench.tcl] -only {pwrup leak} -modes {PADVDD DC} -corner ff -temp 125 -substrate min -out [file join $d build results_ff.tsv]] rc out
     set rf [rows_of [results [file join $d build results_ff.tsv]] pwrup_i clamp_pad]
-    caught det_rc_lo_fix_reverted [format "fix reverted: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C %.3g A reverted, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5]]
+    set lf [rows_of [results [file join $d build results_ff.tsv]] leak_125 clamp_pad]
+    set lown [lmap x [rows_of [results [file join $::build results.tsv]] leak_125 clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 11] eq "min" ? $x : [continue]}}]
+    caught det_rc_lo_fix_reverted [format "fix reverted: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C power-up %.3g A reverted, %.3g A as built, pad leakage %.3g A reverted, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5] [lindex $lf 0 5] [lindex $lown 0 5]]
 }
 test fault_detector_cap_x1000_fails_powerup_row {
     set d [scratch_tree cap_x1000]

@@ -42,7 +42,7 @@ test hand_check_tolerances_bite_at_their_edges {
         pulse   {clamp_pwr pad_v_pulse v_pulse_byp rel 0.15}
         trig    {det_rc trig_i i_trig rel 0.40}
         pwrup   {clamp_pwr pwrup_i i_pwrup_c floor 0.05}
-        leak27  {clamp_pad leak_27 leak_pad_27 rel 0.6}
+        leak27  {clamp_pad xchk_leak_27_dc leak_pad_27 rel 0.6}
         leak125 {clamp_pad leak_125 leak_pad_125 rel 0.6}
     }
     set res {}

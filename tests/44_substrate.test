@@ -288,7 +288,8 @@ test fault_substrate_network_left_out_fails_the_netlist_check {
     file mkdir [file join $d build pex]
     foreach c {clamp_pad clamp_pwr} { file copy [file join $::build pex $c.spice] [file join $d build pex] }
     file copy [file join $::build substrate.tsv] [file join $d build]
-    lassign [run tclsh [file join $d harness substrate.tcl] -solve 0] rc out
+    set cs [lsort -unique [lmap r [sub_rows [file join $d build substrate.tsv]] {lindex $r 1}]]
+    lassign [run tclsh [file join $d harness substrate.tcl] -solve 0 -corners $cs] rc out
     if {$rc} { error "the netlists were not written: $out" }
     if {![catch {check_sub_netlists [file join $d build pex_sub] [file join $d build substrate.tsv]} e]} { error "netlists without the network passed the check" }
     caught substrate_network_dropped $e

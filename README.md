@@ -372,50 +372,50 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources f6e5808782db41804fc71b729d0a711f2a47be3b) and reports/results_post_full.tsv (sources 88b5247903f956da37788f6fe1d5f4afb3edf900); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304) and reports/results_post_full.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.29 V / 2.303 V / 2.595 V | 2.29 V (ss 125C PS) | 2.312 V / 2.328 V / 2.657 V | 2.312 V (ss 125C PS substrate open) | 0.3319 V | PASS |
-| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.316 V | 2.291 V (ss 125C VV) | 2.312 V / 2.328 V / 2.38 V | 2.312 V (ss 125C VV substrate open) | 0.3319 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.731 V / 2.174 V / 2.356 V | 2.356 V (ss 125C ND) | 0.7292 V / 2.552 V / 3.751 V | 3.751 V (ss 125C ND substrate open) | 0.2495 V | PASS |
-| pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV) | 2.496 V / 2.599 V / 2.732 V | 2.732 V (ss 125C VV substrate open) | 1.268 V | PASS |
-| settle | clamp_pad | < 20 ns | 1.019 ns / 26.99 ns / 51.9 ns | 51.9 ns (ss 125C PSC100) | 1.069 ns / 51.64 ns / 74.22 ns | 74.22 ns (ss 125C PSC100 substrate open) | -54.22 ns | FAIL |
-| settle | clamp_pwr | < 20 ns | 7.305 ns / 7.486 ns / 7.73 ns | 7.73 ns (ss 125C VV) | 7.979 ns / 8.042 ns / 8.21 ns | 8.21 ns (ff 125C VV substrate min) | 11.79 ns | PASS |
-| pwrup_i | clamp_pad | < 10 nA | 3.244 nA / 4.042 nA / 7.289 nA | 7.289 nA (ss 125C PADVDD 1.8V) | 5.136 nA / 6.354 nA / 12.44 nA | 12.44 nA (ff 125C PADVDD 1.8V substrate min) | -2.441 nA | FAIL |
-| pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V) | 2.278 nA / 2.709 nA / 3.467 nA | 3.467 nA (ss 125C VV 1.8V substrate typ) | 6.533 nA | PASS |
-| glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
-| glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.01981 nA / 0.03573 nA / 0.03573 nA | 0.03573 nA (tt 27C DC 1.8V) | 0.008689 nA / 0.01498 nA / 0.03512 nA | 0.03512 nA (ff 27C DC 1.8V substrate open) | 0.9649 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0002383 nA | 0.0002383 nA (ff 27C DC 1.8V) | 0.0005902 nA / 0.0007974 nA / 0.001482 nA | 0.001482 nA (ss 27C DC 1.8V substrate min) | 0.9985 nA | PASS |
-| leak_125 | clamp_pad | < 100 nA | 2.196 nA / 2.412 nA / 3.887 nA | 3.887 nA (ff 125C DC 1.8V) | 1.856 nA / 4.303 nA / 6.093 nA | 6.093 nA (ff 125C DC 1.8V substrate min) | 93.91 nA | PASS |
-| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6686 nA | 0.6686 nA (ff 125C DC 1.8V) | 0.3604 nA / 0.4464 nA / 0.6714 nA | 0.6714 nA (ff 125C DC 1.8V substrate min) | 99.33 nA | PASS |
-| leak_198 | clamp_pad | < 100 nA | 2.211 nA / 2.439 nA / 4.145 nA | 4.145 nA (ff 125C DC 1.98V) | 1.86 nA / 4.332 nA / 6.154 nA | 6.154 nA (ff 125C DC 1.98V substrate min) | 93.85 nA | PASS |
-| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6951 nA | 0.6951 nA (ff 125C DC 1.98V) | 0.3641 nA / 0.4562 nA / 0.6983 nA | 0.6983 nA (ff 125C DC 1.98V substrate min) | 99.3 nA | PASS |
-| hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | - | PASS |
-| hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | - | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.29 V / 2.303 V / 2.617 V | 2.29 V (ss 125C PS substrate typ) | 2.312 V / 2.328 V / 2.657 V | 2.312 V (ss 125C PS substrate open) | 0.3319 V | PASS |
+| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.341 V | 2.291 V (ss 125C VV substrate typ) | 2.312 V / 2.328 V / 2.38 V | 2.312 V (ss 125C VV substrate open) | 0.3319 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.7323 V / 2.174 V / 3.302 V | 3.302 V (ss 125C ND substrate typ) | 0.7292 V / 2.552 V / 3.751 V | 3.751 V (ss 125C ND substrate open) | 0.2495 V | PASS |
+| pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV substrate typ) | 2.496 V / 2.599 V / 2.732 V | 2.732 V (ss 125C VV substrate open) | 1.268 V | PASS |
+| settle | clamp_pad | < 20 ns | 0.9678 ns / 27.08 ns / 51.9 ns | 51.9 ns (ss 125C PSC100 substrate typ) | 1.069 ns / 51.64 ns / 74.22 ns | 74.22 ns (ss 125C PSC100 substrate open) | -54.22 ns | FAIL |
+| settle | clamp_pwr | < 20 ns | 7.29 ns / 7.486 ns / 7.753 ns | 7.753 ns (tt 125C VV substrate min) | 7.979 ns / 8.042 ns / 8.21 ns | 8.21 ns (ff 125C VV substrate min) | 11.79 ns | PASS |
+| pwrup_i | clamp_pad | < 10 nA | 3.16 nA / 3.96 nA / 10.38 nA | 10.38 nA (ff 125C PADVDD 1.8V substrate min) | 5.136 nA / 6.354 nA / 12.44 nA | 12.44 nA (ff 125C PADVDD 1.8V substrate min) | -2.441 nA | FAIL |
+| pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V substrate typ) | 2.278 nA / 2.709 nA / 3.467 nA | 3.467 nA (ss 125C VV 1.8V substrate typ) | 6.533 nA | PASS |
+| glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
+| glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
+| leak_27 | clamp_pad | < 1 nA | 0.008811 nA / 0.01752 nA / 0.03412 nA | 0.03412 nA (ff 27C DC 1.8V substrate typ) | 0.008689 nA / 0.01498 nA / 0.03512 nA | 0.03512 nA (ff 27C DC 1.8V substrate open) | 0.9649 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0008716 nA | 0.0008716 nA (ss 27C DC 1.8V substrate min) | 0.0005902 nA / 0.0007974 nA / 0.001482 nA | 0.001482 nA (ss 27C DC 1.8V substrate min) | 0.9985 nA | PASS |
+| leak_125 | clamp_pad | < 100 nA | 1.823 nA / 1.935 nA / 6.005 nA | 6.005 nA (ff 125C DC 1.8V substrate min) | 1.856 nA / 4.303 nA / 6.093 nA | 6.093 nA (ff 125C DC 1.8V substrate min) | 93.91 nA | PASS |
+| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6689 nA | 0.6689 nA (ff 125C DC 1.8V substrate min) | 0.3604 nA / 0.4464 nA / 0.6714 nA | 0.6714 nA (ff 125C DC 1.8V substrate min) | 99.33 nA | PASS |
+| leak_198 | clamp_pad | < 100 nA | 1.827 nA / 1.945 nA / 6.066 nA | 6.066 nA (ff 125C DC 1.98V substrate min) | 1.86 nA / 4.332 nA / 6.154 nA | 6.154 nA (ff 125C DC 1.98V substrate min) | 93.85 nA | PASS |
+| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6954 nA | 0.6954 nA (ff 125C DC 1.98V substrate min) | 0.3641 nA / 0.4562 nA / 0.6983 nA | 0.6983 nA (ff 125C DC 1.98V substrate min) | 99.3 nA | PASS |
+| hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | - | PASS |
+| hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | - | PASS |
 | inv_margin | det_rc | > 0.3 V | 0.9573 V / - / 0.9573 V | 0.9573 V (tt_mm 27C MC 1.8V) | - | - | 0.6573 V | PASS |
 
-Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01802 mm^2, k1 0.01836 mm^2, k2 0.01909 mm^2, k3 0.01983 mm^2; margin 0.0001683 mm^2; PASS.
+Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01808 mm^2, k1 0.01842 mm^2, k2 0.01915 mm^2, k3 0.01989 mm^2; margin 0.0001076 mm^2; PASS.
 
 Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007171 mm^2, k1 0.007331 mm^2, k2 0.007681 mm^2, k3 0.008032 mm^2; margin 0.01197 mm^2; PASS.
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources f6e5808782db41804fc71b729d0a711f2a47be3b) and the results above.
+From reports/signoff.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | FAIL 6/171 | FAIL 33/513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 555 pass | 19093.6 |
-| clamp_pad_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18019.7 |
-| clamp_pad_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18355.6 |
-| clamp_pad_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 19831.7 |
-| clamp_pwr | PASS 66 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7681.4 |
+| clamp_pad | FAIL 19/513 | FAIL 33/513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 627 pass | 19154.4 |
+| clamp_pad_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18080.4 |
+| clamp_pad_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18416.4 |
+| clamp_pad_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 19892.4 |
+| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7681.4 |
 | clamp_pwr_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 7171.3 |
 | clamp_pwr_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 7330.9 |
 | clamp_pwr_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 8032.0 |
 | det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 322 pass | 3022.6 |
-| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 338 pass | 3486.9 |
+| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 278 pass | 3511.9 |
 | dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 3 pass | 64.2 |
 | dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 6 pass | 168.5 |
 | dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 8 pass | 267.8 |
