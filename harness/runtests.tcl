@@ -74,6 +74,18 @@ proc expect_fail {pattern args} {
     regsub {\nchild process exited abnormally$} [string trim $out] {} out
     return "rejected: [lindex [split $out \n] end]"
 }
+# The two long runs after the sign-off that later files wait for, each one
+# command line (run hands a background run's result to the first caller
+# with the same line): the substrate extraction at the corners of the CI
+# set (spec/substrate.tcl; tests/40_layout.test starts it in the
+# background, tests/44_substrate.test takes its result), and the
+# post-layout benches on the R+C netlists with that network
+# (tests/44_substrate.test starts them, tests/45_post.test takes them).
+proc ci_substrate_cmd {} {
+    set sb [apply {{f} { source $f; return $substrate_bench }} [file join $::etrix_root spec substrate.tcl]]
+    list tclsh [file join $::etrix_root harness substrate.tcl] -corners [lsort -unique [concat {*}[dict values [dict get $sb short]]]]
+}
+proc post_short_cmd {} { list [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -view post -set short }
 # A scratch copy of the tree (sources only) for planted faults.
 proc scratch_tree {name} {
     set d [file join $::build scratch $name]

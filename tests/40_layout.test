@@ -115,11 +115,12 @@ test layout_rule_coverage_names_every_uncoded_rule {
     return "[llength $rows] rules, [llength [lmap r $rows {expr {[lindex $r 3] eq "yes" ? 1 : [continue]}}]] apply, [llength $uncoded] coded by none (all on the unmet list), $held declared failures; licon.9 without its own check: on the unmet list"
 }
 
-# The post-layout benches of tests/45_post.test need only the extraction
-# written just now: when that file runs too, they start here and run beside
-# the tests below.
-if {[lsearch -glob $::files *45_post.test] >= 0 && [file readable [file join $::build pex clamp_pad.spice]] && [file readable [file join $::build pex clamp_pwr.spice]]} {
-    bg_start [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -view post -set short
+# The substrate extraction of tests/44_substrate.test needs only the
+# read-back written just now: when that file runs too, it starts here and
+# runs beside the tests below (the post-layout benches of 45_post.test
+# then start in 44_substrate.test, once the network is in the netlists).
+if {[lsearch -glob $::files *44_substrate.test] >= 0 && [file readable [file join $::build pex clamp_pad.spice]] && [file readable [file join $::build pex clamp_pwr.spice]]} {
+    bg_start {*}[ci_substrate_cmd]
 }
 
 # (a') the SCR topology survives the GDS read-back: the extracted netlist

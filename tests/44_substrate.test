@@ -127,8 +127,11 @@ proc sub_rows {f} { lmap l [lrange [split [string trim [slurp $f]] \n] 1 end] {s
 test substrate_network_of_both_scrs_at_every_corner_from_spec {
     source [file join $::etrix_root spec substrate.tcl]
     set ci [lsort -unique [concat {*}[dict values [dict get $substrate_bench short]]]]
-    lassign [run tclsh [file join $::etrix_root harness substrate.tcl] -corners $ci] rc out
+    lassign [run {*}[ci_substrate_cmd]] rc out
     if {$rc} { error "harness/substrate.tcl -corners {$ci} failed: [string range $out end-300 end]" }
+    # the network is in the netlists: the post-layout benches of
+    # tests/45_post.test start now and run beside the tests below
+    if {[lsearch -glob $::files *45_post.test] >= 0} { bg_start {*}[post_short_cmd] }
     lassign [run tclsh [file join $::etrix_root harness substrate.tcl] -h 0.5 -out $::sub_h050] rc out
     if {$rc} { error "harness/substrate.tcl -h 0.5 failed: [string range $out end-300 end]" }
     set got {}

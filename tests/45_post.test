@@ -13,8 +13,10 @@ test post_layout_benches_run_on_the_extraction {
         if {![file readable $f]} { error "no R+C netlist $f (sign-off did not write it)" }
         if {![regexp -line {^R\S*\s} [slurp $f]]} { error "$f holds no resistor: not an R+C extraction" }
     }
-    lassign [run $tcl [file join $::etrix_root harness bench.tcl] -view post -set short] rc out
-    set cells [slurp [file join $::build bench_post cells_post_min.spice]]
+    lassign [run {*}[post_short_cmd]] rc out
+    set cf [file join $::build bench_post cells_post_min.spice]
+    if {![file readable $cf]} { error "the post-layout benches wrote no $cf: [string range $out end-300 end]" }
+    set cells [slurp $cf]
     if {![string match "*clamp_pad_flat*" $cells]} { error "post view did not include the extracted clamp_pad" }
     # with the substrate network of corner min (tests/44_substrate.test
     # checks the cards themselves)
