@@ -208,18 +208,25 @@ islands) and the VSS taps; ohm at 27 C (x0.57 at -40 C, x1.86 at 125 C):
   goes to VSS (8.7 kohm), not to the NPN bases: the loop would not close
   until the collector region is flooded (at milliamps it is
   conductivity-modulated, which an ohmic network cannot show).
-- What follows for the design (the substrate issue): the trigger region
-  needs necks wider than twice the depletion at the worst bias (about 5 um
-  at 1.8 V and 5.5e14), i.e. the PNP cells placed apart (the generator's
-  deltay) and the n-well ring moved out, and the clamp rows' area budget
-  (clamp_pad k = 3 at 19832 of 20000 um^2) has about 1 um of width left for it.
-- Discretisation: the 'min' trig-vss of scr_p is 10310 ohm at h 0.5 um
-  (tests/47_substrate.test, the corner table) and 8818 ohm at h 0.25 um
-  (make substrate, and tests/47 again): 17 % between the two grids, far
-  inside the corners' spread. The solver itself meets rho L / A to 0.0 %
-  and rho/4a on a disk to -2.1 / -0.5 % at h 0.4 / 0.2 um (tests/47). The
-  hand analysis (analysis/substrate.tcl) gives 7588 ohm by a closed form
-  and the same pinch verdicts.
+- What it would take to keep the tap on the bulk at every bias: necks wider
+  than twice the depletion at the worst bias (about 5 um at 1.8 V and
+  5.5e14), i.e. the PNP cells placed apart (the generator's deltay) and the
+  n-well ring moved out; the clamp rows' area budget (clamp_pad k = 3 at
+  19892 of 20000 um^2) has about 1 um of width left. Not drawn: the rows
+  are held over the whole range instead (the benches run at every corner).
+- Discretisation: the 'min' trig-vss of scr_p is 10310 ohm at h 0.5 um and
+  8818 ohm at h 0.25 um (make substrate; tests/44_substrate.test solves
+  both): 17 % between the two grids, far inside the corners' spread. The
+  solver itself meets rho L / A to 0.0 % and rho/4a on a disk to -2.1 /
+  -0.5 % at h 0.4 / 0.2 um (tests/44). The hand analysis
+  (analysis/substrate.tcl) gives 7588 ohm by a closed form and the same
+  pinch verdicts.
+- **In the netlists** (make substrate, build/pex_sub/): R_sub, the network
+  reduced onto the tap, at 27 C is 5982 ohm for scr_p and 6121 ohm for
+  scr_n at 'min' (3432 / 3512 at -40 C, 11140 / 11400 at 125 C), 229 /
+  231 kohm at 'typ', open at 'open'; before layout the hand analysis's
+  7596 ohm at 'min' (4358 at -40 C, 14144 at 125 C) and open at 'typ' and
+  'open' (its necks pinch).
 
 ### Metal and vias: what the SCR can carry
 - **PNP cells:** each emitter is a via1 field over its whole 3.05 um metal1
