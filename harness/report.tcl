@@ -239,9 +239,11 @@ if {![file readable $sf] || ![file readable $sh]} {
     append out "harness/substrate.tcl (finite-volume solve of the read-back) beside analysis/substrate.tcl (by hand), ohm. Limit: none in spec/spec.tcl and no client figure: every row is to hold over this network. R_sub is what the netlists carry from each SCR's trigger tap to VSS: after layout the extraction reduced onto the tap (trig-vss in parallel with c-trig + c-vss; build/pex_sub/), before layout the hand analysis's (rsub_<corner>_<T>).\n\n| cell | corner | T (C) | trig-vss | c-trig | c-vss | R_sub after layout | R_sub before layout (by hand) |\n|---|---|---|---|---|---|---|---|\n"
     foreach line [lrange [split [string trim [slurp $sf]] \n] 1 end] {
         lassign [split $line \t] cell c t a b d
-        set red [expr {[catch {sub_reduce $a $b $d} x] ? "error" : ($x eq "inf" ? "open" : [format %.4g $x])}]
-        set byhand [expr {[dict exists $hd rsub_${c}_$t] ? [dict get $hd rsub_${c}_$t] : "-"}]
-        if {[string is double -strict $byhand]} { set byhand [format %.4g $byhand] } elseif {$byhand eq "inf"} { set byhand "open (neck pinched)" }
+        # (if/else, not expr: expr would read "1.114e+04" back as a number)
+        if {[catch {sub_reduce $a $b $d} x]} { set red error } elseif {$x eq "inf"} { set red open } else { set red [format %.4g $x] }
+        set byhand -
+        if {[dict exists $hd rsub_${c}_$t]} { set byhand [dict get $hd rsub_${c}_$t] }
+        if {$byhand eq "inf"} { set byhand "open (neck pinched)" } elseif {[string is double -strict $byhand]} { set byhand [format %.4g $byhand] }
         append out "| $cell | $c | $t | $a | $b | $d | $red | $byhand |\n"
     }
 }
