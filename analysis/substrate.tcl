@@ -9,7 +9,7 @@
 #   tclsh analysis/substrate.tcl
 #
 # Run by 'make substrate' before the extraction, which takes each corner's
-# depletion width from it (wdep_<corner>); tests/47_substrate.test holds the
+# depletion width from it (wdep_<corner>); tests/44_substrate.test holds the
 # extraction against it.  Sourced, it only defines its procs (the tests
 # call them).
 source [file join [file dirname [info script]] .. harness lib.tcl]

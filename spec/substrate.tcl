@@ -54,10 +54,10 @@ set substrate_temps {-40 27 125}
 # writes build/pex_sub/<clamp>_<corner>.spice).
 # What the reduction leaves out, stated in the report: in the low-level
 # network the collector region reaches the tap through R_ct (5.6 kohm at
-# 27 C, 'min') and VSS through R_cv; that ohmic view, with no high
-# injection, latches no SCR (harness/substrate.tcl's note); at the
-# milliamps of a triggered SCR the region is flooded and the card's rc
-# describes it.
+# 27 C, 'min') and VSS through R_cv.  A kilohm path cannot carry the NPN's
+# ~1 mA of base current; at that current the region under an island is in
+# high injection (cells/scr_p/NOTES.md works it out), which an ohmic
+# network does not describe and the card's fitted rc does.
 # The tap net of each SCR, per subckt that holds the PNPs: the SCR cells
 # (pre-layout) and the clamps' flattened extractions (post-layout).
 set substrate_taps_pre {

@@ -372,7 +372,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304) and reports/results_post_full.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632) and reports/results_post_full.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -402,7 +402,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 4e8d6f7889a9642f4fc5f758531a917cc2516304) and the results above.
+From reports/signoff.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
