@@ -25,11 +25,15 @@ help: ## list every target
 prereq: ## set-up: install the Debian packages the flow needs; one clear line and stop if a tool or PDK_ROOT is missing
 	@$(TCLSH) harness/prereq.tcl
 
-hand: prereq $(BUILD)/params.tcl $(BUILD)/substrate_hand.tsv ## hand analysis: k, R, C, inverter, leakage per pad, area, the substrate under each SCR (prints each with its reason)
+hand: prereq $(BUILD)/params.tcl $(BUILD)/substrate_hand.tsv $(BUILD)/handover_hand.tsv ## hand analysis: k, R, C, inverter, leakage per pad, area, the substrate under each SCR, the PS zap's hand-over with 100 pF on VDD (prints each with its reason)
 
 $(BUILD)/params.tcl: analysis/hand.tcl analysis/design.tcl analysis/char_scr.sp analysis/char_dev.sp analysis/char_leak.sp spec/spec.tcl harness/lib.tcl $(wildcard cells/*/*.spice)
 	@mkdir -p $(BUILD)
 	$(TCLSH) analysis/hand.tcl | tee $(BUILD)/hand.txt
+
+$(BUILD)/handover_hand.tsv: analysis/handover.tcl harness/lib.tcl benches/pulse.sp harness/bench.tcl $(BUILD)/params.tcl
+	@mkdir -p $(BUILD)
+	$(TCLSH) analysis/handover.tcl | tee $(BUILD)/handover_hand.txt
 
 $(BUILD)/substrate_hand.tsv: analysis/substrate.tcl spec/substrate.tcl harness/lib.tcl $(BUILD)/params.tcl
 	@mkdir -p $(BUILD)

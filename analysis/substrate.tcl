@@ -28,12 +28,7 @@ proc pinched {necks w} {
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 source [file join $::etrix_root spec substrate.tcl]
 set rows {}
-proc say {name v unit why} {
-    lappend ::rows [list $name $v $unit $why]
-    set shown $v
-    if {[string is double -strict $v]} { set shown [format %.4g $v] }
-    puts [format "  %-22s %-12s %-8s %s" $name $shown $unit $why]
-}
+interp alias {} say {} hand_say
 set q 1.602e-19
 set eps [expr {11.7*8.854e-14}]    ;# F/cm
 set kT 0.025852
@@ -167,8 +162,5 @@ foreach c [dict keys $substrate_corners] {
         say i_trig_need_${c}_$t $need A "Vbe [format %.2f $vbe] V over r_shunt [format %.0f $rsh] ohm || R_sub [expr {$rs eq "inf" ? "open" : [format %.0f $rs]}] ohm; the detector delivers [format %.3g $idel] A by hand (x[format %.2f [expr {$idel/$need}]])"
     }
 }
-set f [open [file join $::build substrate_hand.tsv] w]
-puts $f "name\tvalue\tunit\treason"
-foreach r $rows { puts $f [join $r \t] }
-close $f
+hand_write substrate_hand.tsv
 puts "substrate by hand: [llength $rows] figures -> build/substrate_hand.tsv"

@@ -44,6 +44,20 @@ proc nonphys_rest {w from} {
 # holding voltage is the lowest point of the quasi-static branch, before
 # that rise (the branch's own wiggles are mV).
 set ::turnoff_dv 0.1
+# A fast fall ends the branch too: a fall of more than turnoff_fall within
+# turnoff_win of the trace is not quasi-static (the drive ramps 20 mA in
+# 40 us, 50 uA per 100 ns: at the branch's 40-100 ohm that moves the
+# node by mV; the fall is 0.2 V/us, 4000 ohm's worth).  Seen with scr_pv
+# (its n-well, the NPN tubs, on VDD): in clamp_pad ND at tt 27 C after the
+# layout the turn-off rise of VDD couples through the tubs' junction
+# capacitance into scr_pv's trigger node and its NPN dips VDD by 0.17 V in
+# 1 ns, 0.053 V after the branch's lowest point of 3.132 V; the 0.1 V rule
+# alone took 3.017 V (the load line: 3.132).  A rise and a slow fall stay
+# on the branch: with VSS floating (NDF) the trace first rises 0.1 V over
+# the first microsecond of the ramp while the floating rail settles, then
+# falls over microseconds.
+set ::turnoff_fall 0.02
+set ::turnoff_win 100e-9
 # Holding point from a trace (columns t v t i): Vh = the lowest voltage
 # before turn-off, Ih = the drive's current there.  On the load line
 # (ll = 1) turn-off is also the first sample where its current has
@@ -52,12 +66,16 @@ set ::turnoff_dv 0.1
 # the source is still ramping down (PS at ss 125 C).  No turn-off before
 # the ramp ends is a FAIL: the trace then never showed the holding point.
 proc hold_point {w ll} {
-    set vmin 1e9; set imin ""; set vp ""
+    set vmin 1e9; set imin ""; set vp ""; set win {}
     foreach s $w {
         lassign $s t v - i
         if {$t < 5e-6} continue
         nonphys_check $t $v $i $vp
-        if {$v > $vmin + $::turnoff_dv || ($ll && $i < 50e-6)} {
+        # the highest point of the last turnoff_win (this one included)
+        lappend win [list $t $v]
+        while {[lindex $win 0 0] < $t - $::turnoff_win} { set win [lrange $win 1 end] }
+        set vtop [tcl::mathfunc::max {*}[lmap x $win {lindex $x 1}]]
+        if {$v > $vmin + $::turnoff_dv || ($ll && $i < 50e-6) || $v < $vtop - $::turnoff_fall} {
             if {$imin eq ""} { error "the load line never held the clamp latched" }
             nonphys_rest $w $t
             return [list $vmin $imin]

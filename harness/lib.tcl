@@ -43,6 +43,21 @@ proc check_temp {t} {
 }
 
 # Design parameters written by analysis/hand.tcl.
+# A figure of a hand analysis (analysis/substrate.tcl, analysis/handover.tcl):
+# kept in ::rows (name value unit reason) and printed with its reason;
+# hand_write puts ::rows into build/<f> for the tests and the report.
+proc hand_say {name v unit why} {
+    lappend ::rows [list $name $v $unit $why]
+    set shown $v
+    if {[string is double -strict $v]} { set shown [format %.4g $v] }
+    puts [format "  %-22s %-12s %-8s %s" $name $shown $unit $why]
+}
+proc hand_write {f} {
+    set fh [open [file join $::build $f] w]
+    puts $fh "name\tvalue\tunit\treason"
+    foreach r $::rows { puts $fh [join $r \t] }
+    close $fh
+}
 proc load_params {} {
     set f [file join $::build params.tcl]
     if {![file readable $f]} { die "build/params.tcl missing: run 'make hand' first" }
@@ -84,7 +99,7 @@ proc spit {f text} {
 
 # All cell netlists, rendered with the design parameters: the one netlist
 # the benches include and LVS compares against.
-set ::cell_files {scr_p scr_n dstring det_rc clamp_pad clamp_pwr}
+set ::cell_files {scr_p scr_pv scr_n dstring det_rc clamp_pad clamp_pwr}
 proc cells_netlist {params {cells {}}} {
     if {$cells eq {}} { set cells $::cell_files }
     set txt "* cells rendered by harness/lib.tcl from cells/*/*.spice\n"
@@ -1068,7 +1083,7 @@ proc sub_netlist {text taps rvals} {
 # pre from the hand analysis (build/substrate_hand.tsv, rsub_<corner>_<T>),
 # view post from the extraction (build/substrate.tsv, reduced by
 # sub_reduce); -code error when a value is missing or an error.
-proc sub_network {view corner {cells {scr_p scr_n}} {f ""}} {
+proc sub_network {view corner {cells {scr_p scr_pv scr_n}} {f ""}} {
     source [file join $::etrix_root spec substrate.tcl]
     set rv [dict create]
     if {$view eq "pre"} {

@@ -49,6 +49,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # layout script -> top cells it draws (ETRIX_TOP selects one)
 set ::units {
     scr_p   {scr_p}
+    scr_pv  {scr_pv}
     dstring {dstring_k0 dstring_k1 dstring_k2 dstring_k3}
     det_rc  {det_rc_hi det_rc_lo}
     scr_n   {scr_n}
@@ -66,7 +67,7 @@ proc gds_top {cell} { lindex [variant_of $cell] 0 }
 # cells extracted with R and C for the post-layout benches
 set ::rc_cells {clamp_pwr clamp_pad}
 # cells whose guard ring is checked (SCR inside)
-set ::ring_cells {scr_p scr_n clamp_pwr clamp_pad}
+set ::ring_cells {scr_p scr_pv scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
 set ::nring_cells {scr_n}
 

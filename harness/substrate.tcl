@@ -3,7 +3,7 @@
 # substrate corner of spec/substrate.tcl and every temperature (make
 # substrate, after the sign-off):
 #
-#   tclsh harness/substrate.tcl ?-cells {scr_p scr_n}? ?-corners {min typ open}? ?-h 0.25? ?-out build/substrate.tsv? ?-solve 0|1?
+#   tclsh harness/substrate.tcl ?-cells {scr_p scr_pv scr_n}? ?-corners {min typ open}? ?-h 0.25? ?-out build/substrate.tsv? ?-solve 0|1?
 #
 # -solve 0 solves nothing: it writes the netlists from the network already
 # in -out.
@@ -35,7 +35,7 @@ proc sub_value {v f} {
 }
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
-set opt [dict create -cells {scr_p scr_n} -corners {} -h 0.25 -out [file join $::build substrate.tsv] -solve 1]
+set opt [dict create -cells {scr_p scr_pv scr_n} -corners {} -h 0.25 -out [file join $::build substrate.tsv] -solve 1]
 if {[llength $argv] % 2} { die "usage: tclsh harness/substrate.tcl ?-cells {cells}? ?-corners {corners}? ?-h um? ?-out file.tsv? ?-solve 0|1?" }
 foreach {o v} $argv {
     if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }

@@ -79,13 +79,13 @@ item bench.mc {The detector inverter threshold gets a 20-run fixed-seed Monte Ca
 # DRC is three decks (Magic drc(full), sky130A_mr.drc, sky130A.lydrc with
 # FEOL on) and the own checks of the documented rules no deck codes right
 set drc_checks {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25}
-foreach c {scr_p scr_n dstring_k0 dstring_k1 dstring_k2 dstring_k3 det_rc_hi det_rc_lo clamp_pad clamp_pwr} {
+foreach c {scr_p scr_pv scr_n dstring_k0 dstring_k1 dstring_k2 dstring_k3 det_rc_hi det_rc_lo clamp_pad clamp_pwr} {
     item layout.$c {Magic Tcl layout of every cell.} [list [list signoff $c area_um2]]
     item drc.$c {Then DRC, LVS, RC extraction and re-simulation. (DRC)} [list [list signoff $c {*}$drc_checks]]
     item lvs.$c {Then DRC, LVS, RC extraction and re-simulation. (LVS)} [list [list signoff $c lvs]]
     item pex.$c {Then DRC, LVS, RC extraction and re-simulation. (RC extraction)} [list [list signoff $c pex]]
 }
-foreach c {scr_p scr_n} {
+foreach c {scr_p scr_pv scr_n} {
     item ring.$c {Each SCR gets a guard ring.} [list [list signoff $c guardring]]
     # the brief's "the kit's pnp_05v5 and npn_05v5" as the foundry qualifies
     # them: its own fixed device layouts (rule x.25 for the pnp marker),
@@ -99,7 +99,7 @@ foreach c {scr_p scr_n} {
 # each SCR's read-back at the corners of spec/substrate.tcl; the network
 # then has to enter the post-layout netlists and the benches
 item substrate.network {substrate-triggered SCR pad protection (the substrate network of each SCR, extracted from its layout)} {
-    {grep build/substrate.tsv {(?n)^scr_p\tmin\t} {(?n)^scr_n\tmin\t}}
+    {grep build/substrate.tsv {(?n)^scr_p\tmin\t} {(?n)^scr_pv\tmin\t} {(?n)^scr_n\tmin\t}}
 }
 item substrate.hand {substrate-triggered SCR pad protection (the substrate network by hand beside the extraction: doping and mobility against temperature, R_sub per SCR and corner)} {
     {file analysis/substrate.tcl}

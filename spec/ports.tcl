@@ -22,6 +22,7 @@ set ports {
     det_rc_hi  {top bot foot trig vss}
     det_rc_lo  {top bot foot trig vss}
     scr_p      {an cat ptrig nw vss}
+    scr_pv     {an cat ptrig nw vss}
     scr_n      {an cat ntrig pw vss}
     dstring_k0 {a c vss}
     dstring_k1 {a c vss}

@@ -62,10 +62,11 @@ set substrate_temps {-40 27 125}
 # (pre-layout) and the clamps' flattened extractions (post-layout).
 set substrate_taps_pre {
     scr_p {ptrig scr_p}
+    scr_pv {ptrig scr_pv}
     scr_n {pw    scr_n}
 }
 set substrate_taps_post {
-    clamp_pad_flat {ptrig scr_p Xscr_n.pw scr_n}
+    clamp_pad_flat {ptrig scr_pv Xscr_n.pw scr_n}
     clamp_pwr_flat {ptrig scr_p}
 }
 # ---- the corners the benches run at -------------------------------------------

@@ -49,3 +49,47 @@ test wrong_pdk_root_is_rejected {
     if {$r} { error $msg }
     return $msg
 }
+# The PS zap's hand-over with 100 pF on the unpowered VDD (analysis/
+# handover.tcl): the as-drawn creep is slowest hot (beta rises with
+# temperature, so does tau = (beta+1) C r_on), as the benches found; with
+# scr_pv the NPN fires within the ramp while VDD has moved by far less than
+# the +-10 % band, which is why PSC100 settles as PS does.
+proc handover_val {name} {
+    set f [file join $::build handover_hand.tsv]
+    if {![file readable $f]} { error "build/handover_hand.tsv missing: make hand did not run analysis/handover.tcl" }
+    foreach line [lrange [split [slurp $f] \n] 1 end] {
+        set r [split $line \t]
+        if {[lindex $r 0] eq $name} {
+            if {![string is double -strict [lindex $r 1]]} { error "handover_hand.tsv: $name is '[lindex $r 1]'" }
+            return [lindex $r 1]
+        }
+    }
+    error "handover_hand.tsv has no $name"
+}
+test handover_hand_analysis_relations {
+    set vf [handover_val v_final]
+    regexp {(?n)^Iz 0 zap pwl\(0 0 ([0-9.]+)n } [slurp [file join $::etrix_root benches pulse.sp]] -> trn
+    set tr [expr {$trn*1e-9}]
+    set got {}
+    set prev 0
+    foreach t {-40 27 125} {
+        set f [handover_val f_vdd_$t]
+        if {!($f > 0 && $f < 1)} { error "f_vdd_$t = $f outside (0, 1)" }
+        set tau [handover_val tau_creep_$t]
+        if {$tau <= $prev} { error "tau_creep not rising with temperature: $prev then $tau at $t C" }
+        set prev $tau
+        set tt [handover_val t_trig_$t]; set dv [handover_val dv_vdd_trig_$t]
+        if {!($tt > 0 && $tt < $tr)} { error "t_trig_$t = $tt s, not within the ${trn} ns ramp" }
+        if {!($dv > 0 && $dv < 0.1*0.1*$vf)} { error "dv_vdd_trig_$t = $dv V, not below a tenth of the +-10 % band ([expr {0.1*$vf}] V)" }
+        lappend got [format "%d C: tau %.1f ns, NPN at %.2f ns, VDD %.2f mV" $t [expr {$tau*1e9}] [expr {$tt*1e9}] [expr {$dv*1e3}]]
+    }
+    return [join $got "; "]
+}
+test handover_rejects_a_missing_kit_card {
+    set save $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/pdk
+    set r [catch {expect_fail "*has no sky130A*" tclsh [file join $::etrix_root analysis handover.tcl]} msg]
+    set ::env(PDK_ROOT) $save
+    if {$r} { error $msg }
+    return $msg
+}

@@ -91,6 +91,26 @@ test fault_det_rc_lo_fix_reverted_fails_the_125C_powerup_row {
     set lown [lmap x [rows_of [results [file join $::build results.tsv]] leak_125 clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 11] eq "min" ? $x : [continue]}}]
     caught det_rc_lo_fix_reverted [format "fix reverted: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C power-up %.3g A reverted, %.3g A as built, pad leakage %.3g A reverted, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5] [lindex $lf 0 5] [lindex $lown 0 5]]
 }
+# The PSC100 change (clamp_pad's PS SCR is scr_pv, its n-well on VDD:
+# analysis/handover.tcl) undone on a scratch copy: scr_p with its own
+# n-well back in its place; the settling row of PSC100 (100 pF on the
+# unpowered VDD) must fail at ss 125 C, the point the first design did
+# worst, where the design as built passes it (the short set's own row)
+fault scr_pv_reverted "spec row settle, mode PSC100 (bench pulse, ss 125 C, the short set's substrate corner)"
+test fault_scr_pv_reverted_fails_the_PSC100_settling_row {
+    source [file join $::etrix_root spec substrate.tcl]
+    set sc [dict get $substrate_bench short pulse]
+    if {[llength $sc] != 1} { error "spec/substrate.tcl: the short set's pulse corner is '$sc', want one" }
+    set own [lmap r [rows_of [results [file join $::build results.tsv]] settle clamp_pad] {expr {[lindex $r 2] eq "ss" && [lindex $r 3] eq "125" && [lindex $r 9] eq "PSC100" && [lindex $r 11] eq $sc ? $r : [continue]}}]
+    if {[llength $own] != 1 || [lindex $own 0 8] ne "PASS"} { error "the design as built: clamp_pad settle PSC100 at ss 125 C, corner $sc: $own (the control must pass)" }
+    set d [scratch_tree scr_pv_revert]
+    file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
+    apply_patch $d scr_pv_reverted
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -modes PSC100 -corner ss -temp 125 -substrate $sc] rc out
+    set r [rows_of [results [file join $d build results.tsv]] settle clamp_pad]
+    if {[llength $r] != 1 || [lindex $r 0 8] ne "FAIL"} { error "the change undone not caught: $r" }
+    caught scr_pv_reverted [format "change undone: clamp_pad PSC100 settling %.1f ns FAIL at ss 125 C, substrate %s (the design as built: %.1f ns PASS; limit < 20 ns)" [expr {[lindex $r 0 5]*1e9}] $sc [expr {[lindex $own 0 5]*1e9}]]
+}
 test fault_detector_cap_x1000_fails_powerup_row {
     set d [scratch_tree cap_x1000]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]

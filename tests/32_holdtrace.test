@@ -1,6 +1,7 @@
 # tests/32_holdtrace.test -- the holding point from a trace
 # (harness/holdtrace.tcl) on made-up traces at the edges of every
-# threshold: turn-off (0.5 V up, 50 uA on the load line), the non-physical
+# threshold: turn-off (0.1 V up, or a fall of 20 mV within 100 ns; 50 uA
+# on the load line), the non-physical
 # checks (V < 0 with more than 50 uA flowing; a fall of more than 0.5 V in
 # one step with current flowing), and the lowest point in both orders.
 source [file join $::etrix_root harness holdtrace.tcl]
@@ -36,8 +37,8 @@ test holdtrace_turn_off_edge {
     foreach p {hold_trace hold_trace_ll} {
         lassign [$p [mk_trace [list 2.40 2.35 [expr {2.35 + $dv + 0.01}] 2.20 5.0] $i]] vh
         if {$vh != 2.35} { error "$p: [expr {$dv + 0.01}] V up: Vh $vh, want 2.35 (turn-off)" }
-        lassign [$p [mk_trace [list 2.40 2.35 [expr {2.35 + $dv - 0.01}] 2.30 5.0] $i]] vh
-        if {$vh != 2.30} { error "$p: [expr {$dv - 0.01}] V up then lower: Vh $vh, want 2.30 (no turn-off yet)" }
+        set e [trace_err $p [mk_trace [list 2.40 2.35 [expr {2.35 + $dv - 0.01}]] [lrange $i 0 2]]]
+        if {![string match "no turn-off seen*" $e]} { error "$p: [expr {$dv - 0.01}] V up taken as turn-off: '$e'" }
     }
     # the dip after turn-off seen with VSS floating (the detector fires on
     # the fast rise and the SCR latches again at the bare SCR's voltage):
@@ -53,6 +54,39 @@ test holdtrace_turn_off_edge {
     set e [trace_err hold_trace_ll [mk_trace {2.40 2.35 2.38} {1e-3 0.5e-3 51e-6}]]
     if {![string match "no turn-off seen*" $e]} { error "load line, 51 uA taken as turn-off: '$e'" }
     return "[format %.2f [expr {$dv + 0.01}]] V above the lowest point: turn-off, [format %.2f [expr {$dv - 0.01}]] V: not; a dip after turn-off is not the figure; load line 49 uA: turn-off, 51 uA: not"
+}
+test holdtrace_fast_fall_edge {
+    # a fall of more than turnoff_fall within turnoff_win ends the branch
+    # (harness/holdtrace.tcl): 1 mV past it within the window is a turn-off
+    # (the figure the lowest point before it), 1 mV short of it is not, nor
+    # is the same fall spread over 10 ns more than the window (the trace
+    # runs on to the lower point, which is the figure)
+    set f $::turnoff_fall; set tw $::turnoff_win
+    set res {}
+    foreach p {hold_trace hold_trace_ll} {
+        foreach {drop dt want} [list [expr {$f + 0.001}] [expr {$tw - 10e-9}] 2.35 \
+                                     [expr {$f - 0.001}] [expr {$tw - 10e-9}] 2.20 \
+                                     [expr {$f + 0.001}] [expr {$tw + 10e-9}] 2.20] {
+            # 2.40, 2.35 (lowest), up to 2.38, then the drop dt later, on
+            # down to 2.20 and off: samples {t v t i}
+            set v3 [expr {2.38 - $drop}]
+            set w [list [list 5e-6 2.40 5e-6 10e-3] [list 6e-6 2.35 6e-6 8e-3] [list 7e-6 2.38 7e-6 6e-3] \
+                        [list [expr {7e-6 + $dt}] $v3 [expr {7e-6 + $dt}] 5.9e-3] [list 8e-6 2.20 8e-6 4e-3] [list 9e-6 5.0 9e-6 1e-3]]
+            lassign [$p $w] vh
+            if {abs($vh - $want) > 1e-9} { error "$p: a fall of [format %.3f $drop] V in [format %.0f [expr {$dt*1e9}]] ns: Vh $vh, want $want" }
+        }
+        lappend res "$p: [format %.0f [expr {($f + 0.001)*1e3}]] mV in [format %.0f [expr {($tw - 10e-9)*1e9}]] ns: turn-off; [format %.0f [expr {($f - 0.001)*1e3}]] mV, or over [format %.0f [expr {($tw + 10e-9)*1e9}]] ns: not"
+    }
+    # the case seen on the extraction (clamp_pad ND, tt 27 C, substrate
+    # corner min, with scr_pv): the branch's 3.1321 V, not the dip's 3.0168 V
+    # 1 ns after the turn-off rise began (samples of the trace, us)
+    set w {}
+    foreach {t v i} {35.51 3.1321 4.745 35.75 3.1449 4.625 35.80633 3.1852 4.5968 35.80654 3.1626 4.5967 35.80714 3.0168 4.5964 35.80794 3.4112 4.596} {
+        lappend w [list [expr {$t*1e-6}] $v [expr {$t*1e-6}] [expr {$i*1e-3}]]
+    }
+    lassign [hold_trace $w] vh
+    if {$vh != 3.1321} { error "the ND dip after the turn-off rise: Vh $vh, want 3.1321" }
+    return "[join $res {; }]; the ND dip: 3.1321 V"
 }
 test holdtrace_nonphysical_point_is_a_fail {
     set res {}

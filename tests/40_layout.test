@@ -56,7 +56,7 @@ test layout_signoff_all_cells_clean_but_the_declared {
         }
         for {set k 0} {$k <= 3} {incr k} { if {[lsearch -index 1 [lsearch -all -inline -index 0 $rows $c] area_k$k] < 0} { error "$c: no area_k$k" } }
     }
-    foreach c {scr_p scr_n clamp_pad clamp_pwr} {
+    foreach c {scr_p scr_pv scr_n clamp_pad clamp_pwr} {
         set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows $c] guardring]
         if {[lindex $r 3] ne "pass"} { error "$c: guard ring check not passed" }
     }
@@ -162,7 +162,7 @@ proc readback_devices {t top} {
     }
     return $devs
 }
-foreach {cell tn wn} {scr_p ptrig nw scr_n pw ntrig} {
+foreach {cell tn wn} {scr_p ptrig nw scr_pv ptrig nw scr_n pw ntrig} {
     test layout_${cell}_topology_from_gds [string map [list @C $cell @T $tn @W $wn] {
         set f [file join $::build layout @C readback @C.spice]
         if {![file readable $f]} { error "no read-back netlist for @C" }

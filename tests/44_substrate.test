@@ -138,7 +138,7 @@ test substrate_network_of_both_scrs_at_every_corner_from_spec {
     foreach {f corners} [list [file join $::build substrate.tsv] $ci $::sub_h050 [dict keys $substrate_corners]] {
         set byk [dict create]
         foreach r [sub_rows $f] { dict set byk [lrange $r 0 2] [lrange $r 3 5] }
-        foreach cell {scr_p scr_n} {
+        foreach cell {scr_p scr_pv scr_n} {
             foreach c $corners {
                 set prev {}
                 foreach t [lsort -real $substrate_temps] {
@@ -183,7 +183,7 @@ test substrate_extraction_beside_the_hand_analysis {
     foreach r [sub_rows [file join $::build substrate.tsv]] { dict set fine [lrange $r 0 2] [lindex $r 3] }
     foreach r [sub_rows $::sub_h050] { dict set coarse [lrange $r 0 2] [lindex $r 3] }
     set got {}
-    foreach cell {scr_p scr_n} {
+    foreach cell {scr_p scr_pv scr_n} {
         if {![dict exists $fine [list $cell min 27]] || ![dict exists $coarse [list $cell min 27]]} { error "no $cell min 27 C in the extractions (the test above writes them)" }
         set rmin [dict get $coarse [list $cell min 27]]
         foreach c [dict keys $substrate_corners] {

@@ -1,8 +1,8 @@
 * clamp_pad -- I/O-pad protection pair, complementary substrate-triggered SCRs
 *
 * Function (after the complementary STSCR scheme of the STSCR paper, Fig. 10 and Fig. 12):
-*   PS  pad +, VSS ref : det_p (inv_1) injects into the p-trigger of scr_p,
-*                        scr_p + string clamp pad to VSS.
+*   PS  pad +, VSS ref : det_p (inv_1) injects into the p-trigger of scr_pv,
+*                        scr_pv + string clamp pad to VSS.
 *   ND  pad -, VDD ref : det_n (inv_2) pulls the n-trigger of scr_n,
 *                        scr_n + string clamp VDD to pad.
 *   NS  pad -, VSS ref : d_ns (p-substrate / n+ diode, VSS to pad) conducts.
@@ -11,8 +11,15 @@
 *   (det_p: cat_p -> vss; det_n: cat_n -> pad), so a 20 mA event sees the
 *   SCR alone; the string is back long before any DC condition (see
 *   cells/det_rc).
-* Pins: pad vdd vss, sense taps: ptrig (scr_p p-trigger), ntrig (scr_n
-*   n-trigger), cat_p (scr_p cathode = top of its string), cat_n (scr_n
+* The PS SCR is scr_pv, scr_p with its n-well on VDD and no n-well shunt:
+*   its PNP's emitter junction is a second PD diode whose collector current
+*   triggers it, so in a PS zap with a chip's decoupling on the unpowered
+*   VDD (PSC100) its NPN pulls VDD down instead of the pad riding up on it
+*   (why and the figures, each with its run: analysis/handover.tcl,
+*   cells/scr_pv/NOTES.md).  With VDD powered the n-well sits at the
+*   supply and the pair cannot latch.
+* Pins: pad vdd vss, sense taps: ptrig (scr_pv p-trigger), ntrig (scr_n
+*   n-trigger), cat_p (scr_pv cathode = top of its string), cat_n (scr_n
 *   cathode = top of its string, which runs down to the pad).
 * Holding-string placement (see analysis/hand.tcl, leakage section): both
 *   strings sit on their SCR's cathode side.  A p+/n-well diode is also a
@@ -30,7 +37,7 @@
 *   by script.
 .subckt clamp_pad pad vdd vss ptrig ntrig cat_p cat_n
 * PS / NS half
-Xscr_p pad cat_p ptrig nw_p vss scr_p
+Xscr_p pad cat_p ptrig vdd vss scr_pv
 Xstr_p cat_p vss vss dstring_k{k}
 Xdet_p pad cat_p vss ptrig vss det_rc_hi
 Xd_ns vss pad sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}

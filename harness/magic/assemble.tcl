@@ -318,7 +318,7 @@ proc clamp_build {clamp rows} {
                 }
             }
             default {
-                set unit [switch -glob -- $model { scr_p {set _ scr_p} scr_n {set _ scr_n} dstring_k* {set _ dstring} det_rc_* {set _ det_rc} default {error "$clamp: no layout for $model"}}]
+                set unit [switch -glob -- $model { scr_p {set _ scr_p} scr_pv {set _ scr_pv} scr_n {set _ scr_n} dstring_k* {set _ dstring} det_rc_* {set _ det_rc} default {error "$clamp: no layout for $model"}}]
                 if {$model ni $built} { build_child $unit $model; lappend built $model }
                 set cell $model
                 foreach {p n} $pc {

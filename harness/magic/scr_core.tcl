@@ -64,7 +64,9 @@
 #     anything and the clamp needs columns on one side of the SCR only.
 set ::lw 1.0     ;# metal3 line width
 
-proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
+# rnw 0 (scr_pv): r_nw and its two wires are left out; r_pw keeps its
+# place, so the rest of the drawing is scr_p's to the nanometre.
+proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     set ns 8.62     ;# fixed NPN cell side
     set np 7.03     ;# its array pitch (the kit's xstep)
     set ps 6.7      ;# fixed PNP cell side
@@ -128,7 +130,9 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     set rh 5.775
     set rx1 [expr {0.205 + 7.39/2.0}]
     set rx2 [expr {$rx1 + 7.39 + 0.4}]     ;# guard rings 0.4 apart (p+ tap spacing 0.27)
-    foreach {name rx} [list r_nw $rx1 r_pw $rx2] {
+    set rlist [list r_pw $rx2]
+    if {$rnw} { set rlist [list r_nw $rx1 r_pw $rx2] }
+    foreach {name rx} $rlist {
         box values [um $rx] [um $rh] [um $rx] [um $rh]
         magic::gencell sky130::sky130_fd_pr__res_xhigh_po_5p73 $name l $l_res guard 1
         select cell $name
@@ -139,13 +143,15 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     }
     set ht [expr {$rh + 3.88}]
     set hl [expr {$rh - 3.88}]
-    # r_nw top head (pnet): metal2 up to the lowest PNP emitter's field
-    vfield via1 $cx $ht 0.8
-    vwire metal2 $cx $ht [expr {$cy0-1.0}] 0.8
-    # r_nw bottom head (nwnet): metal2 down to its metal3 line at y = 0.5
-    vfield via1 $rx1 $hl 0.8
-    vwire metal2 $rx1 $hl 0.5 0.8
-    vfield via2 $rx1 0.5 0.8
+    if {$rnw} {
+        # r_nw top head (pnet): metal2 up to the lowest PNP emitter's field
+        vfield via1 $cx $ht 0.8
+        vwire metal2 $cx $ht [expr {$cy0-1.0}] 0.8
+        # r_nw bottom head (nwnet): metal2 down to its metal3 line at y = 0.5
+        vfield via1 $rx1 $hl 0.8
+        vwire metal2 $rx1 $hl 0.5 0.8
+        vfield via2 $rx1 0.5 0.8
+    }
     # r_pw heads: via stacks to their metal3 lines
     stack13 $rx2 $ht 0.8
     stack13 $rx2 $hl 0.8
@@ -193,10 +199,10 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     # or a via stack on the collector ring)
     set lines [list \
         [list $yb $xb $xcr $nwnet] \
-        [list 0.5 $rx1 $xcr $nwnet] \
         [list $cy0 $xc $xpw $pwnet] \
         [list $ht $rx2 $xpw $pwnet] \
         [list $hl $rx2 $xcs $cnet]]
+    if {$rnw} { lappend lines [list 0.5 $rx1 $xcr $nwnet] }
     foreach l $lines {
         lassign $l y xf xt net
         hwire metal3 $y $xf $xt $::lw
@@ -227,7 +233,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res} {
     pin $nwnet metal2 [expr {$xcl-0.25}] [expr {$yn-0.25}] [expr {$xcl+0.25}] [expr {$yn+0.25}]
     # pnet reaches scr_n's n+ ring in metal2 from the r_nw-to-emitter
     # strap, leftwards, at a height free of metal2 (::scr_an_bridge: x y)
-    set ::scr_an_bridge [list $cx [expr {($ht + $cy0 - 1.465)/2.0}]]
+    set ::scr_an_bridge [expr {$rnw ? [list $cx [expr {($ht + $cy0 - 1.465)/2.0}]] : {}}]
     # bounding box of the protected contents
     return [list 0 0 [expr {$xa+$wa}] $ha]
 }

@@ -286,7 +286,7 @@ served on this machine kind; none was substituted.
 |---|---|
 | `spec/` | `spec.tcl` the specification table, the single source of limits; `brief.tcl` the brief as a register; `unmet_declared.tcl` the failing figures with reason and attempts |
 | `analysis/` | hand analysis (`make hand`): `design.tcl` free choices, `hand.tcl`, small characterisation decks |
-| `cells/<cell>/` | hand-written SPICE per cell (`scr_p`, `scr_n`, `dstring`, `det_rc`, `clamp_pad`, `clamp_pwr`), Magic Tcl layout, notes |
+| `cells/<cell>/` | hand-written SPICE per cell (`scr_p`, `scr_pv`, `scr_n`, `dstring`, `det_rc`, `clamp_pad`, `clamp_pwr`), Magic Tcl layout, notes |
 | `benches/` | ngspice decks, one per bench, parameterised by corner, temperature and block |
 | `harness/` | tclsh: run, measure, compare with `spec/`, report, record, unmet list, test runner; `klayout/` the own rule and guard-ring checks (KLayout Python) |
 | `reports/` | the committed 9-point record (`make record`) the README's tables come from |
@@ -330,6 +330,14 @@ served on this machine kind; none was substituted.
   layout with the hand analysis's R_sub, after layout with the extraction's
   in the R+C netlists (build/pex_sub/). The three-terminal network is
   reduced onto the trigger tap (why: `spec/substrate.tcl`).
+- **The PS SCR's n-well on VDD** (`cells/scr_pv`). In a PS zap with a
+  chip's decoupling on the unpowered VDD (bench mode PSC100) the PD pad
+  diode charged VDD with only its base current and the pad rode up on VDD
+  for tens of ns (`analysis/handover.tcl`: tau = (beta+1) C r_on). clamp_pad's
+  PS SCR is now scr_pv, scr_p with its n-well on VDD and no n-well shunt: its
+  PNP is a second PD diode whose collector current triggers it, and its NPN
+  then holds VDD down. With VDD powered the pair cannot latch. The attempts
+  and the cost on every row: `cells/scr_pv/NOTES.md`.
 - **det_rc_lo's leakage fix.** With R_sub the n-type SCR's cathode sits at
   VSS, and det_rc_lo's bypass and trigger nfets see 1.8 V at Vgs = 0: their
   L went from 0.5 to 1 um at the same cell width (`analysis/design.tcl`);
@@ -372,25 +380,25 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632) and reports/results_post_full.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources af3862819010fcb85d996a613d6303e3f867573e) and reports/results_post_full.tsv (sources af3862819010fcb85d996a613d6303e3f867573e); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.29 V / 2.303 V / 2.617 V | 2.29 V (ss 125C PS substrate typ) | 2.312 V / 2.328 V / 2.657 V | 2.312 V (ss 125C PS substrate open) | 0.3319 V | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.134 V / 2.156 V / 2.617 V | 2.134 V (ss 125C PS substrate typ) | 2.152 V / 2.177 V / 2.657 V | 2.152 V (ss 125C PS substrate open) | 0.1723 V | PASS |
 | hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.341 V | 2.291 V (ss 125C VV substrate typ) | 2.312 V / 2.328 V / 2.38 V | 2.312 V (ss 125C VV substrate open) | 0.3319 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.7323 V / 2.174 V / 3.302 V | 3.302 V (ss 125C ND substrate typ) | 0.7292 V / 2.552 V / 3.751 V | 3.751 V (ss 125C ND substrate open) | 0.2495 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.7324 V / 1.792 V / 3.301 V | 3.301 V (ss 125C ND substrate typ) | 0.7293 V / 1.953 V / 3.747 V | 3.747 V (ss 125C ND substrate open) | 0.253 V | PASS |
 | pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV substrate typ) | 2.496 V / 2.599 V / 2.732 V | 2.732 V (ss 125C VV substrate open) | 1.268 V | PASS |
-| settle | clamp_pad | < 20 ns | 0.9678 ns / 27.08 ns / 51.9 ns | 51.9 ns (ss 125C PSC100 substrate typ) | 1.069 ns / 51.64 ns / 74.22 ns | 74.22 ns (ss 125C PSC100 substrate open) | -54.22 ns | FAIL |
+| settle | clamp_pad | < 20 ns | 0.9629 ns / 10 ns / 13.51 ns | 13.51 ns (ss 125C PSC100 substrate typ) | 1.169 ns / 11.3 ns / 14.3 ns | 14.3 ns (ss 125C PSC100 substrate min) | 5.7 ns | PASS |
 | settle | clamp_pwr | < 20 ns | 7.29 ns / 7.486 ns / 7.753 ns | 7.753 ns (tt 125C VV substrate min) | 7.979 ns / 8.042 ns / 8.21 ns | 8.21 ns (ff 125C VV substrate min) | 11.79 ns | PASS |
-| pwrup_i | clamp_pad | < 10 nA | 3.16 nA / 3.96 nA / 10.38 nA | 10.38 nA (ff 125C PADVDD 1.8V substrate min) | 5.136 nA / 6.354 nA / 12.44 nA | 12.44 nA (ff 125C PADVDD 1.8V substrate min) | -2.441 nA | FAIL |
+| pwrup_i | clamp_pad | < 10 nA | 3.144 nA / 3.938 nA / 10.36 nA | 10.36 nA (ff 125C PADVDD 1.8V substrate min) | 5.104 nA / 6.317 nA / 12.41 nA | 12.41 nA (ff 125C PADVDD 1.8V substrate min) | -2.409 nA | FAIL |
 | pwrup_i | clamp_pwr | < 10 nA | 1.562 nA / 1.996 nA / 2.761 nA | 2.761 nA (ss 125C VV 1.8V substrate typ) | 2.278 nA / 2.709 nA / 3.467 nA | 3.467 nA (ss 125C VV 1.8V substrate typ) | 6.533 nA | PASS |
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.008811 nA / 0.01752 nA / 0.03412 nA | 0.03412 nA (ff 27C DC 1.8V substrate typ) | 0.008689 nA / 0.01498 nA / 0.03512 nA | 0.03512 nA (ff 27C DC 1.8V substrate open) | 0.9649 nA | PASS |
+| leak_27 | clamp_pad | < 1 nA | 0.007988 nA / 0.01751 nA / 0.03411 nA | 0.03411 nA (ff 27C DC 1.8V substrate typ) | 0.007895 nA / 0.01431 nA / 0.03507 nA | 0.03507 nA (ff 27C DC 1.8V substrate open) | 0.9649 nA | PASS |
 | leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0008716 nA | 0.0008716 nA (ss 27C DC 1.8V substrate min) | 0.0005902 nA / 0.0007974 nA / 0.001482 nA | 0.001482 nA (ss 27C DC 1.8V substrate min) | 0.9985 nA | PASS |
-| leak_125 | clamp_pad | < 100 nA | 1.823 nA / 1.935 nA / 6.005 nA | 6.005 nA (ff 125C DC 1.8V substrate min) | 1.856 nA / 4.303 nA / 6.093 nA | 6.093 nA (ff 125C DC 1.8V substrate min) | 93.91 nA | PASS |
+| leak_125 | clamp_pad | < 100 nA | 1.526 nA / 1.638 nA / 5.708 nA | 5.708 nA (ff 125C DC 1.8V substrate min) | 1.559 nA / 4.005 nA / 5.795 nA | 5.795 nA (ff 125C DC 1.8V substrate min) | 94.2 nA | PASS |
 | leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6689 nA | 0.6689 nA (ff 125C DC 1.8V substrate min) | 0.3604 nA / 0.4464 nA / 0.6714 nA | 0.6714 nA (ff 125C DC 1.8V substrate min) | 99.33 nA | PASS |
-| leak_198 | clamp_pad | < 100 nA | 1.827 nA / 1.945 nA / 6.066 nA | 6.066 nA (ff 125C DC 1.98V substrate min) | 1.86 nA / 4.332 nA / 6.154 nA | 6.154 nA (ff 125C DC 1.98V substrate min) | 93.85 nA | PASS |
+| leak_198 | clamp_pad | < 100 nA | 1.53 nA / 1.648 nA / 5.768 nA | 5.768 nA (ff 125C DC 1.98V substrate min) | 1.563 nA / 4.035 nA / 5.856 nA | 5.856 nA (ff 125C DC 1.98V substrate min) | 94.14 nA | PASS |
 | leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6954 nA | 0.6954 nA (ff 125C DC 1.98V substrate min) | 0.3641 nA / 0.4562 nA / 0.6983 nA | 0.6983 nA (ff 125C DC 1.98V substrate min) | 99.3 nA | PASS |
 | hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | - | PASS |
 | hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | - | PASS |
@@ -402,11 +410,11 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632) and the results above.
+From reports/signoff.tsv (sources af3862819010fcb85d996a613d6303e3f867573e) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | FAIL 19/513 | FAIL 33/513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 627 pass | 19154.4 |
+| clamp_pad | FAIL 1/513 | FAIL 6/513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 622 pass | 19154.4 |
 | clamp_pad_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18080.4 |
 | clamp_pad_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 18416.4 |
 | clamp_pad_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | - | 19892.4 |
@@ -422,6 +430,7 @@ From reports/signoff.tsv (sources 342064d658a7e5c82c39f862b5b48b14f98f0632) and 
 | dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 10 pass | 367.1 |
 | scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 2238.8 |
 | scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 1697.0 |
+| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 1697.0 |
 
 ### CI time
 
