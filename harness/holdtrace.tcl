@@ -55,9 +55,15 @@ set ::turnoff_dv 0.1
 # alone took 3.017 V (the load line: 3.132).  A rise and a slow fall stay
 # on the branch: with VSS floating (NDF) the trace first rises 0.1 V over
 # the first microsecond of the ramp while the floating rail settles, then
-# falls over microseconds.
+# falls over microseconds.  And the drive's current must have stood
+# still meanwhile (changed by less than turnoff_di of its value since the
+# high point): a branch that falls with its current is quasi-static however
+# steep it is (a forward diode near 50 uA falls 26 mV per 100 ns of this
+# ramp, and the ramp takes 50 uA per 100 ns), while the dip above fell
+# 0.17 V with the current moving by 0.01 %.
 set ::turnoff_fall 0.02
 set ::turnoff_win 100e-9
+set ::turnoff_di 0.01
 # Holding point from a trace (columns t v t i): Vh = the lowest voltage
 # before turn-off, Ih = the drive's current there.  On the load line
 # (ll = 1) turn-off is also the first sample where its current has
@@ -71,11 +77,13 @@ proc hold_point {w ll} {
         lassign $s t v - i
         if {$t < 5e-6} continue
         nonphys_check $t $v $i $vp
-        # the highest point of the last turnoff_win (this one included)
-        lappend win [list $t $v]
+        # the highest point of the last turnoff_win (this one included) and
+        # the drive's current there
+        lappend win [list $t $v $i]
         while {[lindex $win 0 0] < $t - $::turnoff_win} { set win [lrange $win 1 end] }
-        set vtop [tcl::mathfunc::max {*}[lmap x $win {lindex $x 1}]]
-        if {$v > $vmin + $::turnoff_dv || ($ll && $i < 50e-6) || $v < $vtop - $::turnoff_fall} {
+        lassign [lindex [lsort -real -decreasing -index 1 $win] 0] - vtop itop
+        set fast [expr {$v < $vtop - $::turnoff_fall && abs($itop - $i) < $::turnoff_di*abs($itop)}]
+        if {$v > $vmin + $::turnoff_dv || ($ll && $i < 50e-6) || $fast} {
             if {$imin eq ""} { error "the load line never held the clamp latched" }
             nonphys_rest $w $t
             return [list $vmin $imin]

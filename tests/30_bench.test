@@ -57,7 +57,7 @@ proc scratch_with_params {name edits} {
 }
 fault one_diode_dropped "spec row hold_v125 (bench hold)"
 fault detector_cap_x1000 "spec row pwrup_i (bench pwrup)"
-fault trigger_pfet_shrunk_10x "spec rows (bench pulse, ss -40 C)"
+fault trigger_pfet_shrunk_10x "the hand/bench pair of the trigger current (harness/xcheck.tcl; bench trig, ss -40 C)"
 test fault_one_diode_dropped_fails_holding_row {
     set k [dict get [load_params] k]
     set d [scratch_with_params drop_diode [list k [expr {$k-1}]]]
@@ -124,13 +124,29 @@ test fault_detector_cap_x1000_fails_powerup_row {
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "C x1000 not caught: $r" }
     caught detector_cap_x1000 "C x1000: clamp_pwr pwrup_i = [format %.3g [lindex $r 0 5]] A FAIL (limit < 10 nA)"
 }
-test fault_trigger_pfet_shrunk_10x_fails_a_row {
+# The detector's trigger pfet at a tenth of its width.  Since clamp_pad's PS
+# SCR is scr_pv (its PNP triggers it from the pad current) and clamp_pwr's
+# SCR fires on the VDD edge, no 20 mA pulse row fails any more (at ss
+# -40 C every pulse and settling row passed with it); the trigger current
+# the hand analysis designs for is what it takes away: the xcheck pair of
+# the trigger current (hand i_trig against the bench's lowest trig_i, 40 %)
+# must fail, with every other pair as the build has it.
+test fault_trigger_pfet_shrunk_10x_fails_a_check {
     set P [load_params]
     set d [scratch_with_params pfet_small [list w_pinv [expr {[dict get $P w_pinv]/10.0}] nf_pinv 1]]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only pulse -modes PS -corner ss -temp -40] rc out
-    set f [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
-    if {![llength $f]} { error "pfet/10 not caught by any row" }
-    caught trigger_pfet_shrunk_10x "pfet W/10: [lindex $f 0 0] [lindex $f 0 1] [lindex $f 0 9] = [lindex $f 0 5] FAIL ([llength $f] rows fail)"
+    lassign [run $::tcl [file join $d harness bench.tcl] -only trig -corner ss -temp -40] rc out
+    set tr [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" ? $r : [continue]}}]
+    if {[llength $tr] != 1 || ![string is double -strict [lindex $tr 0 5]]} { error "no trigger current from the scratch run: $tr" }
+    # the build's results with their trigger rows replaced by the scratch's
+    set own [split [string trim [slurp [file join $::build results.tsv]]] \n]
+    set keep [lmap l $own {expr {[string match "det_rc\ttrig_i\t*" $l] ? [continue] : $l}}]
+    if {[llength $keep] == [llength $own]} { error "build/results.tsv has no det_rc trig_i row" }
+    spit [file join $d build results.tsv] "[join $keep \n]\n[join [lmap r $tr {join $r \t}] \n]\n"
+    file copy -force [file join $::build hand.tsv] [file join $d build hand.tsv]
+    lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out
+    set fails [regexp -all -inline -line {^xcheck FAIL.*$} $out]
+    if {!$rc || [llength $fails] != 1 || ![string match "*trigger current*" [lindex $fails 0]]} { error "pfet/10 not caught by the trigger-current pair alone (rc $rc): [join $fails {; }]" }
+    caught trigger_pfet_shrunk_10x "pfet W/10: det_rc trig_i [format %.3g [lindex $tr 0 5]] A at ss -40 C; [lindex $fails 0]"
 }
 fault string_shorted_glitch_latches "spec row glitch_latch (bench glitch)"
 test fault_string_shorted_latches_on_a_glitch {

@@ -1,7 +1,7 @@
 # tests/32_holdtrace.test -- the holding point from a trace
 # (harness/holdtrace.tcl) on made-up traces at the edges of every
-# threshold: turn-off (0.1 V up, or a fall of 20 mV within 100 ns; 50 uA
-# on the load line), the non-physical
+# threshold: turn-off (0.1 V up, or a fall of 20 mV within 100 ns at a
+# standing current; 50 uA on the load line), the non-physical
 # checks (V < 0 with more than 50 uA flowing; a fall of more than 0.5 V in
 # one step with current flowing), and the lowest point in both orders.
 source [file join $::etrix_root harness holdtrace.tcl]
@@ -56,26 +56,31 @@ test holdtrace_turn_off_edge {
     return "[format %.2f [expr {$dv + 0.01}]] V above the lowest point: turn-off, [format %.2f [expr {$dv - 0.01}]] V: not; a dip after turn-off is not the figure; load line 49 uA: turn-off, 51 uA: not"
 }
 test holdtrace_fast_fall_edge {
-    # a fall of more than turnoff_fall within turnoff_win ends the branch
-    # (harness/holdtrace.tcl): 1 mV past it within the window is a turn-off
-    # (the figure the lowest point before it), 1 mV short of it is not, nor
-    # is the same fall spread over 10 ns more than the window (the trace
-    # runs on to the lower point, which is the figure)
-    set f $::turnoff_fall; set tw $::turnoff_win
+    # a fall of more than turnoff_fall within turnoff_win, the drive's
+    # current moving by less than turnoff_di meanwhile, ends the branch
+    # (harness/holdtrace.tcl): 1 mV past the fall, within the window, with
+    # the current 0.1 % inside its term, is a turn-off (the figure the
+    # lowest point before it); 1 mV short of the fall, 10 ns past the
+    # window, or the current 0.1 % past its term is not (the trace runs on
+    # to the lower point, which is the figure)
+    set f $::turnoff_fall; set tw $::turnoff_win; set di $::turnoff_di
     set res {}
     foreach p {hold_trace hold_trace_ll} {
-        foreach {drop dt want} [list [expr {$f + 0.001}] [expr {$tw - 10e-9}] 2.35 \
-                                     [expr {$f - 0.001}] [expr {$tw - 10e-9}] 2.20 \
-                                     [expr {$f + 0.001}] [expr {$tw + 10e-9}] 2.20] {
-            # 2.40, 2.35 (lowest), up to 2.38, then the drop dt later, on
-            # down to 2.20 and off: samples {t v t i}
+        foreach {drop dt dfr want} [list [expr {$f + 0.001}] [expr {$tw - 10e-9}] [expr {$di - 0.001}] 2.35 \
+                                         [expr {$f - 0.001}] [expr {$tw - 10e-9}] [expr {$di - 0.001}] 2.20 \
+                                         [expr {$f + 0.001}] [expr {$tw + 10e-9}] [expr {$di - 0.001}] 2.20 \
+                                         [expr {$f + 0.001}] [expr {$tw - 10e-9}] [expr {$di + 0.001}] 2.20] {
+            # 2.40, 2.35 (lowest), up to 2.38 at 6 mA, then the drop dt
+            # later with the current down by dfr of 6 mA, on down to 2.20
+            # and off: samples {t v t i}
             set v3 [expr {2.38 - $drop}]
+            set i3 [expr {6e-3*(1.0 - $dfr)}]
             set w [list [list 5e-6 2.40 5e-6 10e-3] [list 6e-6 2.35 6e-6 8e-3] [list 7e-6 2.38 7e-6 6e-3] \
-                        [list [expr {7e-6 + $dt}] $v3 [expr {7e-6 + $dt}] 5.9e-3] [list 8e-6 2.20 8e-6 4e-3] [list 9e-6 5.0 9e-6 1e-3]]
+                        [list [expr {7e-6 + $dt}] $v3 [expr {7e-6 + $dt}] $i3] [list 8e-6 2.20 8e-6 4e-3] [list 9e-6 5.0 9e-6 1e-3]]
             lassign [$p $w] vh
-            if {abs($vh - $want) > 1e-9} { error "$p: a fall of [format %.3f $drop] V in [format %.0f [expr {$dt*1e9}]] ns: Vh $vh, want $want" }
+            if {abs($vh - $want) > 1e-9} { error "$p: a fall of [format %.3f $drop] V in [format %.0f [expr {$dt*1e9}]] ns, current [format %.1f [expr {$dfr*100}]] % lower: Vh $vh, want $want" }
         }
-        lappend res "$p: [format %.0f [expr {($f + 0.001)*1e3}]] mV in [format %.0f [expr {($tw - 10e-9)*1e9}]] ns: turn-off; [format %.0f [expr {($f - 0.001)*1e3}]] mV, or over [format %.0f [expr {($tw + 10e-9)*1e9}]] ns: not"
+        lappend res "$p: [format %.0f [expr {($f + 0.001)*1e3}]] mV in [format %.0f [expr {($tw - 10e-9)*1e9}]] ns at [format %.1f [expr {($di - 0.001)*100}]] % current: turn-off; [format %.0f [expr {($f - 0.001)*1e3}]] mV, over [format %.0f [expr {($tw + 10e-9)*1e9}]] ns, or at [format %.1f [expr {($di + 0.001)*100}]] %: not"
     }
     # the case seen on the extraction (clamp_pad ND, tt 27 C, substrate
     # corner min, with scr_pv): the branch's 3.1321 V, not the dip's 3.0168 V

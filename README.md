@@ -380,7 +380,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources af3862819010fcb85d996a613d6303e3f867573e) and reports/results_post_full.tsv (sources af3862819010fcb85d996a613d6303e3f867573e); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources dfb312ad3813134534b199236e856e5f52052578) and reports/results_post_full.tsv (sources dfb312ad3813134534b199236e856e5f52052578); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -410,7 +410,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources af3862819010fcb85d996a613d6303e3f867573e) and the results above.
+From reports/signoff.tsv (sources dfb312ad3813134534b199236e856e5f52052578) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|

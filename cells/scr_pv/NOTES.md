@@ -53,7 +53,8 @@ followed the pad.
 Every row of clamp_pad at the nine points and the three substrate corners,
 before and after layout, worst value over them (where), from two 9-point
 records of `make`: with scr_p, sources 342064d6 (reports/ at 773e20d); with
-scr_pv, sources af386281 (reports/ at this change). Limits: spec/spec.tcl.
+scr_pv, sources dfb312ad (reports/ at this change; the first make on
+sources af386281 gave every figure the same). Limits: spec/spec.tcl.
 
 | row, mode | pre, scr_p | pre, scr_pv | post, scr_p | post, scr_pv |
 |---|---|---|---|---|
@@ -89,10 +90,16 @@ unchanged to 0.1 nA), glitch and hot-plug latching, ND / NS rows and the
 area (19154 um^2 at k = 2, the cell's outline unchanged) stay as they were.
 After layout the ND current ramp at tt 27 C, corner min, showed a dip of
 0.17 V in 1 ns at turn-off (scr_pv's NPN tubs on VDD couple the turn-off
-rise into its trigger node); the holding trace now ends the branch at a fall
-of more than 20 mV within 100 ns (harness/holdtrace.tcl, edges in
-tests/32_holdtrace.test), so the figure is the branch's 3.132 V, which the
-load line gives too.
+rise into its trigger node; seen in a run with the network of scr_p's
+geometry, not in the record's); the holding trace now ends the branch at a
+fall of more than 20 mV within 100 ns while the drive's current stands
+(within 1 %: harness/holdtrace.tcl, edges in tests/32_holdtrace.test), so
+the figure is the branch's 3.132 V, which the load line gives too.
+
+The detector's trigger pfet at a tenth of its width no longer fails a 20 mA
+pulse row (scr_pv triggers itself from the pad current; clamp_pwr fires on
+its VDD edge): the planted fault trigger_pfet_shrunk_10x is now caught by
+the hand/bench pair of the trigger current (tests/30_bench.test).
 
 ## What a fast legal pad edge does to a powered VDD
 
