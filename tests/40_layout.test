@@ -306,7 +306,7 @@ foreach {patch step cell} {
     open_trig lvs scr_p  short lvs scr_p  missize lvs scr_p  subcut_removed lvs scr_p  tap_space drc scr_p
     ring_side ring scr_p  nring_side ring scr_n  ring_gap ring scr_p
     tap_space_0p27 drc scr_p  tap_space_0p265 drc scr_p
-    clamp_pad_ring_scr_p ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
+    clamp_pad_ring_scr_pv ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
     w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr
 } {
     # a patch that does not apply is left to its test, which fails naming it
@@ -420,15 +420,16 @@ test layout_drc_spacing_bites_one_grid_step_below_the_rule {
 }
 # one of clamp_pad's two guard rings open, the other closed: the check names
 # the SCR whose ring is open (and the unpatched clamp says closed for both)
-fault clamp_pad_scr_p_ring_opened "own guard-ring check (clamp_pad), naming scr_p"
+# (clamp_pad's PS SCR is the cell scr_pv, its instance Xscr_p)
+fault clamp_pad_scr_pv_ring_opened "own guard-ring check (clamp_pad), naming scr_pv"
 fault clamp_pad_scr_n_ring_opened "own guard-ring check (clamp_pad), naming scr_n"
-foreach {scr other} {scr_p scr_n scr_n scr_p} {
-    test layout_fault_clamp_pad_${scr}_ring_open_names_$scr [string map [list @S $scr @O $other] {
+foreach {scr inst other oinst} {scr_pv Xscr_p scr_n Xscr_n scr_n Xscr_n scr_pv Xscr_p} {
+    test layout_fault_clamp_pad_${scr}_ring_open_names_$scr [string map [list @S $scr @I $inst @O $other @J $oinst] {
         set ok [clean_passes clamp_pad ring guardring]
         set det [clean_detail clamp_pad ring guardring]
-        if {![string match "*closed around scr_n (instance Xscr_n), scr_p (instance Xscr_p)*" $det]} { error "the unpatched clamp_pad's ring check does not say closed for both SCRs: $det" }
+        if {![string match "*closed around scr_n (instance Xscr_n), scr_pv (instance Xscr_p)*" $det]} { error "the unpatched clamp_pad's ring check does not say closed for both SCRs: $det" }
         set d [fault_scratch clamp_pad_ring_@S]
-        return "[caught_fail clamp_pad_@S_ring_opened "*FAIL*clamp_pad*guardring=open*outside the p+ ring of @S (instance X@S) at*p+ ring not closed around @S (instance X@S), closed around @O (instance X@O)*" tclsh [file join $d harness signoff.tcl] ring -cells clamp_pad]; $ok"
+        return "[caught_fail clamp_pad_@S_ring_opened "*FAIL*clamp_pad*guardring=open*outside the p+ ring of @S (instance @I) at*p+ ring not closed around @S (instance @I), closed around @O (instance @J)*" tclsh [file join $d harness signoff.tcl] ring -cells clamp_pad]; $ok"
     }]
 }
 # LVS reads every level: a 1 % W change inside a child cell, a renamed pin

@@ -317,22 +317,25 @@ test substrate_network_temperature_law_by_ngspice {
     }
     if {!$i} { error "no Rsub card in build/pex_sub/clamp_pad_min.spice" }
     append deck ".control\n"
-    foreach tc $substrate_temps { append deck "option temp=$tc\nop\nprint 1/(-i(vs_scr_p)) 1/(-i(vs_scr_n))\n" }
+    # the SCR cells whose networks clamp_pad holds (spec/substrate.tcl)
+    set cells [dict values [dict get $substrate_taps_post clamp_pad_flat]]
+    foreach tc $substrate_temps { append deck "option temp=$tc\nop\nprint [join [lmap c $cells {string cat "1/(-i(vs_$c))"}]]\n" }
     append deck ".endc\n.end\n"
     set f [file join $::sub_dir rsub_temp.sp]
     spit $f $deck
     lassign [run ngspice -b $f] rc out
-    set vals [regexp -all -inline -line {^1/\(-i\(vs_scr_([pn])\)\) = (\S+)} $out]
-    if {[llength $vals] != 3*2*[llength $substrate_temps]} { error "ngspice gave [expr {[llength $vals]/3}] values: [string range $out end-300 end]" }
+    set vals [regexp -all -inline -line {^1/\(-i\(vs_(scr_[a-z]+)\)\) = (\S+)} $out]
+    if {[llength $vals] != 3*[llength $cells]*[llength $substrate_temps]} { error "ngspice gave [expr {[llength $vals]/3}] values: [string range $out end-300 end]" }
     set got {}
     set k 0
     foreach tc $substrate_temps {
-        foreach s {p n} {
+        foreach c $cells {
+            if {[lindex $vals [expr {$k*3+1}]] ne $c} { error "ngspice's value [expr {$k+1}] is for [lindex $vals [expr {$k*3+1}]], want $c" }
             set r [lindex $vals [expr {$k*3+2}]]; incr k
-            set row [lsearch -inline -index 2 [lsearch -inline -all -index 1 [lsearch -inline -all -index 0 $rows scr_$s] min] $tc]
+            set row [lsearch -inline -index 2 [lsearch -inline -all -index 1 [lsearch -inline -all -index 0 $rows $c] min] $tc]
             set want [sub_reduce {*}[lrange $row 3 5]]
-            if {abs($r/$want - 1) > 2e-3} { error "scr_$s at $tc C: ngspice reads [format %.5g $r] ohm, the extraction's R_sub is [format %.5g $want]" }
-            lappend got [format "scr_%s %s C %.4g" $s $tc $r]
+            if {abs($r/$want - 1) > 2e-3} { error "$c at $tc C: ngspice reads [format %.5g $r] ohm, the extraction's R_sub is [format %.5g $want]" }
+            lappend got [format "%s %s C %.4g" $c $tc $r]
         }
     }
     return [join $got "; "]
