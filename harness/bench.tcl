@@ -6,7 +6,9 @@
 # usage: tclsh harness/bench.tcl -set short|full ?-only {bench ...}?
 #                                ?-modes {mode ...}? ?-corner C -temp T?
 #                                ?-out FILE? ?-view pre|post? ?-dry DIR?
-#                                ?-substrate {corner ...}?
+#                                ?-substrate {corner ...}? ?-variants {k ...}?
+# -variants: the clamp variants to run beside the design k (default: every
+# other k in the full set, none in the short set or at one -corner point).
 # -modes keeps only the runs of those clamp paths (VV, PS, ND, ...; a
 # planted fault runs the path its check reads).
 # -dry DIR renders every deck of the set into DIR/<run>/deck.sp and stops:
@@ -16,8 +18,9 @@
 # layouts (build/pex/*.spice from 'make signoff') instead of the hand-written
 # netlists, into build/results_post.tsv.
 # Each bench that holds an SCR runs at the substrate corners of
-# spec/substrate.tcl (substrate_bench: every corner in the full set, one
-# per bench in the short set; -substrate overrides): the cells it includes
+# spec/substrate.tcl (substrate_bench: every corner in the full set, the
+# short set's own per bench -- one, or min and open for the leakage bench;
+# -substrate overrides): the cells it includes
 # carry R_sub from each SCR's trigger tap to VSS (pre: the hand analysis;
 # post: the extraction, build/pex_sub/).  A run's key and folder carry the
 # corner after its mode (PS.min), its rows in the column 'substrate'.
@@ -30,7 +33,7 @@ set spec [spec_load]
 source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
 source [file join $::etrix_root spec substrate.tcl]  ;# substrate_bench, substrate_taps_*
 
-set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry "" -substrate ""]
+set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry "" -substrate "" -variants default]
 if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-modes {modes}? ?-corner C -temp T? ?-out FILE?" }
 foreach {o v} $argv {
     if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
@@ -45,6 +48,16 @@ if {[dict get $opt -only] eq ""} {
 if {[dict get $opt -out] eq ""} {
     dict set opt -out [file join $::build [expr {$view eq "pre" ? "results.tsv" : "results_post.tsv"}]]
 }
+# The clamp variants other than the design k (spec/brief.tcl: the tile
+# carries k = 0..3): in the full set each runs every bench of its clamp at
+# the CI set's points and substrate corners (the short set's tables below),
+# its rows under the block <clamp>_k<k>; the design k runs all nine points
+# and every substrate corner as the blocks clamp_pad and clamp_pwr.  ::vk
+# is the variant of the runs being added ("" = the design k).
+set ::vk ""
+set short_points {{tt 27} {ss -40} {ss 125} {ff -40} {ff 27} {ff 125}}
+# the full set's coverage applies to the design k only
+proc full {} { expr {[dict get $::opt -set] eq "full" && $::vk eq ""} }
 switch -- [dict get $opt -set] {
     short {
         # the CI set: typical, both extremes, and every point where the
@@ -53,7 +66,7 @@ switch -- [dict get $opt -set] {
         # 125 C; ff 27: clamp_pwr leakage at 27 C; ff -40: post-layout PD
         # settling); two corners at 125 C.  tests/30_bench.test holds this
         # set against the record.
-        set points {{tt 27} {ss -40} {ss 125} {ff -40} {ff 27} {ff 125}} ; set nmc 20
+        set points $short_points ; set nmc 20
     }
     full  { set points {} ; foreach c {tt ss ff} { foreach t {-40 27 125} { lappend points [list $c $t] } } ; set nmc 20 }
     default { die "unknown set '[dict get $opt -set]' (short or full)" }
@@ -77,7 +90,7 @@ proc sub_corners {bench} {
     global substrate_bench opt
     if {$bench in {trig mc_inv}} { return - }
     if {[dict get $opt -substrate] ne ""} { return [dict get $opt -substrate] }
-    if {[dict get $opt -set] eq "full"} { return [dict get $substrate_bench full] }
+    if {[full]} { return [dict get $substrate_bench full] }
     if {![dict exists $substrate_bench short $bench]} { die "spec/substrate.tcl: no short-set substrate corner for bench '$bench'" }
     return [dict get $substrate_bench short $bench]
 }
@@ -165,11 +178,21 @@ set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # Post-layout view: the same benches on the R+C extraction of the clamps.
 # cells_std: the netlists without a substrate network (the detector-only
 # benches); cells_sub(<corner>): with each SCR's R_sub at that corner.
+# the variants this set runs (the full set: every k but the design's)
+set kvars [dict get $opt -variants]
+if {$kvars eq "default"} {
+    set kvars [expr {[dict get $opt -set] eq "full" && [dict get $opt -corner] eq "" ? [lmap kv {0 1 2 3} {expr {$kv == $k ? [continue] : $kv}}] : {}}]
+    # after layout without k = 0, which has no R+C extraction
+    # (harness/signoff.tcl rc_wanted: Magic's extresist crashes on it)
+    if {$view eq "post"} { set kvars [lmap kv $kvars {expr {$kv == 0 ? [continue] : $kv}}] }
+}
+foreach kv $kvars { if {$kv ni {0 1 2 3} || $kv == $k} { die "unknown variant '$kv' (the clamps' variants other than the design k = $k: [lmap x {0 1 2 3} {expr {$x == $k ? [continue] : $x}}])" } }
 set subs_used [lsort -unique [concat {*}[lmap b {hold hold_ll pulse pwrup glitch hotplug leak tlp} {sub_corners $b}]]]
 set subs_used [lsearch -all -inline -not -exact $subs_used -]
 if {$view eq "pre"} {
     set cells_std [file join $::build bench cells_sub.spice]
     set txt [cells_netlist $P]
+    foreach kv $kvars { foreach c {clamp_pad clamp_pwr} { append txt [variant_netlist $P $c $kv] } }
     spit $cells_std [phys_netlist $txt]
     foreach s $subs_used {
         if {[catch { sub_netlist $txt $substrate_taps_pre [sub_network pre $s] } net]} { die "substrate corner $s: $net" }
@@ -179,8 +202,10 @@ if {$view eq "pre"} {
 } else {
     set cells_std [file join $::build bench_post cells_post.spice]
     set base [cells_netlist $P [lmap c $::cell_files {expr {$c in {clamp_pad clamp_pwr} ? [continue] : $c}}]]
+    # the clamps and the variants this set runs (<clamp>_k<k>)
+    set rcs [list clamp_pad clamp_pwr {*}[concat {*}[lmap kv $kvars {list clamp_pad_k$kv clamp_pwr_k$kv}]]]
     set txt $base
-    foreach c {clamp_pad clamp_pwr} {
+    foreach c $rcs {
         set f [file join $::build pex $c.spice]
         if {![file readable $f]} { die "no R+C netlist $f: run 'make signoff' first" }
         append txt [slurp $f] \n
@@ -188,7 +213,7 @@ if {$view eq "pre"} {
     spit $cells_std [phys_netlist $txt]
     foreach s $subs_used {
         set txt $base
-        foreach c {clamp_pad clamp_pwr} {
+        foreach c $rcs {
             set f [file join $::build pex_sub ${c}_$s.spice]
             if {![file readable $f]} { die "no R+C netlist with the substrate network $f: run 'make substrate' first" }
             append txt [slurp $f] \n
@@ -233,6 +258,16 @@ set meta [dict create]
 proc add_run {key bench vals} {
     global runs meta P npts_max
     if {[llength [dict get $::opt -modes]] && [lindex [split $key ,] 2] ni [dict get $::opt -modes]} return
+    if {$::vk ne ""} {
+        # a variant: the clamp's runs only (no detector-only run, no
+        # positive control: the design k's controls show the bench sees a
+        # latch at the same point), its DUT lines on <clamp>_k<k>
+        set parts [split $key ,]
+        set c [lindex $parts 1]
+        if {$c ni {clamp_pad clamp_pwr} || [lindex $parts 2] eq "CTL"} return
+        set key [join [lreplace $parts 1 1 ${c}_k$::vk] ,]
+        dict set vals dut [regsub -all -line "^(X\\S+ .*) $c\$" [dict get $vals dut] "\\1 ${c}_k$::vk"]
+    }
     # one run per substrate corner of the bench: the mode in the key gets
     # the corner ('PS.min'), the cells the network of that corner
     set subs [sub_corners $bench]
@@ -274,17 +309,20 @@ proc add_run1 {key bench vals} {
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }
 set only [dict get $opt -only]
-foreach pt $points {
-    lassign $pt corner temp
+set jobs [lmap pt $points {list {*}$pt ""}]
+# (at the CI set's points, or the one point of -corner/-temp)
+foreach kv $kvars { foreach pt [expr {[dict get $opt -corner] eq "" ? $short_points : $points}] { lappend jobs [list {*}$pt $kv] } }
+foreach job $jobs {
+    lassign $job corner temp ::vk
     set base [dict create corner $corner temp $temp cells $cells_std vstop 8]
     if {"hold" in $only} {
         foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut $m]]] }
-        if {[dict get $opt -set] eq "full" || "$corner $temp" eq "ss 125"} {
+        if {[full] || "$corner $temp" eq "ss 125"} {
             add_run hold,clamp_pad,NDF,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut clamp_pad,NDF]]]
         }
         # second method, the load line: everywhere in the full set, at the
         # holding row's worst point (ss 125) in the CI set
-        if {[dict get $opt -set] eq "full" || "$corner $temp" eq "ss 125"} {
+        if {[full] || "$corner $temp" eq "ss 125"} {
             foreach m $modes_hold { add_run hold_ll,$m,$corner,$temp hold_ll [dict merge $base [dict create dut [dict get $holddut $m]]] }
         }
     }
@@ -344,6 +382,7 @@ foreach pt $points {
         }
     }
 }
+set ::vk ""
 if {"mc" in $only} {
     add_run mc,det_rc,MC,tt_mm,27 mc_inv [dict create corner tt_mm temp 27 nmc $nmc seed 1]
 }
@@ -386,6 +425,10 @@ proc row {block fig corner temp vsup value unit mode {why ""}} {
     if {[dict exists $spec $fig]} {
         set lim [dict get $spec $fig limit]
         set st [spec_verdict [dict get $spec $fig] $value]
+        # a study row of a variant below the design k: its figure, no
+        # verdict (spec/spec.tcl study_rows); a figure that was not
+        # measured stays a FAIL
+        if {[regexp {_k([0-3])$} $block -> kb] && $kb < $::k && $fig in $::study_rows && [string is double -strict $value]} { set st STUDY }
         if {![string is double -strict $value]} { set value "-"
         } elseif {$value < 0 && [dict get $spec $fig op] eq "<"} { set why "sense: negative value for a magnitude (the row is an absolute value)[expr {$why ne "" ? "; $why" : ""}]" }
     } elseif {$value eq ""} { set st FAIL; set value "-" }
@@ -521,7 +564,7 @@ dict for {key m} $meta {
                     if {$temp >= 125 && ![agree_to leak_op $b $a]} { error [format "%s: %.4g A after the ramp and hold, %.4g A at the DC operating point" $n $a $b] }
                     if {abs($a - $b) > $dmax} { set dmax [expr {abs($a - $b)}]; set dnote [format "%s %.4g A held, %.4g A at DC" $n $a $b] }
                 }
-                if {$block eq "clamp_pad"} { expr {max(abs([need_val $r ipad_lo]), abs([need_val $r ipad_hi]))} } else { expr {abs([need_val $r isup_hi])} }
+                if {[string match clamp_pad* $block]} { expr {max(abs([need_val $r ipad_lo]), abs([need_val $r ipad_hi]))} } else { expr {abs([need_val $r isup_hi])} }
             } v]} { set why $v; set v "" } else { set why "" }
             if {$vsup == $vmax} { set fig [expr {$temp == 125 ? "leak_198" : "leak_198_info"}] } else {
                 set fig [expr {$temp == 125 ? "leak_125" : ($temp == 27 ? "leak_27" : "leak")}] }
@@ -530,7 +573,7 @@ dict for {key m} $meta {
             # the row's own figure at the DC operating point (the hand
             # analysis's 27 C pair, harness/xcheck.tcl)
             if {$why eq "" && $fig eq "leak_27"} {
-                set dc [expr {$block eq "clamp_pad" ? max(abs([need_val $r op_ipad_lo]), abs([need_val $r op_ipad_hi])) : abs([need_val $r op_isup_hi])}]
+                set dc [expr {[string match clamp_pad* $block] ? max(abs([need_val $r op_ipad_lo]), abs([need_val $r op_ipad_hi])) : abs([need_val $r op_isup_hi])}]
                 row $block xchk_leak_27_dc $corner $temp $vsup $dc A $mode "the leak_27 figure at the DC operating point (held 5 ms: [format %.4g $v] A)"
             }
         }

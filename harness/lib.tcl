@@ -109,6 +109,17 @@ proc cells_netlist {params {cells {}}} {
     return $txt
 }
 
+# A clamp variant's netlist: cells/<c>/<c>.spice rendered with k diodes
+# per string and its subckt renamed <c>_k<k> (the same pins; the benches
+# instance it as the clamp's port order of spec/ports.tcl).
+proc variant_netlist {params c k} {
+    dict set params k $k
+    set t [render [slurp [file join $::etrix_root cells $c $c.spice]] $params "cells/$c/$c.spice"]
+    set t [regsub -all -line -nocase "^(\\.subckt\\s+)${c}(\\s)" $t "\\1${c}_k$k\\2"]
+    set t [regsub -all -line -nocase "^(\\.ends\\s+)$c\\s*\$" $t "\\1${c}_k$k"]
+    if {![regexp -line -nocase "^\\.subckt\\s+${c}_k$k\\s" $t]} { die "cells/$c/$c.spice: no .subckt $c line to make variant k=$k of" }
+    return "* $c with k = $k (variant ${c}_k$k)\n$t\n"
+}
 # Port order of the cells instanced by position: dict cell -> ordered pins,
 # from spec/ports.tcl, the one place that defines it.  netgen matches a top
 # cell's pins by name, so only this order, held against every view by

@@ -92,6 +92,68 @@ if {![llength $prows]} {
         foreach r $pf { append post_md "- [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3] C substrate [lindex $r 11]: [lindex $r 5] [lindex $r 10]\n" }
     }
 }
+# ---- the clamp variants (k other than the design's) -----------------------
+# Every spec row of the clamp on each variant <clamp>_k<k>, before and after
+# layout, at the CI set's points; the rows of spec/spec.tcl's study_rows
+# below the design k are study results (STUDY: the figure, no verdict).
+source [file join $::etrix_root spec spec.tcl]
+set kd [expr {[file readable [file join $::build params.tcl]] ? [dict get [load_params] k] : ""}]
+set vblocks [lsort -unique [lmap r [concat $rows $prows] {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? [lindex $r 0] : [continue]}}]]
+append out "\n## Clamp variants (k other than the design k = $kd): every row, before and after layout\n\n"
+if {![llength $vblocks]} {
+    append out "No variant measured (make sim and make post run them; make test does not).\n"
+} else {
+    append out "Worst value over the points and substrate corners run (the CI set's). STUDY: a row resting on the holding voltage staying above 1.98 V, below the design k: its figure is what the tile shows, not a verdict.\n\n| block | figure | limit | pre worst | pre status | post worst | post status |\n|---|---|---|---|---|---|---|\n"
+    foreach b $vblocks {
+        set base [regsub {_k[0-3]$} $b {}]
+        dict for {id row} $spec {
+            if {$base ni [dict get $row blocks] || $id eq "area"} continue
+            set unit [dict get $row unit]; set op [dict get $row op]
+            set cells {}
+            foreach rr [list $rows $prows] {
+                set sel [lmap r $rr {expr {[lindex $r 0] eq $b && [lindex $r 1] eq $id ? $r : [continue]}}]
+                if {![llength $sel]} { lappend cells "not measured" "NOT MEASURED"; continue }
+                lassign [worst_of $sel $op] wv wc
+                set nf [llength [lsearch -all -index 8 $sel FAIL]]
+                set ns [llength [lsearch -all -index 8 $sel STUDY]]
+                lappend cells "[show $wv $unit] ($wc)" [expr {$nf ? "FAIL ($nf/[llength $sel])" : $ns ? "STUDY ([llength $sel])" : "PASS ([llength $sel])"}]
+            }
+            append out "| $b | $id | [expr {$op eq "none" ? "=" : $op}] [show [dict get $row limit] $unit] | [join $cells { | }] |\n"
+        }
+    }
+}
+# ---- the models' reach in numbers -----------------------------------------
+# Emitter current density of each SCR's two BJTs at the 20 mA pulse and at
+# the holding current the benches measured (hold_i, every point and
+# substrate corner), beside the 10 uA/um^2 up to which the kit's BJT models
+# hold (the first lines of this report): the pulse, holding and TLP figures
+# rest on the models far beyond it.  Emitter area from the kit device's
+# name (W x L, um), count m from the hand analysis (build/params.tcl).
+set jmax 10.0
+append out "\n## The models' reach: emitter current density against the models' 10 uA/um^2\n\n"
+if {![file readable [file join $::build params.tcl]]} {
+    append out "No build/params.tcl (make hand): the device counts are not known.\n"
+} else {
+    set P [load_params]
+    append out "| SCR (clamp path) | device | m x emitter | at 20 mA | x model reach | holding current (min-max) | at holding (min-max) | x model reach |\n|---|---|---|---|---|---|---|---|\n"
+    foreach {scr paths} {scr_p {clamp_pwr VV} scr_pv {clamp_pad PS} scr_n {clamp_pad ND clamp_pad NDF}} {
+        set ih [concat {*}[lmap {b m} $paths {lmap r $rows {expr {[lindex $r 0] eq $b && [lindex $r 1] eq "hold_i" && [lindex $r 9] eq $m && [string is double -strict [lindex $r 5]] ? [lindex $r 5] : [continue]}}}]]
+        foreach line [split [slurp [file join $::etrix_root cells $scr $scr.spice]] \n] {
+            if {![regexp {^(Xq_\w+)\s.*sky130_fd_pr__(pnp|npn)_05v5_W(\d+)p(\d+)L(\d+)p(\d+)\s+m=\{(\w+)\}} $line -> dev kind w1 w2 l1 l2 mp]} continue
+            set a [expr {"$w1.$w2" * "$l1.$l2"}]
+            set m [dict get $P $mp]
+            set j20 [expr {20e-3/($m*$a)*1e6}]
+            set cell "| $scr ([join $paths { }]) | $kind | $m x [format %.2f $a] um^2 | [format %.0f $j20] uA/um^2 | [format %.0f [expr {$j20/$jmax}]] |"
+            if {[llength $ih]} {
+                set i1 [tcl::mathfunc::min {*}$ih]; set i2 [tcl::mathfunc::max {*}$ih]
+                set ja [expr {$i1/($m*$a)*1e6}]; set jb [expr {$i2/($m*$a)*1e6}]
+                append cell " [format "%.2f-%.2f mA" [expr {$i1*1e3}] [expr {$i2*1e3}]] | [format "%.0f-%.0f" $ja $jb] uA/um^2 | [format "%.0f-%.0f" [expr {$ja/$jmax}] [expr {$jb/$jmax}]] |"
+            } else { append cell " not measured | - | - |" }
+            append out "$cell\n"
+        }
+    }
+    append out "\nEvery figure of a conducting SCR (pulse peak, settling, holding voltage, TLP) rests on the models at these densities: qualitative two-transistor behaviour, not a calibrated value.\n"
+}
 # failures with reasons
 set fl [lmap r $rows {expr {[lindex $r 8] eq "FAIL" ? $r : [continue]}}]
 if {[llength $fl]} {
@@ -131,7 +193,7 @@ foreach {x what tol} {
 # informational figures (no limit)
 append out "\n## Supporting figures (no limit)\n\n| block | figure | mode | substrate | corner | temp C | value | unit | note |\n|---|---|---|---|---|---|---|---|---|\n"
 foreach r $rows {
-    if {[lindex $r 8] eq "INFO"} { append out "| [lindex $r 0] | [lindex $r 1] | [lindex $r 9] | [lindex $r 11] | [lindex $r 2] | [lindex $r 3] | [lindex $r 5] | [lindex $r 6] | [lindex $r 10] |\n" }
+    if {[lindex $r 8] eq "INFO" && ![regexp {_k[0-3]$} [lindex $r 0]]} { append out "| [lindex $r 0] | [lindex $r 1] | [lindex $r 9] | [lindex $r 11] | [lindex $r 2] | [lindex $r 3] | [lindex $r 5] | [lindex $r 6] | [lindex $r 10] |\n" }
 }
 append out $post_md
 # ---- reference papers: compared only, never pass marks -------------------

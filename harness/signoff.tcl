@@ -31,7 +31,8 @@
 # ring does not cover lies in a hole of it.
 # The clamp variants other than the design k (clamp_pad_k0 ...) are drawn
 # by the clamp's own script with ETRIX_K and signed off like the design
-# variant (layout, drc, lvs); the post-layout benches use the design k.
+# variant (layout, drc, lvs, pex; the R+C extraction for the post-layout
+# benches on every variant but k = 0, see rc_wanted).
 # One verdict line per cell and step on stdout (every check as check=value);
 # machine-readable rows (cell check value status detail), the latest per
 # cell and check, in build/signoff.tsv.  Clamp cells also get area_k0..3:
@@ -66,6 +67,16 @@ proc variant_of {cell} {
 proc gds_top {cell} { lindex [variant_of $cell] 0 }
 # cells extracted with R and C for the post-layout benches
 set ::rc_cells {clamp_pwr clamp_pad}
+# A clamp and its variants get the R+C extraction, but k = 0: on the k = 0
+# read-back (its string a res_generic_m1 metal short) Magic 8.3's
+# 'extresist all' ends in a segmentation fault (clamp_pad_k0 and
+# clamp_pwr_k0 alike; also with the short's net ignored), so the k = 0
+# variants have no post-layout view and their post rows stay on the unmet
+# list (harness/unmet.tcl says why).
+proc rc_wanted {cell} {
+    lassign [variant_of $cell] top kv
+    expr {$top in $::rc_cells && $kv ne "0"}
+}
 # cells whose guard ring is checked (SCR inside)
 set ::ring_cells {scr_p scr_pv scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
@@ -230,7 +241,7 @@ proc do_layout {unit cell} {
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $top.gds]
-    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {$cell in $::rc_cells}]]] rc out
+    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [rc_wanted $cell]]] rc out
     spit [file join $d extract.log] $out
     # canonical form of every extracted netlist (see magic_extract)
     foreach f [list $top.spice ${top}_pex.spice ${top}_rc.spice] {
@@ -494,7 +505,8 @@ proc do_lvs {cell} {
 }
 # ---- PEX ----------------------------------------------------------------
 proc do_pex {cell} {
-    set f [file join $::lay $cell readback ${cell}_pex.spice]
+    set top [gds_top $cell]
+    set f [file join $::lay $cell readback ${top}_pex.spice]
     if {![file readable $f]} { row $cell pex error fail "no parasitic netlist"; return }
     set n 0; set tot 0.0
     foreach line [split [slurp $f] \n] {
@@ -504,19 +516,30 @@ proc do_pex {cell} {
             set tot [expr {$tot + $v*$s}]
         }
     }
-    row $cell pex $n pass [format "%d parasitic C, total %.1f fF -> build/layout/%s/readback/%s_pex.spice" $n $tot $cell $cell]
-    if {$cell in $::rc_cells} { do_rc $cell }
+    row $cell pex $n pass [format "%d parasitic C, total %.1f fF -> build/layout/%s/readback/%s_pex.spice" $n $tot $cell $top]
+    if {[rc_wanted $cell]} { do_rc $cell }
 }
 # The R+C netlist of a clamp as the post-layout benches include it:
 # build/pex/<cell>.spice = the flattened extraction (diode units fixed as
 # for LVS) plus a wrapper subckt with the cell's own name and pin order
 # (ports matched by name, so the benches' DUT lines serve both views).
+# A variant <clamp>_k<k> (GDS top cell <clamp>) gets its own names: the
+# flat subckt <clamp>_k<k>_flat and the wrapper <clamp>_k<k>, the clamp's
+# pins, so that the benches include it beside the design k.
 proc do_rc {cell} {
-    set f [file join $::lay $cell readback ${cell}_rc.spice]
+    set top [gds_top $cell]
+    set f [file join $::lay $cell readback ${top}_rc.spice]
     if {![file readable $f]} { row $cell rc error fail "no R+C netlist ($f)"; return }
     set t [fix_diode_units [slurp $f] ndio]
     if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> flat ports]} { row $cell rc error fail "no .subckt in $f"; return }
-    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*)\$" [cells_netlist $::params] -> pins]} { row $cell rc error fail "cell $cell not in the netlists"; return }
+    if {$cell ne $top} {
+        if {[llength [regexp -all -line -inline {^\.subckt\s} $t]] != 1} { row $cell rc error fail "more than one .subckt in $f: the variant's flat netlist cannot be renamed"; return }
+        set nf [string map [list $top $cell] $flat]
+        set t [regsub -line "^(\\.subckt\\s+)${flat}(\\s)" $t "\\1$nf\\2"]
+        set t [regsub -line "^(\\.ends)\\s+${flat}\\s*\$" $t "\\1 $nf"]
+        set flat $nf
+    }
+    if {![regexp -line "^\\.subckt\\s+$top\\s+(.*)\$" [cells_netlist $::params] -> pins]} { row $cell rc error fail "cell $top not in the netlists"; return }
     set map {}
     foreach p $ports {
         if {[lsearch -exact $pins $p] < 0} { row $cell rc error fail "extracted port '$p' is not a pin of $cell ($pins)"; return }
@@ -679,9 +702,9 @@ foreach t $tops {
         verdict $cell ring
     }
     if {"lvs" in $steps} { do_lvs $cell; verdict $cell lvs }
-    # the variants other than the design k are not extracted: the
-    # post-layout benches run the design k
-    if {"pex" in $steps && [lindex [variant_of $cell] 1] eq ""} { do_pex $cell; verdict $cell pex }
+    # every variant is extracted: the post-layout benches run the design k
+    # at nine points and the other variants at the CI set's points
+    if {"pex" in $steps} { do_pex $cell; verdict $cell pex }
 }
 if {$::worker_tsv eq "" && $step in {layout all}} { area_rows $tops }
 if {$::nbad} { puts "signoff $step: $::nbad check(s) failed: [join $::badlist {, }]"; exit 1 }

@@ -123,8 +123,20 @@ if {$bad} { exit 1 }
 set pdir [file join [file dirname $out] pex_sub]
 file mkdir $pdir
 set nn 0
+# The clamp variants other than the design k carry the same SCR cells: the
+# network goes into each variant's R+C netlist that the sign-off extracted
+# (build/pex/<clamp>_k<k>.spice, flat subckt <clamp>_k<k>_flat).
+set vjobs {}
 dict for {flat taps} $substrate_taps_post {
     set clamp [string map {_flat ""} $flat]
+    lappend vjobs [list $clamp $flat $taps]
+    foreach v [lsort [glob -nocomplain -tails -directory [file join $::build pex] ${clamp}_k\[0-3\].spice]] {
+        set v [file rootname $v]
+        lappend vjobs [list $v ${v}_flat $taps]
+    }
+}
+foreach vj $vjobs {
+    lassign $vj clamp flat taps
     set need [lsort -unique [dict values $taps]]
     if {[llength [lmap c $need {expr {$c in [dict get $opt -cells] ? [continue] : $c}}]]} continue
     set src [file join $::build pex $clamp.spice]

@@ -23,6 +23,12 @@
 
 set supply_v 1.8
 set supply_max_v 1.98
+# The rows that rest on the holding voltage staying above 1.98 V.  On a
+# clamp variant with fewer diodes than the design k they are study results
+# (status STUDY, with the figure): the tile carries k = 0..3 so that the lab
+# sees by how much a shorter string fails them.  Every other row applies to
+# every variant.
+set study_rows {hold_v125 glitch_latch hotplug_latch}
 
 set spec [dict create]
 

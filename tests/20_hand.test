@@ -93,3 +93,72 @@ test handover_rejects_a_missing_kit_card {
     if {$r} { error $msg }
     return $msg
 }
+
+# ---- every device size in the cell netlists is the hand analysis's --------
+# A device's size in cells/*/*.spice (W, L, w, l, nf, m, area, perim) must
+# be a parameter that the hand analysis writes (build/params.tcl), or an
+# expression of them: a literal there would let a netlist drift from the
+# analysis with every LVS passing (the layout follows the netlist).  The
+# only literals are sizes the analysis does not set, each with its reason:
+set fixed_sizes {
+    {det_rc Xmng nf 1}     "det_rc_hi's gate driver nfet: one finger (it only pulls the bypass gate down)"
+    {det_rc Xmpa nf 1}     "det_rc_lo's buffer pfet: one finger"
+    {det_rc Xmna nf 1}     "det_rc_lo's buffer nfet: one finger"
+    {dstring Rshort w 2}   "the k = 0 string: a metal1 short (res_generic_m1), no device to size"
+    {dstring Rshort l 0.5} "the k = 0 string: a metal1 short (res_generic_m1), no device to size"
+}
+# {cell device field value} of every literal size, from the netlist text
+proc netlist_literal_sizes {root} {
+    set p [load_params]
+    set bad {}
+    foreach f [lsort [glob -directory $root cells/*/*.spice]] {
+        set cell [file tail [file dirname $f]]
+        foreach line [split [slurp $f] \n] {
+            if {![regexp {^([XRCMD]\S*)\s} $line -> dev]} continue
+            foreach {- fld val} [regexp -all -inline {\s(W|L|w|l|nf|m|area|perim)=(\S+)} $line] {
+                if {[regexp {^\{(\w+)\}$} $val -> n]} {
+                    if {![dict exists $p $n]} { lappend bad [list $cell $dev $fld $val "the hand analysis writes no $n"] }
+                    continue
+                }
+                if {[string is double -strict $val]} { lappend bad [list $cell $dev $fld $val literal] }
+            }
+        }
+    }
+    return $bad
+}
+test netlist_sizes_are_the_hand_analysis_parameters {
+    set bad {}
+    set seen {}
+    foreach b [netlist_literal_sizes $::etrix_root] {
+        lassign $b cell dev fld val why
+        if {$why eq "literal" && [dict exists $::fixed_sizes [list $cell $dev $fld $val]]} { lappend seen [list $cell $dev $fld $val]; continue }
+        lappend bad "$cell $dev $fld=$val ($why)"
+    }
+    # a fixed size no netlist holds any more is a stale exception
+    foreach k [dict keys $::fixed_sizes] { if {$k ni $seen} { lappend bad "fixed size {$k} is in no netlist (stale exception)" } }
+    if {[llength $bad]} { error "device sizes not from the hand analysis: [join $bad {; }]" }
+    return "every W/L/nf/m/area/perim in cells/*/*.spice is a parameter of build/params.tcl, but [expr {[llength $::fixed_sizes]/2}] fixed sizes with their reasons"
+}
+# the check bites: det_rc_lo's inverter pfet with a literal W of 20 and the
+# bypass with 400 (the analysis sets w_pinv and w_byp_lo), in a scratch
+# copy, each alone
+test netlist_size_check_catches_a_literal {
+    set got {}
+    foreach {dev from to} {Xmp {W={w_pinv}} W=20 Xmbyp {W={w_byp_lo}} W=400} {
+        set d [file join $::build scratch literal_$dev]
+        file delete -force $d
+        file mkdir [file join $d cells det_rc]
+        set t [slurp [file join $::etrix_root cells det_rc det_rc.spice]]
+        # det_rc_lo's line of the device (the second subckt's)
+        set lines [split $t \n]
+        set idx [lsearch -all -regexp $lines "^$dev .*[string map {\{ \\\{ \} \\\}} $from]"]
+        if {![llength $idx]} { error "no $dev line with $from in cells/det_rc/det_rc.spice" }
+        set i [lindex $idx end]
+        lset lines $i [string map [list $from $to] [lindex $lines $i]]
+        spit [file join $d cells det_rc det_rc.spice] [join $lines \n]
+        set hit [lsearch -inline -all -index 1 [netlist_literal_sizes $d] $dev]
+        if {![llength $hit]} { error "$dev $to passed the size check" }
+        lappend got "$dev $to: [lindex $hit 0]"
+    }
+    return [join $got {; }]
+}

@@ -300,13 +300,21 @@ proc check_decks {dir {set full}} {
     set sup [dict create]
     set subs [dict create]
     set nets [dict create]
+    set vpts [dict create]; set vsubs [dict create]; set vnets [dict create]
     foreach d [glob -directory $dir -type d *] {
         set deck [slurp [file join $d deck.sp]]
         set b [lindex [split [file tail $d] _] 0]
         # the substrate corner: in the folder name after the mode, and the
         # cells the deck includes must carry that corner's network
         set sc -
-        regexp {^[a-z_]+?_(?:clamp_pad|clamp_pwr|det_rc)_[A-Za-z0-9]+\.([a-z]+)_} [file tail $d] -> sc
+        regexp {^[a-z_]+?_(?:clamp_pad|clamp_pwr|det_rc)(?:_k[0-3])?_[A-Za-z0-9]+\.([a-z]+)_} [file tail $d] -> sc
+        # a clamp variant (<clamp>_k<k>, spec/brief.tcl): its points and
+        # substrate corners are the CI set's, its cells that clamp with k
+        # diodes per string
+        set vk ""
+        if {[regexp {^[a-z]+_(clamp_pad|clamp_pwr)_k([0-3])_} [file tail $d] -> vc vk]} {
+            if {![regexp -line "^X\\S+ .* ${vc}_k$vk\$" $deck]} { error "[file tail $d]: no instance of ${vc}_k$vk" }
+        }
         set inc ""
         regexp -line {^\.include (\S+)$} $deck -> inc
         if {$sc eq "-"} {
@@ -316,12 +324,13 @@ proc check_decks {dir {set full}} {
         } else {
             if {$inc eq ""} { error "[file tail $d]: no .include" }
             if {[file tail $inc] ne "cells_sub_$sc.spice"} { error "[file tail $d]: substrate corner $sc, but the deck includes [file tail $inc]" }
-            dict set subs $b $sc 1
+            if {$vk eq ""} { dict set subs $b $sc 1 } else { dict set vsubs $b $sc 1 }
             dict set nets [list $sc $inc] 1
+            if {$vk ne ""} { dict set vnets $inc "$vc $vk" }
         }
         regexp -line {^\.lib \S+ (\S+)$} $deck -> corner
         regexp -line {^\.temp (\S+)$} $deck -> temp
-        dict set pts $b "$corner $temp" 1
+        if {$vk eq ""} { dict set pts $b "$corner $temp" 1 } else { dict set vpts "$vc $vk" $b "$corner $temp" 1 }
         switch $b {
             pulse {
                 lassign [pwl_of $deck Iz] t0 i0 t1 i1
@@ -363,6 +372,38 @@ proc check_decks {dir {set full}} {
         if {![dict exists $subs $b] || [lsort [dict keys [dict get $subs $b]]] ne [lsort $want]} { error "$b runs at substrate corners {[expr {[dict exists $subs $b] ? [dict keys [dict get $subs $b]] : ""}]}, spec/substrate.tcl says {$want}" }
     }
     foreach b {trig mc} { if {[dict exists $subs $b]} { error "the detector-only bench $b runs at a substrate corner" } }
+    # the variants: in the full set every clamp at every k but the design's,
+    # each bench of it at the CI set's points (bench.tcl's short set, the
+    # one tests/30 holds against the record) and substrate corners; none in
+    # the short set
+    set kd [dict get [load_params] k]
+    set vwant [expr {$set eq "full" ? [concat {*}[lmap c {clamp_pad clamp_pwr} {concat {*}[lmap kv {0 1 2 3} {expr {$kv == $kd ? [continue] : [list "$c $kv"]}}]}]] : {}}]
+    if {[lsort [dict keys $vpts]] ne [lsort $vwant]} { error "variants run: {[lsort [dict keys $vpts]]}, the full set's are {[lsort $vwant]}" }
+    set spts {{tt 27} {ss -40} {ss 125} {ff -40} {ff 27} {ff 125}}
+    dict for {v bp} $vpts {
+        foreach b {hold pulse pwrup glitch hotplug leak} {
+            if {![dict exists $bp $b]} { error "variant $v: no $b decks" }
+            if {[lsort [dict keys [dict get $bp $b]]] ne [lsort $spts]} { error "variant $v: $b runs at {[lsort [dict keys [dict get $bp $b]]]}, not the CI set's points" }
+        }
+    }
+    if {$set eq "full"} {
+        foreach b {hold pulse pwrup glitch hotplug leak} {
+            set want [dict get $substrate_bench short $b]
+            if {![dict exists $vsubs $b] || [lsort [dict keys [dict get $vsubs $b]]] ne [lsort $want]} { error "the variants' $b runs at substrate corners {[expr {[dict exists $vsubs $b] ? [dict keys [dict get $vsubs $b]] : ""}]}, the CI set's are {$want}" }
+        }
+    }
+    dict for {inc v} $vnets {
+        lassign $v vc vk
+        set body ""; set in 0
+        foreach l [split [slurp $inc] \n] {
+            if {[string match ".subckt ${vc}_k$vk *" $l]} { set in 1; continue }
+            if {$in && [string match .ends* $l]} break
+            if {$in} { append body $l \n }
+        }
+        if {!$in} { error "[file tail $inc]: no subckt ${vc}_k$vk" }
+        set strs [regexp -all -inline -line {dstring_k\d+$} $body]
+        if {![llength $strs] || [lsort -unique $strs] ne "dstring_k$vk"} { error "[file tail $inc]: ${vc}_k$vk holds strings {$strs}, not dstring_k$vk" }
+    }
     # and each corner's cells carry R_sub of the hand analysis at that
     # corner: one card per SCR subckt (tap net of spec/substrate.tcl) with
     # the value and temperature law of sub_network, or the 'open' line

@@ -240,9 +240,15 @@ proc check_sub_netlists {dir tsv} {
     source [file join $::etrix_root spec substrate.tcl]
     set rows [lmap l [lrange [split [string trim [slurp $tsv]] \n] 1 end] {split $l \t}]
     set got {}
+    # the design k and every variant the sign-off extracted (<clamp>_k<k>)
+    set vj {}
     dict for {flat taps} $substrate_taps_post {
         set clamp [string map {_flat ""} $flat]
-        set plain [slurp [file join $::build pex $clamp.spice]]
+        lappend vj $clamp $taps
+        foreach v [lsort [glob -nocomplain -tails -directory [file join [file dirname $dir] pex] ${clamp}_k\[0-3\].spice]] { lappend vj [file rootname $v] $taps }
+    }
+    foreach {clamp taps} $vj {
+        set plain [slurp [file join [file dirname $dir] pex $clamp.spice]]
         foreach c [lsort -unique [lmap r $rows {lindex $r 1}]] {
             set f [file join $dir ${clamp}_$c.spice]
             if {![file readable $f]} { error "no netlist with the substrate network $f" }
