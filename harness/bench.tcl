@@ -211,16 +211,30 @@ if {$view eq "pre"} {
         append txt [slurp $f] \n
     }
     spit $cells_std [phys_netlist $txt]
+    # each device corner on its own interconnect corner (spec/rc.tcl): the
+    # extraction's R and C cards scaled by that corner's factors from the
+    # kit's OpenRCX decks; the R_sub cards as they are
+    if {[catch {rc_factors} rcf]} { die $rcf }
+    set rcs_used [lsort -unique [lmap pt $points {rc_of [lindex $pt 0]}]]
     foreach s $subs_used {
-        set txt $base
+        set sub {}
         foreach c $rcs {
             set f [file join $::build pex_sub ${c}_$s.spice]
             if {![file readable $f]} { die "no R+C netlist with the substrate network $f: run 'make substrate' first" }
-            append txt [slurp $f] \n
+            append sub [slurp $f] \n
         }
-        set cells_sub($s) [file join $::build bench_post cells_post_$s.spice]
-        spit $cells_sub($s) [phys_netlist $txt]
+        foreach rc $rcs_used {
+            lassign [list [dict get $rcf $rc r] [dict get $rcf $rc c]] fr fc
+            set cells_sub($s,$rc) [file join $::build bench_post cells_post_${s}_$rc.spice]
+            spit $cells_sub($s,$rc) "* the clamps' R+C extraction at interconnect corner $rc (spec/rc.tcl: R x [format %.6g $fr], C x [format %.6g $fc]), substrate corner $s\n[phys_netlist "$base\n[rc_scale $sub $fr $fc]"]"
+        }
     }
+}
+# the cells a run includes: its substrate corner's, after layout also its
+# device corner's interconnect corner
+proc cells_for {s corner} {
+    if {$::view eq "pre"} { return $::cells_sub($s) }
+    return $::cells_sub($s,[rc_of $corner])
 }
 set cells_leak $cells_std
 # The DUT lines above follow spec/ports.tcl; the netlists the decks include
@@ -275,7 +289,7 @@ proc add_run {key bench vals} {
         set parts [split $key ,]
         foreach s $subs {
             set v $vals
-            if {[dict exists $v cells]} { dict set v cells $::cells_sub($s) }
+            if {[dict exists $v cells]} { dict set v cells [cells_for $s [dict get $v corner]] }
             add_run1 [join [lreplace $parts 2 2 "[lindex $parts 2].$s"] ,] $bench $v
         }
         return

@@ -109,6 +109,74 @@ proc cells_netlist {params {cells {}}} {
     return $txt
 }
 
+# The interconnect corners' R and C factors over nominal, from the kit's
+# OpenRCX decks (spec/rc.tcl says which values and why): dict corner ->
+# {r <factor> c <factor>}, 'nom' {r 1 c 1}.  An unreadable deck, a layer
+# table missing from one of them or a non-positive value is an error.
+proc rc_deck_values {f} {
+    if {![file readable $f]} { return -code error "OpenRCX deck $f unreadable" }
+    set r [dict create]; set c [dict create]
+    set mode ""; set last ""
+    foreach l [split [slurp $f] \n] {
+        if {[regexp {^Metal (\d+) RESOVER 0$} $l -> m]} { set mode r$m; continue }
+        if {[regexp {^Metal (\d+) OVER 0$} $l -> m]} { set mode c$m; set last ""; continue }
+        if {[regexp {^END DIST} $l]} {
+            if {[string match c* $mode] && $last ne ""} { dict set c [string range $mode 1 end] [lindex $last 2] }
+            set mode ""; continue
+        }
+        if {$mode eq "" || ![regexp {^[0-9.eE+-]+ } $l]} continue
+        if {[string match r* $mode]} { dict set r [string range $mode 1 end] [lindex $l 3]; set mode ""; continue }
+        set last $l
+    }
+    if {![dict size $r] || ![dict size $c]} { return -code error "OpenRCX deck $f: no 'Metal N RESOVER 0' or 'Metal N OVER 0' table" }
+    return [list $r $c]
+}
+proc rc_factors {} {
+    set f [file join $::etrix_root spec rc.tcl]
+    if {[catch {apply {{f} { source $f; list $rc_pair $rc_rules }} $f} pr]} { die "spec/rc.tcl: $pr" }
+    lassign $pr pair rules
+    set dir [file join [pdk_root] sky130A libs.tech openlane]
+    foreach k {min nom max} {
+        if {![dict exists $rules $k]} { return -code error "spec/rc.tcl: no OpenRCX deck for corner $k" }
+        lassign [rc_deck_values [file join $dir [dict get $rules $k]]] r($k) c($k)
+    }
+    set out [dict create nom {r 1.0 c 1.0}]
+    foreach k {min max} {
+        set fr {}; set fc {}
+        foreach what {r c} {
+            upvar 0 $what tab
+            dict for {m v} $tab(nom) {
+                if {![dict exists $tab($k) $m]} { return -code error "OpenRCX deck $k: no layer $m ($what)" }
+                set x [dict get $tab($k) $m]
+                if {![string is double -strict $v] || ![string is double -strict $x] || $v <= 0 || $x <= 0} { return -code error "OpenRCX deck $k, layer $m ($what): '$x' over '$v' is not a ratio of positive values" }
+                lappend f$what [expr {double($x)/$v}]
+            }
+        }
+        set pick [expr {$k eq "max" ? "max" : "min"}]
+        dict set out $k [list r [tcl::mathfunc::$pick {*}$fr] c [tcl::mathfunc::$pick {*}$fc]]
+    }
+    return $out
+}
+# The RC corner of a device corner (spec/rc.tcl rc_pair).
+proc rc_of {corner} {
+    set pair [apply {{f} { source $f; return $rc_pair }} [file join $::etrix_root spec rc.tcl]]
+    if {![dict exists $pair $corner]} { die "spec/rc.tcl: no interconnect corner paired with device corner '$corner'" }
+    dict get $pair $corner
+}
+# An extraction's text with every R and C card scaled (fr, fc); the R_sub
+# cards (Rsub*) are left as they are.
+proc rc_scale {text fr fc} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^(R\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(\s.*)?$} $l -> n a b v rest] && ![string match -nocase Rsub* $n] && [string is double -strict $v]} {
+            set l [format "%s %s %s %.6g%s" $n $a $b [expr {$v*$fr}] $rest]
+        } elseif {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)(\s.*)?$} $l -> n a b v rest] && [string is double -strict $v]} {
+            set l [format "%s %s %s %.6g%s" $n $a $b [expr {$v*$fc}] $rest]
+        }
+        lappend out $l
+    }
+    join $out \n
+}
 # A clamp variant's netlist: cells/<c>/<c>.spice rendered with k diodes
 # per string and its subckt renamed <c>_k<k> (the same pins; the benches
 # instance it as the clamp's port order of spec/ports.tcl).
@@ -879,7 +947,7 @@ proc sources_fingerprint {} {
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
                harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
-               harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl} {
+               harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl spec/rc.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }
     set n [string length $::etrix_root/]

@@ -67,6 +67,10 @@ if {[file readable $post]} {
     foreach line [lrange [split [string trim [slurp $post]] \n] 1 end] { lappend prows [split $line \t] }
 }
 append post_md "\n## Post-layout (R+C extraction of the GDS read-back) beside pre-layout\n\n"
+if {![catch {rc_factors} rcf]} {
+    source [file join $::etrix_root spec rc.tcl]
+    append post_md "Each device corner runs on its interconnect corner (spec/rc.tcl, [join [lmap {c r} $rc_pair {string cat "$c: $r"}] {, }]): every R and C card of the extraction scaled by the kit's OpenRCX spread, R x [format %.3f [dict get $rcf max r]] and C x [format %.3f [dict get $rcf max c]] at max, R x [format %.3f [dict get $rcf min r]] and C x [format %.3f [dict get $rcf min c]] at min; the substrate network's R_sub as extracted.\n\n"
+} else { append post_md "The interconnect corners' factors could not be read: $rcf\n\n" }
 if {![llength $prows]} {
     append post_md "No post-layout results (build/results_post.tsv): run 'make post'.\n"
 } else {
@@ -121,6 +125,37 @@ if {![llength $vblocks]} {
             append out "| $b | $id | [expr {$op eq "none" ? "=" : $op}] [show [dict get $row limit] $unit] | [join $cells { | }] |\n"
         }
     }
+}
+# ---- trigger current: what the SCR needs against what the detector delivers --
+# needed: the hand analysis per substrate corner and temperature
+# (build/substrate_hand.tsv, i_trig_need_<corner>_<T>: Vbe(T) over the drawn
+# shunt in parallel with R_sub); delivered: the trig bench (det_rc_hi into a
+# trigger node held at 0 V), the lowest over the device corners at that
+# temperature.  The ratio is the trigger's overdrive; below 1 the detector
+# alone does not bring the NPN base to Vbe.
+append out "\n## Trigger current: needed (hand, per substrate corner) against delivered (trig bench)\n\n"
+set shf [file join $::build substrate_hand.tsv]
+set need [dict create]
+if {[file readable $shf]} {
+    foreach l [lrange [split [string trim [slurp $shf]] \n] 1 end] {
+        set r [split $l \t]
+        if {[regexp {^i_trig_need_([a-z]+)_(-?\d+)$} [lindex $r 0] -> c t]} { dict set need $c $t [lindex $r 1] }
+    }
+}
+set dl [lmap r $rows {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" && [string is double -strict [lindex $r 5]] ? $r : [continue]}}]
+if {![dict size $need] || ![llength $dl]} {
+    append out "Not shown: [expr {![dict size $need] ? "no i_trig_need in build/substrate_hand.tsv (make hand)" : "no trig_i rows (the trig bench)"}].\n"
+} else {
+    append out "| substrate corner | T (C) | needed (hand) | delivered (bench, lowest corner) | delivered / needed |\n|---|---|---|---|---|\n"
+    dict for {c ts} $need {
+        dict for {t nv} $ts {
+            set sel [lmap r $dl {expr {[lindex $r 3] eq $t ? $r : [continue]}}]
+            if {![llength $sel]} { append out "| $c | $t | [format %.3g $nv] A | not measured | - |\n"; continue }
+            lassign [worst_of $sel >] dv dc
+            append out "| $c | $t | [format %.3f [expr {$nv*1e3}]] mA | [format %.3f [expr {$dv*1e3}]] mA ($dc) | [format %.2f [expr {$dv/$nv}]] |\n"
+        }
+    }
+    append out "\nThe trigger-margin row of its own (a limit in spec/, a second method by bisection on the bare SCR, a planted fault) is not built yet.\n"
 }
 # ---- the models' reach in numbers -----------------------------------------
 # Emitter current density of each SCR's two BJTs at the 20 mA pulse and at

@@ -183,7 +183,8 @@ proc derive {d} {
             set figs {}
             dict for {id row} $spec {
                 if {$c ni [dict get $row blocks] || $id eq "area"} continue
-                if {$k < $kdes && $id in {hold_v125 glitch_latch hotplug_latch}} continue
+                # below the design k the study rows (spec/spec.tcl) are
+                # measured too, as study results (status STUDY)
                 lappend figs $id
             }
             set miss {}

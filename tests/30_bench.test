@@ -293,6 +293,10 @@ proc si {v} {
     if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $v -> x u]} { return [expr {$x * ($u eq "" ? 1 : [dict get $m $u])}] }
     error "not a number: $v"
 }
+# an R_sub card's value or temperature coefficient against the hand
+# analysis's: within 1e-5 relative (the card's 6 digits) and 1e-12 absolute
+# (a zero coefficient)
+proc rsub_card_agrees {x y} { expr {abs($x - $y) <= 1e-5*abs($y) + 1e-12} }
 proc check_decks {dir {set full}} {
     source [file join $::etrix_root spec spec.tcl]
     source [file join $::etrix_root spec substrate.tcl]
@@ -419,7 +423,7 @@ proc check_decks {dir {set full}} {
                     if {[regexp -line {^Rsub} $body] || ![regexp -line "^\\* Rsub: $cell tap $net to vss open" $body]} { error "[file tail $inc]: $sub is not open at corner $sc" }
                 } else {
                     if {![regexp -line "^Rsub\\d+ $net vss (\\S+) tc1=(\\S+) tc2=(\\S+)$" $body -> v a b]} { error "[file tail $inc]: no Rsub card on $net in $sub at corner $sc" }
-                    foreach x [list $v $a $b] y $r { if {abs($x - $y) > 1e-5*abs($y) + 1e-12} { error "[file tail $inc]: $sub R_sub {$v $a $b}, the hand analysis gives {$r} at corner $sc" } }
+                    foreach x [list $v $a $b] y $r { if {![rsub_card_agrees $x $y]} { error "[file tail $inc]: $sub R_sub {$v $a $b}, the hand analysis gives {$r} at corner $sc" } }
                 }
             }
         }
@@ -623,4 +627,15 @@ test fault_a_bench_that_cannot_latch_fails_its_rows {
     set r [lmap x [rows_of [results [file join $d build results.tsv]] glitch_latch] {expr {[lindex $x 8] eq "FAIL" ? $x : [continue]}}]
     if {[llength $r] != 6 || ![string match "*did not latch*cannot see a latch*" [lindex $r 0 10]]} { error "a dead control left the glitch rows standing: [llength $r] FAIL" }
     caught latch_control_dead "[llength $r] glitch rows FAIL: [lindex $r 0 10]"
+}
+
+# the deck check's R_sub comparison at its edge, both sides, and at a zero
+# coefficient
+test deck_rsub_tolerance_edges {
+    set got {}
+    foreach {x y ok} {1000.009 1000 1 999.991 1000 1 1000.011 1000 0 999.989 1000 0 5e-13 0 1 2e-12 0 0 -2e-12 0 0} {
+        if {[rsub_card_agrees $x $y] != $ok} { error "card $x against $y judged [expr {$ok ? "off" : "agreeing"}]" }
+        lappend got "$x vs $y [expr {$ok ? "agrees" : "off"}]"
+    }
+    return [join $got {; }]
 }

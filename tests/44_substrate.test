@@ -236,6 +236,12 @@ test substrate_judgements_bite_just_past_their_edges {
 # that net) to vss, whose parallel value at 27 C is the extraction's R_sub
 # at that corner (tsv, reduced onto the tap: sub_reduce) within 0.1 %; where
 # R_sub is open, no card and the 'open' comment.  Returns a line per clamp.
+# the netlist's R_sub (its cards in parallel) against the extraction's:
+# within 0.1 % (the cards are written to 6 digits)
+proc sub_par_agrees {got want} { expr {abs($got/$want - 1) <= 1e-3} }
+# ngspice's R_sub at a temperature against the extraction's: within 0.2 %
+# (build/substrate.tsv's four digits)
+proc sub_temp_agrees {got want} { expr {abs($got/$want - 1) <= 2e-3} }
 proc check_sub_netlists {dir tsv} {
     source [file join $::etrix_root spec substrate.tcl]
     set rows [lmap l [lrange [split [string trim [slurp $tsv]] \n] 1 end] {split $l \t}]
@@ -279,7 +285,7 @@ proc check_sub_netlists {dir tsv} {
                 }
                 if {$n != $npnp} { error "$f: $n Rsub card(s) on $net ($cell), the extraction has $npnp PNP(s) there" }
                 set rv [expr {1.0/$g}]
-                if {abs($rv/$want - 1) > 1e-3} { error "$f: Rsub on $net ($cell) is [format %.6g $rv] ohm in parallel, the extraction's R_sub [format %.6g $want]" }
+                if {![sub_par_agrees $rv $want]} { error "$f: Rsub on $net ($cell) is [format %.6g $rv] ohm in parallel, the extraction's R_sub [format %.6g $want]" }
                 lappend got [format "%s %s %s %.4g ohm (%d cards)" $clamp $c $cell $rv $n]
             }
         }
@@ -340,7 +346,7 @@ test substrate_network_temperature_law_by_ngspice {
             set r [lindex $vals [expr {$k*3+2}]]; incr k
             set row [lsearch -inline -index 2 [lsearch -inline -all -index 1 [lsearch -inline -all -index 0 $rows $c] min] $tc]
             set want [sub_reduce {*}[lrange $row 3 5]]
-            if {abs($r/$want - 1) > 2e-3} { error "$c at $tc C: ngspice reads [format %.5g $r] ohm, the extraction's R_sub is [format %.5g $want]" }
+            if {![sub_temp_agrees $r $want]} { error "$c at $tc C: ngspice reads [format %.5g $r] ohm, the extraction's R_sub is [format %.5g $want]" }
             lappend got [format "%s %s C %.4g" $c $tc $r]
         }
     }
@@ -382,4 +388,49 @@ test substrate_netlist_writer_refuses_and_reduces {
     if {![catch {sub_tc {-40 1 27 inf 125 1}}]} { error "open at one temperature only accepted" }
     if {![catch {sub_tc {-40 1 125 1}}]} { error "two temperatures accepted" }
     return [join $got "; "]
+}
+
+# The netlist check at its edge, on one item: in a scratch copy of the
+# post-layout netlists, scr_pv's cards in clamp_pad at corner min scaled so
+# that their parallel value is 0.09 % and 0.11 % off, up and down; every
+# other SCR and corner as written.  Inside passes, past fails, and the
+# failure names that one netlist.
+test substrate_netlist_check_bites_at_its_edge_on_one_item {
+    set d [file join $::sub_dir edge]
+    file delete -force $d
+    file mkdir [file join $d pex]
+    foreach f [glob -directory [file join $::build pex] *.spice] { file copy $f [file join $d pex] }
+    set f0 [file join $::build pex_sub clamp_pad_min.spice]
+    set t0 [slurp $f0]
+    set got {}
+    foreach {e pass} {0.0009 1 -0.0009 1 0.0011 0 -0.0011 0} {
+        file delete -force [file join $d pex_sub]
+        file mkdir [file join $d pex_sub]
+        foreach f [glob -directory [file join $::build pex_sub] *.spice] { file copy $f [file join $d pex_sub] }
+        set n 0
+        set lines [lmap l [split $t0 \n] {
+            if {[regexp {^(Rsub\d+) (\S+) vss (\S+) (.*)$} $l -> nm a v rest]} {
+                set an $a; regexp {^(.+)\.tx(m?[0-9]+)y(m?[0-9]+)$} $a -> an
+                if {$an eq "ptrig"} { incr n; set l [format "%s %s vss %.9g %s" $nm $a [expr {$v*(1+$e)}] $rest] }
+            }
+            set l
+        }]
+        if {!$n} { error "no Rsub card on ptrig in $f0" }
+        spit [file join $d pex_sub clamp_pad_min.spice] [join $lines \n]
+        set r [catch {check_sub_netlists [file join $d pex_sub] [file join $::build substrate.tsv]} msg]
+        if {$pass && $r} { error "scr_pv's R_sub [expr {$e*100}] % off failed the check: $msg" }
+        if {!$pass && !$r} { error "scr_pv's R_sub [expr {$e*100}] % off passed the check" }
+        if {!$pass && ![string match "*clamp_pad_min.spice*ptrig*scr_pv*" $msg]} { error "failed, but not on the planted netlist: $msg" }
+        lappend got "[expr {$e*100}] %: [expr {$pass ? "pass" : "fail"}]"
+    }
+    return [join $got {; }]
+}
+# the temperature-law comparison at its 0.2 % edge, both sides
+test substrate_temperature_law_tolerance_edges {
+    set got {}
+    foreach {x ok} {1.0019 1 0.9981 1 1.0021 0 0.9979 0} {
+        if {[sub_temp_agrees [expr {1000.0*$x}] 1000.0] != $ok} { error "ngspice's R_sub x$x judged [expr {$ok ? "off" : "agreeing"}]" }
+        lappend got "x$x [expr {$ok ? "agrees" : "off"}]"
+    }
+    return [join $got {; }]
 }

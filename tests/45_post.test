@@ -14,7 +14,7 @@ test post_layout_benches_run_on_the_extraction {
         if {![regexp -line {^R\S*\s} [slurp $f]]} { error "$f holds no resistor: not an R+C extraction" }
     }
     lassign [run {*}[post_short_cmd]] rc out
-    set cf [file join $::build bench_post cells_post_min.spice]
+    set cf [file join $::build bench_post cells_post_min_nom.spice]
     if {![file readable $cf]} { error "the post-layout benches wrote no $cf: [string range $out end-300 end]" }
     set cells [slurp $cf]
     if {![string match "*clamp_pad_flat*" $cells]} { error "post view did not include the extracted clamp_pad" }
@@ -71,4 +71,115 @@ test rc_eliminate_exact_on_a_mesh {
     if {![string match "*Xd1 n00 *" $t] || ![string match "*Xd2 n22 *" $t]} { error "a device terminal was renamed or removed" }
     if {abs($ctot - 9e-15) > 1e-20} { error "total C after elimination [expr {$ctot*1e15}] fF, expected 9 fF" }
     return "mesh of 12 R -> 1 R of [format %.3f $r] ohm between the terminals (exact 150), C kept [format %.2f [expr {$ctot*1e15}]] fF of 9; none removed at tau_max 0.1 fs"
+}
+
+# ---- the interconnect corner of each device corner (spec/rc.tcl) ----------
+# The OpenRCX decks read a second way: each table found by its header in the
+# whole text (string first), the resistance as the fourth number of its
+# first row, the isolated line's capacitance as the third number of the row
+# before END DIST; ratios to nominal, extremes over the layers.
+proc rc_factors_again {} {
+    source [file join $::etrix_root spec rc.tcl]
+    set dir [file join $::env(PDK_ROOT) sky130A libs.tech openlane]
+    foreach k {min nom max} {
+        set t [slurp [file join $dir [dict get $rc_rules $k]]]
+        for {set m 1} {$m <= 6} {incr m} {
+            set i [string first "Metal $m RESOVER 0\n" $t]
+            if {$i < 0} { error "$k: no Metal $m RESOVER 0" }
+            set rows [lrange [split [string range $t $i [expr {[string first "END DIST" $t $i]-1}]] \n] 2 end]
+            set R($k,$m) [lindex [lindex $rows 0] 3]
+            set i [string first "Metal $m OVER 0\n" $t]
+            if {$i < 0} { error "$k: no Metal $m OVER 0" }
+            set rows [lsearch -all -inline -regexp [split [string range $t $i [expr {[string first "END DIST" $t $i]-1}]] \n] {^[0-9]}]
+            set C($k,$m) [lindex [lindex $rows end] 2]
+        }
+    }
+    foreach k {min max} {
+        set fr [lmap m {1 2 3 4 5 6} {expr {$R($k,$m)/$R(nom,$m)}}]
+        set fc [lmap m {1 2 3 4 5 6} {expr {$C($k,$m)/$C(nom,$m)}}]
+        set f [expr {$k eq "max" ? "max" : "min"}]
+        dict set out $k [list r [tcl::mathfunc::$f {*}$fr] c [tcl::mathfunc::$f {*}$fc]]
+    }
+    return $out
+}
+# each rendered post-layout deck: its cells are those of its substrate
+# corner at its device corner's interconnect corner
+proc check_post_rc {dir} {
+    source [file join $::etrix_root spec rc.tcl]
+    set seen {}
+    foreach d [glob -directory $dir -type d *] {
+        set deck [slurp [file join $d deck.sp]]
+        if {![regexp -line {^\.lib \S+ (\S+)$} $deck -> corner]} { error "[file tail $d]: no .lib corner" }
+        if {![regexp -line {^\.include (\S+)$} $deck -> inc]} { error "[file tail $d]: no .include" }
+        if {![regexp {^cells_post_([a-z]+)_([a-z]+)\.spice$} [file tail $inc] -> sc rc]} { error "[file tail $d]: includes [file tail $inc], no interconnect corner" }
+        if {![dict exists $rc_pair $corner] || $rc ne [dict get $rc_pair $corner]} { error "[file tail $d]: device corner $corner on interconnect corner $rc, spec/rc.tcl pairs it with [expr {[dict exists $rc_pair $corner] ? [dict get $rc_pair $corner] : "none"}]" }
+        dict set seen $corner $rc
+    }
+    return $seen
+}
+test post_layout_rc_corners_are_the_spec_pairs {
+    set dir [file join $::build dry post_short]
+    lassign [run $::tcl [file join $::etrix_root harness bench.tcl] -view post -set short -dry $dir] rc out
+    if {$rc} { error $out }
+    set seen [check_post_rc $dir]
+    source [file join $::etrix_root spec rc.tcl]
+    foreach c {tt ss ff} { if {![dict exists $seen $c]} { error "no post-layout deck at device corner $c" } }
+    # the factors: the harness's against the second reading of the decks
+    set a [rc_factors]; set b [rc_factors_again]
+    foreach k {min max} { foreach w {r c} {
+        if {abs([dict get $a $k $w]/[dict get $b $k $w] - 1) > 1e-9} { error "$k $w: harness [dict get $a $k $w], second reading [dict get $b $k $w]" }
+    } }
+    # and the cards of the netlists the benches included: R and C of the
+    # extraction scaled, R_sub as extracted
+    set src [slurp [file join $::build pex_sub clamp_pad_min.spice]]
+    set nr 0
+    foreach rc {nom max min} {
+        set f [file join $::build bench_post cells_post_min_$rc.spice]
+        if {![file readable $f]} { error "no $f" }
+        set t [slurp $f]
+        foreach {pat w} {{^Rq1 } r {^Cq1 } c {^Rsub1 } sub} {
+            set l0 [lsearch -inline -regexp [split $src \n] $pat]
+            set l1 [lsearch -inline -regexp [split $t \n] $pat]
+            if {$l0 eq "" || $l1 eq ""} { error "$f: no card matching '$pat'" }
+            set want [expr {[lindex $l0 3] * ($w eq "sub" ? 1.0 : [dict get $a $rc $w])}]
+            if {abs([lindex $l1 3]/$want - 1) > 1e-5} { error "$f: [lindex $l1 0] [lindex $l1 3], want [format %.6g $want] ($w at $rc)" }
+            incr nr
+        }
+    }
+    return "device corners on [join [lmap {c r} $seen {string cat $c = $r}] {, }]; R x [format %.4g [dict get $a max r]] / [format %.4g [dict get $a min r]], C x [format %.4g [dict get $a max c]] / [format %.4g [dict get $a min c]] (max / min) by both readings; $nr cards checked"
+}
+# the check bites: one deck moved to the wrong interconnect corner, for each
+# side (ss on nominal, ff on max), the rest as rendered
+test post_rc_check_catches_a_wrong_pair {
+    set dir [file join $::build dry post_short]
+    set got {}
+    foreach {c bad} {ss nom ff max} {
+        set d [lindex [glob -directory $dir -type d pulse_clamp_pwr_VV.*_${c}_27 pulse_clamp_pwr_VV.*_${c}_125] 0]
+        set f [file join $d deck.sp]
+        set t0 [slurp $f]
+        if {![regsub -line {^(\.include \S+_)[a-z]+(\.spice)$} $t0 "\\1$bad\\2" t]} { error "could not plant in $f" }
+        spit $f $t
+        set r [catch {check_post_rc $dir} e]
+        spit $f $t0
+        if {!$r} { error "$c on $bad passed the check" }
+        if {![string match "*[file tail $d]*device corner $c on interconnect corner $bad*" $e]} { error "failed, but not on the planted deck: $e" }
+        lappend got "$c on $bad: caught"
+    }
+    return [join $got {; }]
+}
+# a deck without a layer's table, and a missing deck, are errors, never a
+# factor of 1
+test rc_factors_refuse_a_garbled_deck {
+    source [file join $::etrix_root spec rc.tcl]
+    set src [file join $::env(PDK_ROOT) sky130A libs.tech openlane [dict get $rc_rules max]]
+    set d [file join $::build scratch rc]
+    file delete -force $d; file mkdir $d
+    set g [file join $d garbled.magic]
+    spit $g [regsub -all -line {^Metal (\d+) (RESOVER|OVER) 0$} [slurp $src] {Metal \1 \2 9}]
+    set got {}
+    foreach f [list $g [file join $d none.magic]] {
+        if {![catch {rc_deck_values $f} e]} { error "[file tail $f] read as a deck" }
+        lappend got "[file tail $f]: $e"
+    }
+    return [join $got {; }]
 }

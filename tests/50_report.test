@@ -82,3 +82,23 @@ test readme_tables_are_generated_not_typed {
     if {$rc2 != 1 || ![string match "*differ*" $out2]} { error "a hand-edited limit in the README passed the check" }
     return "[string trim $out]; a limit edited to 1.90 V: caught"
 }
+
+# worst_of (harness/lib.tcl), which every worst value of the report, the
+# README's tables (the clamp variants' among them) and the record's CI
+# coverage reads: on unequal rows in both orders, for each sense of a row
+test worst_of_picks_the_worst_in_both_orders {
+    set a {clamp_pad_k1 hold_v125 ss 125 - 2.10 V 1.98 STUDY PS "" open}
+    set b {clamp_pad_k1 hold_v125 ff -40 - 2.30 V 1.98 STUDY PS "" min}
+    set got {}
+    foreach {op want} {> 2.10 < 2.30 none 2.30} {
+        foreach order [list [list $a $b] [list $b $a]] {
+            lassign [worst_of $order $op] wv wc
+            if {$wv != $want} { error "op $op, rows in order [lmap r $order {lindex $r 5}]: worst $wv, want $want" }
+        }
+        lappend got "$op: $want"
+    }
+    # a row without a value is the worst of all, named
+    lassign [worst_of [list $a [lreplace $b 5 5 -]] >] wv wc
+    if {$wv ne "" || ![string match "*no value*" $wc]} { error "a row without a value: '$wv' '$wc'" }
+    return "[join $got {; }]; a row without a value named"
+}
