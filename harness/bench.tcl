@@ -43,7 +43,7 @@ set view [dict get $opt -view]
 set dry [dict get $opt -dry]
 if {$view ni {pre post}} { die "unknown view '$view' (pre or post)" }
 if {[dict get $opt -only] eq ""} {
-    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch hotplug leak mc tlp trig} : {hold pulse pwrup glitch hotplug leak}}]
+    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch hotplug leak mc tlp trig trigneed} : {hold pulse pwrup glitch hotplug leak}}]
 }
 if {[dict get $opt -out] eq ""} {
     dict set opt -out [file join $::build [expr {$view eq "pre" ? "results.tsv" : "results_post.tsv"}]]
@@ -75,7 +75,7 @@ if {[dict get $opt -corner] ne "" || [dict get $opt -temp] ne ""} {
     set points [list [list [check_corner [dict get $opt -corner]] [check_temp [dict get $opt -temp]]]]
 }
 foreach b [dict get $opt -only] {
-    if {$b ni {hold pulse pwrup glitch hotplug leak mc tlp trig}} { die "unknown bench '$b' (hold pulse pwrup glitch hotplug leak mc tlp trig)" }
+    if {$b ni {hold pulse pwrup glitch hotplug leak mc tlp trig trigneed}} { die "unknown bench '$b' (hold pulse pwrup glitch hotplug leak mc tlp trig trigneed)" }
 }
 set known_modes {VV PS PSC100 ND NDF NS PD PADVDD Gp Gn CTL HV HP HN DC TRIG MC}
 foreach m [dict get $opt -modes] {
@@ -89,6 +89,9 @@ foreach s [dict get $opt -substrate] {
 proc sub_corners {bench} {
     global substrate_bench opt
     if {$bench in {trig mc_inv}} { return - }
+    # the trigger need: at the worst substrate corner only (spec row
+    # trig_margin)
+    if {$bench eq "trigneed"} { return $::substrate_trig_worst }
     if {[dict get $opt -substrate] ne ""} { return [dict get $opt -substrate] }
     if {[full]} { return [dict get $substrate_bench full] }
     if {![dict exists $substrate_bench short $bench]} { die "spec/substrate.tcl: no short-set substrate corner for bench '$bench'" }
@@ -187,7 +190,7 @@ if {$kvars eq "default"} {
     if {$view eq "post"} { set kvars [lmap kv $kvars {expr {$kv == 0 ? [continue] : $kv}}] }
 }
 foreach kv $kvars { if {$kv ni {0 1 2 3} || $kv == $k} { die "unknown variant '$kv' (the clamps' variants other than the design k = $k: [lmap x {0 1 2 3} {expr {$x == $k ? [continue] : $x}}])" } }
-set subs_used [lsort -unique [concat {*}[lmap b {hold hold_ll pulse pwrup glitch hotplug leak tlp} {sub_corners $b}]]]
+set subs_used [lsort -unique [concat {*}[lmap b {hold hold_ll pulse pwrup glitch hotplug leak tlp trigneed} {sub_corners $b}]]]
 set subs_used [lsearch -all -inline -not -exact $subs_used -]
 if {$view eq "pre"} {
     set cells_std [file join $::build bench cells_sub.spice]
@@ -252,7 +255,8 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # trace with VSS floating 2264 since its 100 uV vntol (16 000 before, see
 # benches/hold.sp); hold_ll 2349; pulse 1158, pwrup 613, glitch 716,
 # hotplug 3086, leak 264 (2511 before its 20 us maximum step), tlp 423,
-# mc_inv 1001 per run); numbers, not seconds, so a slower machine gives the
+# mc_inv 1001 per run; trigneed 288 per transient of its bisection);
+# numbers, not seconds, so a slower machine gives the
 # same verdict.
 set npts_max {
     hold    10000
@@ -265,8 +269,13 @@ set npts_max {
     tlp      2000
     mc_inv   4000
     trig     4000
+    trigneed 4000
 }
 
+# the trigger-need bench (benches/trigneed.sp) as spec/spec.tcl sets it:
+# 12 bisection steps between 0 and 4 mA, a resolution of 1 uA against
+# needs of hundreds of uA
+set trig_bisect $trig_need_bench
 set runs {}
 set meta [dict create]
 proc add_run {key bench vals} {
@@ -363,7 +372,19 @@ foreach job $jobs {
             dut [dut clamp_pwr {vdd vdd vss 0 ptrig trp cat cat} {Vpad padx 0 0}]]]
     }
     if {"trig" in $only} {
-        add_run trig,det_rc,TRIG,$corner,$temp trig [dict merge $base [dict create dut [inst_line Xdet det_rc_hi {top top bot 0 foot 0 trig trig vss 0}]]]
+        # det_rc_hi sources into a p-trigger held at 0 V (TRIG); det_rc_lo
+        # sinks from an n-trigger held at its top (TRIGN)
+        add_run trig,det_rc,TRIG,$corner,$temp trig [dict merge $base [dict create vtrig 0 isign 1 dut [inst_line Xdet det_rc_hi {top top bot 0 foot 0 trig trig vss 0}]]]
+        add_run trig,det_rc,TRIGN,$corner,$temp trig [dict merge $base [dict create vtrig 2 isign -1 dut [inst_line Xdet det_rc_lo {top top bot 0 foot 0 trig trig vss 0}]]]
+    }
+    if {"trigneed" in $only} {
+        # the bare SCR of each path, its trigger current by bisection
+        # (benches/trigneed.sp): scr_p (VV), scr_pv with its n-well on an
+        # unpowered VDD (PS: 10 pF and 1 Mohm, as the PS zap), scr_n (ND)
+        set tn [dict merge $base $::trig_bisect]
+        add_run trigneed,det_rc,VV,$corner,$temp trigneed [dict merge $tn [dict create isign 1 dut [inst_line Xs scr_p {an an cat 0 ptrig trg nw nwx vss 0}]]]
+        add_run trigneed,det_rc,PS,$corner,$temp trigneed [dict merge $tn [dict create isign 1 dut [join [list [inst_line Xs scr_pv {an an cat 0 ptrig trg nw nwf vss 0}] {Rfl nwf 0 1Meg} {Cfl nwf 0 10p}] \n]]]
+        add_run trigneed,det_rc,ND,$corner,$temp trigneed [dict merge $tn [dict create isign -1 dut [inst_line Xs scr_n {an an cat 0 ntrig trg pw pwx vss 0}]]]
     }
     if {"hotplug" in $only} {
         # supply switched on in 10 ns at 1.98 V: clamp_pwr; clamp_pad with the
@@ -481,9 +502,33 @@ dict for {key m} $meta {
         }
         trig {
             if {[catch { need_val $r itrig_pk } v]} { row det_rc trig_i $corner $temp - "" A $mode $v; continue }
-            # sense: the detector sources current into the trigger node
-            if {$v <= 0} { row det_rc trig_i $corner $temp - "" A $mode [format "sense: %.3g A: the detector sinks current from the trigger node on a rising edge" $v]; continue }
-            row det_rc trig_i $corner $temp - $v A $mode "peak current into the trigger node (held at 0 V) on a 2 V, 10 ns edge of top"
+            # sense: det_rc_hi sources current into its trigger node,
+            # det_rc_lo sinks it (the deck's isign makes both positive)
+            if {$v <= 0} { row det_rc trig_i $corner $temp - "" A $mode [format "sense: %.3g A: the detector drives its trigger node the wrong way on a rising edge" $v]; continue }
+            row det_rc trig_i $corner $temp - $v A $mode [expr {$mode eq "TRIGN" ? "peak current det_rc_lo sinks from the trigger node (held at top) on a 2 V, 10 ns edge of top" : "peak current into the trigger node (held at 0 V) on a 2 V, 10 ns edge of top"}]
+        }
+        trigneed {
+            if {[catch {
+                set vals [dict get $r vals]
+                if {![dict get $r ok]} { error "[dict get $r why] (see [dict get $r log])" }
+                set nb [dict get $m vals nbis]
+                # every transient of the bisection ran to its end
+                foreach n [concat bist_0start [lmap i [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19} 0 [expr {$nb-1}]] {string cat bist_ $i}]] {
+                    if {![dict exists $vals $n]} { error "no $n: the bisection did not run all its steps (see [dict get $r log])" }
+                    if {[dict get $vals $n] < [dict get $::trig_bisect tjudge]*(1-1e-9)} { error "$n: a transient ended at [dict get $vals $n] s of [dict get $::trig_bisect tjudge] s" }
+                }
+                set i0 [need_val $r ilatch0]
+                set in [need_val $r ineed]
+                set ihi [dict get $m vals ihi]
+                if {$i0 > [dict get $::trig_bisect ilatch]} {
+                    list 0.0 [format "latches on the anode ramp with no trigger current (%.3g A at %.3g s)" $i0 [dict get $::trig_bisect tjudge]]
+                } elseif {$in >= $ihi} {
+                    error [format "no latch with any trigger current up to %.3g A" $ihi]
+                } else {
+                    list $in [format "least trigger current that latched (bisection, %d steps: between %.4g and %.4g A)" $nb [need_val $r ilow] $in]
+                }
+            } v]} { row det_rc trig_need $corner $temp - "" A $mode $v; continue }
+            row det_rc trig_need $corner $temp - [lindex $v 0] A $mode [lindex $v 1]
         }
         hold_ll {
             if {[catch {
@@ -628,7 +673,29 @@ dict for {key m} $meta {
             dict lappend tlp_pts "$block $mode $::cur_sub" [list [expr {[string map {m e-3} $lvl]}] {*}$v]
         }
     }
-    if {$fail ne "" && $bench ni {hold hold_ll pulse pwrup glitch leak mc tlp trig}} { row $block run $corner $temp - "" - $mode $fail }
+    if {$fail ne "" && $bench ni {hold hold_ll pulse pwrup glitch leak mc tlp trig trigneed}} { row $block run $corner $temp - "" - $mode $fail }
+}
+# The trigger margin (spec row trig_margin): per path and point, what the
+# detector delivers (trig_i: det_rc_hi for VV and PS, det_rc_lo for ND)
+# over what the bare SCR needs (trig_need, at the worst substrate corner).
+# An SCR that latches with no trigger current needs none: its margin is
+# shown against the bisection's resolution (the smallest current it could
+# have found), a lower bound.
+foreach n [lsearch -all -inline -index 1 $rows trig_need] {
+    lassign $n - - c t - need - - - mode - sub
+    set ::cur_sub $sub
+    set dm [expr {$mode eq "ND" ? "TRIGN" : "TRIG"}]
+    set d [lsearch -inline -all -index 1 $rows trig_i]
+    set d [lmap x $d {expr {[lindex $x 2] eq $c && [lindex $x 3] eq $t && [lindex $x 9] eq $dm ? $x : [continue]}}]
+    if {[llength $d] != 1 || ![string is double -strict [lindex $d 0 5]]} { row det_rc trig_margin $c $t - "" x $mode "no delivered trigger current ($dm) at $c $t C"; continue }
+    if {![string is double -strict $need]} { row det_rc trig_margin $c $t - "" x $mode "no trigger need: [lindex $n 10]"; continue }
+    set dv [lindex $d 0 5]
+    if {$need == 0} {
+        set res [expr {[dict get $trig_bisect ihi]/2.0**[dict get $trig_bisect nbis]}]
+        row det_rc trig_margin $c $t - [expr {$dv/$res}] x $mode [format "delivered %.4g A ($dm); the SCR latches on the anode ramp without trigger current: margin against the bisection's resolution %.3g A (a lower bound)" $dv $res]
+    } else {
+        row det_rc trig_margin $c $t - [expr {$dv/$need}] x $mode [format "delivered %.4g A ($dm) / needed %.4g A" $dv $need]
+    }
 }
 # Holding voltage by two methods: where the load line ran, the current
 # ramp's Vh must agree with it within 3 % (the same latched branch, met at

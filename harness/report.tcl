@@ -130,7 +130,7 @@ if {![llength $vblocks]} {
 # needed: the hand analysis per substrate corner and temperature
 # (build/substrate_hand.tsv, i_trig_need_<corner>_<T>: Vbe(T) over the drawn
 # shunt in parallel with R_sub); delivered: the trig bench (det_rc_hi into a
-# trigger node held at 0 V), the lowest over the device corners at that
+# trigger node held at 0 V, mode TRIG), the lowest over the device corners at that
 # temperature.  The ratio is the trigger's overdrive; below 1 the detector
 # alone does not bring the NPN base to Vbe.
 append out "\n## Trigger current: needed (hand, per substrate corner) against delivered (trig bench)\n\n"
@@ -142,7 +142,7 @@ if {[file readable $shf]} {
         if {[regexp {^i_trig_need_([a-z]+)_(-?\d+)$} [lindex $r 0] -> c t]} { dict set need $c $t [lindex $r 1] }
     }
 }
-set dl [lmap r $rows {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" && [string is double -strict [lindex $r 5]] ? $r : [continue]}}]
+set dl [lmap r $rows {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" && [lindex $r 9] eq "TRIG" && [string is double -strict [lindex $r 5]] ? $r : [continue]}}]
 if {![dict size $need] || ![llength $dl]} {
     append out "Not shown: [expr {![dict size $need] ? "no i_trig_need in build/substrate_hand.tsv (make hand)" : "no trig_i rows (the trig bench)"}].\n"
 } else {
@@ -155,7 +155,17 @@ if {![dict size $need] || ![llength $dl]} {
             append out "| $c | $t | [format %.3f [expr {$nv*1e3}]] mA | [format %.3f [expr {$dv*1e3}]] mA ($dc) | [format %.2f [expr {$dv/$nv}]] |\n"
         }
     }
-    append out "\nThe trigger-margin row of its own (a limit in spec/, a second method by bisection on the bare SCR, a planted fault) is not built yet.\n"
+    append out "\nThe row trig_margin (the table above) judges the benches' own figures: the need found by bisection on the bare SCR (benches/trigneed.sp) at substrate corner min, per path.\n"
+    set tm [lmap r $rows {expr {[lindex $r 1] in {trig_margin trig_need} ? $r : [continue]}}]
+    if {[llength $tm]} {
+        append out "\n| path | corner | T (C) | delivered | needed (bisection) | margin | status |\n|---|---|---|---|---|---|---|\n"
+        foreach r [lsort -index 3 -integer [lsort -index 2 [lsearch -all -inline -index 1 $tm trig_margin]]] {
+            lassign $r - - c t - v - - st mode note
+            set n [lsearch -inline [lmap x [lsearch -all -inline -index 1 $tm trig_need] {expr {[lindex $x 2] eq $c && [lindex $x 3] eq $t && [lindex $x 9] eq $mode ? $x : [continue]}}] *]
+            set dl "-"; regexp {delivered ([0-9.eE+-]+) A} $note -> dl
+            append out "| $mode | $c | $t | [expr {$dl eq "-" ? "-" : [format "%.3f mA" [expr {$dl*1e3}]]}] | [expr {$n eq "" || ![string is double -strict [lindex $n 5]] ? "-" : [format "%.3f mA" [expr {[lindex $n 5]*1e3}]]}] | [expr {[string is double -strict $v] ? [format %.2f $v] : $v}] | $st |\n"
+        }
+    }
 }
 # ---- the models' reach in numbers -----------------------------------------
 # Emitter current density of each SCR's two BJTs at the 20 mA pulse and at

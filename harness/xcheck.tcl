@@ -66,8 +66,27 @@ pair "pad voltage, 20 mA pulse, bypass on (highest)" v_pulse_byp [hv v_pulse_byp
 #    0.44 V at the end of the edge where the AC ratio gives 0.49 V, and
 #    with |Vgs| - |Vt| ~ 0.6 V that alone is 17 %; measured 32 % (ss -40 C,
 #    hand the lower, on the safe side): 40 %, still far inside a factor 2.
-pair "trigger current into the NPN base (lowest)" i_trig [hv i_trig] [pick $res det_rc trig_i] min rel 0.40 \
+pair "trigger current into the NPN base (lowest)" i_trig [hv i_trig] [pick $res det_rc trig_i "* * TRIG"] min rel 0.40 \
     "hand: pfet current at the coupled gate drive; steep in Vg (square law)"
+# 3c. The trigger current the SCR needs (the trig_margin row's
+#    denominator): hand = Vbe(T) over the drawn shunt in parallel with
+#    R_sub at the trigger's substrate corner (analysis/substrate.tcl,
+#    build/substrate_hand.tsv); the bench finds the least trigger current
+#    after which the bare SCR stays latched, by bisection
+#    (benches/trigneed.sp), the highest over the device corners and the
+#    three SCRs at that temperature.  The hand's Vbe is a fixed 0.85 V at
+#    -40 C falling 2 mV/K and takes no base current for the regeneration:
+#    the bench read 10-25 % above it (ss -40 C: 0.669 against 0.609 mA;
+#    ss 125 C: 0.359 against 0.290 mA); 35 %, inside a factor 2.
+set shand [dict create]
+foreach r [tsvrows [file join $::build substrate_hand.tsv]] { dict set shand [lindex $r 0] [lindex $r 1] }
+source [file join $::etrix_root spec substrate.tcl]
+foreach t {-40 27 125} {
+    set hn i_trig_need_${substrate_trig_worst}_$t
+    if {![dict exists $shand $hn]} { die "build/substrate_hand.tsv has no $hn (make hand)" }
+    pair "trigger current the SCR needs, substrate $substrate_trig_worst, $t C (highest)" $hn [dict get $shand $hn] [pick $res det_rc trig_need "* $t *"] max rel 0.35 \
+        "hand: Vbe over the shunt || R_sub; bench: the bare SCR's latch by bisection, the regeneration's base current on top"
+}
 # 4. Power-up: the detector capacitor's C x dV/dt is a floor of the
 #    clamp's power-up current (the gate and junction capacitances of the
 #    inverters, the bypass nfet and the SCR, about 1 pF more, and junction

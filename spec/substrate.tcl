@@ -81,6 +81,11 @@ set substrate_taps_post {
 # at 'min', clamp_pad's 27 C row at 'open'), the latch benches at 'open'
 # (the easiest trigger node to latch).  The detector-only benches (trig, mc)
 # hold no SCR: '-'.
+# The substrate corner at which the trigger margin (spec row trig_margin)
+# is judged: the lowest R_sub, which shunts the trigger current most (the
+# hand analysis's i_trig_need is highest there; tests/30_bench.test holds
+# it against build/substrate_hand.tsv).
+set substrate_trig_worst min
 set substrate_bench {
     full  {min typ open}
     short {hold open hold_ll open pulse open pwrup min leak {min open} tlp min glitch open hotplug open}

@@ -111,6 +111,21 @@ test fault_scr_pv_reverted_fails_the_PSC100_settling_row {
     if {[llength $r] != 1 || [lindex $r 0 8] ne "FAIL"} { error "the change undone not caught: $r" }
     caught scr_pv_reverted [format "change undone: clamp_pad PSC100 settling %.1f ns FAIL at ss 125 C, substrate %s (the design as built: %.1f ns PASS; limit < 20 ns)" [expr {[lindex $r 0 5]*1e9}] $sc [expr {[lindex $own 0 5]*1e9}]]
 }
+# det_rc_hi's trigger pfet at half its width (a patch on a scratch copy):
+# the trigger-margin row of the VV path (scr_p) fails at ss 125 C, where the
+# design as built passes it (the short set's own row)
+fault trigger_pfet_halved "spec row trig_margin, path VV (benches trig and trigneed, ss 125 C, the trigger's substrate corner)"
+test fault_trigger_pfet_halved_fails_the_trigger_margin_row {
+    set own [lmap r [rows_of [results [file join $::build results.tsv]] trig_margin det_rc] {expr {[lindex $r 2] eq "ss" && [lindex $r 3] eq "125" && [lindex $r 9] eq "VV" ? $r : [continue]}}]
+    if {[llength $own] != 1 || [lindex $own 0 8] ne "PASS"} { error "the design as built: trig_margin VV at ss 125 C: $own (the control must pass)" }
+    set d [scratch_tree pfet_halved]
+    foreach f {params.tcl substrate_hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
+    apply_patch $d trigger_pfet_halved
+    lassign [run $::tcl [file join $d harness bench.tcl] -only {trig trigneed} -modes {TRIG VV} -corner ss -temp 125] rc out
+    set r [rows_of [results [file join $d build results.tsv]] trig_margin det_rc]
+    if {[llength $r] != 1 || [lindex $r 0 8] ne "FAIL" || ![string is double -strict [lindex $r 0 5]]} { error "the halved pfet not caught: $r" }
+    caught trigger_pfet_halved [format "pfet halved: trig_margin VV %.2f FAIL at ss 125 C (the design as built: %.2f PASS; limit > 2)" [lindex $r 0 5] [lindex $own 0 5]]
+}
 test fault_detector_cap_x1000_fails_powerup_row {
     set d [scratch_tree cap_x1000]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
@@ -134,12 +149,12 @@ test fault_detector_cap_x1000_fails_powerup_row {
 test fault_trigger_pfet_shrunk_10x_fails_a_check {
     set P [load_params]
     set d [scratch_with_params pfet_small [list w_pinv [expr {[dict get $P w_pinv]/10.0}] nf_pinv 1]]
-    lassign [run $::tcl [file join $d harness bench.tcl] -only trig -corner ss -temp -40] rc out
-    set tr [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" ? $r : [continue]}}]
+    lassign [run $::tcl [file join $d harness bench.tcl] -only trig -modes TRIG -corner ss -temp -40] rc out
+    set tr [lmap r [results [file join $d build results.tsv]] {expr {[lindex $r 0] eq "det_rc" && [lindex $r 1] eq "trig_i" && [lindex $r 9] eq "TRIG" ? $r : [continue]}}]
     if {[llength $tr] != 1 || ![string is double -strict [lindex $tr 0 5]]} { error "no trigger current from the scratch run: $tr" }
     # the build's results with their trigger rows replaced by the scratch's
     set own [split [string trim [slurp [file join $::build results.tsv]]] \n]
-    set keep [lmap l $own {expr {[string match "det_rc\ttrig_i\t*" $l] ? [continue] : $l}}]
+    set keep [lmap l $own {expr {[string match "det_rc\ttrig_i\t*\tTRIG\t*" $l] ? [continue] : $l}}]
     if {[llength $keep] == [llength $own]} { error "build/results.tsv has no det_rc trig_i row" }
     spit [file join $d build results.tsv] "[join $keep \n]\n[join [lmap r $tr {join $r \t}] \n]\n"
     file copy -force [file join $::build hand.tsv] [file join $d build hand.tsv]
@@ -354,6 +369,23 @@ proc check_decks {dir {set full}} {
                 if {!$ctl} { dict set sup glitch [lindex [pwl_of $deck Vdd] 3] 1 }
             }
             leak { dict set sup leak [lindex [pwl_of $deck Vddl] 3] 1 }
+            trigneed {
+                # the bisection bench as spec/spec.tcl sets it
+                set got [dict create]
+                lassign [pwl_of $deck Va] - - tr va
+                dict set got tramp [si $tr]; dict set got va [si $va]
+                if {[regexp -line {^Ra sup an (\S+)$} $deck -> x]} { dict set got ra [si $x] }
+                if {[regexp -line {^Itr \S+ trg pulse\(0 0 (\S+) 1n 1n (\S+) 1\)$} $deck -> a b]} { dict set got ton [si $a]; dict set got twidth [si $b] }
+                if {[regexp -line {^tran 1n (\S+) 0 10n uic$} $deck -> x]} { dict set got tjudge [si $x] }
+                if {[regexp -line {^  if iend > (\S+)$} $deck -> x]} { dict set got ilatch [si $x] }
+                if {[regexp -line {^repeat (\d+)$} $deck -> x]} { dict set got nbis $x }
+                if {[regexp -line {^set hi = (\S+)$} $deck -> x]} { dict set got ihi [si $x] }
+                dict for {n v} $trig_need_bench {
+                    if {![dict exists $got $n]} { error "[file tail $d]: no $n in the deck" }
+                    if {abs([dict get $got $n] - $v) > 1e-9*abs($v)} { error "[file tail $d]: $n [dict get $got $n], spec/spec.tcl trig_need_bench says $v" }
+                }
+                if {$sc ne $substrate_trig_worst} { error "[file tail $d]: the trigger need at substrate corner $sc, spec/substrate.tcl says $substrate_trig_worst" }
+            }
             mc {
                 if {![regexp -line {^while run < 20$} $deck] || ![regexp -line {^  let sd = 1 \+ run$} $deck]} { error "Monte Carlo is not 20 runs from seed 1" }
             }
@@ -542,7 +574,7 @@ test ci_set_covers_every_rows_worst_point {
     if {[llength [lsearch -all -glob [dict keys $ct] "* 125"]] < 2} { error "CI runs [llength [lsearch -all -glob [dict keys $ct] {* 125}]] corner(s) at 125 C" }
     source [file join $::etrix_root spec spec.tcl]
     # the bench that measures each row
-    set bench_of {hold_v125 hold pad_v_pulse pulse settle pulse pwrup_i pwrup leak_27 leak leak_125 leak leak_198 leak}
+    set bench_of {hold_v125 hold pad_v_pulse pulse settle pulse pwrup_i pwrup leak_27 leak leak_125 leak leak_198 leak trig_margin trigneed}
     # the floor per unit, read from its one place (harness/unmet.tcl)
     if {![regexp {(?n)^set tol_floor \{([^\}]*)\}} [slurp [file join $::etrix_root harness unmet.tcl]] -> floor]} { error "no tol_floor in harness/unmet.tcl" }
     set n 0
@@ -636,6 +668,51 @@ test deck_rsub_tolerance_edges {
     foreach {x y ok} {1000.009 1000 1 999.991 1000 1 1000.011 1000 0 999.989 1000 0 5e-13 0 1 2e-12 0 0 -2e-12 0 0} {
         if {[rsub_card_agrees $x $y] != $ok} { error "card $x against $y judged [expr {$ok ? "off" : "agreeing"}]" }
         lappend got "$x vs $y [expr {$ok ? "agrees" : "off"}]"
+    }
+    return [join $got {; }]
+}
+
+# the substrate corner the trigger margin is judged at is the one with the
+# lowest R_sub (the hand analysis, build/substrate_hand.tsv), at every
+# temperature; a corner that is open counts as the highest
+test trig_margin_substrate_corner_is_the_lowest_r_sub {
+    source [file join $::etrix_root spec substrate.tcl]
+    set f [file join $::build substrate_hand.tsv]
+    if {![file readable $f]} { error "no $f (make hand)" }
+    set rs [dict create]
+    foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] {
+        set r [split $l \t]
+        if {[regexp {^rsub_([a-z]+)_(-?\d+)$} [lindex $r 0] -> c t]} { dict set rs $t $c [lindex $r 1] }
+    }
+    if {![dict size $rs]} { error "$f has no rsub_<corner>_<T> rows" }
+    set got {}
+    dict for {t cs} $rs {
+        set low ""; set lv ""
+        dict for {c v} $cs {
+            if {$v eq "inf"} continue
+            if {$lv eq "" || $v < $lv} { set low $c; set lv $v }
+        }
+        if {$low ne $substrate_trig_worst} { error "at $t C the lowest R_sub is corner $low ($lv ohm), spec/substrate.tcl judges the trigger at $substrate_trig_worst" }
+        lappend got "$t C: $low [format %.0f $lv] ohm"
+    }
+    return [join $got {; }]
+}
+# the deck check bites on the trigger-need bench too: the series resistor
+# of one rendered deck planted at 110 ohm, then its bisection at 11 steps
+test deck_check_catches_a_changed_trigger_need_bench {
+    set dir [file join $::build dry pre]
+    set g [lindex [glob -nocomplain -directory $dir trigneed_det_rc_VV.min_ss_125/deck.sp] 0]
+    if {$g eq ""} { error "no rendered trigger-need deck (decks_simulate_the_spec_conditions renders them)" }
+    set t0 [slurp $g]
+    set got {}
+    foreach {from to what} {{Ra sup an 100} {Ra sup an 110} ra {repeat 12} {repeat 11} nbis} {
+        if {[string first $from $t0] < 0} { error "no '$from' in $g" }
+        spit $g [string map [list $from $to] $t0]
+        set r [catch {check_decks $dir} e]
+        spit $g $t0
+        if {!$r} { error "'$to' passed the deck check" }
+        if {![string match "*trigneed_det_rc_VV.min_ss_125*$what*" $e]} { error "the deck check failed, but not on the planted $what: $e" }
+        lappend got "$what: [lindex [split $e :] end]"
     }
     return [join $got {; }]
 }

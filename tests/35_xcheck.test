@@ -35,29 +35,36 @@ test fault_swapped_dut_pins_fail_the_holding_row {
 # inside every tolerance pass; one pair at a time 1e-6 past it fails
 test hand_check_tolerances_bite_at_their_edges {
     set hand [dict create]
-    foreach l [lrange [split [string trim [slurp [file join $::build hand.tsv]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
-    # figure -> block bench-figure hand-name kind tolerance (as xcheck.tcl)
-    set pairs {
-        hold    {clamp_pwr hold_v125 vh_k rel 0.10}
-        pulse   {clamp_pwr pad_v_pulse v_pulse_byp rel 0.15}
-        trig    {det_rc trig_i i_trig rel 0.40}
-        pwrup   {clamp_pwr pwrup_i i_pwrup_c floor 0.05}
-        leak27  {clamp_pad xchk_leak_27_dc leak_pad_27 rel 0.6}
-        leak125 {clamp_pad leak_125 leak_pad_125 rel 0.6}
+    foreach f {hand.tsv substrate_hand.tsv} {
+        foreach l [lrange [split [string trim [slurp [file join $::build $f]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
     }
+    source [file join $::etrix_root spec substrate.tcl]
+    set w $substrate_trig_worst
+    # figure -> block bench-figure hand-name kind tolerance mode temperature
+    # (as xcheck.tcl)
+    set pairs [list \
+        hold    {clamp_pwr hold_v125 vh_k rel 0.10 X 125} \
+        pulse   {clamp_pwr pad_v_pulse v_pulse_byp rel 0.15 X 125} \
+        trig    {det_rc trig_i i_trig rel 0.40 TRIG 125} \
+        need-40 [list det_rc trig_need i_trig_need_${w}_-40 rel 0.35 VV -40] \
+        need27  [list det_rc trig_need i_trig_need_${w}_27 rel 0.35 VV 27] \
+        need125 [list det_rc trig_need i_trig_need_${w}_125 rel 0.35 VV 125] \
+        pwrup   {clamp_pwr pwrup_i i_pwrup_c floor 0.05 X 125} \
+        leak27  {clamp_pad xchk_leak_27_dc leak_pad_27 rel 0.6 X 125} \
+        leak125 {clamp_pad leak_125 leak_pad_125 rel 0.6 X 125}]
     set res {}
     foreach past [concat {{}} [dict keys $pairs]] {
         set d [scratch_tree xedge]
         set rows "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\n"
         dict for {p v} $pairs {
-            lassign $v b f h kind tol
+            lassign $v b f h kind tol mode t
             set hv [dict get $hand $h]
             set k [expr {$p eq $past ? 1.000001 : 0.999999}]
             set bv [expr {$kind eq "floor" ? $hv*(1 - $tol*$k) : $hv*(1 + $tol*$k)}]
-            append rows "$b\t$f\ttt\t125\t-\t$bv\t-\t-\tPASS\tX\t\n"
+            append rows "$b\t$f\ttt\t$t\t-\t$bv\t-\t-\tPASS\t$mode\t\n"
         }
         spit [file join $d build results.tsv] $rows
-        file copy -force [file join $::build hand.tsv] [file join $d build hand.tsv]
+        foreach f {hand.tsv substrate_hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
         lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out
         set nf [llength [regexp -all -inline -line {^xcheck FAIL} $out]]
         if {$past eq "" && $rc} { error "every pair 1e-6 inside its tolerance, yet: [lindex [regexp -inline -line {^xcheck FAIL.*$} $out] 0]" }
