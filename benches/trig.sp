@@ -1,9 +1,12 @@
-* benches/trig.sp -- the detector's trigger current: det_rc_hi (or det_rc_lo) alone, its
-* supply 'top' stepped 0 -> 2 V in 10 ns (the pulse's edge), the trigger
-* node held at 0 V by an ammeter (the NPN base the current goes into, at
-* the bias the hand analysis takes for the pfet: |Vgs| = |Vds| = 2 V while
-* the RC node lags).  Figure: the peak current out of the trigger node.
-* It stands beside the hand analysis's pfet on-current (harness/xcheck.tcl).
+* benches/trig.sp -- the detector's trigger current: one detector alone,
+* its supply 'top' stepped 0 -> 2 V in 10 ns (the pulse's edge), its
+* trigger node held by an ammeter at the far rail: det_rc_hi's at 0 V (the
+* NPN base its pfet sources into, at the bias the hand analysis takes for
+* the pfet: |Vgs| = |Vds| = 2 V while the RC node lags), det_rc_lo's at top
+* (the PNP base its nfet sinks from, |Vds| = 2 V).  Figure: the peak
+* trigger current, positive in the detector's own sense ({isign}).  It
+* stands beside the hand analysis's pfet current (harness/xcheck.tcl) and
+* is the numerator of the trigger margin (spec row trig_margin).
 .lib {modellib} {corner}
 .include {cells}
 .temp {temp}

@@ -77,7 +77,7 @@ if {[dict get $opt -corner] ne "" || [dict get $opt -temp] ne ""} {
 foreach b [dict get $opt -only] {
     if {$b ni {hold pulse pwrup glitch hotplug leak mc tlp trig trigneed}} { die "unknown bench '$b' (hold pulse pwrup glitch hotplug leak mc tlp trig trigneed)" }
 }
-set known_modes {VV PS PSC100 ND NDF NS PD PADVDD Gp Gn CTL HV HP HN DC TRIG MC}
+set known_modes {VV PS PSC100 ND NDF NS PD PADVDD Gp Gn CTL HV HP HN DC TRIG TRIGN MC}
 foreach m [dict get $opt -modes] {
     if {$m ni $known_modes} { die "unknown mode '$m' ($known_modes)" }
 }

@@ -53,6 +53,36 @@ pair "holding voltage, k diodes, 125 C (lowest)" vh_k [hv vh_k] [concat [pick $r
 if {$km1 ne ""} {
     pair "holding voltage, k-1 diodes, 125 C" vh_km1 [hv vh_km1] [pick [tsvrows $km1] clamp_pwr hold_v125] min rel 0.10 "as above, one diode less"
 }
+# 2b. The clamp variants (make's full set; make test runs none and takes
+#    them from the committed 9-point record of these very sources,
+#    reports/results_full.tsv): the bare SCR's holding voltage, hand vh_scr,
+#    against clamp_pwr_k0's (no string; the bench adds the detector, the
+#    bypass and R_sub), 10 % as the pair above; and the string diode's drop
+#    at the holding current, hand vd_ih, against the step per diode from k
+#    = 0 to k = 3 at the same point, (Vh(k3) - Vh(k0)) / 3, the lowest over
+#    the points at 125 C: 15 % (each variant holds at its own current).
+set vres [lmap r $res {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? $r : [continue]}}]
+set vsrc "build/results.tsv"
+if {![llength $vres]} {
+    set rf [file join $::etrix_root reports results_full.tsv]
+    if {[file readable $rf] && [regexp {^# sources ([0-9a-f]+)} [slurp $rf] -> rfp] && $rfp eq [sources_fingerprint]} {
+        set vres [lmap r [tsvrows $rf] {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? $r : [continue]}}]
+        set vsrc "reports/results_full.tsv"
+    }
+}
+set v0 [pick $vres clamp_pwr_k0 hold_v125]
+pair "bare SCR holding voltage (clamp_pwr_k0), 125 C (lowest; $vsrc)" vh_scr [hv vh_scr] $v0 min rel 0.10 \
+    "same SCR; the bench adds the detector, the bypass and R_sub"
+set steps {}
+foreach r3 [pick $vres clamp_pwr_k3 hold_v125] {
+    foreach r0 $v0 {
+        if {[lrange $r0 2 3] eq [lrange $r3 2 3] && [lindex $r0 9] eq [lindex $r3 9] && [lindex $r0 11] eq [lindex $r3 11]} {
+            lappend steps [lreplace $r3 0 5 vd_step vd_step {*}[lrange $r3 2 4] [expr {([lindex $r3 5] - [lindex $r0 5])/3.0}]]
+        }
+    }
+}
+pair "diode drop at the holding current, (Vh(k3) - Vh(k0)) / 3, 125 C (lowest; $vsrc)" vd_ih [hv vd_ih] $steps min rel 0.15 \
+    "one diode_pd2nw_05v5 at the holding current; each variant holds at its own current"
 # 3. The 20 mA pulse with the bypass on: hand = SCR at 20 mA (worst
 #    corner) + 20 mA x the bypass nfet's Ron; the bench adds the trigger
 #    overshoot and the string's share.  15 %.

@@ -53,7 +53,10 @@ test hand_check_tolerances_bite_at_their_edges {
         leak27  {clamp_pad xchk_leak_27_dc leak_pad_27 rel 0.6 X 125} \
         leak125 {clamp_pad leak_125 leak_pad_125 rel 0.6 X 125}]
     set res {}
-    foreach past [concat {{}} [dict keys $pairs]] {
+    # and the two variant pairs (clamp_pwr_k0's holding voltage against
+    # vh_scr, 10 %; the step per diode to clamp_pwr_k3 against vd_ih, 15 %),
+    # planted as the variant rows of the results
+    foreach past [concat {{}} [dict keys $pairs] vhscr vd] {
         set d [scratch_tree xedge]
         set rows "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\n"
         dict for {p v} $pairs {
@@ -63,6 +66,10 @@ test hand_check_tolerances_bite_at_their_edges {
             set bv [expr {$kind eq "floor" ? $hv*(1 - $tol*$k) : $hv*(1 + $tol*$k)}]
             append rows "$b\t$f\ttt\t$t\t-\t$bv\t-\t-\tPASS\t$mode\t\n"
         }
+        set v0 [expr {[dict get $hand vh_scr]*(1 + 0.10*($past eq "vhscr" ? 1.000001 : 0.999999))}]
+        set v3 [expr {$v0 + 3*[dict get $hand vd_ih]*(1 + 0.15*($past eq "vd" ? 1.000001 : 0.999999))}]
+        append rows "clamp_pwr_k0\thold_v125\tss\t125\t-\t$v0\tV\t1.98\tSTUDY\tVV\t\topen\n"
+        append rows "clamp_pwr_k3\thold_v125\tss\t125\t-\t$v3\tV\t1.98\tPASS\tVV\t\topen\n"
         spit [file join $d build results.tsv] $rows
         foreach f {hand.tsv substrate_hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
         lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out

@@ -163,7 +163,9 @@ report shows both numbers side by side:
 | latch verdicts | no latch at 1.8 / 1.98 V | positive control beside each: 3 V glitch / hot plug at 4.0 V must latch | the control latches |
 | MC threshold | DC sweep per draw | 100 us input ramp, same draw | 1 mV |
 | area | Magic's box of the read-back | KLayout's box of the GDS | 0.02 um in width and in height |
-| hand analysis | `make hand` (build/hand.tsv) | the benches (`make xcheck`, build/xcheck.md) | Vh 10 %, pulse 15 %, trigger current 40 %, leakage x1.6, C dV/dt as a floor |
+| hand analysis | `make hand` (build/hand.tsv) | the benches (`make xcheck`, build/xcheck.md) | Vh 10 %, pulse 15 %, trigger current 40 %, leakage x1.6, C dV/dt as a floor; the trigger current the SCR needs 35 %; the bare SCR's Vh (clamp_pwr_k0) 10 %, the diode step (Vh(k3) - Vh(k0)) / 3 15 % |
+| trigger margin | the detector's current (benches/trig.sp) over the bare SCR's need found by bisection (benches/trigneed.sp) | the hand analysis's need, Vbe over the drawn shunt and R_sub (build/substrate_hand.tsv) | 35 % |
+| interconnect corners | the R and C factors read from the kit's OpenRCX decks (`rc_factors`) | the same decks read a second way (tests/45_post.test) | 1e-9 |
 
 The trigger-current pair found a gap in the hand model: its pfet
 on-current (1.64 mA at |Vgs| = |Vds| = 2 V) stood about 2x above what the
@@ -171,9 +173,8 @@ trigger bench (benches/trig.sp) measures, 0.64-1.05 mA over the CI points,
 because the pfet gates couple the 10 ns edge into the RC node (0.44 V at
 10 ns, tt 27 C). The hand analysis now characterises that coupling
 (`k_gate_couple`) and gives `i_trig` at the lifted gate drive; the pair
-compares that figure. The trigger's overdrive over the 0.41 mA the NPN
-needs is then 1.2x by hand and 1.5x by the bench, not the 4x the uncoupled
-figure suggested.
+compares that figure. The trigger's overdrive over what the SCR
+needs is now a spec row of its own, `trig_margin` (below, Design).
 
 Sense is part of each gate: a positive pulse that leaves the zapped terminal
 below its reference, a reference current that is not the injected one, or a
@@ -350,6 +351,30 @@ served on this machine kind; none was substituted.
   trunks (they cost 7 um of width, paid twice in clamp_pad): metal2 spines
   in the NPN array, metal3 lines from the PNP and resistor column, all pins
   at its right edge (`harness/magic/scr_core.tcl`).
+- **Every clamp variant on every row.** The tile carries k = 0..3. `make`
+  runs each variant other than the design k (blocks `clamp_pad_k<k>`,
+  `clamp_pwr_k<k>`) through every bench of its clamp at the CI set's points
+  and substrate corners, before and after layout; the design k runs all
+  nine points. Below the design k the rows that rest on the holding voltage
+  staying above 1.98 V (`study_rows` in `spec/spec.tcl`: holding, glitch
+  and hot-plug latching) are study results (status STUDY, the figure is
+  what the tile shows); every other row applies to every variant. k = 0 has
+  no post-layout view: Magic's `extresist` ends in a segmentation fault on
+  its read-back (the string is a res_generic_m1 short), so its post rows
+  stay on the unmet list with that reason.
+- **Interconnect corners paired with device corners** (`spec/rc.tcl`). After
+  layout, ss runs on the extraction with the maximum R and C, ff with the
+  minimum, tt nominal: every R and C card scaled by factors read from the
+  kit's OpenRCX decks (`rc_factors` in `harness/lib.tcl`; the method, and
+  why the 'min' deck's capacitances above nominal are left to 'max', in
+  `spec/rc.tcl`); the substrate network's R_sub keeps its own corners.
+- **Trigger margin** (row `trig_margin`, limit > 2 from the hand analysis's
+  overdrive criterion). Per clamp path (VV: det_rc_hi into scr_p; PS:
+  det_rc_hi into scr_pv; ND: det_rc_lo out of scr_n) and point, the
+  detector's trigger current over the least current after which the bare
+  SCR stays latched (a bisection, `benches/trigneed.sp`), at the substrate
+  corner with the lowest R_sub. scr_pv, its n-well on an unpowered VDD,
+  latches on its own anode ramp at 125 C: it needs no trigger there.
 - **Detector cap beside its resistor, not over it.** The MIM sat over the
   res_xhigh_po array, which broke capm.10 (capm may not straddle poly, li1 or
   metal1); a resistor under the cap cannot leave it legally, so the cap now
