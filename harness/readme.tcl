@@ -71,27 +71,10 @@ if {![llength $pre]} {
 # the clamp variants other than the design k (block <clamp>_k<k>), at the
 # CI set's points: worst value per row before and after layout; the study
 # rows below the design k carry STUDY (their figure, no verdict)
-set vb [lsort -unique [lmap r [concat $pre $post] {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? [lindex $r 0] : [continue]}}]]
-if {[llength $vb]} {
-    append t "\n### Clamp variants (k other than the design's)\n\nFrom the same record, at the CI set's points and substrate corners. STUDY: a row resting on the holding voltage staying above 1.98 V on a variant below the design k; its figure is what the tile shows (spec/spec.tcl study_rows). A variant with no post-layout figure has no R+C extraction (the unmet list says why).\n\n| block | figure | limit | pre worst | post worst | verdict |\n|---|---|---|---|---|---|\n"
-    foreach b $vb {
-        set base [regsub {_k[0-3]$} $b {}]
-        dict for {id row} $spec {
-            if {$base ni [dict get $row blocks] || $id eq "area"} continue
-            set op [dict get $row op]; set u [dict get $row unit]
-            set cells {}; set verdict PASS; set nsel 0
-            foreach rows [list $pre $post] {
-                set sel [lmap r $rows {expr {[lindex $r 0] eq $b && [lindex $r 1] eq $id ? $r : [continue]}}]
-                if {![llength $sel]} { lappend cells "-"; continue }
-                incr nsel [llength $sel]
-                lassign [worst_of $sel $op] wv wc
-                lappend cells "[show $wv $u] ($wc)"
-                if {[lsearch -index 8 $sel FAIL] >= 0} { set verdict FAIL } elseif {$verdict ne "FAIL" && [lsearch -index 8 $sel STUDY] >= 0} { set verdict STUDY }
-            }
-            if {!$nsel} { set verdict "NOT MEASURED" }
-            append t "| $b | $id | [expr {$op eq "none" ? "=" : $op}] [show [dict get $row limit] $u] | [join $cells { | }] | $verdict |\n"
-        }
-    }
+set vrows [variant_rows $spec $pre $post]
+if {[llength $vrows]} {
+    append t "\n### Clamp variants (k other than the design's)\n\nFrom the same record, at the CI set's points and substrate corners. STUDY: a row resting on the holding voltage staying above 1.98 V on a variant below the design k; its figure is what the tile shows (spec/spec.tcl study_rows). A variant with no post-layout figure has no R+C extraction (the unmet list says why).\n\n| block | figure | limit | pre worst | pre status | post worst | post status |\n|---|---|---|---|---|---|---|\n"
+    foreach v $vrows { append t "| [join $v { | }] |\n" }
 }
 # area per clamp variant, from the layout (bounding box of each k)
 if {[llength $so]} {

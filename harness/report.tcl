@@ -102,29 +102,13 @@ if {![llength $prows]} {
 # below the design k are study results (STUDY: the figure, no verdict).
 source [file join $::etrix_root spec spec.tcl]
 set kd [expr {[file readable [file join $::build params.tcl]] ? [dict get [load_params] k] : ""}]
-set vblocks [lsort -unique [lmap r [concat $rows $prows] {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? [lindex $r 0] : [continue]}}]]
+set vrows [variant_rows $spec $rows $prows]
 append out "\n## Clamp variants (k other than the design k = $kd): every row, before and after layout\n\n"
-if {![llength $vblocks]} {
+if {![llength $vrows]} {
     append out "No variant measured (make sim and make post run them; make test does not).\n"
 } else {
     append out "Worst value over the points and substrate corners run (the CI set's). STUDY: a row resting on the holding voltage staying above 1.98 V, below the design k: its figure is what the tile shows, not a verdict.\n\n| block | figure | limit | pre worst | pre status | post worst | post status |\n|---|---|---|---|---|---|---|\n"
-    foreach b $vblocks {
-        set base [regsub {_k[0-3]$} $b {}]
-        dict for {id row} $spec {
-            if {$base ni [dict get $row blocks] || $id eq "area"} continue
-            set unit [dict get $row unit]; set op [dict get $row op]
-            set cells {}
-            foreach rr [list $rows $prows] {
-                set sel [lmap r $rr {expr {[lindex $r 0] eq $b && [lindex $r 1] eq $id ? $r : [continue]}}]
-                if {![llength $sel]} { lappend cells "not measured" "NOT MEASURED"; continue }
-                lassign [worst_of $sel $op] wv wc
-                set nf [llength [lsearch -all -index 8 $sel FAIL]]
-                set ns [llength [lsearch -all -index 8 $sel STUDY]]
-                lappend cells "[show $wv $unit] ($wc)" [expr {$nf ? "FAIL ($nf/[llength $sel])" : $ns ? "STUDY ([llength $sel])" : "PASS ([llength $sel])"}]
-            }
-            append out "| $b | $id | [expr {$op eq "none" ? "=" : $op}] [show [dict get $row limit] $unit] | [join $cells { | }] |\n"
-        }
-    }
+    foreach v $vrows { append out "| [join $v { | }] |\n" }
 }
 # ---- trigger current: what the SCR needs against what the detector delivers --
 # needed: the hand analysis per substrate corner and temperature

@@ -12,4 +12,31 @@ proc spec_load {} {
     }
     return $spec
 }
+# The clamp variants' table (the report and the README): for each variant
+# block <clamp>_k<k> in the rows of either view and each spec row of its
+# clamp but area, {block row limit pre-worst pre-status post-worst
+# post-status}; a status is PASS (n), FAIL (failed/n), STUDY (n) (a study row
+# below the design k, spec/spec.tcl study_rows) or NOT MEASURED.
+proc variant_rows {spec pre post} {
+    set out {}
+    set vb [lsort -unique [lmap r [concat $pre $post] {expr {[regexp {^clamp_(pad|pwr)_k[0-3]$} [lindex $r 0]] ? [lindex $r 0] : [continue]}}]]
+    foreach b $vb {
+        set base [regsub {_k[0-3]$} $b {}]
+        dict for {id row} $spec {
+            if {$base ni [dict get $row blocks] || $id eq "area"} continue
+            set unit [dict get $row unit]; set op [dict get $row op]
+            set line [list $b $id "[expr {$op eq "none" ? "=" : $op}] [show [dict get $row limit] $unit]"]
+            foreach rr [list $pre $post] {
+                set sel [lmap r $rr {expr {[lindex $r 0] eq $b && [lindex $r 1] eq $id ? $r : [continue]}}]
+                if {![llength $sel]} { lappend line "-" "NOT MEASURED"; continue }
+                lassign [worst_of $sel $op] wv wc
+                set nf [llength [lsearch -all -index 8 $sel FAIL]]
+                set ns [llength [lsearch -all -index 8 $sel STUDY]]
+                lappend line "[show $wv $unit] ($wc)" [expr {$nf ? "FAIL ($nf/[llength $sel])" : $ns ? "STUDY ([llength $sel])" : "PASS ([llength $sel])"}]
+            }
+            lappend out $line
+        }
+    }
+    return $out
+}
 if {[info script] eq $::argv0} { spec_load; puts "spec: ok" }

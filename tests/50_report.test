@@ -102,3 +102,33 @@ test worst_of_picks_the_worst_in_both_orders {
     if {$wv ne "" || ![string match "*no value*" $wc]} { error "a row without a value: '$wv' '$wc'" }
     return "[join $got {; }]; a row without a value named"
 }
+# the variants' table (harness/specload.tcl variant_rows): per variant and
+# row the worst value of each view and its status; a FAIL among study rows
+# is a FAIL, study rows alone are STUDY, a view without rows NOT MEASURED
+test variant_rows_status_and_worst {
+    source [file join $::etrix_root harness specload.tcl]
+    set spec [spec_load]
+    set s1 {clamp_pwr_k0 hold_v125 ss 125 - 0.99 V 1.98 STUDY VV "" open}
+    set s2 {clamp_pwr_k0 hold_v125 tt 125 - 1.05 V 1.98 STUDY VV "" open}
+    set f1 {clamp_pwr_k0 hold_v125 ff 125 - - V 1.98 FAIL VV "no turn-off" open}
+    set p1 {clamp_pwr_k3 leak_125 ss 125 1.8 1e-9 A 1e-7 PASS DC "" min}
+    # {pre rows} {post rows} -> pre worst, pre status, post worst, post status
+    foreach {pre post want} [list \
+        [list $s1 $s2] {} {{0.99 V} STUDY - {NOT MEASURED}} \
+        [list $s2 $s1] {} {{0.99 V} STUDY - {NOT MEASURED}} \
+        [list $s1 $f1] [list $s2] {{} FAIL {1.05 V} STUDY}] {
+        set v [lsearch -inline -index 1 [lsearch -all -inline -index 0 [variant_rows $spec $pre $post] clamp_pwr_k0] hold_v125]
+        if {$v eq ""} { error "no row for clamp_pwr_k0 hold_v125" }
+        lassign $v - - - pw ps qw qs
+        lassign $want w1 st1 w2 st2
+        if {![string match "$st1*" $ps]} { error "pre status '$ps', want $st1" }
+        if {![string match "$w1*" $pw]} { error "pre worst '$pw', want $w1" }
+        if {![string match "$st2*" $qs]} { error "post status '$qs', want $st2" }
+        if {![string match "$w2*" $qw]} { error "post worst '$qw', want $w2" }
+    }
+    # every spec row of the clamp but area, for a variant seen in one view
+    set n [llength [lsearch -all -index 0 [variant_rows $spec [list $p1] {}] clamp_pwr_k3]]
+    set want [llength [lmap id [dict keys $spec] {expr {"clamp_pwr" in [dict get $spec $id blocks] && $id ne "area" ? $id : [continue]}}]]
+    if {$n != $want} { error "clamp_pwr_k3: $n rows, the spec has $want for clamp_pwr" }
+    return "study rows STUDY in both orders, a FAIL among them FAIL, a missing view NOT MEASURED; $n rows for a variant"
+}
