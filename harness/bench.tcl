@@ -185,9 +185,6 @@ set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 set kvars [dict get $opt -variants]
 if {$kvars eq "default"} {
     set kvars [expr {[dict get $opt -set] eq "full" && [dict get $opt -corner] eq "" ? [lmap kv {0 1 2 3} {expr {$kv == $k ? [continue] : $kv}}] : {}}]
-    # after layout without k = 0, which has no R+C extraction
-    # (harness/signoff.tcl rc_wanted: Magic's extresist crashes on it)
-    if {$view eq "post"} { set kvars [lmap kv $kvars {expr {$kv == 0 ? [continue] : $kv}}] }
 }
 foreach kv $kvars { if {$kv ni {0 1 2 3} || $kv == $k} { die "unknown variant '$kv' (the clamps' variants other than the design k = $k: [lmap x {0 1 2 3} {expr {$x == $k ? [continue] : $x}}])" } }
 set subs_used [lsort -unique [concat {*}[lmap b {hold hold_ll pulse pwrup glitch hotplug leak tlp trigneed} {sub_corners $b}]]]

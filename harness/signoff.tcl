@@ -31,8 +31,8 @@
 # ring does not cover lies in a hole of it.
 # The clamp variants other than the design k (clamp_pad_k0 ...) are drawn
 # by the clamp's own script with ETRIX_K and signed off like the design
-# variant (layout, drc, lvs, pex; the R+C extraction for the post-layout
-# benches on every variant but k = 0, see rc_wanted).
+# variant (layout, drc, lvs, pex, and the R+C extraction for the
+# post-layout benches; k = 0 from a marker-free copy, see rc_stripped).
 # One verdict line per cell and step on stdout (every check as check=value);
 # machine-readable rows (cell check value status detail), the latest per
 # cell and check, in build/signoff.tsv.  Clamp cells also get area_k0..3:
@@ -67,16 +67,17 @@ proc variant_of {cell} {
 proc gds_top {cell} { lindex [variant_of $cell] 0 }
 # cells extracted with R and C for the post-layout benches
 set ::rc_cells {clamp_pwr clamp_pad}
-# A clamp and its variants get the R+C extraction, but k = 0: on the k = 0
-# read-back (its string a res_generic_m1 metal short) Magic 8.3's
-# 'extresist all' ends in a segmentation fault (clamp_pad_k0 and
-# clamp_pwr_k0 alike; also with the short's net ignored), so the k = 0
-# variants have no post-layout view and their post rows stay on the unmet
-# list (harness/unmet.tcl says why).
-proc rc_wanted {cell} {
-    lassign [variant_of $cell] top kv
-    expr {$top in $::rc_cells && $kv ne "0"}
-}
+# A clamp and every variant of it get the R+C extraction.  On the k = 0
+# read-back (its string a res_generic_m1 metal short, metal1 under the
+# MET1RES marker 68/13) Magic 8.3's 'extresist all' ends in a segmentation
+# fault (clamp_pad_k0 and clamp_pwr_k0 alike; also with the short's net
+# ignored).  So a k = 0 variant is R+C-extracted from a copy of its GDS
+# without that marker (harness/klayout/strip_layer.py), where the short is
+# the plain metal1 it is drawn as: its resistance (0.25 square of metal1,
+# about 0.03 ohm) is then in the extraction's metal instead of a device.
+# The LVS netlist and every other check keep the GDS as drawn.
+proc rc_wanted {cell} { expr {[gds_top $cell] in $::rc_cells} }
+proc rc_stripped {cell} { expr {[rc_wanted $cell] && [lindex [variant_of $cell] 1] eq "0"} }
 # cells whose guard ring is checked (SCR inside)
 set ::ring_cells {scr_p scr_pv scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
@@ -241,8 +242,19 @@ proc do_layout {unit cell} {
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $top.gds]
-    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [rc_wanted $cell]]] rc out
+    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {[rc_wanted $cell] && ![rc_stripped $cell]}]]] rc out
     spit [file join $d extract.log] $out
+    if {$rc == 0 && [rc_stripped $cell]} {
+        # the R+C extraction of a k = 0 variant, on its GDS without the
+        # res_generic_m1 marker (see rc_stripped)
+        set rx [clean_dir [file join $rb rcx]]
+        lassign [run_in $d $::hang_s klayout -b -r [file join $::etrix_root harness klayout strip_layer.py] -rd input=[file join $rb $top.gds] -rd output=[file join $rx $top.gds] -rd layer=68 -rd datatype=13] krc kout
+        if {$krc || ![regexp {STRIPPED (\d+)} $kout -> nst] || $nst < 1} { row $cell layout error fail "no marker-free copy of the GDS for the R+C extraction (rc=$krc): [lindex [split [string trim $kout] \n] end]"; return 0 }
+        lassign [magic_extract $rx [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 0 ETRIX_RC 1]] rc2 out2
+        spit [file join $d extract_rc.log] $out2
+        if {$rc2 || ![file readable [file join $rx ${top}_rc.spice]]} { row $cell layout error fail "the R+C extraction of the marker-free copy failed rc=$rc2 (see $d/extract_rc.log)"; return 0 }
+        foreach f [list ${top}_rc.spice ${top}_flat.res.ext] { file copy -force [file join $rx $f] [file join $rb $f] }
+    }
     # canonical form of every extracted netlist (see magic_extract)
     foreach f [list $top.spice ${top}_pex.spice ${top}_rc.spice] {
         set p [file join $rb $f]

@@ -196,7 +196,7 @@ proc derive {d} {
             if {[llength $miss]} {
                 set why ""
                 if {[lsearch -glob $miss post:*] >= 0 && ![file readable [file join $::build pex ${c}_k$k.spice]]} {
-                    set why [expr {$k == 0 ? " (no R+C extraction of ${c}_k0: Magic's extresist ends in a segmentation fault on its res_generic_m1 short, harness/signoff.tcl rc_wanted)" : " (no build/pex/${c}_k$k.spice: make signoff)"}]
+                    set why " (no build/pex/${c}_k$k.spice: make signoff)"
                 }
                 return "rows not measured on ${c}_k$k: [join $miss { }]$why"
             }

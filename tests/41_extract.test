@@ -58,3 +58,26 @@ test extraction_of_clamp_pad_is_byte_identical_in_two_clones {
     set nrc [llength [split [slurp [file join $::build scratch ext_a build layout clamp_pad readback clamp_pad_rc.spice]] \n]]
     return "4 netlists identical (R+C netlist $nrc lines, sha1 [string range [dict get $a build/layout/clamp_pad/readback/clamp_pad_rc.spice] 0 11])"
 }
+# The k = 0 variants' R+C extraction runs on a copy of their GDS without the
+# res_generic_m1 marker (68/13; harness/signoff.tcl rc_stripped): the copy
+# holds none of it, the GDS as drawn (which LVS reads) still holds it, and
+# the R+C netlist the post-layout benches include was written from the copy
+test k0_rc_extraction_from_the_marker_free_copy {
+    set got {}
+    foreach v {clamp_pad_k0 clamp_pwr_k0} {
+        set top [regsub {_k0$} $v {}]
+        set rb [file join $::build layout $v readback]
+        foreach {g want} [list [file join $rb $top.gds] drawn [file join $rb rcx $top.gds] copy] {
+            if {![file readable $g]} { error "no $g" }
+            lassign [run klayout -b -r [file join $::etrix_root harness klayout strip_layer.py] -rd input=$g -rd output=[file join $::build scratch strip_check.gds] -rd layer=68 -rd datatype=13] rc out
+            if {$rc || ![regexp {STRIPPED (\d+)} $out -> n]} { error "strip_layer.py on $g: $out" }
+            if {$want eq "drawn" && $n < 1} { error "$v: the GDS as drawn has no res_generic_m1 marker (LVS would not see the short)" }
+            if {$want eq "copy" && $n != 0} { error "$v: the R+C copy still holds $n marker shape(s)" }
+            lappend got "$v $want: $n"
+        }
+        set p [file join $::build pex $v.spice]
+        if {![file readable $p] || ![regexp -line "^\\.subckt ${v}_flat " [slurp $p]]} { error "no R+C netlist $p of $v" }
+        if {![file readable [file join $::build layout $v extract_rc.log]]} { error "$v: no extract_rc.log (not extracted from the copy)" }
+    }
+    return [join $got {; }]
+}

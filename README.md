@@ -358,10 +358,11 @@ served on this machine kind; none was substituted.
   nine points. Below the design k the rows that rest on the holding voltage
   staying above 1.98 V (`study_rows` in `spec/spec.tcl`: holding, glitch
   and hot-plug latching) are study results (status STUDY, the figure is
-  what the tile shows); every other row applies to every variant. k = 0 has
-  no post-layout view: Magic's `extresist` ends in a segmentation fault on
-  its read-back (the string is a res_generic_m1 short), so its post rows
-  stay on the unmet list with that reason.
+  what the tile shows); every other row applies to every variant. Magic's
+  `extresist` ends in a segmentation fault on the k = 0 read-back (its
+  string is a res_generic_m1 short under the MET1RES marker): k = 0 is
+  R+C-extracted from a copy of its GDS without the marker, where the short
+  is the metal1 it is drawn as (`rc_stripped` in `harness/signoff.tcl`).
 - **Interconnect corners paired with device corners** (`spec/rc.tcl`). After
   layout, ss runs on the extraction with the maximum R and C, ff with the
   minimum, tt nominal: every R and C card scaled by factors read from the
