@@ -158,9 +158,12 @@ test fault_trigger_pfet_shrunk_10x_fails_a_check {
     if {[llength $keep] == [llength $own]} { error "build/results.tsv has no det_rc trig_i row" }
     spit [file join $d build results.tsv] "[join $keep \n]\n[join [lmap r $tr {join $r \t}] \n]\n"
     file copy -force [file join $::build hand.tsv] [file join $d build hand.tsv]
+    # the variants' pairs read the committed record of these sources
+    # (make test runs no variant)
+    file copy -force [file join $::etrix_root reports] $d
     lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out
     set fails [regexp -all -inline -line {^xcheck FAIL.*$} $out]
-    if {!$rc || [llength $fails] != 1 || ![string match "*trigger current*" [lindex $fails 0]]} { error "pfet/10 not caught by the trigger-current pair alone (rc $rc): [join $fails {; }]" }
+    if {!$rc || [llength $fails] != 1 || ![string match "*trigger current into the NPN base*" [lindex $fails 0]]} { error "pfet/10 not caught by the trigger-current pair alone (rc $rc): [join $fails {; }]" }
     caught trigger_pfet_shrunk_10x "pfet W/10: det_rc trig_i [format %.3g [lindex $tr 0 5]] A at ss -40 C; [lindex $fails 0]"
 }
 fault string_shorted_glitch_latches "spec row glitch_latch (bench glitch)"
