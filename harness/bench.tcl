@@ -55,6 +55,7 @@ if {[dict get $opt -out] eq ""} {
 # and every substrate corner as the blocks clamp_pad and clamp_pwr.  ::vk
 # is the variant of the runs being added ("" = the design k).
 set ::vk ""
+set ::vmiss {}
 set short_points {{tt 27} {ss -40} {ss 125} {ff -40} {ff 27} {ff 125}}
 # the full set's coverage applies to the design k only
 proc full {} { expr {[dict get $::opt -set] eq "full" && $::vk eq ""} }
@@ -202,8 +203,15 @@ if {$view eq "pre"} {
 } else {
     set cells_std [file join $::build bench_post cells_post.spice]
     set base [cells_netlist $P [lmap c $::cell_files {expr {$c in {clamp_pad clamp_pwr} ? [continue] : $c}}]]
-    # the clamps and the variants this set runs (<clamp>_k<k>)
-    set rcs [list clamp_pad clamp_pwr {*}[concat {*}[lmap kv $kvars {list clamp_pad_k$kv clamp_pwr_k$kv}]]]
+    # the clamps and the variants this set runs (<clamp>_k<k>); a variant
+    # the sign-off could not R+C-extract (its rc check failed, on the unmet
+    # list) runs no post-layout bench, and says so here
+    set rcs {clamp_pad clamp_pwr}
+    foreach v [concat {*}[lmap kv $kvars {list clamp_pad_k$kv clamp_pwr_k$kv}]] {
+        if {[file readable [file join $::build pex $v.spice]]} { lappend rcs $v; continue }
+        lappend ::vmiss $v
+        puts "bench: no R+C netlist build/pex/$v.spice (the sign-off's rc check of $v failed): its post-layout runs are not run"
+    }
     set txt $base
     foreach c $rcs {
         set f [file join $::build pex $c.spice]
@@ -285,6 +293,7 @@ proc add_run {key bench vals} {
         set parts [split $key ,]
         set c [lindex $parts 1]
         if {$c ni {clamp_pad clamp_pwr} || [lindex $parts 2] eq "CTL"} return
+        if {"${c}_k$::vk" in $::vmiss} return
         set key [join [lreplace $parts 1 1 ${c}_k$::vk] ,]
         dict set vals dut [regsub -all -line "^(X\\S+ .*) $c\$" [dict get $vals dut] "\\1 ${c}_k$::vk"]
     }

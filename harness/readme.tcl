@@ -83,7 +83,7 @@ if {[llength $so]} {
         set vs {}; set verdict PASS; set mx 0
         for {set k 0} {$k <= 3} {incr k} {
             set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 $so $b] area_k$k]
-            if {$r eq ""} { lappend vs "k$k -"; set verdict FAIL; continue }
+            if {$r eq "" || ![string is double -strict [lindex $r 2]]} { lappend vs "k$k -"; set verdict FAIL; continue }
             set a [expr {[lindex $r 2]*1e-6}]
             lappend vs "k$k [show $a $u]"
             set mx [expr {max($mx, $a)}]

@@ -75,7 +75,8 @@ set ::rc_cells {clamp_pwr clamp_pad}
 # without that marker (harness/klayout/strip_layer.py), where the short is
 # the plain metal1 it is drawn as: its resistance (0.25 square of metal1,
 # about 0.03 ohm) is then in the extraction's metal instead of a device.
-# The LVS netlist and every other check keep the GDS as drawn.
+# The LVS netlist and every other check keep the GDS as drawn.  (On
+# clamp_pad_k0 extresist crashes on the copy too: its rc check fails.)
 proc rc_wanted {cell} { expr {[gds_top $cell] in $::rc_cells} }
 proc rc_stripped {cell} { expr {[rc_wanted $cell] && [lindex [variant_of $cell] 1] eq "0"} }
 # cells whose guard ring is checked (SCR inside)
@@ -252,8 +253,11 @@ proc do_layout {unit cell} {
         if {$krc || ![regexp {STRIPPED (\d+)} $kout -> nst] || $nst < 1} { row $cell layout error fail "no marker-free copy of the GDS for the R+C extraction (rc=$krc): [lindex [split [string trim $kout] \n] end]"; return 0 }
         lassign [magic_extract $rx [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 0 ETRIX_RC 1]] rc2 out2
         spit [file join $d extract_rc.log] $out2
-        if {$rc2 || ![file readable [file join $rx ${top}_rc.spice]]} { row $cell layout error fail "the R+C extraction of the marker-free copy failed rc=$rc2 (see $d/extract_rc.log)"; return 0 }
-        foreach f [list ${top}_rc.spice ${top}_flat.res.ext] { file copy -force [file join $rx $f] [file join $rb $f] }
+        # a failed R+C extraction leaves no R+C netlist: the pex step's rc
+        # check then fails (the layout and its LVS netlist stand)
+        if {$rc2 == 0 && [file readable [file join $rx ${top}_rc.spice]]} {
+            foreach f [list ${top}_rc.spice ${top}_flat.res.ext] { file copy -force [file join $rx $f] [file join $rb $f] }
+        }
     }
     # canonical form of every extracted netlist (see magic_extract)
     foreach f [list $top.spice ${top}_pex.spice ${top}_rc.spice] {
@@ -541,7 +545,11 @@ proc do_pex {cell} {
 proc do_rc {cell} {
     set top [gds_top $cell]
     set f [file join $::lay $cell readback ${top}_rc.spice]
-    if {![file readable $f]} { row $cell rc error fail "no R+C netlist ($f)"; return }
+    if {![file readable $f]} {
+        set lg [file join $::lay $cell extract_rc.log]
+        row $cell rc error fail "no R+C netlist ($f)[expr {[file readable $lg] ? "; the extraction of the marker-free copy ended: [lindex [split [string trim [slurp $lg]] \n] end] (see $lg)" : ""}]"
+        return
+    }
     set t [fix_diode_units [slurp $f] ndio]
     if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> flat ports]} { row $cell rc error fail "no .subckt in $f"; return }
     if {$cell ne $top} {

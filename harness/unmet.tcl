@@ -196,7 +196,8 @@ proc derive {d} {
             if {[llength $miss]} {
                 set why ""
                 if {[lsearch -glob $miss post:*] >= 0 && ![file readable [file join $::build pex ${c}_k$k.spice]]} {
-                    set why " (no build/pex/${c}_k$k.spice: make signoff)"
+                    set rr [lsearch -inline -index 1 [lsearch -all -inline -index 0 $::so ${c}_k$k] rc]
+                    set why [expr {$rr ne "" && [lindex $rr 3] ne "pass" ? " (no R+C extraction: [lindex $rr 4])" : " (no build/pex/${c}_k$k.spice: make signoff)"}]
                 }
                 return "rows not measured on ${c}_k$k: [join $miss { }]$why"
             }

@@ -75,9 +75,18 @@ test k0_rc_extraction_from_the_marker_free_copy {
             if {$want eq "copy" && $n != 0} { error "$v: the R+C copy still holds $n marker shape(s)" }
             lappend got "$v $want: $n"
         }
-        set p [file join $::build pex $v.spice]
-        if {![file readable $p] || ![regexp -line "^\\.subckt ${v}_flat " [slurp $p]]} { error "no R+C netlist $p of $v" }
         if {![file readable [file join $::build layout $v extract_rc.log]]} { error "$v: no extract_rc.log (not extracted from the copy)" }
+        # the R+C netlist, or a failing rc check of the sign-off (on the
+        # unmet list, declared) where Magic could not extract even the copy
+        set p [file join $::build pex $v.spice]
+        if {[file readable $p]} {
+            if {![regexp -line "^\\.subckt ${v}_flat " [slurp $p]]} { error "$p holds no ${v}_flat" }
+            lappend got "$v: R+C netlist written"
+        } else {
+            set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 [tsv_rows [file join $::build signoff.tsv]] $v] rc]
+            if {$r eq "" || [lindex $r 3] ne "fail"} { error "$v: no R+C netlist and no failing rc check ($r)" }
+            lappend got "$v: no R+C netlist, rc check fails ([lindex $r 4])"
+        }
     }
     return [join $got {; }]
 }

@@ -359,10 +359,13 @@ served on this machine kind; none was substituted.
   staying above 1.98 V (`study_rows` in `spec/spec.tcl`: holding, glitch
   and hot-plug latching) are study results (status STUDY, the figure is
   what the tile shows); every other row applies to every variant. Magic's
-  `extresist` ends in a segmentation fault on the k = 0 read-back (its
+  `extresist` ends in a segmentation fault on the k = 0 read-backs (their
   string is a res_generic_m1 short under the MET1RES marker): k = 0 is
   R+C-extracted from a copy of its GDS without the marker, where the short
   is the metal1 it is drawn as (`rc_stripped` in `harness/signoff.tcl`).
+  That serves clamp_pwr_k0; on clamp_pad_k0 `extresist` crashes even so,
+  its rc check fails and its post-layout rows are not measured (both on
+  the unmet list).
 - **Interconnect corners paired with device corners** (`spec/rc.tcl`). After
   layout, ss runs on the extraction with the maximum R and C, ff with the
   minimum, tt nominal: every R and C card scaled by factors read from the
