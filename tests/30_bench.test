@@ -466,6 +466,14 @@ proc check_decks {dir {set full}} {
     return "[llength [glob -directory $dir -type d *]] decks, substrate corners [lsort -unique [lmap k [dict keys $nets] {lindex $k 0}]] with the hand analysis's R_sub"
 }
 test decks_simulate_the_spec_conditions {
+    # the short set's decks at the short set's substrate corners, first:
+    # every rendering writes the cells it includes (build/bench/
+    # cells_sub_<corner>.spice), and the full set's, with the variants,
+    # must stand for the deck checks below
+    set sdir [file join $::build dry short_sub]
+    lassign [run $::tcl [file join $::etrix_root harness bench.tcl] -set short -dry $sdir] rc out
+    if {$rc} { error $out }
+    check_decks $sdir short
     set dir [file join $::build dry pre]
     lassign [run $tcl [file join $::etrix_root harness bench.tcl] -set full -dry $dir] rc out
     if {$rc} { error $out }
@@ -480,11 +488,6 @@ test decks_simulate_the_spec_conditions {
         incr n
     }
     if {!$n} { error "no spec figure in build/results.tsv" }
-    # the short set's decks at the short set's substrate corners
-    set sdir [file join $::build dry short_sub]
-    lassign [run $::tcl [file join $::etrix_root harness bench.tcl] -set short -dry $sdir] rc out
-    if {$rc} { error $out }
-    check_decks $sdir short
     return "$m: 20 mA / 10 ns, 1 ms to 1.8 V, 0.5 V / 10 ns, 1.8 and 1.98 V, 3 corners x 3 temperatures, MC 20 from seed 1; $n limits as in spec/spec.tcl"
 }
 test deck_check_catches_a_changed_condition {
