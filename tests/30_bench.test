@@ -538,6 +538,25 @@ proc ci_near {sel wv ci floor} {
     }
     return 0
 }
+# the deck check bites on the trigger-need bench too: the series resistor
+# of one rendered deck planted at 110 ohm, then its bisection at 11 steps
+test deck_check_catches_a_changed_trigger_need_bench {
+    set dir [file join $::build dry pre]
+    set g [lindex [glob -nocomplain -directory $dir trigneed_det_rc_VV.min_ss_125/deck.sp] 0]
+    if {$g eq ""} { error "no rendered trigger-need deck (decks_simulate_the_spec_conditions renders them)" }
+    set t0 [slurp $g]
+    set got {}
+    foreach {from to what} {{Ra sup an 100} {Ra sup an 110} ra {repeat 12} {repeat 11} nbis} {
+        if {[string first $from $t0] < 0} { error "no '$from' in $g" }
+        spit $g [string map [list $from $to] $t0]
+        set r [catch {check_decks $dir} e]
+        spit $g $t0
+        if {!$r} { error "'$to' passed the deck check" }
+        if {![string match "*trigneed_det_rc_VV.min_ss_125*$what*" $e]} { error "the deck check failed, but not on the planted $what: $e" }
+        lappend got "$what: [lindex [split $e :] end]"
+    }
+    return [join $got {; }]
+}
 test ci_near_bites_at_the_noise_floor {
     # worst 5 pA at ss 27 (not a CI point); CI runs ff 27.  1e-16 A inside
     # the 2 pA floor: covered; 1e-16 A past it: not; a volt row uses its
@@ -700,25 +719,6 @@ test trig_margin_substrate_corner_is_the_lowest_r_sub {
         }
         if {$low ne $substrate_trig_worst} { error "at $t C the lowest R_sub is corner $low ($lv ohm), spec/substrate.tcl judges the trigger at $substrate_trig_worst" }
         lappend got "$t C: $low [format %.0f $lv] ohm"
-    }
-    return [join $got {; }]
-}
-# the deck check bites on the trigger-need bench too: the series resistor
-# of one rendered deck planted at 110 ohm, then its bisection at 11 steps
-test deck_check_catches_a_changed_trigger_need_bench {
-    set dir [file join $::build dry pre]
-    set g [lindex [glob -nocomplain -directory $dir trigneed_det_rc_VV.min_ss_125/deck.sp] 0]
-    if {$g eq ""} { error "no rendered trigger-need deck (decks_simulate_the_spec_conditions renders them)" }
-    set t0 [slurp $g]
-    set got {}
-    foreach {from to what} {{Ra sup an 100} {Ra sup an 110} ra {repeat 12} {repeat 11} nbis} {
-        if {[string first $from $t0] < 0} { error "no '$from' in $g" }
-        spit $g [string map [list $from $to] $t0]
-        set r [catch {check_decks $dir} e]
-        spit $g $t0
-        if {!$r} { error "'$to' passed the deck check" }
-        if {![string match "*trigneed_det_rc_VV.min_ss_125*$what*" $e]} { error "the deck check failed, but not on the planted $what: $e" }
-        lappend got "$what: [lindex [split $e :] end]"
     }
     return [join $got {; }]
 }
