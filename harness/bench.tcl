@@ -585,6 +585,12 @@ dict for {key m} $meta {
         pwrup {
             if {[catch {
                 set ipk [need_val $r ipk]; set imn [need_val $r imn]; set ivss [need_val $r ipk_vss]
+                # the unpowered clamp (VDD = 0 V at t = 0) draws only the
+                # charging current of its capacitance on the 1.8 V/ms ramp
+                # (1-3 nA measured; 100 pF would be 0.18 uA): more than
+                # 1 uA there is a non-physical starting point
+                set i0 [need_val $r i0]
+                if {abs($i0) > 1e-6} { error [format "non-physical start: the unpowered clamp draws %.3g A at t = 0 (VDD = 0 V)" $i0] }
                 # sense: the ramping supply charges the clamp; it may take
                 # back the charge of a few junctions once the ramp stops
                 # (-17 pA seen), never a current of the order of the limit

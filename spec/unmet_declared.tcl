@@ -33,3 +33,16 @@ set pwrup_sub_attempts {
 declare pre clamp_pad pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * typ} $pwrup_sub_reason $pwrup_sub_attempts
+
+# clamp_pad_k0's R+C extraction (harness/signoff.tcl rc_stripped): Magic
+# 8.3's extresist ends in a segmentation fault on it, so the variant k = 0
+# of clamp_pad has no post-layout view (its post rows stay on the unmet
+# list as not measured).  Attempts run on its GDS read-back, each a whole
+# extraction as harness/magic/extract_gds.tcl does it.
+declare signoff clamp_pad_k0 rc {- - - - -} "Magic 8.3's 'extresist all' ends in a segmentation fault on clamp_pad_k0's flattened read-back. With k = 0 each holding string is a metal1 short, so cat_n is one net with the pad and cat_p one with VSS; the crash follows the pad net: with that net left out of the resistance extraction the run completes. clamp_pwr_k0 (its short joins cat to VSS, which the extraction leaves out anyway) extracts from the copy without the res_generic_m1 marker. Leaving the pad net out is not used: the pad net carries the whole ESD current, and a post-layout view without its resistance would understate every pad voltage of the variant." {
+    {"extraction of the GDS as drawn (res_generic_m1 under its MET1RES marker 68/13)" "segmentation fault in extresist (rc 139)"}
+    {"the same on a copy without the 68/13 marker (the short as plain metal1; built, harness/klayout/strip_layer.py)" "segmentation fault in extresist (rc 139); serves clamp_pwr_k0"}
+    {"the copy, with 'extresist ignore cat_n' and 'extresist ignore cat_p' beside 'ignore vss'" "segmentation fault (rc 139)"}
+    {"the copy, extresist tolerance 100 instead of 10" "segmentation fault (rc 139)"}
+    {"the copy, with 'extresist ignore pad'" "completes; not used: the pad net, the ESD current's path, would have no resistance"}
+}
