@@ -669,6 +669,25 @@ test fault_reversed_supply_current_fails_the_powerup_row {
     if {![string match "*sense:*receives*" [lindex $f 0 10]]} { error "failed, but not for the sense: [lindex $f 0 10]" }
     caught pwrup_supply_reversed "[lindex $f 0 0] [lindex $f 0 1]: [lindex $f 0 10]"
 }
+# the power-up bench's start check (the unpowered clamp draws at most
+# 1 uA at t = 0, harness/bench.tcl) at its edge: a current source planted
+# in the deck that draws 1.01 uA from VDD into the cell's vss ammeter at
+# t = 0 (and nothing 1 ns later)
+# fails the row for a non-physical start; 0.99 uA fails it only by its
+# limit (the peak), not as a non-physical start
+test pwrup_start_check_bites_at_its_edge {
+    set got {}
+    foreach {x past} {1.01u 1 0.99u 0} {
+        set f [pulse_fault pw_start_$past "Vdd vdd 0 pwl(0 0 1m 1.8 1.2m 1.8)" "Vdd vdd 0 pwl(0 0 1m 1.8 1.2m 1.8)\nIstart vdd dvss pwl(0 $x 1n 0)" pwrup pwrup]
+        set r [lsearch -inline -index 1 $f pwrup_i]
+        if {$r eq ""} { error "$x at t = 0: no failing pwrup_i row ([lindex $f 0])" }
+        set ns [string match "*non-physical start*" [lindex $r 10]]
+        if {$past && !$ns} { error "$x at t = 0: failed, but not as a non-physical start: [lindex $r 10]" }
+        if {!$past && $ns} { error "$x at t = 0 judged a non-physical start" }
+        lappend got "$x: [expr {$ns ? "non-physical start" : "the limit only ([lindex $r 5] A)"}]"
+    }
+    return [join $got {; }]
+}
 fault latch_control_dead "positive control of the latch benches"
 test fault_a_bench_that_cannot_latch_fails_its_rows {
     # the positive control's supply planted at 1.8 V, below the holding
