@@ -296,7 +296,7 @@ proc check_dut_decks {dir} {
     set n 0; set ninst 0
     foreach dd [lsort [glob -directory $dir -type d *]] {
         set name [file tail $dd]
-        if {![regexp {^(hold_ll|hold|pulse|pwrup|glitch|hotplug|leak|tlp|trig|mc)_(clamp_pad|clamp_pwr|det_rc)_([A-Za-z0-9]+)(?:\.[a-z]+)?_} $name -> bench cell mode]} { error "deck $name: name not understood" }
+        if {![regexp {^(hold_ll|hold|pulse|pwrup|glitch|hotplug|leak|tlp|trigneed|trig|mc)_(clamp_pad|clamp_pwr|det_rc)_([A-Za-z0-9]+)(?:\.[a-z]+)?_} $name -> bench cell mode]} { error "deck $name: name not understood" }
         set deck [slurp [file join $dd deck.sp]]
         set maps [deck_dut_maps $deck]
         if {$bench eq "mc"} continue
@@ -341,7 +341,20 @@ proc check_dut_decks {dir} {
             }
             trig {
                 lassign [dict get $maps Xdet] c m
+                # det_rc_hi for the p-trigger (TRIG), det_rc_lo for the
+                # n-trigger (TRIGN)
+                if {$c ne [dict get {TRIG det_rc_hi TRIGN det_rc_lo} $mode]} { error "$name: detector $c for mode $mode" }
                 expect_pins "$name Xdet" $m {top top bot 0 foot 0 trig trig vss 0}
+            }
+            trigneed {
+                # the bare SCR of the path: anode on the ramped supply's
+                # node, cathode at 0, the trigger on the current source's
+                # node, scr_pv's n-well on an unpowered VDD (rfl-like nwf)
+                lassign [dict get $maps Xs] c m
+                set want [dict get {VV {scr_p {an an cat 0 ptrig trg nw nwx vss 0}} PS {scr_pv {an an cat 0 ptrig trg nw nwf vss 0}} ND {scr_n {an an cat 0 ntrig trg pw pwx vss 0}}} $mode]
+                if {$c ne [lindex $want 0]} { error "$name: SCR $c for path $mode, want [lindex $want 0]" }
+                expect_pins "$name Xs" $m [lindex $want 1]
+                if {$mode eq "PS" && (![regexp -line {^Rfl nwf 0 1Meg$} $deck] || ![regexp -line {^Cfl nwf 0 10p$} $deck])} { error "$name: scr_pv's n-well not on an unpowered VDD (10 pF, 1 Mohm)" }
             }
         }
         incr n
