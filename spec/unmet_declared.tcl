@@ -30,7 +30,9 @@ set pwrup_sub_attempts {
     {"det_rc_lo as before (bypass W 200 L 0.5 in 20 fingers, trigger nfet W 10 L 0.5), substrate corner min" "pre-layout 125 C power-up peak 15.3 nA at ss and 44.6 nA at ff, substrate corner min (make test: planted fault det_rc_lo_fix_reverted, build/faults.tsv)"}
     {"det_rc_lo's bypass W 120 L 1 in 12 fingers and trigger nfet W 20 L 1 (built; same cell width), substrate corner min" "pre-layout 9.02 / 9.40 / 10.38 nA at ss / tt / ff 125 C; post-layout 10.96 / 11.38 / 12.44 nA (corner typ: 10.93 / 11.31 / 12.28 nA)"}
 }
-declare pre clamp_pad pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
+# the variants k = 1 and 3 share the mechanism: their detectors and SCRs
+# are the design's, only the strings differ
+declare pre {clamp_pad clamp_pad_k1 clamp_pad_k3} pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * typ} $pwrup_sub_reason $pwrup_sub_attempts
 
@@ -46,3 +48,31 @@ declare signoff clamp_pad_k0 rc {- - - - -} "Magic 8.3's 'extresist all' ends in
     {"the copy, extresist tolerance 100 instead of 10" "segmentation fault (rc 139)"}
     {"the copy, with 'extresist ignore pad'" "completes; not used: the pad net, the ESD current's path, would have no resistance"}
 }
+
+# ---- the trigger margin (spec row trig_margin) -------------------------------
+set trig_reason "The detector's trigger current falls short of twice the bare SCR's static latch need at the lowest R_sub (substrate corner min), where R_sub shunts the trigger node most. The hand analysis said so before the row existed: with the gate coupling the inverter delivers 1.17 x the -40 C need (analysis/hand.tcl, trig_ratio_coupled), and 0.80 x at corner min (analysis/substrate.tcl). The benches agree within 10-25 % (harness/xcheck.tcl). The clamps still meet their 20 mA pulse and settling rows at every point: the detector-biased NPN carries the pulse in its active region and scr_pv also triggers from its own PNP; what falls short is the SCR regenerating on the detector's current alone, with the margin the hand analysis asks for on a 10 ns edge. Raising it means a wider det_rc_hi trigger pfet (and det_rc_lo trigger nfet): their gate capacitance and 125 C off-current add to the power-up row, which already fails at 125 C, substrate min; not attempted in this change."
+set trig_attempts {
+    {"as built: det_rc_hi's trigger pfet w_pinv, det_rc_lo's trigger nfet W 20 L 1; need by bisection on the bare SCR at substrate corner min" "VV 0.95-1.92 at -40 and 27 C (0.95 at ss -40 C), 2.21-2.92 at 125 C; PS 1.15-1.64 at -40 C, 2.15-2.49 at 27 C (at ss 27 C and at 125 C scr_pv latches on its anode ramp with no trigger current); ND 1.52-1.95 at every point (make, pre-layout)"}
+}
+declare pre det_rc trig_margin {* -40 VV * min} $trig_reason $trig_attempts
+declare pre det_rc trig_margin {* 27 VV * min} $trig_reason $trig_attempts
+declare pre det_rc trig_margin {* -40 PS * min} $trig_reason $trig_attempts
+declare pre det_rc trig_margin {* * ND * min} $trig_reason $trig_attempts
+
+# ---- the clamp variants below the design k ------------------------------------
+# clamp_pad_k0: no string, so scr_n's cathode cat_n is the pad itself
+set k0_pad_reason "With k = 0 the n-type SCR's cathode cat_n is the pad (the string is a metal short): scr_n's base tie r_pw (pw to cat_n) and the substrate path R_sub (pw to VSS, spec/substrate.tcl) then form a resistive divider from the pad to VSS, about 2 kohm + R_sub. At substrate corner min (the lowest R_sub) the pad at 1.8 V draws 0.11-0.28 mA through it (0.11 mA at 125 C, where R_sub is highest): the power-up and 27 C leakage rows fail by three to four orders of magnitude. With one diode or more the string blocks that path. A study variant: the tile shows what a clamp without a string costs; the design k = 2 does not have the path."
+set k0_pad_attempts {
+    {"clamp_pad_k0 as drawn (the design's detectors and SCRs, strings of k = 0), substrate corner min" "pre-layout power-up 0.28 mA at -40 C, 0.19 mA at 27 C, 0.11 mA at 125 C; leak_27 0.19 mA (make)"}
+}
+declare pre clamp_pad_k0 pwrup_i {* * PADVDD * min} $k0_pad_reason $k0_pad_attempts
+declare pre clamp_pad_k0 leak_27 {* 27 DC * min} $k0_pad_reason $k0_pad_attempts
+# below the design k the bare SCR plus the string holds below the supply:
+# the clamp is bistable there, and the leakage bench's DC operating point
+# (its second method) lands on the latched branch
+set bistable_reason "Below the design k the clamp's holding voltage at 125 C lies below the bench supply (k = 0: about 1.0 V; k = 1: about 1.6 V, under 1.98 V): the clamp is bistable there. The leakage bench's ramp-and-hold finds the off state (0.4-2.8 nA), its DC operating point the latched one (0.3-2.2 mA), and the row fails on the disagreement of its two methods, as it must: on silicon a latch-up event leaves the variant latched. This is what the study rows (holding, glitch and hot-plug latching) measure directly."
+set bistable_attempts {
+    {"the variants as drawn; leak bench as for the design (ramp and hold 4 ms; DC operating point with the floating nodes started at 0 V)" "clamp_pad_k0 at 1.8 and 1.98 V, clamp_pad_k1 at 1.98 V, ss and ff 125 C: off 0.4-2.8 nA, DC point 0.3-2.2 mA (make)"}
+}
+declare pre clamp_pad_k0 {leak_125 leak_198} {* 125 DC * *} $bistable_reason $bistable_attempts
+declare pre clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason $bistable_attempts
