@@ -16,6 +16,11 @@ if {[file readable $so]} {
     foreach line [lrange [split [string trim [slurp $so]] \n] 1 end] {
         lassign [split $line \t] cell check value status detail
         if {$cell in {clamp_pad clamp_pwr} && [regexp {^area_k([0-3])$} $check -> kk]} {
+            # a variant without a read-back has no area: a FAIL, not a figure
+            if {![string is double -strict $value]} {
+                lappend rows [list $cell area layout_k$kk - - - mm^2 [dict get $spec area limit] FAIL k$kk "no area: $detail"]
+                continue
+            }
             set mm2 [expr {$value*1e-6}]
             lappend rows [list $cell area layout_k$kk - - $mm2 mm^2 [dict get $spec area limit] \
                 [spec_verdict [dict get $spec area] $mm2] k$kk "bounding box of the GDS read-back"]

@@ -132,3 +132,17 @@ test variant_rows_status_and_worst {
     if {$n != $want} { error "clamp_pwr_k3: $n rows, the spec has $want for clamp_pwr" }
     return "study rows STUDY in both orders, a FAIL among them FAIL, a missing view NOT MEASURED; $n rows for a variant"
 }
+# a clamp variant without a read-back (area 'missing' in build/signoff.tsv)
+# is an area FAIL in the report, named, never a crash of the report
+test report_area_without_a_read_back_is_a_fail {
+    set d [scratch_tree report_noarea]
+    foreach f {results.tsv params.tcl substrate_hand.tsv} { if {[file readable [file join $::build $f]]} { file copy -force [file join $::build $f] [file join $d build $f] } }
+    set so [split [string trim [slurp [file join $::build signoff.tsv]]] \n]
+    set so [lmap l $so {expr {[string match "clamp_pad\tarea_k0\t*" $l] ? "clamp_pad\tarea_k0\tmissing\tfail\tvariant k=0 (clamp_pad_k0) has no read-back" : $l}}]
+    spit [file join $d build signoff.tsv] "[join $so \n]\n"
+    lassign [run $::tcl [file join $d harness report.tcl]] rc out
+    set f [file join $d build report.md]
+    if {![file readable $f]} { error "no report written: [string range $out end-300 end]" }
+    if {![regexp -line {^\| area \| clamp_pad \|.*no area: variant k=0 \(clamp_pad_k0\) has no read-back.*FAIL} [slurp $f]]} { error "the missing area is not an area FAIL of clamp_pad" }
+    return "clamp_pad area: FAIL, 'no area' named (report rc $rc)"
+}
