@@ -33,8 +33,13 @@ set pwrup_sub_attempts {
 # the variants k = 1 and 3 share the mechanism: their detectors and SCRs
 # are the design's, only the strings differ
 declare pre {clamp_pad clamp_pad_k1 clamp_pad_k3} pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
-declare post clamp_pad pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
+declare post {clamp_pad clamp_pad_k1 clamp_pad_k3} pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * typ} $pwrup_sub_reason $pwrup_sub_attempts
+# at ss 125 C after layout, with the interconnect at its maximum (spec/rc.tcl)
+declare post clamp_pad pwrup_i {ss 125 PADVDD * open} "Since the post-layout benches run each device corner on its interconnect corner (spec/rc.tcl), ss runs with every C card of the extraction x 1.86. Those cards include the n-wells' junction capacitance to the substrate (vdd-vss 0.35 pF, ntrig-vss 0.23 pF, pad-vss 0.15 pF of clamp_pad's 1.8 pF), which the metal spread stands in for; on the 1.8 V/ms ramp their C dV/dt adds about 1.6 nA at ss 125 C, and at substrate corner open, where the trigger node floats and the row passed with nominal interconnect, clamp_pad reads 10.64 nA. The mechanism under it is that of the min and typ corners above (det_rc_lo's off current at 125 C besides the two detectors' C dV/dt)." {
+    {"nominal extraction at every device corner (before spec/rc.tcl), substrate corner open" "post-layout 8.3-9.0 nA at 125 C (passed)"}
+    {"ss on the maximum interconnect corner (R x 1.33, C x 1.86 on every card, spec/rc.tcl; built)" "post-layout 10.64 nA at ss 125 C, substrate open (make)"}
+}
 
 # clamp_pad_k0's R+C extraction (harness/signoff.tcl rc_stripped): Magic
 # 8.3's extresist ends in a segmentation fault on it, so the variant k = 0
@@ -76,3 +81,9 @@ set bistable_attempts {
 }
 declare pre clamp_pad_k0 {leak_125 leak_198} {* 125 DC * *} $bistable_reason $bistable_attempts
 declare pre clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason $bistable_attempts
+declare post clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason [concat $bistable_attempts [list {"clamp_pad_k1 after layout (R+C extraction, interconnect corners of spec/rc.tcl)" "off 0.4-2.6 nA, DC point 0.15-0.52 mA at ss and ff 125 C, 1.98 V (make)"}]]
+
+# clamp_pad_k3's ND pulse after layout at ss 125 C
+declare post clamp_pad_k3 pad_v_pulse {ss 125 ND * open} "In the ND zap (VDD to the pad) the 20 mA runs through scr_n and its holding string, which det_rc_lo's bypass nfet shorts while the detector fires; with three diodes the string's share and the longer path in the layout add to the pad voltage, and at ss 125 C on the maximum interconnect corner (every R x 1.33, spec/rc.tcl) clamp_pad_k3 reaches 4.041 V against 4.0 V. The design k = 2 reads 3.89 V there (0.11 V of margin), k = 1 3.49 V. A variant row (every row but the study rows applies to every variant): the tile's k = 3 clamp would fail the pulse row by 41 mV in the worst corner." {
+    {"clamp_pad_k3 as drawn, post-layout, ss on the maximum interconnect corner" "4.041 V at ss 125 C, substrate open; pre-layout 3.53 V (make)"}
+}
