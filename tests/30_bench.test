@@ -232,7 +232,7 @@ test run_stopped_by_its_timepoint_count_is_a_fail_naming_the_count {
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
     set f [file join $d benches pwrup.sp]
     set t [slurp $f]
-    if {![regsub -line {^tran 0.5u 1.2m 0 2u$} $t {tran 0.5u 1.2m 0 1n} t]} { error "could not plant: tran line not found" }
+    if {![regsub -line {^tran 0.5u 1.2m 0 2u uic$} $t {tran 0.5u 1.2m 0 1n uic} t]} { error "could not plant: tran line not found" }
     spit $f $t
     lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes VV -corner tt -temp 27] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pwr]
