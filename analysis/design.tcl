@@ -40,15 +40,53 @@
 # The figures before and after: the planted fault det_rc_lo_fix_reverted
 # (make test, build/faults.tsv) and the record (reports/).  The cost is
 # the bypass's Ron, about 3.3x: the ND pulse row (the record, mode ND).
+# Since the blocking diode (cells/clamp_pad/clamp_pad.spice): scr_n's string
+# is split after its first diode (the tap, tap_n), and det_rc_lo's bypass
+# and trigger nfet return to the tap, not to cat_n.  At rest the first
+# diode blocks the 1.8 V between the pad and the cathode that R_sub holds
+# at VSS, so neither nfet sits under 1.8 V at Vgs = 0 any more: the
+# 125 C power-up at ff, substrate min, fell from 10.35 to 7.0 nA (pre-layout,
+# the project's pwrup bench on scratch copies; the record gives the
+# figures of these sources).  The bypass goes back to W 200 L 0.5 in 20
+# fingers (the leakage reason for L 1 is gone): the ND pulse has the
+# blocking diode in series (1.1 V at 20 mA, 125 C) and the shorter bypass
+# takes 0.24 V off it.
+# NPN: 16 x npn_05v5_W1p00L1p00 -> 8 x npn_05v5_W1p00L2p00 (the kit's
+# other fixed NPN, a 1 x 2 um emitter), the same emitter area.  The NPN
+# tubs (deep n-well to the substrate and to the p-base) were the largest
+# single term of the power-up peak, which sits at VDD ~ 0.1 V where the
+# junctions are near zero bias: 1.75 nA per SCR at ss 125 C, and the kit
+# card carries a tub per device.  Half the devices halve it (-1.76 nA for
+# the pad pair at ss 125 C, substrate min, before layout); with the same
+# emitter area the ND pulse even fell (3.14 -> 3.06 V at ss -40 C), where
+# 8 x W1p00L1p00 had cost +0.25 V (scratch runs of the project's benches).
+# The 2 x 4 array of the taller cell keeps the core's height (the left
+# column of PNPs and shunts sets it).
+# The blocking diode in stripes as the PD diode (nstr_blk x w_blk x l_blk,
+# 24.5 um^2): it carries the whole ND pulse.  Four stripes (49 um^2) took
+# 0.14 V off the ND pulse before layout (3.14 -> 3.00 V at ss -40 C) for
+# +0.19 nA of 125 C power-up, but failed the holding row on the ND path
+# with VSS floating: 1.946 V at ss 125 C, substrate open.  There the
+# blocking diode is a vertical pnp whose collector is the floating
+# substrate; it took 93 % of the 1.2 mA holding current into it, and the
+# substrate (at 0.54 V) returned it to the pad through the forward n+
+# junctions there (the bypass nfet's source and drain, the NS diode),
+# around the k - 1 string diodes.  With two stripes (a smaller, denser
+# emitter, lower beta) the same deck holds at 2.356 V (scratch runs of the
+# project's holding bench).
+# NS pad diode 49 -> 16 um^2 (4 x 4 um): its n+/substrate junction is
+# charged by the pad on power-up (-0.46 nA); the NS pulse stays near
+# 0.95 V of the 4.0 V row, and the cell is 4 um narrower.
 set design {
-    m_pnp 2        m_npn 16
+    m_pnp 2        m_npn 8   npn_dev sky130_fd_pr__npn_05v5_W1p00L2p00
     l_rshunt 5.73
     area_d 25      perim_d 20
-    area_dio 49    perim_dio 28
+    area_dio 16    perim_dio 16
     nstr_pd 2      w_pd 2.0   l_pd 6.125
+    nstr_blk 2     w_blk 2.0  l_blk 6.125
     tau_det 0.5e-6 w_cdet 11
     w_pinv 40 nf_pinv 4  w_ninv 10 nf_ninv 2  l_inv 0.5
     w_pdrv 40 nf_pdrv 4  w_ndrv 4  w_pa 4 w_na 8  w_byp 200 nf_byp 20  l_rbl 68  rseg_max 18
-    w_byp_lo 120 nf_byp_lo 12 l_byp_lo 1  w_ninv_lo 20 nf_ninv_lo 2 l_ninv_lo 1
+    w_byp_lo 200 nf_byp_lo 20 l_byp_lo 0.5  w_ninv_lo 20 nf_ninv_lo 2 l_ninv_lo 1
     vh_margin 0.05
 }

@@ -30,6 +30,10 @@ set p $design
 # them (netgen adds the stripes' area and perimeter in parallel).
 dict set p area_pd [expr {[dict get $p nstr_pd]*[dict get $p w_pd]*[dict get $p l_pd]}]
 dict set p perim_pd [expr {[dict get $p nstr_pd]*2.0*([dict get $p w_pd]+[dict get $p l_pd])}]
+# clamp_pad's blocking diode (harness/kstring.tcl), drawn in the same
+# stripes
+dict set p area_blk [expr {[dict get $p nstr_blk]*[dict get $p w_blk]*[dict get $p l_blk]}]
+dict set p perim_blk [expr {[dict get $p nstr_blk]*2.0*([dict get $p w_blk]+[dict get $p l_blk])}]
 # Substrate pnp of one string diode: emitter area of the diode over the
 # 3.40 x 3.40 um emitter of the kit pnp card.
 dict set p m_subpnp [expr {max(1, round([dict get $p area_d] / (3.4*3.4)))}]
@@ -69,7 +73,7 @@ foreach pt $points {
 }
 puts "hand: characterising kit devices ([llength $runs] small ngspice runs, [njobs] at a time)..."
 set res [ngspice_many $runs]
-set need {char_scr {vh_scr ih_scr vd_ih vd_20m v_scr20 i_scr20} char_dev {ion_p ioff_n ioff_p beta_sub r_per_um c_det ron_byp k_gc i_trig}
+set need {char_scr {vh_scr ih_scr vd_ih vd_20m v_scr20 i_scr20} char_dev {ion_p ioff_n ioff_p beta_sub r_per_um c_det ron_byp k_gc i_trig cj_npn cj_pnp cj_pnpe cj_ns jl_npn jl_pnp jl_pnpe jl_ns}
           char_leak {lk_scr lk_det_hi lk_dns lk_dpd lk_det_lo}}
 set ch [dict create]
 foreach pt $points {
@@ -119,7 +123,7 @@ say vh_km1 $vh_km1 V "with k-1 diodes: [expr {$vh_km1 > $vh_lim ? "MEETS the lim
 if {$force_k eq "" && $vh_k - $vh_lim < [dict get $p vh_margin]} {
     puts "  note: margin below the [expr {[dict get $p vh_margin]*1000}] mV we aim for; the DC bench decides"
 }
-dict set p k $k
+set p [dict merge $p [kstring $p $k]]
 
 # ---- 3. detector RC --------------------------------------------------------
 puts "\n== RC detector =="
@@ -234,11 +238,37 @@ foreach t {27 125} {
     dict set leak $t $m
     say leak_pad_$t $m A "worst pad total at $t C, string on the SCR's far side (pad current = SCR off current); limit [fmt [dict get $spec leak_$t limit] A]"
 }
-# Power-up of the pad pair at 125 C: with the pad tied to the ramping VDD
-# both detector capacitors see the ramp, and the pad/VDD net's junctions to
-# the substrate leak on top (d_ns, d_pd's n-well; the strings' n-wells and
-# scr_n's deep n-well come on top of this and are left to the bench).
-say i_pwrup_pad_125 [expr {2*$cdet*$slope_up + abs([c ff,125 lk_dns]) + abs([c ff,125 lk_dpd])}] A "clamp_pad power-up, ff 125 C: 2 x C*dV/dt + d_ns + d_pd leakage (a floor: well junctions of strings and SCR add to it); limit [fmt [dict get $spec pwrup_i limit] A]"
+# Power-up budget of the pad pair, by device (row pwrup_i).  The bench ties
+# the pad to the ramping VDD, so every junction between the rising pad/VDD
+# and the substrate (or a node R_sub holds near VSS) is charged at
+# dV/dt = slope_up.  The peak sits early in the ramp, near VDD = 0.1 V,
+# where these junctions are near zero bias: each term is its capacitance at
+# 0.1 V (char_dev.sp) x dV/dt plus its reverse current there (at 125 C the
+# junctions' saturation current, already reached at 0.1 V).  The static current at 1.8 V is the
+# leakage of section 5 (d_ns, d_pd; the strings and detectors sit at
+# Vds ~ 0 since the blocking diode).  Left out, and left to the bench: the
+# MOSFETs' drain junctions on pad/VDD, the SCR shunts' poly-to-substrate
+# capacitance, and whatever R_sub lets through at the low substrate corner.
+puts "\n== Power-up budget of clamp_pad by device, 125 C (peak near VDD = 0.1 V) =="
+set m_pd [expr {max(1, round([dict get $p area_pd] / (3.4*3.4)))}]
+set m_blk [expr {max(1, round([dict get $p area_blk] / (3.4*3.4)))}]
+set n_well [expr {2*[dict get $p m_pnp] + $m_pd + [dict get $p k_rest]*[dict get $p m_subpnp]}]
+foreach cn {tt ss ff} {
+    set pt $cn,125
+    set terms [list \
+        cdet  [expr {2*[c $pt c_det]*$slope_up}]  "the two detector MIMs (det_rc_hi's from the rc node, which follows the pad, to VSS; det_rc_lo's from VDD to its rc node, which R holds at VSS)" \
+        npn   [expr {2*[dict get $p m_npn]*([c $pt cj_npn]*$slope_up + [c $pt jl_npn])}] "the 2 x [dict get $p m_npn] NPN tubs: scr_pv's on VDD, scr_n's on ntrig, which r_nw ties to VDD (tub to substrate and to the p-base)" \
+        wells [expr {$n_well*([c $pt cj_pnp]*$slope_up + [c $pt jl_pnp])}] "$n_well pnp_05v5 n-wells riding up with their p+: the PNP bases of both SCRs (m_pnp each), the PD diode ($m_pd), the k - 1 = [dict get $p k_rest] string diodes between the tap and the pad ([dict get $p m_subpnp] each)" \
+        blk   [expr {([dict get $p k] >= 1 ? $m_blk : 0)*([c $pt cj_pnpe]*$slope_up + [c $pt jl_pnpe])}] "the blocking diode ($m_blk emitters in the bench view): its n-well, the tap, floats up with the pad against its anode cat_n and the substrate, both near VSS" \
+        ns    [expr {[c $pt cj_ns]*$slope_up + [c $pt jl_ns]}] "the NS pad diode's n+ (the pad) against the substrate"]
+    set sum 0
+    foreach {n v why} $terms {
+        say pwrup_${n}_$cn $v A "$cn 125 C: $why"
+        set sum [expr {$sum + $v}]
+    }
+    say pwrup_peak_$cn $sum A "$cn 125 C: the budget's peak, the sum of the terms above (limit [fmt [dict get $spec pwrup_i limit] A])"
+    say pwrup_static_$cn [expr {abs([c $pt lk_dns]) + abs([c $pt lk_dpd])}] A "$cn 125 C: static at 1.8 V, the pad diodes' leakage (d_ns + d_pd, section 5)"
+}
 set darl [expr {abs([c tt,125 lk_scr]) * pow($beta+1, $k)}]
 say leak_darl_125 $darl A "if scr_p's string sat on the pad side: SCR off current x (beta+1)^k = Darlington of the k substrate pnps.  Rejected: both strings go on their SCR's cathode side"
 

@@ -38,12 +38,12 @@ set hh [dict create]
 foreach l [lrange [split [string trim [slurp $hf]] \n] 1 end] { dict set hh {*}[lrange [split $l \t] 0 1] }
 foreach n {v_pulse_byp vh_scr i_trig i_trig_need t_bypass} { if {![dict exists $hh $n]} { die "$hf has no $n" } }
 set p [load_params]
-foreach n {area_pd m_pnp m_npn} { if {![dict exists $p $n]} { die "build/params.tcl has no $n" } }
+foreach n {area_pd m_pnp m_npn npn_dev} { if {![dict exists $p $n]} { die "build/params.tcl has no $n" } }
 if {![regexp {(?n)^Iz 0 zap pwl\(0 0 ([0-9.]+)n ([0-9.]+)m } [slurp [file join $::etrix_root benches pulse.sp]] -> trise_ns ipk_ma]} { die "benches/pulse.sp: no 'Iz 0 zap pwl(0 0 <t>n <i>m ...' line" }
 if {![regexp {(?n)^dict set zapdut clamp_pad,PSC100 .*\{Cfl rfl 0 ([0-9.]+)p\}} [slurp [file join $::etrix_root harness bench.tcl]] -> cdd_pf]} { die "harness/bench.tcl: no PSC100 rail capacitor" }
 set ipk [expr {$ipk_ma*1e-3}]; set trise [expr {$trise_ns*1e-9}]; set cdd [expr {$cdd_pf*1e-12}]
 set pnp [card pnp_05v5_W3p40L3p40]
-set npn [card npn_05v5_W1p00L1p00]
+set npn [card [string map {sky130_fd_pr__ {}} [dict get $p npn_dev]]]
 # the PD diode in the bench view: its vertical substrate pnp, one 3.4 um
 # emitter per 11.56 um^2 (harness/lib.tcl phys_netlist)
 set m_pd [expr {max(1, round([dict get $p area_pd]/(3.4*3.4)))}]

@@ -4,6 +4,7 @@
 
 set ::etrix_root [file normalize [file join [file dirname [info script]] ..]]
 set ::build [file join $::etrix_root build]
+source [file join $::etrix_root harness kstring.tcl]
 
 # One clear line and a non-zero exit: the harness never carries on from a
 # bad input with a default.
@@ -181,7 +182,7 @@ proc rc_scale {text fr fc} {
 # per string and its subckt renamed <c>_k<k> (the same pins; the benches
 # instance it as the clamp's port order of spec/ports.tcl).
 proc variant_netlist {params c k} {
-    dict set params k $k
+    set params [dict merge $params [kstring $params $k]]
     set t [render [slurp [file join $::etrix_root cells $c $c.spice]] $params "cells/$c/$c.spice"]
     set t [regsub -all -line -nocase "^(\\.subckt\\s+)${c}(\\s)" $t "\\1${c}_k$k\\2"]
     set t [regsub -all -line -nocase "^(\\.ends\\s+)$c\\s*\$" $t "\\1${c}_k$k"]
@@ -1193,4 +1194,106 @@ proc sub_network {view corner {cells {scr_p scr_pv scr_n}} {f ""}} {
         dict set rv $c [sub_tc $vals]
     }
     return $rv
+}
+
+# ---- the R+C extraction's capacitance to the substrate ---------------------
+# Coupling copied to ground.  extresist adds every coupling capacitor of a
+# net to the capacitance of both its nodes (Magic's resis/ResReadExt.c,
+# ResReadCapacitor: "Coupling capacitors are added twice, moving the
+# capacitance to the substrate"; Magic's issue tracker, "extresist converts
+# coupling capacitance to substrate capacitance and can double-count
+# preserved coupling caps"), and ext2spice then writes that grounded total
+# beside the coupling cards themselves.  Measured on clamp_pad (read-back of
+# ee89e1c): vdd's cards to vss summed to 418.38 fF = its .ext substrate C
+# 264.13 fF + its coupling 154.26 fF, the couplings also written as cards;
+# nets that extresist replaced by a network ('killnode') lost their
+# substrate C and kept only the coupling copy.  Rule (rc_substrate): per
+# net, the cards to the substrate are scaled so that they sum to the net's
+# substrate capacitance in the flat .ext of the same extraction (Magic's
+# own figure, coupling excluded), spread over the net's nodes as extresist
+# spread them; coupling cards stay as written.  (The well capacitance is
+# not in that figure: the extraction reads a tech copy without it,
+# nowell_tech in harness/signoff.tcl.)
+# ext_nodes: the flat .ext's nodes, dict name ('#' stripped) -> C in F.
+proc ext_nodes {text} {
+    if {![regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $text -> rs cs ls]} { return -code error "no 'scale' line" }
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {![string match "node *" $line]} continue
+        if {![regexp {^node\s+"([^"]+)"\s+(\S+)\s+(\S+)\s} $line -> n r c] || ![string is double -strict $c]} { return -code error "unparsed node record: $line" }
+        dict set out [string trimright $n #] [expr {$c*$cs*1e-18}]
+    }
+    if {![dict size $out]} { return -code error "no node records" }
+    return $out
+}
+# A SPICE capacitance value as Magic writes it (16.6929f, 0.26534p, 1e-15).
+proc spice_value {v} {
+    if {[string is double -strict $v]} { return $v }
+    if {[regexp {^([0-9.eE+-]+)([fpnum])$} $v -> x s] && [string is double -strict $x]} {
+        return [expr {$x*[dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} $s]}]
+    }
+    return -code error "not a value: '$v'"
+}
+# rc_substrate text nodes ?sub? -> {text stats}: the rule above on an R+C
+# netlist.  stats: dict net -> {before_F after_F}.  A grounded card on a
+# node that belongs to no .ext node is an error.
+proc rc_substrate {text nodes {sub vss}} {
+    set lines [split $text \n]
+    # longest .ext node name that a netlist node is, or is a subnode of
+    set names [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [dict keys $nodes]]
+    set netof {{x names} {
+        foreach n $names { if {$x eq $n || [string match "$n.*" $x]} { return $n } }
+        return ""
+    }}
+    set grp [dict create]
+    set seen [dict create]
+    set i 0
+    foreach l $lines {
+        if {[regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> cn a b v rest]} {
+            foreach x [list $a $b] { dict set seen $x 1 }
+            if {($a eq $sub) != ($b eq $sub)} {
+                set x [expr {$a eq $sub ? $b : $a}]
+                set net [apply $netof $x $names]
+                if {$net eq ""} { return -code error "grounded card $cn on node '$x', which is no node of the .ext" }
+                dict lappend grp $net [list $i [spice_value $v]]
+            }
+        } elseif {[regexp {^[RXD]\S*\s+(.*)$} $l -> r]} {
+            foreach x $r { if {[string match *=* $x]} break; dict set seen $x 1 }
+        }
+        incr i
+    }
+    set stats [dict create]
+    set add {}
+    dict for {net target} $nodes {
+        if {$net eq $sub} continue
+        set cards [expr {[dict exists $grp $net] ? [dict get $grp $net] : {}}]
+        set sum 0.0
+        foreach c $cards { set sum [expr {$sum + [lindex $c 1]}] }
+        if {$sum > 0} {
+            set f [expr {$target/$sum}]
+            foreach c $cards {
+                lassign $c idx v
+                regexp {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} [lindex $lines $idx] -> cn a b - rest
+                lset lines $idx [format "%s %s %s %.6g%s" $cn $a $b [expr {$v*$f}] $rest]
+            }
+        } elseif {$target > 0} {
+            # no card left to scale: the net's own node if the netlist has
+            # it, else its first subnode
+            set node ""
+            if {[dict exists $seen $net]} { set node $net } else {
+                foreach x [lsort [dict keys $seen]] { if {[string match "$net.*" $x]} { set node $x; break } }
+            }
+            if {$node eq ""} { dict set stats $net [list 0.0 0.0]; continue }
+            lappend add [format "Csub_%s %s %s %.6g" [regsub -all {[^A-Za-z0-9_]} $net _] $node $sub $target]
+        } else { set target 0.0 }
+        dict set stats $net [list $sum $target]
+    }
+    set out [join $lines \n]
+    if {[llength $add]} {
+        # before the .ends of the netlist's (one) subckt
+        set e [string last "\n.ends" $out]
+        if {$e < 0} { return -code error "no .ends to add the substrate cards before" }
+        set out "[string range $out 0 $e][join $add \n]\n[string range $out [expr {$e+1}] end]"
+    }
+    return [list $out $stats]
 }

@@ -67,18 +67,27 @@ proc variant_of {cell} {
 proc gds_top {cell} { lindex [variant_of $cell] 0 }
 # cells extracted with R and C for the post-layout benches
 set ::rc_cells {clamp_pwr clamp_pad}
-# A clamp and every variant of it get the R+C extraction.  On the k = 0
-# read-back (its string a res_generic_m1 metal short, metal1 under the
-# MET1RES marker 68/13) Magic 8.3's 'extresist all' ends in a segmentation
-# fault (clamp_pad_k0 and clamp_pwr_k0 alike; also with the short's net
-# ignored).  So a k = 0 variant is R+C-extracted from a copy of its GDS
-# without that marker (harness/klayout/strip_layer.py), where the short is
-# the plain metal1 it is drawn as: its resistance (0.25 square of metal1,
-# about 0.03 ohm) is then in the extraction's metal instead of a device.
-# The LVS netlist and every other check keep the GDS as drawn.  (On
-# clamp_pad_k0 extresist crashes on the copy too: its rc check fails.)
+# A clamp and every variant of it get the R+C extraction.  On a read-back
+# that holds the metal short dstring_k0 (a res_generic_m1, metal1 under
+# the MET1RES marker 68/13: the string of k = 0, and in clamp_pad also the
+# k - 1 = 0 diodes after the blocking diode at k = 1) Magic 8.3's
+# 'extresist all' ends in a segmentation fault (clamp_pad_k0,
+# clamp_pwr_k0 and clamp_pad_k1 alike; also with the short's net ignored).
+# So such a variant is R+C-extracted from a copy of its GDS without that
+# marker (harness/klayout/strip_layer.py), where the short is the plain
+# metal1 it is drawn as: its resistance (0.25 square of metal1, about 0.03
+# ohm) is then in the extraction's metal instead of a device.  The LVS
+# netlist and every other check keep the GDS as drawn.  (On clamp_pad_k0
+# extresist crashes on the copy too: its rc check fails.)
 proc rc_wanted {cell} { expr {[gds_top $cell] in $::rc_cells} }
-proc rc_stripped {cell} { expr {[rc_wanted $cell] && [lindex [variant_of $cell] 1] eq "0"} }
+proc rc_stripped {cell} {
+    if {![rc_wanted $cell]} { return 0 }
+    lassign [variant_of $cell] top kv
+    set k [expr {$kv eq "" ? [dict get $::params k] : $kv}]
+    # the clamp's own instance lines, rendered at this k
+    set t [variant_netlist $::params $top $k]
+    expr {[regexp -line -nocase {^X\S+\s.*\sdstring_k0\s*$} $t]}
+}
 # cells whose guard ring is checked (SCR inside)
 set ::ring_cells {scr_p scr_pv scr_n clamp_pwr clamp_pad}
 # cells that also need a closed n+ ring (scr_n: n+ ring to the anode)
@@ -190,6 +199,34 @@ proc magic_run {dir script env} {
     foreach {k v} $env { unset ::env($k) }
     return $r
 }
+# The kit's Magic tech without well capacitance, written once per run to
+# build/kit/sky130A_nowell.tech (outside the repo, like the lydrc copy):
+# every 'defaultareacap nwell ...' and 'defaultareacap dnwell ...' line of
+# every extraction style set to 0.  Why: Magic writes n-well and deep
+# n-well capacitance to the substrate by area alone, also where a device
+# card already models that junction (the npn_05v5 tub: cjs; a diode or
+# PNP well: the pnp card of the benches).  The flow models each n-well
+# junction that no card models with the kit's own junction card instead,
+# area and perimeter (harness/klayout/wells.py, do_rc).  A tech without
+# such a line, or one whose lines do not all change, is an error.
+proc nowell_tech {} {
+    if {[info exists ::nowell_tech]} { return $::nowell_tech }
+    set src [file join [pdk_root] sky130A libs.tech magic sky130A.tech]
+    set out {}
+    set n [dict create nwell 0 dnwell 0]
+    foreach l [split [slurp $src] \n] {
+        if {[regexp {^(\s*defaultareacap\s+)(nwell|dnwell)(\s.*\s)([0-9.eE+-]+)\s*$} $l -> a w mid v]} {
+            set l "$a$w${mid}0"
+            dict incr n $w
+        }
+        lappend out $l
+    }
+    dict for {w c} $n { if {!$c} { die "$src: no 'defaultareacap $w' line to switch off" } }
+    set f [file join $::build kit sky130A_nowell.tech]
+    spit_atomic $f [join $out \n]
+    set ::nowell_tech $f
+    return $f
+}
 proc clean_dir {d} { file delete -force $d; file mkdir $d; return $d }
 # The read-back extraction, run so that the same GDS gives the same files
 # on every run and in every clone.  Magic's extraction walks hash tables
@@ -207,6 +244,11 @@ proc clean_dir {d} { file delete -force $d; file mkdir $d; return $d }
 # in canonical form (netlist_canon in harness/lib.tcl): terminal nodes
 # named by their position, R and C cards sorted, so that even another
 # walk order gives the same text.
+# Magic reads the kit's tech through a run-time copy without its well
+# capacitance (nowell_tech), written into the scratch folder with a
+# magicrc that sources the kit's and then loads the copy.  With
+# ETRIX_WELLPTS the points file (harness/klayout/wells.py) goes along and
+# the R+C run names the node of the well under each point (getnode.tcl).
 proc magic_extract {rb env} {
     need_tool setarch
     set arch [exec uname -m]
@@ -214,10 +256,14 @@ proc magic_extract {rb env} {
     file delete -force $tmp
     file mkdir $tmp
     file copy [file join $::etrix_root harness magic extract_gds.tcl] [file join $tmp extract.tcl]
+    file copy [file join $::etrix_root harness magic getnode.tcl] [file join $tmp getnode.tcl]
     file copy [file join $rb [dict get $env ETRIX_GDS]] $tmp
+    if {[dict exists $env ETRIX_WELLPTS]} { file copy [file join $rb [dict get $env ETRIX_WELLPTS]] $tmp }
+    file copy [nowell_tech] [file join $tmp nowell.tech]
+    spit [file join $tmp extract.magicrc] "source [list $::rc]\ntech load [list [file join $tmp nowell.tech]]\nif {\[tech name\] ne \"sky130A\"} { quit -noprompt }\nputs \"NOWELL_TECH_LOADED\"\n"
     set cmd [list env -i PATH=[file dirname [auto_execok magic]]:/usr/bin:/bin HOME=$tmp PDK_ROOT=[pdk_root]]
     foreach {k v} $env { lappend cmd $k=$v }
-    lappend cmd setarch $arch -R magic -dnull -noconsole -rcfile $::rc extract.tcl
+    lappend cmd setarch $arch -R magic -dnull -noconsole -rcfile extract.magicrc extract.tcl
     set r [run_in $tmp $::hang_s {*}$cmd]
     foreach f [glob -nocomplain -directory $tmp *] { file copy -force $f $rb }
     file delete -force $tmp
@@ -243,15 +289,31 @@ proc do_layout {unit cell} {
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $top.gds]
-    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {[rc_wanted $cell] && ![rc_stripped $cell]}]]] rc out
+    # the n-well junctions to the substrate of an R+C cell, each with a
+    # probe point for Magic's getnode (harness/klayout/wells.py)
+    set wenv {}
+    if {[rc_wanted $cell]} {
+        lassign [run_in $d $::hang_s klayout -b -r [file join $::etrix_root harness klayout wells.py] -rd input=[file join $rb $top.gds] -rd top=$top -rd out=[file join $rb ${top}_wells.tsv]] wrc wout
+        if {$wrc} { row $cell layout error fail "n-well junctions: [lindex [split [string trim $wout] \n] end]"; return 0 }
+        set pts {}
+        foreach l [lrange [split [string trim [slurp [file join $rb ${top}_wells.tsv]]] \n] 1 end] {
+            lassign [split $l \t] id cls - - x y
+            if {$cls eq "none"} { lappend pts "$id $x $y" }
+        }
+        spit [file join $rb ${top}_wellpts.txt] "[join $pts \n]\n"
+        set wenv [list ETRIX_WELLPTS ${top}_wellpts.txt]
+    }
+    lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {[rc_wanted $cell] && ![rc_stripped $cell]}] {*}$wenv]] rc out
     spit [file join $d extract.log] $out
+    if {$rc != 124 && ![string match "*NOWELL_TECH_LOADED*" $out]} { row $cell layout error fail "the read-back extraction did not load the tech copy without well capacitance (see $d/extract.log)"; return 0 }
     if {$rc == 0 && [rc_stripped $cell]} {
         # the R+C extraction of a k = 0 variant, on its GDS without the
         # res_generic_m1 marker (see rc_stripped)
         set rx [clean_dir [file join $rb rcx]]
         lassign [run_in $d $::hang_s klayout -b -r [file join $::etrix_root harness klayout strip_layer.py] -rd input=[file join $rb $top.gds] -rd output=[file join $rx $top.gds] -rd layer=68 -rd datatype=13] krc kout
         if {$krc || ![regexp {STRIPPED (\d+)} $kout -> nst] || $nst < 1} { row $cell layout error fail "no marker-free copy of the GDS for the R+C extraction (rc=$krc): [lindex [split [string trim $kout] \n] end]"; return 0 }
-        lassign [magic_extract $rx [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 0 ETRIX_RC 1]] rc2 out2
+        if {[llength $wenv]} { file copy -force [file join $rb ${top}_wellpts.txt] $rx }
+        lassign [magic_extract $rx [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 0 ETRIX_RC 1 {*}$wenv]] rc2 out2
         spit [file join $d extract_rc.log] $out2
         # a failed R+C extraction leaves no R+C netlist: the pex step's rc
         # check then fails (the layout and its LVS netlist stand)
@@ -469,7 +531,7 @@ proc do_lvs {cell} {
     set d [clean_dir [file join $::lay $cell lvs]]
     set ref [file join $d ref.spice]
     set P $::params
-    if {$kv ne ""} { dict set P k $kv }
+    if {$kv ne ""} { set P [dict merge $P [kstring $P $kv]] }
     spit $ref [cells_netlist $P]
     set raw [file join $::lay $cell readback $top.spice]
     set ext [file join $d $cell.ext.spice]
@@ -542,6 +604,39 @@ proc do_pex {cell} {
 # A variant <clamp>_k<k> (GDS top cell <clamp>) gets its own names: the
 # flat subckt <clamp>_k<k>_flat and the wrapper <clamp>_k<k>, the clamp's
 # pins, so that the benches include it beside the design k.
+# The kit junction cards of the n-well regions no device card models:
+# wells.tsv (harness/klayout/wells.py: id class area perim ...) and the
+# node Magic gave each such region's probe point (wellnodes.txt, 'id node';
+# '-' for none).  A 'none' region without one node, or whose node is not
+# in the netlist text, is an error.  Returns {cards note}.
+proc well_cards {wf nf text} {
+    foreach f [list $wf $nf] { if {![file readable $f]} { return -code error "$f missing" } }
+    set node [dict create]
+    foreach l [split [string trim [slurp $nf]] \n] {
+        if {[llength $l] != 2} { return -code error "$nf: unparsed line '$l'" }
+        dict set node [lindex $l 0] [string trimright [lindex $l 1] #]
+    }
+    # every node of the netlist's R, C, X and D cards
+    set have [dict create]
+    foreach l [split $text \n] {
+        if {![regexp {^[RCXD]\S*\s+(.*)$} $l -> r]} continue
+        foreach x $r { if {[string match *=* $x]} break; dict set have $x 1 }
+    }
+    set lines [lrange [split [string trim [slurp $wf]] \n] 1 end]
+    set cards {}; set asum 0.0; set psum 0.0
+    foreach l $lines {
+        lassign [split $l \t] id cls a pe
+        if {$cls ni {none npn_ring pnp_base pd2nw}} { return -code error "$wf: region $id of unknown class '$cls'" }
+        if {$cls ne "none"} continue
+        if {![string is double -strict $a] || ![string is double -strict $pe] || $a < 0 || $pe < 0} { return -code error "$wf: region $id area '$a' perimeter '$pe'" }
+        if {![dict exists $node $id] || [dict get $node $id] eq "-"} { return -code error "region $id: Magic named no single node under its probe point ($nf)" }
+        set n [dict get $node $id]
+        if {![dict exists $have $n]} { return -code error "region $id: node '$n' is not in the R+C netlist" }
+        lappend cards [format "Xwell_%s vss %s sky130_fd_pr__model__parasitic__diode_pd2nw area=%.4f perim=%.4f" $id $n $a $pe]
+        set asum [expr {$asum + $a}]; set psum [expr {$psum + $pe}]
+    }
+    return [list $cards [format "%d n-well junction(s) no card models as kit junction cards (%.1f um^2, %.1f um of sidewall)" [llength $cards] $asum $psum]]
+}
 proc do_rc {cell} {
     set top [gds_top $cell]
     set f [file join $::lay $cell readback ${top}_rc.spice]
@@ -552,6 +647,28 @@ proc do_rc {cell} {
     }
     set t [fix_diode_units [slurp $f] ndio]
     if {![regexp -line {^\.subckt\s+(\S+)\s+(.*)$} $t -> flat ports]} { row $cell rc error fail "no .subckt in $f"; return }
+    # the capacitance to the substrate: Magic's own figure per net, without
+    # the coupling that extresist copied to ground (rc_substrate in
+    # harness/lib.tcl says why); the .ext of the same extraction (the
+    # marker-free copy's for k = 0)
+    set rd [file join $::lay $cell readback [expr {[rc_stripped $cell] ? "rcx" : "."}]]
+    set xf [file join $rd ${top}_flat.ext]
+    if {[catch {rc_substrate $t [ext_nodes [slurp $xf]]} r]} { row $cell rc error fail "substrate C from $xf: $r"; return }
+    lassign $r t csub
+    set cb 0.0; set ca 0.0
+    dict for {n s} $csub { set cb [expr {$cb + [lindex $s 0]}]; set ca [expr {$ca + [lindex $s 1]}] }
+    # every n-well junction to the substrate that no device card models
+    # (pfet bodies, n-well guard rings: class 'none' of wells.py) as the
+    # kit's own junction card, area and perimeter, on the node Magic gives
+    # its well: bias-dependent, with the kit's corner spread and
+    # temperature law and its reverse current (the tech copy wrote no well
+    # capacitance at all, nowell_tech)
+    if {[catch {well_cards [file join $::lay $cell readback ${top}_wells.tsv] [file join $rd ${top}_wellnodes.txt] $t} w]} { row $cell rc error fail "n-well junctions: $w"; return }
+    lassign $w wcards wnote
+    set e [string last "\n.ends" $t]
+    if {$e < 0} { row $cell rc error fail "no .ends in $f"; return }
+    set t "[string range $t 0 $e][join $wcards \n]\n[string range $t [expr {$e+1}] end]"
+    set csub_note [format "C to the substrate %.1f fF as written, %.1f fF per the .ext (no coupling copies, no well C); %s" [expr {$cb*1e15}] [expr {$ca*1e15}] $wnote]
     if {$cell ne $top} {
         if {[llength [regexp -all -line -inline {^\.subckt\s} $t]] != 1} { row $cell rc error fail "more than one .subckt in $f: the variant's flat netlist cannot be renamed"; return }
         set nf [string map [list $top $cell] $flat]
@@ -583,8 +700,8 @@ proc do_rc {cell} {
     lassign [rc_eliminate $t 1e-12 30] t se
     append t "\n* wrapper: the cell's pin order -> the extraction's port order\n.subckt $cell $pins\nXrc [join $map] $flat\n.ends $cell\n"
     spit [file join $::build pex $cell.spice] "* $cell: R+C extraction of the GDS read-back (harness/signoff.tcl do_rc, reduced by rc_reduce and rc_eliminate)\n$t"
-    row $cell rc [dict get $se r] pass [format "%d R, %d C extracted; %d R < 0.1 ohm merged, %d C < 0.01 fF = %.2g fF dropped; %d of %d network nodes eliminated (all that no device or pin touches; tau < 1 ps; exact at DC); for simulation %d R, %d C -> build/pex/%s.spice" \
-        $nr $nc [dict get $st rmerged] [dict get $st cdropped] [expr {([dict get $st cdrop_F]+[dict get $se cdrop_F])*1e15}] [dict get $se eliminated] [dict get $se nodes_before] [dict get $se r] [dict get $se c] $cell]
+    row $cell rc [dict get $se r] pass [format "%d R, %d C extracted; %s; %d R < 0.1 ohm merged, %d C < 0.01 fF = %.2g fF dropped; %d of %d network nodes eliminated (all that no device or pin touches; tau < 1 ps; exact at DC); for simulation %d R, %d C -> build/pex/%s.spice" \
+        $nr $nc $csub_note [dict get $st rmerged] [dict get $st cdropped] [expr {([dict get $st cdrop_F]+[dict get $se cdrop_F])*1e15}] [dict get $se eliminated] [dict get $se nodes_before] [dict get $se r] [dict get $se c] $cell]
 }
 
 # ---- area per clamp variant ------------------------------------------------

@@ -8,9 +8,26 @@
 *   NS  pad -, VSS ref : d_ns (p-substrate / n+ diode, VSS to pad) conducts.
 *   PD  pad +, VDD ref : d_pd (p+ / n-well diode, pad to VDD) conducts.
 * String bypass: each detector also shorts its SCR's string while it fires
-*   (det_p: cat_p -> vss; det_n: cat_n -> pad), so a 20 mA event sees the
-*   SCR alone; the string is back long before any DC condition (see
-*   cells/det_rc).
+*   (det_p: cat_p -> vss; det_n: tap_n -> pad), so a 20 mA event sees the
+*   SCR (and, on the ND side, the blocking diode) alone; the string is back
+*   long before any DC condition (see cells/det_rc).
+* Blocking diode (scr_n's string split after its first diode, the tap
+*   tap_n; the rule is harness/kstring.tcl): Xblk_n is that first diode
+*   (for k >= 1 a diode_pd2nw_05v5 drawn in stripes as the PD pad diode,
+*   since it carries the whole ND pulse; for k = 0 the metal short
+*   dstring_k0), Xstr_n the other k - 1 (dstring_k{k_rest}), and
+*   det_rc_lo's bypass and trigger nfet return to tap_n.  At rest R_sub
+*   holds scr_n's p-well, and through r_pw its cathode cat_n, at VSS while
+*   the pad sits at up to 1.98 V: with the bypass across the whole string
+*   that voltage stood across the bypass and trigger nfets at Vgs = 0, and
+*   their off current ran through r_pw and R_sub to VSS (3.4 + 0.6 nA of
+*   the 10.35 nA 125 C power-up peak at ff, substrate min).  Now the
+*   blocking diode, reverse-biased, takes that voltage; the tap floats up
+*   to the pad and the nfets see almost no Vds.  In an ND zap the current
+*   runs scr_n -> Xblk_n -> bypass -> pad: one diode in series with the
+*   SCR (the trigger nfet pulls ntrig to the tap, so it does not wait for
+*   the blocking diode to turn on before the SCR fires).  The DC holding
+*   voltage still has all k diodes.
 * The PS SCR is scr_pv, scr_p with its n-well on VDD and no n-well shunt:
 *   its PNP's emitter junction is a second PD diode whose collector current
 *   triggers it, so in a PS zap with a chip's decoupling on the unpowered
@@ -20,7 +37,8 @@
 *   supply and the pair cannot latch.
 * Pins: pad vdd vss, sense taps: ptrig (scr_pv p-trigger), ntrig (scr_n
 *   n-trigger), cat_p (scr_pv cathode = top of its string), cat_n (scr_n
-*   cathode = top of its string, which runs down to the pad).
+*   cathode = top of its string, the blocking diode's anode; the string
+*   runs down to the pad).
 * Holding-string placement (see analysis/hand.tcl, leakage section): both
 *   strings sit on their SCR's cathode side.  A p+/n-well diode is also a
 *   vertical substrate pnp; a string fed from the pad would make a
@@ -43,7 +61,8 @@ Xdet_p pad cat_p vss ptrig vss det_rc_hi
 Xd_ns vss pad sky130_fd_pr__diode_pw2nd_05v5 area={area_dio} perim={perim_dio}
 * ND / PD half
 Xscr_n vdd cat_n ntrig pw_n vss scr_n
-Xstr_n cat_n pad vss dstring_k{k}
-Xdet_n vdd cat_n pad ntrig vss det_rc_lo
+Xblk_n cat_n tap_n {blk_n}
+Xstr_n tap_n pad vss dstring_k{k_rest}
+Xdet_n vdd tap_n pad ntrig vss det_rc_lo
 Xd_pd pad vdd sky130_fd_pr__diode_pd2nw_05v5 area={area_pd} perim={perim_pd}
 .ends clamp_pad

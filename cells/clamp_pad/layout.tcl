@@ -1,6 +1,9 @@
 # cells/clamp_pad/layout.tcl -- layout of clamp_pad: the PS/NS half
-# (Xdet_p, Xscr_p, Xstr_p, Xd_ns) in a top row and the ND/PD half (Xd_pd,
-# Xstr_n, Xscr_n, Xdet_n) in a bottom row, metal3 buses between the rows.
+# (Xdet_p, Xscr_p, Xstr_p, Xd_ns) and the PD pad diode Xd_pd in a top row,
+# the ND half (Xstr_n, the blocking diode Xblk_n, Xscr_n, Xdet_n) in a
+# bottom row, metal3 buses between the rows.  Xd_pd sits in the top row
+# because the blocking diode made the bottom row the wider one (every um
+# of the wider row is paid over the whole height: the area row).
 # Which net each instance pin goes to is read from cells/clamp_pad/
 # clamp_pad.spice (rendered with build/params.tcl), so the layout follows
 # the netlist; only the placement is chosen here.
@@ -26,7 +29,7 @@
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic assemble.tcl]
 clamp_build clamp_pad {
-    {bottom {Xdet_p Xscr_p Xstr_p Xd_ns}}
-    {top    {Xd_pd Xstr_n Xscr_n Xdet_n}}
+    {bottom {Xdet_p Xscr_p Xstr_p Xd_ns Xd_pd}}
+    {top    {Xstr_n Xblk_n Xscr_n Xdet_n}}
 }
 finish clamp_pad

@@ -25,7 +25,7 @@
 *   substrate corners, not in this LVS netlist).
 .subckt scr_n an cat ntrig pw vss
 Xq_pnp pw ntrig an sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m_pnp}
-Xq_npn ntrig pw cat vss sky130_fd_pr__npn_05v5_W1p00L1p00 m={m_npn}
+Xq_npn ntrig pw cat vss {npn_dev} m={m_npn}
 Xr_nw an ntrig vss sky130_fd_pr__res_xhigh_po_5p73 l={l_rshunt}
 Xr_pw pw cat vss sky130_fd_pr__res_xhigh_po_5p73 l={l_rshunt}
 .ends scr_n

@@ -31,6 +31,6 @@
 *   PNP region is drawn the same).
 .subckt scr_pv an cat ptrig nw vss
 Xq_pnp ptrig nw an sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m_pnp}
-Xq_npn nw ptrig cat vss sky130_fd_pr__npn_05v5_W1p00L1p00 m={m_npn}
+Xq_npn nw ptrig cat vss {npn_dev} m={m_npn}
 Xr_pw ptrig cat vss sky130_fd_pr__res_xhigh_po_5p73 l={l_rshunt}
 .ends scr_pv

@@ -48,13 +48,20 @@ proc ibbox {inst} {
     list [expr {$x1+$ox}] [expr {$y1+$oy}] [expr {$x2+$ox}] [expr {$y2+$oy}]
 }
 # Wire widths per net.  Every net but the trigger nets carries the 20 mA
-# pulse (pad, rails, SCR cathodes): 1.0 um stubs and columns with via
-# fields (2 x 2 cuts) and 1.6 um metal3 buses.  The first routing (0.5
-# um wires, single vias, 0.6 um buses) put ~10 ohm in each path, a few
-# tenths of a volt at 20 mA (R+C probe before a33e3cf).  The trigger nets carry
-# the inverter's few mA: 0.5 um wires, 0.6 um buses.
+# pulse (pad, rails, SCR cathodes, the blocking diode's tap): 1.0 um stubs
+# and columns with via fields (2 x 2 cuts) and 1.2 um metal3 buses.  The
+# first routing (0.5 um wires, single vias, 0.6 um buses) put ~10 ohm in
+# each path, a few tenths of a volt at 20 mA (R+C probe before a33e3cf).
+# The buses were 1.6 um until the blocking diode's tap took a bus of its
+# own; at 1.2 um clamp_pad k = 3 keeps its height under the area row, and
+# the post-layout ND pulse moved by less than 0.1 mV at every CI point.
+# (That little: Magic's R+C extraction networks a net only where its RC
+# delay passes extresist's tolerance, so a bus's own resistance is mostly
+# lumped; noted on the unmet list's side of the report, not corrected
+# here.)  The trigger nets carry the inverter's
+# few mA: 0.5 um wires, 0.6 um buses.
 proc netw {net} { expr {[string match *trig* $net] ? 0.5 : 1.0} }
-proc busw {net} { expr {[string match *trig* $net] ? 0.6 : 1.6} }
+proc busw {net} { expr {[string match *trig* $net] ? 0.6 : 1.2} }
 set ::colgap 0.5
 # buses: dict net -> y; drawn from xmin to xmax on metal3
 proc draw_buses {buses xmin xmax} {
@@ -183,13 +190,15 @@ proc read_spice {file params} {
     }
     return $sub
 }
-# instances of subckt 'top' as dict inst -> {model {pin net ...}}
+# instances of subckt 'top' as dict inst -> {model {pin net ...} {param value ...}}
 # ('lib' holds the children's pin lists; a model not in lib is a device,
 # its nets returned in order as pins 1 2 ...)
 proc instance_conns {top sub lib} {
     set res [dict create]
     foreach l [lindex [dict get $sub $top] 1] {
         set w [lmap x $l {expr {[string match *=* $x] ? [continue] : $x}}]
+        set prm {}
+        foreach x $l { if {[regexp {^([A-Za-z_]+)=(.*)$} $x -> pn pv]} { lappend prm [string tolower $pn] $pv } }
         set inst [lindex $w 0]
         set model [lindex $w end]
         set nets [lrange $w 1 end-1]
@@ -202,7 +211,7 @@ proc instance_conns {top sub lib} {
         }
         set c {}
         foreach p $pins n $nets { lappend c $p $n }
-        dict set res $inst [list $model $c]
+        dict set res $inst [list $model $c $prm]
     }
     return $res
 }
@@ -291,7 +300,7 @@ proc clamp_build {clamp rows} {
     set built {}
     set conns [dict create]
     dict for {i mc} $insts {
-        lassign $mc model pc
+        lassign $mc model pc prm
         set c {}
         switch -glob -- $model {
             sky130_fd_pr__diode_pw2nd_05v5 - sky130_fd_pr__diode_pd2nw_05v5 {
@@ -302,12 +311,23 @@ proc clamp_build {clamp rows} {
                     if {abs($S*$S - $A) > 0.01} { error "$clamp: area_dio $A / perim_dio $PE not a square" }
                     set dims [list $S $S 1]
                 } else {
-                    # PD diode: nstr_pd stripes w_pd x l_pd (area_pd, perim_pd)
-                    set dims [list [dict get $P w_pd] [dict get $P l_pd] [dict get $P nstr_pd]]
+                    # a p+/n-well diode in stripes, by its area: the PD pad
+                    # diode (nstr_pd stripes w_pd x l_pd: area_pd, perim_pd)
+                    # or clamp_pad's blocking diode (nstr_blk x w_blk x
+                    # l_blk: area_blk, perim_blk); any other area is an error
+                    if {![dict exists $prm area] || ![string is double -strict [dict get $prm area]]} { error "$i: $model without a numeric area" }
+                    set a [dict get $prm area]
+                    set kind ""
+                    foreach {kd sfx} {pd dpd blk dblk} {
+                        if {[dict exists $P area_$kd] && abs($a - [dict get $P area_$kd]) < 0.01} { set kind $kd; set hsfx $sfx; break }
+                    }
+                    if {$kind eq ""} { error "$i: $model of area $a is neither area_pd nor area_blk" }
+                    set dims [list [dict get $P w_$kind] [dict get $P l_$kind] [dict get $P nstr_$kind]]
                     lassign $dims w l n
-                    if {abs($n*$w*$l - [dict get $P area_pd]) > 0.01} { error "$clamp: stripes $n x $w x $l do not give area_pd [dict get $P area_pd]" }
+                    if {abs($n*$w*$l - $a) > 0.01} { error "$clamp: stripes $n x $w x $l do not give area_$kind $a" }
+                    if {[dict exists $prm perim] && abs($n*2.0*($w+$l) - [dict get $prm perim]) > 0.01} { error "$i: stripes $n x $w x $l do not give its perimeter [dict get $prm perim]" }
                 }
-                set cell [expr {[string match *pw2nd* $model] ? "${clamp}_dns" : "${clamp}_dpd"}]
+                set cell [expr {[string match *pw2nd* $model] ? "${clamp}_dns" : "${clamp}_$hsfx"}]
                 if {$cell ni $built} { diode_cell $cell $model {*}$dims; lappend built $cell }
                 lassign [dict values $pc] na nc
                 if {[string match *pw2nd* $model]} {

@@ -87,12 +87,13 @@ proc pin {name type x1 y1 x2 y2} {
     dict set ::pins "$::curtop $name" [list $x1 $y1 $x2 $y2 $type]
 }
 # design parameters from build/params.tcl (a Tcl dict file)
-# ETRIX_K (0..3) overrides k: harness/signoff.tcl uses it only to measure
-# the clamp area of every k variant.
+# ETRIX_K (0..3) overrides k (and the string split of harness/kstring.tcl
+# that follows from it): harness/signoff.tcl draws the clamp variants so.
+source [file join $::env(ETRIX_ROOT) harness kstring.tcl]
 proc etrix_params {} {
     set f [file join $::env(ETRIX_ROOT) build params.tcl]
     set fh [open $f]; set d [read $fh]; close $fh
-    if {[info exists ::env(ETRIX_K)] && $::env(ETRIX_K) ne ""} { dict set d k $::env(ETRIX_K) }
+    if {[info exists ::env(ETRIX_K)] && $::env(ETRIX_K) ne ""} { set d [dict merge $d [kstring $d $::env(ETRIX_K)]] }
     return $d
 }
 # place a generated device (Magic's sky130 generator) with its lower-left

@@ -2,7 +2,8 @@
 # wrote, extract it, write an LVS netlist (and with ETRIX_PEX=1 a netlist
 # with parasitic capacitances; with ETRIX_RC=1 an R+C netlist of the
 # flattened cell), and dump the flattened read-back as .mag
-# text for the guard-ring check.  Env: ETRIX_GDS ETRIX_CELL ETRIX_PEX ETRIX_RC.
+# text for the guard-ring check.  Env: ETRIX_GDS ETRIX_CELL ETRIX_PEX ETRIX_RC
+# ETRIX_WELLPTS (with ETRIX_RC; needs getnode.tcl beside this script).
 drc off
 gds read $::env(ETRIX_GDS)
 set cell $::env(ETRIX_CELL)
@@ -32,6 +33,13 @@ save ${cell}_flat
 # resistors.
 if {[info exists ::env(ETRIX_RC)] && $::env(ETRIX_RC)} {
     extract all
+    # ETRIX_WELLPTS (a points file 'id x_um y_um' beside this script, from
+    # harness/klayout/wells.py): the node of the well under each point,
+    # written to ${cell}_wellnodes.txt ('id nodename', 'id -' for none)
+    if {[info exists ::env(ETRIX_WELLPTS)] && $::env(ETRIX_WELLPTS) ne ""} {
+        source [file join [file dirname [info script]] getnode.tcl]
+        etrix_getnodes $::env(ETRIX_WELLPTS) ${cell}_wellnodes.txt
+    }
     ext2sim labels on
     ext2sim
     extresist tolerance 10

@@ -67,14 +67,24 @@ set ::lw 1.0     ;# metal3 line width
 # rnw 0 (scr_pv): r_nw and its two wires are left out; r_pw keeps its
 # place, so the rest of the drawing is scr_p's to the nanometre.
 proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
-    set ns 8.62     ;# fixed NPN cell side
-    set np 7.03     ;# its array pitch (the kit's xstep)
+    # The NPN is the design's npn_dev (build/params.tcl): the kit's fixed
+    # W1p00L1p00 cell or its W1p00L2p00 cell, which is the same cell 1.0 um
+    # taller (its emitter 1 x 2 um, everything above the emitter's middle
+    # 1.0 um higher; the kit's generator steps it 7.03 x 8.03 um).
+    set npn [dict get [etrix_params] npn_dev]
+    switch -- $npn {
+        sky130_fd_pr__npn_05v5_W1p00L1p00 { set nsy 8.62; set npy 7.03; set ye0 4.31; set eh 0.445 }
+        sky130_fd_pr__npn_05v5_W1p00L2p00 { set nsy 9.62; set npy 8.03; set ye0 4.81; set eh 0.945 }
+        default { error "scr_core: no floor plan for the NPN '$npn'" }
+    }
+    set ns 8.62     ;# fixed NPN cell width (and height nsy)
+    set np 7.03     ;# its array pitch in x (the kit's xstep; npy in y)
     set ps 6.7      ;# fixed PNP cell side
     set pp 6.44     ;# its array pitch
     set nrow [expr {$m_npn >= 16 ? 4 : ($m_npn >= 4 ? 2 : 1)}]
     set ncol [expr {int(ceil(double($m_npn)/$nrow))}]
     if {$nrow*$ncol != $m_npn} { error "m_npn $m_npn does not fill a $nrow-row array" }
-    set ha [expr {($nrow-1)*$np + $ns}]
+    set ha [expr {($nrow-1)*$npy + $nsy}]
     set wa [expr {($ncol-1)*$np + $ns}]
     # ---------------- left column: PNP region (top) --------------------
     # Frame (x0, y0, wb, hb) as the painted cell had it: the n-well ring
@@ -86,7 +96,11 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     set wb [expr {2*$cpo + $ps}]
     set hb [expr {2*$cpo + ($m_pnp-1)*$pp + $ps}]
     set x0 0.4
-    set y1 [expr {$ha - 0.4}]       ;# the ring's top at the array's top
+    # the core's height: the NPN array's, or the left column's (the
+    # resistors, 0.28 um, the PNP region's ring) where that is taller (an
+    # array of two rows); the ring's top at the core's top
+    set H [expr {max($ha, 12.23 + $hb + 0.4)}]
+    set y1 [expr {$H - 0.4}]
     set y0 [expr {$y1 - $hb}]
     ring nwell [expr {$x0-0.4}] [expr {$y0-0.4}] [expr {$x0+$wb+0.4}] [expr {$y1+0.4}] $rg
     tapring nsubdiff nsubdiffcont [expr {$x0+0.2}] [expr {$y0+0.2}] [expr {$x0+$wb-0.2}] [expr {$y1-0.2}] 0.5
@@ -159,7 +173,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     # left edge: the deep n-well (0.4 inside the cell) 4.5 um from the PNP
     # ring's n-well, and 0.6 um from r_pw's guard ring
     set xa [expr {max($x0 + $wb + 0.4 + 4.5 - 0.4, $rx2 + 7.39/2.0 + 0.6)}]
-    place_fixed sky130_fd_pr__npn_05v5_W1p00L1p00 q_npn $xa 0 $ncol $nrow
+    place_fixed $npn q_npn $xa 0 $ncol $nrow
     set xpw [expr {$xa + 1.7}]                     ;# pwnet spine (metal2)
     set xcs [expr {$xa + ($ncol-1)*$np + 6.4}]     ;# cnet spine (metal2)
     set xcr [expr {$xa + 0.795}]                   ;# first column's collector ring, left side
@@ -172,7 +186,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
         R metal1 [expr {$xm-1.2}] 0.65 [expr {$xm+1.2}] [expr {$ha-0.65}]
     }
     for {set r 1} {$r < $nrow} {incr r} {
-        set ym [expr {($r-1)*$np + 7.825}]
+        set ym [expr {($r-1)*$npy + $npy + 0.795}]
         R metal1 [expr {$xa+0.65}] [expr {$ym-1.2}] [expr {$xa+$wa-0.65}] [expr {$ym+1.2}]
     }
     R metal1 [expr {$xa+0.65}] 0.65 [expr {$xa+2.0}] [expr {$ha-0.65}]
@@ -180,12 +194,13 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     R metal1 [expr {$xa+0.65}] 0.65 [expr {$xa+$wa-0.65}] 2.0
     R metal1 [expr {$xa+0.65}] [expr {$ha-2.0}] [expr {$xa+$wa-0.65}] [expr {$ha-0.65}]
     for {set r 0} {$r < $nrow} {incr r} {
-        set ye [expr {$r*$np + 4.31}]
-        set yq [expr {$r*$np + 2.805}]
+        set ye [expr {$r*$npy + $ye0}]
+        set yq [expr {$r*$npy + 2.805}]
         for {set c 0} {$c < $ncol} {incr c} {
             set ex [expr {$xa + $c*$np + 4.31}]
-            # emitter (metal1 1.01 um in the cell): a 2 x 2 via1 field
-            via1_area [expr {$ex-0.445}] [expr {$ye-0.445}] [expr {$ex+0.445}] [expr {$ye+0.445}]
+            # emitter (metal1 1.01 um wide in the cell, 1.01 or 2.01 um
+            # tall): a 2 x 2 or 2 x 4 via1 field
+            via1_area [expr {$ex-0.445}] [expr {$ye-$eh}] [expr {$ex+0.445}] [expr {$ye+$eh}]
             # base: via1 on the bottom side of the base ring's metal1
             foreach d {-1.0 0.0 1.0} { via1 [expr {$ex+$d}] $yq }
         }
@@ -193,7 +208,8 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
         hwire metal2 $ye $x_e0 [expr {$xcs+0.4}] 0.8
         hwire metal2 $yq [expr {$xpw-0.25}] [expr {$xe_last+1.2}] 0.5
     }
-    vwire metal2 $xpw 2.805 [expr {($nrow-1)*$np + 2.805}] 0.5
+    # (up to the PNP collectors' line where the left column is taller)
+    vwire metal2 $xpw 2.805 [expr {max(($nrow-1)*$npy + 2.805, $cy0 + 0.25)}] 0.5
     # ---------------- metal3 lines from the left column ---------------
     # {y x_from x_to net}: x_to is where the line lands (via2 on a spine,
     # or a via stack on the collector ring)
@@ -206,13 +222,19 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     foreach l $lines {
         lassign $l y xf xt net
         hwire metal3 $y $xf $xt $::lw
-        if {$net eq $nwnet} { stack13 $xt $y 0.5 } else { vfield via2 $xt $y 0.5 }
+        if {$net ne $nwnet} { vfield via2 $xt $y 0.5; continue }
+        if {$y < $ha - 1.0} { stack13 $xt $y 0.5; continue }
+        # above a two-row array: down to the first column's collector ring
+        # in metal2 (0.4 um left of the pwnet spine's edge)
+        vfield via2 $xt $y 0.5
+        vwire metal2 $xt [expr {$ha - 1.2}] $y 0.5
+        vfield via1 $xt [expr {$ha - 1.2}] 0.5
     }
     # the PNP region's n-well ring tap joins nwnet where the bases' line
     # crosses its right side
     stack13 [expr {$x0+$wb-0.45}] $yb 0.4
     # the cnet spine spans the emitter buses and the r_pw line
-    vwire metal2 $xcs [expr {min($hl, 4.31)-0.4}] [expr {($nrow-1)*$np + 4.31 + 0.4}] 0.8
+    vwire metal2 $xcs [expr {min($hl, $ye0)-0.4}] [expr {($nrow-1)*$npy + $ye0 + 0.4}] 0.8
     # ---------------- pins --------------------------------------------
     # pnet: the emitters' strap carried on over the array to the right
     # edge at the top emitter's height
@@ -221,21 +243,21 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     vfield via2 $xr $cyn 0.6
     pin $pnet metal2 [expr {$xr-0.3}] [expr {$cyn-0.3}] [expr {$xr+0.3}] [expr {$cyn+0.3}]
     # cnet: on its spine, between the first two emitter buses
-    set yc [expr {$np + 0.6}]
+    set yc [expr {$npy + 0.6}]
     pin $cnet metal2 [expr {$xcs-0.4}] [expr {$yc-0.5}] [expr {$xcs+0.4}] [expr {$yc+0.5}]
     # pwnet: the r_pw line carried on over the array to the right edge
     hwire metal3 $ht $xpw $xr $::lw
     vfield via2 $xr $ht 0.6
     pin $pwnet metal2 [expr {$xr-0.3}] [expr {$ht-0.3}] [expr {$xr+0.3}] [expr {$ht+0.3}]
     # nwnet: a via1 on the last column's collector ring, right side
-    set yn [expr {2*$np + 0.15}]
+    set yn [expr {2*$npy + 0.15}]
     vfield via1 $xcl $yn 0.5
     pin $nwnet metal2 [expr {$xcl-0.25}] [expr {$yn-0.25}] [expr {$xcl+0.25}] [expr {$yn+0.25}]
     # pnet reaches scr_n's n+ ring in metal2 from the r_nw-to-emitter
     # strap, leftwards, at a height free of metal2 (::scr_an_bridge: x y)
     set ::scr_an_bridge [expr {$rnw ? [list $cx [expr {($ht + $cy0 - 1.465)/2.0}]] : {}}]
     # bounding box of the protected contents
-    return [list 0 0 [expr {$xa+$wa}] $ha]
+    return [list 0 0 [expr {$xa+$wa}] $H]
 }
 
 # Closed p+ guard ring (psubdiff tap ring, li + metal1 over it) at 'gap'
