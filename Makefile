@@ -15,9 +15,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help ci-start prereq hand sim sim-short post post-short probe plots xcheck report record readme unmet layout drc lvs pex signoff substrate test clean
+.PHONY: all help ci-start prereq hand sim sim-short post post-short budget budget-post probe plots xcheck report record readme unmet layout drc lvs pex signoff substrate test clean
 
-all: prereq hand sim signoff substrate post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, the substrate networks, post-layout benches, plots, report, the 9-point record, README tables, the unmet list
+all: prereq hand sim signoff substrate post budget budget-post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, the substrate networks, post-layout benches, the power-up budget by device, plots, report, the 9-point record, README tables, the unmet list
 
 help: ## list every target
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -27,7 +27,7 @@ prereq: ## set-up: install the Debian packages the flow needs; one clear line an
 
 hand: prereq $(BUILD)/params.tcl $(BUILD)/substrate_hand.tsv $(BUILD)/handover_hand.tsv ## hand analysis: k, R, C, inverter, leakage per pad, area, the substrate under each SCR, the PS zap's hand-over with 100 pF on VDD (prints each with its reason)
 
-$(BUILD)/params.tcl: analysis/hand.tcl analysis/design.tcl analysis/char_scr.sp analysis/char_dev.sp analysis/char_leak.sp spec/spec.tcl harness/lib.tcl $(wildcard cells/*/*.spice)
+$(BUILD)/params.tcl: analysis/hand.tcl analysis/design.tcl analysis/char_scr.sp analysis/char_dev.sp analysis/char_leak.sp spec/spec.tcl harness/lib.tcl harness/kstring.tcl $(wildcard cells/*/*.spice)
 	@mkdir -p $(BUILD)
 	$(TCLSH) analysis/hand.tcl | tee $(BUILD)/hand.txt
 
@@ -50,6 +50,12 @@ post: substrate ## the five benches on the R+C extraction of the clamps with the
 
 post-short: ## the five benches on the R+C extraction at the CI set (needs make substrate)
 	-$(TCLSH) harness/bench.tcl -view post -set short
+
+budget: hand ## the power-up current by device: clamp_pad, clamp_pwr at tt/ss/ff 125 C x the substrate corners, each device's current from the supply and to VSS at the peak and at 1.19 ms -> build/pwrup_budget.md, .tsv
+	-$(TCLSH) harness/budget.tcl
+
+budget-post: ## the same on the R+C extraction with the substrate network (needs make substrate) -> build/pwrup_budget_post.md, .tsv
+	-$(TCLSH) harness/budget.tcl -view post
 
 plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP curves into build/
 	-$(TCLSH) harness/plots.tcl

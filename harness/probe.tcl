@@ -23,7 +23,8 @@ file mkdir $out
 # CI set's corner of the pulse bench, spec/substrate.tcl), before and after
 # layout alike; its netlist holds the same R+C extraction and R_sub
 set psub open
-set cells_post [file join $::build bench_post cells_post_$psub.spice]
+# (tt 27 C runs on tt's interconnect corner, spec/rc.tcl)
+set cells_post [file join $::build bench_post cells_post_${psub}_[rc_of tt].spice]
 if {![file exists $cells_post]} { die "probe: $cells_post missing: run 'make post-short' first" }
 set cp [slurp $cells_post]
 

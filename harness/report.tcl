@@ -321,6 +321,32 @@ set xm [file join $::build xcheck.md]
 if {[file readable $xm]} { append out "\n[string map {"# Hand analysis" "## Hand analysis"} [slurp $xm]]" }
 set pm [file join $::build probe.md]
 if {[file readable $pm]} { append out "\n[slurp $pm]" }
+# the 125 C power-up current of the clamps by device (row pwrup_i): the hand
+# analysis's terms (analysis/hand.tcl) beside the benches' ammeters before
+# and after layout (harness/budget.tcl, make budget / budget-post)
+append out "\n## Power-up current by device, 125 C (row pwrup_i)\n\n"
+set hb [file join $::build hand.tsv]
+if {[file readable $hb]} {
+    append out "By hand (build/hand.tsv, analysis/hand.tcl): each junction the ramp charges at its 0.1 V capacitance x dV/dt plus its reverse current there, clamp_pad.\n\n| term | tt | ss | ff | what |\n|---|---|---|---|---|\n"
+    set hv [dict create]
+    foreach line [lrange [split [string trim [slurp $hb]] \n] 1 end] {
+        lassign [split $line \t] n v u why
+        if {[regexp {^pwrup_(\w+)_(tt|ss|ff)$} $n -> term cn]} { dict set hv $term $cn $v; dict set hv $term why [regsub {^(tt|ss|ff) 125 C: } $why {}] }
+    }
+    dict for {term d} $hv {
+        append out "| $term |"
+        foreach cn {tt ss ff} { append out " [expr {[dict exists $d $cn] ? [format %.3g [expr {[dict get $d $cn]*1e9}]] : "-"}] nA |" }
+        append out " [dict get $d why] |\n"
+    }
+}
+foreach {f what} {pwrup_budget.md "before layout (make budget)" pwrup_budget_post.md "after layout (make budget-post)"} {
+    set bf [file join $::build $f]
+    if {[file readable $bf]} {
+        append out "\n[regsub -all -line {^#} [slurp $bf] {##}]\n"
+    } else {
+        append out "\nThe bench budget $what: not run in this build (build/$f missing).\n"
+    }
+}
 # the substrate network (make substrate): no row of the specification and
 # no client figure (it is a condition every row is to hold over, not a
 # figure of its own); beside the hand analysis

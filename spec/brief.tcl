@@ -91,7 +91,7 @@ foreach c {scr_p scr_pv scr_n} {
     # them: its own fixed device layouts (rule x.25 for the pnp marker),
     # found in the GDS read-back as the kit's cells, and x.25 run on it
     item bjt.$c {The SCR is built from the kit's pnp_05v5 and npn_05v5 (the foundry's own fixed device layouts).} [list \
-        [list grep build/layout/$c/readback/$c.spice {(?n)^X\S+ .* sky130_fd_pr__rf_pnp_05v5_W3p40L3p40$} {(?n)^X\S+ .* sky130_fd_pr__rf_npn_05v5_W1p00L1p00$}] \
+        [list grep build/layout/$c/readback/$c.spice {(?n)^X\S+ .* sky130_fd_pr__rf_pnp_05v5_W3p40L3p40$} {(?n)^X\S+ .* sky130_fd_pr__rf_npn_05v5_W1p00L[12]p00$}] \
         [list signoff $c own_x.25]]
 }
 # the substrate the trigger works against (the brief's "substrate-triggered
@@ -116,8 +116,8 @@ item substrate.pre {substrate-triggered SCR pad protection (the pre-layout bench
 item substrate.fault_dropped {substrate-triggered SCR pad protection (planted fault: the substrate network left out of the post-layout netlist)} {
     {fault substrate_network_dropped}
 }
-item substrate.fault_leakfix {substrate-triggered SCR pad protection (planted fault: det_rc_lo's leakage fix reverted, the 125 C power-up row with the substrate network in)} {
-    {fault det_rc_lo_fix_reverted}
+item substrate.fault_blocking {substrate-triggered SCR pad protection (planted fault: clamp_pad's blocking diode bypassed, the 125 C power-up row with the substrate network in)} {
+    {fault blocking_diode_bypassed}
 }
 foreach c {clamp_pad clamp_pwr} {
     item resim.$c {Then DRC, LVS, RC extraction and re-simulation. (re-simulation)} [list [list signoff $c rc] [list rows post $c hold_v125 pad_v_pulse settle pwrup_i glitch_latch leak_27 leak_125]]

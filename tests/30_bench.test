@@ -66,30 +66,28 @@ test fault_one_diode_dropped_fails_holding_row {
     if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "k-1 not caught: $r" }
     caught one_diode_dropped "k=[expr {$k-1}]: clamp_pwr hold_v125 = [format %.3f [lindex $r 0 5]] V FAIL (limit > 1.98 V)"
 }
-# det_rc_lo's leakage fix (cells/det_rc/det_rc.spice: its bypass W 120 L 1,
-# its trigger nfet W 20 L 1) reverted on a scratch copy: with the substrate
-# network in (corner min, the CI set's power-up corner), the 125 C power-up
-# row of clamp_pad fails at ss 125 C, where the design as built passes it
-# (the short set's own row, above)
-fault det_rc_lo_fix_reverted "spec row pwrup_i at 125 C with the substrate network (bench pwrup, ss 125 C, corner min)"
-test fault_det_rc_lo_fix_reverted_fails_the_125C_powerup_row {
+# The blocking diode (cells/clamp_pad/clamp_pad.spice, harness/kstring.tcl)
+# bypassed on a scratch copy: det_rc_lo's bypass and trigger nfet back on
+# cat_n, which R_sub holds at VSS while the pad sits at 1.8 V.  With the
+# substrate network in (corner min, the CI set's power-up corner), the
+# 125 C power-up row of clamp_pad fails at ss 125 C, where the design as
+# built passes it (the short set's own row, above); and at ff 125 C, the
+# corner where the off current of the thick-oxide nfets is largest.
+fault blocking_diode_bypassed "spec row pwrup_i at 125 C with the substrate network (bench pwrup, ss 125 C, corner min)"
+test fault_blocking_diode_bypassed_fails_the_125C_powerup_row {
     set own [lmap r [rows_of [results [file join $::build results.tsv]] pwrup_i clamp_pad] {expr {[lindex $r 2] eq "ss" && [lindex $r 3] eq "125" && [lindex $r 11] eq "min" ? $r : [continue]}}]
     if {[llength $own] != 1 || [lindex $own 0 8] ne "PASS"} { error "the design as built: clamp_pad pwrup_i at ss 125 C, corner min: $own (the control must pass)" }
-    set d [scratch_tree det_rc_lo_revert]
+    set d [scratch_tree blocking_bypassed]
     file copy -force [file join $::build params.tcl] [file join $d build params.tcl]
-    apply_patch $d det_rc_lo_fix_reverted
+    apply_patch $d blocking_diode_bypassed
     lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes PADVDD -corner ss -temp 125 -substrate min] rc out
     set r [rows_of [results [file join $d build results.tsv]] pwrup_i clamp_pad]
-    if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "the fix reverted not caught: $r" }
-    # and at ff 125 C, the power-up row's worst point, for the record of
-    # what the fix buys there (both fail: on the unmet list)
+    if {![llength $r] || [lindex $r 0 8] ne "FAIL"} { error "the blocking diode bypassed, not caught: $r" }
     set ownf [lmap x [rows_of [results [file join $::build results.tsv]] pwrup_i clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 3] eq "125" && [lindex $x 11] eq "min" ? $x : [continue]}}]
-    # (with the pad leakage at 125 C there: leak_125 passes either way)
-    lassign [run $::tcl [file join $d harness bench.tcl] -only {pwrup leak} -modes {PADVDD DC} -corner ff -temp 125 -substrate min -out [file join $d build results_ff.tsv]] rc out
+    lassign [run $::tcl [file join $d harness bench.tcl] -only pwrup -modes PADVDD -corner ff -temp 125 -substrate min -out [file join $d build results_ff.tsv]] rc out
     set rf [rows_of [results [file join $d build results_ff.tsv]] pwrup_i clamp_pad]
-    set lf [rows_of [results [file join $d build results_ff.tsv]] leak_125 clamp_pad]
-    set lown [lmap x [rows_of [results [file join $::build results.tsv]] leak_125 clamp_pad] {expr {[lindex $x 2] eq "ff" && [lindex $x 11] eq "min" ? $x : [continue]}}]
-    caught det_rc_lo_fix_reverted [format "fix reverted: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C power-up %.3g A reverted, %.3g A as built, pad leakage %.3g A reverted, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5] [lindex $lf 0 5] [lindex $lown 0 5]]
+    if {![llength $rf] || [lindex $rf 0 8] ne "FAIL"} { error "the blocking diode bypassed, not caught at ff 125 C: $rf" }
+    caught blocking_diode_bypassed [format "blocking diode bypassed: clamp_pad pwrup_i = %.3g A FAIL at ss 125 C, substrate min (the design as built: %.3g A PASS; limit < 10 nA); at ff 125 C %.3g A bypassed, %.3g A as built" [lindex $r 0 5] [lindex $own 0 5] [lindex $rf 0 5] [lindex $ownf 0 5]]
 }
 # The PSC100 change (clamp_pad's PS SCR is scr_pv, its n-well on VDD:
 # analysis/handover.tcl) undone on a scratch copy: scr_p with its own

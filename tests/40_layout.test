@@ -168,13 +168,15 @@ foreach {cell tn wn} {scr_p ptrig nw scr_pv ptrig nw scr_n pw ntrig} {
         if {![file readable $f]} { error "no read-back netlist for @C" }
         set devs [readback_devices [slurp $f] @C]
         set np [llength [lsearch -all -exact $devs {sky130_fd_pr__pnp_05v5_W3p40L3p40 @T @W an}]]
-        set nn [llength [lsearch -all -exact $devs {sky130_fd_pr__npn_05v5_W1p00L1p00 @W @T cat vss}]]
         set p [load_params]
+        # the design's NPN (npn_dev: the kit's W1p00L2p00)
+        set npn [dict get $p npn_dev]
+        set nn [llength [lsearch -all -exact $devs [list $npn @W @T cat vss]]]
         if {$np != [dict get $p m_pnp]} { error "$np pnp (c=@T b=@W e=an) from the GDS, want [dict get $p m_pnp]" }
-        if {$nn != [dict get $p m_npn]} { error "$nn npn (c=@W b=@T e=cat s=vss) from the GDS, want [dict get $p m_npn]" }
+        if {$nn != [dict get $p m_npn]} { error "$nn $npn (c=@W b=@T e=cat s=vss) from the GDS, want [dict get $p m_npn]" }
         # and inside the kit's own fixed cells, as the generator placed them
         set t [slurp $f]
-        foreach fc {sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 sky130_fd_pr__rf_npn_05v5_W1p00L1p00} {
+        foreach fc [list sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 [string map {__npn __rf_npn} $npn]] {
             if {![regexp "(?n)^X\\S+ \[^\\n\]* $fc\$" $t]} { error "no instance of the kit's fixed cell $fc in the read-back" }
         }
         return "$np pnp c=@T, $nn npn b=@T from the read-back, each in the kit's fixed cell"
