@@ -37,9 +37,9 @@
 # clamp_pad area row has about 1.9 um of width left at k = 3), Xmn W 20 L 1
 # keeps its W/L and so its trigger current.  A longer bypass at W 200 (L 1
 # or 2 um, or two L 0.5 in series) is 10-30 um wider: over the area row.
-# The figures before and after: the planted fault det_rc_lo_fix_reverted
-# (make test, build/faults.tsv) and the record (reports/).  The cost is
-# the bypass's Ron, about 3.3x: the ND pulse row (the record, mode ND).
+# The cost was the bypass's Ron, about 3.3x, on the ND pulse row.  (The
+# planted fault that reverted this fix went with the next change, which
+# removed its cause.)
 # Since the blocking diode (cells/clamp_pad/clamp_pad.spice): scr_n's string
 # is split after its first diode (the tap, tap_n), and det_rc_lo's bypass
 # and trigger nfet return to the tap, not to cat_n.  At rest the first

@@ -6,8 +6,8 @@
 # bypass and trigger nfets, which return to the tap after it, never sit
 # under that voltage at Vgs = 0.  It carries the whole ND pulse (the bypass
 # shorts only the other k - 1), so it is drawn in stripes as the PD pad
-# diode is, every point of its p+ within ~1.4 um of an n+ tap column, four
-# of them (area_blk / perim_blk; analysis/design.tcl says why).  The other
+# diode is, every point of its p+ within ~1.4 um of an n+ tap column, two
+# of them (area_blk / perim_blk; analysis/design.tcl says why not four).  The other
 # k_rest = k - 1 diodes are the string cell dstring_k<k_rest> from the tap
 # to the pad.  k = 0 has no diode: both parts are the metal short
 # dstring_k0.

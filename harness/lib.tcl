@@ -939,7 +939,8 @@ proc canon_rc {cards} {
 
 # Fingerprint (sha1) of every source that decides a bench figure: the hand
 # analysis, the cell netlists and layout scripts, the benches, the harness
-# that runs and measures them, and the spec (with spec/ports.tcl, which
+# that runs and measures them (with the string rule, the n-well junction
+# finder of the extraction and the budget deck), and the spec (with spec/ports.tcl, which
 # places every DUT pin).  A committed 9-point record
 # (reports/, written by harness/record.tcl) counts only for these very
 # sources.
@@ -948,6 +949,7 @@ proc sources_fingerprint {} {
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
                harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
+               harness/kstring.tcl harness/budget.tcl harness/klayout/wells.py
                harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl spec/rc.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }
@@ -1213,7 +1215,7 @@ proc sub_network {view corner {cells {scr_p scr_pv scr_n}} {f ""}} {
 # own figure, coupling excluded), spread over the net's nodes as extresist
 # spread them; coupling cards stay as written.  (The well capacitance is
 # not in that figure: the extraction reads a tech copy without it,
-# nowell_tech in harness/signoff.tcl.)
+# nowell_tech below.)
 # ext_nodes: the flat .ext's nodes, dict name ('#' stripped) -> C in F.
 proc ext_nodes {text} {
     if {![regexp -line {^scale\s+(\S+)\s+(\S+)\s+(\S+)} $text -> rs cs ls]} { return -code error "no 'scale' line" }
@@ -1296,4 +1298,73 @@ proc rc_substrate {text nodes {sub vss}} {
         set out "[string range $out 0 $e][join $add \n]\n[string range $out [expr {$e+1}] end]"
     }
     return [list $out $stats]
+}
+# The kit's Magic tech without well capacitance, written once per run to
+# build/kit/sky130A_nowell.tech (outside the repo, like the lydrc copy):
+# every 'defaultareacap nwell ...' and 'defaultareacap dnwell ...' line of
+# every extraction style set to 0.  Why: Magic writes n-well and deep
+# n-well capacitance to the substrate by area alone, also where a device
+# card already models that junction (the npn_05v5 tub: cjs; a diode or
+# PNP well: the pnp card of the benches).  The flow models each n-well
+# junction that no card models with the kit's own junction card instead,
+# area and perimeter (harness/klayout/wells.py, well_cards below).
+# nowell_text: the rule on a tech file's text -> {text {nwell N dnwell N}};
+# a tech without such a line for nwell and for dnwell is an error.
+proc nowell_text {text {src "the tech file"}} {
+    set out {}
+    set n [dict create nwell 0 dnwell 0]
+    foreach l [split $text \n] {
+        if {[regexp {^(\s*defaultareacap\s+)(nwell|dnwell)(\s.*\s)([0-9.eE+-]+)\s*$} $l -> a w mid v]} {
+            set l "$a$w${mid}0"
+            dict incr n $w
+        } elseif {[regexp {^\s*defaultareacap\s+(nwell|dnwell)\s} $l]} {
+            return -code error "$src: unparsed well capacitance line '[string trim $l]'"
+        }
+        lappend out $l
+    }
+    dict for {w c} $n { if {!$c} { return -code error "$src: no 'defaultareacap $w' line to switch off" } }
+    return [list [join $out \n] $n]
+}
+proc nowell_tech {} {
+    if {[info exists ::nowell_tech]} { return $::nowell_tech }
+    set src [file join [pdk_root] sky130A libs.tech magic sky130A.tech]
+    if {![file readable $src]} { die "$src: the kit's Magic tech file is missing" }
+    if {[catch {nowell_text [slurp $src] $src} r]} { die $r }
+    set f [file join $::build kit sky130A_nowell.tech]
+    spit_atomic $f [lindex $r 0]
+    set ::nowell_tech $f
+    return $f
+}
+# The kit junction cards of the n-well regions no device card models:
+# wells.tsv (harness/klayout/wells.py: id class area perim ...) and the
+# node Magic gave each such region's probe point (wellnodes.txt, 'id node';
+# '-' for none).  A 'none' region without one node, or whose node is not
+# in the netlist text, is an error.  Returns {cards note}.
+proc well_cards {wf nf text} {
+    foreach f [list $wf $nf] { if {![file readable $f]} { return -code error "$f missing" } }
+    set node [dict create]
+    foreach l [split [string trim [slurp $nf]] \n] {
+        if {[llength $l] != 2} { return -code error "$nf: unparsed line '$l'" }
+        dict set node [lindex $l 0] [string trimright [lindex $l 1] #]
+    }
+    # every node of the netlist's R, C, X and D cards
+    set have [dict create]
+    foreach l [split $text \n] {
+        if {![regexp {^[RCXD]\S*\s+(.*)$} $l -> r]} continue
+        foreach x $r { if {[string match *=* $x]} break; dict set have $x 1 }
+    }
+    set lines [lrange [split [string trim [slurp $wf]] \n] 1 end]
+    set cards {}; set asum 0.0; set psum 0.0
+    foreach l $lines {
+        lassign [split $l \t] id cls a pe
+        if {$cls ni {none npn_ring pnp_base pd2nw}} { return -code error "$wf: region $id of unknown class '$cls'" }
+        if {$cls ne "none"} continue
+        if {![string is double -strict $a] || ![string is double -strict $pe] || $a < 0 || $pe < 0} { return -code error "$wf: region $id area '$a' perimeter '$pe'" }
+        if {![dict exists $node $id] || [dict get $node $id] eq "-"} { return -code error "region $id: Magic named no single node under its probe point ($nf)" }
+        set n [dict get $node $id]
+        if {![dict exists $have $n]} { return -code error "region $id: node '$n' is not in the R+C netlist" }
+        lappend cards [format "Xwell_%s vss %s sky130_fd_pr__model__parasitic__diode_pd2nw area=%.4f perim=%.4f" $id $n $a $pe]
+        set asum [expr {$asum + $a}]; set psum [expr {$psum + $pe}]
+    }
+    return [list $cards [format "%d n-well junction(s) no card models as kit junction cards (%.1f um^2, %.1f um of sidewall)" [llength $cards] $asum $psum]]
 }

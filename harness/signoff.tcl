@@ -199,34 +199,6 @@ proc magic_run {dir script env} {
     foreach {k v} $env { unset ::env($k) }
     return $r
 }
-# The kit's Magic tech without well capacitance, written once per run to
-# build/kit/sky130A_nowell.tech (outside the repo, like the lydrc copy):
-# every 'defaultareacap nwell ...' and 'defaultareacap dnwell ...' line of
-# every extraction style set to 0.  Why: Magic writes n-well and deep
-# n-well capacitance to the substrate by area alone, also where a device
-# card already models that junction (the npn_05v5 tub: cjs; a diode or
-# PNP well: the pnp card of the benches).  The flow models each n-well
-# junction that no card models with the kit's own junction card instead,
-# area and perimeter (harness/klayout/wells.py, do_rc).  A tech without
-# such a line, or one whose lines do not all change, is an error.
-proc nowell_tech {} {
-    if {[info exists ::nowell_tech]} { return $::nowell_tech }
-    set src [file join [pdk_root] sky130A libs.tech magic sky130A.tech]
-    set out {}
-    set n [dict create nwell 0 dnwell 0]
-    foreach l [split [slurp $src] \n] {
-        if {[regexp {^(\s*defaultareacap\s+)(nwell|dnwell)(\s.*\s)([0-9.eE+-]+)\s*$} $l -> a w mid v]} {
-            set l "$a$w${mid}0"
-            dict incr n $w
-        }
-        lappend out $l
-    }
-    dict for {w c} $n { if {!$c} { die "$src: no 'defaultareacap $w' line to switch off" } }
-    set f [file join $::build kit sky130A_nowell.tech]
-    spit_atomic $f [join $out \n]
-    set ::nowell_tech $f
-    return $f
-}
 proc clean_dir {d} { file delete -force $d; file mkdir $d; return $d }
 # The read-back extraction, run so that the same GDS gives the same files
 # on every run and in every clone.  Magic's extraction walks hash tables
@@ -604,39 +576,6 @@ proc do_pex {cell} {
 # A variant <clamp>_k<k> (GDS top cell <clamp>) gets its own names: the
 # flat subckt <clamp>_k<k>_flat and the wrapper <clamp>_k<k>, the clamp's
 # pins, so that the benches include it beside the design k.
-# The kit junction cards of the n-well regions no device card models:
-# wells.tsv (harness/klayout/wells.py: id class area perim ...) and the
-# node Magic gave each such region's probe point (wellnodes.txt, 'id node';
-# '-' for none).  A 'none' region without one node, or whose node is not
-# in the netlist text, is an error.  Returns {cards note}.
-proc well_cards {wf nf text} {
-    foreach f [list $wf $nf] { if {![file readable $f]} { return -code error "$f missing" } }
-    set node [dict create]
-    foreach l [split [string trim [slurp $nf]] \n] {
-        if {[llength $l] != 2} { return -code error "$nf: unparsed line '$l'" }
-        dict set node [lindex $l 0] [string trimright [lindex $l 1] #]
-    }
-    # every node of the netlist's R, C, X and D cards
-    set have [dict create]
-    foreach l [split $text \n] {
-        if {![regexp {^[RCXD]\S*\s+(.*)$} $l -> r]} continue
-        foreach x $r { if {[string match *=* $x]} break; dict set have $x 1 }
-    }
-    set lines [lrange [split [string trim [slurp $wf]] \n] 1 end]
-    set cards {}; set asum 0.0; set psum 0.0
-    foreach l $lines {
-        lassign [split $l \t] id cls a pe
-        if {$cls ni {none npn_ring pnp_base pd2nw}} { return -code error "$wf: region $id of unknown class '$cls'" }
-        if {$cls ne "none"} continue
-        if {![string is double -strict $a] || ![string is double -strict $pe] || $a < 0 || $pe < 0} { return -code error "$wf: region $id area '$a' perimeter '$pe'" }
-        if {![dict exists $node $id] || [dict get $node $id] eq "-"} { return -code error "region $id: Magic named no single node under its probe point ($nf)" }
-        set n [dict get $node $id]
-        if {![dict exists $have $n]} { return -code error "region $id: node '$n' is not in the R+C netlist" }
-        lappend cards [format "Xwell_%s vss %s sky130_fd_pr__model__parasitic__diode_pd2nw area=%.4f perim=%.4f" $id $n $a $pe]
-        set asum [expr {$asum + $a}]; set psum [expr {$psum + $pe}]
-    }
-    return [list $cards [format "%d n-well junction(s) no card models as kit junction cards (%.1f um^2, %.1f um of sidewall)" [llength $cards] $asum $psum]]
-}
 proc do_rc {cell} {
     set top [gds_top $cell]
     set f [file join $::lay $cell readback ${top}_rc.spice]

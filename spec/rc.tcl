@@ -27,6 +27,16 @@ set rc_pair {tt nom ss max ff min}
 # models' wells are in the device corners; the metal spread stands in).
 # The R_sub cards of the substrate network are not scaled: their range is
 # the substrate corners of spec/substrate.tcl.
+# Junctions are not interconnect: the extraction writes no n-well or deep
+# n-well capacitance (a tech copy without it, nowell_tech in
+# harness/lib.tcl), because the device cards already model the NPN tubs,
+# the PNP bases and the diodes' wells, and Magic's area-only figure counted
+# them twice (measured on clamp_pad: vdd-vss 0.35 pF, ntrig-vss 0.23 pF,
+# pad-vss 0.15 pF, all scaled x 1.86 at ss).  The n-wells no card models
+# (pfet bodies, n-well guard rings) enter as the kit's junction card
+# sky130_fd_pr__model__parasitic__diode_pd2nw (area and perimeter,
+# harness/klayout/wells.py): an X card, not scaled here; its spread is the
+# kit's own, with the device corner, its bias and its temperature law.
 # Note from the decks: the 'min' deck's line capacitances are above the
 # nominal deck's on five of six layers (li1 x1.53, met1 x1.69 ...; met5's
 # 0.89 is the only one below), so 'min' takes C x 0.89: the one layer whose

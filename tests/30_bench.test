@@ -438,8 +438,17 @@ proc check_decks {dir {set full}} {
             if {$in} { append body $l \n }
         }
         if {!$in} { error "[file tail $inc]: no subckt ${vc}_k$vk" }
+        # clamp_pwr: one string of k; clamp_pad: scr_p's of k and scr_n's
+        # split by harness/kstring.tcl (the blocking diode, then k - 1)
         set strs [regexp -all -inline -line {dstring_k\d+$} $body]
-        if {![llength $strs] || [lsort -unique $strs] ne "dstring_k$vk"} { error "[file tail $inc]: ${vc}_k$vk holds strings {$strs}, not dstring_k$vk" }
+        set want [list dstring_k$vk]
+        if {$vc eq "clamp_pad"} {
+            set ks [kstring [load_params] $vk]
+            lappend want dstring_k[dict get $ks k_rest]
+            set blk [regexp -all -inline -line {^Xblk_n\s.*$} $body]
+            if {[llength $blk] != 1 || ![string match "Xblk_n cat_n tap_n [dict get $ks blk_n]" [lindex $blk 0]]} { error "[file tail $inc]: ${vc}_k$vk's blocking element is {$blk}, not 'Xblk_n cat_n tap_n [dict get $ks blk_n]'" }
+        }
+        if {![llength $strs] || [lsort -unique $strs] ne [lsort -unique $want]} { error "[file tail $inc]: ${vc}_k$vk holds strings {$strs}, not {[lsort -unique $want]}" }
     }
     # and each corner's cells carry R_sub of the hand analysis at that
     # corner: one card per SCR subckt (tap net of spec/substrate.tcl) with

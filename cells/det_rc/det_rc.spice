@@ -38,16 +38,17 @@
 *   (Vbe/r_shunt) with margin at the lowest top voltage the event reaches.
 *   Bypass Xmbyp W = w_byp in nf_byp fingers: Ron ~27 ohm worst at
 *   Vgs = 2 V, 0.55 V at 20 mA, against the k*VD ~1.5-2 V it replaces.
-*   det_rc_lo's bypass is w_byp_lo / l_byp_lo (120 / 1 um, 12 fingers) and
-*   its trigger nfet Xmn w_ninv_lo / l_ninv_lo (20 / 1 um): once the
-*   substrate network ties scr_n's pw, and through r_pw the bypass source
-*   cat_n, to VSS (spec/substrate.tcl), both sit at Vgs = 0 with the pad or
-*   VDD 1.8 V above them, and at L = 0.5 um the bypass alone leaked 9-37 nA
-*   at 125 C (W 200).  At L = 1 um the leakage per um falls about 4x (short
-*   channel: less drain-induced barrier lowering); W 120 keeps the cell as
-*   wide (12 fingers of 1.29 um pitch against 20 of 0.79), Xmn W 20 L 1
-*   keeps its W/L and so its trigger current.  Cost: Ron about 3.3x (the ND
-*   pulse row; cells/det_rc/NOTES.md has the figures).  det_rc_hi keeps
+*   det_rc_lo's bypass is w_byp_lo / l_byp_lo (200 / 0.5 um, 20 fingers)
+*   and its trigger nfet Xmn w_ninv_lo / l_ninv_lo (20 / 1 um).  In
+*   clamp_pad both return to tap_n, the node after scr_n's first string
+*   diode (harness/kstring.tcl), not to scr_n's cathode cat_n: the
+*   substrate network (spec/substrate.tcl) holds cat_n at VSS through
+*   r_pw and R_sub, and the first diode then blocks the 1.8 V at rest, so
+*   neither nfet sits under 1.8 V at Vgs = 0 at 125 C (with foot = cat_n
+*   the bypass leaked 3.4 nA of a 10.35 nA power-up at ff 125 C, and
+*   W 120 L 1 had cut that at 3.3x its Ron).  The bypass shorts the k - 1
+*   diodes after the tap; the blocking diode stays in the ND pulse's path
+*   (cells/det_rc/NOTES.md).  det_rc_hi keeps
 *   w_byp / l_inv: its bleeder Xr_bl holds its bypass at Vds = 0.
 *   Its driver Xmpg (w_pdrv) charges the ~1 pF bypass gate in ns; Xmng
 *   (w_ndrv) and Xr_pd (l_rbl, ~0.5 Mohm) only have to release it.  Xr_bl

@@ -17,8 +17,11 @@
 *             under a SUBCUT marker, and the NPN p-bases)
 *       nw   PNP n-well base = NPN collector (deep n-well)
 *       vss  p-substrate (NPN substrate terminal, resistor bodies)
-* Sizing: m_pnp emitters of 3.40x3.40 um and m_npn emitters of 1x1 um
-*   (the only two emitter sizes the kit models).  r_nw / r_pw are the
+* Sizing: m_pnp emitters of 3.40x3.40 um and m_npn emitters of 1x2 um
+*   (npn_dev: sky130_fd_pr__npn_05v5_W1p00L2p00; the kit models 1x1 and 1x2
+*   um NPN emitters: 8 of 1x2 give the emitter area of 16 of 1x1 with half
+*   the deep-n-well tubs, whose junction current was the largest term of
+*   clamp_pad's 125 C power-up, analysis/design.tcl).  r_nw / r_pw are the
 *   base-emitter shunts; drawn as res_xhigh_po_5p73 so that their value
 *   is set, extracted and LVS-checked, not guessed.  The shunt on ptrig
 *   sets the trigger current the detector must deliver (about Vbe/r_pw)
@@ -27,8 +30,8 @@
 *   are the kit's fixed device layouts placed by Magic's device generators
 *   (the PNP as sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, its p+ collector
 *   rings under a SUBCUT marker, inside an n-well ring on nw that cuts the
-*   surface p-well to VSS; the NPNs as a 4 x 4 array of
-*   sky130_fd_pr__rf_npn_05v5_W1p00L1p00), resistors from Magic's sky130
+*   surface p-well to VSS; the NPNs as a 2 x 4 array of
+*   sky130_fd_pr__rf_npn_05v5_W1p00L2p00), resistors from Magic's sky130
 *   generator; metal straps on the fixed cells' li-only rings; closed p+
 *   guard ring to vss around the NPN tubs, the PNP region and the local
 *   substrate.

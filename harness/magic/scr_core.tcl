@@ -13,11 +13,12 @@
 #        n-well base with an n+ ring (li only in the cell), p+ collector
 #        ring in the p-substrate (li only).  Its collector is the substrate
 #        under and around the island; the cell's p+ ring collects it.
-#   NPN  sky130_fd_pr__npn_05v5_W1p00L1p00 x m_npn: the fixed cell
+#   NPN  npn_dev x m_npn (etrix_params): the fixed cell
 #        sky130_fd_pr__rf_npn_05v5_W1p00L1p00 (8.62 um square, deep n-well
 #        tub of its own, array pitch 7.03 um: neighbours share the n-well
-#        ring), placed as an array of ncol x nrow.  Each cell: 1.00 x 1.00
-#        n+ emitter, p-base (npn marker) with a p+ ring, collector = the
+#        ring) or sky130_fd_pr__rf_npn_05v5_W1p00L2p00 (the same cell 1.0 um
+#        taller), placed as an array of ncol x nrow.  Each cell: 1.00 x 1.00
+#        (or 1.00 x 2.00) n+ emitter, p-base (npn marker) with a p+ ring, collector = the
 #        tub's n-well ring; metal1 on all three in the cell.
 # Physical construction (the analysis and the candidates: cells/scr_p/NOTES.md):
 #   PNP region: the PNP array inside an n-well ring (1.4 um, n+ tap, on
@@ -38,9 +39,10 @@
 #   The fixed cells contact the PNP's base and collector rings in li only;
 #     here a metal1 strap with mcon rows goes over each (gen_ring_strap),
 #     so the SCR current leaves them in metal, not along 0.36-0.5 um li.
-#   Floor plan (m_npn = 16: a 4 x 4 NPN array, 29.71 um square, sets the
-#     height, about that of the earlier cell, so the clamp rows keep their
-#     height; every um of width is paid twice in clamp_pad, whose area
+#   Floor plan (m_npn = 16 of W1p00L1p00 was a 4 x 4 array, 29.71 um
+#     square; m_npn = 8 of W1p00L2p00 is 2 x 4, lower: the core's height
+#     H is the larger of the array's and the left column's, 29.71 um, so
+#     the clamp rows keep their height; every um of width is paid twice in clamp_pad, whose area
 #     limit of 0.02 mm^2 it nears):
 #       left column: the PNP array stacked vertically in its region (top)
 #         and the two shunt resistors side by side (bottom);

@@ -313,6 +313,25 @@ served on this machine kind; none was substituted.
 - **Reduced extraction.** Post-layout benches run on the R+C extraction with
   every node no device or pin touches eliminated exactly at DC
   (`rc_eliminate` in `harness/lib.tcl`, the TICER method).
+- **Capacitance to the substrate counted once.** Two double counts of the
+  R+C extraction are removed, each by a stated rule with a test:
+  (1) Magic's `extresist` adds every coupling capacitor of a net to its
+  nodes' capacitance to ground and `ext2spice` writes that beside the
+  coupling cards (Magic's `ResReadCapacitor`): per net the grounded cards
+  are scaled to the net's substrate capacitance in the flat `.ext` of the
+  same extraction (`rc_substrate`); (2) Magic writes n-well and deep n-well
+  capacitance by area, also where the NPN, PNP and diode cards already
+  model the junction: the extraction reads a run-time copy of the kit's
+  tech without it (`nowell_tech`), and each n-well that no card models
+  (pfet bodies, guard rings; `harness/klayout/wells.py`) enters as the
+  kit's n-well junction card on the node Magic gives it
+  (`harness/magic/getnode.tcl`, `well_cards`). Junctions then spread with
+  the device corner, not the metal factor (`spec/rc.tcl`).
+- **Power-up budget by device.** `make budget` / `budget-post` run the
+  power-up bench with an ammeter on every device's supply and return side
+  (`harness/budget.tcl`, a Kirchhoff check on the sum): each device's share
+  of the 125 C peak and static current, before and after layout, in the
+  report beside the hand analysis's own budget.
 - The BJT models are valid for 0.01–10 µA/µm² only. At ESD currents the
   two-transistor SCR is a qualitative model, and every report says so.
 - **The SCR redrawn legal** (dnwell.4). The PNPs are the kit's vertical
@@ -339,14 +358,21 @@ served on this machine kind; none was substituted.
   PNP is a second PD diode whose collector current triggers it, and its NPN
   then holds VDD down. With VDD powered the pair cannot latch. The attempts
   and the cost on every row: `cells/scr_pv/NOTES.md`.
-- **det_rc_lo's leakage fix.** With R_sub the n-type SCR's cathode sits at
-  VSS, and det_rc_lo's bypass and trigger nfets see 1.8 V at Vgs = 0: their
-  L went from 0.5 to 1 um at the same cell width (`analysis/design.tcl`);
-  the cost is the bypass's Ron in the ND pulse.
+- **The blocking diode (clamp_pad).** With R_sub the n-type SCR's cathode
+  sits at VSS. scr_n's string is split after its first diode
+  (`harness/kstring.tcl`), and det_rc_lo's bypass and trigger nfet return
+  to that tap: at rest the first diode blocks the pad's 1.8 V, so neither
+  nfet sits under 1.8 V at Vgs = 0 at 125 C, and the bypass is back at
+  W 200 L 0.5. The blocking diode stays in the ND pulse's path (two
+  stripes, as the PD pad diode). With the NPNs as 8 x `npn_05v5_W1p00L2p00`
+  (half the deep-n-well tubs, the same emitter area) and the NS diode at
+  16 um^2 this brought the 125 C power-up under its row before and after
+  layout (`analysis/design.tcl`; the power-up budget by device in the
+  report).
 - **The SCR's BJTs are the foundry's own fixed layouts** (x.25). Magic's
   device generators place `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` (the
-  rule's s8rf_pnp5x; the pnp marker is legal only there) and a 4 x 4 array
-  of `sky130_fd_pr__rf_npn_05v5_W1p00L1p00`, each the device its model card
+  rule's s8rf_pnp5x; the pnp marker is legal only there) and a 2 x 4 array
+  of `sky130_fd_pr__rf_npn_05v5_W1p00L2p00`, each the device its model card
   describes; nothing of the kit is copied into the repo. The SCR has no
   trunks (they cost 7 um of width, paid twice in clamp_pad): metal2 spines
   in the NPN array, metal3 lines from the PNP and resistor column, all pins
@@ -359,10 +385,11 @@ served on this machine kind; none was substituted.
   staying above 1.98 V (`study_rows` in `spec/spec.tcl`: holding, glitch
   and hot-plug latching) are study results (status STUDY, the figure is
   what the tile shows); every other row applies to every variant. Magic's
-  `extresist` ends in a segmentation fault on the k = 0 read-backs (their
-  string is a res_generic_m1 short under the MET1RES marker): k = 0 is
-  R+C-extracted from a copy of its GDS without the marker, where the short
-  is the metal1 it is drawn as (`rc_stripped` in `harness/signoff.tcl`).
+  `extresist` ends in a segmentation fault on the read-backs with a string
+  of no diode (a res_generic_m1 short under the MET1RES marker: k = 0, and
+  clamp_pad's k = 1, whose string after the blocking diode is empty): they
+  are R+C-extracted from a copy of the GDS without the marker, where the
+  short is the metal1 it is drawn as (`rc_stripped` in `harness/signoff.tcl`).
   That serves clamp_pwr_k0; on clamp_pad_k0 `extresist` crashes even so,
   its rc check fails and its post-layout rows are not measured (both on
   the unmet list).

@@ -46,15 +46,15 @@ level's 1.0 um stubs from the pins never meet.
   netlist like every other net; the post-layout 20 mA pulse is 2.55-2.85 V
   at the CI corners against 4.2-4.5 V without the bypass (a33e3cf).
 
-## det_rc_lo's bypass and trigger nfet at L = 1 um (the substrate network)
+## det_rc_lo's bypass and trigger nfet at L = 1 um (the substrate network; superseded, below)
 
 * With the substrate network in the netlists (spec/substrate.tcl), scr_n's
   pw, and through r_pw the bypass source cat_n, are tied to VSS by R_sub.
   At rest with the pad or VDD at 1.8 V, det_rc_lo's bypass Xmbyp (cat_n ->
   pad) and its trigger nfet Xmn (ntrig -> cat_n) then sit at Vgs = 0 with
   1.8 V across them; at L = 0.5 um the thick-oxide nfet's off current at
-  125 C put the clamp_pad power-up row over 10 nA (the planted fault
-  `det_rc_lo_fix_reverted`, make test, gives the figures).
+  125 C put the clamp_pad power-up row over 10 nA (15.3 nA at ss and
+  44.6 nA at ff 125 C, substrate min, W 200 L 0.5).
 * det_rc_lo has its own sizes now: Xmbyp W 120 L 1 in 12 fingers (w_byp_lo,
   l_byp_lo, nf_byp_lo), Xmn W 20 L 1 (same W/L as W 10 L 0.5, so the same
   trigger current).  The finger pitch is L + 0.29 um, so 12 fingers of
@@ -65,3 +65,22 @@ level's 1.0 um stubs from the pins never meet.
   place_fet): the generator's gate length and the finger pitch follow it.
 * Cost: the bypass's Ron is about 3.3x; the ND pulse (the bypass carries
   the 20 mA around the string) is the row that pays (the record, mode ND).
+
+## det_rc_lo returns to the blocking diode's tap (clamp_pad)
+
+* clamp_pad splits scr_n's string after its first diode (tap_n,
+  harness/kstring.tcl); det_rc_lo's foot and its trigger nfet's source
+  (bot) go to tap_n.  At rest the first diode blocks the pad's 1.8 V from
+  cat_n (held at VSS by r_pw and R_sub), so the bypass and the trigger nfet
+  sit at Vds ~ 0: their 125 C off current left the power-up row.
+* So det_rc_lo's bypass is back at W 200 L 0.5 in 20 fingers (0.79 um
+  pitch): the ND pulse now has the blocking diode in series (about 1.1 V at
+  20 mA and 125 C, more cold), and the lower Ron takes about 0.24 V off it.
+  The cell is as wide as with W 120 L 1 (12 x 1.29 um pitch).
+* The blocking diode is drawn by the clamp's PD-diode helper in two
+  stripes (area_blk 24.5 um^2): every point of its p+ within ~1.4 um of an
+  n+ tap column, as the PD pad diode.  Four stripes took 0.14 V more off
+  the ND pulse but lost the holding row on the ND path with VSS floating
+  (analysis/design.tcl says why).
+* The planted fault `blocking_diode_bypassed` (tests/cases/faults/) puts
+  det_rc_lo's foot back on cat_n: the 125 C power-up row must then fail.

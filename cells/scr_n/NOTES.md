@@ -13,7 +13,7 @@ are those of `cells/scr_p/NOTES.md`. What differs:
 * **`pw` is a net of its own only by the SUBCUT marker**, as ptrig is in
   scr_p: the read-back holds the kit's fixed cells, and through their ports
   `sky130_fd_pr__pnp_05v5_W3p40L3p40 pw ntrig an` x 2 and
-  `sky130_fd_pr__npn_05v5_W1p00L1p00 ntrig pw cat vss` x 16
+  `sky130_fd_pr__npn_05v5_W1p00L2p00 ntrig pw cat vss` x 8
   (tests/40_layout.test, `layout_scr_n_topology_from_gds`).
 * **Modelling limit.** The bulk substrate resistance (under the n-well
   ring) from `pw` to vss lies

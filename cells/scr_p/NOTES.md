@@ -302,3 +302,17 @@ between the squares, four 1.2 um metal1 trunks and 0.8 um metal2 drops:
 scr_p 43.06 x 33.52 um, clamp_pad 17389-19183 um^2 (k = 0..3).  The fixed
 NPN cell carries its own n+ collector ring around each tub, so the tap
 strips are the cell's own now.
+
+## 8 x npn_05v5_W1p00L2p00 instead of 16 x W1p00L1p00
+
+The NPN of every SCR is now `npn_dev` x `m_npn` = 8 x
+`sky130_fd_pr__npn_05v5_W1p00L2p00` (the kit's other fixed NPN, a 1 x 2 um
+emitter; the fixed cell `rf_npn_05v5_W1p00L2p00`, 1.0 um taller than the
+W1p00L1p00 cell), as a 2 x 4 array. The emitter area is that of 16 x 1 x 1
+um; the deep-n-well tubs are half as many. Each tub's junctions (deep
+n-well to the substrate and to the p-base) were the largest single term of
+clamp_pad's 125 C power-up peak, which sits at VDD ~ 0.1 V where they are
+near zero bias: 1.75 nA per SCR at ss 125 C. The floor plan and the
+figures above (the 4 x 4 array, 29.71 um) are of the earlier cell; the
+core's height is now the larger of the array's and the left column's
+(29.71 um), so the clamp rows keep their height (`harness/magic/scr_core.tcl`).
