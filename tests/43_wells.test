@@ -114,10 +114,11 @@ proc wl_inside {rects x y} {
 test well_cases_drawn {
     set ::wl_err "the generator failed"
     lassign [run klayout -b -r $::wl_gen -rd outdir=$::wl_dir] rc out
-    if {$rc} { error "well_cases.py failed (rc $rc): [lindex [split [string trim $out] \n] end]" }
+    if {$rc} { error "well_cases.py failed (rc $rc): [lindex [split [string trim $out] \n] 0]" }
     set missing {}
-    foreach c {ok order dnw_nonpn dnw_nonpn_twin dnw_touch dnw_touch_twin dnw_npn_elsewhere pnp_part pnp_part_twin
+    foreach c {ok order dnw_nonpn dnw_nonpn_twin dnw_touch dnw_touch_twin dnw_npn_elsewhere dnw_two dnw_two_twin pnp_part pnp_part_twin
                diode_nop diode_nop_twin diode_nsdm diode_pfet diode_pfet_twin npn_nodnw npn_nodnw_twin
+               diode_pfet_step npn_pfet_step thin_well thin_well_twin
                npn_pfet npn_pfet_twin two_classes two_classes_twin two_classes_npn two_classes_npn_twin npn_pnp npn_pnp_twin} {
         foreach e {gds rects} { if {![file readable [file join $::wl_dir $c.$e]]} { lappend missing $c.$e } }
     }
@@ -134,7 +135,9 @@ test well_cases_drawn {
 # sides); the NPN ring 14^2 - 10^2 = 96 outside the deep n-well, its outer
 # edges 56 only (hole edges over the deep n-well, the cut along its edge
 # not counted), 14^2 - 8^2 = 132 in all; the well wholly over a deep n-well
-# 0 and 0, 16 in all.
+# 0 and 0, 16 in all; two 4 x 4 wells, 16 and 16, the first with an n+
+# tap too thin (0.095 um) to hold a point 0.05 um inside it (probe well),
+# the second with one 0.105 wide (probe tap).
 test wells_every_class_area_perimeter_probe {
     set want {
         {nw0 none     40 28 tap  40  0.000,0.000,10.000,4.000}
@@ -144,6 +147,8 @@ test wells_every_class_area_perimeter_probe {
         {nw4 npn_ring 0  0  dnw  16  53.000,1.000,57.000,5.000}
         {nw5 pnp_base 16 16 tap  16  62.000,0.000,66.000,4.000}
         {nw6 pd2nw    36 24 tap  36  70.000,0.000,76.000,6.000}
+        {nw7 none     16 16 well 16  80.000,0.000,84.000,4.000}
+        {nw8 none     16 16 tap  16  88.000,0.000,92.000,4.000}
     }
     set rows [wl_pass ok]
     if {[llength $rows] != [llength $want]} { error "[llength $rows] regions, not [llength $want]" }
@@ -155,13 +160,14 @@ test wells_every_class_area_perimeter_probe {
             if {abs([dict get $r $k] - $v) > 1e-3} { error "$id ($cls): $k [dict get $r $k], want $v" }
         }
     }
-    return "7 regions: none x3, npn_ring x2 (one wholly over deep n-well), pnp_base, pd2nw; ring perimeter 64 both sides, NPN ring 96 um^2 / 56 um outside deep n-well"
+    return "9 regions: none x5, npn_ring x2 (one wholly over deep n-well), pnp_base, pd2nw; ring perimeter 64 both sides, NPN ring 96 um^2 / 56 um outside deep n-well; a 0.095 um tap too thin for the probe, a 0.105 um one not"
 }
 
 # (a) ids by lower-left corner, left first, then bottom: the case gives
 # the wells in the order nw2, nw1, nw0 (nw1 from a child cell), which a
 # bottom-first order would also get wrong.
 test wells_ids_in_order_of_lower_left_corners {
+    wl_need
     # the GDS really holds them in the other order (else this proves nothing)
     set drawn [lmap l [wl_rects order] {expr {[lindex $l 0] eq "64/20" ? [join [lrange $l 1 2] ,] : [continue]}}]
     if {$drawn ne {10.000,-5.000 0.000,10.000 0.000,0.000}} { error "order.rects draws the wells as $drawn, not nw2, nw1, nw0" }
@@ -178,12 +184,16 @@ foreach {wl_c wl_why wl_twin wl_tcls} {
     dnw_nonpn         {nw0 touches a deep n-well that holds no NPN (82/20)}                      dnw_nonpn_twin       npn_ring
     dnw_touch         {nw0 touches a deep n-well that holds no NPN (82/20)}                      dnw_touch_twin       none
     dnw_npn_elsewhere {nw0 touches a deep n-well that holds no NPN (82/20)}                      dnw_nonpn_twin       npn_ring
+    dnw_two           {nw0 touches a deep n-well that holds no NPN (82/20)}                      dnw_two_twin         npn_ring
     pnp_part          {nw0 lies only partly under the PNP id (82/44)}                            pnp_part_twin        pnp_base
     diode_nop         {nw0 holds a diode id (81/23) without p+ diffusion under it}               diode_nop_twin       pd2nw
     diode_nsdm        {nw0 holds a diode id (81/23) without p+ diffusion under it}               diode_nop_twin       pd2nw
     diode_pfet        {nw0 (pd2nw) holds p+ diffusion outside its device id near (4.000 4.000)}  diode_pfet_twin      pd2nw
+    diode_pfet_step   {nw0 (pd2nw) holds p+ diffusion outside its device id near (5.995 4.000)}  diode_pfet_twin      pd2nw
     npn_nodnw         {nw0 overlaps the NPN id (82/20) without a deep n-well}                    npn_nodnw_twin       none
     npn_pfet          {nw0 (npn_ring) holds p+ diffusion outside its device id near (0.500 5.000)} npn_pfet_twin      npn_ring
+    npn_pfet_step     {nw0 (npn_ring) holds p+ diffusion outside its device id near (1.995 5.000)} npn_pfet_twin      npn_ring
+    thin_well         {nw0: no interior point 0.05 um from its edges}                            thin_well_twin       none
     two_classes       {nw0 fits more than one class: pnp_base,pd2nw}                             two_classes_twin     pnp_base
     two_classes_npn   {nw0 fits more than one class: npn_ring,pd2nw}                             two_classes_npn_twin npn_ring
     npn_pnp           {nw0 fits more than one class: npn_ring,pnp_base}                          npn_pnp_twin         npn_ring
@@ -212,7 +222,7 @@ test wells_refuses_missing_or_unreadable_gds_and_wrong_top {
         lassign [wl_run $gds $top $what] rc out tsv
         set line [wl_refused $what $rc $out $tsv]
         if {![string match $pat $line]} { error "$what: '$line', want '$pat'" }
-        lappend got "$what: [string range $line 0 60]"
+        lappend got "$what: '[regsub -all {[^ ']*/} [string range $line 14 end] {}]'"
     }
     return [join $got {; }]
 }
@@ -222,6 +232,7 @@ test wells_refuses_missing_or_unreadable_gds_and_wrong_top {
 # around it at 0.05 um), outside deep n-well unless probe=dnw, on the n+
 # tap (TAP and NSDM) for probe=tap, over deep n-well for probe=dnw.
 test wells_probe_points_inside_their_regions {
+    wl_need
     set n 0
     foreach c {ok order} {
         set L [dict create]
@@ -284,7 +295,7 @@ test wells_same_under_klayout_b_and_plain_python {
     if {$::wl_python eq ""} { return "only klayout -b here (no PYTHON_EXE or python3 with the klayout module): [join $got {, }]" }
     set d2 [file join $::wl_dir py]
     lassign [run $::wl_python $::wl_gen $d2] rc out
-    if {$rc} { error "$::wl_python well_cases.py failed: [lindex [split [string trim $out] \n] end]" }
+    if {$rc} { error "$::wl_python well_cases.py failed: [lindex [split [string trim $out] \n] 0]" }
     foreach c {ok order diode_pfet} {
         if {[wl_bytes [file join $d2 $c.gds]] ne [wl_bytes [file join $::wl_dir $c.gds]]} { error "$c.gds differs between $::wl_python and klayout -b" }
     }

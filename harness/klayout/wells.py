@@ -100,8 +100,11 @@ def classify(rid, reg, L):
     cls = []
     touch_dnw = L["dnw"].interacting(reg)
     if not touch_dnw.is_empty():
-        if (touch_dnw & L["npn"]).is_empty():
-            raise WellError("%s touches a deep n-well that holds no NPN (82/20)" % rid)
+        # each deep n-well the region touches must hold an NPN (merged
+        # neighbouring NPN cells share one ring over several tubs)
+        for d in touch_dnw.each():
+            if (db.Region(d) & L["npn"]).is_empty():
+                raise WellError("%s touches a deep n-well that holds no NPN (82/20)" % rid)
         cls.append("npn_ring")
     elif not (reg & L["npn"]).is_empty():
         raise WellError("%s overlaps the NPN id (82/20) without a deep n-well" % rid)

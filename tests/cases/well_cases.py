@@ -17,9 +17,11 @@
 #                in the reverse of the order of the ids
 #   order        three plain wells given in an order that is neither the
 #                ids' order nor bottom-first; one of them in a child cell
-#   and one case per error of wells.py, each alone in its GDS, with a
-#   passing twin CASE_twin that differs by as little as the rule allows
-#   (the nearby edge met: abutting, exactly covering, one grid step apart).
+#   and the failing cases, each one region alone in its GDS, at least one
+#   per error of wells.py (CASE_step: the failing shape one grid step past
+#   the twin's edge), each with a passing twin CASE_twin that differs by as
+#   little as the rule allows (the nearby edge met: abutting, exactly
+#   covering, one grid step apart); some twins serve two cases (CASES).
 # Every region of a failing case is nw0.  Units: um.
 import os
 import sys
@@ -135,7 +137,15 @@ def draw_ok(c):
                     NPN id: no junction to the substrate, area 0, perim 0,
                     area_all 16, probe dnw
       nw5 pnp_base  pnp_base(): area 16, perim 16, probe tap
-      nw6 pd2nw     pd2nw(): area 36, perim 24, probe tap"""
+      nw6 pd2nw     pd2nw(): area 36, perim 24, probe tap
+      nw7 none      4 x 4 (area 16, perim 16) whose only n+ tap is 0.095
+                    wide: no point 0.05 um inside it, probe well
+      nw8 none      the same with the tap 0.105 wide (one grid step past
+                    2 x 0.05): probe tap"""
+    c.box(NWELL, 88, 0, 92, 4)
+    c.ntap(89, 1, 89.105, 3)
+    c.box(NWELL, 80, 0, 84, 4)
+    c.ntap(81, 1, 81.095, 3)
     pd2nw(c, 70, 0)
     pnp_base(c, 62, 0)
     c.box(DNWELL, 52, 0, 58, 6)
@@ -185,6 +195,20 @@ def draw_dnw_npn_elsewhere(c):
     c.box(NPNID, 22, 4, 28, 10)
 
 
+def draw_dnw_two(c, npn2=False):
+    """dnw_two: one n-well strip (30 x 4) over the edges of two deep
+    n-wells, the NPN id in the left one only: the right deep n-well holds
+    no NPN (error; each deep n-well the region touches must hold one).
+    twin: both hold an NPN id (npn_ring; neighbouring NPN cells share
+    their n-well ring this way)."""
+    c.box(NWELL, 0, 0, 30, 4)
+    c.box(DNWELL, 2, 2, 12, 12)
+    c.box(NPNID, 4, 4, 10, 10)
+    c.box(DNWELL, 18, 2, 28, 12)
+    if npn2:
+        c.box(NPNID, 20, 4, 26, 10)
+
+
 def draw_pnp_part(c, short=G):
     """pnp_part: pnp_base() with the PNP id's right edge one grid step
     short of the well's (error).  twin: the id exactly the well
@@ -213,18 +237,17 @@ def draw_diode_nsdm(c):
     c.box(DIODEID, 1.5, 1.5, 3.5, 3.5)
 
 
-def draw_diode_pfet(c, twin=False):
+def draw_diode_pfet(c, x1=4.0, x2=5.0):
     """diode_pfet: a 6 x 6 n-well, a 2 x 2 p+ diffusion exactly under the
-    diode id, and a stray 1 x 1 p+ diffusion (a pfet's) at (4, 4)-(5, 5) in
-    the well outside the id (error, 'near (4.000 4.000)').  twin: the stray p+ diffusion outside
-    the well, abutting its right edge (pd2nw)."""
+    diode id, and a stray p+ diffusion (a pfet's) at (4, 4)-(5, 5) in the
+    well outside the id (error, 'near (4.000 4.000)').  diode_pfet_step:
+    the stray diffusion (5.995, 4)-(7, 5), one grid step into the well
+    (error, 'near (5.995 4.000)').  twin: (6, 4)-(7, 5), outside the well,
+    abutting its right edge (pd2nw)."""
     c.box(NWELL, 0, 0, 6, 6)
     c.box(DIODEID, 1, 1, 3, 3)
     c.pdiff(1, 1, 3, 3)
-    if twin:
-        c.pdiff(6, 4, 7, 5)
-    else:
-        c.pdiff(4, 4, 5, 5)
+    c.pdiff(x1, 4, x2, 5)
 
 
 def draw_npn_nodnw(c, twin=False):
@@ -237,16 +260,22 @@ def draw_npn_nodnw(c, twin=False):
         c.box(NPNID, 1, 1, 3, 3)
 
 
-def draw_npn_pfet(c, twin=False):
+def draw_npn_pfet(c, x1=0.5, x2=1.5):
     """npn_pfet: npn_ring() with a stray p+ diffusion on the ring's left
     side outside the deep n-well, (0.5, 5)-(1.5, 9) (error, 'near (0.500
-    5.000)').  twin: the p+ diffusion (2, 5)-(2.9, 9), over the deep n-well,
-    its left edge on the deep n-well's (npn_ring)."""
+    5.000)').  npn_pfet_step: the p+ diffusion (1.995, 5)-(2.9, 9), one grid
+    step outside the deep n-well (error, 'near (1.995 5.000)').  twin:
+    (2, 5)-(2.9, 9), over the deep n-well, its left edge on the deep
+    n-well's (npn_ring)."""
     npn_ring(c, 0, 0)
-    if twin:
-        c.pdiff(2, 5, 2.9, 9)
-    else:
-        c.pdiff(0.5, 5, 1.5, 9)
+    c.pdiff(x1, 5, x2, 9)
+
+
+def draw_thin_well(c, w=0.1 - G):
+    """thin_well: a plain n-well 0.095 x 4 (one grid step under 2 x 0.05):
+    no point 0.05 um from its edges for the probe (error).  twin: 0.105
+    wide (none, probe well)."""
+    c.box(NWELL, 0, 0, w, 4)
 
 
 def draw_two_classes(c, twin=False):
@@ -291,17 +320,23 @@ CASES = {
     "dnw_touch": draw_dnw_touch,
     "dnw_touch_twin": lambda c: draw_dnw_touch(c, gap=G),
     "dnw_npn_elsewhere": draw_dnw_npn_elsewhere,
+    "dnw_two": draw_dnw_two,
+    "dnw_two_twin": lambda c: draw_dnw_two(c, npn2=True),
     "pnp_part": draw_pnp_part,
     "pnp_part_twin": lambda c: draw_pnp_part(c, short=0.0),
     "diode_nop": draw_diode_nop,
     "diode_nop_twin": lambda c: draw_diode_nop(c, twin=True),
     "diode_nsdm": draw_diode_nsdm,
     "diode_pfet": draw_diode_pfet,
-    "diode_pfet_twin": lambda c: draw_diode_pfet(c, twin=True),
+    "diode_pfet_step": lambda c: draw_diode_pfet(c, 6.0 - G, 7.0),
+    "diode_pfet_twin": lambda c: draw_diode_pfet(c, 6.0, 7.0),
     "npn_nodnw": draw_npn_nodnw,
     "npn_nodnw_twin": lambda c: draw_npn_nodnw(c, twin=True),
     "npn_pfet": draw_npn_pfet,
-    "npn_pfet_twin": lambda c: draw_npn_pfet(c, twin=True),
+    "npn_pfet_step": lambda c: draw_npn_pfet(c, 2.0 - G, 2.9),
+    "npn_pfet_twin": lambda c: draw_npn_pfet(c, 2.0, 2.9),
+    "thin_well": draw_thin_well,
+    "thin_well_twin": lambda c: draw_thin_well(c, w=0.1 + G),
     "two_classes": draw_two_classes,
     "two_classes_twin": lambda c: draw_two_classes(c, twin=True),
     "two_classes_npn": draw_two_classes_npn,
