@@ -232,7 +232,7 @@ proc magic_extract {rb env} {
     file copy [file join $rb [dict get $env ETRIX_GDS]] $tmp
     if {[dict exists $env ETRIX_WELLPTS]} { file copy [file join $rb [dict get $env ETRIX_WELLPTS]] $tmp }
     file copy [nowell_tech] [file join $tmp nowell.tech]
-    spit [file join $tmp extract.magicrc] "source [list $::rc]\ntech load [list [file join $tmp nowell.tech]]\nif {\[tech name\] ne \"sky130A\"} { quit -noprompt }\nputs \"NOWELL_TECH_LOADED\"\n"
+    spit [file join $tmp extract.magicrc] "source [list $::rc]\ntech load [list [file join $tmp nowell.tech]]\nif {\[tech name\] ne \"sky130A\"} { quit -noprompt }\nputs \"NOWELL_TECH_LOADED \[tech filename\]\"\n"
     set cmd [list env -i PATH=[file dirname [auto_execok magic]]:/usr/bin:/bin HOME=$tmp PDK_ROOT=[pdk_root]]
     foreach {k v} $env { lappend cmd $k=$v }
     lappend cmd setarch $arch -R magic -dnull -noconsole -rcfile extract.magicrc extract.tcl
@@ -277,7 +277,9 @@ proc do_layout {unit cell} {
     }
     lassign [magic_extract $rb [list ETRIX_GDS $top.gds ETRIX_CELL $top ETRIX_PEX 1 ETRIX_RC [expr {[rc_wanted $cell] && ![rc_stripped $cell]}] {*}$wenv]] rc out
     spit [file join $d extract.log] $out
-    if {$rc != 124 && ![string match "*NOWELL_TECH_LOADED*" $out]} { row $cell layout error fail "the read-back extraction did not load the tech copy without well capacitance (see $d/extract.log)"; return 0 }
+    # the tech Magic extracted with must be the copy (its file name, as
+    # Magic reports it after the load), not the kit's own
+    if {$rc != 124 && !([regexp -line {^NOWELL_TECH_LOADED (\S+)\s*$} $out -> tf] && [file tail $tf] eq "nowell.tech")} { row $cell layout error fail "the read-back extraction did not load the tech copy without well capacitance (see $d/extract.log)"; return 0 }
     if {$rc == 0 && [rc_stripped $cell]} {
         # the R+C extraction of a k = 0 variant, on its GDS without the
         # res_generic_m1 marker (see rc_stripped)

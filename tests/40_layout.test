@@ -309,7 +309,7 @@ foreach {patch step cell} {
     ring_side ring scr_p  nring_side ring scr_n  ring_gap ring scr_p
     tap_space_0p27 drc scr_p  tap_space_0p265 drc scr_p
     clamp_pad_ring_scr_pv ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
-    w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr
+    w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr  nowell_tech_not_loaded lvs scr_p
 } {
     # a patch that does not apply is left to its test, which fails naming it
     if {[catch {fault_scratch $patch} d]} continue
@@ -392,6 +392,17 @@ test layout_fault_nring_side_fails_nring {
     set ok [clean_passes scr_n ring {guardring nring}]
     set d [fault_scratch nring_side]
     return "[caught_fail n_ring_side_removed "*FAIL*scr_n*nring=open*n+ ring not closed*" tclsh [file join $d harness signoff.tcl] ring -cells scr_n]; $ok"
+}
+# The read-back extraction must read the tech copy without well
+# capacitance (nowell_tech in harness/lib.tcl): with the kit's own tech
+# Magic writes the n-wells' and deep n-wells' area capacitance again, on
+# junctions the device cards already model.  With the copy's load taken
+# out of the extraction's magicrc the sign-off must refuse the extraction.
+fault tech_copy_not_loaded "the extraction's tech check (harness/signoff.tcl magic_extract, scr_p)"
+test layout_fault_extraction_with_the_kits_own_tech_is_refused {
+    set ok [clean_passes scr_p lvs lvs]
+    set d [fault_scratch nowell_tech_not_loaded]
+    return "[caught_fail tech_copy_not_loaded "*FAIL*scr_p*did not load the tech copy without well capacitance*" tclsh [file join $d harness signoff.tcl] lvs -cells scr_p]; $ok"
 }
 fault guard_ring_gap_one_grid_step "own guard-ring check (scr_p)"
 test layout_fault_ring_gap_of_one_grid_step_fails_guardring {
