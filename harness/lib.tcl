@@ -1238,7 +1238,8 @@ proc spice_value {v} {
 }
 # rc_substrate text nodes ?sub? -> {text stats}: the rule above on an R+C
 # netlist.  stats: dict net -> {before_F after_F}.  A grounded card on a
-# node that belongs to no .ext node is an error.
+# node that belongs to no .ext node is an error, and so is a net with
+# substrate C in the .ext but no node in the netlist (its C would be lost).
 proc rc_substrate {text nodes {sub vss}} {
     set lines [split $text \n]
     # longest .ext node name that a netlist node is, or is a subnode of
@@ -1285,7 +1286,7 @@ proc rc_substrate {text nodes {sub vss}} {
             if {[dict exists $seen $net]} { set node $net } else {
                 foreach x [lsort [dict keys $seen]] { if {[string match "$net.*" $x]} { set node $x; break } }
             }
-            if {$node eq ""} { dict set stats $net [list 0.0 0.0]; continue }
+            if {$node eq ""} { return -code error "net '$net' has [format %.4g $target] F to the substrate in the .ext but no node in the netlist" }
             lappend add [format "Csub_%s %s %s %.6g" [regsub -all {[^A-Za-z0-9_]} $net _] $node $sub $target]
         } else { set target 0.0 }
         dict set stats $net [list $sum $target]

@@ -70,7 +70,12 @@ test rc_substrate_scales_each_net_to_its_ext_figure {
     # refusals: a grounded card on a node of no .ext net; no .ends
     if {![catch {rc_substrate "$t\nC8 stray vss 1f" $nodes} e] || ![string match "*grounded card C8 on node 'stray'*" $e]} { error "stray node: '$e'" }
     if {![catch {rc_substrate [string map {".ends c" ""} $t] $nodes} e] || ![string match "*no .ends*" $e]} { error "no .ends: '$e'" }
-    return "pad 4 -> 2 fF (3:1 kept), ntrig 4 -> 1 fF, ntrig2 2 -> 8 fF, coupling kept, vdd added; stray node and missing .ends refused"
+    # a net of the .ext with C but no node in the netlist: its C would be
+    # lost; with no C it is nothing to place
+    if {![catch {rc_substrate $t [dict merge $nodes {gone 1e-15}]} e] || ![string match "*net 'gone' has 1e-15 F*no node in the netlist*" $e]} { error "a lost net: '$e'" }
+    lassign [rc_substrate $t [dict merge $nodes {gone 0.0}]] out3
+    if {$out3 ne $out} { error "a net of no C and no node changed the netlist" }
+    return "pad 4 -> 2 fF (3:1 kept), ntrig 4 -> 1 fF, ntrig2 2 -> 8 fF, coupling kept, vdd added; stray node, missing .ends and a net with C but no node refused"
 }
 
 # well_cards: one kit junction card per 'none' region on the node Magic
