@@ -949,7 +949,7 @@ proc sources_fingerprint {} {
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
                harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
-               harness/kstring.tcl harness/budget.tcl harness/klayout/wells.py
+               harness/kstring.tcl harness/budget.tcl harness/trigbuy.tcl harness/klayout/wells.py
                harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl spec/rc.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }

@@ -347,6 +347,14 @@ foreach {f what} {pwrup_budget.md "before layout (make budget)" pwrup_budget_pos
         append out "\nThe bench budget $what: not run in this build (build/$f missing).\n"
     }
 }
+# what the trigger device buys in the zap itself (harness/trigbuy.tcl,
+# make trigbuy), beside the trig_margin row's bare-SCR figure
+set tb [file join $::build trigbuy.md]
+if {[file readable $tb]} {
+    append out "\n[regsub -all -line {^#} [slurp $tb] {##}]\n"
+} else {
+    append out "\n## The trigger in the zap (make trigbuy)\n\nNot run in this build (build/trigbuy.md missing).\n"
+}
 # the substrate network (make substrate): no row of the specification and
 # no client figure (it is a condition every row is to hold over, not a
 # figure of its own); beside the hand analysis
