@@ -334,6 +334,10 @@ proc add_run1 {key bench vals} {
     # NS run took 31 Newton iterations per step chasing 1 uV and sat out
     # 480 s at tt 27; with 100 uV it took 3, and the peak moved by 0.26 mV.)
     if {$::view eq "post" && $bench eq "pulse"} { regsub -line {reltol=1e-4} $deck {reltol=1e-3} deck }
+    # the kit well cards of the extraction with their sidewall knee moved
+    # past ngspice's charge step (deck_well_fcs in harness/lib.tcl)
+    if {[catch {deck_well_fcs $deck} d]} { die "$key: $d" }
+    set deck $d
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }

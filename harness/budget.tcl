@@ -302,6 +302,15 @@ proc budget_deck {deck cells dir} {
         lappend wr "wrdata [file join $dir budget_$j.txt] [join [lrange $vecs [expr {$j*40}] [expr {$j*40+39}]]]"
     }
     set lines [lreplace $lines [lindex $w 0] [lindex $w 0] {*}$wr]
+    # the kit well cards' altermod lines (deck_well_fcs in harness/lib.tcl)
+    # under their flat names: the bench's name the hierarchy
+    set lines [lsearch -all -inline -not -regexp $lines {^altermod \S+:diodeint fcs=}]
+    set wells [lmap l $leaves {expr {[string tolower [lindex $l 3 0]] eq [string tolower $::well_card] ? "[lindex $l 1].[lindex $l 0]" : [continue]}}]
+    if {[llength $wells]} {
+        set c [lsearch -exact $lines .control]
+        if {$c < 0} { return -code error "the deck has no '.control' line for the well cards' altermod lines" }
+        set lines [linsert $lines [expr {$c+1}] {*}[well_altermods [lsort $wells]]]
+    }
     return [list [join $lines \n] $meters [dict create leaves [llength $leaves] inside $inside nfiles $j supply $supply ret $ret]]
 }
 

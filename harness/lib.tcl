@@ -658,7 +658,7 @@ proc ng_parse {dir text rc err code} {
         regexp -line -nocase {^\s*tran\s+\S+\s+(\S+)} $deck -> tstop
         set tend [expr {[dict exists $vals t_end] ? [format %.4g [dict get $vals t_end]] : "?"}]
         set why "stopped by its count of $n timepoints at t = $tend s of $tstop"
-    } elseif {[regexp -line {^.*(simulation\(s\) aborted|Timestep too small|singular matrix|Error on line|could not find|Unknown subckt|unknown subckt).*$} $text m]} {
+    } elseif {[regexp -line {^.*(simulation\(s\) aborted|Timestep too small|singular matrix|Error on line|could not find|Unknown subckt|unknown subckt|no such device or model name).*$} $text m]} {
         set why [string trim $m]
     }
     return [dict create ok [expr {$why eq ""}] why $why vals $vals log $log]
@@ -1368,4 +1368,73 @@ proc well_cards {wf nf text} {
         set asum [expr {$asum + $a}]; set psum [expr {$psum + $pe}]
     }
     return [list $cards [format "%d n-well junction(s) no card models as kit junction cards (%.1f um^2, %.1f um of sidewall)" [llength $cards] $asum $psum]]
+}
+
+# The kit's n-well junction card (sky130_fd_pr__model__parasitic__diode_pd2nw,
+# a level-3 diode with area and sidewall parts) in a transient: ngspice's
+# diode load (dioload.c) writes the sidewall depletion charge above the
+# forward-bias knee Fcs*PHP with the area junction's F1 (DIOtF1, from PB and
+# MJ) in place of the sidewall's own, so the sidewall charge steps there
+# whenever PB, MJ differ from PHP, MJSW (0.535 / 0.451 against 0.535 /
+# 0.243 at 30 C, and the two potentials drift apart with temperature).  A
+# step of charge is an impulse of current: measured on the post-layout PD
+# pulse at ff -40 C, substrate open (VSS floating at 100 pF, an n-well ring
+# on ntrig 0.32 V forward), every integration method and solver option
+# tried stopped with 'timestep too small' at 10.11 ns, the moment the
+# junction crossed Fcs*PHP = 0.5 x 0.642 V; with the card removed, or with
+# Fcs moved, it ran.  So every bench moves the knee of these cards to the
+# largest Fcs ngspice takes, 0.95 (altermod, before the analysis): below
+# the knee the charge is the exact depletion formula, the kit's own, and
+# the knee (0.95 PHP) lies beyond the forward bias a well junction reaches
+# in the benches but the hottest (PHP 0.38 V at 125 C).  Reverse bias,
+# where the leakage and power-up rows sit, is untouched.
+set ::well_card sky130_fd_pr__model__parasitic__diode_pd2nw
+set ::well_fcs 0.95
+# The paths (ngspice's instance names, lower case) of the kit well cards
+# reached from the X lines 'tops' through the subckts defined in 'text'.
+proc well_card_paths {text tops} {
+    set subs [dict create]
+    set cur ""
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> n]} { set cur [string tolower $n]; dict set subs $cur {}; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set cur ""; continue }
+        if {$cur ne "" && [regexp -nocase {^x} $l]} { dict lappend subs $cur $l }
+    }
+    set out {}
+    set todo [lmap t $tops {list "" $t 0}]
+    while {[llength $todo]} {
+        set todo [lassign $todo item]
+        lassign $item pre line depth
+        if {$depth > 50} { return -code error "well_card_paths: more than 50 levels under '$line'" }
+        set toks [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $line] *=*]
+        set name [string tolower [lindex $toks 0]]
+        set cell [string tolower [lindex $toks end]]
+        if {$cell eq [string tolower $::well_card]} { lappend out "$pre$name"; continue }
+        if {[dict exists $subs $cell]} {
+            foreach l [dict get $subs $cell] { lappend todo [list "$pre$name." $l [expr {$depth+1}]] }
+        }
+    }
+    return [lsort $out]
+}
+proc well_altermods {paths} { lmap p $paths { format "altermod %s:diodeint fcs=%s" $p $::well_fcs } }
+# A deck with the altermod lines of its kit well cards at the head of its
+# control block; its includes are read from disk.
+proc deck_well_fcs {deck} {
+    set text $deck
+    foreach f [regexp -all -inline -line {^\.include\s+(\S+)\s*$} $deck] {
+        if {[string match .include* $f]} continue
+        if {![file readable $f]} { return -code error "deck include '$f' missing" }
+        if {![info exists ::wf_inc($f)]} { set ::wf_inc($f) [slurp $f] }
+        append text \n $::wf_inc($f)
+    }
+    set tops {}
+    set in 0
+    foreach l [split $deck \n] {
+        if {[regexp -nocase {^\.subckt} $l]} { set in 1 } elseif {[regexp -nocase {^\.ends} $l]} { set in 0 } elseif {!$in && [regexp -nocase {^x} $l]} { lappend tops $l }
+    }
+    set am [well_altermods [well_card_paths $text $tops]]
+    if {![llength $am]} { return $deck }
+    set a [string first "\n.control\n" $deck]
+    if {$a < 0} { return -code error "a deck with kit well cards has no control block for their altermod lines" }
+    return "[string range $deck 0 [expr {$a+9}]][join $am \n]\n[string range $deck [expr {$a+10}] end]"
 }

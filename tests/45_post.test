@@ -183,3 +183,31 @@ test rc_factors_refuse_a_garbled_deck {
     }
     return [join $got {; }]
 }
+
+# The kit well cards' sidewall knee (deck_well_fcs, harness/lib.tcl): every
+# card reached from the deck's top-level X lines, through nested subckts,
+# gets one altermod line at the head of the control block, named as
+# ngspice names it; a card in a subckt no X line reaches gets none; a deck
+# without cards is left as it is; a missing include and a deck with cards
+# but no control block are refused; ngspice's refusal of an altermod name
+# fails the run (ng_result).
+test well_cards_get_their_knee_moved_by_name {
+    set d [file join $::build wellfcs_case]
+    file delete -force $d; file mkdir $d
+    spit [file join $d cells.spice] ".subckt inner a b vss\nXwell_nw3 vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=74 perim=106\nR1 a b 1\n.ends inner\n.subckt clamp_flat pad vss\nXwell_nw2 vss pad sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=372\nXi pad n1 vss inner\n.ends clamp_flat\n.subckt clamp pad vss\nXrc pad vss clamp_flat\n.ends clamp\n.subckt unused a vss\nXwell_nw9 vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=1 perim=4\n.ends unused\n"
+    set deck ".lib x tt\n.include [file join $d cells.spice]\n.temp 27\nXdut zap 0 clamp\nV1 zap 0 1\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
+    set out [deck_well_fcs $deck]
+    set am [regexp -all -inline -line {^altermod.*$} $out]
+    set want [list "altermod xdut.xrc.xi.xwell_nw3:diodeint fcs=0.95" "altermod xdut.xrc.xwell_nw2:diodeint fcs=0.95"]
+    if {$am ne $want} { error "altermod lines {$am}, want {$want}" }
+    if {[string first ".control\n[lindex $want 0]" $out] < 0} { error "not at the head of the control block:\n$out" }
+    set plain ".temp 27\nR1 a 0 1\n.control\ntran 1n 10n\n.endc\n"
+    if {[deck_well_fcs $plain] ne $plain} { error "a deck without well cards changed" }
+    if {![catch {deck_well_fcs [string map [list [file join $d cells.spice] [file join $d none.spice]] $deck]} e] || ![string match "*include*missing*" $e]} { error "missing include: '$e'" }
+    if {![catch {deck_well_fcs [string map {".control\ntran 1n 10n\nquit\n.endc\n" ""} $deck]} e] || ![string match "*no control block*" $e]} { error "no control block: '$e'" }
+    # a name ngspice does not know fails the run, never passes silently
+    set p [ng_parse $d "Error: no such device or model name xdut.xrc.xwell_nwx:diodeint\nt_end = 1e-08\n" 0 "" {}]
+    if {[dict get $p ok]} { error "ngspice's refusal of an altermod name was not a failure" }
+    set r [dict get $p why]
+    return "2 cards reached (one nested), 1 unreached left; plain deck unchanged; missing include and no control block refused; '$r'"
+}

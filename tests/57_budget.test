@@ -270,3 +270,17 @@ test budget_of_clamp_pad_matches_the_bench {
     set top [lindex [lsearch -all -inline -index 5 $rows supply] 0]
     return [format "peak %.4g A, bench %.4g A; largest from the supply %s %.3g A" $ipk $b [lindex $top 4] [lindex $top 6]]
 }
+
+# The kit well cards' altermod lines (deck_well_fcs, harness/lib.tcl) under
+# the flat names the budget gives the DUT's devices: the bench's lines for
+# the hierarchy go, one line per flat card comes in after '.control'.
+test budget_moves_the_well_cards_altermod_to_their_flat_names {
+    set cells ".subckt inner3 a vss\nXwell_nw3 vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=74 perim=106\nR1 a vss 1Meg\n.ends inner3\n.subckt outer3 pad vdd vss tap\nXwell_nw2 vss vdd sky130_fd_pr__model__parasitic__diode_pd2nw area=242 perim=372\nXi pad vss inner3\nRtap tap vdd 1k\n.ends outer3\n"
+    set deck [string map {outer2 outer3 ".control\n" ".control\naltermod xdut.xwell_nw2:diodeint fcs=0.95\naltermod xdut.xi.xwell_nw3:diodeint fcs=0.95\n"} [bud_deck]]
+    lassign [budget_deck $deck $cells [file join $::bud_dir wellfcs]] out
+    set am [regexp -all -inline -line {^altermod.*$} $out]
+    set want [list "altermod x.xi.xwell_nw3:diodeint fcs=0.95" "altermod x.xwell_nw2:diodeint fcs=0.95"]
+    if {$am ne $want} { error "altermod lines {$am}, want {$want}" }
+    if {![regexp -line {^x\.xi\.xwell_nw3 } $out]} { error "no flat card x.xi.xwell_nw3 in the deck" }
+    return [join $am "; "]
+}
