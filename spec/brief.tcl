@@ -48,8 +48,9 @@ item hand.reasons {Each figure gets a reason.} {
 
 # ---- 2. netlists ------------------------------------------------------------
 item net.scr {The SCR is built from the kit's pnp_05v5 and npn_05v5, cross-coupled, with its trigger nodes brought out.} {
-    {grep cells/scr_p/scr_p.spice {pnp_05v5} {npn_05v5} {(?n)^\.subckt scr_p .*\mptrig\M}}
-    {grep cells/scr_n/scr_n.spice {pnp_05v5} {npn_05v5} {(?n)^\.subckt scr_n .*\mntrig\M}}
+    {grep cells/scr_p/scr_p.spice {(?n)^Xq_pnp\s.*\ssky130_fd_pr__pnp_05v5_W3p40L3p40\s} {(?n)^Xq_npn\s.*\s\{npn_dev\}\s} {(?n)^\.subckt scr_p .*\mptrig\M}}
+    {grep cells/scr_n/scr_n.spice {(?n)^Xq_pnp\s.*\ssky130_fd_pr__pnp_05v5_W3p40L3p40\s} {(?n)^Xq_npn\s.*\s\{npn_dev\}\s} {(?n)^\.subckt scr_n .*\mntrig\M}}
+    {grep analysis/design.tcl {\mnpn_dev\s+sky130_fd_pr__npn_05v5_W1p00L[12]p00\M}}
 }
 item net.dstring {The diode string uses diode_pd2nw_05v5.} {
     {grep cells/dstring/dstring.spice {diode_pd2nw_05v5}}
