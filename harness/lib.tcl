@@ -939,8 +939,8 @@ proc canon_rc {cards} {
 
 # Fingerprint (sha1) of every source that decides a bench figure: the hand
 # analysis, the cell netlists and layout scripts, the benches, the harness
-# that runs and measures them (with the string rule, the n-well junction
-# finder of the extraction and the budget deck), and the spec (with spec/ports.tcl, which
+# that runs and measures them (with the string rule and the n-well
+# junction finder of the extraction), and the spec (with spec/ports.tcl, which
 # places every DUT pin).  A committed 9-point record
 # (reports/, written by harness/record.tcl) counts only for these very
 # sources.
@@ -949,7 +949,7 @@ proc sources_fingerprint {} {
     set files {}
     foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
                harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
-               harness/kstring.tcl harness/budget.tcl harness/trigbuy.tcl harness/klayout/wells.py
+               harness/kstring.tcl harness/klayout/wells.py
                harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl spec/rc.tcl} {
         lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
     }
@@ -1437,4 +1437,11 @@ proc deck_well_fcs {deck} {
     set a [string first "\n.control\n" $deck]
     if {$a < 0} { return -code error "a deck with kit well cards has no control block for their altermod lines" }
     return "[string range $deck 0 [expr {$a+9}]][join $am \n]\n[string range $deck [expr {$a+10}] end]"
+}
+# The sha1 (first 8 hex digits) of one file of the tree: a report written
+# by a script outside the fingerprint (harness/budget.tcl, trigbuy.tcl)
+# names its script by this beside the sources' fingerprint.
+proc file_sha8 {rel} {
+    package require sha1
+    string range [sha1::sha1 -hex [slurp [file join $::etrix_root $rel]]] 0 7
 }
