@@ -32,7 +32,6 @@ set pwrup_sub_attempts {
 }
 # the variants k = 1 and 3 share the mechanism: their detectors and SCRs
 # are the design's, only the strings differ
-declare pre {clamp_pad clamp_pad_k1 clamp_pad_k3} pwrup_i {ff 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post {clamp_pad clamp_pad_k1 clamp_pad_k3} pwrup_i {* 125 PADVDD * min} $pwrup_sub_reason $pwrup_sub_attempts
 declare post clamp_pad pwrup_i {* 125 PADVDD * typ} $pwrup_sub_reason $pwrup_sub_attempts
 # at ss 125 C after layout, with the interconnect at its maximum (spec/rc.tcl)
@@ -78,9 +77,9 @@ declare pre clamp_pad_k0 leak_27 {* 27 DC * min} $k0_pad_reason $k0_pad_attempts
 # below the design k the bare SCR plus the string holds below the supply:
 # the clamp is bistable there, and the leakage bench's DC operating point
 # (its second method) lands on the latched branch
-set bistable_reason "Below the design k the clamp's holding voltage at 125 C lies below the bench supply (k = 0: about 1.0 V; k = 1: about 1.6 V, under 1.98 V): the clamp is bistable there. The leakage bench's ramp-and-hold finds the off state (0.4-2.8 nA), its DC operating point the latched one (0.3-2.2 mA), and the row fails on the disagreement of its two methods, as it must: on silicon a latch-up event leaves the variant latched. This is what the study rows (holding, glitch and hot-plug latching) measure directly."
+set bistable_reason "Below the design k the clamp's holding voltage at 125 C lies below the bench supply (k = 0: about 1.0 V; k = 1: about 1.6 V, under 1.98 V): the clamp is bistable there. The leakage bench's ramp-and-hold finds the off state (0.7-2.8 nA), its DC operating point the latched one (0.16-2.2 mA), and the row fails on the disagreement of its two methods, as it must: on silicon a latch-up event leaves the variant latched. This is what the study rows (holding, glitch and hot-plug latching) measure directly."
 set bistable_attempts {
-    {"the variants as drawn; leak bench as for the design (ramp and hold 4 ms; DC operating point with the floating nodes started at 0 V)" "clamp_pad_k0 at 1.8 and 1.98 V, clamp_pad_k1 at 1.98 V, ss and ff 125 C: off 0.4-2.8 nA, DC point 0.3-2.2 mA (make)"}
+    {"the variants as drawn; leak bench as for the design (ramp and hold 4 ms; DC operating point with the floating nodes started at 0 V)" "clamp_pad_k0 at 1.8 and 1.98 V, clamp_pad_k1 at 1.98 V, ss and ff 125 C: off 0.7-2.8 nA, DC point 0.16-2.2 mA (make)"}
 }
 declare pre clamp_pad_k0 {leak_125 leak_198} {* 125 DC * *} $bistable_reason $bistable_attempts
 declare pre clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason $bistable_attempts

@@ -159,6 +159,7 @@ report shows both numbers side by side:
 | holding voltage | current ramp (benches/hold.sp) | load line, 22 V behind 1 kohm (benches/hold_ll.sp) | 3 % |
 | pulse peak | ngspice `meas` of abs(V) | peak abs(V) of the written waveform; and the current out of the reference pin must be the injected 20 mA | 1 mV; 1 % |
 | power-up | peak supply current over the whole ramp | peak current out of the cell's vss pin (ammeter) | 1 % or 10 pA |
+| power-up by device (report only) | an ammeter on each device's supply and return side of the flattened deck (`harness/budget.tcl`), which must sum to the supply current | the hand analysis's budget per junction, C at 0.1 V x dV/dt plus its reverse current (`pwrup_*` in build/hand.tsv) | Kirchhoff to 1e-3 or 1 pA; the hand budget beside it, no gate |
 | leakage | ramp to the bias and hold 4 ms | DC operating point at the same bias, every pin | 5 % or 2 pA, at 125 C (below, the hold is an upper bound and the DC problem has spurious solutions) |
 | latch verdicts | no latch at 1.8 / 1.98 V | positive control beside each: 3 V glitch / hot plug at 4.0 V must latch | the control latches |
 | MC threshold | DC sweep per draw | 100 us input ramp, same draw | 1 mV |
