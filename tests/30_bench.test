@@ -445,8 +445,11 @@ proc check_decks {dir {set full}} {
         if {$vc eq "clamp_pad"} {
             set ks [kstring [load_params] $vk]
             lappend want dstring_k[dict get $ks k_rest]
+            # the blocking element as the benches include it (phys_netlist:
+            # a diode_pd2nw_05v5 as the vertical pnp it is)
+            set bw [lindex [regexp -all -inline -line {^Xblk_n\s.*$} [phys_netlist ".subckt t cat_n tap_n vss\nXblk_n cat_n tap_n [dict get $ks blk_n]\n.ends t"]] 0]
             set blk [regexp -all -inline -line {^Xblk_n\s.*$} $body]
-            if {[llength $blk] != 1 || ![string match "Xblk_n cat_n tap_n [dict get $ks blk_n]" [lindex $blk 0]]} { error "[file tail $inc]: ${vc}_k$vk's blocking element is {$blk}, not 'Xblk_n cat_n tap_n [dict get $ks blk_n]'" }
+            if {[llength $blk] != 1 || [string trim [lindex $blk 0]] ne $bw} { error "[file tail $inc]: ${vc}_k$vk's blocking element is {$blk}, not '$bw'" }
         }
         if {![llength $strs] || [lsort -unique $strs] ne [lsort -unique $want]} { error "[file tail $inc]: ${vc}_k$vk holds strings {$strs}, not {[lsort -unique $want]}" }
     }
