@@ -438,29 +438,29 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 03d9547150f0e25b65af2de2b6304cd0b72f28ea) and reports/results_post_full.tsv (sources 03d9547150f0e25b65af2de2b6304cd0b72f28ea); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0) and reports/results_post_full.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.134 V / 2.156 V / 2.617 V | 2.134 V (ss 125C PS substrate typ) | 2.159 V / 2.177 V / 2.647 V | 2.159 V (ss 125C PS substrate open) | 0.1789 V | PASS |
-| hold_v125 | clamp_pwr | > 1.98 V | 2.291 V / 2.303 V / 2.341 V | 2.291 V (ss 125C VV substrate typ) | 2.32 V / 2.328 V / 2.371 V | 2.32 V (ss 125C VV substrate open) | 0.34 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.7324 V / 1.792 V / 3.301 V | 3.301 V (ss 125C ND substrate typ) | 0.7218 V / 1.953 V / 3.887 V | 3.887 V (ss 125C ND substrate open) | 0.1129 V | PASS |
-| pad_v_pulse | clamp_pwr | < 4 V | 2.087 V / 2.195 V / 2.364 V | 2.364 V (ss 125C VV substrate typ) | 2.381 V / 2.599 V / 2.856 V | 2.856 V (ss 125C VV substrate open) | 1.144 V | PASS |
-| settle | clamp_pad | < 20 ns | 0.9629 ns / 10 ns / 13.51 ns | 13.51 ns (ss 125C PSC100 substrate typ) | 1.168 ns / 11.3 ns / 14.5 ns | 14.5 ns (ss 125C PSC100 substrate min) | 5.5 ns | PASS |
-| settle | clamp_pwr | < 20 ns | 7.29 ns / 7.486 ns / 7.753 ns | 7.753 ns (tt 125C VV substrate min) | 7.927 ns / 8.042 ns / 8.281 ns | 8.281 ns (ss 125C VV substrate typ) | 11.72 ns | PASS |
-| pwrup_i | clamp_pad | < 10 nA | 3.139 nA / 3.926 nA / 10.35 nA | 10.35 nA (ff 125C PADVDD 1.8V substrate min) | 4.875 nA / 6.296 nA / 12.6 nA | 12.6 nA (ss 125C PADVDD 1.8V substrate min) | -2.601 nA | FAIL |
-| pwrup_i | clamp_pwr | < 10 nA | 1.554 nA / 1.981 nA / 2.741 nA | 2.741 nA (ss 125C VV 1.8V substrate min) | 2.183 nA / 2.687 nA / 4.056 nA | 4.056 nA (ss 125C VV 1.8V substrate min) | 5.944 nA | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.165 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 0.05543 V | PASS |
+| hold_v125 | clamp_pwr | > 1.98 V | 2.298 V / 2.31 V / 2.349 V | 2.298 V (ss 125C VV substrate typ) | 2.331 V / 2.338 V / 2.381 V | 2.331 V (ss 125C VV substrate open) | 0.3508 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 1.746 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 1.899 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 0.0418 V | PASS |
+| pad_v_pulse | clamp_pwr | < 4 V | 2.053 V / 2.126 V / 2.347 V | 2.347 V (ss -40C VV substrate min) | 2.285 V / 2.501 V / 2.738 V | 2.738 V (ss 125C VV substrate open) | 1.262 V | PASS |
+| settle | clamp_pad | < 20 ns | 1.145 ns / 9.558 ns / 12.46 ns | 12.46 ns (tt 125C PSC100 substrate typ) | 1.07 ns / 10.3 ns / 13.3 ns | 13.3 ns (ss 125C PSC100 substrate min) | 6.7 ns | PASS |
+| settle | clamp_pwr | < 20 ns | 7.026 ns / 7.199 ns / 7.665 ns | 7.665 ns (ff 125C VV substrate min) | 7.666 ns / 7.883 ns / 8.111 ns | 8.111 ns (ss 125C VV substrate min) | 11.89 ns | PASS |
+| pwrup_i | clamp_pad | < 10 nA | 2.305 nA / 2.711 nA / 6.115 nA | 6.115 nA (ss 125C PADVDD 1.8V substrate min) | 3.57 nA / 4.494 nA / 9.16 nA | 9.16 nA (ss 125C PADVDD 1.8V substrate typ) | 0.84 nA | PASS |
+| pwrup_i | clamp_pwr | < 10 nA | 1.072 nA / 1.291 nA / 1.81 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | 1.472 nA / 1.76 nA / 2.734 nA | 2.734 nA (ss 125C VV 1.8V substrate typ) | 7.266 nA | PASS |
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.007988 nA / 0.01751 nA / 0.03411 nA | 0.03411 nA (ff 27C DC 1.8V substrate typ) | 0.007887 nA / 0.01431 nA / 0.03505 nA | 0.03505 nA (ff 27C DC 1.8V substrate open) | 0.965 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 0.0001488 nA / 0.0001488 nA / 0.0008716 nA | 0.0008716 nA (ss 27C DC 1.8V substrate min) | 0.0005627 nA / 0.0007974 nA / 0.002192 nA | 0.002192 nA (ss 27C DC 1.8V substrate min) | 0.9978 nA | PASS |
-| leak_125 | clamp_pad | < 100 nA | 1.526 nA / 1.638 nA / 5.708 nA | 5.708 nA (ff 125C DC 1.8V substrate min) | 1.559 nA / 4.005 nA / 5.795 nA | 5.795 nA (ff 125C DC 1.8V substrate min) | 94.2 nA | PASS |
-| leak_125 | clamp_pwr | < 100 nA | 0.3642 nA / 0.4494 nA / 0.6689 nA | 0.6689 nA (ff 125C DC 1.8V substrate min) | 0.3609 nA / 0.4464 nA / 0.6713 nA | 0.6713 nA (ff 125C DC 1.8V substrate min) | 99.33 nA | PASS |
-| leak_198 | clamp_pad | < 100 nA | 1.53 nA / 1.648 nA / 5.768 nA | 5.768 nA (ff 125C DC 1.98V substrate min) | 1.563 nA / 4.035 nA / 5.856 nA | 5.856 nA (ff 125C DC 1.98V substrate min) | 94.14 nA | PASS |
-| leak_198 | clamp_pwr | < 100 nA | 0.3679 nA / 0.4591 nA / 0.6954 nA | 0.6954 nA (ff 125C DC 1.98V substrate min) | 0.3646 nA / 0.4562 nA / 0.6982 nA | 0.6982 nA (ff 125C DC 1.98V substrate min) | 99.3 nA | PASS |
+| leak_27 | clamp_pad | < 1 nA | 0.002908 nA / 0.007499 nA / 0.01668 nA | 0.01668 nA (ff 27C DC 1.8V substrate typ) | 0.005014 nA / 0.006683 nA / 0.01704 nA | 0.01704 nA (ff 27C DC 1.8V substrate open) | 0.983 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 9.284e-05 nA / 0.0001058 nA / 0.0003709 nA | 0.0003709 nA (ff 27C DC 1.8V substrate min) | 0.0001605 nA / 0.0004849 nA / 0.0006175 nA | 0.0006175 nA (ss 27C DC 1.8V substrate min) | 0.9994 nA | PASS |
+| leak_125 | clamp_pad | < 100 nA | 1.858 nA / 1.959 nA / 2.299 nA | 2.299 nA (ff 125C DC 1.8V substrate typ) | 2.001 nA / 2.138 nA / 2.372 nA | 2.372 nA (ff 125C DC 1.8V substrate min) | 97.63 nA | PASS |
+| leak_125 | clamp_pwr | < 100 nA | 0.3632 nA / 0.4484 nA / 0.6677 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | 0.5869 nA / 0.673 nA / 0.8977 nA | 0.8977 nA (ff 125C DC 1.8V substrate min) | 99.1 nA | PASS |
+| leak_198 | clamp_pad | < 100 nA | 1.864 nA / 1.97 nA / 2.435 nA | 2.435 nA (ff 125C DC 1.98V substrate typ) | 2.007 nA / 2.149 nA / 2.44 nA | 2.44 nA (ff 125C DC 1.98V substrate open) | 97.56 nA | PASS |
+| leak_198 | clamp_pwr | < 100 nA | 0.3668 nA / 0.4581 nA / 0.6942 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | 0.5906 nA / 0.6827 nA / 0.9246 nA | 0.9246 nA (ff 125C DC 1.98V substrate min) | 99.08 nA | PASS |
 | hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | - | PASS |
 | hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | - | PASS |
-| trig_margin | det_rc | > 2 x | 0.9537 x / - / 1073 x | 0.9537 x (ss -40C VV substrate min) | - | - | -1.046 x | FAIL |
+| trig_margin | det_rc | > 2 x | 0.9468 x / - / 1073 x | 0.9468 x (ss -40C VV substrate min) | - | - | -1.053 x | FAIL |
 | inv_margin | det_rc | > 0.3 V | 0.9573 V / - / 0.9573 V | 0.9573 V (tt_mm 27C MC 1.8V) | - | - | 0.6573 V | PASS |
 
 ### Clamp variants (k other than the design's)
@@ -469,88 +469,88 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 
 | block | figure | limit | pre worst | pre status | post worst | post status |
 |---|---|---|---|---|---|---|
-| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.95 V (ss 125C PS substrate open) | STUDY (5) | - | NOT MEASURED |
-| clamp_pad_k0 | pad_v_pulse | < 4 V | 2.475 V (ff -40C ND substrate open) | PASS (30) | - | NOT MEASURED |
-| clamp_pad_k0 | settle | < 20 ns | 9.073 ns (ss 125C PSC100 substrate open) | PASS (30) | - | NOT MEASURED |
-| clamp_pad_k0 | pwrup_i | < 10 nA | 2.811e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | - | NOT MEASURED |
+| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (5) | - | NOT MEASURED |
+| clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | - | NOT MEASURED |
+| clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | - | NOT MEASURED |
+| clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | - | NOT MEASURED |
 | clamp_pad_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | - | NOT MEASURED |
 | clamp_pad_k0 | leak_27 | < 1 nA | 1.866e+05 nA (tt 27C DC 1.8V substrate min) | FAIL (2/4) | - | NOT MEASURED |
-| clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.09e-10 A after the ramp and hold, 0.001647 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
-| clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.383e-10 A after the ramp and hold, 0.001881 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
+| clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
+| clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
 | clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | - | NOT MEASURED |
-| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.586 V (ss 125C PS substrate open) | STUDY (5) | 1.611 V (ss 125C PS substrate open) | STUDY (5) |
-| clamp_pad_k1 | pad_v_pulse | < 4 V | 2.761 V (ss -40C ND substrate open) | PASS (30) | 3.492 V (ss 125C ND substrate open) | PASS (30) |
-| clamp_pad_k1 | settle | < 20 ns | 13.51 ns (ss 125C PSC100 substrate open) | PASS (30) | 14.5 ns (ss 125C PSC100 substrate open) | PASS (30) |
-| clamp_pad_k1 | pwrup_i | < 10 nA | 10.35 nA (ff 125C PADVDD 1.8V substrate min) | FAIL (1/6) | 12.6 nA (ss 125C PADVDD 1.8V substrate min) | FAIL (2/6) |
+| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (5) | 1.621 V (ss 125C PS substrate open) | STUDY (5) |
+| clamp_pad_k1 | pad_v_pulse | < 4 V | 2.962 V (ss -40C ND substrate open) | PASS (30) | 3.691 V (ss -40C ND substrate open) | PASS (30) |
+| clamp_pad_k1 | settle | < 20 ns | 12.43 ns (ss 125C PSC100 substrate open) | PASS (30) | 13.17 ns (ss 125C PSC100 substrate open) | PASS (30) |
+| clamp_pad_k1 | pwrup_i | < 10 nA | 6.108 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 8.78 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
 | clamp_pad_k1 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) |
-| clamp_pad_k1 | leak_27 | < 1 nA | 0.02594 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.03255 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
-| clamp_pad_k1 | leak_125 | < 100 nA | 5.708 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 5.795 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
-| clamp_pad_k1 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 4.089e-10 A after the ramp and hold, 0.0004587 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 4.087e-10 A after the ramp and hold, 0.0001514 A at the DC operating point) | FAIL (4/4) |
-| clamp_pad_k1 | hotplug_latch | = 0 latched | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) | 1 latched (ff 125C HN 1.98V substrate open) | STUDY (12) |
-| clamp_pad_k3 | hold_v125 | > 1.98 V | 2.562 V (ss 125C PS substrate open) | PASS (5) | 2.586 V (ss 125C PS substrate open) | PASS (5) |
-| clamp_pad_k3 | pad_v_pulse | < 4 V | 3.526 V (ss 125C ND substrate open) | PASS (30) | 4.041 V (ss 125C ND substrate open) | FAIL (1/30) |
-| clamp_pad_k3 | settle | < 20 ns | 13.53 ns (ss 125C PSC100 substrate open) | PASS (30) | 14.5 ns (ss 125C PSC100 substrate open) | PASS (30) |
-| clamp_pad_k3 | pwrup_i | < 10 nA | 10.35 nA (ff 125C PADVDD 1.8V substrate min) | FAIL (1/6) | 12.62 nA (ss 125C PADVDD 1.8V substrate min) | FAIL (2/6) |
+| clamp_pad_k1 | leak_27 | < 1 nA | 0.01697 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.01728 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pad_k1 | leak_125 | < 100 nA | 2.387 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 2.391 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
+| clamp_pad_k1 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 6.769e-10 A after the ramp and hold, 0.0001673 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 6.751e-10 A after the ramp and hold, 0.0003104 A at the DC operating point) | FAIL (4/4) |
+| clamp_pad_k1 | hotplug_latch | = 0 latched | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) |
+| clamp_pad_k3 | hold_v125 | > 1.98 V | 2.571 V (ss 125C PS substrate open) | PASS (5) | 2.596 V (ss 125C PS substrate open) | PASS (5) |
+| clamp_pad_k3 | pad_v_pulse | < 4 V | 3.067 V (ss -40C ND substrate open) | PASS (30) | 3.958 V (ss -40C ND substrate open) | PASS (30) |
+| clamp_pad_k3 | settle | < 20 ns | 12.44 ns (ff 125C PSC100 substrate open) | PASS (30) | 13.3 ns (ss 125C PSC100 substrate open) | PASS (30) |
+| clamp_pad_k3 | pwrup_i | < 10 nA | 6.164 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 9.214 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
 | clamp_pad_k3 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (24) | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (24) |
-| clamp_pad_k3 | leak_27 | < 1 nA | 0.03525 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.03501 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
-| clamp_pad_k3 | leak_125 | < 100 nA | 5.708 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 5.795 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
-| clamp_pad_k3 | leak_198 | < 100 nA | 5.768 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 5.856 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
+| clamp_pad_k3 | leak_27 | < 1 nA | 0.01668 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.01704 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pad_k3 | leak_125 | < 100 nA | 2.519 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 2.673 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
+| clamp_pad_k3 | leak_198 | < 100 nA | 2.57 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 2.725 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pad_k3 | hotplug_latch | = 0 latched | 0 latched (tt 27C HP 1.98V substrate open) | PASS (12) | 0 latched (tt 27C HP 1.98V substrate open) | PASS (12) |
-| clamp_pwr_k0 | hold_v125 | > 1.98 V | 0.9918 V (ss 125C VV substrate open) | STUDY (2) | 1.023 V (ff 125C VV substrate open) | STUDY (2) |
-| clamp_pwr_k0 | pad_v_pulse | < 4 V | 2.085 V (ss -40C VV substrate open) | PASS (6) | 2.398 V (ss -40C VV substrate open) | PASS (6) |
-| clamp_pwr_k0 | settle | < 20 ns | 7.217 ns (ff -40C VV substrate open) | PASS (6) | 8.209 ns (ss -40C VV substrate open) | PASS (6) |
-| clamp_pwr_k0 | pwrup_i | < 10 nA | 2.742 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 3.971 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
+| clamp_pwr_k0 | hold_v125 | > 1.98 V | 0.9968 V (ss 125C VV substrate open) | STUDY (2) | 1.032 V (ff 125C VV substrate open) | STUDY (2) |
+| clamp_pwr_k0 | pad_v_pulse | < 4 V | 2.205 V (ss -40C VV substrate open) | PASS (6) | 2.325 V (ss -40C VV substrate open) | PASS (6) |
+| clamp_pwr_k0 | settle | < 20 ns | 6.707 ns (ff 125C VV substrate open) | PASS (6) | 7.963 ns (ss -40C VV substrate open) | PASS (6) |
+| clamp_pwr_k0 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 3.316 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) |
-| clamp_pwr_k0 | leak_27 | < 1 nA | 0.0005121 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.0009408 nA (tt 27C DC 1.8V substrate open) | PASS (4) |
-| clamp_pwr_k0 | leak_125 | < 100 nA | 0.6687 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 0.671 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
-| clamp_pwr_k0 | leak_198 | < 100 nA | 0.6952 nA (ff 125C DC 1.98V substrate open) | PASS (4) | 0.6979 nA (ff 125C DC 1.98V substrate open) | PASS (4) |
+| clamp_pwr_k0 | leak_27 | < 1 nA | 0.0003227 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.0004918 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pwr_k0 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 0.8976 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
+| clamp_pwr_k0 | leak_198 | < 100 nA | 0.6941 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9245 nA (ff 125C DC 1.98V substrate open) | PASS (4) |
 | clamp_pwr_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) |
-| clamp_pwr_k1 | hold_v125 | > 1.98 V | 1.702 V (ss 125C VV substrate open) | STUDY (2) | 1.731 V (ss 125C VV substrate open) | STUDY (2) |
-| clamp_pwr_k1 | pad_v_pulse | < 4 V | 2.363 V (ss 125C VV substrate open) | PASS (6) | 2.856 V (ss 125C VV substrate open) | PASS (6) |
-| clamp_pwr_k1 | settle | < 20 ns | 7.733 ns (ss 125C VV substrate open) | PASS (6) | 8.216 ns (ss 125C VV substrate open) | PASS (6) |
-| clamp_pwr_k1 | pwrup_i | < 10 nA | 2.741 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 4.052 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
+| clamp_pwr_k1 | hold_v125 | > 1.98 V | 1.708 V (ss 125C VV substrate open) | STUDY (2) | 1.741 V (ss 125C VV substrate open) | STUDY (2) |
+| clamp_pwr_k1 | pad_v_pulse | < 4 V | 2.286 V (ss 125C VV substrate open) | PASS (6) | 2.738 V (ss 125C VV substrate open) | PASS (6) |
+| clamp_pwr_k1 | settle | < 20 ns | 7.568 ns (ss 125C VV substrate open) | PASS (6) | 8.1 ns (ss 125C VV substrate open) | PASS (6) |
+| clamp_pwr_k1 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 2.73 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k1 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) |
-| clamp_pwr_k1 | leak_27 | < 1 nA | 0.0006907 nA (tt 27C DC 1.8V substrate min) | PASS (4) | 0.001244 nA (tt 27C DC 1.8V substrate min) | PASS (4) |
-| clamp_pwr_k1 | leak_125 | < 100 nA | 0.6689 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.6713 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
-| clamp_pwr_k1 | leak_198 | < 100 nA | 0.6954 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.6982 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
+| clamp_pwr_k1 | leak_27 | < 1 nA | 0.0003707 nA (ff 27C DC 1.8V substrate min) | PASS (4) | 0.0005035 nA (ff 27C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k1 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.8977 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k1 | leak_198 | < 100 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9246 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pwr_k1 | hotplug_latch | = 0 latched | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) | 1 latched (ss 125C HV 1.98V substrate open) | STUDY (6) |
-| clamp_pwr_k3 | hold_v125 | > 1.98 V | 2.758 V (ss 125C VV substrate open) | PASS (2) | 2.786 V (ss 125C VV substrate open) | PASS (2) |
-| clamp_pwr_k3 | pad_v_pulse | < 4 V | 2.364 V (ss 125C VV substrate open) | PASS (6) | 2.856 V (ss 125C VV substrate open) | PASS (6) |
-| clamp_pwr_k3 | settle | < 20 ns | 7.773 ns (ff 125C VV substrate open) | PASS (6) | 8.292 ns (ss 125C VV substrate open) | PASS (6) |
-| clamp_pwr_k3 | pwrup_i | < 10 nA | 2.741 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 4.06 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
+| clamp_pwr_k3 | hold_v125 | > 1.98 V | 2.766 V (ss 125C VV substrate open) | PASS (2) | 2.797 V (ss 125C VV substrate open) | PASS (2) |
+| clamp_pwr_k3 | pad_v_pulse | < 4 V | 2.289 V (ss 125C VV substrate open) | PASS (6) | 2.738 V (ss 125C VV substrate open) | PASS (6) |
+| clamp_pwr_k3 | settle | < 20 ns | 7.595 ns (ss 125C VV substrate open) | PASS (6) | 8.096 ns (ss -40C VV substrate open) | PASS (6) |
+| clamp_pwr_k3 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 2.738 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k3 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (12) | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (12) |
-| clamp_pwr_k3 | leak_27 | < 1 nA | 0.0006912 nA (tt 27C DC 1.8V substrate min) | PASS (4) | 0.001244 nA (tt 27C DC 1.8V substrate min) | PASS (4) |
-| clamp_pwr_k3 | leak_125 | < 100 nA | 0.6689 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.6713 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
-| clamp_pwr_k3 | leak_198 | < 100 nA | 0.6954 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.6982 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
+| clamp_pwr_k3 | leak_27 | < 1 nA | 0.0003709 nA (ff 27C DC 1.8V substrate min) | PASS (4) | 0.0005045 nA (ff 27C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k3 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.8977 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k3 | leak_198 | < 100 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9246 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pwr_k3 | hotplug_latch | = 0 latched | 0 latched (tt 27C HV 1.98V substrate open) | PASS (6) | 0 latched (tt 27C HV 1.98V substrate open) | PASS (6) |
 
-Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01808 mm^2, k1 0.01842 mm^2, k2 0.01915 mm^2, k3 0.01989 mm^2; margin 0.0001076 mm^2; PASS.
+Area of clamp_pad per variant (layout bounding box, limit < 0.02 mm^2): k0 0.01795 mm^2, k1 0.01829 mm^2, k2 0.01902 mm^2, k3 0.01976 mm^2; margin 0.0002421 mm^2; PASS.
 
-Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.007171 mm^2, k1 0.007331 mm^2, k2 0.007681 mm^2, k3 0.008032 mm^2; margin 0.01197 mm^2; PASS.
+Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006968 mm^2, k1 0.007124 mm^2, k2 0.007464 mm^2, k3 0.007805 mm^2; margin 0.0122 mm^2; PASS.
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 03d9547150f0e25b65af2de2b6304cd0b72f28ea) and the results above.
+From reports/signoff.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | FAIL 1/513 | FAIL 7/513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 622 pass | 19154.4 |
-| clamp_pad_k0 | FAIL 16/78 | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 615 pass | 18080.4 |
-| clamp_pad_k1 | FAIL 5/78 | FAIL 6/78 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 611 pass | 18416.4 |
-| clamp_pad_k3 | FAIL 1/119 | FAIL 3/119 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 628 pass | 19892.4 |
-| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7681.4 |
-| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 7171.3 |
-| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 7330.9 |
-| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 383 pass | 8032.0 |
+| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 564 pass | 19021.5 |
+| clamp_pad_k0 | FAIL 16/78 | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 561 pass | 17949.9 |
+| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 562 pass | 18285.1 |
+| clamp_pad_k3 | PASS 119 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 576 pass | 19757.9 |
+| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7464.2 |
+| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 6968.5 |
+| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 7123.6 |
+| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 383 pass | 7804.9 |
 | det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 322 pass | 3022.6 |
-| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 278 pass | 3511.9 |
+| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 337 pass | 3523.7 |
 | dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 3 pass | 64.2 |
 | dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 6 pass | 168.5 |
 | dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 8 pass | 267.8 |
 | dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 10 pass | 367.1 |
 | scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 2238.8 |
-| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 1697.0 |
-| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 1697.0 |
+| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 15 pass | 1697.0 |
+| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 15 pass | 1697.0 |
 
 ### CI time
 
