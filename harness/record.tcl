@@ -29,13 +29,18 @@ foreach {src dst} {results.tsv results_full.tsv results_post.tsv results_post_fu
     puts "record: reports/$dst from build/$src ([llength [split $t \n]] lines, sources $fp)"
     incr n
 }
+# A text with every absolute path into this tree written relative to it
+# (a committed record must read the same from any clone).
+proc rel_paths {text} { string map [list "$::etrix_root/" ""] $text }
 # the sign-off rows of every cell (the README's stage table)
 set f [file join $::build signoff.tsv]
 set fs [file join $::build signoff.sources]
 if {[file readable $f] && (![file readable $fs] || [string trim [slurp $fs]] ne $fp)} {
     puts "record: build/signoff.tsv was signed off on other sources than the tree's (make again), not recorded"
 } elseif {[file readable $f]} {
-    spit [file join $::etrix_root reports signoff.tsv] "# sources $fp\n[string trim [slurp $f]]\n"
+    # the tree's own paths written relative to it, so that the record
+    # reads the same from any clone
+    spit [file join $::etrix_root reports signoff.tsv] "# sources $fp\n[rel_paths [string trim [slurp $f]]]\n"
     puts "record: reports/signoff.tsv from build/signoff.tsv"
     incr n
 } else { puts "record: no build/signoff.tsv, not recorded" }

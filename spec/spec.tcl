@@ -104,11 +104,11 @@ dict set spec hotplug_latch {
     revision "own row, added with the detector-driven string bypass (c3fa80c), no other row touched: while the detector fires the bypass lowers the holding voltage to the bare SCR's (~1.1 V), below the supply, so the clamp's latch-up immunity now also rests on the detector releasing the bypass. This row proves that it does, from a live supply."
 }
 dict set spec trig_margin {
-    client  "(none: extra row, issue 31) trigger margin: the current the detector delivers over the current the SCR needs to latch"
+    client  "(none: extra row, from the hand analysis's overdrive criterion) trigger margin: the current the detector delivers over the current the SCR needs to latch"
     op > limit 2 target 3 unit {x 1}
     blocks {det_rc}
     cond "Per clamp path and point (tt/ss/ff x -40/27/125 C), at the worst substrate corner (spec/substrate.tcl substrate_trig_worst: the lowest R_sub, which shunts the trigger most): delivered / needed. Delivered: the trig bench, the detector's peak trigger current into a trigger node held at the far rail while its supply steps 0 -> 2 V in 10 ns (det_rc_hi for the VV and PS paths, det_rc_lo for ND). Needed: the trigneed bench, the bare SCR (scr_p for VV, scr_pv with its n-well on a floating 10 pF for PS, scr_n for ND) with its anode ramped 0 -> 3 V in 1 us through 100 ohm, a 100 ns trigger current pulse at 1.5 us; the least current after which the SCR still conducts more than 1 mA at 2.5 us, by 12-step bisection between 0 and 4 mA. An SCR that latches on the ramp with no trigger current at all needs none (margin infinite). No post-layout figure: the detectors and the bare SCRs have no R+C view of their own; the clamps' post-layout pulse rows carry the layout."
-    revision "own row, added with issue 31; its limit fixed then from the hand analysis's overdrive criterion (analysis/hand.tcl, trig_ratio: more than 2 for a sure trigger on a 10 ns edge, against the static need) and never moved."
+    revision "own row, added with the substrate network under the SCRs; its limit fixed then from the hand analysis's overdrive criterion (analysis/hand.tcl, trig_ratio: more than 2 for a sure trigger on a 10 ns edge, against the static need) and never moved."
 }
 # The trigger-need bench of row trig_margin (benches/trigneed.sp renders
 # these): anode supply va ramped from 0 in tramp through ra; a trigger

@@ -190,3 +190,21 @@ test record_refuses_a_short_set_and_other_sources {
     if {![regexp {signed off on other sources} $out] || [file exists [file join $d reports signoff.tsv]]} { error "a sign-off of other sources was recorded: $out" }
     return "6 of 9 points: refused; sign-off of other sources: refused"
 }
+
+# The committed sign-off record reads the same from any clone: a path into
+# the tree (a log the check names) is written relative to it; a path
+# outside the tree is left as it is.
+test record_writes_the_trees_paths_relative {
+    set d [unmet_scratch recrel]
+    file delete -force [file join $d reports]
+    file mkdir [file join $d reports]
+    foreach f {results.tsv.sources results_post.tsv.sources signoff.sources} { file copy -force [file join $::build $f] [file join $d build $f] }
+    spit [file join $d build signoff.tsv] "cell\tcheck\tvalue\tverdict\tdetail\nscr_p\trc\terror\tfail\tsee [file join $d build layout scr_p extract_rc.log] and /usr/share/x.log\n"
+    lassign [run $tcl [file join $d harness record.tcl]] rc out
+    set f [file join $d reports signoff.tsv]
+    if {![file readable $f]} { error "no sign-off record written: $out" }
+    set t [slurp $f]
+    if {[string first $d $t] >= 0} { error "an absolute path into the tree in the record: $t" }
+    if {[string first "see build/layout/scr_p/extract_rc.log and /usr/share/x.log" $t] < 0} { error "the paths not as expected: $t" }
+    return "build/layout/scr_p/extract_rc.log relative, /usr/share/x.log kept"
+}

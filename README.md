@@ -433,7 +433,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 | area | Area per clamp variant: < 0.02 mm^2 | < 0.02 mm^2 | < 0.015 mm^2 | clamp_pad, clamp_pwr |
 | leak_198 | (none: extra row) leakage at 1.98 V supply, 125 C | < 100 nA | < 50 nA | clamp_pad, clamp_pwr |
 | hotplug_latch | (none: extra row, added with the string bypass, c3fa80c) latching after a 10 ns hot plug of the supply at 1.98 V | = 0 latched | = 0 latched | clamp_pad, clamp_pwr |
-| trig_margin | (none: extra row, issue 31) trigger margin: the current the detector delivers over the current the SCR needs to latch | > 2 x | > 3 x | det_rc |
+| trig_margin | (none: extra row, from the hand analysis's overdrive criterion) trigger margin: the current the detector delivers over the current the SCR needs to latch | > 2 x | > 3 x | det_rc |
 | inv_margin | (none: extra row) detector inverter threshold margin, Monte Carlo | > 0.3 V | > 0.5 V | det_rc |
 
 ### Key figures over tt/ss/ff x -40/27/125 C
