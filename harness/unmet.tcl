@@ -309,6 +309,21 @@ if {![file readable $rcf]} {
     }
 }
 
+# ---- the power-up budget by device (make budget / budget-post) ------------------
+# a report, not a row of the specification: a point whose budget fails its
+# own check (Kirchhoff, a missing wave) has no budget, and is listed here
+# with its reason; it needs no declaration.  A build without the budget
+# (make test) lists nothing for it.
+foreach {bf view} {pwrup_budget.tsv pre pwrup_budget_post.tsv post} {
+    set p [file join $::build $bf]
+    if {![file readable $p]} continue
+    foreach r [tsv $p] {
+        lassign $r block corner temp sub dev side - - - note
+        if {$side ne "FAIL"} continue
+        entry NOT-MET budget.$view.$block "power-up budget by device ($view-layout) of $block at $corner $temp C, substrate $sub: no budget -- $note (build/$bf)"
+    }
+}
+
 # ---- print and write -------------------------------------------------------------
 set n [llength $::entries]
 set lines {}

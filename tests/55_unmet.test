@@ -208,3 +208,18 @@ test record_writes_the_trees_paths_relative {
     if {[string first "see build/layout/scr_p/extract_rc.log and /usr/share/x.log" $t] < 0} { error "the paths not as expected: $t" }
     return "build/layout/scr_p/extract_rc.log relative, /usr/share/x.log kept"
 }
+
+# A point of the power-up budget by device that fails its own check is on
+# the unmet list with its reason (a report, no declaration needed); the
+# points that pass are not, and -check does not fail on it.
+test unmet_lists_a_failing_budget_point {
+    set d [unmet_scratch budget]
+    spit [file join $d build pwrup_budget_post.tsv] "block\tcorner\ttemp\tsubstrate\tdevice\tside\tpeak_A\tstatic_A\tt_peak_s\tnote\nclamp_pad\tff\t125\tmin\txrc.x92\tsupply\t1.4e-09\t7.8e-11\t7.8e-05\t\nclamp_pad\ttt\t125\ttyp\t-\tFAIL\t\t\t\tKirchhoff at 0.00119 s: planted\n"
+    lassign [run $tcl [file join $d harness unmet.tcl]] rc out
+    set hits [regexp -all -inline -line {^.*budget\.post\.clamp_pad.*$} $out]
+    if {[llength $hits] != 1 || ![string match "*tt 125 C, substrate typ: no budget -- Kirchhoff at 0.00119 s: planted*" [lindex $hits 0]]} { error "listed: {$hits}" }
+    lassign [run $tcl [file join $d harness unmet.tcl] -check] rc2 out2
+    set rc0 [lindex [run $tcl [file join [unmet_scratch budget0] harness unmet.tcl] -check] 0]
+    if {$rc2 != $rc0} { error "-check exit $rc2 with a failing budget point, $rc0 without" }
+    return [string trim [lindex $hits 0]]
+}
