@@ -56,6 +56,9 @@ if {[dict get $opt -out] eq ""} {
 # is the variant of the runs being added ("" = the design k).
 set ::vk ""
 set ::vmiss {}
+# the substrate corners of the job being added, when it names its own (the
+# job list below; "" = the set's)
+set ::sub_job ""
 set short_points {{tt 27} {ss -40} {ss 125} {ff -40} {ff 27} {ff 125}}
 # the full set's coverage applies to the design k only
 proc full {} { expr {[dict get $::opt -set] eq "full" && $::vk eq ""} }
@@ -64,9 +67,12 @@ switch -- [dict get $opt -set] {
         # the CI set: typical, both extremes, and every point where the
         # 9-point record puts a row's worst value before or after layout
         # (ss 125: holding, pulse, settling, power-up; ff 125: leakage at
-        # 125 C; ff 27: clamp_pwr leakage at 27 C; ff -40: post-layout PD
-        # settling); two corners at 125 C.  tests/30_bench.test holds this
-        # set against the record.
+        # 125 C, post-layout holding; ff 27: clamp_pwr leakage at 27 C;
+        # ff -40: post-layout PD settling; before layout, for one bench
+        # each, tt 125 holding and ss -40 pulse at substrate min: see the
+        # job list below);
+        # two corners at 125 C.  tests/30_bench.test holds this set
+        # against the record.
         set points $short_points ; set nmc 20
     }
     full  { set points {} ; foreach c {tt ss ff} { foreach t {-40 27 125} { lappend points [list $c $t] } } ; set nmc 20 }
@@ -94,6 +100,8 @@ proc sub_corners {bench} {
     # trig_margin)
     if {$bench eq "trigneed"} { return $::substrate_trig_worst }
     if {[dict get $opt -substrate] ne ""} { return [dict get $opt -substrate] }
+    # a job of the CI set that names its own substrate corners (below)
+    if {$::sub_job ne ""} { return $::sub_job }
     if {[full]} { return [dict get $substrate_bench full] }
     if {![dict exists $substrate_bench short $bench]} { die "spec/substrate.tcl: no short-set substrate corner for bench '$bench'" }
     return [dict get $substrate_bench short $bench]
@@ -166,8 +174,8 @@ set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 # (2.29 V at ss 125 over the 9 points; ND tied: 2.55-2.59 V), so this does not
 # move the row's verdict.
 # ND is also traced with VSS floating (NDF, the zap modes' rails), and the
-# row reports the worse of the two: everywhere in the full set, at the
-# row's worst point (ss 125) in the CI set.
+# row reports the worse of the two: everywhere in the full set; in the CI
+# set at each 125 C point before layout and at ss 125 after layout.
 set holddut [dict merge $zapdut [dict create \
     clamp_pad,ND [dut clamp_pad [list pad zref vdd zap vss zref {*}$padtaps] {Rsense zref 0 1m}]]]
 dict set holddut clamp_pad,NDF [dict get $zapdut clamp_pad,ND]
@@ -341,16 +349,41 @@ proc add_run1 {key bench vals} {
     lappend runs [list $key $dir $deck]
     dict set meta $key [dict create bench $bench dir $dir vals $vals]
 }
-set only [dict get $opt -only]
-set jobs [lmap pt $points {list {*}$pt ""}]
+set only_all [dict get $opt -only]
+# a job: corner, temperature, variant ("" = the design k), the benches it
+# is limited to ("" = every bench asked for) and its substrate corners
+# ("" = the set's, spec/substrate.tcl)
+set jobs [lmap pt $points {list {*}$pt "" "" ""}]
+# Two points of the design k that the CI set runs for one bench only,
+# before layout, because the 9-point record puts a row's worst value there
+# and the CI set must run each row's worst point (tests/30_bench.test):
+# - the holding trace at tt 125 C: the lowest pre-layout hold_v125 (ND with
+#   VSS floating, 2.016 V at substrate open; 2.27 V at ss 125);
+# - the pulse at ss -40 C with the substrate network at min as well as
+#   open: the highest pre-layout clamp_pwr pulse (2.347 V at min, 2.212 V
+#   at open; the shunt of R_sub min takes the most trigger current where
+#   the NPN's Vbe is highest).
+# Not after layout: there each row's worst is at a point the set already
+# runs (hold_v125: ff 125, NDF, 2.035 V, traced at ss 125 only, since one
+# post-layout NDF trace at 125 C takes 5 to 35 min).
+# Each: corner, temperature, bench, substrate corners ("" = the set's);
+# tests/30_bench.test reads this line.
+set ci_extra {{tt 125 hold ""} {ss -40 pulse min}}
+if {[dict get $opt -set] eq "short" && $view eq "pre" && [dict get $opt -corner] eq "" && [dict get $opt -temp] eq ""} {
+    foreach x $ci_extra { lassign $x c t b s ; lappend jobs [list $c $t "" $b $s] }
+}
 # (at the CI set's points, or the one point of -corner/-temp)
-foreach kv $kvars { foreach pt [expr {[dict get $opt -corner] eq "" ? $short_points : $points}] { lappend jobs [list {*}$pt $kv] } }
+foreach kv $kvars { foreach pt [expr {[dict get $opt -corner] eq "" ? $short_points : $points}] { lappend jobs [list {*}$pt $kv "" ""] } }
 foreach job $jobs {
-    lassign $job corner temp ::vk
+    lassign $job corner temp ::vk jonly ::sub_job
+    set only [expr {$jonly eq "" ? $only_all : [lmap b $only_all {expr {$b in $jonly ? $b : [continue]}}]}]
     set base [dict create corner $corner temp $temp cells $cells_std vstop 8]
     if {"hold" in $only} {
         foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut $m]]] }
-        if {[full] || "$corner $temp" eq "ss 125"} {
+        # ND with VSS floating: every point of the full set; in the CI set
+        # at every 125 C point before layout (a trace of seconds there), at
+        # ss 125 only after layout (minutes per trace)
+        if {[full] || "$corner $temp" eq "ss 125" || ($view eq "pre" && $temp == 125)} {
             add_run hold,clamp_pad,NDF,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut clamp_pad,NDF]]]
         }
         # second method, the load line: everywhere in the full set, at the
@@ -428,6 +461,8 @@ foreach job $jobs {
     }
 }
 set ::vk ""
+set ::sub_job ""
+set only $only_all
 if {"mc" in $only} {
     add_run mc,det_rc,MC,tt_mm,27 mc_inv [dict create corner tt_mm temp 27 nmc $nmc seed 1]
 }
