@@ -132,8 +132,10 @@ sources that produced it) and the README's tables below (`make readme`).
 `make test` runs the CI set before and after layout: tt 27 C (typical),
 ss -40 and ff 125 (the extremes), and every point where the 9-point record
 puts a row's worst value (ss 125: holding, pulse, settling, power-up; ff 125
-and ff 27: leakage; ff -40: post-layout PD settling), so two corners at
-125 C; a test holds this set against the record. Then the 20-run Monte
+and ff 27: leakage, post-layout holding; ff -40: post-layout PD settling;
+before layout, for one bench each, tt 125 for the holding trace and ss -40
+at substrate min for the pulse), so at least two corners at 125 C; a test
+holds this set against the record. Then the 20-run Monte
 Carlo, the sign-off of every cell and variant, and the planted faults. It
 prints one `PASS`/`FAIL` line per check, one `FAULT <name> -> <check>:
 CAUGHT -- <the check's line>` line per planted fault, the unmet list, and
@@ -142,7 +144,8 @@ applies to a scratch copy of the tree (the layout faults are unified diffs
 in `tests/cases/faults/`, applied with `patch`; the bench faults edit the
 copy's deck or netlist), and the same check on an unpatched copy must pass;
 the product carries no switch for any of them. The unmet list takes the points CI does not
-run (tt -40, tt 125, ss 27) from the committed record, but only when the
+run (tt -40, ss 27, and tt 125 but for the holding trace before layout)
+from the committed record, but only when the
 record was measured on these very sources and agrees with CI's own runs
 wherever both measured.
 `make help` lists every target; `make clean` removes every generated view.
