@@ -441,7 +441,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0) and reports/results_post_full.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2) and reports/results_post_full.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -472,7 +472,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 
 | block | figure | limit | pre worst | pre status | post worst | post status |
 |---|---|---|---|---|---|---|
-| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (5) | - | NOT MEASURED |
+| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) | - | NOT MEASURED |
 | clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | - | NOT MEASURED |
 | clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | - | NOT MEASURED |
 | clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | - | NOT MEASURED |
@@ -481,7 +481,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
 | clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
 | clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | - | NOT MEASURED |
-| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (5) | 1.621 V (ss 125C PS substrate open) | STUDY (5) |
+| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (6) | 1.621 V (ss 125C PS substrate open) | STUDY (5) |
 | clamp_pad_k1 | pad_v_pulse | < 4 V | 2.962 V (ss -40C ND substrate open) | PASS (30) | 3.691 V (ss -40C ND substrate open) | PASS (30) |
 | clamp_pad_k1 | settle | < 20 ns | 12.43 ns (ss 125C PSC100 substrate open) | PASS (30) | 13.17 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k1 | pwrup_i | < 10 nA | 6.108 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 8.78 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
@@ -490,7 +490,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k1 | leak_125 | < 100 nA | 2.387 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 2.391 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
 | clamp_pad_k1 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 6.769e-10 A after the ramp and hold, 0.0001673 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 6.751e-10 A after the ramp and hold, 0.0003104 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k1 | hotplug_latch | = 0 latched | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) |
-| clamp_pad_k3 | hold_v125 | > 1.98 V | 2.571 V (ss 125C PS substrate open) | PASS (5) | 2.596 V (ss 125C PS substrate open) | PASS (5) |
+| clamp_pad_k3 | hold_v125 | > 1.98 V | 2.571 V (ss 125C PS substrate open) | PASS (6) | 2.596 V (ss 125C PS substrate open) | PASS (5) |
 | clamp_pad_k3 | pad_v_pulse | < 4 V | 3.067 V (ss -40C ND substrate open) | PASS (30) | 3.958 V (ss -40C ND substrate open) | PASS (30) |
 | clamp_pad_k3 | settle | < 20 ns | 12.44 ns (ff 125C PSC100 substrate open) | PASS (30) | 13.3 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k3 | pwrup_i | < 10 nA | 6.164 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 9.214 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
@@ -533,14 +533,14 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 69dc43f9773c740945b208c206333fbd039d21f0) and the results above.
+From reports/signoff.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 564 pass | 19021.5 |
 | clamp_pad_k0 | FAIL 16/78 | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 561 pass | 17949.9 |
 | clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 562 pass | 18285.1 |
-| clamp_pad_k3 | PASS 119 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 576 pass | 19757.9 |
+| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 576 pass | 19757.9 |
 | clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7464.2 |
 | clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 6968.5 |
 | clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 7123.6 |
