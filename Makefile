@@ -15,9 +15,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 BUILD := build
 
-.PHONY: all help ci-start prereq hand sim sim-short post post-short budget budget-post trigbuy probe plots xcheck report record readme unmet layout drc lvs pex signoff substrate test clean
+.PHONY: all help ci-start prereq hand sim sim-short post post-short budget budget-post trigbuy trigbuy-post probe plots xcheck report record readme unmet layout drc lvs pex signoff substrate test clean
 
-all: prereq hand sim signoff substrate post budget budget-post trigbuy probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, the substrate networks, post-layout benches, the power-up budget by device, what the trigger buys in the zap, plots, report, the 9-point record, README tables, the unmet list
+all: prereq hand sim signoff substrate post budget budget-post trigbuy trigbuy-post probe plots xcheck report record readme unmet ## the main job: hand analysis, all benches at 9 points, sign-off, the substrate networks, post-layout benches, the power-up budget by device, what the trigger buys in the zap before and after layout, plots, report, the 9-point record, README tables, the unmet list
 
 help: ## list every target
 	@grep -E '^[a-z-]+:.*##' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | awk -F'\t' '{printf "  make %-10s %s\n", $$1, $$2}'
@@ -63,6 +63,9 @@ plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP cu
 
 trigbuy: hand ## what the trigger device buys in the 20 mA zap: each path's pulse rows with its trigger device at 0, 1/8, 1/4, 1/2 and all of its width, ss -40, ff -40, ss 125 C, substrate min, before layout -> build/trigbuy.md, .tsv
 	-$(TCLSH) harness/trigbuy.tcl
+
+trigbuy-post: ## the same after layout, on the R+C extraction with the substrate network (needs make signoff substrate) -> build/trigbuy_post.md, .tsv
+	-$(TCLSH) harness/trigbuy.tcl -view post
 
 probe: ## where the post-layout 20 mA voltage goes: per-net IR drops of the R+C extraction -> build/probe.md
 	-$(TCLSH) harness/probe.tcl

@@ -348,12 +348,15 @@ foreach {f what} {pwrup_budget.md "before layout (make budget)" pwrup_budget_pos
     }
 }
 # what the trigger device buys in the zap itself (harness/trigbuy.tcl,
-# make trigbuy), beside the trig_margin row's bare-SCR figure
-set tb [file join $::build trigbuy.md]
-if {[file readable $tb]} {
-    append out "\n[regsub -all -line {^#} [slurp $tb] {##}]\n"
-} else {
-    append out "\n## The trigger in the zap (make trigbuy)\n\nNot run in this build (build/trigbuy.md missing).\n"
+# make trigbuy and trigbuy-post), beside the trig_margin row's bare-SCR
+# figure
+foreach {f what} {trigbuy "make trigbuy" trigbuy_post "after layout, make trigbuy-post"} {
+    set tb [file join $::build $f.md]
+    if {[file readable $tb]} {
+        append out "\n[regsub -all -line {^#} [slurp $tb] {##}]\n"
+    } else {
+        append out "\n## The trigger in the zap ($what)\n\nNot run in this build (build/$f.md missing).\n"
+    }
 }
 # the substrate network (make substrate): no row of the specification and
 # no client figure (it is a condition every row is to hold over, not a

@@ -5,7 +5,7 @@
 #
 # usage: tclsh harness/trigbuy.tcl ?-corners {{ss -40} {ff -40} {ss 125}}?
 #                                  ?-fractions {0 0.125 0.25 0.5 1}?
-#                                  ?-paths {VV PS ND}?
+#                                  ?-paths {VV PS ND}? ?-view pre|post?
 #
 # Why: the trig_margin row (spec/spec.tcl) judges the detector against a
 # bare SCR that gets a 100 ns trigger pulse on a 1 us anode ramp
@@ -66,6 +66,25 @@
 # with the device removed (fraction 0).
 # Output: build/trigbuy.tsv, build/trigbuy.md.  Exit 1 if any run has no
 # figure, 0 otherwise (a FAIL is a finding of the study, not an error).
+#
+# -view post: the same study on the R+C extraction of the clamps with the
+# substrate network (build/pex/, build/pex_sub/, written by make signoff
+# and make substrate), through bench.tcl -view post.  There the trigger
+# device is the fingers Magic extracted, one line each, in the flat
+# subckt <block>_flat of the path's clamp: the lines of the device's type
+# (pfet or nfet) with its drain or source on the trigger net (ptrig for VV
+# and PS, ntrig for ND; a node's net is its name before Magic's '.tx'
+# location) and the design's L.  They must be nf lines whose widths add up
+# to the design's W, else the run is refused.  At a fraction each finger's
+# w and junction areas (ad, as) scale with it and each junction perimeter
+# (pd, ps) is m (w + 0.29 um) as Magic extracts it (m = 1 shared, 2 at an
+# end; the 0.29 um along L is kept); at fraction 0 the lines are removed,
+# and the wiring's R and C stay as extracted.  The scratch copy's
+# build/pex/<block>.spice and build/pex_sub/<block>_<substrate>.spice are
+# edited; each run's included cells are held against the design's as
+# bench.tcl -view post -dry renders them (the trigger lines as above,
+# every other line the design's).  Output: build/trigbuy_post.tsv,
+# build/trigbuy_post.md.
 if {![info exists ::etrix_root]} { source [file join [file dirname [info script]] lib.tcl] }
 
 # path -> block, subckt, device, width and finger parameters
@@ -73,6 +92,13 @@ set ::tb_paths {
     VV {block clamp_pwr cell det_rc_hi dev Xmp w w_pinv nf nf_pinv}
     PS {block clamp_pad cell det_rc_hi dev Xmp w w_pinv nf nf_pinv}
     ND {block clamp_pad cell det_rc_lo dev Xmn w w_ninv_lo nf nf_ninv_lo}
+}
+# after layout: the device type, the trigger net and the L parameter of
+# each path's trigger fingers in the extraction
+set ::tb_post {
+    VV {type pfet net ptrig l l_inv}
+    PS {type pfet net ptrig l l_inv}
+    ND {type nfet net ntrig l l_ninv_lo}
 }
 set ::tb_wmin 0.42
 set ::tb_vlatch 8.0
@@ -122,6 +148,107 @@ proc tb_line_w {line} {
     if {[regexp -nocase {\sW=(\S+)} $line -> w]} { return $w }
     return ""
 }
+# ---- after layout: the trigger fingers of an extraction ------------------
+# The net of an extracted node: its name before Magic's location suffix.
+proc tb_net {node} { regsub {\.tx\S*$} $node {} }
+# A device line's {name d g s b model params} (params a dict), "" if the
+# line is not a device card.
+proc tb_card {line} {
+    set w [regexp -all -inline {\S+} $line]
+    if {[llength $w] < 6 || ![string match -nocase X* [lindex $w 0]]} { return "" }
+    set pr [dict create]
+    foreach t [lrange $w 6 end] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $t -> k v]} { return "" }
+        dict set pr [string tolower $k] $v
+    }
+    list {*}[lrange $w 0 5] $pr
+}
+# The lines of '.subckt <block>_flat' in an extraction's text that are the
+# path's trigger fingers: {index line} each (index into the text's lines).
+# An error unless they are nf lines of the design's L whose w add up to
+# the design's W (wf: that width times the fraction, when the text is an
+# edited copy; "" = the design's).
+proc tb_post_fingers {text block path P {frac 1}} {
+    set pd [dict get $::tb_paths $path]
+    set pp [dict get $::tb_post $path]
+    set nf [dict get $P [dict get $pd nf]]
+    set W [expr {$frac * [dict get $P [dict get $pd w]]}]
+    set L [dict get $P [dict get $pp l]]
+    set model "sky130_fd_pr__[dict get $pp type]_g5v0d10v5"
+    set in 0; set seen 0; set out {}; set i -1
+    foreach l [split $text \n] {
+        incr i
+        if {[regexp -nocase "^\\.subckt\\s+${block}_flat\\s" $l]} { set in 1; set seen 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {!$in} continue
+        set c [tb_card $l]
+        if {$c eq "" || ![string equal -nocase [lindex $c 5] $model]} continue
+        if {[tb_net [lindex $c 1]] ne [dict get $pp net] && [tb_net [lindex $c 3]] ne [dict get $pp net]} continue
+        set pr [lindex $c 6]
+        if {![dict exists $pr l] || ![dict exists $pr w]} { return -code error "$block: a trigger finger without w or l: $l" }
+        if {abs([dict get $pr l] - $L) > 1e-6} continue
+        lappend out [list $i $l]
+    }
+    if {!$seen} { return -code error "no .subckt ${block}_flat" }
+    set n [expr {$frac == 0 ? 0 : $nf}]
+    if {[llength $out] != $n} { return -code error "$block: [llength $out] [dict get $pp type] finger(s) of L $L on [dict get $pp net], the design's trigger device has $n" }
+    set sw 0.0
+    foreach x $out { set sw [expr {$sw + [dict get [lindex [tb_card [lindex $x 1]] 6] w]}] }
+    if {abs($sw - $W) > 1e-6 * max(1.0, $W)} { return -code error "$block: the trigger fingers add up to W [format %.6g $sw], want [format %.6g $W]" }
+    return $out
+}
+# A finger's line at a fraction of its width: w, ad and as times frac; pd
+# and ps as m (w + 0.29) with m read from the design's line (1 or 2).
+proc tb_post_scale {line frac} {
+    set c [tb_card $line]
+    set pr [lindex $c 6]
+    set w [dict get $pr w]
+    set new $line
+    foreach {k v} $pr {
+        switch -- $k {
+            w - ad - as { set nv [format %.6g [expr {$v * $frac}]] }
+            pd - ps {
+                set m [expr {round($v / ($w + 0.29))}]
+                if {$m < 1 || abs($v - $m * ($w + 0.29)) > 1e-3} { return -code error "$k=$v is not m (w + 0.29) for w=$w: $line" }
+                set nv [format %.6g [expr {$m * ($w * $frac + 0.29)}]]
+            }
+            default continue
+        }
+        if {![regsub -nocase "(\\s)$k=\\S+" $new "\\1$k=$nv" new]} { return -code error "no $k= on $line" }
+    }
+    return $new
+}
+# An extraction's text with the path's trigger fingers of <block>_flat at
+# a fraction of their width (0: removed).
+proc tb_post_netlist {text block path P frac} {
+    set ls [split $text \n]
+    foreach x [lreverse [tb_post_fingers $text $block $path $P]] {
+        lassign $x i l
+        set ls [expr {$frac == 0 ? [lreplace $ls $i $i] : [lreplace $ls $i $i [tb_post_scale $l $frac]]}]
+    }
+    join $ls \n
+}
+# The cells a post-layout run included ('got') against the design's
+# rendering ('ref', same substrate and interconnect corner): the trigger
+# fingers of <block>_flat as tb_post_fingers finds them at the fraction,
+# and every other line the design's.  Returns "" or the first difference.
+proc tb_post_check {ref got block path P frac} {
+    if {[catch {tb_post_fingers $ref $block $path $P} rf]} { return "the design's cells: $rf" }
+    if {[catch {tb_post_fingers $got $block $path $P $frac} gf]} { return "the included cells: $gf" }
+    set a [split $ref \n]; set b [split $got \n]
+    foreach x [lreverse $rf] { set a [lreplace $a [lindex $x 0] [lindex $x 0]] }
+    foreach x [lreverse $gf] { set b [lreplace $b [lindex $x 0] [lindex $x 0]] }
+    if {[llength $a] != [llength $b]} { return "the included cells have [llength $b] lines besides the trigger fingers, the design's [llength $a]" }
+    foreach x $a y $b { if {$x ne $y} { return "the included cells differ from the design's beyond the trigger fingers: '[string range $y 0 80]' for '[string range $x 0 80]'" } }
+    if {$frac > 0} {
+        foreach x $rf y $gf {
+            set want [tb_post_scale [lindex $x 1] $frac]
+            if {[lindex $y 1] ne $want} { return "a trigger finger reads '[lindex $y 1]', want '$want'" }
+        }
+    }
+    return ""
+}
+
 # A scratch copy of the tree: the sources a bench reads, the hand
 # analysis's parameters and substrate network.
 proc tb_copy_tree {dir} {
@@ -133,6 +260,31 @@ proc tb_copy_tree {dir} {
         if {![file readable $src]} { die "build/$f missing: run 'make hand' first" }
         file copy $src [file join $dir build]
     }
+}
+# After layout also the clamps' extractions a post-layout pulse run reads
+# (build/pex/<clamp>.spice, build/pex_sub/<clamp>_<substrate>.spice).
+proc tb_copy_pex {dir sub} {
+    foreach c {clamp_pad clamp_pwr} {
+        foreach {d f} [list pex $c.spice pex_sub ${c}_$sub.spice] {
+            set src [file join $::build $d $f]
+            if {![file readable $src]} { die "build/$d/$f missing: run 'make signoff substrate' first" }
+            file mkdir [file join $dir build $d]
+            file copy $src [file join $dir build $d]
+        }
+    }
+}
+# A scratch tree for one post-layout run: the path's trigger fingers at
+# the fraction in its block's two extractions; their width (um) returned.
+proc tb_scratch_post {dir path frac P sub} {
+    set pd [dict get $::tb_paths $path]
+    set b [dict get $pd block]
+    tb_copy_tree $dir
+    tb_copy_pex $dir $sub
+    foreach f [list [file join $dir build pex $b.spice] [file join $dir build pex_sub ${b}_$sub.spice]] {
+        if {[catch {tb_post_netlist [slurp $f] $b $path $P $frac} net]} { die "[file tail $f]: $net" }
+        spit $f $net
+    }
+    format %.6g [expr {$frac * [dict get $P [dict get $pd w]]}]
 }
 # A scratch tree for one run: path, fraction, design parameters P; its
 # trigger device's width (um) is returned.
@@ -242,12 +394,18 @@ proc run_cmd {args} {
 }
 # ---- the study ------------------------------------------------------------------------
 proc tb_main {argv} {
-    set opt [dict create -corners {{ss -40} {ff -40} {ss 125}} -fractions {0 0.125 0.25 0.5 1} -paths {VV PS ND}]
-    if {[llength $argv] % 2} { die "usage: trigbuy.tcl ?-corners {{ss -40} ...}? ?-fractions {0 0.125 ...}? ?-paths {VV PS ND}?" }
+    set opt [dict create -corners {{ss -40} {ff -40} {ss 125}} -fractions {0 0.125 0.25 0.5 1} -paths {VV PS ND} -view pre]
+    if {[llength $argv] % 2} { die "usage: trigbuy.tcl ?-corners {{ss -40} ...}? ?-fractions {0 0.125 ...}? ?-paths {VV PS ND}? ?-view pre|post?" }
     foreach {o v} $argv {
         if {![dict exists $opt $o]} { die "unknown option '$o' (known: [dict keys $opt])" }
         dict set opt $o $v
     }
+    set view [dict get $opt -view]
+    if {$view ni {pre post}} { die "unknown view '$view' (pre or post)" }
+    set post [expr {$view eq "post"}]
+    # the outputs and the scratch root of the view
+    set tag [expr {$post ? "trigbuy_post" : "trigbuy"}]
+    set bdir [expr {$post ? "bench_post" : "bench"}]
     set P [load_params]
     set sub [apply {{f} { source $f; return $substrate_trig_worst }} [file join $::etrix_root spec substrate.tcl]]
     set points {}
@@ -265,31 +423,33 @@ proc tb_main {argv} {
         }
     }
     set cmds {}; set jobs {}
-    set root [file join $::build trigbuy]
-    file delete -force $root [file join $::build trigbuy.tsv] [file join $::build trigbuy.md]
+    set root [file join $::build $tag]
+    file delete -force $root [file join $::build $tag.tsv] [file join $::build $tag.md]
+    # the design's cells at this substrate corner, rendered by bench.tcl
+    # itself (-dry) in an unedited scratch copy, at each point (after
+    # layout each device corner has its interconnect corner): each run's
+    # cells must differ from them by the trigger device only
+    set dd [file join $root design]
+    tb_copy_tree $dd
+    if {$post} { tb_copy_pex $dd $sub }
+    foreach pt $points {
+        lassign [run_cmd [info nameofexecutable] [file join $dd harness bench.tcl] -view $view -only pulse -modes [lindex [dict get $opt -paths] 0] -corner [lindex $pt 0] -temp [lindex $pt 1] -substrate $sub -dry [file join $dd build dry]] rc txt
+        if {$rc} { die "the design's cells were not rendered (bench.tcl -view $view -dry, rc $rc): [lindex [split [string trim $txt] \n] end]" }
+    }
     foreach p [dict get $opt -paths] {
         set pd [dict get $::tb_paths $p]
         foreach pt $points {
             lassign $pt c t
             foreach f [dict get $opt -fractions] {
                 set dir [file join $root ${p}_${c}_${t}_$f]
-                set wf [tb_scratch $dir $p $f $P]
+                set wf [expr {$post ? [tb_scratch_post $dir $p $f $P $sub] : [tb_scratch $dir $p $f $P]}]
                 set out [file join $dir build pulse.tsv]
-                lappend cmds [list env NJOBS=1 [info nameofexecutable] [file join $dir harness bench.tcl] -only pulse -modes $p -corner $c -temp $t -substrate $sub -out $out]
+                lappend cmds [list env NJOBS=1 [info nameofexecutable] [file join $dir harness bench.tcl] -view $view -only pulse -modes $p -corner $c -temp $t -substrate $sub -out $out]
                 lappend jobs [list $p $c $t $f $wf $dir $out]
             }
         }
     }
-    # the design's cells at this substrate corner, rendered by bench.tcl
-    # itself (-dry) in an unedited scratch copy: each run's cells must
-    # differ from them by the trigger line only
-    set dd [file join $root design]
-    tb_copy_tree $dd
-    lassign [run_cmd [info nameofexecutable] [file join $dd harness bench.tcl] -only pulse -modes [lindex [dict get $opt -paths] 0] -corner [lindex $points 0 0] -temp [lindex $points 0 1] -substrate $sub -dry [file join $dd build dry]] rc txt
-    set rf [file join $dd build bench cells_sub_$sub.spice]
-    if {$rc || ![file readable $rf]} { die "the design's cells were not rendered (bench.tcl -dry, rc $rc): [lindex [split [string trim $txt] \n] end]" }
-    set ref [slurp $rf]
-    puts "trigbuy: [llength $cmds] pulse runs (paths [dict get $opt -paths], points [join $points {, }], fractions [dict get $opt -fractions], substrate $sub), [njobs] at a time"
+    puts "trigbuy: [llength $cmds] pulse runs ($view-layout; paths [dict get $opt -paths], points [join $points {, }], fractions [dict get $opt -fractions], substrate $sub), [njobs] at a time"
     set res [run_many $cmds]
     set rows {}
     foreach j $jobs r $res {
@@ -301,10 +461,16 @@ proc tb_main {argv} {
         if {[catch {
             # the trigger device as the run included it
             set key "pulse,$b,$p.$sub,$c,$t"
-            set rdir [file join $dir build bench [string map {, _ " " _} $key]]
+            set rdir [file join $dir build $bdir [string map {, _ " " _} $key]]
             set deck [slurp [file join $rdir deck.sp]]
             if {![regexp -line {^\.include\s+(\S+)} $deck -> inc]} { error "the deck includes no cells" }
-            set bad [tb_cells_check $ref [slurp $inc] [dict get $pd cell] [dict get $pd dev] $f $wf]
+            set rf [file join $dd build $bdir [file tail $inc]]
+            if {![file readable $rf]} { error "the design's rendering has no [file tail $inc]" }
+            if {$post} {
+                set bad [tb_post_check [slurp $rf] [slurp $inc] $b $p $P $f]
+            } else {
+                set bad [tb_cells_check [slurp $rf] [slurp $inc] [dict get $pd cell] [dict get $pd dev] $f $wf]
+            }
             if {$bad ne ""} { error $bad }
             if {![file readable $out]} { error "bench.tcl wrote no results (rc $rc): [lindex [split [string trim $txt] \n] end]" }
             set fig [dict create]
@@ -340,20 +506,20 @@ proc tb_main {argv} {
     # the table
     set tsv "[join $::tb_cols \t]\n"
     foreach r $rows { append tsv [join [lmap c $::tb_cols {dict get $r $c}] \t] \n }
-    spit [file join $::build trigbuy.tsv] $tsv
-    set md "# What the trigger buys in the 20 mA zap\n\nGenerated by harness/trigbuy.tcl (make trigbuy, sources [string range [sources_fingerprint] 0 7], harness/trigbuy.tcl [file_sha8 harness/trigbuy.tcl]; pre-layout, substrate corner $sub; the pulse bench of harness/bench.tcl, benches/pulse.sp). Each path's trigger device at a fraction of its design width (nf and L kept; 0 = the device line removed). PASS: pad_v_pulse < 4.0 V and settle < 20 ns as bench.tcl judges them, and V(zap) at 209 ns below $::tb_vlatch V (latched). NO FIGURE: the run failed or lacks a measurement (never a pass).\n\n"
+    spit [file join $::build $tag.tsv] $tsv
+    set md "# What the trigger buys in the 20 mA zap[expr {$post ? ", after layout" : ""}]\n\nGenerated by harness/trigbuy.tcl (make [string map {_ -} $tag], sources [string range [sources_fingerprint] 0 7], harness/trigbuy.tcl [file_sha8 harness/trigbuy.tcl]; [expr {$post ? "post-layout: the R+C extraction with the substrate network, each device corner on its interconnect corner" : "pre-layout"}], substrate corner $sub; the pulse bench of harness/bench.tcl, benches/pulse.sp). Each path's trigger device at a fraction of its design width ([expr {$post ? "each extracted finger's w, junction areas and perimeters scaled, L and the wiring kept; 0 = the fingers removed" : "nf and L kept; 0 = the device line removed"}]). PASS: pad_v_pulse < 4.0 V and settle < 20 ns as bench.tcl judges them, and V(zap) at 209 ns below $::tb_vlatch V (latched). NO FIGURE: the run failed or lacks a measurement (never a pass).\n\n"
     append md "| path | corner | temp C | fraction | device W um | pad peak V | settle ns | V(zap) 209 ns | verdict | note |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach r $rows {
         append md "| [dict get $r path] | [dict get $r corner] | [dict get $r temp_C] | [dict get $r fraction] | [dict get $r device] [dict get $r W_um] | [tb_fmt [dict get $r peak_V] %.3f] | [expr {[string is double -strict [dict get $r settle_s]] ? [format %.2f [expr {[dict get $r settle_s]*1e9}]] : "-"}] | [tb_fmt [dict get $r vend_V] %.3f] | [dict get $r verdict] | [string map {| /} [dict get $r note]] |\n"
     }
     append md "\n## Per path and point\n\n| path | corner | temp C | smallest passing fraction | pad peak, device removed | note |\n|---|---|---|---|---|---|\n"
-    foreach s [tb_summary [tb_read_tsv [file join $::build trigbuy.tsv]]] {
+    foreach s [tb_summary [tb_read_tsv [file join $::build $tag.tsv]]] {
         lassign $s p c t sm pk note
         append md "| $p | $c | $t | $sm | $pk | [string map {| /} $note] |\n"
     }
-    spit [file join $::build trigbuy.md] $md
+    spit [file join $::build $tag.md] $md
     set nf [llength [lmap r $rows {expr {[dict get $r verdict] eq "NO FIGURE" ? 1 : [continue]}}]]
-    puts "trigbuy: [llength $rows] runs, [llength [lmap r $rows {expr {[dict get $r verdict] eq "PASS" ? 1 : [continue]}}]] PASS, [llength [lmap r $rows {expr {[dict get $r verdict] eq "FAIL" ? 1 : [continue]}}]] FAIL, $nf NO FIGURE -> build/trigbuy.md, build/trigbuy.tsv"
+    puts "trigbuy: [llength $rows] runs, [llength [lmap r $rows {expr {[dict get $r verdict] eq "PASS" ? 1 : [continue]}}]] PASS, [llength [lmap r $rows {expr {[dict get $r verdict] eq "FAIL" ? 1 : [continue]}}]] FAIL, $nf NO FIGURE -> build/$tag.md, build/$tag.tsv"
     foreach r $rows { if {[dict get $r verdict] eq "NO FIGURE"} { puts "  NO FIGURE [dict get $r path] [dict get $r corner] [dict get $r temp_C] C fraction [dict get $r fraction]: [dict get $r note]" } }
     return $nf
 }

@@ -5,6 +5,9 @@
 # the trigger line only, and the run-time check of those cells bites on a
 # change elsewhere; a bad option is refused with one line; the summary's
 # smallest passing fraction on a hand-made table in both orders of rows.
+# After layout: the trigger fingers of a hand-made extraction found,
+# scaled, removed and checked, an extraction unlike the design refused,
+# and the edited fingers of this build's extraction in the rendered deck.
 source [file join $::etrix_root harness trigbuy.tcl]
 set ::tb_dir [file join $::build scratch trigbuy]
 file delete -force $::tb_dir
@@ -79,6 +82,120 @@ test trigbuy_scaled_width_reaches_the_rendered_deck_on_the_trigger_line_only {
     return [join $res "; "]
 }
 
+# After layout (-view post): the trigger fingers in a hand-made extraction
+# built from the design's sizes (Magic's card format: one line per finger,
+# nodes '<net>.tx<x>y<y>', pd/ps m (w + 0.29)), with decoys beside them: a
+# pfet on ptrig of another L, an nfet on ptrig, the pull-up pfet on ntrig,
+# and the same fingers in the other clamp's subckt.
+proc tb_post_case {P} {
+    set wp [expr {[dict get $P w_pinv] / double([dict get $P nf_pinv])}]
+    set wn [expr {[dict get $P w_ninv_lo] / double([dict get $P nf_ninv_lo])}]
+    set li [dict get $P l_inv]; set ln [dict get $P l_ninv_lo]
+    set card {{n d g s b m w l} {
+        set ad [format %.6g [expr {0.145 * $w}]]; set pd [format %.6g [expr {$w + 0.29}]]
+        return "$n $d $g $s $b sky130_fd_pr__${m}_g5v0d10v5 ad=$ad pd=$pd as=[format %.6g [expr {2 * $ad}]] ps=[format %.6g [expr {2 * $pd}]] w=[format %.6g $w] l=$l"
+    }}
+    set t "* hand-made extraction (tests/58_trigbuy.test)\n"
+    foreach {blk sup} {clamp_pwr vdd clamp_pad pad} {
+        append t ".subckt ${blk}_flat pad vdd vss ptrig ntrig\n"
+        for {set i 0} {$i < [dict get $P nf_pinv]} {incr i} {
+            append t [apply $card X${blk}p$i ptrig.tx${i}y1 a_1_2.tx${i}y1 $sup.tx${i}y2 $sup.tx${i}y1 pfet $wp $li] \n
+        }
+        append t [apply $card X${blk}lx ptrig.tx9y1 a_1_2.tx9y1 $sup.tx9y2 $sup pfet $wp [expr {$li * 2}]] \n
+        append t [apply $card X${blk}nx ptrig.tx8y1 a_1_2.tx8y1 vss vss nfet $wp $li] \n
+        append t [apply $card X${blk}pu ntrig.tx7y1 a_3_4.tx7y1 vdd.tx7y2 vdd pfet $wp $li] \n
+        for {set i 0} {$i < [dict get $P nf_ninv_lo]} {incr i} {
+            append t [apply $card X${blk}n$i ntrig.tx${i}y5 a_3_4.tx${i}y5 Xstr_n.a.tx${i}y5 vss nfet $wn $ln] \n
+        }
+        append t "R1 ptrig.tx0y1 ptrig 2.5\nC1 ptrig vss 1f\n.ends\n"
+    }
+    return $t
+}
+# a card's w, ad, as, pd, ps as k=v words
+proc tb_post_card_vals {line} { set pr [lindex [tb_card $line] 6]; lmap k {w ad as pd ps} {expr {"$k=[dict get $pr $k]"}} }
+test trigbuy_post_fingers_found_scaled_removed_and_checked {
+    set P [load_params]
+    set t [tb_post_case $P]
+    set res {}
+    foreach {path blk n} [list VV clamp_pwr [dict get $P nf_pinv] PS clamp_pad [dict get $P nf_pinv] ND clamp_pad [dict get $P nf_ninv_lo]] {
+        set f [tb_post_fingers $t $blk $path $P]
+        set names [lmap x $f {lindex [tb_card [lindex $x 1]] 0}]
+        if {[llength $f] != $n || [llength [lsearch -all -inline -glob $names X${blk}*]] != $n} { error "$path: found {$names}, want the $n fingers of ${blk}_flat" }
+        foreach frac {0 0.25 1} {
+            set e [tb_post_netlist $t $blk $path $P $frac]
+            set bad [tb_post_check $t $e $blk $path $P $frac]
+            if {$bad ne ""} { error "$path fraction $frac: the check refuses the edit's own text: $bad" }
+            set nl [llength [split $e \n]]
+            if {$frac == 0 && $nl != [llength [split $t \n]] - $n} { error "$path fraction 0: $nl lines, want [expr {[llength [split $t \n]] - $n}]" }
+            if {$frac == 1 && $e ne $t} { error "$path fraction 1: the text changed" }
+            # the check bites: a wrong fraction, a change beside the fingers
+            foreach other {0 0.5 1} {
+                if {$other != $frac && [tb_post_check $t $e $blk $path $P $other] eq ""} { error "$path: fraction $frac passed as $other" }
+            }
+            set tam [string map {"C1 ptrig vss 1f" "C1 ptrig vss 2f"} $e]
+            if {[tb_post_check $t $tam $blk $path $P $frac] eq ""} { error "$path fraction $frac: a change beside the fingers passed" }
+        }
+        set l0 [lindex $f 0 1]
+        set s [tb_post_card_vals [tb_post_scale $l0 0.25]]
+        lappend res "$path: [llength $f] fingers of ${blk}_flat; at 1/4 [join $s { }]"
+    }
+    # a finger scaled: w, ad, as by the fraction; pd, ps m (w + 0.29)
+    set w [expr {[dict get $P w_pinv] / double([dict get $P nf_pinv])}]
+    set v [tb_post_card_vals [tb_post_scale [lindex [tb_post_fingers $t clamp_pwr VV $P] 0 1] 0.25]]
+    set want [list w=[format %.6g [expr {$w / 4}]] ad=[format %.6g [expr {0.145 * $w / 4}]] as=[format %.6g [expr {0.29 * $w / 4}]] pd=[format %.6g [expr {$w / 4 + 0.29}]] ps=[format %.6g [expr {2 * ($w / 4 + 0.29)}]]]
+    if {[lsort $v] ne [lsort $want]} { error "a finger at 1/4 reads {$v}, want {$want}" }
+    return [join $res "; "]
+}
+# and on this build's own extraction (build/pex, build/pex_sub: tests 40
+# and 44): the scratch copy's edited fingers reach the cells that
+# bench.tcl -view post renders for the pulse deck, and nothing else moves
+proc tb_dry_post {d path} {
+    lassign [run [info nameofexecutable] [file join $d harness bench.tcl] -view post -only pulse -modes $path -corner ss -temp -40 -substrate min -dry [file join $d build dry]] rc out
+    if {$rc} { error "bench.tcl -view post -dry in [file tail $d]: [lindex [split [string trim $out] \n] end]" }
+    set decks [glob -nocomplain [file join $d build dry * deck.sp]]
+    if {[llength $decks] != 1} { error "[llength $decks] decks rendered in [file tail $d], want 1" }
+    if {![regexp -line {^\.include\s+(\S+)} [slurp [lindex $decks 0]] -> inc]} { error "the deck includes no cells" }
+    if {![string match [file join $d build *] $inc]} { error "the deck of [file tail $d] includes $inc, outside its tree" }
+    return [slurp $inc]
+}
+test trigbuy_post_scaled_fingers_reach_the_rendered_deck {
+    set P [load_params]
+    set dd [file join $::tb_dir post_design]
+    tb_copy_tree $dd
+    tb_copy_pex $dd min
+    set res {}
+    foreach {path blk} {VV clamp_pwr ND clamp_pad} {
+        set ref [tb_dry_post $dd $path]
+        set d [file join $::tb_dir post_$path]
+        tb_scratch_post $d $path 0.25 $P min
+        set cells [tb_dry_post $d $path]
+        set bad [tb_post_check $ref $cells $blk $path $P 0.25]
+        if {$bad ne ""} { error "$path: $bad" }
+        if {[tb_post_check $ref $cells $blk $path $P 1] eq ""} { error "$path: the rendered cells pass as the design's" }
+        set n [llength [tb_post_fingers $cells $blk $path $P 0.25]]
+        lappend res "$path: $n fingers of ${blk}_flat at 1/4 in the rendered cells, the rest the design's"
+    }
+    return [join $res "; "]
+}
+test trigbuy_post_refuses_an_extraction_unlike_the_design {
+    set P [load_params]
+    set t [tb_post_case $P]
+    set res {}
+    set l0 [lindex [tb_post_fingers $t clamp_pwr VV $P] 0 1]
+    set w0 [dict get [lindex [tb_card $l0] 6] w]
+    foreach {what text pat} [list \
+        "a finger missing" [string map [list $l0\n ""] $t] "*3 pfet finger(s)*has 4*" \
+        "a finger 1 um narrower" [string map [list $l0 [string map [list " w=$w0 " " w=[expr {$w0 - 1}] "] $l0]] $t] "*add up to W*" \
+        "no subckt" [string map {clamp_pwr_flat clamp_pwr_x} $t] "*no .subckt clamp_pwr_flat*"] {
+        if {![catch {tb_post_fingers $text clamp_pwr VV $P} e]} { error "$what: accepted" }
+        if {![string match $pat $e]} { error "$what: refused for another reason: $e" }
+        lappend res "$what: $e"
+    }
+    if {![catch {tb_post_scale [string map {pd=10.29 pd=11} $l0] 0.5} e] || ![string match "*not m (w + 0.29)*" $e]} { error "a perimeter that is not m (w + 0.29) was scaled: $e" }
+    lappend res $e
+    return [join $res "; "]
+}
+
 test trigbuy_bad_input_is_refused_with_one_line {
     set tsv [file join $::build trigbuy.tsv]
     set before [expr {[file exists $tsv] ? [file mtime $tsv] : "none"}]
@@ -89,6 +206,7 @@ test trigbuy_bad_input_is_refused_with_one_line {
         "*unknown corner 'xx'*" {-corners {{xx -40}}}
         "*unknown path 'NS'*" {-paths {VV NS}}
         "*usage:*" {-corners}
+        "*unknown view 'mid'*" {-view mid}
     } {
         lassign [run [info nameofexecutable] [file join $::etrix_root harness trigbuy.tcl] {*}$args] rc out
         regsub {\nchild process exited abnormally$} [string trim $out] {} out

@@ -336,6 +336,13 @@ served on this machine kind; none was substituted.
   (`harness/budget.tcl`, a Kirchhoff check on the sum): each device's share
   of the 125 C peak and static current, before and after layout, in the
   report beside the hand analysis's own budget.
+- **What the trigger buys in the zap.** `make trigbuy` / `trigbuy-post`
+  run the 20 mA pulse bench with each path's trigger device at 0, 1/8,
+  1/4, 1/2 and all of its width (`harness/trigbuy.tcl`; after layout the
+  extracted fingers of the R+C netlist scaled or removed), at ss -40,
+  ff -40 and ss 125 C, substrate min: the smallest fraction that still
+  meets the pulse rows and the peak with the device removed, in the report
+  beside the trig_margin row's bare-SCR figure.
 - The BJT models are valid for 0.01–10 µA/µm² only. At ESD currents the
   two-transistor SCR is a qualitative model, and every report says so.
 - **The SCR redrawn legal** (dnwell.4). The PNPs are the kit's vertical
