@@ -45,9 +45,16 @@ proc pair {what hand_name hval sel pickfn kind tol why} {
 # 1. Vh with the design k at 125 C: hand = lowest bare-SCR Vh + k x the
 #    lowest diode drop at Ih, both from 200 us characterisation ramps; the
 #    bench traces the whole clamp (SCR, string, detector, bypass).  Same
-#    devices, same temperature: 10 %.
-pair "holding voltage, k diodes, 125 C (lowest)" vh_k [hv vh_k] [concat [pick $res clamp_pwr hold_v125] [pick $res clamp_pad hold_v125]] min rel 0.10 \
-    "same devices and temperature; the bench adds the detector and bypass leakage and the string's substrate pnps"
+#    devices, same temperature: 10 %.  The paths whose current returns
+#    through the SCR's cathode as the sum has it: VV, PS, and ND with VSS
+#    tied to the pad.  Not NDF (ND with VSS floating): there the current
+#    also leaves through the string's substrate pnps into the floating
+#    substrate, a circuit the sum does not describe (9-point record:
+#    2.016 V at tt 125 C against the sum's 2.251 V); that figure has no
+#    second method, and the unmet list says so (harness/unmet.tcl).
+set vh_tied [lmap r [concat [pick $res clamp_pwr hold_v125] [pick $res clamp_pad hold_v125]] {expr {[lindex $r 9] eq "NDF" ? [continue] : $r}}]
+pair "holding voltage, k diodes, 125 C (lowest; VV, PS, ND with VSS tied)" vh_k [hv vh_k] $vh_tied min rel 0.10 \
+    "same devices and temperature; the bench adds the detector and bypass leakage and the string's substrate pnps; NDF is not this circuit (no second method: unmet list)"
 # 2. Vh with k-1 diodes: the same sum with one diode less, against the
 #    bench run with k-1 (10 %).
 if {$km1 ne ""} {

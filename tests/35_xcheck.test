@@ -80,3 +80,32 @@ test hand_check_tolerances_bite_at_their_edges {
     }
     return [join $res {; }]
 }
+# The holding pair reads the paths whose current returns through the SCR's
+# cathode as the hand sum has it (VV, PS, ND with VSS tied), not NDF (VSS
+# floating): an NDF row 15 % under the sum leaves the pair to the lowest
+# tied path, in both orders of the rows; a tied ND row 15 % under fails it.
+test hand_hold_pair_reads_the_tied_paths_only {
+    set hand [dict create]
+    foreach l [lrange [split [string trim [slurp [file join $::build hand.tsv]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
+    set h [dict get $hand vh_k]
+    set res {}
+    foreach {name ndf nd order} [list ndf_low 0.85 0.95 fwd ndf_low_rev 0.85 0.95 rev nd_low 0.95 0.85 fwd] {
+        set d [scratch_tree xhold_$name]
+        set rows [list \
+            "clamp_pad\thold_v125\ttt\t125\t-\t[expr {$h*$ndf}]\tV\t1.98\tPASS\tNDF\t\topen" \
+            "clamp_pad\thold_v125\ttt\t125\t-\t[expr {$h*$nd}]\tV\t1.98\tPASS\tND\t\topen" \
+            "clamp_pad\thold_v125\tss\t125\t-\t[expr {$h*1.02}]\tV\t1.98\tPASS\tPS\t\topen" \
+            "clamp_pwr\thold_v125\tss\t125\t-\t[expr {$h*1.03}]\tV\t1.98\tPASS\tVV\t\topen"]
+        if {$order eq "rev"} { set rows [lreverse $rows] }
+        spit [file join $d build results.tsv] "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate\n[join $rows \n]\n"
+        foreach f {hand.tsv substrate_hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
+        lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out
+        set l [lindex [regexp -inline -line {^xcheck (PASS|FAIL) holding voltage, k diodes.*$} $out] 0]
+        if {$l eq ""} { error "$name: no holding pair in the output: [string range $out 0 300]" }
+        set want [expr {$name eq "nd_low" ? "FAIL" : "PASS"}]
+        if {![string match "xcheck $want *" $l]} { error "$name: $l (want $want)" }
+        if {![string match "* ND" $l]} { error "$name: the pair does not read the tied ND row: $l" }
+        lappend res "$name: [string trim [regsub {\s+} [lindex [split $l] 1] { }]] at [lrange $l end-2 end]"
+    }
+    return [join $res {; }]
+}

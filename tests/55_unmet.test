@@ -223,3 +223,26 @@ test unmet_lists_a_failing_budget_point {
     if {$rc2 != $rc0} { error "-check exit $rc2 with a failing budget point, $rc0 without" }
     return [string trim [lindex $hits 0]]
 }
+
+# A holding path whose hold_v125 rows this build measured with no
+# load-line row of the same block and path is on the list (NDF today);
+# planting its load-line row takes it off; taking the ND row's load line
+# away lists ND alone.
+test unmet_lists_a_holding_path_without_a_second_method {
+    set hdr "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate"
+    proc hrow {fig mode v} { return "clamp_pad\t$fig\tss\t125\t-\t$v\tV\t1.98\tPASS\t$mode\t\topen" }
+    set res {}
+    foreach {name rows want} [list \
+        ndf_alone [list [hrow hold_v125 PS 2.14] [hrow hold_v125 ND 2.54] [hrow hold_v125 NDF 2.32] [hrow xchk_hold_ll PS 2.14] [hrow xchk_hold_ll ND 2.54]] {second.hold.pre.clamp_pad.NDF} \
+        ndf_ll [list [hrow hold_v125 PS 2.14] [hrow hold_v125 ND 2.54] [hrow hold_v125 NDF 2.32] [hrow xchk_hold_ll PS 2.14] [hrow xchk_hold_ll ND 2.54] [hrow xchk_hold_ll NDF 2.32]] {} \
+        nd_no_ll [list [hrow hold_v125 PS 2.14] [hrow hold_v125 ND 2.54] [hrow xchk_hold_ll PS 2.14]] {second.hold.pre.clamp_pad.ND}] {
+        set d [unmet_scratch hold2_$name]
+        spit [file join $d build results.tsv] "$hdr\n[join $rows \n]\n"
+        file delete [file join $d build results_post.tsv]
+        lassign [run $::tcl [file join $d harness unmet.tcl]] rc out
+        set got [lmap i [unmet_items $out] {expr {[string match second.hold.* $i] ? $i : [continue]}}]
+        if {$got ne $want} { error "$name: listed {$got}, want {$want}" }
+        lappend res "$name: {$got}"
+    }
+    return [join $res "; "]
+}

@@ -159,7 +159,7 @@ report shows both numbers side by side:
 
 | figure | first method | second method | agreement |
 |---|---|---|---|
-| holding voltage | current ramp (benches/hold.sp) | load line, 22 V behind 1 kohm (benches/hold_ll.sp) | 3 % |
+| holding voltage | current ramp (benches/hold.sp) | load line, 22 V behind 1 kohm (benches/hold_ll.sp), on VV, PS and ND with VSS tied; ND with VSS floating (NDF) has no second method and is on the unmet list | 3 % |
 | pulse peak | ngspice `meas` of abs(V) | peak abs(V) of the written waveform; and the current out of the reference pin must be the injected 20 mA | 1 mV; 1 % |
 | power-up | peak supply current over the whole ramp | peak current out of the cell's vss pin (ammeter) | 1 % or 10 pA |
 | power-up by device (report only) | an ammeter on each device's supply and return side of the flattened deck (`harness/budget.tcl`), which must sum to the supply current | the hand analysis's budget per junction, C at 0.1 V x dV/dt plus its reverse current (`pwrup_*` in build/hand.tsv) | Kirchhoff to 1e-3 or 1 pA; the hand budget beside it, no gate |
