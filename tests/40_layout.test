@@ -15,19 +15,11 @@ proc tsv_rows {file} {
     return $rows
 }
 
-# The kit's Magic cells as they are before any sign-off of this file: the
-# device generators place the kit's fixed BJT layouts, read from
-# $PDK_ROOT, and no step may write them back (harness/magic/draw.tcl,
-# savetop).  {file mtime size} of every .mag of the kit's primitives.
-proc kit_mag_snapshot {} {
-    set d [file join [pdk_root] sky130A libs.ref sky130_fd_pr mag]
-    set fs [lsort [glob -nocomplain -directory $d *.mag]]
-    if {![llength $fs]} { error "no .mag files in $d" }
-    set s {}
-    foreach f $fs { lappend s [list [file tail $f] [file mtime $f] [file size $f]] }
-    return $s
-}
-set ::kit_before [kit_mag_snapshot]
+# The kit's Magic cells as they were before the sign-off of this run
+# started (kit_mag_snapshot, harness/runtests.tcl, taken before the
+# sign-off of every cell starts in the background): no step may write them
+# back (harness/magic/draw.tcl, savetop).
+if {![info exists ::kit_before]} { error "no snapshot of the kit's cells from before the sign-off (harness/runtests.tcl)" }
 
 # (a) the real sign-off: every cell that has a layout script and every
 # clamp variant, all checks.  A failing check must be one declared in
@@ -317,6 +309,15 @@ foreach {patch step cell} {
 }
 # the longest first (the clamps build every child again)
 prefetch [lsort -command {apply {{a b} { expr {[string match *clamp* $b] - [string match *clamp* $a]} }}} $pf]
+# The substrate extraction started above has run beside these: its result
+# is kept for tests/44_substrate.test (run hands it to the first caller of
+# the same line), and when it succeeded the post-layout benches of
+# tests/45_post.test start now, beside the serial tests of 40-44, rather
+# than in 44_substrate.test (which starts them itself when this did not).
+if {[info exists ::bg([ci_substrate_cmd])]} {
+    set ::prefetched([ci_substrate_cmd]) [bg_wait [ci_substrate_cmd]]
+    if {[lindex $::prefetched([ci_substrate_cmd]) 0] == 0 && [lsearch -glob $::files *45_post.test] >= 0} { bg_start {*}[post_short_cmd] }
+}
 # every named check of cell passes on the unpatched copy
 proc clean_passes {cell step checks} {
     lassign [clean_run $cell $step] rc out rows
