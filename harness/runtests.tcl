@@ -45,8 +45,10 @@ proc prefetch {cmds} {
 # Start a long command now, in the background, for a later test file:
 # 'run' of the same command line waits for it and returns its {rc output}.
 # The sign-off of every cell starts before the first test file (below) and
-# runs beside the benches; the post-layout benches start once the
-# substrate network is in the extraction (tests/44_substrate.test).  The
+# runs beside the benches; the substrate extraction starts in
+# tests/40_layout.test after the sign-off, and the post-layout benches
+# once it has put the network into the extraction (40_layout.test after
+# its planted-fault sign-offs; 44_substrate.test when that did not).  The
 # output goes to a file of build/bg/, read at the wait, so a long output
 # never stalls the command on a full pipe.
 proc bg_start {args} {
