@@ -234,7 +234,14 @@ No verdict depends on the wall clock.
 
 ## Runtime
 
-CI is given 60 minutes on two cores. Three things keep it inside:
+CI is given 60 minutes on two cores. On the CI runner (two cores),
+`.ci/run` of the tree whose sources' fingerprint is 987cae2d passed every
+test in 37.4 min (2243 s). The *CI time* table under [Tables](#tables)
+is the same sources' `make test` on the development machine with two
+pinned CPUs: 68.6 min. There a model load takes about 11 s against the
+4-5 s of `../shared/FIELD_NOTES.md`, and model loads are most of the
+benches' process time, so read the table for where the time goes, not
+for the runner's total. Three things keep CI inside its budget:
 
 - **One model load per circuit, not per point.** Loading the kit's model
   library costs an ngspice process 4-7 s, most of a short pre-layout run.
