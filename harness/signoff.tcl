@@ -77,8 +77,9 @@ set ::rc_cells {clamp_pwr clamp_pad}
 # marker (harness/klayout/strip_layer.py), where the short is the plain
 # metal1 it is drawn as: its resistance (0.25 square of metal1, about 0.03
 # ohm) is then in the extraction's metal instead of a device.  The LVS
-# netlist and every other check keep the GDS as drawn.  (On clamp_pad_k0
-# extresist crashes on the copy too: its rc check fails.)
+# netlist and every other check keep the GDS as drawn.  (On clamp_pad_k0's
+# copy the short puts the ports pad and cat_n on one net: the extraction
+# script ignores the alias port, see harness/magic/extract_gds.tcl.)
 proc rc_wanted {cell} { expr {[gds_top $cell] in $::rc_cells} }
 proc rc_stripped {cell} {
     if {![rc_wanted $cell]} { return 0 }

@@ -22,19 +22,6 @@
 # REASON   why it fails (physics, rule), one paragraph
 # ATTEMPTS list of {what-was-tried figure-it-gave}, oldest first
 
-# clamp_pad_k0's R+C extraction (harness/signoff.tcl rc_stripped): Magic
-# 8.3's extresist ends in a segmentation fault on it, so the variant k = 0
-# of clamp_pad has no post-layout view (its post rows stay on the unmet
-# list as not measured).  Attempts run on its GDS read-back, each a whole
-# extraction as harness/magic/extract_gds.tcl does it.
-declare signoff clamp_pad_k0 rc {- - - - -} "Magic 8.3's 'extresist all' ends in a segmentation fault on clamp_pad_k0's flattened read-back. With k = 0 each holding string is a metal1 short, so cat_n is one net with the pad and cat_p one with VSS; the crash follows the pad net: with that net left out of the resistance extraction the run completes. clamp_pwr_k0 (its short joins cat to VSS, which the extraction leaves out anyway) extracts from the copy without the res_generic_m1 marker. Leaving the pad net out is not used: the pad net carries the whole ESD current, and a post-layout view without its resistance would understate every pad voltage of the variant." {
-    {"extraction of the GDS as drawn (res_generic_m1 under its MET1RES marker 68/13)" "segmentation fault in extresist (rc 139)"}
-    {"the same on a copy without the 68/13 marker (the short as plain metal1; built, harness/klayout/strip_layer.py)" "segmentation fault in extresist (rc 139); serves clamp_pwr_k0"}
-    {"the copy, with 'extresist ignore cat_n' and 'extresist ignore cat_p' beside 'ignore vss'" "segmentation fault (rc 139)"}
-    {"the copy, extresist tolerance 100 instead of 10" "segmentation fault (rc 139)"}
-    {"the copy, with 'extresist ignore pad'" "completes; not used: the pad net, the ESD current's path, would have no resistance"}
-}
-
 # ---- the trigger margin (spec row trig_margin) -------------------------------
 set trig_reason "The detector's trigger current falls short of twice the bare SCR's static latch need at the lowest R_sub (substrate corner min), where R_sub shunts the trigger node most: 0.95 on the VV path at ss -40 C (delivered 0.638 mA, needed 0.674 mA), PS 1.16, ND 1.52. The hand analysis said so before the row existed: with the gate coupling the inverter delivers 1.17 x the -40 C need (analysis/hand.tcl, trig_ratio_coupled), and 0.80 x at corner min (analysis/substrate.tcl). The trigger pfet's gate is the RC node itself: on the 10 ns edge its gate-source capacitance lifts that node with the pad, so a wider pfet delivers little more (2x and 3x its width: +43 % and +52 % at ss -40 C, not 2x and 3x); a larger detector capacitor holds the node down, and with it the margin is met (the last attempt), but its C dV/dt and the wider devices add 1.2 nA to clamp_pad's 125 C power-up before layout, where after layout the design leaves 0.84 nA (9.16 nA at ss 125 C, substrate typ, against 10 nA), and its 16 um MIM square does not fit the clamp_pad area row's 242 um^2 at k = 3. The clamps meet their 20 mA pulse and settling rows at every point in every attempt: the detector-biased NPN carries the pulse in its active region and scr_pv also triggers from its own PNP; what falls short is the SCR regenerating on the detector's current alone, with the margin the hand analysis asks for on a 10 ns edge. What would meet both rows is a trigger stage whose gate a driver holds (not the RC node), costing a driver's power-up current; not built."
 set trig_attempts {

@@ -44,6 +44,24 @@ if {[info exists ::env(ETRIX_RC)] && $::env(ETRIX_RC)} {
     ext2sim
     extresist tolerance 10
     extresist ignore vss
+    # Two ports on one net (clamp_pad_k0 on the marker-free copy: the
+    # metal short joins cat_n to pad): the .ext names the net once ('node'
+    # line, here cat_n) and the other port only by 'equiv'.  extresist
+    # reads each 'port' line as a net of its own, and the alias gets no
+    # location from the .nodes file: resistance extraction then searches
+    # the layout at the plane's edge and Magic 8.3 ends in a segmentation
+    # fault.  Ignoring the alias leaves the net extracted once under its
+    # 'node' name; ext2spice ties the alias port into that network at the
+    # alias's own label.
+    set ef [open ${cell}_flat.ext]; set et [read $ef]; close $ef
+    set enodes {}
+    foreach {- n} [regexp -all -inline -line {^node "([^"]+)"} $et] { lappend enodes $n }
+    foreach {- n} [regexp -all -inline -line {^port "([^"]+)"} $et] {
+        if {$n ni $enodes && [regexp -line "^equiv \"(\[^\"\]+)\" \"[string map {[ \\[ ] \\] . \\.} $n]\"" $et -> canon]} {
+            puts "RC_ALIAS_PORT $n $canon"
+            extresist ignore $n
+        }
+    }
     extresist all
     ext2spice lvs
     ext2spice cthresh 0

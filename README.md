@@ -408,9 +408,11 @@ served on this machine kind; none was substituted.
   clamp_pad's k = 1, whose string after the blocking diode is empty): they
   are R+C-extracted from a copy of the GDS without the marker, where the
   short is the metal1 it is drawn as (`rc_stripped` in `harness/signoff.tcl`).
-  That serves clamp_pwr_k0; on clamp_pad_k0 `extresist` crashes even so,
-  its rc check fails and its post-layout rows are not measured (both on
-  the unmet list).
+  On clamp_pad_k0's copy the short puts the ports pad and cat_n on one
+  net; `extresist` takes the second port for a net of its own with no
+  location and crashed on it, so the extraction script ignores such an
+  alias port and extracts the net once under the name the `.ext` gives it
+  (`harness/magic/extract_gds.tcl`).
 - **Interconnect corners paired with device corners** (`spec/rc.tcl`). After
   layout, ss runs on the extraction with the maximum R and C, ff with the
   minimum, tt nominal: every R and C card scaled by factors read from the
