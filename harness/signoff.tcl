@@ -256,9 +256,13 @@ proc do_layout {unit cell} {
     spit [file join $d draw.log] $out
     set gds [file join $draw $top.gds]
     if {$rc == 124} { row $cell layout hang fail "hang: magic gave no answer within the hang guard of $::hang_s s (see $d/draw.log)"; return 0 }
-    if {$rc || ![file exists $gds] || [regexp -line {^Error.*$} $out m]} {
-        set m [expr {[info exists m] ? $m : "rc=$rc"}]
-        row $cell layout error fail "layout script failed: $m (see $d/draw.log)"; return 0
+    # the script's own error line (Magic: 'Error parsing "<script>": <the
+    # error>'), named by the script's path in the tree, else the exit code
+    set err [regexp -line {^Error.*$} $out m]
+    if {$rc || ![file exists $gds] || $err} {
+        if {!$err} { set m "rc=$rc, no GDS written" }
+        regexp {^Error parsing "[^"]*": (.*)$} $m -> m
+        row $cell layout error fail "layout script failed: cells/$unit/layout.tcl: $m (see $d/draw.log)"; return 0
     }
     file copy -force $gds [file join $d $cell.gds]
     file copy -force $gds [file join $rb $top.gds]

@@ -293,7 +293,7 @@ proc clean_tree {cell step} {
 # independent: they run here, NJOBS at a time (prefetch, harness/
 # runtests.tcl), and each test below judges its command's result.
 set pf {}
-foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring clamp_pad ring clamp_pad lvs clamp_pwr lvs} {
+foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring clamp_pad ring clamp_pad lvs clamp_pwr lvs det_rc_lo layout} {
     lappend pf [list tclsh [file join [clean_tree $cell $step] harness signoff.tcl] $step -cells $cell]
 }
 foreach {patch step cell} {
@@ -302,10 +302,28 @@ foreach {patch step cell} {
     tap_space_0p27 drc scr_p  tap_space_0p265 drc scr_p
     clamp_pad_ring_scr_pv ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
     w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr  nowell_tech_not_loaded lvs scr_p
+    byp_w_unknown_param layout det_rc_lo
 } {
     # a patch that does not apply is left to its test, which fails naming it
     if {[catch {fault_scratch $patch} d]} continue
     lappend pf [list tclsh [file join $d harness signoff.tcl] $step -cells $cell]
+}
+# the size cases (tests/cases/sizes/<case>.patch, on det_rc_lo's netlist):
+# an expression drawn and held by LVS, a unit suffix and a garbled W refused
+proc size_case {name} {
+    if {[dict exists $::made size_$name]} { return [dict get $::made size_$name] }
+    set d [layout_scratch size_$name]
+    set p [file join $::etrix_root tests cases sizes $name.patch]
+    if {![file readable $p]} { error "size case tests/cases/sizes/$name.patch missing" }
+    lassign [run patch -p1 --batch --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- -d $d -i $p] rc out
+    if {$rc} { error "size case tests/cases/sizes/$name.patch does not apply: [join [split [string trim $out] \n] { | }]" }
+    dict set ::made size_$name $d
+    return $d
+}
+set ::size_cases {byp_w_expression lvs byp_w_unit_suffix layout byp_w_garbled layout}
+foreach {c step} $::size_cases {
+    if {[catch {size_case $c} d]} continue
+    lappend pf [list tclsh [file join $d harness signoff.tcl] $step -cells det_rc_lo]
 }
 # the longest first (the clamps build every child again)
 prefetch [lsort -command {apply {{a b} { expr {[string match *clamp* $b] - [string match *clamp* $a]} }}} $pf]
@@ -523,4 +541,148 @@ test layout_hang_guard_is_reported_as_a_hang {
     set ok [clean_passes scr_p layout {area_um2 xchk_area}]
     set d [fault_scratch hang]
     return "[expect_fail "*layout*hang: magic gave no answer within the hang guard of 0.05 s*" tclsh [file join $d harness signoff.tcl] layout -cells scr_p]; $ok"
+}
+
+# ---- every size the layout draws is the netlist's, or it refuses ---------
+# harness/magic/sizes.tcl evaluates each device line of a cell's netlist
+# once; the layout scripts take W, L, nf, m, area, perim, l and w from it.
+# Its verdicts, edge by edge, in plain tclsh over the build's parameters
+# (params.tcl of make hand): a size must be above zero (0 refused, the grid
+# step 0.005 drawn), a count whole (2.5 refused, 2 taken), no unit suffix
+# (200u refused, 200 taken), no name outside braces or braces around an
+# unknown name, nothing but numbers and + - * / ( ).
+test size_eval_edges_each_side {
+    namespace eval ::sz { source [file join $::etrix_root harness magic sizes.tcl] }
+    set p [slurp [file join $::build params.tcl]]
+    set got {}
+    foreach {key text want} {
+        w 0.005 0.005   w 0 "not above zero"   w '1-1' "not above zero"   w -2 "not above zero"
+        nf 2 2   nf 2.5 "not a whole count"   nf '5/2' "not a whole count"   m '8/2' 4
+        w 200 200.0   w 200u "unit suffix 'u'"   w 200meg "unit suffix 'meg'"   w 200x "carries 'x', not a number"
+        w '2*{w_byp_lo}' @2*w_byp_lo   w '{w_byp_lo}/2' @w_byp_lo/2   w '7/2' 3.5
+        w '2*{w_byp_lox}' "unknown parameter 'w_byp_lox'"   w '2*w_byp_lo' "names 'w_byp_lo', which is no parameter in braces"
+        w 2..00 "does not evaluate"   w '(2' "does not evaluate"   w '2#0' "holds '#'"   w '' "is empty"
+    } {
+        if {[string match @* $want]} {
+            set want [expr [string map [list w_byp_lo [dict get $p w_byp_lo]] [string range $want 1 end]]]
+        }
+        set bad [catch {::sz::size_eval "det_rc_lo Xmbyp" $key $text $p} v]
+        if {[string is double -strict $want]} {
+            if {$bad || abs($v - $want) > 1e-9} { error "$key=$text: wanted $want, got [expr {$bad ? "the error '$v'" : $v}]" }
+        } else {
+            if {!$bad} { error "$key=$text: taken as $v, wanted the error '$want'" }
+            if {![string match "size: det_rc_lo Xmbyp: $key=* *$want*" $v] || [string first \n $v] >= 0} { error "$key=$text: the error '$v' is not one line naming the device and '$want'" }
+        }
+        lappend got "$key=$text"
+    }
+    return "[llength $got] values judged as written"
+}
+# Its inputs removed or garbled: no netlist file, no such .subckt, a device
+# named twice, a key given twice, a line without nets each stop it
+test size_netlist_input_removed_or_garbled_fails {
+    namespace eval ::sz { source [file join $::etrix_root harness magic sizes.tcl] }
+    set p [slurp [file join $::build params.tcl]]
+    set d [file join $::build scratch sizes_input]
+    file delete -force $d; file mkdir $d
+    set f [file join $d n.spice]
+    set got {}
+    foreach {text top want} {
+        - a "cannot read the netlist"
+        ".subckt b x y\nX1 x y sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends" a "holds no .subckt a"
+        ".subckt a x y\nX1 x y sky130_fd_pr__res_generic_m1 w=1 l=1\nX1 x y sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends" a "device X1 twice"
+        ".subckt a x y\nX1 x y sky130_fd_pr__res_generic_m1 w=1 w=2 l=1\n.ends" a "w given twice"
+        ".subckt a x y\nX1 m w=1\n.ends" a "no nets and model"
+    } {
+        file delete $f
+        if {$text ne "-"} { spit $f [subst -nocommands -novariables $text] }
+        if {![catch {::sz::netlist_devices $f $top $p} v]} { error "taken: [string range $text 0 60] gave $v" }
+        if {![string match "*$want*" $v]} { error "the error '$v' does not say '$want'" }
+        lappend got $want
+    }
+    # and the cell netlists as they stand evaluate whole
+    foreach {u t} {det_rc det_rc_hi det_rc det_rc_lo dstring dstring_k0 dstring dstring_k3 scr_p scr_p scr_pv scr_pv scr_n scr_n clamp_pad clamp_pad clamp_pwr clamp_pwr} {
+        ::sz::netlist_devices [file join $::etrix_root cells $u $u.spice] $t $p
+    }
+    return "[join $got {; }]; every cell's netlist evaluates"
+}
+# No layout script reads a size itself: no pattern on a W=, L=, nf=, m=,
+# area=, perim=, l= or w= text outside harness/magic/sizes.tcl, and of
+# build/params.tcl only what is no device size of a netlist line: rseg_max
+# (det_rc's longest resistor segment), the pad diodes' stripe shapes
+# (w_/l_/nstr_ of pd and blk, each checked against the netlist's area and
+# perim) and area_pd / area_blk (which of the two a diode of that area is).
+proc size_scan_line {rel l} {
+    # (assemble.tcl reads the pad diodes' as w_$kind, l_$kind, nstr_$kind
+    # and area_$kd, kind / kd being pd or blk)
+    set allowed {rseg_max w_$kind l_$kind nstr_$kind area_$kd}
+    set bad {}
+    if {[regexp {^\s*#} $l]} { return {} }
+    if {[regexp -nocase {regexp.*\m(w|l|nf|m|area|perim|mult)=} $l]} { lappend bad "$rel: reads a size with a pattern: [string trim $l]" }
+    foreach {- v k} [regexp -all -inline {dict get \$(p|P|::p|params)\s+([A-Za-z_0-9]+(?:\$[A-Za-z_]+)?)} $l] {
+        if {$k ni $allowed} { lappend bad "$rel: reads $k from build/params.tcl: [string trim $l]" }
+    }
+    foreach {- k} [regexp -all -inline {\[dict get \[etrix_params\]\s+([A-Za-z_0-9]+(?:\$[A-Za-z_]+)?)} $l] {
+        if {$k ni $allowed} { lappend bad "$rel: reads $k from build/params.tcl: [string trim $l]" }
+    }
+    return $bad
+}
+test layout_scripts_take_every_size_from_the_evaluated_netlist {
+    # the scan's own cases first: the old det_rc pattern, a size read from
+    # the parameters (both ways), each flagged; a layout choice and a
+    # comment not
+    foreach {l want} {
+        {    regexp {W=([0-9.]+)} $l -> W} 1
+        {    set nf 1; regexp {nf=([0-9]+)} $l -> nf} 1
+        {set wc [dict get $p w_cdet]} 1
+        {    set npn [dict get [etrix_params] npn_dev]} 1
+        {set seg_max [dict get $p rseg_max]} 0
+        {# regexp {W=([0-9.]+)} in a comment} 0
+    } {
+        if {([llength [size_scan_line case $l]] > 0) != $want} { error "the scan [expr {$want ? "missed" : "flagged"}]: $l" }
+    }
+    set files [concat [glob [file join $::etrix_root cells * layout.tcl]] [glob [file join $::etrix_root harness magic *.tcl]]]
+    set bad {}
+    set n 0
+    foreach f $files {
+        if {[file tail $f] eq "sizes.tcl"} continue
+        incr n
+        set rel [string range $f [string length $::etrix_root]+1 end]
+        foreach l [split [slurp $f] \n] { lappend bad {*}[size_scan_line $rel $l] }
+    }
+    if {[llength $bad]} { error "[llength $bad] size(s) read outside the evaluated netlist: [join [lrange $bad 0 3] { | }]" }
+    return "$n layout scripts and helpers: every size from cell_devices / netlist_devices (the scan's 6 cases judged)"
+}
+fault netlist_size_unknown_param "the layout's size evaluation (harness/magic/sizes.tcl), det_rc_lo"
+test layout_fault_size_with_an_unknown_parameter_refused {
+    set ok [clean_passes det_rc_lo layout {area_um2 xchk_area}]
+    set d [fault_scratch byp_w_unknown_param]
+    return "[caught_fail netlist_size_unknown_param "*FAIL*det_rc_lo*layout*size: det_rc_lo Xmbyp: w='2\\*{w_byp_lox}' names the unknown parameter 'w_byp_lox'*" tclsh [file join $d harness signoff.tcl] layout -cells det_rc_lo]; $ok"
+}
+test layout_size_written_as_an_expression_drawn_and_lvs_passes {
+    set d [size_case byp_w_expression]
+    lassign [run tclsh [file join $d harness signoff.tcl] lvs -cells det_rc_lo] rc out
+    set rows [tsv_rows [file join $d build signoff.tsv]]
+    set lvs [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows det_rc_lo] lvs]
+    if {$rc || [lindex $lvs 3] ne "pass"} { error "the expression W='2*{w_byp_lo}' did not draw and pass LVS (rc=$rc): [lrange $lvs 2 4] [lindex [split [string trim $out] \n] end]" }
+    # the drawn bypass in the read-back's extracted netlist: the generator
+    # cell of nf_byp_lo nfet fingers, whose W add to twice w_byp_lo
+    set p [slurp [file join $::build params.tcl]]
+    set want [expr {2*[dict get $p w_byp_lo]}]
+    set nf [dict get $p nf_byp_lo]
+    set sp [slurp [file join $d build layout det_rc_lo readback det_rc_lo.spice]]
+    set cells {}
+    foreach blk [regexp -all -inline {\.subckt\s+\S+[^\n]*\n(?:[^.][^\n]*\n)*} $sp] {
+        set ws [regexp -all -inline -line {^X\S*\s.*\ssky130_fd_pr__nfet_g5v0d10v5\s.*\mw=([0-9.eE+-]+)} $blk]
+        if {[llength $ws]/2 == $nf} { lappend cells [tcl::mathop::+ 0.0 {*}[lmap {- w} $ws {set w}]] }
+    }
+    if {[llength $cells] != 1} { error "the read-back holds [llength $cells] nfet cell(s) of $nf fingers, not one bypass" }
+    set tot [lindex $cells 0]
+    if {abs($tot - $want) > 0.01} { error "the bypass drawn $tot um wide, wanted 2 x w_byp_lo = $want um" }
+    return "bypass drawn [format %.1f $tot] um in $nf fingers (2 x w_byp_lo); lvs=[lindex $lvs 2] pass"
+}
+foreach {c want} {byp_w_unit_suffix "w=200u carries the unit suffix 'u'" byp_w_garbled "w=2..00 does not evaluate"} {
+    test layout_size_case_${c}_refused [string map [list @C $c @W $want] {
+        set d [size_case @C]
+        return [expect_fail "*FAIL*det_rc_lo*layout*size: det_rc_lo Xmbyp: @W*" tclsh [file join $d harness signoff.tcl] layout -cells det_rc_lo]
+    }]
 }

@@ -213,17 +213,25 @@ test k0_rc_extraction_from_the_marker_free_copy {
             lappend got "$v $want: $n"
         }
         if {![file readable [file join $::build layout $v extract_rc.log]]} { error "$v: no extract_rc.log (not extracted from the copy)" }
-        # the R+C netlist, or a failing rc check of the sign-off (on the
-        # unmet list, declared) where Magic could not extract even the copy
+        # the R+C netlist, written from the copy
         set p [file join $::build pex $v.spice]
-        if {[file readable $p]} {
-            if {![regexp -line "^\\.subckt ${v}_flat " [slurp $p]]} { error "$p holds no ${v}_flat" }
-            lappend got "$v: R+C netlist written"
-        } else {
-            set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 [tsv_rows [file join $::build signoff.tsv]] $v] rc]
-            if {$r eq "" || [lindex $r 3] ne "fail"} { error "$v: no R+C netlist and no failing rc check ($r)" }
-            lappend got "$v: no R+C netlist, rc check fails ([lindex $r 4])"
-        }
+        if {![file readable $p]} { error "$v: no R+C netlist ($p)" }
+        set t [slurp $p]
+        if {![regexp -line "^\\.subckt ${v}_flat " $t]} { error "$p holds no ${v}_flat" }
+        lappend got "$v: R+C netlist written"
     }
+    # clamp_pad_k0's copy: the short joins the ports cat_n and pad.  The
+    # extraction names the net cat_n and ignores the alias port pad in
+    # extresist (harness/magic/extract_gds.tcl); the pad port must still be
+    # tied into the net's resistor network, and the network itself resolved
+    # (resistors between cat_n's own nodes), not left lumped
+    set log [slurp [file join $::build layout clamp_pad_k0 extract_rc.log]]
+    if {![regexp -line {^RC_ALIAS_PORT pad cat_n\s*$} $log]} { error "clamp_pad_k0: the extraction did not take pad for an alias of cat_n" }
+    set t [slurp [file join $::build pex clamp_pad_k0.spice]]
+    set rpad [regexp -all -line -nocase {^R\S*\s+(cat_n\S*\s+pad|pad\s+cat_n\S*)\s} $t]
+    set rnet [regexp -all -line -nocase {^R\S*\s+cat_n\S*\s+cat_n\S*\s} $t]
+    if {$rpad < 1} { error "clamp_pad_k0: no resistor ties port pad into cat_n's network" }
+    if {$rnet < 100} { error "clamp_pad_k0: cat_n's network holds $rnet resistors (the ESD path left unresolved)" }
+    lappend got "clamp_pad_k0: pad alias of cat_n, tied by $rpad resistor(s) into a network of $rnet"
     return [join $got {; }]
 }

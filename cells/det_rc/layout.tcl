@@ -38,28 +38,30 @@
 #   gbyp with the pull-down Xr_pd to vss.  The pin-to-net map of every
 #   device is read from cells/det_rc/det_rc.spice, so the layout follows
 #   the netlist.
+# Sizes: every W, L and nf of the MOS cards, l of the resistors and w / l of
+#   the cap come from that netlist evaluated over build/params.tcl
+#   (cell_devices, harness/magic/sizes.tcl); a size it cannot evaluate
+#   stops the layout with one line naming the device and its text.
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic assemble.tcl]
 set p [etrix_params]
 set top $::env(ETRIX_TOP)
 if {$top ni {det_rc_hi det_rc_lo}} { error "det_rc: unknown top cell '$top'" }
 newtop $top
-# device -> nets, from the netlist (pins 1 2 3 4 of each device card)
-set sub [read_spice [file join $::env(ETRIX_ROOT) cells det_rc det_rc.spice] $p]
-set dev [dict create]
-foreach l [lindex [dict get $sub $top] 1] {
-    set w [lmap x $l {expr {[string match *=* $x] ? [continue] : $x}}]
-    dict set dev [lindex $w 0] [lrange $w 1 end-1]
+# every device of the netlist: model, nets (pins 1 2 3 4 of each card) and
+# sizes, evaluated once over build/params.tcl (harness/magic/sizes.tcl)
+set devs [cell_devices det_rc $top]
+proc nets {d} { dev_nets $::devs $d }
+# the generators this script calls for the R and C cards
+foreach {d m} [list Xr_det sky130_fd_pr__res_xhigh_po_0p35 [expr {$top eq "det_rc_hi" ? "Xr_bl" : "Xr_pd"}] sky130_fd_pr__res_xhigh_po_0p35 Xc_det sky130_fd_pr__cap_mim_m3_1] {
+    if {[dev_model $devs $d] ne $m} { error "det_rc: $d is [dev_model $devs $d]; the layout draws $m" }
 }
-proc nets {d} { dict get $::dev $d }
 set drops {}
 set seg_max [dict get $p rseg_max]
-set lg [dict get $p l_inv]
 # MOSFET footprint: gate drop gl left of the first S/D strip (clear of the
 # pfet body patch's metal2 at -0.75), source drop gr right of the last
 # strip, gdev between one device's source drop and the next's gate drop
 set gl 1.6; set gr 0.8; set gdev 1.6
-set fp [expr {$lg + 0.29}]     ;# finger pitch of the generator (l + 0.29)
 
 # ---- resistor arrays -------------------------------------------------------
 # n segments of l/n, the fewest with l/n on the 5 nm grid and <= seg_max
@@ -165,14 +167,14 @@ proc place_fet {d x {bw 0.5}} {
     set ::yfet [expr {max($::yfet, $wf/2.0)}]
     return [expr {$xc + $nf/2.0*$::fp + $::gr}]
 }
-# W / nf / L of each MOS card, from the netlist line
+# model, W, nf, L of each MOS card, from the evaluated netlist (nf 1 where
+# the line has none); a card without W or L stops the layout
 set cards [dict create]
-foreach l [lindex [dict get $sub $top] 1] {
-    if {![regexp {^(\S+)\s.*(sky130_fd_pr__[pn]fet_g5v0d10v5)\s} $l -> d card]} continue
-    regexp {W=([0-9.]+)} $l -> W
-    if {![regexp {L=([0-9.]+)} $l -> L]} { error "det_rc: $d has no L in its netlist line" }
-    set nf 1; regexp {nf=([0-9]+)} $l -> nf
-    dict set cards $d [list $card $W $nf $L]
+dict for {d v} $devs {
+    set card [dev_model $devs $d]
+    if {![string match sky130_fd_pr__?fet_g5v0d10v5 $card]} continue
+    set nf [expr {[dict exists [lindex $v 2] nf] ? [dev_size $devs $d nf] : 1}]
+    dict set cards $d [list $card [dev_size $devs $d w] $nf [dev_size $devs $d l]]
 }
 
 set ytop 0.0   ;# highest device extent (guard rings included)
@@ -183,20 +185,23 @@ set x [place_fet Xmbyp $x 1.0]
 # 2. the small resistor (bleeder or gate pull-down)
 set rsmall [expr {$top eq "det_rc_hi" ? "Xr_bl" : "Xr_pd"}]
 lassign [nets $rsmall] ra rb
-set ls_bl [expr {[dict get $p l_rbl]/[nseg_of [dict get $p l_rbl]]}]
-set nbl [nseg_of [dict get $p l_rbl]]
+set l_small [dev_size $devs $rsmall l]
+set nbl [nseg_of $l_small]
 set cxb [expr {$x + 1.8 + 1.5 + ($nbl-1)/2.0*$rpitch}]
-lassign [res_array $rsmall [dict get $p l_rbl] $cxb $ra $rb] - xr ypb
+lassign [res_array $rsmall $l_small $cxb $ra $rb] - xr ypb
 # the generator's guard ring reaches 2.01 um beyond the pad centre
 set ytop [expr {max($ytop, $ypb + 2.01)}]
 set x $xr
 # 3. the detector resistor array, the cap beside it
 lassign [nets Xr_det] ra rb
-set nr [nseg_of [dict get $p l_rdet]]
+set l_det [dev_size $devs Xr_det l]
+set nr [nseg_of $l_det]
 set cxr [expr {$x + 1.8 + 1.5 + ($nr-1)/2.0*$rpitch}]
-lassign [res_array Xr_det [dict get $p l_rdet] $cxr $ra $rb] xr1 xr ypr
+lassign [res_array Xr_det $l_det $cxr $ra $rb] xr1 xr ypr
 set ytop [expr {max($ytop, $ypr + 2.01)}]
-set wc [dict get $p w_cdet]
+# the cap is drawn square (its plate geometry below is measured on squares)
+set wc [dev_size $devs Xc_det w]
+if {[dev_size $devs Xc_det l] != $wc} { error "det_rc: Xc_det w=$wc l=[dev_size $devs Xc_det l]; the layout draws a square MIM cap" }
 set hc [expr {$wc/2.0}]
 lassign [nets Xc_det] c_top c_bot
 # The cap sits right of the array, over bare substrate: capm may not

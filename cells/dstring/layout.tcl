@@ -2,12 +2,15 @@
 # script; ETRIX_TOP names the variant, set by harness/signoff.tcl).
 #
 # Devices and how each is drawn:
-#   Xd1..Xd3  diode_pd2nw_05v5, area_d / perim_d (a square of side
-#             perim_d/4, checked against area_d): Magic's sky130 generator
+#   Xd1..Xd3  diode_pd2nw_05v5, area / perim of the netlist (area_d /
+#             perim_d; a square of side perim/4, checked against area): Magic's sky130 generator
 #             (magic::gencell, w = l = side), each in its own n-well with
 #             the generator's n+ cathode ring and p+ substrate ring.
-#   Rshort    (k = 0 only) res_generic_m1 w = 2, l = 0.5: a painted metal1
-#             strip with the rm1 (MET1RES) marker over 0.5 um of its length.
+#   Rshort    (k = 0 only) res_generic_m1 w = 2, l = 0.5 (the netlist's): a
+#             painted metal1 strip w wide with the rm1 (MET1RES) marker
+#             over l of its length.
+# Every size (area, perim, w, l) comes from cells/dstring/dstring.spice
+# evaluated over build/params.tcl (cell_devices, harness/magic/sizes.tcl).
 # Wiring (sized for the 20 mA ESD pulse, from the R+C probe of a33e3cf):
 #   each cathode n+ ring gets a closed metal1 strap with an mcon row on every
 #   side (gen_ring_strap; the generator contacts it in 0.17 um li only, which
@@ -22,25 +25,43 @@
 #   1.5 um outside the diodes, tied to pin vss (the netlist's substrate pin;
 #   each p+/n-well diode is also a vertical pnp to it).
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
-set p [etrix_params]
 set top $::env(ETRIX_TOP)
 if {![regexp {^dstring_k([0-3])$} $top -> k]} { error "dstring: unknown top cell '$top'" }
-set area [dict get $p area_d]; set perim [dict get $p perim_d]
-set side [expr {$perim/4.0}]
-if {abs($side*$side - $area) > 0.01} { error "dstring: area_d $area and perim_d $perim are not a square; the script draws squares" }
-newtop $top
-set half [expr {$side/2.0 + 1.38}]   ;# generator extent (p-well) beyond the anode
-# pitch: the generators' outer p+ rings 0.5 um apart (rule 0.27); the
-# n-wells are then 1.52 um apart (rule 1.27)
-set pitch [expr {2*$half + 0.5}]
+# the devices and their sizes: the netlist's .subckt of this variant,
+# evaluated over build/params.tcl (cell_devices, harness/magic/sizes.tcl)
+set devs [cell_devices dstring $top]
 if {$k == 0} {
-    # metal short with the res_generic_m1 marker
-    R metal1 0 -1.0 6.0 1.0
-    R rmetal1 2.75 -1.0 3.25 1.0
-    pin a metal1 0 -1.0 1.0 1.0
-    pin c metal1 5.0 -1.0 6.0 1.0
-    set bb {0 -1.0 6.0 1.0}
+    if {[dict keys $devs] ne "Rshort" || [dev_model $devs Rshort] ne "sky130_fd_pr__res_generic_m1"} { error "dstring: $top's netlist holds [dict keys $devs]; the layout draws one res_generic_m1 Rshort" }
+    set rw [dev_size $devs Rshort w]; set rl [dev_size $devs Rshort l]
+    # the strip is 6 um long with a 1 um pin at each end
+    if {$rl > 3.0} { error "dstring: Rshort l=$rl; the 6 um strip holds a marker of up to 3 um" }
 } else {
+    set names {}
+    for {set i 1} {$i <= $k} {incr i} { lappend names Xd$i }
+    if {[lsort [dict keys $devs]] ne [lsort $names]} { error "dstring: $top's netlist holds [dict keys $devs]; the layout draws $names" }
+    set area [dev_size $devs Xd1 area]; set perim [dev_size $devs Xd1 perim]
+    foreach d $names {
+        if {[dev_model $devs $d] ne "sky130_fd_pr__diode_pd2nw_05v5"} { error "dstring: $d is [dev_model $devs $d]; the layout draws diode_pd2nw_05v5" }
+        if {[dev_size $devs $d area] != $area || [dev_size $devs $d perim] != $perim} { error "dstring: $d area/perim [dev_size $devs $d area]/[dev_size $devs $d perim] differ from Xd1's $area/$perim; the layout draws one size" }
+    }
+    set side [expr {$perim/4.0}]
+    if {abs($side*$side - $area) > 0.01} { error "dstring: area $area and perim $perim are not a square; the script draws squares" }
+}
+newtop $top
+if {$k == 0} {
+    # metal short with the res_generic_m1 marker: rw wide, the marker rl
+    # long in the strip's middle
+    set hw [expr {$rw/2.0}]
+    R metal1 0 -$hw 6.0 $hw
+    R rmetal1 [expr {3.0 - $rl/2.0}] -$hw [expr {3.0 + $rl/2.0}] $hw
+    pin a metal1 0 -$hw 1.0 $hw
+    pin c metal1 5.0 -$hw 6.0 $hw
+    set bb [list 0 -$hw 6.0 $hw]
+} else {
+    set half [expr {$side/2.0 + 1.38}]   ;# generator extent (p-well) beyond the anode
+    # pitch: the generators' outer p+ rings 0.5 um apart (rule 0.27); the
+    # n-wells are then 1.52 um apart (rule 1.27)
+    set pitch [expr {2*$half + 0.5}]
     # pad rows of the pins: a metal2 strap 'pw' tall (ESD current path)
     set pw 3.0
     set an [expr {$side/2.0 - 0.6}]     ;# via1 field over an anode (its metal1 is +-side/2)

@@ -21,9 +21,8 @@
 #     substrate near the anode side.
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
-set p [etrix_params]
 newtop scr_n
-set bb [scr_core an ntrig pw cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt]]
+set bb [scr_core [cell_devices scr_n scr_n] an ntrig pw cat]
 set gr [guard_ring $bb 1.5 0.5 vss]
 lassign $gr x1 y1 x2 y2
 set d 2.2; set wn 1.3

@@ -28,11 +28,12 @@
 #   edge, the PNP region, resistors), tied to vss (pin on its metal1).
 #   Tap choice: continuous psubdiffcont/mcon ring, no gaps, so the ring is
 #   a low-resistance vss collector all round.
-# Parameters: m_pnp, m_npn, l_rshunt from build/params.tcl.
+# Sizes: m of Xq_pnp and Xq_npn, l of Xr_nw and Xr_pw, and the BJT models,
+# from the netlist cells/scr_p/scr_p.spice evaluated over build/params.tcl
+# (cell_devices, harness/magic/sizes.tcl).
 source [file join $::env(ETRIX_ROOT) harness magic draw.tcl]
 source [file join $::env(ETRIX_ROOT) harness magic scr_core.tcl]
-set p [etrix_params]
 newtop scr_p
-set bb [scr_core an nw ptrig cat [dict get $p m_pnp] [dict get $p m_npn] [dict get $p l_rshunt]]
+set bb [scr_core [cell_devices scr_p scr_p] an nw ptrig cat]
 guard_ring $bb 1.5 0.5 vss
 finish scr_p

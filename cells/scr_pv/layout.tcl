@@ -12,9 +12,10 @@
 # drawn; every other shape, the pins and the cell's outline are scr_p's.
 # Guard ring: scr_p's, a closed psubdiff tap ring 0.5 um wide, 1.5 um
 #   outside the contents, tied to vss.
-# Parameters: m_pnp, m_npn, l_rshunt from build/params.tcl (scr_p's).
+# Sizes: m of Xq_pnp and Xq_npn, l of Xr_pw, and the BJT models, from the
+# netlist cells/scr_pv/scr_pv.spice evaluated over build/params.tcl
+# (cell_devices, harness/magic/sizes.tcl).
 foreach f {draw.tcl scr_core.tcl} { source [file join $::env(ETRIX_ROOT) harness magic $f] }
-set p [etrix_params]
 newtop scr_pv
-guard_ring [scr_core an nw ptrig cat {*}[lmap k {m_pnp m_npn l_rshunt} {dict get $p $k}] 0] 1.5 0.5 vss
+guard_ring [scr_core [cell_devices scr_pv scr_pv] an nw ptrig cat] 1.5 0.5 vss
 finish scr_pv

@@ -190,15 +190,14 @@ proc read_spice {file params} {
     }
     return $sub
 }
-# instances of subckt 'top' as dict inst -> {model {pin net ...} {param value ...}}
+# instances of subckt 'top' as dict inst -> {model {pin net ...}} (their
+# sizes: netlist_devices, harness/magic/sizes.tcl)
 # ('lib' holds the children's pin lists; a model not in lib is a device,
 # its nets returned in order as pins 1 2 ...)
 proc instance_conns {top sub lib} {
     set res [dict create]
     foreach l [lindex [dict get $sub $top] 1] {
         set w [lmap x $l {expr {[string match *=* $x] ? [continue] : $x}}]
-        set prm {}
-        foreach x $l { if {[regexp {^([A-Za-z_]+)=(.*)$} $x -> pn pv]} { lappend prm [string tolower $pn] $pv } }
         set inst [lindex $w 0]
         set model [lindex $w end]
         set nets [lrange $w 1 end-1]
@@ -211,7 +210,7 @@ proc instance_conns {top sub lib} {
         }
         set c {}
         foreach p $pins n $nets { lappend c $p $n }
-        dict set res $inst [list $model $c $prm]
+        dict set res $inst [list $model $c]
     }
     return $res
 }
@@ -293,6 +292,9 @@ proc clamp_build {clamp rows} {
     if {![dict exists $lib $clamp]} { error "$clamp: no .subckt $clamp in cells/*/*.spice" }
     set ports [lindex [dict get $lib $clamp] 0]
     set insts [instance_conns $clamp $lib $lib]
+    # the clamp's own devices (its pad diodes) with their sizes evaluated
+    # (harness/magic/sizes.tcl)
+    set cdevs [netlist_devices [file join $root cells $clamp $clamp.spice] $clamp $P]
     # net use count
     set use [dict create]
     dict for {i mc} $insts { foreach {p n} [lindex $mc 1] { dict incr use $n } }
@@ -300,23 +302,23 @@ proc clamp_build {clamp rows} {
     set built {}
     set conns [dict create]
     dict for {i mc} $insts {
-        lassign $mc model pc prm
+        lassign $mc model pc
         set c {}
         switch -glob -- $model {
             sky130_fd_pr__diode_pw2nd_05v5 - sky130_fd_pr__diode_pd2nw_05v5 {
                 if {[string match *pw2nd* $model]} {
-                    # NS diode: one square of side perim_dio/4
-                    set A [dict get $P area_dio]; set PE [dict get $P perim_dio]
+                    # NS diode: one square of side perim/4 (the netlist's
+                    # area_dio / perim_dio)
+                    set A [dev_size $cdevs $i area]; set PE [dev_size $cdevs $i perim]
                     set S [expr {$PE/4.0}]
-                    if {abs($S*$S - $A) > 0.01} { error "$clamp: area_dio $A / perim_dio $PE not a square" }
+                    if {abs($S*$S - $A) > 0.01} { error "$clamp: $i area $A / perim $PE not a square" }
                     set dims [list $S $S 1]
                 } else {
                     # a p+/n-well diode in stripes, by its area: the PD pad
                     # diode (nstr_pd stripes w_pd x l_pd: area_pd, perim_pd)
                     # or clamp_pad's blocking diode (nstr_blk x w_blk x
                     # l_blk: area_blk, perim_blk); any other area is an error
-                    if {![dict exists $prm area] || ![string is double -strict [dict get $prm area]]} { error "$i: $model without a numeric area" }
-                    set a [dict get $prm area]
+                    set a [dev_size $cdevs $i area]
                     set kind ""
                     foreach {kd sfx} {pd dpd blk dblk} {
                         if {[dict exists $P area_$kd] && abs($a - [dict get $P area_$kd]) < 0.01} { set kind $kd; set hsfx $sfx; break }
@@ -325,7 +327,7 @@ proc clamp_build {clamp rows} {
                     set dims [list [dict get $P w_$kind] [dict get $P l_$kind] [dict get $P nstr_$kind]]
                     lassign $dims w l n
                     if {abs($n*$w*$l - $a) > 0.01} { error "$clamp: stripes $n x $w x $l do not give area_$kind $a" }
-                    if {[dict exists $prm perim] && abs($n*2.0*($w+$l) - [dict get $prm perim]) > 0.01} { error "$i: stripes $n x $w x $l do not give its perimeter [dict get $prm perim]" }
+                    if {abs($n*2.0*($w+$l) - [dev_size $cdevs $i perim]) > 0.01} { error "$i: stripes $n x $w x $l do not give its perimeter [dev_size $cdevs $i perim]" }
                 }
                 set cell [expr {[string match *pw2nd* $model] ? "${clamp}_dns" : "${clamp}_$hsfx"}]
                 if {$cell ni $built} { diode_cell $cell $model {*}$dims; lappend built $cell }

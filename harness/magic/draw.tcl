@@ -254,3 +254,9 @@ proc gen_ring_strap {cx cy d run {skip {}}} {
         }
     }
 }
+# Device sizes: from the cell's own netlist, evaluated once (harness/magic/
+# sizes.tcl); a layout script never reads a size from a netlist line itself
+source [file join $::env(ETRIX_ROOT) harness magic sizes.tcl]
+proc cell_devices {unit top} {
+    netlist_devices [file join $::env(ETRIX_ROOT) cells $unit $unit.spice] $top [etrix_params]
+}

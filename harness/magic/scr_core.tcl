@@ -13,7 +13,7 @@
 #        n-well base with an n+ ring (li only in the cell), p+ collector
 #        ring in the p-substrate (li only).  Its collector is the substrate
 #        under and around the island; the cell's p+ ring collects it.
-#   NPN  npn_dev x m_npn (etrix_params): the fixed cell
+#   NPN  npn_dev x m_npn (the netlist's Xq_npn): the fixed cell
 #        sky130_fd_pr__rf_npn_05v5_W1p00L1p00 (8.62 um square, deep n-well
 #        tub of its own, array pitch 7.03 um: neighbours share the n-well
 #        ring) or sky130_fd_pr__rf_npn_05v5_W1p00L2p00 (the same cell 1.0 um
@@ -66,14 +66,28 @@
 #     anything and the clamp needs columns on one side of the SCR only.
 set ::lw 1.0     ;# metal3 line width
 
-# rnw 0 (scr_pv): r_nw and its two wires are left out; r_pw keeps its
-# place, so the rest of the drawing is scr_p's to the nanometre.
-proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
-    # The NPN is the design's npn_dev (build/params.tcl): the kit's fixed
+# devs: the cell's devices from its netlist (cell_devices, harness/magic/
+# sizes.tcl): Xq_pnp (model and m), Xq_npn (model and m), Xr_pw (l) and,
+# where the netlist has it, Xr_nw (the same l).  Without Xr_nw (scr_pv)
+# r_nw and its two wires are left out; r_pw keeps its place, so the rest
+# of the drawing is scr_p's to the nanometre.
+proc scr_core {devs pnet nwnet pwnet cnet} {
+    set m_pnp [dev_size $devs Xq_pnp m]
+    set m_npn [dev_size $devs Xq_npn m]
+    set l_res [dev_size $devs Xr_pw l]
+    set rnw [dict exists $devs Xr_nw]
+    if {$rnw && [dev_size $devs Xr_nw l] != $l_res} { error "scr_core: Xr_nw l=[dev_size $devs Xr_nw l] and Xr_pw l=$l_res differ; the core draws both resistors at one length" }
+    foreach r [expr {$rnw ? {Xr_pw Xr_nw} : {Xr_pw}}] {
+        if {[dev_model $devs $r] ne "sky130_fd_pr__res_xhigh_po_5p73"} { error "scr_core: $r is [dev_model $devs $r]; the core draws res_xhigh_po_5p73" }
+    }
+    # the PNP: the fixed 3.40 um cell is the only one the floor plan knows
+    set pnp [dev_model $devs Xq_pnp]
+    if {$pnp ne "sky130_fd_pr__pnp_05v5_W3p40L3p40"} { error "scr_core: no floor plan for the PNP '$pnp'" }
+    # The NPN is the netlist's model of Xq_npn (npn_dev): the kit's fixed
     # W1p00L1p00 cell or its W1p00L2p00 cell, which is the same cell 1.0 um
     # taller (its emitter 1 x 2 um, everything above the emitter's middle
     # 1.0 um higher; the kit's generator steps it 7.03 x 8.03 um).
-    set npn [dict get [etrix_params] npn_dev]
+    set npn [dev_model $devs Xq_npn]
     switch -- $npn {
         sky130_fd_pr__npn_05v5_W1p00L1p00 { set nsy 8.62; set npy 7.03; set ye0 4.31; set eh 0.445 }
         sky130_fd_pr__npn_05v5_W1p00L2p00 { set nsy 9.62; set npy 8.03; set ye0 4.81; set eh 0.945 }
@@ -111,7 +125,7 @@ proc scr_core {pnet nwnet pwnet cnet m_pnp m_npn l_res {rnw 1}} {
     R isosub [expr {$x0+0.5}] [expr {$y0+0.5}] [expr {$x0+$wb-0.5}] [expr {$y1-0.5}]
     set px [expr {$x0 + $cpo}]
     set py [expr {$y0 + $cpo}]
-    place_fixed sky130_fd_pr__pnp_05v5_W3p40L3p40 q_pnp $px $py 1 $m_pnp
+    place_fixed $pnp q_pnp $px $py 1 $m_pnp
     set cx [expr {$px + $ps/2.0}]
     set cy0 [expr {$py + $ps/2.0}]
     set cyn [expr {$cy0 + ($m_pnp-1)*$pp}]
