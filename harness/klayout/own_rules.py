@@ -2,7 +2,7 @@
 # no deck we run checks right (KLayout Python, run by harness/signoff.tcl):
 #
 #   klayout -b -r harness/klayout/own_rules.py -rd input=X.gds -rd top_cell=X -rd report=X.tsv
-#       [-rd kit_gds=PATH]   (x.25's kit GDS, see x.25 below)
+#       [-rd kit_gds=PATH]   (the kit GDS of x.25 and kit.cells, see below)
 #
 # Each rule is coded from the text of SkyWater's periphery rules (quoted
 # beside it), on the flattened GDS read-back.  The report has one line per
@@ -83,6 +83,26 @@
 #             the sign-off fails the row (harness/signoff.tcl, do_own).  A
 #             mapped-name cell without pnp.dg is outside this rule, and a
 #             layout without pnp.dg needs no kit GDS.
+#  kit.cells  x.25 made general: every cell whose name is the name of a
+#             cell of the kit GDS (the same file, read at run time) equals
+#             that kit cell, flattened with its children, on every layer:
+#             the XOR of the polygons is empty and the labels are the same
+#             (the kit's fixed BJT layouts the design places,
+#             sky130_fd_pr__rf_npn_05v5_W1p00L2p00 and
+#             sky130_fd_pr__rf_pnp_05v5_W3p40L3p40, and any other), and the
+#             BJT device markers, npn.dg 82/20 (the layer the kit's NPN
+#             cells carry) and pnp.dg 82/44, lie only in such cells (a cell
+#             placed only inside them is inside).  Items, boxes in the top
+#             cell's coordinates: each kit-named cell that differs (its
+#             first difference, at the cell's first placement); each marker
+#             shape of a cell that is not a kit cell nor inside one (the
+#             kit's NPN under another name).  The report's text says which
+#             kit cells were compared, how many times each is placed, and
+#             which differ ('no kit cell' when there is none).  The kit GDS
+#             is needed for every layout (only it says which names are the
+#             kit's): missing, unreadable or without the kit's fixed BJT
+#             cells (KIT_FIXED), the count is 'error' with the reason, and
+#             the sign-off fails the row.
 #  m1.3ab m2.3ab m3.3cd m4.5ab  the older deck splits a metal shape into
 #             its huge and non-huge parts and reports the line where they
 #             join, at zero distance, as a spacing.  Metal is read on every
@@ -112,6 +132,7 @@ RULES = [
     ("urpm.8", "rpm.8 on urpm: poly must not straddle urpm"),
     ("urpm.9", "rpm.9 on urpm: min space, no overlap, between prec_resistor and hvntm 0.185"),
     ("x.25", "pnp.dg must be only within cell name \"s8rf_pnp\", \"s8rf_pnp5x\" or \"s8tesd_iref_pnp\", \"stk14ecx_*\""),
+    ("kit.cells", "every cell of a kit cell's name equals the kit's (sky130_fd_pr.gds: XOR on every layer, labels), and npn.dg 82/20 and pnp.dg 82/44 lie only in such cells"),
     ("m1.3ab", "Min. spacing of huge_met1 (and of features attached to it for 0.280) to metal1 0.280"),
     ("m2.3ab", "Min. spacing of huge_met2 (and of features attached to it for 0.280) to metal2 0.280"),
     ("m3.3cd", "Min. spacing of huge_met3 (and of features attached to it for 0.400) to metal3 0.400"),
@@ -133,6 +154,13 @@ KIT_PNP = {
     "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68": "s8rf_pnp",
 }
 PNP_DG = (82, 44)
+# kit.cells: the kit's fixed BJT layouts that the design (harness/magic/
+# scr_core.tcl, npn_dev) and x.25 name: a kit GDS without them cannot be
+# the kit; the device markers (npn.dg as the kit's NPN cells carry it)
+KIT_NPN = ["sky130_fd_pr__rf_npn_05v5_W1p00L1p00", "sky130_fd_pr__rf_npn_05v5_W1p00L2p00"]
+KIT_FIXED = KIT_NPN + sorted(KIT_PNP)
+NPN_DG = (82, 20)
+BJT_DG = [(NPN_DG, "npn.dg"), (PNP_DG, "pnp.dg")]
 
 
 def kit_gds_path():
@@ -188,15 +216,30 @@ def first_difference(mine, kit):
     return None
 
 
+KIT_READ = {}
+
+
+def read_kit(path):
+    """The kit GDS as a Layout, or (None, the reason it cannot be read); read
+    once per run (x.25 and kit.cells share it)."""
+    if path not in KIT_READ:
+        if not os.path.isfile(path):
+            KIT_READ[path] = (None, "the kit GDS %s is missing" % path)
+        else:
+            kit = db.Layout()
+            try:
+                kit.read(path)
+                KIT_READ[path] = (kit, None)
+            except Exception as e:
+                KIT_READ[path] = (None, "the kit GDS %s is unreadable: %s" % (path, str(e).split("\n")[0]))
+    return KIT_READ[path]
+
+
 def load_kit(path):
     """The kit GDS as a Layout, or (None, the reason it cannot be used)."""
-    if not os.path.isfile(path):
-        return None, "the layout holds pnp.dg and the kit GDS %s is missing" % path
-    kit = db.Layout()
-    try:
-        kit.read(path)
-    except Exception as e:
-        return None, "the layout holds pnp.dg and the kit GDS %s is unreadable: %s" % (path, str(e).split("\n")[0])
+    kit, why = read_kit(path)
+    if kit is None:
+        return None, "the layout holds pnp.dg and " + why
     for name in sorted(KIT_PNP):
         if not kit.has_cell(name):
             return None, "the layout holds pnp.dg and the kit GDS %s has no cell %s" % (path, name)
@@ -271,6 +314,81 @@ def x25(ly, top):
         print("own_rules: x.25: cell %s holds %d pnp.dg shape(s) outside the kit's PNP cells" % (c.name, len(own)))
         items += own
     return items, None
+
+
+def placements(ly, top):
+    """How many times each cell is placed in the top cell (an array counts
+    member by member; the top cell once)."""
+    n = {top.cell_index(): 1}
+    for ci in ly.each_cell_top_down():
+        k = n.get(ci, 0)
+        if not k:
+            continue
+        for inst in ly.cell(ci).each_inst():
+            n[inst.cell_index] = n.get(inst.cell_index, 0) + k * inst.cell_inst.size()
+    return n
+
+
+def kit_cells(ly, top):
+    """kit.cells on the top cell's hierarchy: (items, what was compared), or
+    (None, the reason the check cannot run)."""
+    path = kit_gds_path()
+    kit, why = read_kit(path)
+    if kit is None:
+        return None, why
+    for name in KIT_FIXED:
+        if not kit.has_cell(name):
+            return None, "the kit GDS %s has no cell %s" % (path, name)
+    names = set(c.name for c in kit.each_cell())
+    tree = set(top.called_cells()) | {top.cell_index()}
+    times = placements(ly, top)
+    scale = kit.dbu / ly.dbu
+    items, equal, said = [], [], []
+    kitc = sorted((ci for ci in tree if ly.cell(ci).name in names), key=lambda i: ly.cell(i).name)
+    # each cell of a kit cell's name: flattened with its children, equal to
+    # the kit's on every layer, or its first difference
+    for ci in kitc:
+        c = ly.cell(ci)
+        d = first_difference(content(ly, c, 1.0), content(kit, kit.cell(c.name), scale))
+        if d is None:
+            equal.append("%s x%d" % (c.name, times.get(ci, 0)))
+            continue
+        b = d[1].transformed(first_placement(ly, top, ci))
+        at = "(%.3f,%.3f;%.3f,%.3f)" % (b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu)
+        print("own_rules: kit.cells: cell %s differs from the kit's on %s at %s" % (c.name, d[0], at))
+        said.append("%s x%d differs from the kit's on %s at %s" % (c.name, times.get(ci, 0), d[0], at))
+        items.append(Item(b))
+    if equal:
+        said.append("%s equal to the kit's on every layer" % ", ".join(equal))
+    # a BJT marker drawn in a cell that is not a kit cell nor inside one (a
+    # cell lies in a kit cell when every cell that places it does)
+    memo = {}
+    kitset = set(kitc)
+
+    def inside(ci):
+        if ci in kitset:
+            return True
+        if ci not in memo:
+            memo[ci] = False
+            ps = [p for p in ly.cell(ci).each_parent_cell() if p in tree]
+            memo[ci] = bool(ps) and all(inside(p) for p in ps)
+        return memo[ci]
+    for ci in sorted(tree, key=lambda i: ly.cell(i).name):
+        c = ly.cell(ci)
+        if inside(ci):
+            continue
+        for ld, dg in BJT_DG:
+            li = ly.find_layer(*ld)
+            if li is None or c.shapes(li).is_empty():
+                continue
+            t = first_placement(ly, top, ci, kitc)
+            own = [Item(sh.bbox().transformed(t)) for sh in c.shapes(li).each()]
+            print("own_rules: kit.cells: cell %s holds %d %s shape(s) outside the kit's cells" % (c.name, len(own), dg))
+            said.append("cell %s holds %d %s shape(s), not a kit cell nor inside one" % (c.name, len(own), dg))
+            items += own
+    if not said:
+        said.append("no kit cell")
+    return items, "; ".join(said)
 
 
 def main(gds, top_name, report):
@@ -410,6 +528,10 @@ def main(gds, top_name, report):
     found["urpm.9"] = list((body & hvntm).each()) + list(body.separation_check(hvntm, um(0.185, dbu)).each())
     # x.25 (see the header): items, or the reason the check cannot run
     found["x.25"], x25_error = x25(ly, top)
+    # kit.cells (see the header): items and what was compared, or the
+    # reason the check cannot run
+    found["kit.cells"], kit_said = kit_cells(ly, top)
+    errors = {"x.25": x25_error, "kit.cells": None if found["kit.cells"] is not None else kit_said}
     # huge-metal spacing: a huge feature is metal wider than 3 um in every
     # direction; it and what is attached to it within d must keep d to the
     # metal around it (edges facing each other across a gap)
@@ -434,10 +556,14 @@ def main(gds, top_name, report):
         f.write("rule\tcount\tfirst\ttext\n")
         for rule, text in RULES:
             its = found[rule]
-            if rule == "x.25" and x25_error:
+            if errors.get(rule):
                 # not checked: no count, the reason in the box column
-                f.write("%s\terror\t%s\t%s\n" % (rule, " ".join(x25_error.split()), text))
+                f.write("%s\terror\t%s\t%s\n" % (rule, " ".join(errors[rule].split()), text))
                 continue
+            if rule == "kit.cells":
+                # the rule and what it compared (each kit cell, how many
+                # times it is placed)
+                text = "%s: %s" % (text, " ".join(kit_said.split()))
             first = ""
             if its:
                 b = its[0].bbox()
