@@ -51,12 +51,17 @@ set ::own_cases {
     urpm.1bf xhr_1bf  urpm.1bf xhr_1bf_n  urpm.1gk xhr_1gk  urpm.3 xhr_3  urpm.4 xhr_4  urpm.5 xhr_5
     urpm.6 xhr_6  urpm.7 xhr_7  urpm.8 xhr_8  urpm.9 xhr_9
     m1.3ab huge_arm  m2.3ab huge_arm  m3.3cd huge_arm  m4.5ab huge_arm  m1.3ab huge_pin
-    x.25 pnp_kit_cell
+    x.25 pnp_kit_cell  kit.cells npn_kit_cell
 }
 # x.25's other cases (rule_cases.py), each with a test of its own below: the
 # kit's W0p68L0p68 cell with one shape removed, the kit's shapes under
 # another name, a marker painted in an own cell beside the kit's cell
 set ::x25_cases {pnp_kit_small pnp_renamed pnp_painted}
+# kit.cells' other cases (rule_cases.py), each with a test of its own below:
+# the kit's NPN cell with one tap piece removed, the kit's NPN shapes under
+# another name, the kit's NPN and PNP placed side by side with the PNP
+# damaged
+set ::kit_cases {npn_tap_removed npn_renamed kit_two_cells}
 # x.25 on the generator's layout: Magic draws it as sign-off draws the cells
 # (tests/cases/pnp_gen.tcl, in a folder of its own that must start empty),
 # and the check runs with the kit GDS and with stand-ins for a kit GDS that
@@ -71,9 +76,11 @@ set ::x25_kits [dict create \
     not_a_stream [file join $::rc_dir kit_not_a_stream.gds] \
     cut_short [file join $::rc_dir kit_cut_short.gds] \
     no_pnp_cells [file join $::rc_dir dnwell_pnp_ok.gds]]
-proc x25_draw_cmd {} {
-    list env ETRIX_ROOT=$::etrix_root ETRIX_OUT=$::x25_dir magic -dnull -noconsole \
-        -rcfile [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc] [file join $::etrix_root tests cases pnp_gen.tcl]
+proc x25_draw_cmd {} { magic_case_cmd pnp_gen }
+# Magic draws tests/cases/<name>.tcl in the folder rc_dir/<name>
+proc magic_case_cmd {name} {
+    list env ETRIX_ROOT=$::etrix_root ETRIX_OUT=[file join $::rc_dir $name] magic -dnull -noconsole \
+        -rcfile [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc] [file join $::etrix_root tests cases $name.tcl]
 }
 # the generator's layout (drawn once); returns its GDS
 proc x25_gen {} {
@@ -94,15 +101,45 @@ proc x25_cmd {gds top kit} {
     return $c
 }
 # -> {count first}: the x.25 line of that report
-proc own_x25 {gds top kit} {
-    if {[info exists ::x25_cache($top,$kit)]} { return $::x25_cache($top,$kit) }
-    lassign [run {*}[x25_cmd $gds $top $kit]] rc out
-    set rep [file join $::rc_dir x25_${top}_$kit.tsv]
-    if {$rc || ![file readable $rep]} { error "own checks failed on $top with kit '$kit': $out" }
-    foreach line [split [slurp $rep] \n] {
-        if {[string match "x.25\t*" $line]} { return [set ::x25_cache($top,$kit) [lrange [split $line \t] 1 2]] }
+proc own_x25 {gds top kit} { lrange [own_kit_line $gds $top $kit x.25] 0 1 }
+# -> {count first text}: the line of rule 'rule' of that report
+proc own_kit_line {gds top kit rule} {
+    if {![info exists ::x25_cache($top,$kit)]} {
+        lassign [run {*}[x25_cmd $gds $top $kit]] rc out
+        set rep [file join $::rc_dir x25_${top}_$kit.tsv]
+        if {$rc || ![file readable $rep]} { error "own checks failed on $top with kit '$kit': $out" }
+        set ::x25_cache($top,$kit) [slurp $rep]
     }
-    error "no x.25 line in the report on $top with kit '$kit'"
+    foreach line [split $::x25_cache($top,$kit) \n] {
+        if {[string match "$rule\t*" $line]} { return [lrange [split $line \t] 1 3] }
+    }
+    error "no $rule line in the report on $top with kit '$kit'"
+}
+# kit.cells on the kit's NPN as Magic writes it (tests/cases/npn_gen.tcl,
+# in a folder of its own that must start empty), with the kit GDS and with
+# x.25's stand-ins for one that cannot be used (no_pnp_cells is a valid GDS
+# without any of the kit's BJT cells)
+set ::npn_gds [file join $::rc_dir npn_gen npn_gen.gds]
+file mkdir [file dirname $::npn_gds]
+# the NPN layout (drawn once); returns its GDS
+proc npn_gen {} {
+    if {![info exists ::npn_out]} {
+        lassign [run {*}[magic_case_cmd npn_gen]] rc out
+        set ::npn_out $out
+        if {$rc || ![file exists $::npn_gds] || [regexp -line {^Error.*$} $out m]} {
+            error "tests/cases/npn_gen.tcl drew no layout (rc=$rc): [expr {[info exists m] ? $m : [lindex [split [string trim $out] \n] end]}]"
+        }
+    }
+    if {![file exists $::npn_gds]} { error "tests/cases/npn_gen.tcl drew no layout: [lindex [split [string trim $::npn_out] \n] end]" }
+    return $::npn_gds
+}
+# the text column of rule 'rule' in the own checks' report on a case
+proc own_text {case variant rule} {
+    own_counts $case $variant
+    foreach line [split [slurp [file join $::rc_dir ${case}_$variant.own.tsv]] \n] {
+        if {[string match "$rule\t*" $line]} { return [lindex [split $line \t] 3] }
+    }
+    error "no $rule line in the report on $case $variant"
 }
 # the garbled kit stand-ins: a text file, and the kit GDS cut after 64 KiB
 # (in the scratch folder; a kit GDS that cannot be read leaves the second
@@ -118,7 +155,7 @@ catch {
 # read each call's result as if they had made it.
 set cv {}
 foreach {- c} $::own_cases { foreach v {ok bad} { if {"$c $v" ni $cv} { lappend cv "$c $v" } } }
-foreach c $::x25_cases { foreach v {ok bad} { lappend cv "$c $v" } }
+foreach c [concat $::x25_cases $::kit_cases] { foreach v {ok bad} { lappend cv "$c $v" } }
 dict for {cat v} $::lydrc_wrong {
     foreach c [list [dict get $v case] [dict get $v mix]] { if {"$c ok" ni $cv} { lappend cv "$c ok" } }
 }
@@ -128,14 +165,14 @@ dict for {r v} $::own_exempt {
 prefetch [concat [lmap x $cv {
     lassign $x c v
     list klayout -b -r [file join $::etrix_root tests cases rule_cases.py] -rd case=$c -rd variant=$v -rd out=[file join $::rc_dir ${c}_$v.gds]
-}] [list [x25_draw_cmd]]]
+}] [list [x25_draw_cmd] [magic_case_cmd npn_gen]]]
 set pf {}
 foreach x $cv {
     lassign $x c v
     set g [file join $::rc_dir ${c}_$v.gds]
     lappend pf [list klayout -b -r [file join $::etrix_root harness klayout own_rules.py] -rd input=$g -rd top_cell=$c -rd report=[file join $::rc_dir ${c}_$v.own.tsv]]
 }
-foreach kit [dict keys $::x25_kits] { lappend pf [x25_cmd $::x25_gds pnp_gen $kit] }
+foreach kit [dict keys $::x25_kits] { lappend pf [x25_cmd $::x25_gds pnp_gen $kit] [x25_cmd $::npn_gds npn_gen $kit] }
 lappend pf [x25_cmd [file join $::rc_dir licon_sq_ok.gds] licon_sq missing]
 set ff {}
 dict for {cat v} $::lydrc_wrong {
@@ -222,6 +259,61 @@ test own_check_x.25_fails_a_marker_painted_in_an_own_cell_beside_the_kit_cell {
     if {$bad != 1} { error "x.25: $bad item(s) with a marker painted in pnp_own beside the kit's cell, want 1 (that marker; the kit's cell passes)" }
     return "kit cell alone 0, with a marker painted in an own cell beside it $bad"
 }
+# kit.cells: every cell of a kit cell's name equal to the kit's, read at run
+# time from the kit GDS, and the BJT markers only in such cells
+# (harness/klayout/own_rules.py, its header)
+test own_check_kit.cells_passes_the_kits_npn_as_magic_writes_it {
+    set g [npn_gen]
+    if {![regexp "Copying output for cell sky130_fd_pr__rf_npn_05v5_W1p00L2p00 from" $::npn_out]} { error "Magic did not copy the kit's NPN cell into the GDS: the case is not the kit's cell" }
+    lassign [own_kit_line $g npn_gen kit kit.cells] n first text
+    if {$n ne "0"} { error "kit.cells: $n on the kit's NPN as Magic writes it (first $first): $text" }
+    if {![string match "*: sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x4 equal to the kit's on every layer" $text]} { error "kit.cells does not say it compared the NPN's 4 placements: $text" }
+    return "npn_gen (place_fixed W1p00L2p00 2 x 2, a metal1 strap; Magic copied the kit cell): 0 items, '[lindex [split $text :] end]'"
+}
+foreach {kit why} {missing "*the kit GDS * is missing*" not_a_stream "*the kit GDS * is unreadable*" cut_short "*the kit GDS * is unreadable*" no_pnp_cells "*the kit GDS * has no cell sky130_fd_pr__rf_npn_05v5_W1p00L1p00*"} {
+    test own_check_kit.cells_fails_not_passes_with_kit_gds_$kit [list apply {{kit why} {
+        if {![file exists [dict get $::x25_kits $kit]] && $kit ne "missing"} { error "the stand-in [dict get $::x25_kits $kit] was not written" }
+        lassign [own_kit_line [npn_gen] npn_gen $kit kit.cells] n first
+        if {$n ne "error"} { error "kit.cells gave '$n' on the kit's NPN with kit_gds=[dict get $::x25_kits $kit]: a check that cannot run must fail" }
+        if {![string match $why $first]} { error "kit.cells failed without the reason (want '$why'): $first" }
+        return "npn_gen with kit_gds=[dict get $::x25_kits $kit]: count 'error', $first"
+    }} $kit $why]
+}
+test own_check_kit.cells_needs_the_kit_gds_on_a_layout_without_markers {
+    lassign [own_kit_line [rcase licon_sq ok] licon_sq missing kit.cells] n first
+    if {$n ne "error" || ![string match "*is missing*" $first]} { error "kit.cells gave '$n' on a layout with no kit GDS to tell its cells' names by: $first" }
+    set t [own_text licon_sq ok kit.cells]
+    if {[dict get [own_counts licon_sq ok] kit.cells] != 0 || ![string match "*: no kit cell" $t]} { error "kit.cells with the kit on licon_sq: [dict get [own_counts licon_sq ok] kit.cells], $t" }
+    return "licon_sq (no kit cell): kit_gds=/nonexistent 'error' ($first); with the kit 0, 'no kit cell'"
+}
+test own_check_kit.cells_fails_the_kit_npn_with_one_tap_piece_removed {
+    set ok [dict get [own_counts npn_tap_removed ok] kit.cells]
+    set bad [dict get [own_counts npn_tap_removed bad] kit.cells]
+    set t [own_text npn_tap_removed bad kit.cells]
+    if {$ok != 0} { error "kit.cells: $ok item(s) on the kit's NPN as it is" }
+    if {$bad != 1} { error "kit.cells: $bad item(s) on the kit's NPN with one tap piece removed, want 1 (the cell)" }
+    if {![string match "*sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x4 differs from the kit's on 65/44 at *" $t]} { error "kit.cells does not name the NPN and the tap layer: $t" }
+    return "W1p00L2p00 as the kit draws it 0, one tap piece removed $bad: [lindex [split $t :] end]"
+}
+test own_check_kit.cells_fails_the_kit_npn_under_another_name {
+    set ok [dict get [own_counts npn_renamed ok] kit.cells]
+    set bad [dict get [own_counts npn_renamed bad] kit.cells]
+    set t [own_text npn_renamed bad kit.cells]
+    if {$ok != 0} { error "kit.cells: $ok item(s) on the kit's NPN under its own name" }
+    if {$bad != 1} { error "kit.cells: $bad item(s) on the kit's NPN shapes in a cell named npn_own, want 1 (its npn.dg marker)" }
+    if {![string match "*cell npn_own holds 1 npn.dg shape(s), not a kit cell nor inside one*" $t]} { error "kit.cells does not name npn_own's marker: $t" }
+    return "W1p00L2p00 under the kit's name 0, the same shapes as npn_own $bad: [lindex [split $t :] end]"
+}
+test own_check_kit.cells_names_only_the_damaged_one_of_two_kit_cells {
+    set ok [dict get [own_counts kit_two_cells ok] kit.cells]
+    set bad [dict get [own_counts kit_two_cells bad] kit.cells]
+    set tok [own_text kit_two_cells ok kit.cells]
+    set t [own_text kit_two_cells bad kit.cells]
+    if {$ok != 0 || ![string match "*: sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x4, sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x2 equal to the kit's on every layer" $tok]} { error "kit.cells on the kit's NPN and PNP as they are: $ok, $tok" }
+    if {$bad != 1} { error "kit.cells: $bad item(s) with one licon of the PNP moved 5 nm, want 1 (the PNP)" }
+    if {![string match "*: sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x2 differs from the kit's on 66/44 at *; sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x4 equal to the kit's on every layer" $t]} { error "kit.cells does not name the PNP alone: $t" }
+    return "both as the kit draws them 0; the PNP's licon moved 5 nm $bad: [lindex [split $t :] end]"
+}
 # sign-off (harness/signoff.tcl, do_own) on the report of a check that could
 # not run: its do_own, taken from the script, with the report of x.25
 # without the kit GDS in place of KLayout's run
@@ -246,11 +338,16 @@ test signoff_own_row_of_a_rule_not_checked_is_a_fail {
     }
     $i eval $def
     $i eval {do_own pnp_gen}
-    set r [lsearch -inline -index 0 [$i eval {set ::rows}] own_x.25]
+    set rows [$i eval {set ::rows}]
     interp delete $i
-    lassign $r chk value status detail
-    if {$status ne "fail" || $value ne "error" || ![string match "not checked: *kit GDS*is missing*" $detail]} { error "do_own's row for x.25 not checked: {$r}" }
-    return "own_x.25 $value $status: [string range $detail 0 80]..."
+    set got {}
+    foreach rule {x.25 kit.cells} {
+        set r [lsearch -inline -index 0 $rows own_$rule]
+        lassign $r chk value status detail
+        if {$status ne "fail" || $value ne "error" || ![string match "not checked: *kit GDS*is missing*" $detail]} { error "do_own's row for $rule not checked: {$r}" }
+        lappend got "own_$rule $value $status: [string range $detail 0 80]..."
+    }
+    return [join $got "; "]
 }
 # each rule set aside in sign-off: the deck flags a layout that obeys it
 dict for {cat v} $::lydrc_wrong {

@@ -49,7 +49,7 @@ def kit_cell(ly, name, as_name):
     root = os.environ.get("PDK_ROOT", "").strip() or "/opt/pdk"
     path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_pr", "gds", "sky130_fd_pr.gds")
     if not os.path.isfile(path):
-        raise SystemExit("rule_cases: kit GDS %s missing (the x.25 cases copy its PNP cells)" % path)
+        raise SystemExit("rule_cases: kit GDS %s missing (the x.25 and kit.cells cases copy its BJT cells)" % path)
     kit = db.Layout()
     kit.read(path)
     if not kit.has_cell(name):
@@ -299,6 +299,34 @@ def draw(case, bad):
             own.shapes(ly.layer(*L["nwell"])).insert(db.DBox(20.0, 0.0, 25.0, 5.0))
             own.shapes(ly.layer(*L["pnp"])).insert(db.DBox(20.0, 0.0, 25.0, 5.0))
             top.insert(db.CellInstArray(own.cell_index(), db.Trans()))
+    elif case in ("npn_kit_cell", "npn_tap_removed", "npn_renamed", "kit_two_cells"):
+        # kit.cells: the kit's fixed NPN cell sky130_fd_pr__rf_npn_05v5_
+        # W1p00L2p00, read at run time from the kit GDS, as a 2 x 2 array at
+        # the generator's step (7.03 x 8.03 um), in a top cell with a
+        # metal1 strap; kit_two_cells places the kit's PNP W3p40L3p40 (nx 2
+        # on its 6.44 um pitch) beside it.  'ok' is the kit's cells as they
+        # are; 'bad':
+        #   npn_kit_cell     one licon of the NPN one 5 nm step to the right
+        #   npn_tap_removed  one tap piece (a 65/44 shape) of the NPN removed
+        #   npn_renamed      the NPN's shapes unchanged in a cell of another
+        #                    name (npn_own)
+        #   kit_two_cells    one licon of the PNP one 5 nm step to the
+        #                    right, the NPN as the kit draws it
+        nname = "sky130_fd_pr__rf_npn_05v5_W1p00L2p00"
+        npn = kit_cell(ly, nname, "npn_own" if bad and case == "npn_renamed" else nname)
+        if bad and case == "npn_kit_cell":
+            next(iter(npn.shapes(ly.layer(*L["licon"])).each())).transform(db.Trans(int(round(G / ly.dbu)), 0))
+        if bad and case == "npn_tap_removed":
+            next(iter(npn.shapes(ly.layer(*L["tap"])).each())).delete()
+        top.insert(db.CellInstArray(npn.cell_index(), db.Trans(), db.Vector(int(round(7.03 / ly.dbu)), 0),
+                                    db.Vector(0, int(round(8.03 / ly.dbu))), 2, 2))
+        box("met1", 0.0, 18.0, 2.0, 20.0)
+        if case == "kit_two_cells":
+            pnp = kit_cell(ly, "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40", "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40")
+            if bad:
+                next(iter(pnp.shapes(ly.layer(*L["licon"])).each())).transform(db.Trans(int(round(G / ly.dbu)), 0))
+            pitch = int(round(6.44 / ly.dbu))
+            top.insert(db.CellInstArray(pnp.cell_index(), db.Trans(int(round(20.0 / ly.dbu)), 0), db.Vector(pitch, 0), db.Vector(0, pitch), 2, 1))
     else:
         raise SystemExit("rule_cases: unknown case '%s'" % case)
     return ly
