@@ -37,7 +37,7 @@ test layout_signoff_all_cells_clean_but_the_declared {
     set cells [lsort -unique [lmap r $rows {lindex $r 0}]]
     foreach c $cells {
         set cr [lsearch -all -inline -index 0 $rows $c]
-        foreach chk {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 lvs} {
+        foreach chk {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells lvs} {
             if {[lsearch -index 1 $cr $chk] < 0} { error "$c: no $chk" }
         }
     }
@@ -293,7 +293,7 @@ proc clean_tree {cell step} {
 # independent: they run here, NJOBS at a time (prefetch, harness/
 # runtests.tcl), and each test below judges its command's result.
 set pf {}
-foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring clamp_pad ring clamp_pad lvs clamp_pwr lvs} {
+foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring scr_n drc clamp_pad ring clamp_pad lvs clamp_pwr lvs} {
     lappend pf [list tclsh [file join [clean_tree $cell $step] harness signoff.tcl] $step -cells $cell]
 }
 foreach {patch step cell} {
@@ -302,6 +302,7 @@ foreach {patch step cell} {
     tap_space_0p27 drc scr_p  tap_space_0p265 drc scr_p
     clamp_pad_ring_scr_pv ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
     w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr  nowell_tech_not_loaded lvs scr_p
+    kit_npn_tap_removed drc scr_n
 } {
     # a patch that does not apply is left to its test, which fails naming it
     if {[catch {fault_scratch $patch} d]} continue
@@ -383,6 +384,22 @@ test layout_fault_tap_spacing_fails_both_drc {
     if {![regexp {FAIL\s+scr_p\s+drc\s+magic_drc=[1-9][^\n]*diff/tap\.3} $out]} { error "magic drc did not report diff/tap.3: $out" }
     if {![regexp {FAIL\s+scr_p\s+drc\s+[^\n]*klayout_drc=[1-9][^\n]*difftap\.3} $out]} { error "klayout did not report difftap.3: $out" }
     return "[caught p_tap_spacing_cut [string trim [lindex [regexp -inline -line {^FAIL\s+scr_p\s+drc.*$} $out] 0]]]; $ok"
+}
+# A kit cell under the kit's name with other content: the GDS that savetop
+# writes loses one tap piece of the kit's fixed NPN cell, which keeps its
+# name (tests/cases/faults/kit_npn_tap_removed.patch).  scr_n's own_kit.cells
+# must fail naming that cell and the tap layer, and say the PNP equal; the
+# unpatched copy passes it, having compared both kit cells.
+fault kit_npn_tap_piece_removed "own kit-cell check (own_kit.cells, scr_n)"
+test layout_fault_kit_npn_tap_piece_removed_fails_kit_cells {
+    set ok [clean_passes scr_n drc own_kit.cells]
+    set det [clean_detail scr_n drc own_kit.cells]
+    if {![string match "*: sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x*, sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x* equal to the kit's on every layer" $det]} { error "the unpatched scr_n's kit-cell check does not say it compared both kit cells: $det" }
+    set d [fault_scratch kit_npn_tap_removed]
+    set c [caught_fail kit_npn_tap_piece_removed "*FAIL*scr_n*drc*own_kit.cells=1*sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x* differs from the kit's on 65/44 at *" tclsh [file join $d harness signoff.tcl] drc -cells scr_n]
+    set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 [tsv_rows [file join $d build signoff.tsv]] scr_n] own_kit.cells]
+    if {[lindex $r 3] ne "fail" || ![string match "*sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x* equal to the kit's on every layer" [lindex $r 4]]} { error "scr_n's own_kit.cells row does not fail the NPN alone: $r" }
+    return "$c; $ok ([lindex [split $det :] end])"
 }
 test layout_fault_ring_side_fails_guardring {
     set ok [clean_passes scr_p ring guardring]
