@@ -79,7 +79,7 @@ item bench.mc {The detector inverter threshold gets a 20-run fixed-seed Monte Ca
 # ---- 4. layout, DRC, LVS, extraction and re-simulation per cell ------------
 # DRC is three decks (Magic drc(full), sky130A_mr.drc, sky130A.lydrc with
 # FEOL on) and the own checks of the documented rules no deck codes right
-set drc_checks {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25}
+set drc_checks {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells}
 foreach c {scr_p scr_pv scr_n dstring_k0 dstring_k1 dstring_k2 dstring_k3 det_rc_hi det_rc_lo clamp_pad clamp_pwr} {
     item layout.$c {Magic Tcl layout of every cell.} [list [list signoff $c area_um2]]
     item drc.$c {Then DRC, LVS, RC extraction and re-simulation. (DRC)} [list [list signoff $c {*}$drc_checks]]
@@ -90,10 +90,11 @@ foreach c {scr_p scr_pv scr_n} {
     item ring.$c {Each SCR gets a guard ring.} [list [list signoff $c guardring]]
     # the brief's "the kit's pnp_05v5 and npn_05v5" as the foundry qualifies
     # them: its own fixed device layouts (rule x.25 for the pnp marker),
-    # found in the GDS read-back as the kit's cells, and x.25 run on it
+    # found in the GDS read-back as the kit's cells, x.25 run on it, and
+    # every kit cell of the GDS equal to the kit's (own_kit.cells)
     item bjt.$c {The SCR is built from the kit's pnp_05v5 and npn_05v5 (the foundry's own fixed device layouts).} [list \
         [list grep build/layout/$c/readback/$c.spice {(?n)^X\S+ .* sky130_fd_pr__rf_pnp_05v5_W3p40L3p40$} {(?n)^X\S+ .* sky130_fd_pr__rf_npn_05v5_W1p00L[12]p00$}] \
-        [list signoff $c own_x.25]]
+        [list signoff $c own_x.25 own_kit.cells]]
 }
 # the substrate the trigger works against (the brief's "substrate-triggered
 # SCR"): no extractor sees it, so harness/substrate.tcl extracts it from
