@@ -60,6 +60,36 @@ on its GDS read-back:
   tolerances (1 % in W and L, 2 % in diode area) are made ten times tighter:
   the layouts draw every device from the netlists' own values, and at 1 % a
   1 % W error inside a child cell passed.
+- **Kit cells equal to the kit's** (`own_kit.cells`,
+  `harness/klayout/own_rules.py`): every cell of a cell's GDS whose name is
+  a cell of the kit's `sky130_fd_pr.gds` is compared with the kit's cell,
+  read at run time under `PDK_ROOT` (nothing of the kit is kept in the
+  repo): flattened with its children, XORed on every layer, its labels
+  equal. The BJT markers npn.dg (82/20, as the kit's NPN cells carry it) and
+  pnp.dg (82/44) must lie only in such cells, so the kit's NPN under another
+  name fails. Each cell's row names the kit cells compared and how often
+  each is placed (scr_n: `sky130_fd_pr__rf_npn_05v5_W1p00L2p00 x8,
+  sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x2 equal to the kit's on every
+  layer`), or says "no kit cell". A kit GDS that is missing, not a stream,
+  cut short or without the kit's BJT cells fails the row as not checked.
+  `tests/60_rules.test` fails the kit NPN with one contact moved 5 nm, with
+  one tap piece removed and under another name, names only the damaged one
+  of two kit cells, and passes the kit's NPN as Magic writes it; the
+  planted fault `kit_npn_tap_removed` (one tap piece gone from the NPN cell
+  in scr_n's GDS, under the kit's name) passes Magic DRC and both KLayout
+  decks and fails `own_kit.cells`.
+- **Every size drawn is the netlist's, or the layout refuses.** Each layout
+  script takes every W, L, nf, m, area, perim, l and w, and the BJT models,
+  from its cell's netlist evaluated once over `build/params.tcl`
+  (`netlist_devices` / `cell_devices` in `harness/magic/sizes.tcl`: a
+  number, `{param}`, or a quoted expression of those). A name the
+  parameters do not hold, a unit suffix (sizes are plain um under the kit's
+  `.option scale=1.0u`), a stray character, a size not above zero or a
+  fractional count stops the layout with one line naming the device and its
+  text. `tests/40_layout.test` draws the bypass W written as
+  `'2*{w_byp_lo}'` (400 um drawn, LVS matches), refuses `200u`, `2..00` and
+  the planted `'2*{w_byp_lox}'`, and scans the layout scripts for any size
+  read another way.
 - **One extraction per GDS.** Magic's R+C extraction walks hash tables keyed
   by memory addresses: the same GDS gave other node numbers on every run
   (`pad.t11` vs `pad.t38`), and without address randomisation still others
