@@ -43,6 +43,10 @@ set k0_pad_attempts {
 }
 declare pre clamp_pad_k0 pwrup_i {* * PADVDD * min} $k0_pad_reason $k0_pad_attempts
 declare pre clamp_pad_k0 leak_27 {* 27 DC * min} $k0_pad_reason $k0_pad_attempts
+# after layout the same path, through the extraction's metal
+set k0_pad_post_attempts [concat $k0_pad_attempts [list {"clamp_pad_k0 after layout (R+C extraction of the marker-free copy, interconnect corners of spec/rc.tcl), substrate corner min" "power-up 0.32 mA at -40 C, 0.22 mA at 27 C, 0.13 mA at 125 C; leak_27 0.22 mA (make)"}]]
+declare post clamp_pad_k0 pwrup_i {* * PADVDD * min} $k0_pad_reason $k0_pad_post_attempts
+declare post clamp_pad_k0 leak_27 {* 27 DC * min} $k0_pad_reason $k0_pad_post_attempts
 # below the design k the bare SCR plus the string holds below the supply:
 # the clamp is bistable there, and the leakage bench's DC operating point
 # (its second method) lands on the latched branch
@@ -51,5 +55,11 @@ set bistable_attempts {
     {"the variants as drawn; leak bench as for the design (ramp and hold 4 ms; DC operating point with the floating nodes started at 0 V)" "clamp_pad_k0 at 1.8 and 1.98 V, clamp_pad_k1 at 1.98 V, ss and ff 125 C: off 0.7-2.8 nA, DC point 0.16-2.2 mA (make)"}
 }
 declare pre clamp_pad_k0 {leak_125 leak_198} {* 125 DC * *} $bistable_reason $bistable_attempts
+declare post clamp_pad_k0 {leak_125 leak_198} {* 125 DC * *} $bistable_reason [concat $bistable_attempts [list {"clamp_pad_k0 after layout (R+C extraction of the marker-free copy, interconnect corners of spec/rc.tcl)" "off 0.90-2.8 nA after the ramp and hold; the DC operating point 1.1-2.8 uA of either sign at ss and ff 125 C, 1.8 and 1.98 V: off the latched branch, and still three orders above the off state (make)"}]]
+# clamp_pad_k0's post-layout holding trace with VSS floating at ss 125 C
+set k0_ndf_reason "The holding trace of clamp_pad_k0's ND path with VSS floating (NDF) at ss 125 C, substrate corner open, on the R+C extraction reached its count of 10000 timepoints at 33.2 us of its 45 us, before the current ramp ends: no holding figure. The k = 0 extraction is the largest of the tile (53 000 resistors: with the short, the pad net and, through cat_p = vss, the substrate taps' metal are resistor networks, harness/magic/extract_gds.tcl), and the NDF trace is the tile's stiffest run (the design's own takes 27 Newton iterations per accepted step near its end, README 'Runtime'). A study row: below the design k the holding rows are study results (spec/spec.tcl study_rows); the pre-layout NDF trace of the variant at the same point holds, and the ND trace with VSS tied after layout gives the variant's holding figure."
+declare post clamp_pad_k0 hold_v125 {ss 125 NDF * open} $k0_ndf_reason {
+    {"the trace as benches/hold.sp runs it (10 uA/us ramp, 20 ns maximum step, 100 uV vntol), count 10000 timepoints" "stopped at t = 33.2 us of 45 us; 32 min of one process (make)"}
+}
 declare pre clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason $bistable_attempts
 declare post clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason [concat $bistable_attempts [list {"clamp_pad_k1 after layout (R+C extraction, interconnect corners of spec/rc.tcl)" "off 0.68-2.5 nA, DC point 0.31-0.58 mA at ss and ff 125 C, 1.98 V (make)"}]]

@@ -487,7 +487,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2) and reports/results_post_full.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and reports/results_post_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -518,15 +518,15 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 
 | block | figure | limit | pre worst | pre status | post worst | post status |
 |---|---|---|---|---|---|---|
-| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) | - | NOT MEASURED |
-| clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | - | NOT MEASURED |
-| clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | - | NOT MEASURED |
-| clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | - | NOT MEASURED |
-| clamp_pad_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | - | NOT MEASURED |
-| clamp_pad_k0 | leak_27 | < 1 nA | 1.866e+05 nA (tt 27C DC 1.8V substrate min) | FAIL (2/4) | - | NOT MEASURED |
-| clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
-| clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) | - | NOT MEASURED |
-| clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | - | NOT MEASURED |
+| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value stopped by its count of 10000 timepoints at t = 3.318e-5 s of 45u (see /work/mk/build/bench_post/hold_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
+| clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | 2.802 V (ff -40C ND substrate open) | PASS (30) |
+| clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | 8.933 ns (ss 125C PSC100 substrate open) | PASS (30) |
+| clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | 3.215e+05 nA (ff -40C PADVDD 1.8V substrate min) | FAIL (6/6) |
+| clamp_pad_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) |
+| clamp_pad_k0 | leak_27 | < 1 nA | 1.866e+05 nA (tt 27C DC 1.8V substrate min) | FAIL (2/4) | 2.196e+05 nA (ff 27C DC 1.8V substrate min) | FAIL (2/4) |
+| clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 8.966e-10 A after the ramp and hold, 2.395e-06 A at the DC operating point) | FAIL (4/4) |
+| clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 9.259e-10 A after the ramp and hold, -2.756e-06 A at the DC operating point) | FAIL (4/4) |
+| clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | 1 latched (ff 125C HN 1.98V substrate open) | STUDY (12) |
 | clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (6) | 1.621 V (ss 125C PS substrate open) | STUDY (5) |
 | clamp_pad_k1 | pad_v_pulse | < 4 V | 2.962 V (ss -40C ND substrate open) | PASS (30) | 3.691 V (ss -40C ND substrate open) | PASS (30) |
 | clamp_pad_k1 | settle | < 20 ns | 12.43 ns (ss 125C PSC100 substrate open) | PASS (30) | 13.17 ns (ss 125C PSC100 substrate open) | PASS (30) |
@@ -579,27 +579,27 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 987cae2d5a25b3200e189c28800b1cb2e18d5cf2) and the results above.
+From reports/signoff.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 564 pass | 19021.5 |
-| clamp_pad_k0 | FAIL 16/78 | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 561 pass | 17949.9 |
-| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 562 pass | 18285.1 |
-| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 576 pass | 19757.9 |
-| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 379 pass | 7464.2 |
-| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 6968.5 |
-| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 374 pass | 7123.6 |
-| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 383 pass | 7804.9 |
-| det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 322 pass | 3022.6 |
-| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 337 pass | 3523.7 |
-| dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 3 pass | 64.2 |
-| dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 6 pass | 168.5 |
-| dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 8 pass | 267.8 |
-| dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | - | 10 pass | 367.1 |
-| scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 16 pass | 2238.8 |
-| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 15 pass | 1697.0 |
-| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (21 rules) | match pass | closed pass | 15 pass | 1697.0 |
+| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 564 pass | 19021.5 |
+| clamp_pad_k0 | FAIL 16/78 | FAIL 17/79 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 561 pass | 17949.9 |
+| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 562 pass | 18285.1 |
+| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 576 pass | 19757.9 |
+| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 379 pass | 7464.2 |
+| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 374 pass | 6968.5 |
+| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 374 pass | 7123.6 |
+| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 383 pass | 7804.9 |
+| det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 322 pass | 3022.6 |
+| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 337 pass | 3523.7 |
+| dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 3 pass | 64.2 |
+| dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 6 pass | 168.5 |
+| dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 8 pass | 267.8 |
+| dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 10 pass | 367.1 |
+| scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 16 pass | 2238.8 |
+| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 15 pass | 1697.0 |
+| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 15 pass | 1697.0 |
 
 ### CI time
 
