@@ -14,6 +14,10 @@
 source [file join [file dirname [info script]] lib.tcl]
 set fp [sources_fingerprint]
 set n 0
+# A text with every absolute path into this tree written relative to it
+# (a committed record must read the same from any clone: a figure's note
+# may name its run's log under build/).
+proc rel_paths {text} { string map [list "$::etrix_root/" ""] $text }
 foreach {src dst} {results.tsv results_full.tsv results_post.tsv results_post_full.tsv} {
     set f [file join $::build $src]
     if {![file readable $f]} { puts "record: no build/$src, not recorded"; continue }
@@ -25,13 +29,10 @@ foreach {src dst} {results.tsv results_full.tsv results_post.tsv results_post_fu
         if {[lindex $r 2] in {tt ss ff} && [lindex $r 1] in {pad_v_pulse pwrup_i}} { dict set pts "[lindex $r 2] [lindex $r 3]" 1 }
     }
     if {[dict size $pts] != 9} { puts "record: build/$src holds [dict size $pts] of 9 points (make sim / make post run all nine), not recorded"; continue }
-    spit [file join $::etrix_root reports $dst] "# sources $fp\n$t\n"
+    spit [file join $::etrix_root reports $dst] "# sources $fp\n[rel_paths $t]\n"
     puts "record: reports/$dst from build/$src ([llength [split $t \n]] lines, sources $fp)"
     incr n
 }
-# A text with every absolute path into this tree written relative to it
-# (a committed record must read the same from any clone).
-proc rel_paths {text} { string map [list "$::etrix_root/" ""] $text }
 # the sign-off rows of every cell (the README's stage table)
 set f [file join $::build signoff.tsv]
 set fs [file join $::build signoff.sources]

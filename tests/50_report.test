@@ -146,3 +146,19 @@ test report_area_without_a_read_back_is_a_fail {
     if {![regexp -line {^\| area \| clamp_pad \|.*no area: variant k=0 \(clamp_pad_k0\) has no read-back.*FAIL} [slurp $f]]} { error "the missing area is not an area FAIL of clamp_pad" }
     return "clamp_pad area: FAIL, 'no area' named (report rc $rc)"
 }
+# A committed record reads the same from any clone: no absolute path into a
+# build folder in reports/ or the README (harness/record.tcl writes the
+# tree's own paths relative to it).  The scan's own cases first: an
+# absolute path flagged, the same path relative not.
+proc abs_build_paths {text} { regexp -all -inline -line {(?:^|[\s("'=])/(?:[^\s/]+/)+build/\S*} $text }
+test committed_record_holds_no_absolute_path {
+    if {![llength [abs_build_paths "note (see /srv/x/clone/build/bench_post/a/ngspice.log)"]]} { error "the scan missed an absolute build path" }
+    if {[llength [abs_build_paths "note (see build/bench_post/a/ngspice.log)"]]} { error "the scan flagged a relative build path" }
+    set files [concat [glob -directory [file join $::etrix_root reports] *] [list [file join $::etrix_root README.md]]]
+    set bad {}
+    foreach f $files {
+        foreach m [abs_build_paths [slurp $f]] { lappend bad "[file tail $f]: [string trim $m]" }
+    }
+    if {[llength $bad]} { error "[llength $bad] absolute path(s) in the committed record: [join [lrange $bad 0 2] { | }]" }
+    return "[llength $files] record files, no absolute build path"
+}

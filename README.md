@@ -518,7 +518,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 
 | block | figure | limit | pre worst | pre status | post worst | post status |
 |---|---|---|---|---|---|---|
-| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value stopped by its count of 10000 timepoints at t = 3.318e-5 s of 45u (see /work/mk/build/bench_post/hold_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
+| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value stopped by its count of 10000 timepoints at t = 3.318e-5 s of 45u (see build/bench_post/hold_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
 | clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | 2.802 V (ff -40C ND substrate open) | PASS (30) |
 | clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | 8.933 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | 3.215e+05 nA (ff -40C PADVDD 1.8V substrate min) | FAIL (6/6) |
