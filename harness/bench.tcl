@@ -43,7 +43,10 @@ set view [dict get $opt -view]
 set dry [dict get $opt -dry]
 if {$view ni {pre post}} { die "unknown view '$view' (pre or post)" }
 if {[dict get $opt -only] eq ""} {
-    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch hotplug leak mc tlp trig trigneed} : {hold pulse pwrup glitch hotplug leak}}]
+    # after layout the TLP curve in the full set only (make post): it shows
+    # what the layout's metal and wells add to the 100 ns curve; the CI set
+    # has the 20 mA pulse rows for that
+    dict set opt -only [expr {$view eq "pre" ? {hold pulse pwrup glitch hotplug leak mc tlp trig trigneed} : [dict get $opt -set] eq "full" ? {hold pulse pwrup glitch hotplug leak tlp} : {hold pulse pwrup glitch hotplug leak}}]
 }
 if {[dict get $opt -out] eq ""} {
     dict set opt -out [file join $::build [expr {$view eq "pre" ? "results.tsv" : "results_post.tsv"}]]
@@ -99,6 +102,9 @@ proc sub_corners {bench} {
     # the trigger need: at the worst substrate corner only (spec row
     # trig_margin)
     if {$bench eq "trigneed"} { return $::substrate_trig_worst }
+    # after layout one TLP curve per path, at the CI set's TLP corner: 27
+    # runs on the extraction, not 27 per substrate corner
+    if {$bench eq "tlp" && $::view eq "post" && [dict get $opt -substrate] eq ""} { return [dict get $substrate_bench short tlp] }
     if {[dict get $opt -substrate] ne ""} { return [dict get $opt -substrate] }
     # a job of the CI set that names its own substrate corners (below)
     if {$::sub_job ne ""} { return $::sub_job }
@@ -781,7 +787,8 @@ foreach {bench fig ctl} {glitch glitch_latch xchk_glitch_control hotplug hotplug
 dict for {bm pts} $tlp_pts {
     lassign $bm block mode ::cur_sub
     set pts [lsort -real -index 0 $pts]
-    set f [open [file join $::build tlp_${block}_${mode}[expr {$::cur_sub eq "-" ? "" : "_$::cur_sub"}].tsv] w]
+    # before layout build/tlp_*.tsv, after layout build/bench_post/tlp_*.tsv
+    set f [open [file join $::build {*}[expr {$view eq "pre" ? {} : "bench_post"}] tlp_${block}_${mode}[expr {$::cur_sub eq "-" ? "" : "_$::cur_sub"}].tsv] w]
     puts $f "I_A\tV_qs_V\tV_peak_V"
     foreach p $pts { puts $f [join $p \t] }
     close $f
@@ -801,5 +808,15 @@ foreach r [lsort -index 1 $rows] { puts $fh [join $r \t] }
 close $fh
 set nf [llength [lsearch -all -index 8 $rows FAIL]]
 puts "bench: [llength $rows] figures, $nf FAIL -> $out"
-foreach r $rows { if {[lindex $r 8] eq "FAIL"} { puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V substrate [lindex $r 11]: [lindex $r 5] [lindex $r 10]" } }
-exit [expr {$nf ? 1 : 0}]
+# each failing figure in its spec row's display unit (harness/lib.tcl show),
+# a figure of no spec row in its own SI unit
+foreach r $rows {
+    if {[lindex $r 8] ne "FAIL"} continue
+    set fig [lindex $r 1]
+    set u [expr {[dict exists $spec $fig] ? [dict get $spec $fig unit] : [list [lindex $r 6] 1]}]
+    set lim [expr {[dict exists $spec $fig] ? " (limit [expr {[dict get $spec $fig op] eq "none" ? "=" : [dict get $spec $fig op]}] [show [dict get $spec $fig limit] $u])" : ""}]
+    puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V substrate [lindex $r 11]: [show [lindex $r 5] $u]$lim [lindex $r 10]"
+}
+# exit 3: the benches ran and figures fail (make goes on: the unmet list
+# judges them); a bench that cannot run dies with 2, a crash gives 1
+exit [expr {$nf ? 3 : 0}]

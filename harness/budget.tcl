@@ -38,6 +38,13 @@ if {![info exists ::etrix_root]} { source [file join [file dirname [info script]
 # ---- reading a netlist -----------------------------------------------------------
 # The logical cards of a SPICE text: '+' continuations joined, comment and
 # blank lines dropped, each trimmed.
+# a current to six digits (a Kirchhoff sum beside the supply's), scaled to
+# read: 37.0781 nA, not 3.70781e-08 A
+proc show6 {v} {
+    if {![string is double -strict $v] || $v == 0} { return "$v A" }
+    set e [expr {max(-15, min(0, int(floor(log10(abs($v)) / 3.0)) * 3))}]
+    return [format "%.6g %sA" [expr {$v / pow(10, $e)}] [lindex {f p n u m {}} [expr {($e + 15) / 3}]]]
+}
 proc budget_cards {text} {
     set out {}
     foreach l [split $text \n] {
@@ -392,7 +399,7 @@ proc budget_kcl {isup meters vals what} {
         }
         if {!$n} { return -code error "Kirchhoff $what: no ammeter on the $side side" }
         if {abs($s - $isup) > max($rel*abs($isup), $abs)} {
-            return -code error [format "Kirchhoff %s: the %d %s-side ammeters sum to %.6g A, the supply delivers %.6g A (beyond %g relative or %g A)" $what $n $side $s $isup $rel $abs]
+            return -code error [format "Kirchhoff %s: the %d %s-side ammeters sum to %s, the supply delivers %s (beyond %g relative or %s)" $what $n $side [show6 $s] [show6 $isup] $rel [show $abs {A 1}]]
         }
     }
     return ""
@@ -457,15 +464,15 @@ proc budget_measure {res meters dir nfiles} {
     foreach x $is { if {$x > [lindex $is $k]} { set k $i }; incr i }
     set tpk [lindex $ts $k]; set ipk [lindex $is $k]
     # sense, as the bench: the ramping supply delivers the peak
-    if {$ipk <= 0} { return -code error [format "sense: the largest supply current is %.3g A, the supply delivers nothing" $ipk] }
+    if {$ipk <= 0} { return -code error "sense: the largest supply current is [show $ipk {A 1}], the supply delivers nothing" }
     # the ramping supply charges the clamp; a current of the order of the
     # limit flowing back into it is non-physical (the bench's own check)
     set imn [tcl::mathfunc::min {*}$is]
-    if {$imn < -1e-9} { return -code error [format "sense: the supply receives %.3g A during power-up (non-physical for a passive clamp)" $imn] }
+    if {$imn < -1e-9} { return -code error "sense: the supply receives [show $imn {A 1}] during power-up (non-physical for a passive clamp)" }
     # the waveform's peak is ngspice's own (meas ipk over the same points)
     if {[dict exists $res vals ipk]} {
         set m [dict get $res vals ipk]
-        if {abs($m - $ipk) > max(1e-5*abs($m), 1e-15)} { return -code error [format "the written waveform's peak %.6g A is not ngspice's meas ipk %.6g A" $ipk $m] }
+        if {abs($m - $ipk) > max(1e-5*abs($m), 1e-15)} { return -code error "the written waveform's peak [show6 $ipk] is not ngspice's meas ipk [show6 $m]" }
     }
     set ist [budget_at $ts $is $::t_static]
     set vpk [dict create]; set vst [dict create]
@@ -594,7 +601,7 @@ proc budget_main {argv} {
                 append md [format "| %s | %s | %s | %.4g | %.1f %% | %.4g |\n" $sname $g [expr {[dict exists $what $g] ? [dict get $what $g] : ""}] [expr {$a*1e9}] [expr {100.0*$a/$ipk}] [expr {$c*1e9}]]
             }
         }
-        puts [format "  %s %s %sC substrate %s: peak %.4g nA at %.4g ms, static %.4g nA; largest from the supply: %s" $b $corner $temp $s [expr {$ipk*1e9}] [expr {$tpk*1e3}] [expr {$ist*1e9}] [lindex [budget_rank [lmap {g v} [dict get $fig sup] {list $g {*}$v}]] 0 0]]
+        puts [format "  %s %s %sC substrate %s: peak %s at %s, static %s; largest from the supply: %s" $b $corner $temp $s [show $ipk {nA 1e-9}] [show $tpk {ms 1e-3}] [show $ist {nA 1e-9}] [lindex [budget_rank [lmap {g v} [dict get $fig sup] {list $g {*}$v}]] 0 0]]
     }
     append md "\n## Worst point per block\n\n"
     dict for {b pts} $worst {
@@ -612,5 +619,7 @@ proc run_cmd {args} {
     return [list $rc $out]
 }
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    exit [expr {[budget_main $::argv] ? 1 : 0}]
+    # exit 3: a point whose budget fails its own check is on the unmet
+    # list (budget.<view>.<block>); the step ran to its end
+    exit [expr {[budget_main $::argv] ? 3 : 0}]
 }

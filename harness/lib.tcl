@@ -963,10 +963,30 @@ proc sources_fingerprint {} {
 }
 
 # A value in a spec row's display unit ({name scale}); a non-number as is.
+# The display unit stands while the number reads in it (0.1 to 1000 of it,
+# or zero); beyond, an SI unit (A V s Ohm F W with a prefix) takes the
+# prefix that puts the number between 1 and 1000 (0.187 mA, not
+# 1.866e+05 nA; 17 pA, not 0.017 nA).  A unit without an SI base (latched,
+# x, mm^2) keeps its scale.
 proc show {v unit} {
     lassign $unit name scale
-    if {![string is double -strict $v]} { return $v }
-    return [format "%.4g %s" [expr {$v/$scale}] $name]
+    if {$scale eq ""} { set scale 1 }
+    # (Tcl reads 'inf' and 'nan' as doubles: no number to scale)
+    if {![string is double -strict $v] || [string match -nocase *inf* $v] || [string match -nocase *nan* $v]} { return $v }
+    # (judged on the four digits printed: 1e-10 A in nA is 0.1 nA, not
+    # 0.09999999)
+    set x [format %.4g [expr {$v/$scale}]]
+    if {$x == 0 || (abs($x) >= 0.1 && abs($x) < 1000)} { return "$x $name" }
+    set pf {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 M 1e6 G 1e9}
+    if {![regexp {^([fpnumkMG]?)(A|V|s|Ohm|F|W)$} $name -> p base] || abs([dict get $pf $p] - $scale) > 1e-6 * $scale} {
+        return [format "%.4g %s" $x $name]
+    }
+    set e [expr {int(floor(log10(abs($v)) / 3.0)) * 3}]
+    # 999.96 pA prints as 1000: one prefix up
+    if {abs([format %.4g [expr {$v / pow(10, $e)}]]) >= 1000} { incr e 3 }
+    set e [expr {max(-15, min(9, $e))}]
+    set p [lindex {f p n u m {} k M G} [expr {($e + 15) / 3}]]
+    return [format "%.4g %s%s" [expr {$v / pow(10, $e)}] $p $base]
 }
 # Worst case of a row's measurements: the value closest to (or beyond) the
 # limit, with where it was measured; a missing value is the worst of all.
@@ -1061,7 +1081,7 @@ proc agree_to {name a b} {
 proc load_declarations {} {
     set ::decls {}
     proc ::declare {view blocks figs where reason attempts} {
-        if {$view ni {pre post signoff}} { die "spec/unmet_declared.tcl: view '$view' (pre, post or signoff)" }
+        if {$view ni {pre post signoff xcheck}} { die "spec/unmet_declared.tcl: view '$view' (pre, post, signoff or xcheck)" }
         if {[string trim $reason] eq ""} { die "spec/unmet_declared.tcl: $view $blocks $figs declared without a reason" }
         if {![llength $attempts]} { die "spec/unmet_declared.tcl: $view $blocks $figs declared without a recorded attempt" }
         foreach a $attempts { if {[llength $a] != 2} { die "spec/unmet_declared.tcl: $view $blocks $figs: an attempt is {what figure}, got '$a'" } }

@@ -390,4 +390,5 @@ if {[file readable $ft]} {
 }
 spit [file join $::build report.md] $out
 puts "report: build/report.md ([expr {$nfail ? "$nfail row(s) FAIL" : "no row fails"}])"
-exit [expr {$nfail ? 1 : 0}]
+# exit 3: the report is written and rows fail (the unmet list judges them)
+exit [expr {$nfail ? 3 : 0}]

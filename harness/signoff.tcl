@@ -758,7 +758,9 @@ if {$::worker_tsv eq "" && [llength $tops] > 1 && [njobs] > 1} {
     merge_rows $::w_files
     if {$step in {layout all}} { area_rows $tops }
     if {$::nbad} { lappend ::w_bad area }
-    if {[llength $::w_bad]} { puts "signoff $step: check(s) failed in [join [lsort $::w_bad] {, }]"; exit 1 }
+    # exit 3: the checks ran and some fail (a figure for the unmet list);
+    # a check that cannot run dies with 2
+    if {[llength $::w_bad]} { puts "signoff $step: check(s) failed in [join [lsort $::w_bad] {, }]"; exit 3 }
     puts "signoff $step: all checks passed"
     exit 0
 }
@@ -790,6 +792,6 @@ foreach t $tops {
     if {"pex" in $steps} { do_pex $cell; verdict $cell pex }
 }
 if {$::worker_tsv eq "" && $step in {layout all}} { area_rows $tops }
-if {$::nbad} { puts "signoff $step: $::nbad check(s) failed: [join $::badlist {, }]"; exit 1 }
+if {$::nbad} { puts "signoff $step: $::nbad check(s) failed: [join $::badlist {, }]"; exit 3 }
 puts "signoff $step: all checks passed"
 exit 0

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # harness/unmet.tcl -- the unmet list (make unmet; make test prints it too).
 #
-#   tclsh harness/unmet.tcl ?-check?
+#   tclsh harness/unmet.tcl ?-check|-verdict?
 #
 # One list of everything of the brief that is not built or not met, derived
 # from what exists and what was measured, never typed:
@@ -20,10 +20,18 @@
 # the exit is 1 when a failing figure is not declared or a declaration
 # matches no failing figure (stale); it is 2 on malformed data.  The list is
 # also written to build/unmet.md and build/unmet.tsv.
+# The closing verdict follows the list: figures met, failing declared,
+# failing undeclared, items not built, steps failed (build/steps.tsv,
+# harness/step.tcl), the client's failing rows first, then one line per
+# category of the list with its count.  With -verdict (the end of make) it
+# is printed without the list (build/unmet.md holds it), and the exit is 1
+# when a failing figure is not declared, a declaration is stale or a step
+# failed.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] specload.tcl]
 set check [expr {$argv eq "-check"}]
-if {$argv ni {{} -check}} { die "usage: tclsh harness/unmet.tcl ?-check?" }
+set verdict_only [expr {$argv eq "-verdict"}]
+if {$argv ni {{} -check -verdict}} { die "usage: tclsh harness/unmet.tcl ?-check|-verdict?" }
 set spec [spec_load]
 set P [expr {[file readable [file join $::build params.tcl]] ? [load_params] : {}}]
 set kdes [expr {[dict exists $P k] ? [dict get $P k] : ""}]
@@ -48,6 +56,11 @@ proc tsv {f} {
     foreach line [lrange [lsearch -all -inline -not -glob [split [string trim [slurp $f]] \n] #*] 1 end] { lappend rows [split $line \t] }
     return $rows
 }
+# every line (a file without a header: build/steps.tsv)
+proc tsv_all {f} {
+    if {![file readable $f]} { return {} }
+    lmap line [split [slurp $f] \n] { expr {$line eq "" ? [continue] : [split $line \t]} }
+}
 set res(pre) [tsv [file join $::build results.tsv]]
 set res(post) [tsv [file join $::build results_post.tsv]]
 set so [tsv [file join $::build signoff.tsv]]
@@ -56,7 +69,9 @@ set hand [tsv [file join $::build hand.tsv]]
 set ::entries {}
 set ::notes {}
 # entry: kind (NOT-BUILT NOT-MEASURED NOT-MET) id text
-proc entry {kind id text} { lappend ::entries [list $kind $id $text] }
+# (full: the whole text for build/unmet.md and .tsv when the printed line
+# is shortened)
+proc entry {kind id text {full ""}} { lappend ::entries [list $kind $id $text [expr {$full eq "" ? $text : $full}]] }
 
 # The 9-point record: rows measured by 'make' on the full set, committed
 # with the fingerprint of the sources that produced them.  It counts only
@@ -241,8 +256,8 @@ foreach view {pre post} {
         if {[lindex $r 8] ne "FAIL"} continue
         lassign $r block fig corner temp vsup value unit lim st mode note sub
         if {$sub eq ""} { set sub - }
-        set client "-"; set lt $lim
-        if {[dict exists $spec $fig]} { set client [dict get $spec $fig client]; set lt [limtxt [dict get $spec $fig]]; set value [show $value [dict get $spec $fig unit]] }
+        set client "-"; set lt [show $lim [list $unit 1]]
+        if {[dict exists $spec $fig]} { set client [dict get $spec $fig client]; set lt [limtxt [dict get $spec $fig]]; set value [show $value [dict get $spec $fig unit]] } else { set value [show $value [list $unit 1]] }
         lappend fails [list $view $block $fig "$corner $temp $mode $vsup $sub" $value $lt $client $note]
     }
 }
@@ -251,6 +266,15 @@ foreach r $so {
     if {$st eq "pass"} continue
     set lt [expr {[string match area_k* $chk] ? [limtxt [dict get $spec area]] : "0 items (clean)"}]
     lappend fails [list signoff $cell $chk "- - - - -" $value $lt [expr {[string match area* $chk] ? [dict get $spec area client] : "-"}] $detail]
+}
+# the hand analysis beside the benches (make xcheck, build/xcheck.tsv): a
+# pair that disagrees is a failing figure like any other (view xcheck,
+# block 'hand', figure the hand figure's name)
+set xc [tsv [file join $::build xcheck.tsv]]
+foreach r $xc {
+    lassign $r what hn hval bv where kind tol st why
+    if {$st eq "PASS"} continue
+    lappend fails [list xcheck hand $hn "- - - - -" "hand [format %.4g $hval], bench [expr {$bv eq "" ? "-" : [format %.4g $bv]}] at $where" "$kind within $tol" "-" "$what: $st"]
 }
 # ---- declarations: every failing figure declared, none stale ------------------
 set undeclared {}; set used {}
@@ -269,7 +293,12 @@ foreach f $fails {
     } else {
         lappend used $hit
         lassign [lindex $::decls $hit] - - - - reason attempts
-        entry NOT-MET $view.$block.$fig "$txt -- declared: $reason; [llength $attempts] attempt(s): [join [lmap a $attempts {join $a { -> }}] {; }]"
+        # printed: the figure, its limit and the reason's first sentence;
+        # build/unmet.md holds the client's words, the bench's note, the
+        # reason and every attempt
+        set first [expr {[regexp {^(.*?\.)\s} $reason -> fs] ? $fs : $reason}]
+        entry NOT-MET $view.$block.$fig "$view $block $fig at $where: $value, limit $lt -- declared, [llength $attempts] attempt(s): $first" \
+            "$txt -- declared: $reason; [llength $attempts] attempt(s): [join [lmap a $attempts {join $a { -> }}] {; }]"
     }
 }
 # stale: the declared figure was measured and none of its measurements fails
@@ -278,6 +307,7 @@ foreach f $fails {
 proc measured {view block fig where} {
     global res so
     if {$view eq "signoff"} { return [expr {[lsearch -index 1 [lsearch -all -inline -index 0 $so $block] $fig] >= 0}] }
+    if {$view eq "xcheck"} { return [expr {[lsearch -index 1 $::xc $fig] >= 0}] }
     foreach r $res($view) {
         if {[lindex $r 0] eq $block && [lindex $r 1] eq $fig && [string match $where "[lindex $r 2] [lindex $r 3] [lindex $r 9] [lindex $r 4] [lindex $r 11]"]} { return 1 }
     }
@@ -347,10 +377,77 @@ foreach {rf view} {results.tsv pre results_post.tsv post} {
     }
 }
 
+# ---- the closing verdict ------------------------------------------------------------
+# figures met: every PASS row of the benches before and after layout (with
+# the record's points) and every passing sign-off check
+set nmet 0; set nstudy 0
+foreach view {pre post} { foreach r $res($view) { switch -- [lindex $r 8] { PASS { incr nmet } STUDY { incr nstudy } } } }
+foreach r $so { if {[lindex $r 3] eq "pass"} { incr nmet } }
+set ndecl [expr {[llength $fails] - [llength $undeclared]}]
+set nnb [llength [lsearch -all -index 0 $::entries NOT-BUILT]]
+set nnm [llength [lsearch -all -index 0 $::entries NOT-MEASURED]]
+set steps [tsv_all [file join $::build steps.tsv]]
+# a line that does not read as a step's end is never a pass
+set i 0
+foreach s $steps {
+    incr i
+    if {[llength $s] != 4 || [lindex $s 1] ni {ok {figures fail} failed} || ![string is integer -strict [lindex $s 2]]} { die "build/steps.tsv line $i garbled (name, ok|figures fail|failed, exit code, last line): [join $s { | }]" }
+}
+set sfail [lmap s $steps {expr {[lindex $s 1] eq "failed" ? $s : [continue]}}]
+set sfig [lmap s $steps {expr {[lindex $s 1] eq "figures fail" ? [lindex $s 0] : [continue]}}]
+# the category of an entry: its state and the first part of its item (two
+# parts for the rule and second-method items)
+proc category {e} {
+    lassign $e kind id
+    set p [split $id .]
+    set c [lindex $p 0]
+    if {$c in {drc second}} { set c [join [lrange $p 0 1] .] }
+    return "[string map {- " "} $kind] $c"
+}
+proc verdict_lines {} {
+    global nmet nstudy ndecl undeclared nnb nnm steps sfail sfig fails spec stale
+    set v {}
+    lappend v "VERDICT (harness/unmet.tcl; the full list: build/unmet.md)"
+    lappend v [format "  %-34s %d" "figures met" $nmet]
+    if {$nstudy} { lappend v [format "  %-34s %d" "study results (variants below k)" $nstudy] }
+    lappend v [format "  %-34s %d" "figures failing, declared" $ndecl]
+    lappend v [format "  %-34s %d" "figures failing, NOT declared" [llength $undeclared]]
+    if {[llength $stale]} { lappend v [format "  %-34s %d" "declarations stale" [llength $stale]] }
+    lappend v [format "  %-34s %d" "items not built" $nnb]
+    lappend v [format "  %-34s %d" "rows not measured" $nnm]
+    lappend v [format "  %-34s %d of %d" "steps failed" [llength $sfail] [llength $steps]]
+    foreach s $sfail { lappend v "    step [lindex $s 0] FAILED (exit [lindex $s 2]): [lindex $s 3]" }
+    if {[llength $sfig]} { lappend v "    steps that ran with failing figures: [join $sfig {, }]" }
+    # the client's rows: a spec row with the client's own figure, on a
+    # block of the design (the variants below k are the tile's study)
+    set cl [dict create]
+    foreach f $fails {
+        lassign $f view block fig where value lt client
+        if {![dict exists $spec $fig] || [string match "(none*" $client]} continue
+        dict lappend cl "$view $block $fig" "$where: $value"
+    }
+    # (a clamp variant below the design k is named as such: the tile
+    # carries it for the lab, the design k is the product)
+    lappend v "  the client's rows failing: [expr {[dict size $cl] ? [dict size $cl] : "none"}]"
+    foreach k [lsort [dict keys $cl]] {
+        lassign $k view block fig
+        set pts [dict get $cl $k]
+        set var [expr {[regexp {_k(\d)$} $block -> kk] ? " (variant k = $kk)" : ""}]
+        lappend v "    $view-layout $block$var $fig, [dict get $spec $fig client]: [llength $pts] point(s), e.g. [lindex $pts 0]"
+    }
+    set cats [dict create]
+    foreach e $::entries { dict incr cats [category $e] }
+    lappend v "  the list by category:"
+    foreach c [lsort [dict keys $cats]] { lappend v [format "    %-34s %d" $c [dict get $cats $c]] }
+    lappend v "VERDICT END"
+    return $v
+}
+
 # ---- print and write -------------------------------------------------------------
 set n [llength $::entries]
 set lines {}
-if {$n} {
+if {$verdict_only} {
+} elseif {$n} {
     lappend lines "UNMET LIST: $n item(s) not built or not met (harness/unmet.tcl from spec/brief.tcl, spec/spec.tcl, spec/unmet_declared.tcl and build/)"
     foreach kind {NOT-MET NOT-MEASURED NOT-BUILT} {
         foreach e $::entries {
@@ -361,16 +458,20 @@ if {$n} {
 } else {
     lappend lines "UNMET LIST: empty -- every item of the brief is built and every figure met"
 }
-foreach s $stale { lappend lines "  STALE        $s" }
-foreach s $::notes { lappend lines "  (note) $s" }
-lappend lines "UNMET LIST END"
+if {!$verdict_only} {
+    foreach s $stale { lappend lines "  STALE        $s" }
+    foreach s $::notes { lappend lines "  (note) $s" }
+    lappend lines "UNMET LIST END"
+}
+lappend lines {*}[verdict_lines]
 puts [join $lines \n]
 set md "# Unmet list\n\nGenerated by harness/unmet.tcl. No release is cut while this list holds a row.\n\n| state | item | what |\n|---|---|---|\n"
 set tsvt "state\titem\twhat\n"
 foreach e $::entries {
-    append md "| [lindex $e 0] | [lindex $e 1] | [string map {| /} [lindex $e 2]] |\n"
-    append tsvt [join $e \t] \n
+    append md "| [lindex $e 0] | [lindex $e 1] | [string map {| /} [lindex $e 3]] |\n"
+    append tsvt [join [lrange [lreplace $e 2 2 [lindex $e 3]] 0 2] \t] \n
 }
+append md "\n```\n[join [verdict_lines] \n]\n```\n"
 spit [file join $::build unmet.md] $md
 spit [file join $::build unmet.tsv] $tsvt
 if {$check} {
@@ -381,4 +482,5 @@ if {$check} {
         exit 1
     }
 }
+if {$verdict_only && ([llength $undeclared] || [llength $stale] || [llength $sfail])} { exit 1 }
 exit 0

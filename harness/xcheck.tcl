@@ -7,7 +7,8 @@
 # (given and argued per line below).  The tolerances are below a factor of 2
 # wherever the hand model is a real prediction, so a bench that is off by 2,
 # has its sense swapped or takes a min for a max is caught.  Writes
-# build/xcheck.md and build/xcheck.tsv; exit 1 if any pair disagrees.
+# build/xcheck.md and build/xcheck.tsv; exit 3 if any pair disagrees (a
+# failing figure: the unmet list carries it, view xcheck), 2 on a bad input.
 #
 #   tclsh harness/xcheck.tcl ?-kminus1 RESULTS?
 # -kminus1 names the results of the holding bench run with k-1 diodes (the
@@ -20,7 +21,10 @@ proc tsvrows {f} {
     lmap l [lrange [lsearch -all -inline -not -glob [split [string trim [slurp $f]] \n] #*] 1 end] {split $l \t}
 }
 set hand [dict create]
-foreach r [tsvrows [file join $::build hand.tsv]] { dict set hand [lindex $r 0] [lindex $r 1] }
+set hunit [dict create]
+foreach r [tsvrows [file join $::build hand.tsv]] { dict set hand [lindex $r 0] [lindex $r 1]; dict set hunit [lindex $r 0] [lindex $r 2] }
+# a figure in the hand analysis's unit, scaled to read (harness/lib.tcl show)
+proc hshow {n v} { string trim [show $v [list [expr {[dict exists $::hunit $n] ? [dict get $::hunit $n] : ""}] 1]] }
 if {![dict size $hand]} { die "build/hand.tsv missing: run 'make hand' first" }
 set res [tsvrows [file join $::build results.tsv]]
 if {![llength $res]} { die "build/results.tsv missing: run 'make sim' or 'make sim-short' first" }
@@ -116,7 +120,7 @@ pair "trigger current into the NPN base (lowest)" i_trig [hv i_trig] [pick $res 
 #    the bench read 10-25 % above it (ss -40 C: 0.669 against 0.609 mA;
 #    ss 125 C: 0.359 against 0.290 mA); 35 %, inside a factor 2.
 set shand [dict create]
-foreach r [tsvrows [file join $::build substrate_hand.tsv]] { dict set shand [lindex $r 0] [lindex $r 1] }
+foreach r [tsvrows [file join $::build substrate_hand.tsv]] { dict set shand [lindex $r 0] [lindex $r 1]; dict set hunit [lindex $r 0] [lindex $r 2] }
 source [file join $::etrix_root spec substrate.tcl]
 foreach t {-40 27 125} {
     set hn i_trig_need_${substrate_trig_worst}_$t
@@ -152,10 +156,10 @@ set nf 0
 foreach o $out {
     lassign $o what hn hval bv where kind tol st why
     if {$st ne "PASS"} { incr nf }
-    append md "| $what | $hn | [format %.4g $hval] | [expr {$bv eq "" ? "-" : [format %.4g $bv]}] | $where | $kind | $tol | $st | $why |\n"
+    append md "| $what | $hn | [hshow $hn $hval] | [expr {$bv eq "" ? "-" : [hshow $hn $bv]}] | $where | $kind | $tol | $st | $why |\n"
     append tsv [join $o \t] \n
-    puts [format "xcheck %-4s %-58s hand %-10.4g bench %-10s %s" $st $what $hval [expr {$bv eq "" ? "-" : [format %.4g $bv]}] $where]
+    puts [format "xcheck %-4s %-58s hand %-10s bench %-10s %s" $st $what [hshow $hn $hval] [expr {$bv eq "" ? "-" : [hshow $hn $bv]}] $where]
 }
 spit [file join $::build xcheck.md] $md
 spit [file join $::build xcheck.tsv] $tsv
-exit [expr {$nf ? 1 : 0}]
+exit [expr {$nf ? 3 : 0}]

@@ -12,7 +12,9 @@
 # attempts show out of reach may stand at a release.
 #
 #   declare VIEW BLOCKS FIGURES WHERE REASON ATTEMPTS
-# VIEW     pre | post (bench results) | signoff (build/signoff.tsv)
+# VIEW     pre | post (bench results) | signoff (build/signoff.tsv) | xcheck
+#          (build/xcheck.tsv: the hand analysis beside the benches; block
+#          "hand", the figure its hand name)
 # BLOCKS   the block(s) (results) or cell(s) (sign-off), a list
 # FIGURES  the figure(s) (results) or check(s) (sign-off), a list; every
 #          pair of BLOCKS x FIGURES must fail, or the declaration is stale

@@ -42,6 +42,7 @@ test post_layout_benches_run_on_the_extraction {
         error "[expr {$nf - $held}] post-layout figures FAIL (not declared), e.g. [lindex $first 0] [lindex $first 1] [lindex $first 9] [lindex $first 2] [lindex $first 3] C: [lindex $first 5] (limit [lindex $first 7]) [lindex $first 10]"
     }
     if {$rc && !$held} { error "bench.tcl -view post exited $rc with no FAIL row" }
+    if {$rc ni {0 3} || ($nf && $rc != 3)} { error "bench.tcl -view post exited $rc with $nf FAIL row(s) (0 with none, 3 with some)" }
     return "$np post-layout spec figures PASS at the CI points; $held failing, all declared on the unmet list (see build/report.md)"
 }
 test post_layout_bad_view_rejected {

@@ -88,7 +88,7 @@ test unmet_check_passes_a_declared_failing_figure_and_lists_it {
     spit $f "[slurp $f]\ndeclare pre clamp_pwr pwrup_i {tt 27 *} {planted: detector C too large} {{{C x1.1} 10.01e-9}}\n"
     lassign [run $tcl [file join $d harness unmet.tcl] -check] rc out
     if {$rc} { error "a declared failing figure failed the check: $out" }
-    set l [lsearch -inline -regexp [split $out \n] {NOT MET.*pwrup_i at tt 27 .*declared: planted}]
+    set l [lsearch -inline -regexp [split $out \n] {NOT MET.*pwrup_i at tt 27 .*declared, 1 attempt\(s\): planted}]
     if {$l eq ""} { error "the declared figure is not on the list" }
     return [string trim $l]
 }
