@@ -126,7 +126,7 @@ test budget_kirchhoff_holds_on_a_run_and_the_static_current_is_ohms_law {
         set v [lindex [dict get $fig $side $g] 1]
         if {abs($v/$want - 1) > 1e-3} { error [format "%s (%s side) static %.6g A, want %.6g A" $g $side $v $want] }
     }
-    return [format "peak %.4g A at %.4g s, static %.6g A; Kirchhoff residual %.2g A" [dict get $fig ipk] [dict get $fig tpk] $ist [dict get $fig kcl]]
+    return "peak [show [dict get $fig ipk] {A 1}] at [show [dict get $fig tpk] {s 1}], static [show $ist {A 1}]; Kirchhoff residual [show [dict get $fig kcl] {A 1}]"
 }
 test budget_kirchhoff_fails_on_a_missing_or_reversed_ammeter {
     set res {}
@@ -268,7 +268,7 @@ test budget_of_clamp_pad_matches_the_bench {
     if {![string is double -strict $b]} { error "the bench's pwrup_i is no number: $b" }
     if {![agree_to pwrup_ivss $ipk $b]} { error [format "budget peak %.4g A, bench pwrup_i %.4g A" $ipk $b] }
     set top [lindex [lsearch -all -inline -index 5 $rows supply] 0]
-    return [format "peak %.4g A, bench %.4g A; largest from the supply %s %.3g A" $ipk $b [lindex $top 4] [lindex $top 6]]
+    return "peak [show $ipk {nA 1e-9}], bench [show $b {nA 1e-9}]; largest from the supply [lindex $top 4] [show [lindex $top 6] {nA 1e-9}]"
 }
 
 # The kit well cards' altermod lines (deck_well_fcs, harness/lib.tcl) under

@@ -136,8 +136,8 @@ release, declared with its best figure and the attempts.
 On a fresh machine of the `chip` kind, with `../shared` beside the clone:
 
 ```
-make        # main job: hand analysis, benches at 9 points, layout, sign-off, post-layout benches, reports
-make test   # the CI check; prints the unmet list, then 'N passed, N failed'
+make        # main job: hand analysis, benches at 9 points, layout, sign-off, post-layout benches, reports; ends with the verdict
+make test   # the CI check; prints the unmet list and the verdict, then 'N passed, N failed'
 ```
 
 `make` first runs its set-up step (`harness/prereq.tcl`): it installs the
@@ -149,7 +149,22 @@ missing tool or `PDK_ROOT` and how to get it, e.g.
 
 `make` prints the hand analysis (each figure with its reason), one line per
 bench run, one verdict line per cell and sign-off step, one `probe` line per
-clamp path, and the unmet list. It writes into `build/`: `hand.txt`,
+clamp path, and ends with the closing verdict (`make verdict`): figures met,
+failing figures declared and not declared, items not built, rows not
+measured, steps failed, the client's failing rows first, then one line per
+category of the unmet list with its count (the list itself is
+`build/unmet.md`; `make unmet` prints it). Every figure is printed in its
+spec row's unit, scaled to read (0.187 mA, not 1.866e+05 nA; harness/lib.tcl
+`show`).
+
+Each step runs through `harness/step.tcl`. A step that ran to its end with
+failing figures exits 3: make goes on, and the verdict judges each failing
+figure against `spec/unmet_declared.tcl`. A step that could not run (a
+missing file, a crash, a tool error: any other exit) stops `make` with
+`make: step '<name>' FAILED (exit N): <its last line>` and a non-zero exit;
+no recipe line is ignored. `make` exits non-zero at the verdict when a
+failing figure is not declared, a declaration is stale or a step failed
+(`build/steps.tsv` holds how each step ended). It writes into `build/`: `hand.txt`,
 `results.tsv` (benches before layout), `results_post.tsv` (the same benches
 on the R+C extraction), `signoff.tsv`, `probe.md`, `report.md` (every spec row
 with the client's figure, min/typ/max, worst corner and margin, pre beside
