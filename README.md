@@ -154,7 +154,9 @@ clamp path, and the unmet list. It writes into `build/`: `hand.txt`,
 on the R+C extraction), `signoff.tsv`, `probe.md`, `report.md` (every spec row
 with the client's figure, min/typ/max, worst corner and margin, pre beside
 post layout, the TLP figures beside the reference papers, the planted faults
-after `make test`), `unmet.md`, and PNG plots. It also writes the commit-sized
+after `make test`), `unmet.md`, and the PNG plots of `plots/<block>/<bench>/`
+(`make plots`; each with its limit drawn, `plots/index.md` lists each beside
+its row's figure and verdict). It also writes the commit-sized
 9-point record `reports/results_full.tsv`, `reports/results_post_full.tsv`
 and `reports/signoff.tsv` (`make record`, each with the fingerprint of the
 sources that produced it) and the README's tables below (`make readme`).
