@@ -513,8 +513,8 @@ dict for {view rows} $todo {
     # what was drawn, for the index (which reads the results afresh)
     set tsv "block\tbench\tmode\tsubstrate\tcorner\ttemp_C\tpng\tnote\n"
     foreach e $entries { append tsv [join $e \t] \n }
-    if {$view eq "post" && ![llength [glob -nocomplain -directory [file join $::build bench_post] tlp_*.tsv]]} {
-        append tsv "# after-layout TLP files absent (build/bench_post/tlp_*.tsv): no post-layout TLP plot\n"
+    if {![llength [lsearch -all -index 1 $entries tlp]]} {
+        append tsv "# [expr {$view eq "pre" ? "before-layout TLP files absent (build/tlp_*.tsv)" : "after-layout TLP files absent (build/bench_post/tlp_*.tsv)"}]: no $view-layout TLP plot\n"
     }
     spit [file join $pdir plotted_$view.tsv] $tsv
     file delete [file join $pdir skipped_$view.txt]

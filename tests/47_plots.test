@@ -47,6 +47,8 @@ proc holds_limit {g axis v what} {
 set pl_d [plots_tree base]
 
 test plots_axes_hold_and_draw_every_limit {
+    # a flat PNG of the former layout, left over, goes
+    spit [file join $::pl_d build plot_pulse_tt_27.png] ""
     lassign [plots_run $::pl_d] rc out
     if {$rc} { error "plots.tcl failed on the fixtures: [string trim $out]" }
     set pd [file join $::pl_d build plots]
@@ -73,7 +75,7 @@ test plots_axes_hold_and_draw_every_limit {
     foreach {b n} {pulse 2 hold 2 hold_ll 1 pwrup 1 tlp 1} {
         if {![dict exists $seen $b] || [dict get $seen $b] != $n} { error "$b: [expr {[dict exists $seen $b] ? [dict get $seen $b] : 0}] plots, want $n" }
     }
-    if {[llength [glob -nocomplain -directory [file join $::pl_d build] plot_*.png]]} { error "flat build/plot_*.png written" }
+    if {[llength [glob -nocomplain -directory [file join $::pl_d build] plot_*.png]]} { error "a flat build/plot_*.png left beside build/plots" }
     return "[join [lmap {b n} $seen {string cat "$b $n"}] {, }]: each axis holds its limit and draws it"
 }
 test plots_holding_point_is_the_results_figure {
@@ -125,6 +127,21 @@ test plots_index_pairs_each_plot_with_its_row {
     # grouped per block and bench
     if {![regexp {## clamp_pad\n(?:.*\n)*### pulse:(?:.*\n)*### hold:(?:.*\n)*## clamp_pwr\n} $md]} { error "not grouped per block and bench" }
     return "[llength $links] plots, each beside its row; the empty wave and the absent TLP files said"
+}
+# after layout the TLP curves are read from build/bench_post/ once the
+# benches write them there: drawn as _post, and no longer said absent
+test plots_post_layout_tlp_drawn_when_present {
+    set d [plots_tree posttlp]
+    file copy [file join $d build tlp_clamp_pad_PS_open.tsv] [file join $d build bench_post]
+    lassign [plots_run $d] rc out
+    if {$rc} { error "plots.tcl failed: $out" }
+    set g [file join $d build plots clamp_pad tlp PS_open_tt_27_post.gp]
+    if {![file readable $g] || ![string match "*bench_post/tlp_clamp_pad_PS_open.tsv*" [slurp $g]]} { error "no post-layout TLP plot from build/bench_post/" }
+    holds_limit [slurp $g] x [shown_limit pad_v_pulse] "post-layout TLP"
+    set md [slurp [file join $d build plots index.md]]
+    if {[string match "*after-layout TLP files absent*" $md]} { error "the index says the post-layout TLP files are absent" }
+    if {![string match {*(clamp_pad/tlp/PS_open_tt_27_post.png) | post | PS | open | tt | 27 | no row in results_post.tsv |*} $md]} { error "the post-layout TLP plot is not in the index beside its (missing) rows" }
+    return "build/bench_post/tlp_clamp_pad_PS_open.tsv drawn as clamp_pad/tlp/PS_open_tt_27_post.png"
 }
 test plots_that_cannot_run_fail {
     set res {}
