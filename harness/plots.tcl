@@ -70,11 +70,12 @@ set settle_cond [dict get [lim settle] cond]
 if {![regexp {\+-\s*([0-9.]+)\s*%} $settle_cond -> band_pct]} { die "spec row settle: no '+-N %' band in its condition" }
 if {![regexp {t = ([0-9.]+) ns} $settle_cond -> t_final_ns]} { die "spec row settle: no 't = N ns' final value in its condition" }
 set band [expr {$band_pct/100.0}]
-# the hold_v125 limit holds at 125 C; the holding traces at other
-# temperatures (row hold_v) are drawn against the same line, for reference
-# the current ramp of benches/hold.sp and the load line of benches/hold_ll.sp
-# start at 5 us (before it the step latches the path; holdtrace.tcl reads
-# the branch from there on)
+# The ramp-down of benches/hold.sp (current) and benches/hold_ll.sp (load
+# line) starts at 5 us: before it the step latches the path, and the
+# current column of hold.sp's wave is the ramp's formula, not yet its
+# current; holdtrace.tcl reads the branch from there on too.  (The
+# hold_v125 limit holds at 125 C; the traces at other temperatures, row
+# hold_v, are drawn against the same line, for reference.)
 set t_ramp 5e-6
 
 # ---- small helpers -------------------------------------------------------------
@@ -179,7 +180,7 @@ proc gp_run {scripts} {
     if {![llength $scripts]} return
     if {[catch {exec gnuplot {*}$scripts 2>@1} err]} {
         regsub {\n?child process exited abnormally$} [string trim $err] {} err
-        die "gnuplot failed on [rel [lindex $scripts 0]][expr {[llength $scripts] > 1 ? " (the first of [llength $scripts] scripts run together)" : ""}]: [string map [list \n " | "] [rel [string trim $err]]]"
+        die "gnuplot failed on the [llength $scripts] script(s) of [rel [file dirname [lindex $scripts 0]]]: [string map [list \n " | "] [rel [string trim $err]]]"
     }
     # gnuplot may exit 0 yet write nothing (a terminal it lacks)
     foreach s $scripts {
