@@ -7,7 +7,7 @@
 set tcl [info nameofexecutable]
 source [file join $::etrix_root harness specload.tcl]
 source [file join $::etrix_root harness holdtrace.tcl]
-set spec [spec_load]
+set pl_spec [spec_load]
 # a scratch tree with the fixtures as its build/
 proc plots_tree {name} {
     set d [scratch_tree plots_$name]
@@ -22,8 +22,8 @@ proc plots_run {d args} {
 }
 # a spec row's limit in its display unit, as the plots' axes carry it
 proc shown_limit {id} {
-    lassign [dict get $::spec $id unit] - scale
-    expr {[dict get $::spec $id limit]/double($scale)}
+    lassign [dict get $::pl_spec $id unit] - scale
+    expr {[dict get $::pl_spec $id limit]/double($scale)}
 }
 proc near {a b} { expr {abs($a - $b) <= 1e-9*max(1.0, abs($b))} }
 # every 'set <axis>range [a:b]' of a script (a multiplot sets one a panel)
