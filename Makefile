@@ -63,9 +63,8 @@ budget: hand ## the power-up current by device: clamp_pad, clamp_pwr at tt/ss/ff
 budget-post: ## the same on the R+C extraction with the substrate network (needs make substrate) -> build/pwrup_budget_post.md, .tsv
 	$(STEP) budget-post $(TCLSH) harness/budget.tcl -view post
 
-plots: ## PNG plots (gnuplot) of the holding traces, 20 mA transients and TLP curves into build/
+plots: ## PNG plots (gnuplot) per block and bench, before and after layout, into build/plots/<block>/<bench>/, with build/plots/index.md (each plot beside its row's figure, limit and verdict)
 	$(STEP) plots $(TCLSH) harness/plots.tcl
-	$(STEP) plots-post $(TCLSH) harness/plots.tcl -view post
 
 trigbuy: hand ## what the trigger device buys in the 20 mA zap: each path's pulse rows with its trigger device at 0, 1/8, 1/4, 1/2 and all of its width, ss -40, ff -40, ss 125 C, substrate min, before layout -> build/trigbuy.md, .tsv
 	$(STEP) trigbuy $(TCLSH) harness/trigbuy.tcl

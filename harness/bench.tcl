@@ -273,8 +273,12 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # layout: hold at most 2573 at the 20 ns maximum step, the post-layout ND
 # trace with VSS floating 2264 since its 100 uV vntol (16 000 before, see
 # benches/hold.sp); hold_ll 2349; pulse 1158, pwrup 613, glitch 716,
-# hotplug 3086, leak 264 (2511 before its 20 us maximum step), tlp 423,
-# mc_inv 1001 per run; trigneed 288 per transient of its bisection);
+# hotplug 3086, leak 264 (2511 before its 20 us maximum step), tlp 423
+# before layout and 1892 after (clamp_pad ND at 10 mA, tt 27 C, substrate
+# min: the level where the SCR is deciding to latch; in one process with
+# the path's other levels the same run reached its old count of 2000 at
+# 92 of 115 ns), mc_inv 1001 per run; trigneed 288 per transient of its
+# bisection);
 # numbers, not seconds, so a slower machine gives the
 # same verdict.
 set npts_max {
@@ -285,7 +289,7 @@ set npts_max {
     glitch   3000
     hotplug 12000
     leak     2000
-    tlp      2000
+    tlp      8000
     mc_inv   4000
     trig     4000
     trigneed 4000
