@@ -94,12 +94,13 @@ proc ci_substrate_cmd {} {
     list tclsh [file join $::etrix_root harness substrate.tcl] -corners [lsort -unique [concat {*}[dict values [dict get $sb short]]]]
 }
 proc post_short_cmd {} { list [info nameofexecutable] [file join $::etrix_root harness bench.tcl] -view post -set short }
-# A scratch copy of the tree (sources only) for planted faults.
+# A scratch copy of the tree (sources only, with docs/, whose reference
+# figures the report reads) for planted faults.
 proc scratch_tree {name} {
     set d [file join $::build scratch $name]
     file delete -force $d
     file mkdir $d
-    foreach f {analysis cells spec harness benches Makefile} {
+    foreach f {analysis cells spec harness benches docs Makefile} {
         if {[file exists [file join $::etrix_root $f]]} { file copy [file join $::etrix_root $f] $d }
     }
     file mkdir [file join $d build]

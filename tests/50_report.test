@@ -2,14 +2,29 @@
 # sign-off (after tests 30 and 40 have produced them), with the client's
 # figure beside ours, and every spec row present.
 set tcl [info nameofexecutable]
-# The reference papers: found through ../shared/reference/INDEX.md by their
-# 'cite as' name and cited by that name and their own table or figure
-# labels; a file name of a paper appears nowhere in the report.  The check
-# returns the reason it fails ("" when the report cites both papers).
+# The reference papers: their figures are docs/tlp_reference.tsv, each
+# paper found through ../shared/reference/INDEX.md by its 'cite as' name
+# and cited by that name, its title and its own section, figure or table
+# labels; a file name of a paper appears nowhere in the report, and no line
+# of the papers' scanned text either (the scan garbles digits: "the
+# temperature of 256" for 25 C).  The check returns the reason it fails
+# ("" when the report cites both papers cleanly).
 proc ref_check {md} {
-    if {[regexp -line {^REFERENCE MISSING: .*$} $md m]} { return $m }
-    if {![string match "*The DDSCR paper, Tab. 1*| DUT3 |*" $md]} { return "the DDSCR paper's Tab. 1 is not printed beside the TLP results" }
-    if {![string match "*The STSCR paper (0.25 um CMOS), holding voltages*> *V*" $md]} { return "the STSCR paper's holding voltages are not quoted" }
+    if {[regexp -line {^REFERENCE (MISSING|MISMATCH): .*$} $md m]} { return $m }
+    set i [string first "\n## TLP-style" $md]
+    if {$i < 0} { return "no TLP section" }
+    set j [string first "\n## " $md [expr {$i + 1}]]
+    set tlp [string range $md $i [expr {$j > $i ? $j : "end"}]]
+    foreach {what pat} {
+        "the DDSCR paper by its title" {*The DDSCR paper, "Design of ESD Protection Device for High Speed and Very Small Snapback DDSCR"*}
+        "the DDSCR paper's Tab. 1 with DUT3" "*\nTab. 1:*| DUT3 | TLP | 5.56 V | 4.23 V | 4.67 A |*"
+        "the STSCR paper by its title" {*The STSCR paper, "Latchup-free ESD protection design with complementary substrate-triggered SCR devices"*}
+        "the STSCR paper's Fig. 6 holding voltages" "*section II.B, Fig. 6:*| 25 C | 3.2 V |*"
+        "the STSCR paper's Fig. 20 clamped voltages" "*section IV.B, Fig. 20:*| 4.3 V |*"
+        "why the TLP holding voltage lies below the DC one" "*Why the TLP holding voltage*bypass*bare SCR*after the detector has released*"
+    } { if {![string match $pat $tlp]} { return "the TLP section lacks $what" } }
+    foreach g {"temperature of 256" "28C" "Theld" "OCR"} { if {[string first $g $tlp] >= 0} { return "the TLP section holds scanned text: '$g'" } }
+    if {[regexp -line {^> } $tlp]} { return "the TLP section quotes lines of a scanned paper" }
     set idx [file join $::etrix_root .. shared reference INDEX.md]
     set files [lmap l [split [slurp $idx] \n] {expr {[regexp {^\|[^|]*\|\s*(\S+\.txt)\s*\|} $l -> f] ? $f : [continue]}}]
     foreach f $files { if {[string first $f $md] >= 0} { return "the report names a paper by its file name $f" } }
@@ -42,7 +57,7 @@ test report_missing_reference_is_one_clear_line_and_fails {
         file copy $ref [file join $top shared reference]
         set d [file join $top main]
         file mkdir $d
-        foreach f {analysis cells spec harness benches Makefile} { file copy [file join $::etrix_root $f] $d }
+        foreach f {analysis cells spec harness benches docs Makefile} { file copy [file join $::etrix_root $f] $d }
         file mkdir [file join $d build]
         foreach f {params.tcl results.tsv signoff.tsv} { if {[file exists [file join $::build $f]]} { file copy [file join $::build $f] [file join $d build $f] } }
         set idx [file join $top shared reference INDEX.md]
@@ -161,4 +176,141 @@ test committed_record_holds_no_absolute_path {
     }
     if {[llength $bad]} { error "[llength $bad] absolute path(s) in the committed record: [join [lrange $bad 0 2] { | }]" }
     return "[llength $files] record files, no absolute build path"
+}
+
+# ---- each figure beside its second method (harness/tables.tcl) -------------
+# A pair is one condition: view, block, corner, temperature, supply, mode
+# and substrate corner all equal.  Planted rows that differ in one of them
+# only (the substrate corner: first method at min, second at typ, as the
+# table once paired them; the supply; the mode; the view) must stay
+# unpaired in both orders of the rows, and a pair at one condition must be
+# judged by the bench's own tolerance: past it DISAGREE, just inside agree.
+source [file join $::etrix_root harness tables.tcl]
+proc prow {fig v args} {
+    # a results row, every condition column given by name or defaulted
+    set c [dict merge {block clamp_pwr corner tt temp -40 supply - unit V mode VV sub min} $args]
+    list [dict get $c block] $fig [dict get $c corner] [dict get $c temp] [dict get $c supply] $v [dict get $c unit] - INFO [dict get $c mode] "" [dict get $c sub]
+}
+proc verdicts {views} { lsort [lmap p [second_method_pairs $views] {list [dict get $p view] [dict get $p first] [dict get $p mode] [dict get $p supply] [dict get $p substrate] [dict get $p v1] [dict get $p v2] [dict get $p verdict]}] }
+test second_method_pairs_only_at_one_condition {
+    set got {}
+    foreach {what views want} [list \
+        "substrate min beside typ" [list pre [list [prow pad_v_pulse 2.1421 sub min] [prow xchk_pulse_peak 2.1794 sub typ]]] \
+            {{pre pad_v_pulse VV - min 2.1421 {} {no second method}} {pre pad_v_pulse VV - typ {} 2.1794 {no first method}}} \
+        "supply 1.8 V beside 1.98 V" [list pre [list [prow pwrup_i 1.2e-9 supply 1.8 unit A] [prow xchk_pwrup_ivss 1.2e-9 supply 1.98 unit A]]] \
+            {{pre pwrup_i VV 1.8 min 1.2e-9 {} {no second method}} {pre pwrup_i VV 1.98 min {} 1.2e-9 {no first method}}} \
+        "mode PS beside ND" [list pre [list [prow hold_v125 2.20 block clamp_pad temp 125 mode PS] [prow xchk_hold_ll 2.20 block clamp_pad temp 125 mode ND]]] \
+            {{pre hold_v125/hold_v ND - min {} 2.20 {no first method}} {pre hold_v125 PS - min 2.20 {} {no second method}}} \
+        "view pre beside post" [list pre [list [prow settle 7.2e-9 unit s]] post [list [prow xchk_settle 7.3e-9 unit s]]] \
+            {{post settle VV - min {} 7.3e-9 {no first method}} {pre settle VV - min 7.2e-9 {} {no second method}}} \
+        "one condition, both methods" [list pre [list [prow pad_v_pulse 2.1421 sub typ] [prow xchk_pulse_peak 2.1421 sub typ] [prow pad_v_pulse 2.1794 sub min] [prow xchk_pulse_peak 2.1794 sub min]]] \
+            {{pre pad_v_pulse VV - min 2.1794 2.1794 agree} {pre pad_v_pulse VV - typ 2.1421 2.1421 agree}} \
+        ] {
+        # both orders of the rows, in every view
+        foreach rev {0 1} {
+            set vv [expr {$rev ? [concat {*}[lmap {v rr} $views {list $v [lreverse $rr]}]] : $views}]
+            set v [verdicts $vv]
+            if {$v ne [lsort $want]} { error "$what ([expr {$rev ? "rows reversed" : "rows in order"}]): got $v, want [lsort $want]" }
+        }
+        lappend got $what
+    }
+    # the tolerance as bench.tcl applies it (harness/lib.tcl ::xtol): peak
+    # |V| 1 mV at 2 V; Vh 3 % of the load line's; settling 0 to 0.3 ns later
+    foreach {f x a b want} {
+        pad_v_pulse xchk_pulse_peak 2.0 2.0011 DISAGREE  pad_v_pulse xchk_pulse_peak 2.0 2.0009 agree
+        hold_v125 xchk_hold_ll 2.0 2.0625 DISAGREE       hold_v125 xchk_hold_ll 2.0 2.0615 agree
+        settle xchk_settle 7.0e-9 7.31e-9 DISAGREE       settle xchk_settle 7.0e-9 7.29e-9 agree
+        settle xchk_settle 7.0e-9 6.99e-9 DISAGREE       settle xchk_settle 7.0e-9 7.0e-9 agree
+    } {
+        foreach rr [list [list [prow $f $a] [prow $x $b]] [list [prow $x $b] [prow $f $a]]] {
+            set v [lindex [verdicts [list pre $rr]] 0 end]
+            if {$v ne $want} { error "$f $a beside $x $b: $v, want $want" }
+        }
+    }
+    return "unpaired across: [join $got {, }]; paired at one condition; DISAGREE past the tolerance, agree just inside"
+}
+# The same through the report: a planted disagreement is a DISAGREE line
+# with its condition, a second method at another substrate corner than its
+# first stands alone ('no first method'), and the two values of the old
+# mispairing (2.1421 V at substrate min, 2.1794 V at typ) share no line.
+test report_second_method_table_pairs_by_condition {
+    set d [scratch_tree report_pairs]
+    set hdr "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate"
+    set rr [list [prow pad_v_pulse 2.1421 sub min] [prow xchk_pulse_peak 2.1794 sub typ] \
+        [prow pad_v_pulse 2.0 block clamp_pad mode PS corner ss] [prow xchk_pulse_peak 2.0011 block clamp_pad mode PS corner ss] \
+        [prow pad_v_pulse 2.0 block clamp_pad mode PS corner ff] [prow xchk_pulse_peak 2.0009 block clamp_pad mode PS corner ff]]
+    spit [file join $d build results.tsv] "$hdr\n[join [lmap r $rr {join $r \t}] \n]\n"
+    lassign [run $::tcl [file join $d harness report.tcl]] rc out
+    if {![file readable [file join $d build report.md]]} { error "no report written: [string range $out end-300 end]" }
+    set md [slurp [file join $d build report.md]]
+    set i [string first "\n## Each figure beside its second method" $md]
+    set sec [string range $md $i [string first "\n## " $md [expr {$i + 1}]]]
+    foreach l [split $sec \n] {
+        if {[string match "*2.1421 V*2.1794 V*" $l] || [string match "*2.1794 V*2.1421 V*" $l]} { error "the first method at substrate min stands beside the second at typ: $l" }
+    }
+    if {![regexp -line {^\| pre \| clamp_pad \| pad_v_pulse \| ss \| -40 \| - \| PS \| min \| 2 V \| 2\.0011 V \| \+1\.1 mV \| .* \| DISAGREE \|$} $sec]} { error "the planted disagreement (ss, 1.1 mV at 2 V) is not a DISAGREE line with its condition" }
+    if {![regexp -line {^\| pre \| clamp_pad \| pad_v_pulse / xchk_pulse_peak \| PS \| 2 \| .*\| DISAGREE \(1/2\); agree \(1/2\) \|$} $sec]} { error "the line of clamp_pad's pulse pairs does not count one DISAGREE of two" }
+    if {![regexp -line {^\| pre \| clamp_pwr \| pad_v_pulse \| tt \| -40 \| - \| VV \| typ \| - \| 2\.1794 V \| - \| .* \| no first method \|$} $sec]} { error "the second method at substrate typ is not listed without its first" }
+    return "planted DISAGREE listed with its condition, 1 mV inside agrees, min and typ never paired"
+}
+
+# ---- typ (harness/tables.tcl typ_of, the report's and the README's) -------
+# By the README's definition: tt, substrate typ, at 27 C, or at the row's
+# own temperature where it is measured at one only (hold_v125 at 125 C),
+# or at its own substrate corner where it has one only; the worst of the
+# paths there.
+test typ_is_tt_at_the_rows_own_condition {
+    set h [list [prow hold_v125 2.33 temp 125 sub min] [prow hold_v125 2.31 temp 125 sub typ] [prow hold_v125 2.29 temp 125 corner ss sub typ] [prow hold_v125 2.35 temp 125 corner ff sub typ]]
+    set p [list [prow pad_v_pulse 2.3 temp -40 sub typ] [prow pad_v_pulse 2.1 temp 27 sub typ] [prow pad_v_pulse 2.2 temp 125 sub typ] [prow pad_v_pulse 2.05 temp 27 sub min]]
+    set m [list [prow pad_v_pulse 1.7 temp 27 sub typ block clamp_pad mode PS] [prow pad_v_pulse 3.0 temp 27 sub typ block clamp_pad mode ND] [prow pad_v_pulse 0.9 temp 27 sub typ block clamp_pad mode NS]]
+    set t [list [prow trig_margin 1.6 temp 27 unit x] [prow trig_margin 0.9 temp -40 unit x corner ss]]
+    foreach {what sel op want} [list "hold_v125, 125 C only" $h > 2.31 "pad_v_pulse at -40/27/125 C" $p < 2.1 \
+        "three paths at tt 27 C" $m < 3.0 "substrate min only" $t > 1.6 "hold_v125 reversed" [lreverse $h] > 2.31] {
+        lassign [typ_of $sel $op] v
+        if {$v ne $want} { error "$what: typ '$v', want $want" }
+    }
+    # the report's hold_v125 row (125 C only) shows the tt 125 C value
+    set d [scratch_tree report_typ]
+    set hdr "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate"
+    spit [file join $d build results.tsv] "$hdr\n[join [lmap r $h {join $r \t}] \n]\n"
+    lassign [run $::tcl [file join $d harness report.tcl]] rc out
+    if {![file readable [file join $d build report.md]]} { error "no report written: [string range $out end-300 end]" }
+    if {![regexp -line {^\| hold_v125 \| clamp_pwr \| [^|]+\| [^|]+\| 2.29 V \| 2.31 V \(tt 125C VV substrate typ\) \| 2.35 V \|} [slurp [file join $d build report.md]] ]} { error "the report's hold_v125 row does not show typ 2.31 V (tt 125 C)" }
+    # the README's key figures take the same typ from the committed record
+    set rec [lmap l [lrange [lsearch -all -inline -not -glob [split [string trim [slurp [file join $::etrix_root reports results_full.tsv]]] \n] #*] 1 end] {split $l \t}]
+    lassign [typ_of [lmap r $rec {expr {[lindex $r 0] eq "clamp_pwr" && [lindex $r 1] eq "hold_v125" ? $r : [continue]}}] >] tv
+    if {![regexp -line {^\| hold_v125 \| clamp_pwr \| [^|]+\| [^/]+/ ([^/]+) /} [slurp [file join $::etrix_root README.md]] -> readme_typ]} { error "no hold_v125 row of clamp_pwr in the README" }
+    if {[string trim $readme_typ] ne [show $tv {V 1}]} { error "README typ of hold_v125 clamp_pwr '[string trim $readme_typ]', typ_of gives [show $tv {V 1}]" }
+    return "tt at 125 C for a 125 C row, 27 C where measured, the worst path, the own substrate corner; report and README alike ([show $tv {V 1}])"
+}
+
+# ---- the TLP section ------------------------------------------------------
+# The papers' figures are a committed data file, each value checked against
+# the paper's stored text: a value planted wrong there is one clear
+# REFERENCE MISMATCH line, and the section carries no scanned text.
+test tlp_section_cites_papers_by_title_and_figure {
+    set md [slurp [file join $::build report.md]]
+    set r [ref_check $md]
+    if {$r ne ""} { error $r }
+    # a copy of the tree with the real reference papers beside it (its own
+    # ../shared/reference), the figures' file planted wrong in one value
+    set top [file join $::build scratch report_tlpref]
+    file delete -force $top
+    file mkdir [file join $top shared]
+    file copy [file join $::etrix_root .. shared reference] [file join $top shared reference]
+    set d [file join $top main]
+    file mkdir [file join $d build]
+    foreach f {analysis cells spec harness benches docs Makefile} { file copy [file join $::etrix_root $f] $d }
+    foreach f {results.tsv params.tcl} { if {[file readable [file join $::build $f]]} { file copy -force [file join $::build $f] [file join $d build $f] } }
+    set rf [file join $d docs tlp_reference.tsv]
+    set t [slurp $rf]
+    if {![regsub {\tVh\t3\.85\tV} $t "\tVh\t3.58\tV" t]} { error "could not plant: no Fig. 8(a) 3.85 V row in docs/tlp_reference.tsv" }
+    spit $rf $t
+    lassign [run $::tcl [file join $d harness report.tcl]] rc out
+    if {![file readable [file join $d build report.md]]} { error "no report written: [string range $out end-300 end]" }
+    set md2 [slurp [file join $d build report.md]]
+    set lines [regexp -all -inline -line {^REFERENCE MISMATCH: .*$} $md2]
+    if {[llength $lines] != 1 || ![string match "*Fig. 8(a)*3.58 V*" [lindex $lines 0]]} { error "a value planted wrong: wanted one REFERENCE MISMATCH line, got: $lines" }
+    if {[ref_check $md2] eq ""} { error "a value planted wrong: the report check passes" }
+    return "both papers by title and figure/table, no scanned line; a planted 3.58 V: [lindex $lines 0]"
 }

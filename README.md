@@ -185,12 +185,14 @@ wherever both measured.
 Each figure kind has a second, independent look, run in `make test` at the
 CI points (at ss 125 for the load line) and by `make` at all nine; a
 disagreement beyond the stated tolerance is a FAIL of the figure, and the
-report shows both numbers side by side:
+report shows both numbers side by side, paired only at one condition (view,
+block, corner, temperature, supply, mode and substrate corner all equal)
+with the difference and its verdict:
 
 | figure | first method | second method | agreement |
 |---|---|---|---|
 | holding voltage | current ramp (benches/hold.sp) | load line, 22 V behind 1 kohm (benches/hold_ll.sp), on VV, PS and ND with VSS tied; ND with VSS floating (NDF) has no second method and is on the unmet list | 3 % |
-| pulse peak | ngspice `meas` of abs(V) | peak abs(V) of the written waveform; and the current out of the reference pin must be the injected 20 mA | 1 mV; 1 % |
+| pulse peak | ngspice `meas` of abs(V) | peak abs(V) of the written waveform; and the current out of the reference pin must be the injected 20 mA | 1 mV; 5 % (an ND zap charges the floating VSS through R_sub: harness/lib.tcl) |
 | power-up | peak supply current over the whole ramp | peak current out of the cell's vss pin (ammeter) | 1 % or 10 pA |
 | power-up by device (report only) | an ammeter on each device's supply and return side of the flattened deck (`harness/budget.tcl`), which must sum to the supply current | the hand analysis's budget per junction, C at 0.1 V x dV/dt plus its reverse current (`pwrup_*` in build/hand.tsv) | Kirchhoff to 1e-3 or 1 pA; the hand budget beside it, no gate |
 | leakage | ramp to the bias and hold 4 ms | DC operating point at the same bias, every pin | 5 % or 2 pA, at 125 C (below, the hold is an upper bound and the DC problem has spurious solutions) |
@@ -487,13 +489,13 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and reports/results_post_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b); typ is tt 27 C at substrate corner typ (tt 125 C for the 125 C rows); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and reports/results_post_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.165 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 0.05543 V | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.016 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 0.05543 V | PASS |
 | hold_v125 | clamp_pwr | > 1.98 V | 2.298 V / 2.31 V / 2.349 V | 2.298 V (ss 125C VV substrate typ) | 2.331 V / 2.338 V / 2.381 V | 2.331 V (ss 125C VV substrate open) | 0.3508 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 1.746 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 1.899 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 0.0418 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 3.046 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 3.734 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 0.0418 V | PASS |
 | pad_v_pulse | clamp_pwr | < 4 V | 2.053 V / 2.126 V / 2.347 V | 2.347 V (ss -40C VV substrate min) | 2.285 V / 2.501 V / 2.738 V | 2.738 V (ss 125C VV substrate open) | 1.262 V | PASS |
 | settle | clamp_pad | < 20 ns | 1.145 ns / 9.558 ns / 12.46 ns | 12.46 ns (tt 125C PSC100 substrate typ) | 1.07 ns / 10.3 ns / 13.3 ns | 13.3 ns (ss 125C PSC100 substrate min) | 6.7 ns | PASS |
 | settle | clamp_pwr | < 20 ns | 7.026 ns / 7.199 ns / 7.665 ns | 7.665 ns (ff 125C VV substrate min) | 7.666 ns / 7.883 ns / 8.111 ns | 8.111 ns (ss 125C VV substrate min) | 11.89 ns | PASS |
@@ -509,7 +511,7 @@ From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b)
 | leak_198 | clamp_pwr | < 100 nA | 0.3668 nA / 0.4581 nA / 0.6942 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | 0.5906 nA / 0.6827 nA / 0.9246 nA | 0.9246 nA (ff 125C DC 1.98V substrate min) | 99.08 nA | PASS |
 | hotplug_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HP 1.98V substrate min) | - | PASS |
 | hotplug_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C HV 1.98V substrate min) | - | PASS |
-| trig_margin | det_rc | > 2 x | 0.9468 x / - / 1073 x | 0.9468 x (ss -40C VV substrate min) | - | - | -1.053 x | FAIL |
+| trig_margin | det_rc | > 2 x | 0.9468 x / 1.628 x / 1073 x | 0.9468 x (ss -40C VV substrate min) | - | - | -1.053 x | FAIL |
 | inv_margin | det_rc | > 0.3 V | 0.9573 V / - / 0.9573 V | 0.9573 V (tt_mm 27C MC 1.8V) | - | - | 0.6573 V | PASS |
 
 ### Clamp variants (k other than the design's)
