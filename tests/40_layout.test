@@ -94,7 +94,7 @@ test layout_rule_coverage_names_every_uncoded_rule {
     if {[llength $miss]} { error "rule(s) coded by none but not on the unmet list: [join [lrange $miss 0 4] {, }]" }
     # planted: the own check of licon.9 taken out
     set d [layout_scratch rulecov]
-    file copy [file join $::etrix_root docs] $d
+    if {![file exists [file join $d docs]]} { file copy [file join $::etrix_root docs] $d }
     file copy -force [file join $::build signoff.tsv] [file join $d build signoff.tsv]
     file link -symbolic [file join $d build layout] [file join $::build layout]
     apply_patch $d own_licon9_removed

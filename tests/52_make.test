@@ -117,7 +117,7 @@ test make_stops_at_a_step_whose_input_is_renamed {
 # set's points
 proc verdict_scratch {name} {
     set d [scratch_tree verdict_$name]
-    foreach f {docs reports} { if {[file exists [file join $::etrix_root $f]]} { file copy [file join $::etrix_root $f] $d } }
+    foreach f {docs reports} { if {[file exists [file join $::etrix_root $f]] && ![file exists [file join $d $f]]} { file copy [file join $::etrix_root $f] $d } }
     foreach f {params.tcl hand.tsv results.tsv results_post.tsv signoff.tsv faults.tsv} {
         if {[file exists [file join $::build $f]]} { file copy [file join $::build $f] [file join $d build $f] }
     }

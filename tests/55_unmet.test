@@ -7,7 +7,7 @@ set unmet [file join $::etrix_root harness unmet.tcl]
 # a scratch tree with the docs, the record and this build's evidence
 proc unmet_scratch {name} {
     set d [scratch_tree unmet_$name]
-    foreach f {docs reports} { if {[file exists [file join $::etrix_root $f]]} { file copy [file join $::etrix_root $f] $d } }
+    foreach f {docs reports} { if {[file exists [file join $::etrix_root $f]] && ![file exists [file join $d $f]]} { file copy [file join $::etrix_root $f] $d } }
     foreach f {params.tcl hand.tsv results.tsv results_post.tsv signoff.tsv faults.tsv} {
         if {[file exists [file join $::build $f]]} { file copy [file join $::build $f] [file join $d build $f] }
     }

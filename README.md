@@ -510,9 +510,9 @@ From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b)
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.016 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 0.05543 V | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.016 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 55.43 mV | PASS |
 | hold_v125 | clamp_pwr | > 1.98 V | 2.298 V / 2.31 V / 2.349 V | 2.298 V (ss 125C VV substrate typ) | 2.331 V / 2.338 V / 2.381 V | 2.331 V (ss 125C VV substrate open) | 0.3508 V | PASS |
-| pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 3.046 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 3.734 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 0.0418 V | PASS |
+| pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 3.046 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 3.734 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 41.8 mV | PASS |
 | pad_v_pulse | clamp_pwr | < 4 V | 2.053 V / 2.126 V / 2.347 V | 2.347 V (ss -40C VV substrate min) | 2.285 V / 2.501 V / 2.738 V | 2.738 V (ss 125C VV substrate open) | 1.262 V | PASS |
 | settle | clamp_pad | < 20 ns | 1.145 ns / 9.558 ns / 12.46 ns | 12.46 ns (tt 125C PSC100 substrate typ) | 1.07 ns / 10.3 ns / 13.3 ns | 13.3 ns (ss 125C PSC100 substrate min) | 6.7 ns | PASS |
 | settle | clamp_pwr | < 20 ns | 7.026 ns / 7.199 ns / 7.665 ns | 7.665 ns (ff 125C VV substrate min) | 7.666 ns / 7.883 ns / 8.111 ns | 8.111 ns (ss 125C VV substrate min) | 11.89 ns | PASS |
@@ -520,8 +520,8 @@ From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b)
 | pwrup_i | clamp_pwr | < 10 nA | 1.072 nA / 1.291 nA / 1.81 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | 1.472 nA / 1.76 nA / 2.734 nA | 2.734 nA (ss 125C VV 1.8V substrate typ) | 7.266 nA | PASS |
 | glitch_latch | clamp_pad | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
 | glitch_latch | clamp_pwr | = 0 latched | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | 0 latched / 0 latched / 0 latched | 0 latched (tt -40C Gp 1.8V substrate min) | - | PASS |
-| leak_27 | clamp_pad | < 1 nA | 0.002908 nA / 0.007499 nA / 0.01668 nA | 0.01668 nA (ff 27C DC 1.8V substrate typ) | 0.005014 nA / 0.006683 nA / 0.01704 nA | 0.01704 nA (ff 27C DC 1.8V substrate open) | 0.983 nA | PASS |
-| leak_27 | clamp_pwr | < 1 nA | 9.284e-05 nA / 0.0001058 nA / 0.0003709 nA | 0.0003709 nA (ff 27C DC 1.8V substrate min) | 0.0001605 nA / 0.0004849 nA / 0.0006175 nA | 0.0006175 nA (ss 27C DC 1.8V substrate min) | 0.9994 nA | PASS |
+| leak_27 | clamp_pad | < 1 nA | 2.908 pA / 7.499 pA / 16.68 pA | 16.68 pA (ff 27C DC 1.8V substrate typ) | 5.014 pA / 6.683 pA / 17.04 pA | 17.04 pA (ff 27C DC 1.8V substrate open) | 0.983 nA | PASS |
+| leak_27 | clamp_pwr | < 1 nA | 92.84 fA / 105.8 fA / 370.9 fA | 370.9 fA (ff 27C DC 1.8V substrate min) | 160.5 fA / 484.9 fA / 617.5 fA | 617.5 fA (ss 27C DC 1.8V substrate min) | 0.9994 nA | PASS |
 | leak_125 | clamp_pad | < 100 nA | 1.858 nA / 1.959 nA / 2.299 nA | 2.299 nA (ff 125C DC 1.8V substrate typ) | 2.001 nA / 2.138 nA / 2.372 nA | 2.372 nA (ff 125C DC 1.8V substrate min) | 97.63 nA | PASS |
 | leak_125 | clamp_pwr | < 100 nA | 0.3632 nA / 0.4484 nA / 0.6677 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | 0.5869 nA / 0.673 nA / 0.8977 nA | 0.8977 nA (ff 125C DC 1.8V substrate min) | 99.1 nA | PASS |
 | leak_198 | clamp_pad | < 100 nA | 1.864 nA / 1.97 nA / 2.435 nA | 2.435 nA (ff 125C DC 1.98V substrate typ) | 2.007 nA / 2.149 nA / 2.44 nA | 2.44 nA (ff 125C DC 1.98V substrate open) | 97.56 nA | PASS |
@@ -540,9 +540,9 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value stopped by its count of 10000 timepoints at t = 3.318e-5 s of 45u (see build/bench_post/hold_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
 | clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | 2.802 V (ff -40C ND substrate open) | PASS (30) |
 | clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | 8.933 ns (ss 125C PSC100 substrate open) | PASS (30) |
-| clamp_pad_k0 | pwrup_i | < 10 nA | 2.81e+05 nA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | 3.215e+05 nA (ff -40C PADVDD 1.8V substrate min) | FAIL (6/6) |
+| clamp_pad_k0 | pwrup_i | < 10 nA | 281 uA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | 321.5 uA (ff -40C PADVDD 1.8V substrate min) | FAIL (6/6) |
 | clamp_pad_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) |
-| clamp_pad_k0 | leak_27 | < 1 nA | 1.866e+05 nA (tt 27C DC 1.8V substrate min) | FAIL (2/4) | 2.196e+05 nA (ff 27C DC 1.8V substrate min) | FAIL (2/4) |
+| clamp_pad_k0 | leak_27 | < 1 nA | 186.6 uA (tt 27C DC 1.8V substrate min) | FAIL (2/4) | 219.6 uA (ff 27C DC 1.8V substrate min) | FAIL (2/4) |
 | clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 8.966e-10 A after the ramp and hold, 2.395e-06 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 9.259e-10 A after the ramp and hold, -2.756e-06 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | 1 latched (ff 125C HN 1.98V substrate open) | STUDY (12) |
@@ -551,7 +551,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k1 | settle | < 20 ns | 12.43 ns (ss 125C PSC100 substrate open) | PASS (30) | 13.17 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k1 | pwrup_i | < 10 nA | 6.108 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 8.78 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
 | clamp_pad_k1 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (24) |
-| clamp_pad_k1 | leak_27 | < 1 nA | 0.01697 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.01728 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pad_k1 | leak_27 | < 1 nA | 16.97 pA (ff 27C DC 1.8V substrate open) | PASS (4) | 17.28 pA (ff 27C DC 1.8V substrate open) | PASS (4) |
 | clamp_pad_k1 | leak_125 | < 100 nA | 2.387 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 2.391 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
 | clamp_pad_k1 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 6.769e-10 A after the ramp and hold, 0.0001673 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 6.751e-10 A after the ramp and hold, 0.0003104 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k1 | hotplug_latch | = 0 latched | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) |
@@ -560,7 +560,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k3 | settle | < 20 ns | 12.44 ns (ff 125C PSC100 substrate open) | PASS (30) | 13.3 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k3 | pwrup_i | < 10 nA | 6.164 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 9.214 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
 | clamp_pad_k3 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (24) | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (24) |
-| clamp_pad_k3 | leak_27 | < 1 nA | 0.01668 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.01704 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pad_k3 | leak_27 | < 1 nA | 16.68 pA (ff 27C DC 1.8V substrate open) | PASS (4) | 17.04 pA (ff 27C DC 1.8V substrate open) | PASS (4) |
 | clamp_pad_k3 | leak_125 | < 100 nA | 2.519 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 2.673 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
 | clamp_pad_k3 | leak_198 | < 100 nA | 2.57 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 2.725 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pad_k3 | hotplug_latch | = 0 latched | 0 latched (tt 27C HP 1.98V substrate open) | PASS (12) | 0 latched (tt 27C HP 1.98V substrate open) | PASS (12) |
@@ -569,7 +569,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pwr_k0 | settle | < 20 ns | 6.707 ns (ff 125C VV substrate open) | PASS (6) | 7.963 ns (ss -40C VV substrate open) | PASS (6) |
 | clamp_pwr_k0 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 3.316 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k0 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) |
-| clamp_pwr_k0 | leak_27 | < 1 nA | 0.0003227 nA (ff 27C DC 1.8V substrate open) | PASS (4) | 0.0004918 nA (ff 27C DC 1.8V substrate open) | PASS (4) |
+| clamp_pwr_k0 | leak_27 | < 1 nA | 322.7 fA (ff 27C DC 1.8V substrate open) | PASS (4) | 491.8 fA (ff 27C DC 1.8V substrate open) | PASS (4) |
 | clamp_pwr_k0 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 0.8976 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
 | clamp_pwr_k0 | leak_198 | < 100 nA | 0.6941 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9245 nA (ff 125C DC 1.98V substrate open) | PASS (4) |
 | clamp_pwr_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) |
@@ -578,7 +578,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pwr_k1 | settle | < 20 ns | 7.568 ns (ss 125C VV substrate open) | PASS (6) | 8.1 ns (ss 125C VV substrate open) | PASS (6) |
 | clamp_pwr_k1 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 2.73 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k1 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) | 0 latched (tt 27C Gp 1.8V substrate open) | STUDY (12) |
-| clamp_pwr_k1 | leak_27 | < 1 nA | 0.0003707 nA (ff 27C DC 1.8V substrate min) | PASS (4) | 0.0005035 nA (ff 27C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k1 | leak_27 | < 1 nA | 370.7 fA (ff 27C DC 1.8V substrate min) | PASS (4) | 503.5 fA (ff 27C DC 1.8V substrate min) | PASS (4) |
 | clamp_pwr_k1 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.8977 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
 | clamp_pwr_k1 | leak_198 | < 100 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9246 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pwr_k1 | hotplug_latch | = 0 latched | 1 latched (tt 27C HV 1.98V substrate open) | STUDY (6) | 1 latched (ss 125C HV 1.98V substrate open) | STUDY (6) |
@@ -587,7 +587,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pwr_k3 | settle | < 20 ns | 7.595 ns (ss 125C VV substrate open) | PASS (6) | 8.096 ns (ss -40C VV substrate open) | PASS (6) |
 | clamp_pwr_k3 | pwrup_i | < 10 nA | 1.81 nA (ss 125C VV 1.8V substrate min) | PASS (6) | 2.738 nA (ss 125C VV 1.8V substrate min) | PASS (6) |
 | clamp_pwr_k3 | glitch_latch | = 0 latched | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (12) | 0 latched (tt 27C Gp 1.8V substrate open) | PASS (12) |
-| clamp_pwr_k3 | leak_27 | < 1 nA | 0.0003709 nA (ff 27C DC 1.8V substrate min) | PASS (4) | 0.0005045 nA (ff 27C DC 1.8V substrate min) | PASS (4) |
+| clamp_pwr_k3 | leak_27 | < 1 nA | 370.9 fA (ff 27C DC 1.8V substrate min) | PASS (4) | 504.5 fA (ff 27C DC 1.8V substrate min) | PASS (4) |
 | clamp_pwr_k3 | leak_125 | < 100 nA | 0.6677 nA (ff 125C DC 1.8V substrate min) | PASS (4) | 0.8977 nA (ff 125C DC 1.8V substrate min) | PASS (4) |
 | clamp_pwr_k3 | leak_198 | < 100 nA | 0.6942 nA (ff 125C DC 1.98V substrate min) | PASS (4) | 0.9246 nA (ff 125C DC 1.98V substrate min) | PASS (4) |
 | clamp_pwr_k3 | hotplug_latch | = 0 latched | 0 latched (tt 27C HV 1.98V substrate open) | PASS (6) | 0 latched (tt 27C HV 1.98V substrate open) | PASS (6) |
