@@ -37,7 +37,11 @@ if {![file readable $rf]} { die "no rule table $rf" }
 set rules {}
 foreach line [split [string trim [slurp $rf]] \n] {
     if {[string match #* $line] || [string match rule\t* $line]} continue
-    lappend rules [split $line \t]
+    set f [split $line \t]
+    # rule, section, flags, value, unit, text: a row of another shape is a
+    # transcription error, never a rule without flags
+    if {[llength $f] != 6} { die "$rf: the row of [lindex $f 0] has [llength $f] fields, not 6 (rule section flags value unit text)" }
+    lappend rules $f
 }
 if {![llength $rules]} { die "$rf holds no rule" }
 
@@ -134,13 +138,58 @@ proc applies {key} {
     foreach l [dict get $::prefix_layers $pre] { if {$l in $::used} { return 1 } }
     return 0
 }
+# Applicability by the rule's flags, read as the flag legend at the head of
+# SkyWater's Periphery Rules (its table "Use / Explanation" of the rule
+# flags) defines them, for this tile: an IP block on the periphery (no
+# areaid.ce), no drain-extended device, no esd_nwell_tap, on the kit's
+# aluminium back end (the kit's own deck sky130A_mr.drc fixes
+# 'backend_flow = AL' with 'do not change').  A flag that takes a rule off
+# this tile, with its reason:
+#   CU      "Rules applicable only to Cu BE flows": not the Al back end
+#           (a row flagged AL as well stays);
+#   IR      "IR drop check comparing Al database and slotted Cu database":
+#           there is no slotted Cu database of an Al back end;
+#   F       "Rule intended for Frame only, not checked inside Die";
+#   A       "Rule documents a functionality implemented in CL algorithms and
+#           may not be checked by DRC": the foundry's algorithm, not a rule
+#           on the drawn data (the m*.pd.2a/2b rows say how m*.pd.1 is
+#           evaluated; m*.pd.1 itself stays);
+#   EXEMPT  "Rule is an exception": an exemption of another rule, not a
+#           rule (x.15b exempts cpmm in named pad cells from x.15a).
+# Every other flag leaves the rule applying: P (periphery only: the tile is
+# periphery), NE, DE, TC (exemptions for structures or cells the tile has
+# not), DNF (drawn not equal final: the drawn rule still binds), LVS
+# (handled by LVS: still a rule of the drawn data), NC (a guideline, not
+# checked by DRC), RC (recommended at chip level, required at IP level: the
+# tile is IP) and RR (recommended at any IP level): a guideline or a
+# recommended rule is met or declared like any other.
+set ::flag_off {
+    CU     "Cu back-end flows only (flag CU); the kit's back end is Al"
+    IR     "Al-to-slotted-Cu IR-drop comparison (flag IR); no Cu database here"
+    F      "frame only (flag F)"
+    A      "documents the foundry's CL algorithm, not a rule on the drawn data (flag A)"
+    EXEMPT "an exemption of another rule, not a rule (flag EXEMPT)"
+}
+# every flag of the legend; a flag outside it is a transcription error
+set ::flag_legend {P NE NC TC A AD DE LVS F DNF RC RR AL CU IR EXEMPT}
+foreach r $rules {
+    foreach f [lindex $r 2] { if {$f ni $::flag_legend} { die "$rf: rule [lindex $r 0] has flag '$f', which the flag legend of SkyWater's Periphery Rules does not define" } }
+}
+proc flag_off {flags} {
+    # a rule of both back ends (CU and AL) applies to the Al one
+    foreach {f why} $::flag_off {
+        if {$f ni $flags} continue
+        if {$f in {CU IR} && "AL" in $flags} continue
+        return $why
+    }
+    return ""
+}
 # A rule of a drawn layer that is written for a structure the tile has not
-# and cannot have here: the frame (flag F), the seal ring, etest modules,
+# and cannot have here (after the flags): the seal ring, etest modules,
 # UHVI, the RF FETs of the kit's table H5, photodiodes, metal fuses.  Only
 # these, and only where the rule is about them: a rule that names one of
 # them as an exemption or exception, or applies outside it, still applies.
 set ::not_here {
-    {F flag} "frame only (flag F)"
     {seal ?ring|sealring|advSeal|areaid[.:]sl} "the seal ring"
     {areaid[.:]mt} "etest modules (areaid.mt)"
     {UHVI} "inside UHVI"
@@ -152,7 +201,6 @@ proc not_here {flags text} {
     # a rule that names such a structure only to exempt it still applies
     if {[regexp -nocase {exempt|except|exclud|outside|all other layers} $text]} { return "" }
     foreach {re why} $::not_here {
-        if {$re eq "F flag"} { if {"F" in $flags} { return $why } ; continue }
         if {[regexp $re $text]} { return $why }
     }
     return ""
@@ -192,13 +240,14 @@ foreach c $cells {
 
 # ---- table -------------------------------------------------------------------------
 set tsv "rule\tsection\tflags\tapplies\tcoded_by\t[join $cells \t]\n"
-set nrule 0; set napply 0; set ncoded 0; set uncoded {}; set failing {}
+set nrule 0; set napply 0; set ncoded 0; set uncoded {}; set failing {}; set offwhy [dict create]
 foreach r $rules {
     lassign $r rule section flags value unit text
     set key [rnorm $rule]
     incr nrule
     set ap [applies $key]
-    set why [expr {$ap ? [not_here $flags $text] : ""}]
+    set why [expr {$ap ? [flag_off $flags] : ""}]
+    if {$ap && $why eq ""} { set why [not_here $flags $text] }
     if {$why ne ""} { set ap 0 }
     set by [expr {[dict exists $coders $key] ? [lsort -unique [dict get $coders $key]] : {}}]
     set row [list $rule $section $flags [expr {$ap ? "yes" : ($why ne "" ? "no: $why" : "no")}] [expr {[llength $by] ? [join $by ,] : "-"}]]
@@ -209,6 +258,7 @@ foreach r $rules {
         lappend row [expr {$n ? "fail" : "pass"}]
         if {$n && $ap} { lappend failing "$rule ($c)" }
     }
+    if {$why ne ""} { dict lappend offwhy $why $rule }
     if {$ap} {
         incr napply
         if {[llength $by]} { incr ncoded } else { lappend uncoded [list $rule $flags $value $unit $text] }
@@ -219,7 +269,9 @@ spit [file join $::build rule_coverage.tsv] $tsv
 set md "# Rule coverage\n\nGenerated by harness/rule_coverage.tcl from docs/rules/periphery_rules.tsv, the kit's Magic tech file, sky130A_mr.drc, sky130A.lydrc, harness/klayout/own_rules.py and the sign-off of [llength $cells] cells (build/rule_coverage.tsv: every rule, who codes it, its verdict per cell).\n\n"
 append md "$nrule periphery rules; $napply apply to the layers the tile draws; $ncoded of those are coded by a deck or an own check; [llength $uncoded] by none; [llength $failing] fail in a cell.\n\n"
 if {[llength $failing]} { append md "Failing: [join $failing {, }]\n\n" }
-append md "| rule coded by none | flags | value | rule text |\n|---|---|---|---|\n"
+append md "Rules of a drawn layer that do not apply to this tile, by their flags (the flag legend of SkyWater's Periphery Rules) or the structure they are written for:\n\n| reason | rules | which |\n|---|---|---|\n"
+dict for {why rs} $offwhy { append md "| $why | [llength $rs] | [join [lsort -unique $rs] {, }] |\n" }
+append md "\n| rule coded by none | flags | value | rule text |\n|---|---|---|---|\n"
 foreach u $uncoded { lassign $u rule flags value unit text; append md "| $rule | $flags | $value $unit | $text |\n" }
 spit [file join $::build rule_coverage.md] $md
 puts "rule_coverage: $nrule rules, $napply apply to the tile, $ncoded coded, [llength $uncoded] coded by none, [llength $failing] failing (build/rule_coverage.md)"

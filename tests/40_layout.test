@@ -107,6 +107,87 @@ test layout_rule_coverage_names_every_uncoded_rule {
     return "[llength $rows] rules, [llength [lmap r $rows {expr {[lindex $r 3] eq "yes" ? 1 : [continue]}}]] apply, [llength $uncoded] coded by none (all on the unmet list), $held declared failures; licon.9 without its own check: on the unmet list"
 }
 
+# (a''') applicability by the rule's flags, as the flag legend at the head
+# of SkyWater's Periphery Rules defines them (harness/rule_coverage.tcl,
+# flag_off): on a drawn layer a rule flagged CU (without AL), IR, F, A or
+# EXEMPT does not apply, with the flag's reason; every other flag (P, RR,
+# NC, DNF, ...) leaves it applying; CU with AL applies in either order; an
+# unknown flag or a row of another shape stops the table.
+proc rulecov_scratch {name} {
+    set d [layout_scratch $name]
+    if {![file exists [file join $d docs]]} { file copy [file join $::etrix_root docs] $d }
+    file copy -force [file join $::build signoff.tsv] [file join $d build signoff.tsv]
+    if {![file exists [file join $d build layout]]} { file link -symbolic [file join $d build layout] [file join $::build layout] }
+    foreach f {rule_credit.tsv} { if {[file exists [file join $::build $f]]} { file copy -force [file join $::build $f] [file join $d build $f] } }
+    return $d
+}
+# the rule table of a scratch copy with some rules' flags set (dict rule
+# flags); the table's applies column per rule after rule_coverage.tcl, or
+# its exit code and output when it fails
+proc rulecov_with_flags {d edits} {
+    set out {}
+    foreach line [split [slurp [file join $::etrix_root docs rules periphery_rules.tsv]] \n] {
+        set f [split $line \t]
+        if {[dict exists $edits [lindex $f 0]]} { lset f 2 [dict get $edits [lindex $f 0]] }
+        lappend out [join $f \t]
+    }
+    spit [file join $d docs rules periphery_rules.tsv] [join $out \n]
+    lassign [run tclsh [file join $d harness rule_coverage.tcl]] rc out
+    if {$rc} { return [list fail $rc $out] }
+    set by [dict create]
+    foreach r [tsv_rows [file join $d build rule_coverage.tsv]] { if {![dict exists $by [lindex $r 0]]} { dict set by [lindex $r 0] [lindex $r 3] } }
+    return [list ok $by]
+}
+test layout_rule_applicability_follows_the_flag_legend {
+    set f [file join $::build rule_coverage.tsv]
+    if {![file readable $f]} { error "no build/rule_coverage.tsv (the rule coverage test above makes it)" }
+    set rows [tsv_rows $f]
+    set by [dict create]
+    foreach r $rows { if {![dict exists $by [lindex $r 0]]} { dict set by [lindex $r 0] [list [lindex $r 2] [lindex $r 3]] } }
+    set bad {}
+    # each flag's effect, on rules of layers the tile draws
+    foreach {rule want} {m1.13 {no: Cu back-end*} via.11 {no: Cu back-end*} ct.irdrop.1 {no: Cu back-end*}
+                         m1.pd.2a {no: documents the foundry*} x.15b {no: an exemption*}
+                         x.18 yes m1.pd.1 yes licon.12 yes m1.5 yes ct.1 yes li.2.- yes} {
+        if {![dict exists $by $rule]} { lappend bad "$rule not in the table"; continue }
+        lassign [dict get $by $rule] fl ap
+        if {![string match $want $ap]} { lappend bad "$rule \[$fl\]: applies '$ap', wanted '$want'" }
+    }
+    # every row: a flag's reason only with that flag; no CU-only rule applies
+    set off 0
+    foreach r $rows {
+        lassign $r rule - fl ap
+        if {[regexp {^no: .*\(flag ([A-Z]+)\)} $ap -> g]} {
+            incr off
+            if {$g ni $fl} { lappend bad "$rule: '$ap' but flags '$fl'" }
+        }
+        if {"CU" in $fl && "AL" ni $fl && $ap eq "yes"} { lappend bad "$rule: flagged CU only, yet applies" }
+    }
+    # the unmet list names no rule that does not apply
+    lassign [run tclsh [file join $::etrix_root harness unmet.tcl]] - uout
+    foreach r $rows {
+        lassign $r rule - fl ap
+        if {[string match "no*" $ap] && [string first "drc.rule.[string map {" " ""} $rule] " $uout] >= 0} { lappend bad "$rule does not apply ($ap) but is on the unmet list" }
+    }
+    if {[llength $bad]} { error [join $bad "; "] }
+    # CU with AL applies in both orders; CU beside RR takes a rule off in
+    # both orders
+    lassign [rulecov_with_flags [rulecov_scratch flags] {m1.13 {AL CU} m1.14 {CU AL} x.18 {RR CU} m1.5 {CU RR}}] st t o
+    if {$st ne "ok"} { error "rule_coverage.tcl failed on the scratch copy: $o" }
+    foreach {rule want} {m1.13 yes m1.14 yes x.18 {no: Cu back-end*} m1.5 {no: Cu back-end*}} {
+        if {![string match $want [dict get $t $rule]]} { lappend bad "scratch $rule: '[dict get $t $rule]', wanted '$want'" }
+    }
+    if {[llength $bad]} { error [join $bad "; "] }
+    # garbled: an unknown flag; a row without its flags field
+    lassign [rulecov_with_flags [rulecov_scratch flags_bad] {m1.13 {CU QQ}}] st rc o
+    if {$st ne "fail" || ![regexp {flag 'QQ'.*does not define} $o]} { error "an unknown flag: rule_coverage.tcl did not stop naming it ($st): $o" }
+    set d [rulecov_scratch flags_short]
+    spit [file join $d docs rules periphery_rules.tsv] [regsub -line {^(m1\.13\t[^\t]*)\t[^\t]*\t} [slurp [file join $::etrix_root docs rules periphery_rules.tsv]] "\\1\t"]
+    lassign [run tclsh [file join $d harness rule_coverage.tcl]] rc o
+    if {!$rc || ![regexp {m1\.13 has 5 fields, not 6} $o]} { error "a row without its flags: rule_coverage.tcl exit $rc, wanted a failure naming it: $o" }
+    return "$off rules of drawn layers taken off by their flags; CU with AL applies in both orders, CU with RR is off in both; an unknown flag and a short row stop the table"
+}
+
 # The substrate extraction of tests/44_substrate.test needs only the
 # read-back written just now: when that file runs too, it starts here and
 # runs beside the tests below (the post-layout benches of 45_post.test
