@@ -110,8 +110,9 @@ lvs: layout ## netgen LVS of the GDS read-back against the cell netlists
 pex: layout ## R+C extraction of every cell into build/pex/ (make post re-simulates on it)
 	$(STEP) pex $(TCLSH) harness/signoff.tcl pex
 
-signoff: hand ## all of layout, drc, lvs, guard-ring check, pex; then which deck or own check codes each periphery rule (build/rule_coverage.md)
+signoff: hand ## all of layout, drc, lvs, guard-ring check, pex; then each deck on the rules' minimal break cases (build/rule_credit.tsv) and which deck or own check codes each periphery rule (build/rule_coverage.md)
 	$(STEP) signoff $(TCLSH) harness/signoff.tcl all
+	$(STEP) rule-credit $(TCLSH) harness/rule_credit.tcl
 	$(STEP) rule-coverage $(TCLSH) harness/rule_coverage.tcl
 
 substrate: signoff hand ## each SCR's substrate network (trigger tap, PNP collector region, VSS taps) from its read-back at the corners of spec/substrate.tcl -> build/substrate.tsv, build/substrate.md, and into the clamps' R+C netlists -> build/pex_sub/

@@ -18,6 +18,12 @@
 #           set aside;
 #   own     a rule of harness/klayout/own_rules.py (urpm.N codes rpm.N on
 #           the tile's urpm resistors).
+# A name credits a rule to a deck only when the deck flags the rule's
+# minimal break cases (tests/cases/rules/credit_cases.tsv): harness/
+# rule_credit.tcl runs each deck on them and writes build/rule_credit.tsv;
+# a credit whose deck does not flag every case of the rule, inside the
+# case's box and under the rule's own name, is lost, and so is the credit
+# of a rule with no case (see 'credits' below).
 # A deck name covers the rules it spells out: m1.3ab is m1.3a and m1.3b,
 # licon.1b/c is licon.1b and licon.1c, ct.1_a is ct.1; diff/tap and difftap,
 # n/psd and nsdm/psdm, urpm and rpm are one prefix.
@@ -27,7 +33,8 @@
 # it in that cell (KLayout reports per category; the own checks per rule;
 # Magic only as a total, so a Magic-coded rule fails with any Magic item),
 # pass when none does, '-' when nothing codes it.
-# Writes build/rule_coverage.tsv and build/rule_coverage.md; harness/unmet.tcl
+# Writes build/rule_coverage.tsv, build/rule_coverage.md (with the credits
+# lost and why) and build/rule_credit_lost.tsv; harness/unmet.tcl
 # puts every applying rule that nothing codes on the unmet list.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::etrix_root harness klayout lydrc_wrong.tcl]
@@ -41,30 +48,10 @@ foreach line [split [string trim [slurp $rf]] \n] {
 }
 if {![llength $rules]} { die "$rf holds no rule" }
 
-# ---- names -------------------------------------------------------------------
-# one spelling per rule: lower case, no blanks, one prefix per layer
-proc rnorm {name} {
-    set n [string tolower [string map {" " ""} [string trim $name "() "]]]
-    regsub {\.-$} $n {} n
-    if {![regexp {^(.*?)\.(.*)$} $n -> pre suf]} { return $n }
-    set pre [string map {diff/tap difftap n/psdm npsd n/psd npsd nsdm npsd psdm npsd hvdifftap difftap hvnwell nwell hvnwel nwell hvpoly poly urpm rpm} $pre]
-    return $pre.$suf
-}
-# the rules a deck or own-check name covers
-proc expand {name} {
-    set n [rnorm $name]
-    if {![regexp {^(.*?)\.(.*)$} $n -> pre suf]} { return [list $n] }
-    regsub {_.*$} $suf {} suf
-    set out [list $pre.$suf]
-    set parts [split [string map {/ .} $suf] .]
-    set num ""
-    foreach p $parts {
-        if {[regexp {^(\d+)([a-z]*)$} $p -> d l]} { set num $d } elseif {$num ne "" && [regexp {^[a-z]+$} $p]} { set l $p; set d $num } else continue
-        lappend out $pre.$d$l
-        if {[string length $l] > 1} { foreach c [split $l ""] { lappend out $pre.$d$c } }
-    }
-    return [lsort -unique $out]
-}
+# ---- names ----------------------------------------------------------------------
+# rnorm, expand, codes_of_own: harness/rule_names.tcl (shared with
+# harness/rule_credit.tcl)
+source [file join $::etrix_root harness rule_names.tcl]
 
 # ---- who codes what ------------------------------------------------------------
 set pdk [pdk_root]
@@ -94,17 +81,43 @@ proc deck_names {f {skip {}}} {
 codes mr [deck_names $mr]
 codes lydrc [deck_names $ly [dict keys $::lydrc_wrong]]
 set own [lmap {- r} [regexp -all -inline {\("([a-z0-9.]+)", "} [slurp [file join $::etrix_root harness klayout own_rules.py]]] {set r}]
-# the own checks' names, and what each codes
-proc codes_of_own {r} {
-    switch -- $r {
-        licon.1 { return [expand licon.1/1b/1c] }
-        licon.2bcd { return [expand licon.2b/c/d] }
-        urpm.1bf { return [expand rpm.1b/c/d/e/f] }
-        urpm.1gk { return [expand rpm.1g/h/i/j/k] }
-    }
-    return [expand $r]
-}
 foreach r $own { foreach k [codes_of_own $r] { dict lappend coders $k own } }
+
+# ---- credits: the decks flag the rules' cases ----------------------------------------
+# build/rule_credit.tsv (harness/rule_credit.tcl): rule, deck, case,
+# flagged, markers, category.  A deck or own check keeps its credit for a
+# rule only when it flagged every case of that rule (a rule broken in two
+# ways has two cases); a rule with no case loses every credit.  Lost
+# credits -> lost: dict rule -> list of "deck: why".
+set cf [file join $::build rule_credit.tsv]
+if {![file readable $cf]} { die "no credit table $cf (make signoff runs harness/rule_credit.tcl first): no deck can be credited with a rule" }
+set flagged [dict create]
+set cl [split [string trim [slurp $cf]] \n]
+if {[lindex $cl 0] ne "rule\tdeck\tcase\tflagged\tmarkers\tcategory"} { die "$cf: not a credit table (header '[lindex $cl 0]')" }
+foreach line [lrange $cl 1 end] {
+    set f [split $line \t]
+    lassign $f r dk cs fl k
+    if {[llength $f] != 6 || $dk ni {magic mr lydrc own} || $fl ni {yes no} || ![string is integer -strict $k] || ($fl eq "yes") != ($k > 0)} {
+        die "$cf: a line that is not rule, deck, flagged yes/no with its marker count: '$line'"
+    }
+    dict lappend flagged "$r $dk" [list $cs $fl]
+}
+if {![dict size $flagged]} { die "$cf holds no case" }
+set lost [dict create]
+set named $coders
+dict for {key srcs} $coders {
+    set keep {}
+    foreach src [lsort -unique $srcs] {
+        if {![dict exists $flagged "$key $src"]} {
+            dict lappend lost $key "$src: no case of the rule in tests/cases/rules/credit_cases.tsv"
+            continue
+        }
+        set miss [lmap x [dict get $flagged "$key $src"] {expr {[lindex $x 1] eq "yes" ? [continue] : [lindex $x 0]}}]
+        if {[llength $miss]} { dict lappend lost $key "$src: deck $src does not flag case [join $miss {, }]"; continue }
+        lappend keep $src
+    }
+    if {[llength $keep]} { dict set coders $key $keep } else { dict unset coders $key }
+}
 
 # ---- what the tile draws -------------------------------------------------------
 set cells {}
@@ -193,6 +206,7 @@ foreach c $cells {
 # ---- table -------------------------------------------------------------------------
 set tsv "rule\tsection\tflags\tapplies\tcoded_by\t[join $cells \t]\n"
 set nrule 0; set napply 0; set ncoded 0; set uncoded {}; set failing {}
+set lostrows {}
 foreach r $rules {
     lassign $r rule section flags value unit text
     set key [rnorm $rule]
@@ -214,6 +228,8 @@ foreach r $rules {
         if {[llength $by]} { incr ncoded } else { lappend uncoded [list $rule $flags $value $unit $text] }
     }
     append tsv [join $row \t]\n
+    # the credits this rule lost to its cases (see 'credits' above)
+    if {[dict exists $lost $key]} { foreach l [dict get $lost $key] { lappend lostrows [list $rule [lindex $row 3] {*}[split [string map {": " \x01} $l] \x01]] } }
 }
 spit [file join $::build rule_coverage.tsv] $tsv
 set md "# Rule coverage\n\nGenerated by harness/rule_coverage.tcl from docs/rules/periphery_rules.tsv, the kit's Magic tech file, sky130A_mr.drc, sky130A.lydrc, harness/klayout/own_rules.py and the sign-off of [llength $cells] cells (build/rule_coverage.tsv: every rule, who codes it, its verdict per cell).\n\n"
@@ -221,5 +237,21 @@ append md "$nrule periphery rules; $napply apply to the layers the tile draws; $
 if {[llength $failing]} { append md "Failing: [join $failing {, }]\n\n" }
 append md "| rule coded by none | flags | value | rule text |\n|---|---|---|---|\n"
 foreach u $uncoded { lassign $u rule flags value unit text; append md "| $rule | $flags | $value $unit | $text |\n" }
+# the credits lost: a deck named the rule but did not flag its minimal
+# break case (build/rule_credit.tsv), or the rule has no case
+# (one line per rule and deck: a rule of several table rows, x.2, once)
+set lostrows [lsort -unique $lostrows]
+set lt "rule\tapplies\tdeck\twhy\n"
+foreach l $lostrows { append lt [join $l \t]\n }
+spit [file join $::build rule_credit_lost.tsv] $lt
+set ncredit 0
+foreach key [lsort -unique [lmap r $rules {rnorm [lindex $r 0]}]] {
+    if {[dict exists $named $key]} { incr ncredit [llength [lsort -unique [dict get $named $key]]] }
+}
+set lap [lmap l $lostrows {expr {[lindex $l 1] eq "yes" ? $l : [continue]}}]
+set nlap [llength $lap]
+append md "\n## Credits lost\n\nA rule is credited to a deck only when the deck flags every minimal break case of the rule (tests/cases/rules/credit_cases.tsv, run by harness/rule_credit.tcl: build/rule_credit.tsv).  $ncredit credits of the table's rules by name; [llength $lostrows] lost, $nlap of them of rules that apply, listed here (all in build/rule_credit_lost.tsv).\n\n"
+append md "| rule | deck | why the credit is lost |\n|---|---|---|\n"
+foreach l $lap { lassign $l rule ap dk why; append md "| $rule | $dk | $why |\n" }
 spit [file join $::build rule_coverage.md] $md
-puts "rule_coverage: $nrule rules, $napply apply to the tile, $ncoded coded, [llength $uncoded] coded by none, [llength $failing] failing (build/rule_coverage.md)"
+puts "rule_coverage: $nrule rules, $napply apply to the tile, $ncoded coded, [llength $uncoded] coded by none, [llength $failing] failing; [llength $lostrows] credits lost to their cases, $nlap of applying rules (build/rule_coverage.md)"

@@ -230,6 +230,11 @@ proc kit_mag_snapshot {} {
 if {[lsearch -glob $files *40_layout.test] >= 0} {
     set ::kit_before [kit_mag_snapshot]
     bg_start tclsh [file join $::etrix_root harness signoff.tcl] all
+    # the decks on the rules' minimal break cases (build/rule_credit.tsv,
+    # which the rule coverage of tests/40_layout.test reads) need only the
+    # kit and tests/cases/rules/: one KLayout or Magic process at a time,
+    # half a minute, beside the sign-off
+    bg_start tclsh [file join $::etrix_root harness rule_credit.tcl]
 }
 set ::tstart [clock milliseconds]
 set ::rt(steps) {}

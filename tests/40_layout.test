@@ -63,6 +63,10 @@ test layout_signoff_all_cells_clean_but_the_declared {
 # of a scratch copy; licon.9 is then coded by none and the unmet list names it.
 fault own_check_removed "rule coverage and the unmet list"
 test layout_rule_coverage_names_every_uncoded_rule {
+    # the credit table first (started beside the sign-off by
+    # harness/runtests.tcl; run here when it was not)
+    lassign [run tclsh [file join $::etrix_root harness rule_credit.tcl]] rc out
+    if {$rc} { error "rule_credit.tcl failed: $out" }
     lassign [run tclsh [file join $::etrix_root harness rule_coverage.tcl]] rc out
     if {$rc} { error "rule_coverage.tcl failed: $out" }
     set f [file join $::build rule_coverage.tsv]
@@ -96,6 +100,7 @@ test layout_rule_coverage_names_every_uncoded_rule {
     set d [layout_scratch rulecov]
     if {![file exists [file join $d docs]]} { file copy [file join $::etrix_root docs] $d }
     file copy -force [file join $::build signoff.tsv] [file join $d build signoff.tsv]
+    file copy -force [file join $::build rule_credit.tsv] [file join $d build rule_credit.tsv]
     file link -symbolic [file join $d build layout] [file join $::build layout]
     apply_patch $d own_licon9_removed
     lassign [run tclsh [file join $d harness rule_coverage.tcl]] rc out
