@@ -133,8 +133,13 @@ foreach line [lrange [split [string trim [slurp [file join $::build signoff.tsv]
 }
 if {![llength $cells]} { die "no signed-off cell with a GDS in build/layout (make signoff first)" }
 set lu [file join $::build rule_layers.txt]
-set rc [catch {exec timeout $::hang_s klayout -b -r [file join $::etrix_root harness klayout layers_used.py] -rd input=[join $gds ,] -rd out=$lu < /dev/null 2>@1} out]
-if {$rc || ![file readable $lu]} { die "layers_used.py failed (rc=$rc): [lindex [split [string trim $out] \n] end]" }
+set lc [file join $::build rule_cells.txt]
+file delete $lu $lc
+set rc [catch {exec timeout $::hang_s klayout -b -r [file join $::etrix_root harness klayout layers_used.py] -rd input=[join $gds ,] -rd out=$lu -rd cells_out=$lc < /dev/null 2>@1} out]
+if {$rc || ![file readable $lu] || ![file readable $lc]} { die "layers_used.py failed (rc=$rc): [lindex [split [string trim $out] \n] end]" }
+# every cell name of the signed-off GDS (the kit's device cells among them)
+set ::tile_cells [split [string trim [slurp $lc]] \n]
+if {![llength $::tile_cells]} { die "layers_used.py found no cell in [llength $gds] GDS" }
 set used [split [string trim [slurp $lu]] \n]
 # rule prefix -> the GDS layers that make it apply
 set prefix_layers {
@@ -210,9 +215,29 @@ set ::not_here {
     {photoDiode} "photodiodes"
     {[Ff]uses? } "metal fuses"
 }
+# A rule written for cells of given names ("for cell names ...", "inside
+# cells with name ...") applies where the tile has a cell of such a name
+# (the names of the rule's text, '*' a wildcard, against every cell of the
+# signed-off GDS), unless it confines something to those cells; one
+# written for standard-cell areas ("inside
+# areaid.sc") where the tile draws areaid.sc (81/4).
+proc named_cells_absent {text} {
+    if {![regexp -nocase {cell ?names?|cells? with names?|cells? of names?} $text]} { return "" }
+    # a rule that confines a layer to such cells (x.25: pnp.dg only within
+    # them) binds every cell
+    if {[regexp -nocase {only (within|inside|in)\M} $text]} { return "" }
+    set names [lmap {- n} [regexp -all -inline {([A-Za-z][A-Za-z0-9]*_[A-Za-z0-9_*]+)} $text] {set n}]
+    # no name read from the text: the rule stays
+    if {![llength $names]} { return "" }
+    foreach n $names { foreach c $::tile_cells { if {[string match $n $c]} { return "" } } }
+    return "cells of the names it gives ([join [lrange $names 0 1] {, }][expr {[llength $names] > 2 ? ", ..." : ""}]); the tile has none"
+}
 proc not_here {flags text} {
     # a rule that names such a structure only to exempt it still applies
     if {[regexp -nocase {exempt|except|exclud|outside|all other layers} $text]} { return "" }
+    set w [named_cells_absent $text]
+    if {$w ne ""} { return $w }
+    if {[regexp {inside areaid[.:]sc\M} $text] && "81/4" ni $::used} { return "standard-cell areas (areaid.sc, 81/4); the tile draws none" }
     foreach {re why} $::not_here {
         if {[regexp $re $text]} { return $why }
     }
