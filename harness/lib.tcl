@@ -937,22 +937,33 @@ proc canon_rc {cards} {
     return $out
 }
 
-# Fingerprint (sha1) of every source that decides a bench figure: the hand
-# analysis, the cell netlists and layout scripts, the benches, the harness
-# that runs and measures them (with the string rule and the n-well
-# junction finder of the extraction), and the spec (with spec/ports.tcl, which
-# places every DUT pin).  A committed 9-point record
-# (reports/, written by harness/record.tcl) counts only for these very
-# sources.
+# Fingerprint (sha1) of every source that can change a recorded result
+# (reports/: the bench figures before and after layout, the sign-off rows,
+# the CI time): the hand analysis, the cell netlists and layout scripts, the
+# benches, the Magic and KLayout scripts of drawing, read-back, extraction
+# and every check of the sign-off (harness/magic/, harness/klayout/: the
+# own rule checks, the ring check, the deck filter and its list of the older
+# deck's wrong codings, the n-well junction finder, the substrate solver),
+# the harness that runs and measures them and writes the record, and all of
+# spec/ (the limits, the ports, the substrate corners, the RC trims and the
+# declared failures).  A committed record counts only for these very
+# sources.  Not covered, since none of them writes or decides a recorded
+# value: the report, README, plot, unmet-list, rule-coverage and test
+# scripts, and docs/.
+proc fingerprint_files {} {
+    set files {}
+    foreach g {analysis/* benches/* cells/*/*.spice cells/*/layout.tcl
+               harness/magic/* harness/klayout/*
+               harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
+               harness/kstring.tcl harness/substrate.tcl harness/specload.tcl harness/record.tcl
+               spec/*} {
+        foreach f [glob -nocomplain -directory $::etrix_root $g] { if {[file isfile $f]} { lappend files $f } }
+    }
+    return [lsort -unique $files]
+}
 proc sources_fingerprint {} {
     package require sha1
-    set files {}
-    foreach g {analysis/*.sp analysis/*.tcl benches/*.sp cells/*/*.spice cells/*/layout.tcl
-               harness/magic/*.tcl harness/bench.tcl harness/holdtrace.tcl harness/lib.tcl harness/signoff.tcl
-               harness/kstring.tcl harness/klayout/wells.py
-               harness/substrate.tcl harness/klayout/substrate.py spec/spec.tcl spec/ports.tcl spec/substrate.tcl spec/rc.tcl} {
-        lappend files {*}[glob -nocomplain -directory $::etrix_root $g]
-    }
+    set files [fingerprint_files]
     set n [string length $::etrix_root/]
     set tok [sha1::SHA1Init]
     foreach f [lsort -unique $files] {

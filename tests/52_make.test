@@ -247,3 +247,47 @@ test record_is_the_same_from_two_clones_of_different_path_length {
     foreach f {results_full.tsv results_post_full.tsv signoff.tsv} x $a y $b { if {$x ne $y} { error "reports/$f differs between the two trees" } }
     return "reports/results_full.tsv, results_post_full.tsv, signoff.tsv identical from trees of path length [string length [file join $::build scratch rec_a]] and [string length [file join $::build scratch rec_a_clone_with_a_much_longer_path_name]]"
 }
+
+# ---- the record's sources ------------------------------------------------------------
+# The fingerprint that names a record's sources (sources_fingerprint,
+# harness/lib.tcl) changes with every kind of file that can change a
+# recorded result: one file of each kind, given one more comment line in a
+# scratch copy, gives another fingerprint; a file that writes or decides no
+# recorded value (the report, the plots, the README, the unmet list, the
+# rule coverage, a test, docs/) leaves it as it was.  A kind with no file
+# in the tree fails the test (nothing to change is no proof).
+test fingerprint_names_every_source_of_the_record {
+    set d [scratch_tree fingerprint]
+    foreach f {tests} { file copy [file join $::etrix_root $f] $d }
+    set fp {{d} {string trim [exec [info nameofexecutable] << "source [file join $d harness lib.tcl]; puts \[sources_fingerprint\]"]}}
+    set base [apply $fp $d]
+    if {![regexp {^[0-9a-f]{40}$} $base]} { error "no fingerprint: $base" }
+    set bad {}; set n 0
+    foreach {kind g covered} {
+        "hand analysis" analysis/*.tcl 1   "hand deck" analysis/*.sp 1   "bench deck" benches/*.sp 1
+        "cell netlist" cells/*/*.spice 1   "layout script" cells/*/layout.tcl 1
+        "Magic script" harness/magic/*.tcl 1   "own rule check" harness/klayout/own_rules.py 1
+        "ring check" harness/klayout/ring_check.py 1   "deck filter" harness/klayout/lydrc_filter.py 1
+        "older deck's wrong codings" harness/klayout/lydrc_wrong.tcl 1   "substrate solver" harness/klayout/substrate.py 1
+        "bench harness" harness/bench.tcl 1   "sign-off" harness/signoff.tcl 1   "record writer" harness/record.tcl 1
+        "library" harness/lib.tcl 1   "limits" spec/spec.tcl 1   "declared failures" spec/unmet_declared.tcl 1
+        "ports" spec/ports.tcl 1   "substrate corners" spec/substrate.tcl 1
+        "report" harness/report.tcl 0   "plots" harness/plots.tcl 0   "README tables" harness/readme.tcl 0
+        "unmet list" harness/unmet.tcl 0   "rule coverage" harness/rule_coverage.tcl 0   "a test" tests/52_make.test 0
+        "docs" docs/rules/periphery_rules.tsv 0
+    } {
+        set fs [lsort [glob -nocomplain -directory $d $g]]
+        if {![llength $fs]} { lappend bad "$kind: no file $g in the tree"; continue }
+        set f [lindex $fs 0]
+        set keep [slurp $f]
+        spit $f "$keep\n# one more line\n"
+        set now [apply $fp $d]
+        spit $f $keep
+        incr n
+        if {$covered && $now eq $base} { lappend bad "$kind ([string range $f [string length $d/] end]) changed, the fingerprint did not" }
+        if {!$covered && $now ne $base} { lappend bad "$kind ([string range $f [string length $d/] end]) changed the fingerprint, yet writes no recorded value" }
+    }
+    if {[apply $fp $d] ne $base} { lappend bad "the fingerprint did not come back with the files restored" }
+    if {[llength $bad]} { error [join $bad "; "] }
+    return "$n kinds of file: each source of the record changes the fingerprint, the others leave it"
+}
