@@ -6,7 +6,9 @@
 # layout  run cells/<cell>/layout.tcl in Magic -> build/layout/<top>/<top>.gds,
 #         then a FRESH Magic reads that GDS back and extracts it (sign-off
 #         is on the read-back, never on the .mag the script drew).
-# drc     Magic drc(full) on the read-back (own process), the KLayout kit
+# drc     Magic drc(full) on the read-back (own process; it writes the
+#         read-back out again, and every shape of the GDS on the layers Magic
+#         reads exactly must be in it: harness/klayout/readback.py), the KLayout kit
 #         deck sky130A_mr.drc (feol, beol, offgrid), the kit's older deck
 #         sky130A.lydrc with FEOL switched on (a copy made at run time in
 #         build/kit/), the own rule checks (harness/klayout/own_rules.py)
@@ -341,12 +343,54 @@ proc have_layout {cell} {
 proc do_magic_drc {cell} {
     set d [clean_dir [file join $::lay $cell mdrc]]
     file copy [file join $::lay $cell $cell.gds] $d
-    lassign [magic_run $d [file join $::etrix_root harness magic drc_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL [gds_top $cell]]] rc out
+    # the same process writes its read-back out again for do_readback
+    lassign [magic_run $d [file join $::etrix_root harness magic drc_gds.tcl] [list ETRIX_GDS $cell.gds ETRIX_CELL [gds_top $cell] ETRIX_RBGDS readback.gds]] rc out
     spit [file join $::lay $cell magic_drc.log] $out
     if {$rc == 124} { row $cell magic_drc hang fail "hang: magic DRC gave no answer within the hang guard of $::hang_s s"; return }
     if {![regexp {DRC_COUNT (\d+)} $out -> n]} { row $cell magic_drc error fail "no DRC count in magic output (rc=$rc)"; return }
     set rules [join [lmap l [regexp -all -inline -line {^DRC_RULE \d+ [^:]*} $out] {string range $l 9 end}] "; "]
     row $cell magic_drc $n [expr {$n == 0 ? "pass" : "fail"}] $rules
+}
+# ---- every shape of the GDS in Magic's read-back ----------------------------
+# Magic's DRC, the extraction, LVS and the ring check see the GDS only
+# through Magic's read-back, and Magic's GDS read drops what no recipe of
+# its tech file takes, silently: tap without implant (beyond 0.5 um of
+# implanted tap) with its licons, a licon on field oxide.  The DRC process
+# writes its read-back out again (mdrc/readback.gds) and harness/klayout/
+# readback.py compares it with the GDS, flattened, layer by layer, on the
+# layers whose read-back is exact (diff, tap, poly, licon, li1, mcon,
+# met1-5, via-via4; not the implants, wells and markers Magic derives).
+# No tolerance: both are on the 5 nm grid and Magic writes those layers
+# back unsized, so every cell reads back exactly; any area missing (a
+# dropped shape) or added (a shape Magic sees that the mask has not) fails,
+# naming the layer, the area and the first piece.
+proc do_readback {cell} {
+    set d [file join $::lay $cell mdrc]
+    set rb [file join $d readback.gds]
+    if {![file readable $rb]} { row $cell readback error fail "Magic wrote no read-back GDS (see build/layout/$cell/magic_drc.log)"; return }
+    set rep [file join $d readback.tsv]
+    file delete $rep
+    lassign [run_in $d $::hang_s klayout -b -r [file join $::etrix_root harness klayout readback.py] \
+        -rd drawn=[file join $::lay $cell $cell.gds] -rd readback=$rb -rd top_cell=[gds_top $cell] -rd report=$rep] rc out
+    if {$rc == 124} { row $cell readback hang fail "hang: klayout gave no answer within the hang guard of $::hang_s s"; return }
+    if {$rc || ![file readable $rep]} { row $cell readback error fail "read-back comparison failed (rc=$rc): [lindex [split [string trim $out] \n] end]"; return }
+    set lines [lrange [split [string trimright [slurp $rep] \n] \n] 1 end]
+    set bad {}; set names {}
+    foreach l $lines {
+        set f [split $l \t]
+        if {[llength $f] != 7 || ![string is double -strict [lindex $f 4]] || ![string is double -strict [lindex $f 5]]} { row $cell readback error fail "read-back comparison: unparsed report line '$l'"; return }
+        lassign $f name gl a b miss add first
+        lappend names $name
+        if {$miss > 0 || $add > 0} {
+            lappend bad [format "%s %s: %.4f um2 missing from the read-back, %.4f um2 added, first at %s" $name $gl $miss $add $first]
+        }
+    }
+    if {[llength $names] < 15} { row $cell readback error fail "read-back comparison: [llength $names] layers in the report, want 15"; return }
+    if {[llength $bad]} {
+        row $cell readback [llength $bad] fail "Magic's read-back differs from the GDS on [llength $bad] layer(s): [join $bad {; }]"
+    } else {
+        row $cell readback 0 pass "every shape of [join $names {, }] in Magic's read-back, exactly (area missing 0, added 0)"
+    }
 }
 # ---- KLayout kit decks and own rule checks --------------------------------
 # lyrdb report -> dict category -> item count
@@ -774,6 +818,7 @@ foreach t $tops {
     if {!$ok} continue
     if {"drc" in $steps} {
         do_magic_drc $cell
+        do_readback $cell
         do_klayout $cell
         do_lydrc $cell
         do_own $cell

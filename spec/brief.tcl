@@ -78,8 +78,9 @@ item bench.mc {The detector inverter threshold gets a 20-run fixed-seed Monte Ca
 
 # ---- 4. layout, DRC, LVS, extraction and re-simulation per cell ------------
 # DRC is three decks (Magic drc(full), sky130A_mr.drc, sky130A.lydrc with
-# FEOL on) and the own checks of the documented rules no deck codes right
-set drc_checks {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells}
+# FEOL on), every shape of the GDS in Magic's read-back (readback) and the
+# own checks of the documented rules no deck codes right
+set drc_checks {magic_drc readback klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.4 own_licon.7 own_licon.9 own_licon.12 own_npsd.9 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells}
 foreach c {scr_p scr_pv scr_n dstring_k0 dstring_k1 dstring_k2 dstring_k3 det_rc_hi det_rc_lo clamp_pad clamp_pwr} {
     item layout.$c {Magic Tcl layout of every cell.} [list [list signoff $c area_um2]]
     item drc.$c {Then DRC, LVS, RC extraction and re-simulation. (DRC)} [list [list signoff $c {*}$drc_checks]]

@@ -37,7 +37,7 @@ test layout_signoff_all_cells_clean_but_the_declared {
     set cells [lsort -unique [lmap r $rows {lindex $r 0}]]
     foreach c $cells {
         set cr [lsearch -all -inline -index 0 $rows $c]
-        foreach chk {magic_drc klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.7 own_licon.9 own_licon.12 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells lvs} {
+        foreach chk {magic_drc readback klayout_drc klayout_lydrc own_dnwell.4 own_capm.10 own_licon.1 own_licon.2bcd own_licon.4 own_licon.7 own_licon.9 own_licon.12 own_npsd.9 own_urpm.1bf own_urpm.1gk own_urpm.3 own_urpm.4 own_urpm.5 own_urpm.6 own_urpm.7 own_urpm.8 own_urpm.9 own_m1.3ab own_m2.3ab own_m3.3cd own_m4.5ab own_x.25 own_kit.cells lvs} {
             if {[lsearch -index 1 $cr $chk] < 0} { error "$c: no $chk" }
         }
     }
@@ -293,7 +293,7 @@ proc clean_tree {cell step} {
 # independent: they run here, NJOBS at a time (prefetch, harness/
 # runtests.tcl), and each test below judges its command's result.
 set pf {}
-foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring scr_n drc clamp_pad ring clamp_pad lvs clamp_pwr lvs det_rc_lo layout} {
+foreach {cell step} {scr_p lvs scr_p drc scr_p ring scr_n ring scr_n drc det_rc_hi drc clamp_pad ring clamp_pad lvs clamp_pwr lvs det_rc_lo layout} {
     lappend pf [list tclsh [file join [clean_tree $cell $step] harness signoff.tcl] $step -cells $cell]
 }
 foreach {patch step cell} {
@@ -303,6 +303,7 @@ foreach {patch step cell} {
     clamp_pad_ring_scr_pv ring clamp_pad  clamp_pad_ring_scr_n ring clamp_pad
     w_1pct lvs clamp_pad  clamp_pwr_pin lvs clamp_pwr  nowell_tech_not_loaded lvs scr_p
     byp_w_unknown_param layout det_rc_lo  kit_npn_tap_removed drc scr_n
+    byp_ring_psdm_removed drc det_rc_hi  npn_base_tap_window drc scr_n
 } {
     # a patch that does not apply is left to its test, which fails naming it
     if {[catch {fault_scratch $patch} d]} continue
@@ -417,6 +418,37 @@ test layout_fault_kit_npn_tap_piece_removed_fails_kit_cells {
     set r [lsearch -inline -index 1 [lsearch -all -inline -index 0 [tsv_rows [file join $d build signoff.tsv]] scr_n] own_kit.cells]
     if {[lindex $r 3] ne "fail" || ![string match "*sky130_fd_pr__rf_pnp_05v5_W3p40L3p40 x* equal to the kit's on every layer" [lindex $r 4]]} { error "scr_n's own_kit.cells row does not fail the NPN alone: $r" }
     return "$c; $ok ([lindex [split $det :] end])"
+}
+# Geometry that Magic's GDS read-back drops: sign-off's Magic DRC, LVS and
+# ring check never see it, so the read-back comparison (harness/klayout/
+# readback.py) and the own checks on the GDS itself must fail it.  (a) the
+# psdm piece over the top side of det_rc_hi's bypass nfet guard ring taken
+# out (tests/cases/faults/byp_ring_psdm_removed.patch): that tap lies under
+# no implant (n/psd.9) and Magic drops it with its licons; (b) a 0.5 x 1.8
+# um window of tap taken out of one NPN's base ring in scr_n, its five
+# licons left on field oxide (npn_base_tap_window.patch): licon.4, and
+# Magic drops the five cuts.  The unpatched copies pass both checks.
+fault tap_without_implant "own n/psd.9 check and the read-back comparison (det_rc_hi)"
+fault licons_on_field_oxide "own licon.4 check and the read-back comparison (scr_n)"
+# the row of check chk of cell in a scratch copy's build/signoff.tsv
+proc scratch_row {d cell chk} {
+    lsearch -inline -index 1 [lsearch -all -inline -index 0 [tsv_rows [file join $d build signoff.tsv]] $cell] $chk
+}
+test layout_fault_tap_without_implant_fails_npsd9_and_readback {
+    set ok [clean_passes det_rc_hi drc {readback own_npsd.9}]
+    set d [fault_scratch byp_ring_psdm_removed]
+    set c [caught_fail tap_without_implant "*FAIL*det_rc_hi*drc*readback=*own_npsd.9=1*tap 65/44: * um2 missing from the read-back*" tclsh [file join $d harness signoff.tcl] drc -cells det_rc_hi]
+    set r [scratch_row $d det_rc_hi readback]
+    if {[lindex $r 3] ne "fail" || ![regexp {tap 65/44: ([0-9.]+) um2 missing} [lindex $r 4] -> mt] || $mt < 4.0} { error "det_rc_hi's readback row does not name the bypass ring's tap missing (> 4 um2): $r" }
+    set n [scratch_row $d det_rc_hi own_npsd.9]
+    if {[lindex $n 3] ne "fail"} { error "det_rc_hi's own_npsd.9 row does not fail: $n" }
+    return "$c; tap missing from Magic's read-back $mt um2, magic_drc=[lindex [scratch_row $d det_rc_hi magic_drc] 2]; $ok"
+}
+test layout_fault_licons_on_field_oxide_fail_licon4_and_readback {
+    set ok [clean_passes scr_n drc {readback own_licon.4}]
+    set d [fault_scratch npn_base_tap_window]
+    set c [caught_fail licons_on_field_oxide "*FAIL*scr_n*drc*readback=1*own_licon.4=5*licon 66/44: 0.1445 um2 missing from the read-back*" tclsh [file join $d harness signoff.tcl] drc -cells scr_n]
+    return "$c; five 0.17 um licons = 0.1445 um2, magic_drc=[lindex [scratch_row $d scr_n magic_drc] 2]; $ok"
 }
 test layout_fault_ring_side_fails_guardring {
     set ok [clean_passes scr_p ring guardring]

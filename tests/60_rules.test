@@ -40,14 +40,17 @@ proc lydrc_counts {case variant} {
 # rule -> case: each own check one step past its rule on each side it has
 # (licon.1: 0.17 both ways; licon.1b/c: the slot's width and length both
 # ways; rpm.1b on urpm: the body width both ways), and each term of a rule
-# with several (licon.2b/c/d; licon.12 contacted and uncontacted; metal on
-# the drawing and the pin datatype)
+# with several (licon.2b/c/d; licon.4 li1 and each of poly, diff, tap;
+# licon.12 contacted and uncontacted; n/psd.9 tap in psdm, diff in nsdm,
+# the two butting; metal on the drawing and the pin datatype)
 set ::own_cases {
     dnwell.4 dnwell_pnp  capm.10 capm_poly
     licon.1 licon_sq  licon.1 licon_sq_small  licon.1 licon_urpm  licon.1 licon_urpm_short
     licon.1 licon_urpm_wide  licon.1 licon_urpm_thin  licon.1 licon_pair  licon.1 licon_abut
     licon.2bcd slots_end  licon.2bcd slots_side  licon.2bcd slot_square
+    licon.4 licon4_tap  licon.4 licon4_diff  licon.4 licon4_poly  licon.4 licon4_li
     licon.7 tap_licon  licon.9 licon9  licon.12 sd_far  licon.12 sd_uncontacted
+    npsd.9 npsd9_tap  npsd.9 npsd9_diff  npsd.9 npsd9_butt
     urpm.1bf xhr_1bf  urpm.1bf xhr_1bf_n  urpm.1gk xhr_1gk  urpm.3 xhr_3  urpm.4 xhr_4  urpm.5 xhr_5
     urpm.6 xhr_6  urpm.7 xhr_7  urpm.8 xhr_8  urpm.9 xhr_9
     m1.3ab huge_arm  m2.3ab huge_arm  m3.3cd huge_arm  m4.5ab huge_arm  m1.3ab huge_pin
@@ -209,6 +212,86 @@ foreach {rule case} $::own_cases {
         if {$bad < 1} { error "$rule: no item on '$case' drawn one 5 nm step past the rule" }
         return "$case: at the rule 0, one step past $bad"
     }} $rule $case]
+}
+# n/psd.9 and licon.4 on a garbled input: the case's GDS as a text file
+# and cut short after half its bytes.  own_rules.py must not report a
+# count: it stops with one line naming the unreadable input and a non-zero
+# exit, and sign-off's do_own makes that a failing row (the test after
+# this one).
+foreach {rule case} {npsd.9 npsd9_butt licon.4 licon4_tap} {
+    test own_check_${rule}_fails_not_passes_on_a_garbled_gds [list apply {{rule case} {
+        set g [rcase $case ok]
+        set fh [open $g rb]; set b [read $fh]; close $fh
+        set got {}
+        foreach {kind bytes} [list not_a_stream "not a GDS stream\n" cut_short [string range $b 0 [expr {[string length $b]/2}]]] {
+            set f [file join $::rc_dir ${case}_$kind.gds]
+            set fh [open $f wb]; puts -nonewline $fh $bytes; close $fh
+            set rep [file join $::rc_dir ${case}_$kind.own.tsv]
+            file delete $rep
+            lassign [run klayout -b -r [file join $::etrix_root harness klayout own_rules.py] -rd input=$f -rd top_cell=$case -rd report=$rep] rc out
+            if {$rc == 0} { error "$rule: own_rules.py exited 0 on the $kind copy of '$case'" }
+            set l [lsearch -inline [split $out \n] "own_rules: the input GDS * is unreadable*"]
+            if {$l eq ""} { error "$rule: no line naming the unreadable input on the $kind copy: [string range $out 0 200]" }
+            if {[file exists $rep] && [regexp -line "^[string map {. \\.} $rule]\t\\d" [slurp $rep]]} { error "$rule: a count reported on the $kind copy" }
+            lappend got "$kind: rc $rc, '[string range $l 0 60]...'"
+        }
+        return [join $got "; "]
+    }} $rule $case]
+}
+test signoff_own_rules_on_an_unreadable_gds_is_a_fail {
+    if {![regexp {\nproc do_own \{cell\} \{\n.*?\n\}\n} [slurp [file join $::etrix_root harness signoff.tcl]] def]} { error "no proc do_own in harness/signoff.tcl" }
+    set i [interp create]
+    $i eval [list set ::etrix_root $::etrix_root]
+    $i eval {
+        set ::lay /nonexistent; set ::hang_s 60; set ::rows {}
+        proc clean_dir {x} { return /nonexistent }
+        proc run_in {args} { return {1 "ERROR: own_rules: the input GDS x.gds is unreadable: Unexpected end-of-file"} }
+        proc spit {f t} {}
+        proc gds_top {c} { return $c }
+        proc row {cell check value status detail} { lappend ::rows [list $check $value $status $detail] }
+    }
+    $i eval $def
+    $i eval {do_own x}
+    set rows [$i eval {set ::rows}]
+    interp delete $i
+    if {[llength $rows] != 1} { error "do_own gave [llength $rows] rows on a failed run: $rows" }
+    lassign [lindex $rows 0] chk value status detail
+    if {$chk ne "own_rules" || $status ne "fail" || ![string match "*unreadable*" $detail]} { error "do_own's row on a failed run: [lindex $rows 0]" }
+    return "$chk $value $status: $detail"
+}
+# the read-back comparison (harness/klayout/readback.py) on a contacted
+# tap: the GDS against itself 0 on every layer; against a read-back
+# without its licon, that licon's area missing on licon 66/44 and nothing
+# else; the other way round, added; a read-back that is not a stream stops
+# it with one line
+proc readback_cmp {drawn rb tag} {
+    set rep [file join $::rc_dir rb_$tag.tsv]
+    file delete $rep
+    lassign [run klayout -b -r [file join $::etrix_root harness klayout readback.py] -rd drawn=$drawn -rd readback=$rb -rd top_cell=rb_drop -rd report=$rep] rc out
+    if {$rc || ![file readable $rep]} { return [list $rc $out {}] }
+    set d [dict create]
+    foreach l [lrange [split [string trimright [slurp $rep] \n] \n] 1 end] {
+        set f [split $l \t]
+        if {[lindex $f 4] > 0 || [lindex $f 5] > 0} { dict set d [lindex $f 0] [lrange $f 1 6] }
+    }
+    return [list $rc $out $d]
+}
+test readback_comparison_names_the_layer_and_area_missing {
+    set ok [rcase rb_drop ok]
+    set bad [rcase rb_drop bad]
+    lassign [readback_cmp $ok $ok same] rc out d
+    if {$rc || [dict size $d]} { error "the GDS against itself: rc $rc, differences {$d} $out" }
+    lassign [readback_cmp $ok $bad drop] rc out d
+    if {$rc || [dict keys $d] ne "licon"} { error "licon dropped: rc $rc, differences {$d} $out" }
+    lassign [dict get $d licon] gl - - miss add first
+    if {$gl ne "66/44" || abs($miss - 0.0289) > 1e-9 || $add != 0 || $first ne "(0.415,0.165;0.585,0.335)"} { error "licon dropped: [dict get $d licon]" }
+    lassign [readback_cmp $bad $ok add] rc out d
+    if {$rc || [dict keys $d] ne "licon" || abs([lindex [dict get $d licon] 4] - 0.0289) > 1e-9} { error "licon added: rc $rc, {$d}" }
+    set nf [file join $::rc_dir rb_not_a_stream.gds]
+    spit $nf "not a GDS stream\n"
+    lassign [readback_cmp $ok $nf garbled] rc out d
+    if {$rc == 0 || ![string match "*readback: the read-back GDS * is unreadable*" $out]} { error "a read-back that is not a stream: rc $rc, $out" }
+    return "itself: no difference; licon dropped: licon 66/44 $miss um2 missing at $first; added the other way; not a stream: rc $rc, one line"
 }
 # x.25: the marker legal only in a cell of a kit PNP cell's name with the
 # kit cell's shapes (harness/klayout/own_rules.py, its header)

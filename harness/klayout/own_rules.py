@@ -22,6 +22,21 @@
 #  licon.2bcd the older deck codes them for rpm only: slotted licons (in a
 #             precision resistor) 0.35 apart where both facing edges are
 #             0.19 long, else 0.51, and 0.51 from square licons.
+#  licon.4    "Licon1 must overlap li1 and (poly or diff or tap)": every
+#             drawn licon cut overlaps (shares area with, touching is not
+#             overlapping) li1 AND overlaps poly, diff or tap.  sky130A.lydrc
+#             codes it as licon.not(li).not(poly or diff or tap), which flags
+#             only a cut missing both, and sky130A_mr.drc's category named
+#             "licon.4" is its licon-to-npc spacing; a licon left on field
+#             oxide under li1 (the tap under it removed) passes both.  How
+#             far li1, poly, diff or tap must enclose the cut is other rules'
+#             (li.5, licon.5a-c, licon.7, licon.8): here any overlap is the
+#             rule's edge, so a cut sharing one 5 nm step with li1 and with
+#             tap passes and one abutting them fails.  Each cut is judged
+#             alone (a cut on field oxide abutting a good one is not saved
+#             by it); a cut failing both halves is one item.  Magic's GDS
+#             read-back drops such a cut (harness/signoff.tcl, do_readback),
+#             so Magic's DRC never sees it.
 #  licon.7    the older deck applies it to every licon; it is a tap rule.
 #  licon.9    no deck codes it: poly_licon (licon on poly) outside a
 #             precision resistor keeps 0.11 from psdm, no overlap.  The
@@ -35,6 +50,24 @@
 #             of its OWN licons; a region with no licon may be at most
 #             5.7 um wide.  The older deck flags any diffusion wider than
 #             5.7 um in every direction, contacted or not.
+#  npsd.9     n/psd.9 (flag DE): "Diff and tap must be enclosed by their
+#             corresponding implant layers".  A diffusion's doping is its
+#             implant (nsdm n+, psdm p+), so every part of diff and tap lies
+#             under nsdm or psdm, enclosure 0 being the rule's edge: an n+
+#             diff butting a p+ tap, nsdm and psdm meeting at the butting
+#             edge, passes; a part under neither fails, one 5 nm step of it
+#             included.  Which implant goes over which region, and the two
+#             overlapping, are n/psd.8's and n/psd.5a/b's.  The rule's
+#             exemptions (diff in the advSeal_6um / cuPillarAdvSeal_6um seal
+#             ring cells, diff rings around the die, gated_npn, areaid.zer)
+#             name structures the tile does not draw: none is exempted, and a
+#             layout that draws one fails here until its exemption is coded.
+#             No deck we run codes it: sky130A.lydrc codes psd.5b as an
+#             enclosure check, which ignores tap lying wholly outside the
+#             implant, and Magic's GDS read-back drops tap without implant
+#             (further than 0.5 um from implanted tap, with its contacts)
+#             before its DRC, extraction and the ring check see it; this
+#             script reads the GDS itself.
 #  urpm.*     the rpm rules that the rule text applies to the xhrpoly
 #             precision resistors (urpm, 79/20): body width one of the five
 #             xhrpoly widths (rpm.1b-f), licons per terminal (rpm.1g-k),
@@ -119,9 +152,11 @@ RULES = [
     ("capm.10", "capm must not straddle nwell, diff, tap, poly, li1 and met1"),
     ("licon.1", "Min and max L and W of licon (exempt licons inside prec_resistor) 0.170; licon.1b/c: min and max width / length of licon inside prec_resistor 0.190 / 2.000"),
     ("licon.2bcd", "licon.2b/c/d: min spacing between two slotted_licon (both edges 0.19 long) 0.350, other slotted_licon pairs 0.510, slotted_licon to 0.17 square licon 0.510"),
+    ("licon.4", "Licon1 must overlap li1 and (poly or diff or tap)"),
     ("licon.7", "Enclosure of licon by one of two adjacent edges of isolated tap 0.120"),
     ("licon.9", "Spacing, no overlap, between poly_licon and psdm 0.110 (poly_licon outside prec_resistor)"),
     ("licon.12", "Max SD width without licon 5.700"),
+    ("npsd.9", "n/psd.9: Diff and tap must be enclosed by their corresponding implant layers"),
     ("urpm.1bf", "rpm.1b-f on urpm: min/max prec_resistor width of xhrpoly 0.35, 0.69, 1.41, 2.85, 5.73"),
     ("urpm.1gk", "rpm.1g-k on urpm: only 1 / 1 / 2 / 4 / 8 licons in an xhrpoly_0p35 / 0p69 / 1p41 / 2p85 / 5p73 prec_resistor_terminal"),
     ("urpm.3", "rpm.3 on urpm: urpm must enclose prec_resistor by 0.200"),
@@ -141,6 +176,13 @@ RULES = [
 
 # xhrpoly body width (um) -> licons allowed per terminal (rpm.1b-k)
 XHR = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+
+
+def stop(msg):
+    # one line and exit 1 (KLayout's batch mode exits 0, silently, on a
+    # SystemExit that carries a message)
+    sys.stderr.write(msg + "\n")
+    sys.exit(1)
 
 
 def um(v, dbu):
@@ -393,10 +435,14 @@ def kit_cells(ly, top):
 
 def main(gds, top_name, report):
     ly = db.Layout()
-    ly.read(gds)
+    try:
+        ly.read(gds)
+    except Exception as e:
+        # not a stream, cut short, missing: no rule can be checked
+        stop("own_rules: the input GDS %s is unreadable: %s" % (gds, str(e).split("\n")[0]))
     top = ly.cell(top_name)
     if top is None:
-        raise SystemExit("own_rules: no cell '%s' in %s" % (top_name, gds))
+        stop("own_rules: no cell '%s' in %s" % (top_name, gds))
     dbu = ly.dbu
 
     def layer(l, d):
@@ -477,6 +523,15 @@ def main(gds, top_name, report):
         if not (bx - iso_tap).is_empty() and not (by - iso_tap).is_empty():
             items.append(p)
     found["licon.7"] = items
+    # licon.4: each drawn cut overlaps li1, and overlaps poly, diff or tap
+    # (area shared; an abutting shape does not count)
+    landing = (poly + diff + tap).merged()
+    items = {}
+    for p in list(cuts.not_overlapping(li1).each()) + list(cuts.not_overlapping(landing).each()):
+        items.setdefault(p, p)
+    found["licon.4"] = sorted(items.values(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+    # npsd.9: every part of diff and tap under nsdm or psdm
+    found["npsd.9"] = list(((diff + tap).merged() - (nsdm + psdm).merged()).each())
     # licon.9: poly_licon (licon on poly, not on diff or tap) outside a
     # precision resistor: no overlap with psdm and 0.11 from it
     pl = licon.interacting(poly).not_interacting(diff + tap).outside(prec)

@@ -1,6 +1,7 @@
 # harness/magic/drc_gds.tcl -- fresh Magic: full DRC of the GDS read-back
 # (a separate process from extraction: DRC before extract in one process
-# dropped devices from generated cells).  Prints "DRC_COUNT n" and the rules.
+# dropped devices from generated cells).  Prints "DRC_COUNT n" and the rules;
+# with ETRIX_RBGDS set, then writes the read-back to that GDS file.
 drc off
 gds read $::env(ETRIX_GDS)
 load $::env(ETRIX_CELL)
@@ -16,4 +17,11 @@ foreach {msg boxes} $why {
     puts "DRC_RULE [llength $boxes] $msg :: [lrange $boxes 0 3]"
 }
 puts "DRC_COUNT $n"
+# the read-back written out again (ETRIX_RBGDS): harness/klayout/readback.py
+# compares it with the GDS layer by layer, so that a shape Magic's read
+# drops (tap without implant, a licon on field oxide) fails the cell
+if {[info exists ::env(ETRIX_RBGDS)] && $::env(ETRIX_RBGDS) ne ""} {
+    gds write $::env(ETRIX_RBGDS)
+    puts "RBGDS_WRITTEN"
+}
 quit -noprompt

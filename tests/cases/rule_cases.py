@@ -167,6 +167,57 @@ def draw(case, bad):
         box("nsdm", -1.2, -0.2, w + 1.2, w + 0.2)
         box("poly", -0.5, -0.2, 0.0, w + 0.2)
         box("poly", w, -0.2, w + 0.5, w + 0.2)
+    elif case in ("npsd9_tap", "npsd9_diff"):
+        # n/psd.9: a contacted tap under psdm (a diff under nsdm), the
+        # implant enclosing it by 0.125 um on three sides and by 0 on the
+        # fourth, the rule's edge ('bad': the implant one step short there,
+        # a 5 nm strip of the region under no implant)
+        reg, imp, side = ("tap", "psdm", "x") if case == "npsd9_tap" else ("diff", "nsdm", "y")
+        box(reg, 0.0, 0.0, 1.0, 0.5)
+        box("licon", 0.415, 0.165, 0.585, 0.335)
+        box("li", 0.335, 0.085, 0.665, 0.415)
+        if side == "x":
+            box(imp, -0.125, -0.125, 1.0 - e, 0.625)
+        else:
+            box(imp, -0.125, -0.125, 1.125, 0.5 - e)
+    elif case == "npsd9_butt":
+        # n/psd.9 with both implants: an n+ diff butting a p+ tap (a butted
+        # contact), nsdm over the diff and psdm over the tap meeting at the
+        # butting edge ('bad': psdm starting one step past it, a 5 nm strip
+        # of the tap under neither)
+        box("diff", 0.0, 0.0, 1.0, 0.5)
+        box("tap", 1.0, 0.0, 2.0, 0.5)
+        box("nsdm", -0.125, -0.125, 1.0, 0.625)
+        box("psdm", 1.0 + e, -0.125, 2.125, 0.625)
+        box("licon", 0.415, 0.165, 0.585, 0.335)
+        box("licon", 1.415, 0.165, 1.585, 0.335)
+        box("li", 0.335, 0.085, 1.665, 0.415)
+    elif case in ("licon4_tap", "licon4_diff", "licon4_poly", "licon4_li"):
+        # licon.4: a 0.17 um licon that must overlap li1 and (poly or diff
+        # or tap).  Any overlap meets it (how much is licon.5/licon.8/li.5's):
+        # 'ok' shares one 5 nm step with its landing (licon4_tap/_diff/_poly)
+        # or with li1 (licon4_li); 'bad' abuts it, overlapping nothing
+        d = 0.0 if bad else G
+        if case == "licon4_li":
+            box("tap", 0.0, 0.0, 1.0, 0.5)
+            box("psdm", -0.125, -0.125, 1.125, 0.625)
+            box("licon", 0.415, 0.165, 0.585, 0.335)
+            box("li", 0.585 - d, 0.085, 0.9, 0.415)
+        else:
+            land, imp = {"licon4_tap": ("tap", "psdm"), "licon4_diff": ("diff", "nsdm"), "licon4_poly": ("poly", "npc")}[case]
+            box(land, 0.0, 0.0, 1.0, 0.5)
+            box(imp, -0.125, -0.125, 1.125, 0.625)
+            box("licon", 1.0 - d, 0.165, 1.17 - d, 0.335)
+            box("li", 0.92 - d, 0.085, 1.25, 0.415)
+    elif case == "rb_drop":
+        # the read-back comparison (harness/klayout/readback.py): a
+        # contacted tap; 'bad' is the same without its licon, as Magic
+        # reads back a licon it drops
+        box("tap", 0.0, 0.0, 1.0, 0.5)
+        box("psdm", -0.125, -0.125, 1.125, 0.625)
+        if not bad:
+            box("licon", 0.415, 0.165, 0.585, 0.335)
+        box("li", 0.335, 0.085, 0.665, 0.415)
     elif case == "licon9":
         # a gate contact (poly licon, no precision resistor) 0.11 um from
         # psdm ('bad': 0.105)

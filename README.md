@@ -28,7 +28,12 @@ on its GDS read-back:
   documented rules the first two lack (dnwell.4, capm.10, licon sizes).
 - **Own rule checks** (`harness/klayout/own_rules.py`), coded from the text of
   SkyWater's periphery rules: dnwell.4, capm.10, licon.1/1b/1c (on the
-  merged licon layer), licon.2b/c/d, licon.7, licon.9, licon.12 (each
+  merged licon layer), licon.2b/c/d, licon.4 (every licon overlaps li1 and
+  poly, diff or tap: the older deck flags only a licon missing both, and
+  `sky130A_mr.drc`'s category of that name is another rule), licon.7,
+  licon.9, n/psd.9 (every part of diff and tap under nsdm or psdm: no deck
+  codes it; the older deck's psd.5b ignores tap wholly outside the
+  implant), licon.12 (each
   source/drain region from its own licons), the rpm rules on the urpm
   resistors (rpm.1b-k, 3-9), x.25 (the pnp marker only in a cell of the
   kit's PNP cell names whose shapes equal the kit's, by an XOR against the
@@ -42,6 +47,25 @@ on its GDS read-back:
   `harness/klayout/lydrc_wrong.tcl` and the report. Every own check fails
   one 5 nm grid step past its rule, on each side it has, and passes at it
   (`tests/60_rules.test`).
+- **Every shape of the GDS in Magic's read-back.** Magic's DRC, the
+  extraction, LVS and the ring check see the GDS only as Magic reads it
+  back, and Magic's GDS read drops what no recipe of its tech file takes,
+  without a word: tap with no implant over it (beyond 0.5 um of implanted
+  tap) with its licons, a licon on field oxide. The DRC process writes its
+  read-back out again and `harness/klayout/readback.py` compares it with
+  the GDS, flattened, layer by layer, on the layers Magic reads back
+  exactly (diff, tap, poly, licon, li1, mcon, met1-5, via-via4; not the
+  implants, wells and markers it derives). No tolerance: both are on the
+  5 nm grid and Magic writes those layers back unsized, so every cell reads
+  back exactly; any area missing or added fails the cell (row `readback`),
+  naming the layer, the area and the first piece. The planted faults
+  `byp_ring_psdm_removed` (the psdm over one side of det_rc_hi's bypass
+  guard ring taken out: 17.68 x 0.54 um) and `npn_base_tap_window` (a
+  0.5 x 1.8 um window of one NPN's base-ring tap in scr_n taken out, its
+  five licons left on field oxide) pass Magic DRC and both KLayout decks;
+  the first fails `own_npsd.9` and the read-back (4.6 um2 of tap and its
+  licons missing), the second `own_licon.4` (5) and the read-back
+  (0.1445 um2 of licon missing).
 - **Rule coverage** (`harness/rule_coverage.tcl`, after the sign-off): for
   each of SkyWater's periphery rules (`docs/rules/periphery_rules.tsv`), read
   from the checks themselves, which of Magic, `sky130A_mr.drc`,
