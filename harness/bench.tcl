@@ -819,7 +819,7 @@ foreach r $rows {
     set fig [lindex $r 1]
     set u [expr {[dict exists $spec $fig] ? [dict get $spec $fig unit] : [list [lindex $r 6] 1]}]
     set lim [expr {[dict exists $spec $fig] ? " (limit [expr {[dict get $spec $fig op] eq "none" ? "=" : [dict get $spec $fig op]}] [show [dict get $spec $fig limit] $u])" : ""}]
-    puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V substrate [lindex $r 11]: [show [lindex $r 5] $u]$lim [lindex $r 10]"
+    puts "  FAIL [lindex $r 0] [lindex $r 1] [lindex $r 9] [lindex $r 2] [lindex $r 3]C [lindex $r 4]V substrate [lindex $r 11]: [show [lindex $r 5] $u]$lim [show_note [lindex $r 10]]"
 }
 # exit 3: the benches ran and figures fail (make goes on: the unmet list
 # judges them); a bench that cannot run dies with 2, a crash gives 1

@@ -49,9 +49,18 @@ proc check_temp {t} {
 # hand_write puts ::rows into build/<f> for the tests and the report.
 proc hand_say {name v unit why} {
     lappend ::rows [list $name $v $unit $why]
-    set shown $v
-    if {[string is double -strict $v]} { set shown [format %.4g $v] }
-    puts [format "  %-22s %-12s %-8s %s" $name $shown $unit $why]
+    # printed at a scale that fits (1.414e+04 ohm as 14.14 kOhm, 0.0006091 A
+    # as 609.1 uA); the tsv keeps the value in its base unit
+    set u [expr {$unit eq "ohm" ? "Ohm" : $unit}]
+    set num [expr {[string is double -strict $v] && ![string match -nocase *inf* $v] && ![string match -nocase *nan* $v]}]
+    if {$num && $u in {A V s F W C Ohm}} {
+        set shown [show $v [list $u 1]]
+    } elseif {$num} {
+        set shown [string trim "[format %.4g $v] $unit"]
+    } else {
+        set shown [string trim "$v $unit"]
+    }
+    puts [format "  %-22s %-16s %s" $name $shown [show_note $why]]
 }
 proc hand_write {f} {
     set fh [open [file join $::build $f] w]
@@ -964,7 +973,7 @@ proc sources_fingerprint {} {
 
 # A value in a spec row's display unit ({name scale}); a non-number as is.
 # The display unit stands while the number reads in it (0.1 to 1000 of it,
-# or zero); beyond, an SI unit (A V s Ohm F W with a prefix) takes the
+# or zero); beyond, an SI unit (A V s Ohm F W C with a prefix) takes the
 # prefix that puts the number between 1 and 1000 (0.187 mA, not
 # 1.866e+05 nA; 17 pA, not 0.017 nA).  A unit without an SI base (latched,
 # x, mm^2) keeps its scale.
@@ -978,7 +987,7 @@ proc show {v unit} {
     set x [format %.4g [expr {$v/$scale}]]
     if {$x == 0 || (abs($x) >= 0.1 && abs($x) < 1000)} { return "$x $name" }
     set pf {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1 k 1e3 M 1e6 G 1e9}
-    if {![regexp {^([fpnumkMG]?)(A|V|s|Ohm|F|W)$} $name -> p base] || abs([dict get $pf $p] - $scale) > 1e-6 * $scale} {
+    if {![regexp {^([fpnumkMG]?)(A|V|s|Ohm|F|W|C)$} $name -> p base] || abs([dict get $pf $p] - $scale) > 1e-6 * $scale} {
         return [format "%.4g %s" $x $name]
     }
     set e [expr {int(floor(log10(abs($v)) / 3.0)) * 3}]
@@ -987,6 +996,21 @@ proc show {v unit} {
     set e [expr {max(-15, min(9, $e))}]
     set p [lindex {f p n u m {} k M G} [expr {($e + 15) / 3}]]
     return [format "%.4g %s%s" [expr {$v / pow(10, $e)}] $p $base]
+}
+# A note's figures at a scale that fits: every number written with a bare SI
+# unit (A V s F W; '9.081e-10 A', '0.001654 A') in the prefix that puts it
+# between 1 and 1000 ('908.1 pA', '1.654 mA'); a number already in a
+# prefixed unit (20 us, 1.8 V) or without a unit stays as written.
+proc show_note {s} {
+    set out ""
+    set re {(^|[\s(=:/,])(-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?) (A|V|s|F|W)(?=$|[\s),.;:/])}
+    while {[regexp -indices $re $s -> pre num unit]} {
+        lassign $num a b
+        lassign $unit - ue
+        append out [string range $s 0 [expr {$a - 1}]] [show [string range $s $a $b] [list [string range $s [lindex $unit 0] $ue] 1]]
+        set s [string range $s [expr {$ue + 1}] end]
+    }
+    return $out$s
 }
 # Worst case of a row's measurements: the value closest to (or beyond) the
 # limit, with where it was measured; a missing value is the worst of all.
