@@ -210,6 +210,33 @@ test show_puts_every_figure_in_a_unit_that_reads {
     return "[llength $cases] cases, e.g. 1.866e-4 A in nA -> [show 1.866e-4 {nA 1e-9}]"
 }
 
+# a note's numbers with a bare SI unit at a scale that fits; prefixed units,
+# temperatures, counts and unitless numbers as written; the hand tables'
+# values through show
+test show_note_scales_the_numbers_of_a_note {
+    set cases {
+        {"ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point" "ipad_lo: 908.1 pA after the ramp and hold, 1.654 mA at the DC operating point"}
+        {"delivered 0.0009699 A (TRIG) / needed 0.0005078 A" "delivered 969.9 uA (TRIG) / needed 507.8 uA"}
+        {"needed 0.0005078 A / delivered 0.0009699 A" "needed 507.8 uA / delivered 969.9 uA"}
+        {"at 2.5e-07 s; 1.8 V at 27 C, 20 us, 5 runs, 1 kohm" "at 250 ns; 1.8 V at 27 C, 20 us, 5 runs, 1 kohm"}
+        {"-3.2e-9 A." "-3.2 nA."} {"0 A" "0 A"} {"x0.80 (1.035102e-8)" "x0.80 (1.035102e-8)"}
+    }
+    set bad {}
+    foreach c $cases { lassign $c in want; set got [show_note $in]; if {$got ne $want} { lappend bad "'$in': '$got', wanted '$want'" } }
+    if {[llength $bad]} { error [join $bad "; "] }
+    set ::rows {}
+    set out ""
+    foreach {n v u} {r 1.414e+04 ohm i 0.0006091 A q 3.327e-09 C nd 5.454e+14 cm^-3 ro inf ohm b 1.928 x} {
+        set ch [open |[list [info nameofexecutable] << "set ::etrix_root [list $::etrix_root]; source [list [file join $::etrix_root harness lib.tcl]]; hand_say $n $v $u why"] r]
+        append out [read $ch]; close $ch
+    }
+    foreach want {{r +14.14 kOhm +why} {i +609.1 uA +why} {q +3.327 nC +why} {nd +5.454e\+14 cm\^-3 +why} {ro +inf ohm +why} {b +1.928 x +why}} {
+        if {![regexp -line "^ +$want\$" $out]} { lappend bad "hand_say: no line '$want' in: $out" }
+    }
+    if {[llength $bad]} { error [join $bad "; "] }
+    return "[llength $cases] notes (e.g. [show_note {0.001654 A}]), 6 hand lines"
+}
+
 # ---- the record reads the same from any clone ---------------------------------
 # record.tcl in two trees of different path length, each build's notes
 # naming its logs by the tree's absolute path (as a run does): the records
