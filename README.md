@@ -308,10 +308,10 @@ No verdict depends on the wall clock.
 ## Runtime
 
 CI is given 60 minutes on two cores. On the CI runner (two cores),
-`.ci/run` of the tree whose sources' fingerprint is 987cae2d passed every
-test in 37.4 min (2243 s). The *CI time* table under [Tables](#tables)
-is the same sources' `make test` on the development machine with two
-pinned CPUs: 68.6 min. There a model load takes about 11 s against the
+`.ci/run` of the tree whose sources' fingerprint is 6e7a3239 passed every
+test in 45.1 min (2703 s); that of 987cae2d in 37.4 min (2243 s). The
+*CI time* table under [Tables](#tables) is the 987cae2d sources' `make
+test` on the development machine with two pinned CPUs: 68.6 min. There a model load takes about 11 s against the
 4-5 s of `../shared/FIELD_NOTES.md`, and model loads are most of the
 benches' process time, so read the table for where the time goes, not
 for the runner's total. Three things keep CI inside its budget:
