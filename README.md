@@ -67,12 +67,32 @@ on its GDS read-back:
   licons missing), the second `own_licon.4` (5) and the read-back
   (0.1445 um2 of licon missing).
 - **Rule coverage** (`harness/rule_coverage.tcl`, after the sign-off): for
-  each of SkyWater's periphery rules (`docs/rules/periphery_rules.tsv`), read
-  from the checks themselves, which of Magic, `sky130A_mr.drc`,
-  `sky130A.lydrc` and the own checks codes it, whether it applies to the
-  layers the tile draws, and its verdict in every cell
+  each of SkyWater's periphery rules (`docs/rules/periphery_rules.tsv`),
+  which of Magic, `sky130A_mr.drc`, `sky130A.lydrc` and the own checks
+  codes it, whether it applies to the tile, and its verdict in every cell
   (`build/rule_coverage.md`). Every applying rule that nothing codes is on
   the unmet list by name.
+  - *A deck is credited with a rule only when it flags the rule's minimal
+    break case.* `tests/cases/rules/credit_cases.tsv` breaks each credited
+    rule by one 5 nm step past its value (two ways where the rule has two
+    terms: licon.4 without li1 and on field oxide, n/psd.5b short and with
+    no implant at all); `harness/rule_credit.tcl` runs every deck once on
+    all cases, as the sign-off runs it, and a marker counts only inside its
+    case's box and under that rule's name. A deck that names a rule but
+    misses its case loses the credit (`build/rule_credit_lost.tsv`, with
+    the reason); a rule with no deck left is coded by none.
+  - *Applicability from the rule's flags*, as the flag legend at the head
+    of SkyWater's Periphery Rules defines them: CU (Cu back-end flows only;
+    the kit's back end is Al: `sky130A_mr.drc` sets `backend_flow = AL`),
+    IR (the Al-to-slotted-Cu IR-drop check), F (frame only), A (a function
+    of the foundry's CL algorithms, not a rule of the drawn data) and
+    EXEMPT (an exemption of another rule) take a rule off, with that
+    reason in the coverage report; P, NE, DE, TC, DNF, LVS, NC, RC and RR
+    leave it applying (a guideline or a recommended rule is met or
+    declared). A rule written for cells of given names applies only where
+    the tile has such a cell, one for standard-cell areas only where
+    areaid.sc is drawn; so do the rules of structures the tile has not
+    (seal ring, UHVI, etest modules, RF FETs, fuses).
 - **Guard rings**: on Magic's layers of the flattened read-back, exact to
   the 5 nm grid (`harness/klayout/ring_check.py`): every part of a deep
   n-well, of a PNP's n-well island and of the local substrate under the
