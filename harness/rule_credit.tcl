@@ -12,9 +12,8 @@
 # each case at its own grid position) with an index of each case's box.
 # Each deck runs once on that GDS, exactly as sign-off runs it on a cell
 # (harness/signoff.tcl):
-#   magic   Magic's full DRC of the GDS read back (the steps of
-#           harness/magic/drc_gds.tcl, with every error box written out:
-#           harness/rule_credit_magic.tcl);
+#   magic   Magic's full DRC of the GDS read back (harness/magic/drc_gds.tcl,
+#           with ETRIX_DRC_BOXES: every error box written out in um);
 #   mr      sky130A_mr.drc with feol, beol and offgrid on;
 #   lydrc   the run-time copy of sky130A.lydrc with FEOL on (lydrc_deck,
 #           harness/lib.tcl);
@@ -153,7 +152,10 @@ set rcf [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 if {![file readable $rcf]} { die "rule_credit: kit file $rcf missing" }
 set ::env(ETRIX_GDS) $gds
 set ::env(ETRIX_CELL) $top
-lassign [run_in $d magic -dnull -noconsole -rcfile $rcf [file join $::etrix_root harness rule_credit_magic.tcl]] rc out
+set ::env(ETRIX_DRC_BOXES) 1
+unset -nocomplain ::env(ETRIX_RBGDS)
+lassign [run_in $d magic -dnull -noconsole -rcfile $rcf [file join $::etrix_root harness magic drc_gds.tcl]] rc out
+unset ::env(ETRIX_DRC_BOXES)
 spit [file join $d magic.log] $out
 must "Magic's DRC" $rc $out
 if {![regexp -line {^DRC_COUNT (\d+)$} $out -> mcount]} { die "rule_credit: no DRC count in Magic's output: [lastline $out]" }
