@@ -953,12 +953,14 @@ proc canon_rc {cards} {
 # and every check of the sign-off (harness/magic/, harness/klayout/: the
 # own rule checks, the ring check, the deck filter and its list of the older
 # deck's wrong codings, the n-well junction finder, the substrate solver),
-# the harness that runs and measures them and writes the record, and all of
-# spec/ (the limits, the ports, the substrate corners, the RC trims and the
-# declared failures).  A committed record counts only for these very
-# sources.  Not covered, since none of them writes or decides a recorded
-# value: the report, README, plot, unmet-list, rule-coverage and test
-# scripts, and docs/.
+# the harness that runs and measures them and writes the record, and spec/
+# (the limits, the ports, the substrate corners, the RC trims, the brief's
+# items).  A committed record counts only for these very sources.  Not
+# covered, since none of them writes or decides a recorded value: the
+# report, README, plot, unmet-list, rule-coverage and test scripts, docs/,
+# and spec/unmet_declared.tcl (the declared failing figures: read only by
+# the unmet list and the tests, which judge the record, never by what
+# writes it).
 proc fingerprint_files {} {
     set files {}
     foreach g {analysis/* benches/* cells/*/*.spice cells/*/layout.tcl
@@ -968,6 +970,7 @@ proc fingerprint_files {} {
                spec/*} {
         foreach f [glob -nocomplain -directory $::etrix_root $g] { if {[file isfile $f]} { lappend files $f } }
     }
+    set files [lsearch -all -inline -not -exact $files [file join $::etrix_root spec unmet_declared.tcl]]
     return [lsort -unique $files]
 }
 proc sources_fingerprint {} {

@@ -281,7 +281,8 @@ test record_is_the_same_from_two_clones_of_different_path_length {
 # recorded result: one file of each kind, given one more comment line in a
 # scratch copy, gives another fingerprint; a file that writes or decides no
 # recorded value (the report, the plots, the README, the unmet list, the
-# rule coverage, a test, docs/) leaves it as it was.  A kind with no file
+# rule coverage, a test, docs/, the declared failing figures) leaves it as
+# it was.  A kind with no file
 # in the tree fails the test (nothing to change is no proof).
 test fingerprint_names_every_source_of_the_record {
     set d [scratch_tree fingerprint]
@@ -297,7 +298,7 @@ test fingerprint_names_every_source_of_the_record {
         "ring check" harness/klayout/ring_check.py 1   "deck filter" harness/klayout/lydrc_filter.py 1
         "older deck's wrong codings" harness/klayout/lydrc_wrong.tcl 1   "substrate solver" harness/klayout/substrate.py 1
         "bench harness" harness/bench.tcl 1   "sign-off" harness/signoff.tcl 1   "record writer" harness/record.tcl 1
-        "library" harness/lib.tcl 1   "limits" spec/spec.tcl 1   "declared failures" spec/unmet_declared.tcl 1
+        "library" harness/lib.tcl 1   "limits" spec/spec.tcl 1   "declared failures" spec/unmet_declared.tcl 0
         "ports" spec/ports.tcl 1   "substrate corners" spec/substrate.tcl 1
         "report" harness/report.tcl 0   "plots" harness/plots.tcl 0   "README tables" harness/readme.tcl 0
         "unmet list" harness/unmet.tcl 0   "rule coverage" harness/rule_coverage.tcl 0   "a test" tests/52_make.test 0
