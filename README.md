@@ -550,7 +550,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and reports/results_post_full.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c) and reports/results_post_full.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -642,27 +642,27 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 6e7a32396dc21f1f784c526a9749b10b6fbbc74b) and the results above.
+From reports/signoff.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 564 pass | 19021.5 |
-| clamp_pad_k0 | FAIL 16/78 | FAIL 17/79 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 561 pass | 17949.9 |
-| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 562 pass | 18285.1 |
-| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 576 pass | 19757.9 |
-| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 379 pass | 7464.2 |
-| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 374 pass | 6968.5 |
-| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 374 pass | 7123.6 |
-| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 383 pass | 7804.9 |
-| det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 322 pass | 3022.6 |
-| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 337 pass | 3523.7 |
-| dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 3 pass | 64.2 |
-| dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 6 pass | 168.5 |
-| dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 8 pass | 267.8 |
-| dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | - | 10 pass | 367.1 |
-| scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 16 pass | 2238.8 |
-| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 15 pass | 1697.0 |
-| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (22 rules) | match pass | closed pass | 15 pass | 1697.0 |
+| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 564 pass | 19021.5 |
+| clamp_pad_k0 | FAIL 16/78 | FAIL 17/79 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 561 pass | 17949.9 |
+| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 562 pass | 18285.1 |
+| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 576 pass | 19757.9 |
+| clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 379 pass | 7464.2 |
+| clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 374 pass | 6968.5 |
+| clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 374 pass | 7123.6 |
+| clamp_pwr_k3 | PASS 50 | PASS 50 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 383 pass | 7804.9 |
+| det_rc_hi | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 322 pass | 3022.6 |
+| det_rc_lo | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 337 pass | 3523.7 |
+| dstring_k0 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 3 pass | 64.2 |
+| dstring_k1 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 6 pass | 168.5 |
+| dstring_k2 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 8 pass | 267.8 |
+| dstring_k3 | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | - | 10 pass | 367.1 |
+| scr_n | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 16 pass | 2238.8 |
+| scr_p | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 15 pass | 1697.0 |
+| scr_pv | - | - | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 15 pass | 1697.0 |
 
 ### CI time
 
