@@ -482,8 +482,8 @@ proc budget_measure {res meters dir nfiles} {
         dict set vpk $src [lindex $y $k]
         dict set vst $src [budget_at $ts $y $::t_static]
     }
-    budget_kcl $ipk $meters $vpk [format "at the peak (%.4g s)" $tpk]
-    budget_kcl $ist $meters $vst [format "at %.4g s" $::t_static]
+    budget_kcl $ipk $meters $vpk "at the peak ([show $tpk {s 1}])"
+    budget_kcl $ist $meters $vst "at [show $::t_static {s 1}]"
     # the largest residual of either side over the two reported times
     set kmax 0.0
     foreach {v i0} [list $vpk $ipk $vst $ist] {
