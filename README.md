@@ -361,6 +361,14 @@ for the runner's total. Three things keep CI inside its budget:
   uV once the current falls, and at the default 1 uV the solver chased
   that dither in sub-ns steps (see `benches/hold.sp`).
 
+`make` itself (every bench at 9 points and 3 substrate corners before and
+after layout, the sign-off of 17 cells and variants, the TLP curves before
+and after layout, the budgets and plots) took 81.5 min on a clean clone of
+the sources 8661d6bb with an empty HOME on this machine kind, 8 CPUs,
+NJOBS=7; about half an hour of it is one post-layout run at the end, the
+ND holding trace of clamp_pad_k0 with VSS floating at ss 125 C, substrate
+open, which the other runs finish beside.
+
 `make test` ends with a CI time report (`build/ci_time.md`): minutes per
 step and test file, the ngspice processes and runs each started, and the
 share of their time spent loading models. The last one recorded is the
