@@ -101,7 +101,7 @@ steps-start:
 layout: hand ## GDS of every cell into build/layout
 	$(STEP) layout $(TCLSH) harness/signoff.tcl layout
 
-drc: layout ## Magic drc(full) and the KLayout kit deck on every cell
+drc: layout ## Magic drc(full), the KLayout kit decks, the own rule checks, the read-back comparison (every drawn shape in Magic's read-back) and the guard-ring checks on every cell
 	$(STEP) drc $(TCLSH) harness/signoff.tcl drc
 
 lvs: layout ## netgen LVS of the GDS read-back against the cell netlists
