@@ -978,9 +978,14 @@ proc sources_fingerprint {} {
     set files [fingerprint_files]
     set n [string length $::etrix_root/]
     set tok [sha1::SHA1Init]
+    # each file's bytes as they are on disk: read in the system encoding,
+    # a UTF-8 file (spec/ writes -40 C with a minus sign and a degree sign)
+    # hashed differently under LANG=C.UTF-8 than under no locale, and the
+    # same clone named two fingerprints
     foreach f [lsort -unique $files] {
         sha1::SHA1Update $tok "[string range $f $n end]\n"
-        sha1::SHA1Update $tok [slurp $f]
+        set fh [open $f rb]; set b [read $fh]; close $fh
+        sha1::SHA1Update $tok $b
     }
     return [sha1::Hex [sha1::SHA1Final $tok]]
 }
