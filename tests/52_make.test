@@ -319,3 +319,32 @@ test fingerprint_names_every_source_of_the_record {
     if {[llength $bad]} { error [join $bad "; "] }
     return "$n kinds of file: each source of the record changes the fingerprint, the others leave it"
 }
+
+# The same clone names one fingerprint under any locale: under
+# LANG=C.UTF-8 Tcl reads a file as UTF-8, under no locale as ISO 8859-1,
+# and spec/brief.tcl holds UTF-8 text (the brief's minus and degree signs);
+# the fingerprint hashes each file's bytes.  Two runs, one under
+# each, must agree.
+test fingerprint_is_the_same_under_any_locale {
+    # a source whose bytes are not all ASCII (spec/brief.tcl quotes the
+    # brief: "−40 °C"), else the test cannot tell the locales apart
+    set wide {}
+    foreach f [fingerprint_files] {
+        set fh [open $f rb]; set b [read $fh]; close $fh
+        if {[regexp {[\x80-\xff]} $b]} { lappend wide [string range $f [string length $::etrix_root/] end] }
+    }
+    if {![llength $wide]} { error "no source of the fingerprint holds a byte outside ASCII: nothing to tell the locales apart" }
+    set fp {}
+    foreach lang {C.UTF-8 {}} {
+        set envs [list PATH=$::env(PATH)]
+        if {$lang ne ""} { lappend envs LANG=$lang }
+        set r [string trim [exec env -i {*}$envs [info nameofexecutable] << "source [file join $::etrix_root harness lib.tcl]; puts \[encoding system\]; puts \[sources_fingerprint\]"]]
+        lassign [split $r \n] enc f
+        if {![regexp {^[0-9a-f]{40}$} $f]} { error "no fingerprint under LANG='$lang': $r" }
+        lappend fp [list $lang $enc $f]
+    }
+    lassign $fp a b
+    if {[lindex $a 1] eq [lindex $b 1]} { error "both runs read in [lindex $a 1]: the test does not tell the locales apart" }
+    if {[lindex $a 2] ne [lindex $b 2]} { error "LANG=C.UTF-8 ([lindex $a 1]) gives [lindex $a 2], no locale ([lindex $b 1]) gives [lindex $b 2]" }
+    return "[string range [lindex $a 2] 0 7] under LANG=C.UTF-8 ([lindex $a 1]) and under no locale ([lindex $b 1]); non-ASCII bytes in [join $wide {, }]"
+}
