@@ -219,6 +219,13 @@ its row's figure and verdict). It also writes the commit-sized
 9-point record `reports/results_full.tsv`, `reports/results_post_full.tsv`
 and `reports/signoff.tsv` (`make record`, each with the fingerprint of the
 sources that produced it) and the README's tables below (`make readme`).
+The fingerprint (`sources_fingerprint`, `harness/lib.tcl`) is the SHA-1 of
+the bytes of every file that can change a recorded result: the hand
+analysis, benches, cell netlists and layout scripts, the Magic and KLayout
+scripts of drawing, extraction and every sign-off check, the bench,
+sign-off and record harness, and `spec/` but for the declared failures;
+not the report, plot, README, unmet-list, rule-coverage and test scripts.
+It is the same from any clone and under any locale.
 
 `make test` runs the CI set before and after layout: tt 27 C (typical),
 ss -40 and ff 125 (the extremes), and every point where the 9-point record
