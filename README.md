@@ -370,9 +370,9 @@ for the runner's total. Three things keep CI inside its budget:
 
 `make` itself (every bench at 9 points and 3 substrate corners before and
 after layout, the sign-off of 17 cells and variants, the TLP curves before
-and after layout, the budgets and plots) took 81.5 min on a clean clone of
-the sources 8661d6bb with an empty HOME on this machine kind, 8 CPUs,
-NJOBS=7; about half an hour of it is one post-layout run at the end, the
+and after layout, the budgets and plots) took 76.1 min on a clean clone of
+the sources 134e6662 with an empty HOME on this machine kind, 8 CPUs,
+NJOBS=8; about half an hour of it is one post-layout run at the end, the
 ND holding trace of clamp_pad_k0 with VSS floating at ss 125 C, substrate
 open, which the other runs finish beside.
 
@@ -565,7 +565,7 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c) and reports/results_post_full.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 134e66628c15434086ceec9b0632640713cf7107) and reports/results_post_full.tsv (sources 134e66628c15434086ceec9b0632640713cf7107); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -657,7 +657,7 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 8661d6bb4aaeee6c80ca8eeac58ab7997852517c) and the results above.
+From reports/signoff.tsv (sources 134e66628c15434086ceec9b0632640713cf7107) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
