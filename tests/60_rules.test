@@ -507,3 +507,67 @@ rect 900 0 1000 1000}
     if {$got ne {none closed dnwell open nbase open isosubstrate open}} { error "verdicts $got, want none closed and each layer alone open" }
     return "all inside: closed; one step past the ring: dnwell open, nbase open, isosubstrate open"
 }
+# sign-off's gate on the comparison (do_readback, harness/signoff.tcl), on
+# reports written here: 15 layers all 0 passes; one layer alone one 5 nm
+# grid step off (0.000025 um2 missing, or added) fails naming that layer,
+# the other 14 at 0; 14 layers, an unparsed line, no read-back GDS and a
+# failed run each fail as errors, never a pass
+test signoff_readback_gate_edges {
+    if {![regexp {\nproc do_readback \{cell\} \{\n.*?\n\}\n} [slurp [file join $::etrix_root harness signoff.tcl]] def]} { error "no proc do_readback in harness/signoff.tcl" }
+    set layers {diff 65/20 tap 65/44 poly 66/20 licon 66/44 li1 67/20 mcon 67/44 met1 68/20 via 68/44 met2 69/20 via2 69/44 met3 70/20 via3 70/44 met4 71/20 via4 71/44 met5 72/20}
+    set d [file join $::rc_dir rbgate]
+    file mkdir [file join $d x mdrc]
+    # report text for: dict layer -> {missing added}; n = how many layers
+    set mk {{layers odd n} {
+        set t "layer\tgds\tdrawn_um2\treadback_um2\tmissing_um2\tadded_um2\tfirst\n"
+        set i 0
+        foreach {nm gl} $layers {
+            if {[incr i] > $n} break
+            lassign [expr {[dict exists $odd $nm] ? [dict get $odd $nm] : {0 0}}] m a
+            append t "$nm\t$gl\t1.000000\t1.000000\t[format %.6f $m]\t[format %.6f $a]\t[expr {$m > 0 || $a > 0 ? "(0.000,0.000;0.005,0.005)" : "-"}]\n"
+        }
+        return $t
+    }}
+    set got {}
+    foreach {what rep rbgds runrc want} [list \
+        "15 layers at 0" [apply $mk $layers {} 15] 1 0 {pass 0 {*every shape*}} \
+        "met2 alone 5 nm short" [apply $mk $layers {met2 {0.000025 0}} 15] 1 0 {fail 1 {*met2 69/20: 0.0000 um2 missing*}} \
+        "tap alone 5 nm added" [apply $mk $layers {tap {0 0.000025}} 15] 1 0 {fail 1 {*tap 65/44: 0.0000 um2 missing from the read-back, 0.0000 um2 added*}} \
+        "14 layers" [apply $mk $layers {} 14] 1 0 {fail error {*14 layers*}} \
+        "an unparsed line" "[apply $mk $layers {} 15]met5 garbled\n" 1 0 {fail error {*unparsed*}} \
+        "no read-back GDS" [apply $mk $layers {} 15] 0 0 {fail error {*no read-back GDS*}} \
+        "a failed run" [apply $mk $layers {} 15] 1 1 {fail error {*comparison failed*}} \
+    ] {
+        set i [interp create]
+        $i eval [list set ::lay $d]
+        $i eval [list set ::etrix_root $::etrix_root]
+        $i eval [list set ::rep $rep]
+        $i eval [list set ::runrc $runrc]
+        $i eval {
+            set ::hang_s 60; set ::rows {}
+            proc gds_top {c} { return $c }
+            proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+            proc run_in {dir tmo args} {
+                # the report the comparison would write: the -rd report= argument
+                foreach a $args { if {[string match report=* $a]} { set f [string range $a 7 end] } }
+                if {$::runrc} { return [list 1 "ERROR: readback: something went wrong"] }
+                set h [open $f w]; puts -nonewline $h $::rep; close $h
+                return {0 ""}
+            }
+            proc row {cell check value status detail} { lappend ::rows [list $check $value $status $detail] }
+        }
+        set g [file join $d x mdrc readback.gds]
+        file delete $g
+        if {$rbgds} { spit $g "stand-in\n" }
+        $i eval $def
+        $i eval {do_readback x}
+        set rows [$i eval {set ::rows}]
+        interp delete $i
+        lassign $want st v pat
+        if {[llength $rows] != 1} { error "$what: [llength $rows] rows: $rows" }
+        lassign [lindex $rows 0] chk value status detail
+        if {$chk ne "readback" || $status ne $st || $value ne $v || ![string match $pat $detail]} { error "$what: row {[lindex $rows 0]}, wanted $st $v $pat" }
+        lappend got "$what: $status $value"
+    }
+    return [join $got "; "]
+}
