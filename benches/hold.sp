@@ -2,7 +2,9 @@
 * Rendered by harness/bench.tcl (corner, temperature, DUT text); the clamp path runs
 * from node 'zap' to ground, other rails per the pad mode (see bench.tcl).
 * A current step 0 -> 20 mA (10 ns edge) fires the detector and latches the
-* SCR; the current then ramps to 0 over 40 us, slow against every device
+* SCR; the current holds to {t_flat} (the flat top: hold_flat in harness/
+* bench.tcl, longer where a floating rail must settle) and then ramps to 0
+* over 40 us, slow against every device
 * time constant (ns; the detector released 0.7 us after the step), and the
 * displacement current of a few pF at ~1 V/40 us is 0.1 uA << Ih: DC I-V.
 * When the current falls below Ih the SCR turns off and, driven by a current
@@ -49,12 +51,12 @@
 * flowing (a non-physical point, caught by harness/holdtrace.tcl).
 .option gmin=1e-15 reltol=1e-3 vntol=1e-4 method=gear maxord=1
 {dut}
-Iz 0 zap pwl(0 0 10n 20m 5u 20m 45u 0)
+Iz 0 zap pwl(0 0 10n 20m {t_flat} 20m {t_end} 0)
 * bench-only watch node: follows v(zap) once the ramp-down has begun, so the
 * trigger overshoot of the first ns cannot stop the run
-Bwatch watch 0 V = time > 5u ? v(zap) : 0
+Bwatch watch 0 V = time > {t_flat} ? v(zap) : 0
 * bench-only turn-off stop: vlow follows v(zap) (1 S into 1 nF, 1 ns) and
-* from 5 us on only downwards, so it holds the branch's lowest voltage; the
+* from the ramp-down's start on only downwards, so it holds the branch's lowest voltage; the
 * run stops once v(zap) stands 0.3 V above it (the tracer's turn-off is
 * 0.1 V, harness/holdtrace.tcl).  Without it a trace ran on to the end of
 * the ramp: with VSS floating (NDF) the detector fires on the fast rise at
@@ -62,8 +64,8 @@ Bwatch watch 0 V = time > 5u ? v(zap) : 0
 * at ss 125 C after the layout.  It only senses v(zap): no current is
 * taken from the DUT.
 Clow vlow 0 1n
-Blow vlow 0 I = (time < 5u || v(vlow) > v(zap)) ? (v(vlow) - v(zap)) : 0
-Bstop wstop 0 V = time > 5u ? v(vlow) + 0.3 : 100
+Blow vlow 0 I = (time < {t_flat} || v(vlow) > v(zap)) ? (v(vlow) - v(zap)) : 0
+Bstop wstop 0 V = time > {t_flat} ? v(vlow) + 0.3 : 100
 .control
 stop when v(watch) > {vstop}
 stop when v(zap) > v(wstop)
@@ -75,19 +77,24 @@ stop after {npts}
 * 2.31 V to 0.79 V in one 0.7 ns step with 2.3 mA flowing (a non-physical
 * point, caught by harness/holdtrace.tcl); at 20 ns it turns off at the
 * same 2.3115 V and rises.
-tran 50n 45u 0 20n uic
+tran 50n {t_end} 0 20n uic
 let t_end = time[length(time)-1]
 let n_tp = length(time)
 print t_end n_tp
-let ip = 20m - (time - 5u)/40u*20m
-meas tran vlatch find v(zap) at=4u
+let ip = 20m - (time - {t_flat})/40u*20m
+* the latched voltage 1 us before the ramp-down
+meas tran vlatch find v(zap) at={t_latch}
 let toff = time[length(time)-1]
 let tpre = toff - 0.5u
-meas tran vh min v(zap) from=5u to=$&tpre
+meas tran vh min v(zap) from={t_flat} to=$&tpre
 * Ih: the ramp current at turn-off, the lowest current the clamp holds at
-let ih = 20m - (toff - 5u)/40u*20m
+let ih = 20m - (toff - {t_flat})/40u*20m
 print ih
-wrdata {wave} v(zap) ip
+* the trace harness/holdtrace.tcl reads: V(zap), the clamp's current (what
+* returns through the reference pin's 1 mohm sense resistor; every holding
+* DUT has it) and the drive (the source's current)
+let iclamp = v(zref)/1m
+wrdata {wave} v(zap) iclamp ip
 quit
 .endc
 .end

@@ -32,6 +32,9 @@ source [file join [file dirname [info script]] specload.tcl]
 set spec [spec_load]
 source [file join $::etrix_root spec spec.tcl]   ;# supply_v, supply_max_v
 source [file join $::etrix_root spec substrate.tcl]  ;# substrate_bench, substrate_taps_*
+# the holding point from a trace, what makes a point non-physical, and the
+# flat top of each holding trace
+source [file join [file dirname [info script]] holdtrace.tcl]
 
 set opt [dict create -set short -only {} -modes {} -corner "" -temp "" -out "" -view pre -dry "" -substrate "" -variants default]
 if {[llength $argv] % 2} { die "usage: bench.tcl -set short|full ?-only {benches}? ?-modes {modes}? ?-corner C -temp T? ?-out FILE?" }
@@ -59,6 +62,7 @@ if {[dict get $opt -out] eq ""} {
 # is the variant of the runs being added ("" = the design k).
 set ::vk ""
 set ::vmiss {}
+set ::ll_ih [dict create]
 # the substrate corners of the job being added, when it names its own (the
 # job list below; "" = the set's)
 set ::sub_job ""
@@ -185,6 +189,41 @@ set modes_hold {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 set holddut [dict merge $zapdut [dict create \
     clamp_pad,ND [dut clamp_pad [list pad zref vdd zap vss zref {*}$padtaps] {Rsense zref 0 1m}]]]
 dict set holddut clamp_pad,NDF [dict get $zapdut clamp_pad,ND]
+# The load line of each holding path (benches/hold_ll.sp): a source behind
+# ll_r ohm steps to ll_v0 V, holds to 5 us and ramps to ll_v1 V at ll_tend;
+# maximum step ll_step.
+#  - fast: 1 kohm from 22 V down to 0.3 V over 40 us, the current ramp's
+#    time scale with a soft source: on the paths whose rails are tied or
+#    light (VV, PS with 10 pF on VDD, ND) it meets the ramp within mV.
+#  - stiff, for NDF: with VSS floating on 100 pF || 1 Mohm the holding
+#    point depends on where the floating substrate sits, and a drive that
+#    outruns its charge reads high (the holding voltage is a DC figure).
+#    10 ohm from 3.7 V down to 0.3 V over 320 us: near the holding point
+#    the clamp's voltage moves about 10 mV/us (the ramp moves it about
+#    30 mV/us) and its current about 0.15 mA/us (the ramp: 0.5 mA/us).
+#    3.7 V latches every NDF branch of the design and its variants at
+#    125 C (their voltage at 20 mA: 2.6-3.6 V) with tens of mA, and 0.3 V
+#    lies below every holding voltage (k = 0: about 1.0 V).  The 200 ns
+#    step moves the source by 2 mV.  vntol 100 uV, as the current ramp's (benches/
+#    hold.sp says why): at the SPICE default of 1 uV this line reached
+#    10000 timepoints at 166 us of 325 us (ss 125 C, before layout), with
+#    100 uV it ends at turn-off in 1393.  The fast line keeps 1 uV (at
+#    100 uV clamp_pwr's trace at ss 125 C left its branch, benches/hold.sp).
+#    Tried before layout, clamp_pad NDF at ff 125 C, substrate open, with
+#    the detector's bypass gate on vss: the stiff line 1.9567 V, the
+#    current ramp 10x slower (400 us) 1.9567 V, the 40 us ramp 1.9655 V.
+set hold_lines {
+    fast  {ll_r 1000 ll_v0 22 ll_v1 0.3 ll_tend 45u ll_step 20n ll_vntol 1e-6}
+    stiff {ll_r 10 ll_v0 3.7 ll_v1 0.3 ll_tend 325u ll_step 200n ll_vntol 1e-4}
+}
+# The current ramp's flat top (benches/hold.sp): 20 mA until t_flat, then
+# 40 us down to 0; t_flat per path from harness/holdtrace.tcl (hold_t0,
+# which says why NDF's is longer).
+proc hold_flat {m} {
+    set tf [expr {round([hold_t0 hold [lindex [split $m ,] 1]]*1e6)}]
+    dict create t_flat ${tf}u t_end [expr {$tf + 40}]u t_latch [expr {$tf - 1}]u t0 [expr {$tf*1e-6}]
+}
+proc hold_line {m} { dict get $::hold_lines [expr {$m eq "clamp_pad,NDF" ? "stiff" : "fast"}] }
 set modes_pulse {clamp_pwr,VV clamp_pad,PS clamp_pad,NS clamp_pad,PD clamp_pad,ND clamp_pad,PSC100}
 set modes_tlp {clamp_pwr,VV clamp_pad,PS clamp_pad,ND}
 
@@ -389,17 +428,19 @@ foreach job $jobs {
     set only [expr {$jonly eq "" ? $only_all : [lmap b $only_all {expr {$b in $jonly ? $b : [continue]}}]}]
     set base [dict create corner $corner temp $temp cells $cells_std vstop 8]
     if {"hold" in $only} {
-        foreach m $modes_hold { add_run hold,$m,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut $m]]] }
+        set hm $modes_hold
         # ND with VSS floating: every point of the full set; in the CI set
         # at every 125 C point before layout (a trace of seconds there), at
         # ss 125 only after layout (minutes per trace)
-        if {[full] || "$corner $temp" eq "ss 125" || ($view eq "pre" && $temp == 125)} {
-            add_run hold,clamp_pad,NDF,$corner,$temp hold [dict merge $base [dict create dut [dict get $holddut clamp_pad,NDF]]]
-        }
+        if {[full] || "$corner $temp" eq "ss 125" || ($view eq "pre" && $temp == 125)} { lappend hm clamp_pad,NDF }
+        foreach m $hm { add_run hold,$m,$corner,$temp hold [dict merge $base [hold_flat $m] [dict create dut [dict get $holddut $m]]] }
         # second method, the load line: everywhere in the full set, at the
-        # holding row's worst point (ss 125) in the CI set
-        if {[full] || "$corner $temp" eq "ss 125"} {
-            foreach m $modes_hold { add_run hold_ll,$m,$corner,$temp hold_ll [dict merge $base [dict create dut [dict get $holddut $m]]] }
+        # holding row's worst point (ss 125) in the CI set, and on NDF
+        # wherever its current ramp runs
+        foreach m $hm {
+            if {[full] || "$corner $temp" eq "ss 125" || $m eq "clamp_pad,NDF"} {
+                add_run hold_ll,$m,$corner,$temp hold_ll [dict merge $base [hold_line $m] [dict create dut [dict get $holddut $m]]]
+            }
         }
     }
     if {"pulse" in $only} {
@@ -507,18 +548,24 @@ set res [ngspice_many $runs]
 
 # ---- measure and compare -------------------------------------------------------
 set rows {}
+# status of a figure from spec/ when it is a spec row, INFO otherwise
+proc row_status {block fig value} {
+    global spec
+    if {![dict exists $spec $fig]} { return INFO }
+    set st [spec_verdict [dict get $spec $fig] $value]
+    # a study row of a variant below the design k: its figure, no verdict
+    # (spec/spec.tcl study_rows); a figure that was not measured stays a
+    # FAIL
+    if {[regexp {_k([0-3])$} $block -> kb] && $kb < $::k && $fig in $::study_rows && [string is double -strict $value]} { set st STUDY }
+    return $st
+}
 proc row {block fig corner temp vsup value unit mode {why ""}} {
-    # status from spec/ when the figure is a spec row, INFO otherwise; the
-    # substrate corner of the run being read is ::cur_sub
+    # the substrate corner of the run being read is ::cur_sub
     global spec rows
     set lim "-"; set st INFO
     if {[dict exists $spec $fig]} {
         set lim [dict get $spec $fig limit]
-        set st [spec_verdict [dict get $spec $fig] $value]
-        # a study row of a variant below the design k: its figure, no
-        # verdict (spec/spec.tcl study_rows); a figure that was not
-        # measured stays a FAIL
-        if {[regexp {_k([0-3])$} $block -> kb] && $kb < $::k && $fig in $::study_rows && [string is double -strict $value]} { set st STUDY }
+        set st [row_status $block $fig $value]
         if {![string is double -strict $value]} { set value "-"
         } elseif {$value < 0 && [dict get $spec $fig op] eq "<"} { set why "sense: negative value for a magnitude (the row is an absolute value)[expr {$why ne "" ? "; $why" : ""}]" }
     } elseif {$value eq ""} { set st FAIL; set value "-" }
@@ -532,8 +579,6 @@ proc wave {f} {
     }
     return $d
 }
-# the holding point from a trace, and what makes a point non-physical
-source [file join [file dirname [info script]] holdtrace.tcl]
 set tlp_pts [dict create]
 dict for {key m} $meta {
     set r [dict get $res $key]
@@ -549,8 +594,8 @@ dict for {key m} $meta {
             set fig [expr {$temp == 125 ? "hold_v125" : "hold_v"}]
             if {[catch {
                 set vl [need_val $r vlatch]
-                if {$vl > 8.0} { error "did not latch (V = [format %.3g $vl] V at 20 mA, 4 us; an unlatched path has no avalanche in these models and runs above 8 V)" }
-                hold_trace [wave [file join [dict get $m dir] wave.txt]]
+                if {$vl > 8.0} { error "did not latch (V = [format %.3g $vl] V at 20 mA, [dict get $m vals t_latch]s; an unlatched path has no avalanche in these models and runs above 8 V)" }
+                hold_trace [wave [file join [dict get $m dir] wave.txt]] [dict get $m vals t0]
             } v]} { row $block $fig $corner $temp - "" V $mode $v; continue }
             row $block $fig $corner $temp - [lindex $v 0] V $mode
             row $block hold_i $corner $temp - [lindex $v 1] A $mode
@@ -591,7 +636,9 @@ dict for {key m} $meta {
                 if {$vl > 8.0} { error "did not latch (V = [format %.3g $vl] V at 4 us)" }
                 hold_trace_ll [wave [file join [dict get $m dir] wave.txt]]
             } v]} { row $block xchk_hold_ll $corner $temp - "" V $mode "load line: $v"; continue }
-            row $block xchk_hold_ll $corner $temp - [lindex $v 0] V $mode [format "Vh by the load line (1 kohm); Ih there %.3g A" [lindex $v 1]]
+            set lr [dict get $m vals ll_r]
+            dict set ::ll_ih [list $block $corner $temp $mode $::cur_sub] [lindex $v 1]
+            row $block xchk_hold_ll $corner $temp - [lindex $v 0] V $mode [format "Vh by the load line (%g ohm from %g V over %s); Ih there %.4g A" $lr [dict get $m vals ll_v0] [dict get $m vals ll_tend] [lindex $v 1]]
         }
         pulse {
             if {[catch {
@@ -758,20 +805,29 @@ foreach n [lsearch -all -inline -index 1 $rows trig_need] {
         row det_rc trig_margin $c $t - [expr {$dv/$need}] x $mode [format "delivered %.4g A ($dm) / needed %.4g A" $dv $need]
     }
 }
-# Holding voltage by two methods: where the load line ran, the current
-# ramp's Vh must agree with it within 3 % (the same latched branch, met at
-# a slightly different current; a swapped sense or a trace that never
-# latched is far outside), else the holding row is a FAIL that says so.
+# Holding voltage by two methods (harness/holdtrace.tcl, hold_judge): where
+# the load line ran beside the current ramp, the row is judged on the lower
+# of the two, its note stating both and their agreement; a disagreement
+# past hold_ll (3 %) that physics does not explain is a FAIL that says so.
+# The row's hold_i is the current of the figure taken.
 foreach x [lsearch -all -inline -index 1 $rows xchk_hold_ll] {
-    lassign $x b - c t - vll
+    lassign $x b - c t - vll - - - mode - sub
     set i 0
     foreach r $rows {
-        if {[lindex $r 0] eq $b && [lindex $r 1] in {hold_v125 hold_v} && [lindex $r 2] eq $c && [lindex $r 3] eq $t && [lindex $r 9] eq [lindex $x 9] && [lindex $r 11] eq [lindex $x 11]} {
+        if {[lindex $r 0] eq $b && [lindex $r 1] in {hold_v125 hold_v} && [lindex $r 2] eq $c && [lindex $r 3] eq $t && [lindex $r 9] eq $mode && [lindex $r 11] eq $sub} {
             set vr [lindex $r 5]
             if {![string is double -strict $vll]} {
                 lset rows $i 8 FAIL; lset rows $i 10 "second method failed: [lindex $x 10]"
-            } elseif {[string is double -strict $vr] && ![agree_to hold_ll $vr $vll]} {
-                lset rows $i 8 FAIL; lset rows $i 10 [format "the two methods disagree: %.4g V by the current ramp, %.4g V by the load line" $vr $vll]
+            } elseif {[string is double -strict $vr]} {
+                set j [lsearch -exact [lmap y $rows {list [lindex $y 0] [lindex $y 1] [lindex $y 2] [lindex $y 3] [lindex $y 9] [lindex $y 11]}] [list $b hold_i $c $t $mode $sub]]
+                if {$j < 0} { lset rows $i 8 FAIL; lset rows $i 10 "no hold_i row beside the holding figure"; incr i; continue }
+                if {[catch {hold_judge $mode $vr [lindex $rows $j 5] $vll [dict get $::ll_ih [list $b $c $t $mode $sub]]} jv]} {
+                    lset rows $i 8 FAIL; lset rows $i 10 $jv
+                } else {
+                    lassign $jv v ih note
+                    lset rows $i 5 $v; lset rows $i 8 [row_status $b [lindex $r 1] $v]; lset rows $i 10 $note
+                    lset rows $j 5 $ih
+                }
             }
         }
         incr i

@@ -71,12 +71,13 @@ if {![regexp {\+-\s*([0-9.]+)\s*%} $settle_cond -> band_pct]} { die "spec row se
 if {![regexp {t = ([0-9.]+) ns} $settle_cond -> t_final_ns]} { die "spec row settle: no 't = N ns' final value in its condition" }
 set band [expr {$band_pct/100.0}]
 # The ramp-down of benches/hold.sp (current) and benches/hold_ll.sp (load
-# line) starts at 5 us: before it the step latches the path, and the
-# current column of hold.sp's wave is the ramp's formula, not yet its
-# current; holdtrace.tcl reads the branch from there on too.  (The
-# hold_v125 limit holds at 125 C; the traces at other temperatures, row
-# hold_v, are drawn against the same line, for reference.)
-set t_ramp 5e-6
+# line) starts at t0 (harness/holdtrace.tcl, hold_t0: 5 us, 15 us on the
+# current ramp of NDF): before it the step latches the path and the drive
+# column of hold.sp's wave is the ramp's formula, not yet its current;
+# holdtrace.tcl reads the branch from there on too.  (The hold_v125 limit
+# holds at 125 C; the traces at other temperatures, row hold_v, are drawn
+# against the same line, for reference.)  A holding wave has six columns:
+# t V(zap), t the clamp's current, t the drive.
 
 # ---- small helpers -------------------------------------------------------------
 proc fnum {x} { format %.4g $x }
@@ -279,32 +280,33 @@ proc plot_pulse {run} {
 # samples stops with 'no turn-off seen' exactly while those samples do not
 # reach that point, so a bisection on n finds it.  Returns {index reason};
 # index "" when the whole trace never turns off.
-proc turnoff_at {w ll} {
+proc turnoff_at {w ll t0} {
     set n [llength $w]
-    if {![tracer_stops $w $n $ll]} { return [list "" ""] }
+    if {![tracer_stops $w $n $ll $t0]} { return [list "" ""] }
     set lo 0; set hi $n
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi)/2}]
-        if {[tracer_stops $w $mid $ll]} { set hi $mid } else { set lo $mid }
+        if {[tracer_stops $w $mid $ll $t0]} { set hi $mid } else { set lo $mid }
     }
-    if {[catch {hold_point [lrange $w 0 [expr {$hi-1}]] $ll} e]} { return [list [expr {$hi-1}] $e] }
+    if {[catch {hold_point [lrange $w 0 [expr {$hi-1}]] $ll $t0} e]} { return [list [expr {$hi-1}] $e] }
     return [list [expr {$hi-1}] ""]
 }
 # does the tracer stop within the first n samples?
-proc tracer_stops {w n ll} {
-    expr {[catch {hold_point [lrange $w 0 [expr {$n-1}]] $ll} e] == 0 || ![string match "no turn-off seen*" $e]}
+proc tracer_stops {w n ll t0} {
+    expr {[catch {hold_point [lrange $w 0 [expr {$n-1}]] $ll $t0} e] == 0 || ![string match "no turn-off seen*" $e]}
 }
 proc plot_hold {run} {
     dict with run {}
     set ll [expr {$bench eq "hold_ll"}]
-    set w [read_wave $wave 4]
+    set w [read_wave $wave 6]
     if {![llength $w]} { return [list "" "no waveform (wave.txt empty)"] }
     set vlim [lim_shown hold_v125]
     # the ramp-down only: before it the step latches the path and the
-    # bench's current vector is not the ramp's yet
-    set first [lsearch -exact -integer [lmap s $w {expr {[lindex $s 0] >= $::t_ramp}}] 1]
+    # bench's drive vector is not the ramp's yet
+    set t0 [hold_t0 $bench $mode]
+    set first [lsearch -exact -integer [lmap s $w {expr {[lindex $s 0] >= $t0}}] 1]
     if {$first < 0} { return [list "" "no waveform of the ramp-down (the wave ends at [fnum [lindex $w end 0]] s)"] }
-    lassign [turnoff_at $w $ll] k why
+    lassign [turnoff_at $w $ll $t0] k why
     if {$k eq "" || $k <= $first} {
         set branch [lrange $w $first end]; set after {}
     } else {

@@ -51,7 +51,7 @@ set ::second_methods {
     xchk_settle {first settle tol settle ref first offset 0.15e-9
         m1 "last written sample outside +-10 % of the final value" m2 "ngspice's interpolated last crossing into the band"}
     xchk_hold_ll {first {hold_v125 hold_v} tol hold_ll ref second offset 0
-        m1 "Vh, current ramp" m2 "Vh, load line (1 kohm)"}
+        m1 "Vh, the lower of the current ramp and the load line (the row's note gives the ramp's own and the two's difference)" m2 "Vh, load line (1 kohm; on NDF 10 ohm over 320 us)"}
     xchk_pwrup_ivss {first pwrup_i tol pwrup_ivss ref first offset 0
         m1 "peak current from the supply" m2 "peak current out of the cell's vss pin (ammeter)"}
     xchk_leak_27_dc {first leak_27 tol "" ref first offset 0

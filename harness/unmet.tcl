@@ -356,11 +356,10 @@ foreach {bf view} {pwrup_budget.tsv pre pwrup_budget_post.tsv post} {
 
 # ---- holding paths without a second method ---------------------------------------
 # Each holding figure has a second method: the load line (xchk_hold_ll,
-# benches/hold_ll.sp) on the same path, and the hand sum of
-# harness/xcheck.tcl on the paths it describes (VV, PS, ND with VSS tied).
-# A path whose hold_v125 rows this build measured with no load-line row of
-# the same block and path is listed (ND with VSS floating, NDF: the load
-# line does not trace it and the hand sum does not describe it).
+# benches/hold_ll.sp) on the same path (on NDF a stiff, slow line), and
+# the hand sums of harness/xcheck.tcl.  A path whose hold_v125 rows this
+# build measured with no load-line row of the same block and path is
+# listed.
 foreach {rf view} {results.tsv pre results_post.tsv post} {
     set p [file join $::build $rf]
     if {![file readable $p]} continue
@@ -373,7 +372,7 @@ foreach {rf view} {results.tsv pre results_post.tsv post} {
     dict for {bm pts} $held {
         if {[dict exists $ll $bm]} continue
         lassign $bm block mode
-        entry NOT-BUILT second.hold.$view.$block.$mode "hold_v125 of $block on path $mode ($view-layout, [llength [lsort -unique $pts]] point(s) measured): no second method -- the load line (benches/hold_ll.sp) traces VV, PS and ND with VSS tied, and the hand sum (harness/xcheck.tcl) describes only those paths (build/$rf)"
+        entry NOT-BUILT second.hold.$view.$block.$mode "hold_v125 of $block on path $mode ($view-layout, [llength [lsort -unique $pts]] point(s) measured): no second method -- no load-line row (benches/hold_ll.sp) of that block and path in build/$rf"
     }
 }
 

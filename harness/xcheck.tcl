@@ -53,12 +53,20 @@ proc pair {what hand_name hval sel pickfn kind tol why} {
 #    through the SCR's cathode as the sum has it: VV, PS, and ND with VSS
 #    tied to the pad.  Not NDF (ND with VSS floating): there the current
 #    also leaves through the string's substrate pnps into the floating
-#    substrate, a circuit the sum does not describe (9-point record:
-#    2.016 V at tt 125 C against the sum's 2.251 V); that figure has no
-#    second method, and the unmet list says so (harness/unmet.tcl).
+#    substrate; its own sum is 1b.
 set vh_tied [lmap r [concat [pick $res clamp_pwr hold_v125] [pick $res clamp_pad hold_v125]] {expr {[lindex $r 9] eq "NDF" ? [continue] : $r}}]
 pair "holding voltage, k diodes, 125 C (lowest; VV, PS, ND with VSS tied)" vh_k [hv vh_k] $vh_tied min rel 0.10 \
-    "same devices and temperature; the bench adds the detector and bypass leakage and the string's substrate pnps; NDF is not this circuit (no second method: unmet list)"
+    "same devices and temperature; the bench adds the detector and bypass leakage and the string's substrate pnps; NDF has its own sum (next line)"
+# 1b. Vh on NDF: the hand sum with the k - 1 diodes after the blocking
+#    diode at its substrate pnp's base current (analysis/hand.tcl,
+#    vh_ndf_k) is a lower bound (the bench reads about 15 % above it: the
+#    sum takes the largest beta of the three corners and an ideal junction,
+#    both of which put more current past the string): floor, no tolerance.
+#    A bench figure below it is a string shorted past the blocking diode,
+#    as the detector's bypass did with its gate on vss (1.957 V, ff 125 C,
+#    against the sum's 2.13 V).
+pair "holding voltage on NDF, k diodes, 125 C (lowest)" vh_ndf_k [hv vh_ndf_k] [pick $res clamp_pad hold_v125 {* * NDF}] min floor 0 \
+    "a lower bound: the string carries the blocking diode's base current; below it the string is shorted (a conducting bypass)"
 # 2. Vh with k-1 diodes: the same sum with one diode less, against the
 #    bench run with k-1 (10 %).
 if {$km1 ne ""} {

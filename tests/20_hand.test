@@ -23,6 +23,18 @@ test hand_k_is_smallest {
     if {$v > $lim} { error "k-1 = [expr {$k-1}] already gives [format %.3f $v] V > $lim: k is not minimal" }
     return "k-1 gives [format %.3f $v] V < $lim V"
 }
+# the ND path with VSS floating: the k - 1 diodes after the blocking diode
+# at its substrate pnp's base current (analysis/hand.tcl, vh_ndf); k meets
+# that sum too, recomputed here from the hand's own terms
+test hand_k_meets_the_ndf_sum {
+    set lim [dict get $spec hold_v125 limit]
+    set k [hand_val k]; set vh [hand_val vh_scr]; set vd [hand_val vd_ih]; set vb [hand_val vd_base]
+    if {!($vb > 0 && $vb < $vd)} { error "vd_base $vb V is not between 0 and VD = $vd V" }
+    set v [expr {$k == 0 ? $vh : $vh + $vd + ($k-1)*$vb}]
+    if {abs($v - [hand_val vh_ndf_k]) > 1e-6} { error "vh_ndf_k [hand_val vh_ndf_k] V, the sum gives $v V" }
+    if {!($v > $lim)} { error "k=$k gives [format %.3f $v] V on NDF, not above $lim" }
+    return "k=$k on NDF: [format %.3f $v] V > $lim V"
+}
 test hand_params_written {
     set p [load_params]
     foreach n {k l_rdet w_cdet w_pinv w_ninv area_d m_pnp m_npn} {

@@ -38,10 +38,12 @@ level's 1.0 um stubs from the pins never meet.
 * The bleeder Xr_bl (det_rc_hi) and the gate pull-down Xr_pd (det_rc_lo)
   are a second, smaller generator array of res_xhigh_po_0p35, drawn like
   Xr_det.
-* In det_rc_lo the gate pull-down goes to vss, not to the pad ('foot'): tied
-  to the pad, the pre-layout NS pulse (pad 0.85 V below VSS) stopped with
-  a time step too small; to vss the gate sits at or below the pad whenever
-  the chip is powered (pad >= VSS), so the bypass is off at rest.
+* In det_rc_lo the gate pull-down went to vss, not to the pad ('foot'), at
+  first: tied to the pad, the pre-layout NS pulse (pad 0.85 V below VSS)
+  then stopped with a time step too small; to vss the gate sits at or
+  below the pad whenever the chip is powered (pad >= VSS).  Superseded
+  (below, 'The bypass gate on its own source'): with VSS floating the
+  substrate rises above the pad and a gate on vss turns the bypass on.
 * After extraction the bypass path (nfet, bars, trunks) is in the R+C
   netlist like every other net; the post-layout 20 mA pulse is 2.55-2.85 V
   at the CI corners against 4.2-4.5 V without the bypass (a33e3cf).
@@ -84,3 +86,26 @@ level's 1.0 um stubs from the pins never meet.
   (analysis/design.tcl says why).
 * The planted fault `blocking_diode_bypassed` (tests/cases/faults/) puts
   det_rc_lo's foot back on cat_n: the 125 C power-up row must then fail.
+
+## The bypass gate on its own source (det_rc_lo's Xr_pd to foot)
+
+* The ND path with VSS floating (NDF: an unpowered chip, VDD zapped or
+  held against the pad) is a path of the holding row.  There the string's
+  substrate pnps charge the floating substrate to about 0.54 V above the
+  pad, and with Xr_pd on vss the bypass gate sat there too: at 125 C the
+  W 200 um bypass then conducted and shorted the k - 1 string diodes.  The
+  path held at 1.957 V with k = 2 and 1.955 V with k = 3 (ff 125 C,
+  substrate open, before layout, a 400 us current ramp and a 320 us load
+  line behind 10 ohm): below the 1.98 V row whatever k, so a longer string
+  was no cure.
+* Xr_pd now returns to foot, the bypass's own source: Vgs = 0 at rest
+  whatever VSS does.  NDF then holds at 2.49 / 2.52 / 2.54 V (ss / tt / ff
+  125 C, substrate open, before layout; the record gives every point).
+* Xr_det stays on vss: the RC stays referenced to VSS, so a falling signal
+  edge on the pad cannot leave rc above foot (the pre-inverter's nfet and
+  the trigger nfet see rc - foot).  With both resistors on foot NDF held
+  higher still (2.57-2.61 V) and the power-up was 0.3-0.4 nA lower, but
+  the detector would then, by analysis, fire on the pad's own falling
+  edges.
+* The NS pulse that once stalled with the gate on the pad now runs
+  (gear, backward Euler in the benches): its settling moved by 0.02-0.2 ns.
