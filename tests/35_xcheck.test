@@ -44,6 +44,7 @@ test hand_check_tolerances_bite_at_their_edges {
     # (as xcheck.tcl)
     set pairs [list \
         hold    {clamp_pwr hold_v125 vh_k rel 0.10 X 125} \
+        holdndf {clamp_pad hold_v125 vh_ndf_k floor 0 NDF 125} \
         pulse   {clamp_pwr pad_v_pulse v_pulse_byp rel 0.15 X 125} \
         trig    {det_rc trig_i i_trig rel 0.40 TRIG 125} \
         need-40 [list det_rc trig_need i_trig_need_${w}_-40 rel 0.35 VV -40] \
@@ -63,7 +64,9 @@ test hand_check_tolerances_bite_at_their_edges {
             lassign $v b f h kind tol mode t
             set hv [dict get $hand $h]
             set k [expr {$p eq $past ? 1.000001 : 0.999999}]
-            set bv [expr {$kind eq "floor" ? $hv*(1 - $tol*$k) : $hv*(1 + $tol*$k)}]
+            # (a floor without tolerance: 1e-6 of the figure below it, or
+            # above it)
+            set bv [expr {$kind eq "floor" ? ($tol == 0 ? $hv*(1 - ($k > 1 ? 1e-6 : -1e-6)) : $hv*(1 - $tol*$k)) : $hv*(1 + $tol*$k)}]
             append rows "$b\t$f\ttt\t$t\t-\t$bv\t-\t-\tPASS\t$mode\t\n"
         }
         set v0 [expr {[dict get $hand vh_scr]*(1 + 0.10*($past eq "vhscr" ? 1.000001 : 0.999999))}]
@@ -106,6 +109,32 @@ test hand_hold_pair_reads_the_tied_paths_only {
         if {![string match "xcheck $want *" $l]} { error "$name: $l (want $want)" }
         if {![string match "* ND" $l]} { error "$name: the pair does not read the tied ND row: $l" }
         lappend res "$name: [string trim [regsub {\s+} [lindex [split $l] 1] { }]] at [lrange $l end-2 end]"
+    }
+    return [join $res {; }]
+}
+# The NDF pair (a floor: the bench's lowest NDF row must not fall below
+# the hand's sum vh_ndf_k) takes the lowest NDF row, in both orders of the
+# rows: one row 1 % under the sum fails it beside one 20 % over; 1 % over
+# beside 20 % over passes.
+test hand_ndf_pair_takes_the_lowest_in_both_orders {
+    set hand [dict create]
+    foreach l [lrange [split [string trim [slurp [file join $::build hand.tsv]]] \n] 1 end] { dict set hand {*}[lrange [split $l \t] 0 1] }
+    set h [dict get $hand vh_ndf_k]
+    set res {}
+    foreach {name lo order want} {under 0.99 fwd FAIL under_rev 0.99 rev FAIL over 1.01 fwd PASS over_rev 1.01 rev PASS} {
+        set d [scratch_tree xndf_$name]
+        set rows [list \
+            "clamp_pad\thold_v125\tss\t125\t-\t[expr {$h*$lo}]\tV\t1.98\tPASS\tNDF\t\topen" \
+            "clamp_pad\thold_v125\tff\t125\t-\t[expr {$h*1.2}]\tV\t1.98\tPASS\tNDF\t\topen"]
+        if {$order eq "rev"} { set rows [lreverse $rows] }
+        spit [file join $d build results.tsv] "block\tfigure\tcorner\ttemp_C\tsupply_V\tvalue\tunit\tlimit\tstatus\tmode\tnote\tsubstrate\n[join $rows \n]\n"
+        foreach f {hand.tsv substrate_hand.tsv} { file copy -force [file join $::build $f] [file join $d build $f] }
+        lassign [run $::tcl [file join $d harness xcheck.tcl]] rc out
+        set l [lindex [regexp -inline -line {^xcheck (PASS|FAIL) holding voltage on NDF.*$} $out] 0]
+        if {$l eq ""} { error "$name: no NDF pair in the output: [string range $out 0 300]" }
+        if {![string match "xcheck $want *" $l]} { error "$name: $l (want $want)" }
+        if {![string match "*ss 125C NDF*" $l]} { error "$name: the pair does not read the lowest row (ss): $l" }
+        lappend res "$name: $want"
     }
     return [join $res {; }]
 }

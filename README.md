@@ -251,7 +251,8 @@ wherever both measured.
 ## Every figure measured twice
 
 Each figure kind has a second, independent look, run in `make test` at the
-CI points (at ss 125 for the load line) and by `make` at all nine; a
+CI points (for the load line at ss 125, and on NDF wherever its current
+ramp runs) and by `make` at all nine; a
 disagreement beyond the stated tolerance is a FAIL of the figure, and the
 report shows both numbers side by side, paired only at one condition (view,
 block, corner, temperature, supply, mode and substrate corner all equal)
@@ -259,7 +260,7 @@ with the difference and its verdict:
 
 | figure | first method | second method | agreement |
 |---|---|---|---|
-| holding voltage | current ramp (benches/hold.sp) | load line, 22 V behind 1 kohm (benches/hold_ll.sp), on VV, PS and ND with VSS tied; ND with VSS floating (NDF) has no second method and is on the unmet list | 3 % |
+| holding voltage | current ramp (benches/hold.sp): the lowest point on the ramp-down, with a turn-off shown by the current after it (harness/holdtrace.tcl) | load line (benches/hold_ll.sp): 22 V behind 1 kohm over 40 us on VV, PS and ND with VSS tied; on ND with VSS floating (NDF) 3.7 V behind 10 ohm over 320 us, slow against the floating substrate. The row takes the lower of the two (a holding voltage is a DC figure) | 3 %; past it the ramp may read high only on a path with a floating rail (PS, NDF), and the row then takes the load line |
 | pulse peak | ngspice `meas` of abs(V) | peak abs(V) of the written waveform; and the current out of the reference pin must be the injected 20 mA | 1 mV; 5 % (an ND zap charges the floating VSS through R_sub: harness/lib.tcl) |
 | power-up | peak supply current over the whole ramp | peak current out of the cell's vss pin (ammeter) | 1 % or 10 pA |
 | power-up by device (report only) | an ammeter on each device's supply and return side of the flattened deck (`harness/budget.tcl`), which must sum to the supply current | the hand analysis's budget per junction, C at 0.1 V x dV/dt plus its reverse current (`pwrup_*` in build/hand.tsv) | Kirchhoff to 1e-3 or 1 pA; the hand budget beside it, no gate |
@@ -290,9 +291,17 @@ latch bench that cannot latch) each fail for their reason.
 A holding trace is read only from physical points
 (`harness/holdtrace.tcl`, tested on made-up traces at every threshold in
 `tests/32_holdtrace.test`): Vh is the lowest point of the quasi-static
-branch before turn-off, a rise of 0.1 V above it (with VSS floating the
-fast rise at turn-off fires the detector and the SCR latches again for a
-while at the bare SCR's voltage: that dip is not the holding voltage); a
+branch on the ramp-down, before turn-off: a rise of 0.1 V above it that
+the current shows to be one (the drive standing while the voltage runs
+up, or the clamp's current parting from the drive by 1 %). A rise made
+while the clamp carries all of a moving drive stays on the branch: with
+VSS floating the trace rose 0.1 V at the start of the ramp while the rail
+settled, and a rule on the voltage step alone took that for a turn-off
+and returned the flat top's 3.374 V at 20 mA. A lowest point or a
+turn-off on the drive's flat top is a FAIL (no holding point), as is a
+trace that never turns off. With VSS floating the fast rise at turn-off
+fires the detector and the SCR latches again for a while at the bare
+SCR's voltage: that dip is not the holding voltage. A
 point below 0 V with more than 50 uA flowing anywhere in the trace, or a
 fall of more than 0.5 V in one step on the branch, is a FAIL
 `non-physical solution` with its time and values. The holding decks run
@@ -301,10 +310,10 @@ backward Euler with steps of at most 20 ns (the drive moves by at most
 jumped at turn-off to such points, depending on the node numbering. They stop 0.3 V
 above the branch's lowest point (a bench-only follower of the lowest
 voltage; `stop when v(zap) > v(wstop)`), so no trace runs on after
-turn-off. Over the nine points after the layout the two methods agree to
-0.04 % on every holding path (the ND path with VSS floating has no load
-line; at ss -40 C it now reads 3.157 V, where the dip after turn-off had
-given 2.232 V).
+turn-off; the NDF line, behind 10 ohm, cannot run away and stops once its
+current stands below 50 uA. The report gives, per point, the two methods
+side by side (the row's note: the ramp's figure, the load line's, their
+difference).
 
 No condition is chosen in the design's favour: power-up is measured over the
 whole ramp from t = 0; the PS zap with 100 pF on the unpowered VDD (a chip's
@@ -417,7 +426,18 @@ served on this machine kind; none was substituted.
 
 - **Holding string.** k diodes (the hand analysis sets k, the smallest count
   that holds above 1.98 V at 125 °C) in series with each SCR set the DC
-  holding voltage Vh = Vh_SCR + k·VD.
+  holding voltage Vh = Vh_SCR + k·VD. On clamp_pad's ND path with VSS
+  floating (NDF) the blocking diode's substrate pnp takes most of the
+  current into the substrate, which returns it to the pad: the k - 1
+  diodes after it carry only its base current, Vh_NDF = Vh_SCR + VD +
+  (k-1)(VD - Vt ln(beta+1)), and k meets both sums.
+- **The ND bypass's gate on its own source.** det_rc_lo's gate pull-down
+  returns to the pad (its foot), not to VSS: with VSS floating the
+  substrate rises about 0.54 V above the pad, and a gate on VSS turned the
+  W 200 um bypass on and shorted the string. NDF then held at 1.957 V with
+  k = 2 and 1.955 V with k = 3 (ff 125 C, before layout), under the row
+  whatever k; with the gate on its source it holds with margin (the record
+  below; `cells/det_rc/NOTES.md`).
 - **Detector.** An RC (res_xhigh_po, cap_mim_m3_1) and a g5v0d10v5 inverter
   inject trigger current on a fast edge and stay quiet on a 1 ms power-up.
 - **String bypass** (91f90fe). Each detector also drives an nfet across its
