@@ -119,10 +119,12 @@ say vd_ih $vd V "lowest diode drop at the SCR holding current, 125 C (one diode_
 # the k - 1 diodes after the tap carry only its base current, Ih/(beta+1),
 # and each drops Vt ln(beta+1) less than VD(Ih) (Vt at 125 C; the largest
 # substrate-pnp beta of tt/ss/ff at 125 C, the most current taken past
-# them):  Vh_NDF = Vh_SCR + VD + (k-1)(VD - Vt ln(beta+1)).  This holds
-# while det_rc_lo's bypass stays off: its gate rests on its own source
-# (cells/det_rc/det_rc.spice), not on VSS, which floats 0.5 V above the
-# pad here.  k is the smallest count for which both sums clear the limit.
+# them):  Vh_NDF = Vh_SCR + VD + (k-1)(VD - Vt ln(beta+1)).  The sum holds
+# while det_rc_lo's bypass stays off; its gate rests on VSS, which floats
+# 0.5 V above the pad here, and at 125 C the bypass conducts and shorts
+# the k - 1 diodes: the bench's NDF falls below this sum, harness/xcheck.tcl
+# says so and the unmet list carries it (cells/det_rc/NOTES.md).  k is the
+# smallest count for which both sums clear the limit.
 set beta_ndf 0.0
 foreach cn {tt ss ff} { set beta_ndf [expr {max($beta_ndf, [c $cn,125 beta_sub])}] }
 set vt125 [expr {1.380649e-23*(125 + 273.15)/1.602176634e-19}]
@@ -139,7 +141,7 @@ say k $k "" "smallest k with Vh_SCR + k*VD > [format %.2f $vh_lim] V (ceil(([for
 say vh_k $vh_k V "hand Vh with k diodes: margin [format %+.0f [expr {($vh_k-$vh_lim)*1000}]] mV over the limit"
 say vh_km1 $vh_km1 V "with k-1 diodes: [expr {$vh_km1 > $vh_lim ? "MEETS the limit (k is not minimal!)" : "fails the limit by [format %.0f [expr {($vh_lim-$vh_km1)*1000}]] mV, as the planted fault needs"}]"
 say vd_base $vd_base V "one string diode at the blocking diode's base current, NDF: VD - Vt ln(beta+1), beta [format %.1f $beta_ndf] (largest substrate-pnp beta at 125 C), Vt [format %.1f [expr {$vt125*1e3}]] mV"
-say vh_ndf_k [vh_ndf $k] V "hand Vh on NDF with k diodes: Vh_SCR + VD + (k-1)(VD - Vt ln(beta+1)), margin [format %+.0f [expr {([vh_ndf $k]-$vh_lim)*1000}]] mV; a lower bound: the bench's NDF must not fall below it (a bypass that conducts with VSS floating shorts the k-1 diodes: 1.957 V with k = 2 and the gate on vss)"
+say vh_ndf_k [vh_ndf $k] V "hand Vh on NDF with k diodes: Vh_SCR + VD + (k-1)(VD - Vt ln(beta+1)), margin [format %+.0f [expr {([vh_ndf $k]-$vh_lim)*1000}]] mV; a lower bound while the bypass is off: a bypass that conducts with VSS floating shorts the k-1 diodes (1.957 V at ff 125 C with k = 2)"
 say vh_ndf_km1 [vh_ndf [expr {$k-1}]] V "NDF with k-1 diodes: [expr {[vh_ndf [expr {$k-1}]] > $vh_lim ? "MEETS the limit (k is not minimal!)" : "fails the limit by [format %.0f [expr {($vh_lim-[vh_ndf [expr {$k-1}]])*1000}]] mV"}]"
 if {$force_k eq "" && $vh_k - $vh_lim < [dict get $p vh_margin]} {
     puts "  note: margin below the [expr {[dict get $p vh_margin]*1000}] mV we aim for; the DC bench decides"

@@ -209,9 +209,9 @@ dict set holddut clamp_pad,NDF [dict get $zapdut clamp_pad,ND]
 #    10000 timepoints at 166 us of 325 us (ss 125 C, before layout), with
 #    100 uV it ends at turn-off in 1393.  The fast line keeps 1 uV (at
 #    100 uV clamp_pwr's trace at ss 125 C left its branch, benches/hold.sp).
-#    Tried before layout, clamp_pad NDF at ff 125 C, substrate open, with
-#    the detector's bypass gate on vss: the stiff line 1.9567 V, the
-#    current ramp 10x slower (400 us) 1.9567 V, the 40 us ramp 1.9655 V.
+#    Tried before layout, clamp_pad NDF at ff 125 C, substrate open: the
+#    stiff line 1.9567 V, the current ramp 10x slower (400 us) 1.9567 V,
+#    the 40 us ramp (5 us flat top) 1.9655 V.
 set hold_lines {
     fast  {ll_r 1000 ll_v0 22 ll_v1 0.3 ll_tend 45u ll_step 20n ll_vntol 1e-6}
     stiff {ll_r 10 ll_v0 3.7 ll_v1 0.3 ll_tend 325u ll_step 200n ll_vntol 1e-4}
@@ -309,7 +309,8 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # Timepoint count of each bench's transient: the bound of every run (see
 # harness/lib.tcl).  Each is about four times the most timepoints a normal
 # run of that bench took (n_tp in its ngspice.log; measured before and after
-# layout: hold at most 2573 at the 20 ns maximum step, the post-layout ND
+# layout: hold at most 2573 at the 20 ns maximum step (NDF, with its 30 us
+# flat top: about 4000 before layout), the post-layout ND
 # trace with VSS floating 2264 since its 100 uV vntol (16 000 before, see
 # benches/hold.sp); hold_ll 2349; pulse 1158, pwrup 613, glitch 716,
 # hotplug 3086, leak 264 (2511 before its 20 us maximum step), tlp 423
@@ -321,7 +322,7 @@ if {[llength $bad]} { die "[lindex $bad 0][expr {[llength $bad] > 1 ? " (and [ex
 # numbers, not seconds, so a slower machine gives the
 # same verdict.
 set npts_max {
-    hold    10000
+    hold    16000
     hold_ll 10000
     pulse    5000
     pwrup    3000

@@ -39,8 +39,8 @@ proc nonphys_rest {w from} {
 # Load line (benches/hold_ll.sp): i = (V(src) - V(zap)) / R, d = V(src).
 #
 # The ramp-down starts at t0 (the bench's flat top, 5 us on the load line
-# and on the current ramp of every path but NDF, 15 us there: harness/
-# bench.tcl, hold_flat); before it the step latches the clamp, the
+# and on the current ramp of every path but NDF, 30 us there: hold_t0
+# below); before it the step latches the clamp, the
 # detector releases and floating rails settle, and nothing there is
 # judged.  From it
 # on, the drive's largest value is its flat top; a sample whose drive is
@@ -52,14 +52,16 @@ proc nonphys_rest {w from} {
 set ::turnoff_top 0.01
 # t0 of a trace: the current ramp's flat top is 5 us where the rails are
 # tied or light (the detector has released and the clamp settled after
-# about 1 us) and 15 us on NDF: with VSS floating on 100 pF the latched
-# clamp settles for about 10 us (before layout, tt -40 C, substrate min:
-# 3.06 V at 1.5 us, 3.16 V at 4.5 us, 3.97 V from 10 us on at 20 mA); with
+# about 1 us) and 30 us on NDF: with VSS floating on 100 pF the latched
+# clamp settles for up to 20 us (before layout, ff -40 C, substrate min, at
+# 20 mA: 3.05 V at 1.6 us, 3.41 V at 15.6 us, 3.889 V from 20 us on); with
 # a 5 us flat top the ramp-down began on a clamp still rising, whose
-# lowest point then lay on the flat top.  The load line's is 5 us on every
-# path (benches/hold_ll.sp).  harness/bench.tcl renders the deck from this,
-# harness/plots.tcl reads the trace with it.
-proc hold_t0 {bench mode} { expr {$bench eq "hold" && $mode eq "NDF" ? 15e-6 : 5e-6} }
+# lowest point then lay on the flat top, and with 15 us the bench's stop
+# (0.3 V above the lowest point) cut that rise.  The load line's is 5 us
+# on every path (benches/hold_ll.sp; NDF's line is slow and stiff).
+# harness/bench.tcl renders the deck from this, harness/plots.tcl reads
+# the trace with it.
+proc hold_t0 {bench mode} { expr {$bench eq "hold" && $mode eq "NDF" ? 30e-6 : 5e-6} }
 # Turn-off: the voltage stands turnoff_dv (0.1 V) above the branch's
 # lowest point, and the current shows the clamp letting go:
 #  - on the current ramp, the clamp's current parts from the drive by more
@@ -67,8 +69,8 @@ proc hold_t0 {bench mode} { expr {$bench eq "hold" && $mode eq "NDF" ? 15e-6 : 5
 #    instead of through a quasi-static branch.  Letting go fast with VSS
 #    floating, the floating substrate discharges into the pad and the
 #    clamp returns more than the drive (clamp_pad NDF, ff 125 C, before
-#    layout, with the detector's bypass gate on vss: 1.1 % more at 0.13 V
-#    above the lowest point, 3.6 % at the run's stop 0.3 V up); letting go
+#    layout, substrate min: 1.1 % more at 0.13 V above the lowest point,
+#    3.6 % at the run's stop 0.3 V up); letting go
 #    slowly, the floating VDD takes the drive's current (clamp_pad PS, ss
 #    125 C: the clamp's current 2.6 % short at 0.1 V up, 3.6 % at 0.3 V,
 #    0.2 % on the branch just before);
@@ -86,13 +88,12 @@ proc hold_t0 {bench mode} { expr {$bench eq "hold" && $mode eq "NDF" ? 15e-6 : 5
 # A rise made while the drive moves on and the clamp carries all of it is
 # quasi-static and stays on the branch: with VSS floating the trace rose
 # at the start of a 5 us flat top's ramp while the floating rail settled
-# (clamp_pad NDF before layout, ff 125 C: 0.1 V over 1.3 us with k = 2 and
-# the detector's bypass gate on vss, the drive moving 0.4 mA over the
-# second half; 0.1 V over 0.53 us with k = 3, 0.13 mA; the clamp's
-# current within 0.01 % of the drive in both).  A rule on the voltage step
-# alone took the first for a turn-off and returned the flat top's lowest
-# point, 3.374 V at 20 mA, for a clamp that held at 1.977 V.  (NDF's flat
-# top is now 15 us: the rail settles on it.)  0.1 V, not
+# (clamp_pad NDF before layout, ff 125 C, substrate min: 0.1 V over 1.3 us,
+# the drive moving 0.4 mA over the second half of that rise and the
+# clamp's current within 0.01 % of it).  A rule on the voltage step alone
+# took it for a turn-off and returned the flat top's lowest point, 3.374 V
+# at 20 mA, for a clamp that held at 1.977 V.  (NDF's flat top is now
+# 30 us: the rail settles on it.)  0.1 V, not
 # 3.374 V at 20 mA, for a clamp that held at 1.977 V.  0.1 V, not
 # more: with VSS floating the fast rise at turn-off fires the detector, its
 # bypass shorts the string and the SCR latches again for a while at the

@@ -71,7 +71,7 @@ if {![regexp {\+-\s*([0-9.]+)\s*%} $settle_cond -> band_pct]} { die "spec row se
 if {![regexp {t = ([0-9.]+) ns} $settle_cond -> t_final_ns]} { die "spec row settle: no 't = N ns' final value in its condition" }
 set band [expr {$band_pct/100.0}]
 # The ramp-down of benches/hold.sp (current) and benches/hold_ll.sp (load
-# line) starts at t0 (harness/holdtrace.tcl, hold_t0: 5 us, 15 us on the
+# line) starts at t0 (harness/holdtrace.tcl, hold_t0: 5 us, 30 us on the
 # current ramp of NDF): before it the step latches the path and the drive
 # column of hold.sp's wave is the ramp's formula, not yet its current;
 # holdtrace.tcl reads the branch from there on too.  (The hold_v125 limit

@@ -62,9 +62,10 @@ pair "holding voltage, k diodes, 125 C (lowest; VV, PS, ND with VSS tied)" vh_k 
 #    vh_ndf_k) is a lower bound (the bench reads about 15 % above it: the
 #    sum takes the largest beta of the three corners and an ideal junction,
 #    both of which put more current past the string): floor, no tolerance.
-#    A bench figure below it is a string shorted past the blocking diode,
-#    as the detector's bypass did with its gate on vss (1.957 V, ff 125 C,
-#    against the sum's 2.13 V).
+#    A bench figure below it is a string shorted past the blocking diode:
+#    det_rc_lo's bypass, its gate on VSS, conducts when VSS floats 0.5 V
+#    above the pad (1.957 V at ff 125 C against the sum's 2.13 V; the
+#    unmet list carries it, cells/det_rc/NOTES.md).
 pair "holding voltage on NDF, k diodes, 125 C (lowest)" vh_ndf_k [hv vh_ndf_k] [pick $res clamp_pad hold_v125 {* * NDF}] min floor 0 \
     "a lower bound: the string carries the blocking diode's base current; below it the string is shorted (a conducting bypass)"
 # 2. Vh with k-1 diodes: the same sum with one diode less, against the

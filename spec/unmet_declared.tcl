@@ -65,3 +65,17 @@ declare post clamp_pad_k0 hold_v125 {ss 125 NDF * open} $k0_ndf_reason {
 }
 declare pre clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason $bistable_attempts
 declare post clamp_pad_k1 leak_198 {* 125 DC 1.98 *} $bistable_reason [concat $bistable_attempts [list {"clamp_pad_k1 after layout (R+C extraction, interconnect corners of spec/rc.tcl)" "off 0.68-2.5 nA, DC point 0.31-0.58 mA at ss and ff 125 C, 1.98 V (make)"}]]
+
+# ---- the ND path with VSS floating at 125 C (spec row hold_v125, NDF) ----------
+set ndf_reason "clamp_pad's ND path with VSS floating (NDF) holds below 1.98 V at ff 125 C. The blocking diode's substrate pnp charges the floating substrate to about 0.54 V above the pad; det_rc_lo's bypass gate rests on VSS (Xr_pd to vss), so it stands 0.54 V above the bypass's source, and at 125 C (ff: the lowest threshold) the W 200 um bypass conducts and shorts the k - 1 string diodes: the path holds at the bare SCR plus the blocking diode plus what the bypass drops, whatever k (clamp_pad_k3 holds where k = 2 does). Both methods agree (the 40 us current ramp within 9 mV above the stiff 320 us load line). What would meet the row: a gate reference at the lower of VSS and the pad (a small diode or a VSS-gated nfet from the gate to the pad beside Xr_pd), not built: it widens clamp_pad's wider row, and clamp_pad_k3 has 242 um^2 (2.7 um of width) of the area row left (cells/det_rc/NOTES.md)."
+set ndf_attempts {
+    {"as built: det_rc_lo's Xr_pd to vss; NDF by the current ramp (30 us flat top) and the load line (10 ohm, 3.7 V down over 320 us), before layout" "ff 125 C: 1.970 V (substrate min), 1.957 V (typ, open) by the load line, 1.977 / 1.966 V by the ramp; clamp_pad_k3 1.955 V (open); tt 125 C and ss 125 C pass"}
+    {"k = 3 (the variant clamp_pad_k3), before layout, ff 125 C, substrate open, a 400 us current ramp" "1.955 V (k = 2: 1.957 V): the conducting bypass shorts the string whatever its length"}
+    {"Xr_pd to foot, the pad (scratch copy, the project's benches, before layout)" "NDF 2.51 / 2.53 / 2.56 V at ss / tt / ff 125 C (substrate min), every row of the design k met; but clamp_pad_k3's power-up 11.5 nA at ss 125 C (limit 10 nA; 6.2 nA as built) and its 125 C leakage 6.9 nA (2.0 nA): at rest the tap lags the pad by 0.4 V, the bypass then conducts below threshold and the first string diode's substrate pnp leaks"}
+    {"Xr_pd to bot, the tap (scratch copy, as above)" "NDF 2.34-2.37 V for k = 2 and k = 3 and clamp_pad_k3's power-up 6.7 nA; but the ND traces go unstable: NDF at ff -40 C oscillates by 0.1-0.3 V at about 10 MHz from 47 us, and the ND trace with VSS tied jumps at turn-off to a non-physical point at the benches' 20 ns step (ss 125 C, substrate min before layout, open after)"}
+}
+declare pre clamp_pad hold_v125 {ff 125 NDF * *} $ndf_reason $ndf_attempts
+declare pre clamp_pad_k3 hold_v125 {ff 125 NDF * open} $ndf_reason $ndf_attempts
+# the hand's NDF sum (analysis/hand.tcl vh_ndf_k) is a lower bound while the
+# bypass is off; the bench's NDF falls below it for the same reason
+declare xcheck hand vh_ndf_k {- - - - -} $ndf_reason $ndf_attempts

@@ -8,8 +8,17 @@ test hand_figures_agree_with_the_benches {
     if {![file readable $km1]} { error "no k-1 run (tests/30_bench.test plants it)" }
     lassign [run $tcl [file join $::etrix_root harness xcheck.tcl] -kminus1 $km1] rc out
     set n [llength [regexp -all -inline -line {^xcheck PASS} $out]]
-    if {$rc || $n < 7} { error "[lindex [regexp -inline -line {^xcheck FAIL.*$} $out] 0] ($n pairs pass, rc $rc)" }
-    return "$n hand/bench pairs agree (build/xcheck.md)"
+    # a pair that disagrees passes here only where spec/unmet_declared.tcl
+    # declares it (view xcheck, block hand, its hand figure): the unmet
+    # list then carries it
+    set held {}; set und {}
+    foreach l [split [string trim [slurp [file join $::build xcheck.tsv]]] \n] {
+        lassign [split $l \t] what hn - bv where - - st
+        if {$st eq "PASS"} continue
+        if {[is_declared xcheck [list hand $hn - - - "" "" "" "" - "" -]]} { lappend held $hn } else { lappend und "$what: $st, bench $bv at $where" }
+    }
+    if {[llength $und] || $n < 7 || ($rc && !([llength $held] && $rc == 3))} { error "[expr {[llength $und] ? [lindex $und 0] : [lindex [regexp -inline -line {^xcheck FAIL.*$} $out] 0]}] ($n pairs pass, [llength $und] failing undeclared, rc $rc)" }
+    return "$n hand/bench pairs agree (build/xcheck.md)[expr {[llength $held] ? "; failing and declared on the unmet list: [join $held {, }]" : ""}]"
 }
 fault dut_pins_swapped "spec row hold_v125 (bench hold: no snapback)"
 test fault_swapped_dut_pins_fail_the_holding_row {

@@ -16,20 +16,8 @@
 *   pre-inverter Xmpa/Xmna takes xbuf low, the driver pfet Xmpg pulls gbyp
 *   to top and the bypass Xmbyp shorts scr_n's string (bot = cat_n ->
 *   foot = pad).  At rest rc = vss, Xmp holds trig at top and Xr_pd holds
-*   gbyp at foot, the bypass's own source: Vgs = 0, off whatever VSS does.
+*   gbyp at vss (<= the pad: off).
 *   Pins: top bot foot trig vss.  inv_2 of the pad pair (top = VDD).
-* Why Xr_pd returns to foot, not to vss: with VSS floating (an ND zap or
-*   holding trace of an unpowered chip, mode NDF) the string's substrate
-*   pnps charge the substrate to about 0.54 V above the pad, and a gate
-*   pulled to vss then sat 0.54 V above the bypass's source at 125 C: the
-*   W 200 um bypass conducted and shorted the string, and the ND path held
-*   at 1.957 V (ff 125 C, substrate open, a 400 us ramp) with k = 2 and
-*   1.955 V with k = 3, below the 1.98 V row whatever k.  With the gate on
-*   foot: 2.49-2.54 V at ss/tt/ff 125 C (before layout).  Xr_det stays on
-*   vss: the RC is referenced to VSS, so a falling signal edge on the pad
-*   (foot) cannot leave rc above foot and fire the detector (by analysis:
-*   with R to foot, rc would stay up for about tau while the pad falls,
-*   and the pre-inverter nfet and the trigger nfet see rc - foot).
 * Why the bypass (91f90fe): the string sets the DC holding
 *   voltage (Vh_SCR + k*VD > 1.98 V), but in a 20 mA pulse it also sits in
 *   series: k diodes at 20 mA and -40 C plus the SCR in high injection came
@@ -89,6 +77,6 @@ Xmn trig rc bot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_ninv_lo} L={l_ninv_lo} nf=
 Xmpa xbuf rc top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pa} L={l_inv} nf=1 as='0.145*{w_pa}*(1+1)/1' ad='0.145*{w_pa}*(1+1)/1' ps='(1+1)*({w_pa}/1+0.29)' pd='(1+1)*({w_pa}/1+0.29)'
 Xmna xbuf rc foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_na} L={l_inv} nf=1 as='0.145*{w_na}*(1+1)/1' ad='0.145*{w_na}*(1+1)/1' ps='(1+1)*({w_na}/1+0.29)' pd='(1+1)*({w_na}/1+0.29)'
 Xmpg gbyp xbuf top top sky130_fd_pr__pfet_g5v0d10v5 W={w_pdrv} L={l_inv} nf={nf_pdrv} as='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ad='0.145*{w_pdrv}*({nf_pdrv}+1)/{nf_pdrv}' ps='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)' pd='({nf_pdrv}+1)*({w_pdrv}/{nf_pdrv}+0.29)'
-Xr_pd gbyp foot vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rbl}
+Xr_pd gbyp vss vss sky130_fd_pr__res_xhigh_po_0p35 l={l_rbl}
 Xmbyp bot gbyp foot vss sky130_fd_pr__nfet_g5v0d10v5 W={w_byp_lo} L={l_byp_lo} nf={nf_byp_lo} as='0.145*{w_byp_lo}*({nf_byp_lo}+1)/{nf_byp_lo}' ad='0.145*{w_byp_lo}*({nf_byp_lo}+1)/{nf_byp_lo}' ps='({nf_byp_lo}+1)*({w_byp_lo}/{nf_byp_lo}+0.29)' pd='({nf_byp_lo}+1)*({w_byp_lo}/{nf_byp_lo}+0.29)'
 .ends det_rc_lo

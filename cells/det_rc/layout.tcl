@@ -11,7 +11,7 @@
 #           merges the series segments (l add).
 #   Xr_bl / Xr_pd  res_xhigh_po_0p35, l = l_rbl: a second, smaller array,
 #           drawn the same way (bleeder bot-foot in det_rc_hi, bypass-gate
-#           pull-down gbyp-foot in det_rc_lo).
+#           pull-down gbyp-vss in det_rc_lo).
 #   Xc_det  cap_mim_m3_1, w = l = w_cdet: one generator cap right of the
 #           Xr_det array, over bare substrate (capm.10: capm may not straddle
 #           poly, li1 or met1, so no resistor runs under it); c0 = top plate
@@ -35,7 +35,7 @@
 # det_rc_hi: Xr_det top-rc, Xc_det rc-foot, bleeder bot-foot, one driver
 #   inverter (Xmpg/Xmng) rc -> gbyp.  det_rc_lo: Xc_det top-rc, Xr_det
 #   rc-vss, pre-inverter (Xmpa/Xmna) rc -> xbuf, driver pfet Xmpg xbuf ->
-#   gbyp with the pull-down Xr_pd to foot.  The pin-to-net map of every
+#   gbyp with the pull-down Xr_pd to vss.  The pin-to-net map of every
 #   device is read from cells/det_rc/det_rc.spice, so the layout follows
 #   the netlist.
 # Sizes: every W, L and nf of the MOS cards, l of the resistors and w / l of

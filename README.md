@@ -430,14 +430,14 @@ served on this machine kind; none was substituted.
   floating (NDF) the blocking diode's substrate pnp takes most of the
   current into the substrate, which returns it to the pad: the k - 1
   diodes after it carry only its base current, Vh_NDF = Vh_SCR + VD +
-  (k-1)(VD - Vt ln(beta+1)), and k meets both sums.
-- **The ND bypass's gate on its own source.** det_rc_lo's gate pull-down
-  returns to the pad (its foot), not to VSS: with VSS floating the
-  substrate rises about 0.54 V above the pad, and a gate on VSS turned the
-  W 200 um bypass on and shorted the string. NDF then held at 1.957 V with
-  k = 2 and 1.955 V with k = 3 (ff 125 C, before layout), under the row
-  whatever k; with the gate on its source it holds with margin (the record
-  below; `cells/det_rc/NOTES.md`).
+  (k-1)(VD - Vt ln(beta+1)), and k meets both sums while the bypass stays
+  off (it does not: next item).
+- **Not met: the ND path with VSS floating at 125 C.** det_rc_lo's bypass
+  gate rests on VSS; with VSS floating the substrate rises about 0.54 V
+  above the pad and at 125 C the W 200 um bypass conducts and shorts the
+  string: NDF holds at 1.957 V at ff 125 C before layout (the row: > 1.98
+  V) whatever k. Three attempts and what would meet the row are in
+  `cells/det_rc/NOTES.md`; the unmet list carries the rows.
 - **Detector.** An RC (res_xhigh_po, cap_mim_m3_1) and a g5v0d10v5 inverter
   inject trigger current on a fast edge and stay quiet on a 1 ms power-up.
 - **String bypass** (91f90fe). Each detector also drives an nfet across its

@@ -38,12 +38,11 @@ level's 1.0 um stubs from the pins never meet.
 * The bleeder Xr_bl (det_rc_hi) and the gate pull-down Xr_pd (det_rc_lo)
   are a second, smaller generator array of res_xhigh_po_0p35, drawn like
   Xr_det.
-* In det_rc_lo the gate pull-down went to vss, not to the pad ('foot'), at
-  first: tied to the pad, the pre-layout NS pulse (pad 0.85 V below VSS)
-  then stopped with a time step too small; to vss the gate sits at or
-  below the pad whenever the chip is powered (pad >= VSS).  Superseded
-  (below, 'The bypass gate on its own source'): with VSS floating the
-  substrate rises above the pad and a gate on vss turns the bypass on.
+* In det_rc_lo the gate pull-down goes to vss, not to the pad ('foot'): tied
+  to the pad, the pre-layout NS pulse (pad 0.85 V below VSS) stopped with
+  a time step too small; to vss the gate sits at or below the pad whenever
+  the chip is powered (pad >= VSS), so the bypass is off at rest.  With
+  VSS floating it is not (below, 'The ND path with VSS floating').
 * After extraction the bypass path (nfet, bars, trunks) is in the R+C
   netlist like every other net; the post-layout 20 mA pulse is 2.55-2.85 V
   at the CI corners against 4.2-4.5 V without the bypass (a33e3cf).
@@ -87,25 +86,41 @@ level's 1.0 um stubs from the pins never meet.
 * The planted fault `blocking_diode_bypassed` (tests/cases/faults/) puts
   det_rc_lo's foot back on cat_n: the 125 C power-up row must then fail.
 
-## The bypass gate on its own source (det_rc_lo's Xr_pd to foot)
+## The ND path with VSS floating: the bypass conducts (not met; attempts)
 
 * The ND path with VSS floating (NDF: an unpowered chip, VDD zapped or
-  held against the pad) is a path of the holding row.  There the string's
-  substrate pnps charge the floating substrate to about 0.54 V above the
-  pad, and with Xr_pd on vss the bypass gate sat there too: at 125 C the
-  W 200 um bypass then conducted and shorted the k - 1 string diodes.  The
-  path held at 1.957 V with k = 2 and 1.955 V with k = 3 (ff 125 C,
-  substrate open, before layout, a 400 us current ramp and a 320 us load
-  line behind 10 ohm): below the 1.98 V row whatever k, so a longer string
-  was no cure.
-* Xr_pd now returns to foot, the bypass's own source: Vgs = 0 at rest
-  whatever VSS does.  NDF then holds at 2.49 / 2.52 / 2.54 V (ss / tt / ff
-  125 C, substrate open, before layout; the record gives every point).
-* Xr_det stays on vss: the RC stays referenced to VSS, so a falling signal
-  edge on the pad cannot leave rc above foot (the pre-inverter's nfet and
-  the trigger nfet see rc - foot).  With both resistors on foot NDF held
-  higher still (2.57-2.61 V) and the power-up was 0.3-0.4 nA lower, but
-  the detector would then, by analysis, fire on the pad's own falling
-  edges.
-* The NS pulse that once stalled with the gate on the pad now runs
-  (gear, backward Euler in the benches): its settling moved by 0.02-0.2 ns.
+  held against the pad) is a path of the holding row.  There the blocking
+  diode's substrate pnp charges the floating substrate to about 0.54 V
+  above the pad, and with Xr_pd on vss the bypass gate sits there too: at
+  125 C the W 200 um bypass conducts and shorts the k - 1 string diodes.
+  clamp_pad NDF at ff 125 C, substrate open, before layout: 1.9655 V by
+  the 40 us current ramp, 1.9567 V by a 400 us ramp and by a 320 us load
+  line behind 10 ohm, against the 1.98 V row (the record gives every
+  point; spec/unmet_declared.tcl carries it).
+* Attempts (scratch copies, the project's benches, before layout):
+  1. k = 3 (clamp_pad_k3): 1.955 V at ff 125 C (400 us ramp), the same
+     as k = 2: the conducting bypass shorts the string whatever its length.
+  2. Xr_pd to foot (the pad, the bypass's source in an ND zap): NDF 2.51 /
+     2.53 / 2.56 V at ss / tt / ff 125 C (substrate min), every row of the
+     design k met; but at rest the string blocks and the tap floats below
+     the pad (0.4 V below it with k = 3 as the supply comes up), the gate
+     then stands 0.4 V above the bypass's real source, its 125 C
+     subthreshold current holds the tap up, and the first string diode's
+     substrate pnp leaks: clamp_pad_k3's power-up 11.5 nA at ss 125 C
+     (6.2 nA as built) against the 10 nA row, its 125 C leakage 6.9 nA
+     (2.0 nA).
+  3. Xr_pd to bot (the tap, the bypass's drain): at rest the gate sits on
+     the source; on NDF the bypass is a diode-connected nfet across the
+     string: NDF 2.34-2.37 V for k = 2 and k = 3, clamp_pad_k3's power-up
+     6.7 nA.  But the ND paths' traces go unstable: at ff -40 C (NDF,
+     substrate min) the holding trace oscillates by 0.1-0.3 V at about
+     10 MHz from 47 us on (the gate follows the tap through 0.5 Mohm, a
+     delayed feedback), and at the benches' 20 ns step the ND trace with
+     VSS tied jumped at turn-off to a non-physical point (ss 125 C,
+     substrate min before layout, open after).
+* What would meet every row: a gate reference at the lower of VSS and the
+  pad (Xr_pd to vss as built, and a small diode from the gate to the pad,
+  or an nfet from the gate to the pad gated by VSS, that clamps the gate
+  to the pad when VSS floats above it).  Not built: a device beside the
+  detector widens clamp_pad's wider row, and clamp_pad_k3 has 242 um^2 of
+  the area row left (2.7 um of width at its 89 um height).
