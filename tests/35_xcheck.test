@@ -12,7 +12,7 @@ test hand_figures_agree_with_the_benches {
     # declares it (view xcheck, block hand, its hand figure): the unmet
     # list then carries it
     set held {}; set und {}
-    foreach l [split [string trim [slurp [file join $::build xcheck.tsv]]] \n] {
+    foreach l [lrange [split [string trim [slurp [file join $::build xcheck.tsv]]] \n] 1 end] {
         lassign [split $l \t] what hn - bv where - - st
         if {$st eq "PASS"} continue
         if {[is_declared xcheck [list hand $hn - - - "" "" "" "" - "" -]]} { lappend held $hn } else { lappend und "$what: $st, bench $bv at $where" }
