@@ -79,3 +79,17 @@ declare pre clamp_pad_k3 hold_v125 {ff 125 NDF * open} $ndf_reason $ndf_attempts
 # the hand's NDF sum (analysis/hand.tcl vh_ndf_k) is a lower bound while the
 # bypass is off; the bench's NDF falls below it for the same reason
 declare xcheck hand vh_ndf_k {- - - - -} $ndf_reason $ndf_attempts
+# after layout: NDF's second method, the stiff load line, on the R+C
+# extraction
+set ndf_ll_post_reason "After layout NDF's load line (10 ohm from 3.7 V down to 0.3 V over 320 us, benches/hold_ll.sp) reaches its count of 10000 timepoints at 107-175 us of its 325 us, before the clamp lets go, at every point but ss 125 C (2148-6246 timepoints) and ff 125 C and ss 27 C at substrate min (6557, 2561): on the R+C extraction with VSS floating its steps fall to ns through the holding region. The count was set from the runs before layout (at most 3026 timepoints). Where the line has no figure the holding row has no second method and fails for that; the current ramp's figure stands in the row: tt 125 C 2.374 / 2.409 V (substrate min / typ), ff 125 C 2.035 / 2.036 V (typ / open), and at tt 125 C substrate open the ramp ran to its end (70 us, 6573 timepoints) with no turn-off seen. Not re-run with a larger count: each of these lines already took about 10 min of one process."
+set ndf_ll_post_attempts {
+    {"the stiff load line as built, count 10000, after layout (make)" "stopped by the count at t = 107-175 us of 325 us at tt -40/27/125, ss -40/27, ff -40/27/125 C (not at ss 125 C, nor at ff 125 C and ss 27 C with substrate min); clamp_pad_k1 and clamp_pad_k0 at ss 125 C open likewise (k0 at 18.9 us)"}
+}
+declare post clamp_pad hold_v125 {tt 125 NDF * *} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad hold_v125 {ff 125 NDF * typ} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad hold_v125 {ff 125 NDF * open} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad hold_v {* -40 NDF * *} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad hold_v {* 27 NDF * *} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad xchk_hold_ll {* * NDF * *} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad_k1 {hold_v125 xchk_hold_ll} {ss 125 NDF * open} $ndf_ll_post_reason $ndf_ll_post_attempts
+declare post clamp_pad_k0 xchk_hold_ll {ss 125 NDF * open} $ndf_ll_post_reason $ndf_ll_post_attempts

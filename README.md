@@ -585,12 +585,12 @@ milestone 1, so no row was revised. Reasons per row are in `spec/spec.tcl`.
 
 ### Key figures over tt/ss/ff x -40/27/125 C
 
-From reports/results_full.tsv (sources 134e66628c15434086ceec9b0632640713cf7107) and reports/results_post_full.tsv (sources 134e66628c15434086ceec9b0632640713cf7107); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
+From reports/results_full.tsv (sources 473807bf895d485e9f0032cb06693507a837c348) and reports/results_post_full.tsv (sources 473807bf895d485e9f0032cb06693507a837c348); typ is the row's figure at the typical point: corner tt, at 27 C, at substrate corner typ; a row measured at one temperature only is taken at its own (tt 125 C for hold_v125, leak_125 and leak_198), a row measured at one substrate corner only at its own (trig_margin: min); where several paths or supplies are measured at that point, the worst of them, as the row itself takes the worse path; a row with no tt point has none (area: the layout's; inv_margin: its Monte Carlo runs at tt_mm); min and max run over every corner, temperature and substrate corner; the margin is the post-layout worst case's, the pre-layout one where a row has no post-layout figure.
 
 | figure | block | limit | pre min / typ / max | pre worst | post min / typ / max | post worst | margin | verdict |
 |---|---|---|---|---|---|---|---|---|
-| hold_v125 | clamp_pad | > 1.98 V | 2.016 V / 2.016 V / 3.383 V | 2.016 V (tt 125C NDF substrate typ) | 2.035 V / 2.188 V / 2.635 V | 2.035 V (ff 125C NDF substrate typ) | 55.43 mV | PASS |
-| hold_v125 | clamp_pwr | > 1.98 V | 2.298 V / 2.31 V / 2.349 V | 2.298 V (ss 125C VV substrate typ) | 2.331 V / 2.338 V / 2.381 V | 2.331 V (ss 125C VV substrate open) | 0.3508 V | PASS |
+| hold_v125 | clamp_pad | > 1.98 V | 1.957 V / 1.995 V / 2.607 V | 1.957 V (ff 125C NDF substrate typ) | 2.007 V / 2.188 V / 2.635 V |  (tt 125C NDF substrate open: no value second method failed: load line: stopped by its count of 10000 timepoints at t = 0.000107 s of 325u (see build/bench_post/hold_ll_clamp_pad_NDF.open_tt_125/ngspice.log)) | -22.93 mV | FAIL |
+| hold_v125 | clamp_pwr | > 1.98 V | 2.298 V / 2.31 V / 2.349 V | 2.298 V (ss 125C VV substrate typ) | 2.33 V / 2.338 V / 2.381 V | 2.33 V (ss 125C VV substrate open) | 0.3503 V | PASS |
 | pad_v_pulse | clamp_pad | < 4 V | 0.7583 V / 3.046 V / 3.067 V | 3.067 V (ss -40C ND substrate typ) | 0.6751 V / 3.734 V / 3.958 V | 3.958 V (ss -40C ND substrate open) | 41.8 mV | PASS |
 | pad_v_pulse | clamp_pwr | < 4 V | 2.053 V / 2.126 V / 2.347 V | 2.347 V (ss -40C VV substrate min) | 2.285 V / 2.501 V / 2.738 V | 2.738 V (ss 125C VV substrate open) | 1.262 V | PASS |
 | settle | clamp_pad | < 20 ns | 1.145 ns / 9.558 ns / 12.46 ns | 12.46 ns (tt 125C PSC100 substrate typ) | 1.07 ns / 10.3 ns / 13.3 ns | 13.3 ns (ss 125C PSC100 substrate min) | 6.7 ns | PASS |
@@ -616,7 +616,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 
 | block | figure | limit | pre worst | pre status | post worst | post status |
 |---|---|---|---|---|---|---|
-| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value stopped by its count of 10000 timepoints at t = 3.318e-5 s of 45u (see build/bench_post/hold_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
+| clamp_pad_k0 | hold_v125 | > 1.98 V | 0.9552 V (ss 125C PS substrate open) | STUDY (6) |  (ss 125C NDF substrate open: no value second method failed: load line: stopped by its count of 10000 timepoints at t = 1.89e-5 s of 325u (see build/bench_post/hold_ll_clamp_pad_k0_NDF.open_ss_125/ngspice.log)) | FAIL (1/5) |
 | clamp_pad_k0 | pad_v_pulse | < 4 V | 2.636 V (ff 27C ND substrate open) | PASS (30) | 2.802 V (ff -40C ND substrate open) | PASS (30) |
 | clamp_pad_k0 | settle | < 20 ns | 8.143 ns (ss 125C PSC100 substrate open) | PASS (30) | 8.933 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k0 | pwrup_i | < 10 nA | 281 uA (ss -40C PADVDD 1.8V substrate min) | FAIL (6/6) | 321.5 uA (ff -40C PADVDD 1.8V substrate min) | FAIL (6/6) |
@@ -625,7 +625,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k0 | leak_125 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.081e-10 A after the ramp and hold, 0.001654 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 8.966e-10 A after the ramp and hold, 2.395e-06 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k0 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 9.374e-10 A after the ramp and hold, 0.001891 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 9.259e-10 A after the ramp and hold, -2.756e-06 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k0 | hotplug_latch | = 0 latched | 1 latched (tt 27C HN 1.98V substrate open) | STUDY (12) | 1 latched (ff 125C HN 1.98V substrate open) | STUDY (12) |
-| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (6) | 1.621 V (ss 125C PS substrate open) | STUDY (5) |
+| clamp_pad_k1 | hold_v125 | > 1.98 V | 1.594 V (ss 125C PS substrate open) | STUDY (6) | 1.621 V (ss 125C PS substrate open) | FAIL (1/5) |
 | clamp_pad_k1 | pad_v_pulse | < 4 V | 2.962 V (ss -40C ND substrate open) | PASS (30) | 3.691 V (ss -40C ND substrate open) | PASS (30) |
 | clamp_pad_k1 | settle | < 20 ns | 12.43 ns (ss 125C PSC100 substrate open) | PASS (30) | 13.17 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k1 | pwrup_i | < 10 nA | 6.108 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 8.78 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
@@ -634,7 +634,7 @@ From the same record, at the CI set's points and substrate corners. STUDY: a row
 | clamp_pad_k1 | leak_125 | < 100 nA | 2.387 nA (ff 125C DC 1.8V substrate open) | PASS (4) | 2.391 nA (ff 125C DC 1.8V substrate open) | PASS (4) |
 | clamp_pad_k1 | leak_198 | < 100 nA |  (ss 125C DC substrate min: no value ipad_lo: 6.769e-10 A after the ramp and hold, 0.0001673 A at the DC operating point) | FAIL (4/4) |  (ss 125C DC substrate min: no value ipad_lo: 6.751e-10 A after the ramp and hold, 0.0003104 A at the DC operating point) | FAIL (4/4) |
 | clamp_pad_k1 | hotplug_latch | = 0 latched | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) | 1 latched (ss 125C HN 1.98V substrate open) | STUDY (12) |
-| clamp_pad_k3 | hold_v125 | > 1.98 V | 2.571 V (ss 125C PS substrate open) | PASS (6) | 2.596 V (ss 125C PS substrate open) | PASS (5) |
+| clamp_pad_k3 | hold_v125 | > 1.98 V | 1.955 V (ff 125C NDF substrate open) | FAIL (1/6) | 2.596 V (ss 125C PS substrate open) | PASS (5) |
 | clamp_pad_k3 | pad_v_pulse | < 4 V | 3.067 V (ss -40C ND substrate open) | PASS (30) | 3.958 V (ss -40C ND substrate open) | PASS (30) |
 | clamp_pad_k3 | settle | < 20 ns | 12.44 ns (ff 125C PSC100 substrate open) | PASS (30) | 13.3 ns (ss 125C PSC100 substrate open) | PASS (30) |
 | clamp_pad_k3 | pwrup_i | < 10 nA | 6.164 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) | 9.214 nA (ss 125C PADVDD 1.8V substrate min) | PASS (6) |
@@ -677,14 +677,14 @@ Area of clamp_pwr per variant (layout bounding box, limit < 0.02 mm^2): k0 0.006
 
 ### Stage status per block
 
-From reports/signoff.tsv (sources 134e66628c15434086ceec9b0632640713cf7107) and the results above.
+From reports/signoff.tsv (sources 473807bf895d485e9f0032cb06693507a837c348) and the results above.
 
 | block | spec pre | spec post | Magic DRC | sky130A_mr | sky130A.lydrc | own rule checks | LVS | guard ring | extraction | area um^2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| clamp_pad | PASS 513 | PASS 513 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 564 pass | 19021.5 |
-| clamp_pad_k0 | FAIL 16/78 | FAIL 17/79 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 561 pass | 17949.9 |
-| clamp_pad_k1 | FAIL 4/78 | FAIL 4/78 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 562 pass | 18285.1 |
-| clamp_pad_k3 | PASS 120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 576 pass | 19757.9 |
+| clamp_pad | FAIL 3/513 | FAIL 44/552 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 564 pass | 19021.5 |
+| clamp_pad_k0 | FAIL 16/78 | FAIL 18/80 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 561 pass | 17949.9 |
+| clamp_pad_k1 | FAIL 4/78 | FAIL 6/80 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 562 pass | 18285.1 |
+| clamp_pad_k3 | FAIL 1/120 | PASS 119 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 576 pass | 19757.9 |
 | clamp_pwr | PASS 198 | PASS 198 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 379 pass | 7464.2 |
 | clamp_pwr_k0 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 374 pass | 6968.5 |
 | clamp_pwr_k1 | PASS 30 | PASS 30 | 0 pass | 0 pass | 0 pass | 0 pass (24 rules) | match pass | closed pass | 374 pass | 7123.6 |
