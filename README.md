@@ -379,11 +379,13 @@ for the runner's total. Three things keep CI inside its budget:
 
 `make` itself (every bench at 9 points and 3 substrate corners before and
 after layout, the sign-off of 17 cells and variants, the TLP curves before
-and after layout, the budgets and plots) took 76.1 min on a clean clone of
-the sources 134e6662 with an empty HOME on this machine kind, 8 CPUs,
-NJOBS=8; about half an hour of it is one post-layout run at the end, the
-ND holding trace of clamp_pad_k0 with VSS floating at ss 125 C, substrate
-open, which the other runs finish beside.
+and after layout, the budgets and plots) took 89.7 min on a clean clone of
+the sources 473807bf with an empty HOME on this machine kind, 8 CPUs,
+NJOBS=6. The longest single runs are after layout: the ND holding trace of
+clamp_pad_k0 with VSS floating at ss 125 C, substrate open (its count of
+16000 timepoints at 45 us of its 70 us, about 37 min of one process), and
+NDF's stiff load lines, about 10 min each where they reach their count of
+10000 timepoints (spec/unmet_declared.tcl says where).
 
 `make test` ends with a CI time report (`build/ci_time.md`): minutes per
 step and test file, the ngspice processes and runs each started, and the
