@@ -225,7 +225,7 @@ test unmet_lists_a_failing_budget_point {
 }
 
 # A holding path whose hold_v125 rows this build measured with no
-# load-line row of the same block and path is on the list (NDF today);
+# load-line row of the same block and path is on the list (planted: NDF without its line);
 # planting its load-line row takes it off; taking the ND row's load line
 # away lists ND alone.
 test unmet_lists_a_holding_path_without_a_second_method {
