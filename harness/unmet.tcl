@@ -354,6 +354,21 @@ foreach {bf view} {pwrup_budget.tsv pre pwrup_budget_post.tsv post} {
     }
 }
 
+# ---- worst points of the record that the CI set does not run -----------------------
+# tests/30_bench.test (ci_set_covers_every_rows_worst_point) writes each
+# row whose worst point in the committed record lies at a point (corner,
+# temperature, substrate corner) the CI set runs no point within 1 % of:
+# CI then never measures that row's worst case.  Each is listed here, so
+# the miss stands on the list CI prints; the test fails only if one is
+# missing from it.
+set cu [file join $::build ci_uncovered.tsv]
+if {[file readable $cu]} {
+    foreach r [tsv $cu] {
+        lassign $r view block fig at value
+        entry NOT-MET ci.worst.$view.$block.$fig "$fig of $block ($view-layout): the record's worst point, $at ($value), is not in the CI set (no point within 1 % of it); CI never measures it (tests/30_bench.test)"
+    }
+}
+
 # ---- holding paths without a second method ---------------------------------------
 # Each holding figure has a second method: the load line (xchk_hold_ll,
 # benches/hold_ll.sp) on the same path (on NDF a stiff, slow line), and
