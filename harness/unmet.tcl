@@ -364,6 +364,7 @@ foreach {bf view} {pwrup_budget.tsv pre pwrup_budget_post.tsv post} {
 set cu [file join $::build ci_uncovered.tsv]
 if {[file readable $cu]} {
     foreach r [tsv $cu] {
+        if {[llength $r] != 5 || [lindex $r 0] ni {pre post}} { die "build/ci_uncovered.tsv: a line that is not 'view block figure at value': [join $r { | }]" }
         lassign $r view block fig at value
         entry NOT-MET ci.worst.$view.$block.$fig "$fig of $block ($view-layout): the record's worst point, $at ($value), is not in the CI set (no point within 1 % of it); CI never measures it (tests/30_bench.test)"
     }

@@ -246,3 +246,22 @@ test unmet_lists_a_holding_path_without_a_second_method {
     }
     return [join $res "; "]
 }
+# A record row whose worst point the CI set does not run (written by
+# tests/30_bench.test to build/ci_uncovered.tsv) stands on the list; with no
+# such row nothing is listed; a garbled line stops the list with one line.
+test unmet_lists_a_worst_point_ci_does_not_run {
+    set d [unmet_scratch ci_worst]
+    set f [file join $d build ci_uncovered.tsv]
+    set hdr "view\tblock\tfigure\tat\tvalue"
+    spit $f "$hdr\n"
+    lassign [run $::tcl [file join $d harness unmet.tcl]] rc out
+    if {[llength [lsearch -all -glob [unmet_items $out] ci.worst.*]]} { error "a ci.worst item listed from an empty file" }
+    spit $f "$hdr\npost\tclamp_pad\thold_v125\tff 125C NDF substrate min\t2.0074\n"
+    lassign [run $::tcl [file join $d harness unmet.tcl]] rc out
+    if {"ci.worst.post.clamp_pad.hold_v125" ni [unmet_items $out]} { error "the planted uncovered worst point is not listed" }
+    set line [string trim [lsearch -inline -regexp [split $out \n] {ci\.worst\.post}]]
+    spit $f "$hdr\npost\tclamp_pad\thold_v125\tff 125C NDF substrate min\n"
+    lassign [run $::tcl [file join $d harness unmet.tcl]] rc out
+    if {$rc == 0 || ![string match "*build/ci_uncovered.tsv: a line that is not*" $out]} { error "a garbled line passed (rc $rc)" }
+    return "$line; a four-field line refused"
+}
